@@ -1,0 +1,160 @@
+Design review
+=============
+
+Before any design work, the vorcc plan was worked through concrete failing
+cases: headroom, range and start-up at the worst corner with real loads and
+parasitics, the error paths, and the budgets recounted from the kit's Liberty.
+Only faults that could be shown with a case were kept, and the design carries
+the fix for each of them. R12 was found afterwards by measurement, while the
+kit median that the plan relied on was being checked.
+
+The table lists every finding with the test or run that covers it. Where the
+part is not built yet, neither is its test, and the row of signoff/pending that
+stands for the part is named instead. The table names tests but does not
+record their results, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 10 kohm hold resistor left on Z during the three_state_enable edge of
+       ebufn_4 holds Z at 1.417 V (78.7% of VDD). The 80% threshold is never
+       crossed, so every rise entry fails and the CI sample fails with it.
+     - high
+     - Z is set to the opposite rail through a switch that opens before the
+       TE_B edge. The pull resistor is placed only in the disable deck.
+     - Not built yet (unbuilt:cells:constraints_and_three_state and
+       vorcc:liberty:sky130_fd_sc_hd__ebufn_4/tt/present). The enable deck's
+       unit test (Z crosses both slew thresholds at the smallest and largest
+       load) and signoff's arcs check on ebufn_4 come with the part.
+   * - R2
+     - An output_current vector that starts at the input's 50% crossing misses
+       the start of the edge. At a 1.5 ns slew and 0.5 fF load on mux2i_2 or
+       a221oi_1 the output is already 55 to 62% through its swing, so the charge
+       check misses and OpenSTA's ccs_ceff integrates from the wrong voltage.
+     - high
+     - Each vector starts at the start of the input ramp, reference_time stays
+       at the input's 50% crossing, and the charge under every vector must
+       equal the load's CV within 1%.
+     - Not built yet (unbuilt:ccs:output_current). The charge check at the
+       slowest slew and smallest load of every arc, and a unit test at that
+       corner, come with the part.
+   * - R3
+     - In the stress case (20% of Vth, about 0.17 V on the hvt PMOS, with
+       outliers) an inverter's delay grows from 0.38 ns to 13.3 ns and its 80%
+       crossing never comes. A failed measure would fail the whole study.
+     - high
+     - A variant that does not switch is a measured outcome. It counts in the
+       outlier fraction and above every finite delay. The transient window
+       first grows by count, and such a sample is timed at transistor level
+       only.
+     - Not built yet (unbuilt:variability:local_and_stress). A unit test with
+       one outlier device, which must be reported as not switching and not as
+       an error, comes with the part.
+   * - R4
+     - A five-stage path makes about 100 device picks per sample. At
+       gamma = 0.3 the effective sample size of 100 samples is about 0.9, so
+       the weighted sigma collapses and the 2 ps floor passes without meaning.
+     - high
+     - Sampling is layered (devices into cell populations, populations into
+       paths) and the sigma gate runs at gamma = 0. Every weighted figure
+       carries its Kish effective sample size, and a figure whose effective
+       sample size is below 30 is undecided, which fails its check.
+     - Not built yet (unbuilt:variability:wmc_sampler and
+       unbuilt:variability:populations). A unit test that feeds degenerate
+       weights and must get an undecided result comes with the part.
+   * - R5
+     - The 0.1% and 99.9% quantiles lie outside the range of 100 samples, and
+       10 global rows put the sample global sigma anywhere from 0.57 to 1.31
+       of its true value.
+     - high
+     - The reported distribution comes from at least 1e4 vorcc samples over
+       populations with 100 global rows. ngspice runs only the 100 paired
+       samples.
+     - Not built yet (unbuilt:variability:path_distribution). The sample count
+       and effective sample size in the distribution report come with the
+       part.
+   * - R6
+     - The global-only path sigma was to be compared with the sum of stage
+       sigmas. With c = 0.5, three PMOS-limited and two NMOS-limited stages
+       give 4.36 sigma against 5 (12.8% short), so a correct build fails about
+       40% of the time.
+     - high
+     - The reference is sqrt(aᵀ Σ a), from stage sensitivities measured by
+       ngspice and the global covariance, met within 5% over 1e4 samples. A
+       unit test checks that every stage of a sample carries its row's
+       shifts.
+     - Not built yet (unbuilt:variability:global_sharing and
+       unbuilt:fault:global_per_stage). The global_sharing spec row and the
+       global_per_stage fault come with the part.
+   * - R7
+     - The first budgets counted 2 side states a point and 70 core-minutes for
+       a whole run. Recounted from the kit's Liberty, a point needs 122 runs,
+       a whole run about 240 core-minutes, the populations about 12 and the
+       100 path samples about 15 (9 s a deck).
+     - high
+     - The budgets were recounted. CI rebuilds only the fixed sample, runs the
+       100 samples on one path, and characterises each variant once per cell
+       and arc on one grid.
+     - The wall time of each step that .ci/run prints, and the run figures in
+       doc/results/first-cells.md.
+   * - R8
+     - signoff's benches render decks with $SIGNOFF_HEADER, whose text differs
+       from the project's header. A cache keyed on the header text misses, and
+       signoff repeats every study (19 to 47 more minutes).
+     - high
+     - The studies run only inside signoff's benches. The cache key is the
+       deck body, the netlist text and the resolved model setup (corner,
+       temperature, supply and the hashes of the model files), not the header
+       text.
+     - tests/unit/test_cache.cpp: CacheTest.HitsAcrossHeaderTexts and
+       CacheTest.MissesAfterNetlistChange. The studies themselves are not
+       built yet.
+   * - R9
+     - On a 200 um wire, C2 acts only after the receiver's 50% point. A fault
+       that never applies C2 leaves the delay unchanged and moves the slew by
+       0.46 ps (0.8%), inside the 1% or 0.5 ps tolerance, so the planted fault
+       would not fail on a value.
+     - medium
+     - The playback case is a short net loaded mostly by receiver pins with
+       the largest C2 − C1, judged on slew and on the delay of a later
+       receiver. It is chosen so that forcing C2 = C1 moves one of these
+       figures by at least three times the tolerance.
+     - Not built yet (unbuilt:stage:playback and
+       unbuilt:fault:c2_never_applied). The playback spec row and the
+       c2_never_applied fault come with the part.
+   * - R10
+     - A sign test that compares both device types at V − shift rejects a
+       correct PMOS source (source at 1.8 V) and accepts a reversed one, which
+       turns the NMOS to PMOS correlation into −0.5.
+     - medium
+     - The NMOS is compared at V − shift and the PMOS at V + shift, one device
+       of each type.
+     - Not built yet (unbuilt:variability:instrumentation). The
+       instrumentation unit test comes with the part.
+   * - R11
+     - In a long ``.control`` loop, 20 points of alterparam, reset and an 8 ns
+       transient grew ngspice's RSS from 26.7 to 77.4 MB. Over 3,000 points a
+       single run would need 10 to 30 GB.
+     - medium
+     - Each point saves only the nodes it measures and ends with
+       ``destroy all``.
+     - tests/unit/test_loop_memory.cpp: LoopMemory.RssFlatOver50Points.
+   * - R12
+     - The plan assumed that an RC extraction meets the kit median of 10%.
+       With the slowest side state, a221oi_1 is 15.4% slower than the kit at
+       the median over 160 points (6.1% with a C-only extraction), and
+       signoff's sampled points put ebufn_4 at +21.8% and sdfrtp_1 at +16.8%.
+     - high
+     - An extraction study per cell splits the extracted resistance by layer.
+       A layer is left out only for a measured physical reason, never for the
+       kit median. Each cell is judged on its default tables, and a cell that
+       misses is left out of the library and listed with its median.
+     - The extraction study in doc/results/extraction-study.md, and the
+       per-cell kit medians in doc/results/first-cells.md.

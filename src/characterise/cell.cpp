@@ -1,0 +1,126 @@
+// Cell descriptions
+#include "characterise/cell.h"
+
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <fstream>
+#include <sstream>
+
+#include "common/error.h"
+#include "spice/hash.h"
+
+namespace vorcc::characterise {
+
+CellSpec readCellSpec(const std::filesystem::path& file) {
+  toml::table table;
+  try {
+    table = toml::parse_file(file.string());
+  } catch (const toml::parse_error& error) {
+    throw Error(file.string() + ": " + std::string(error.description()));
+  }
+  CellSpec cell;
+  auto name = table["cell"].value<std::string>();
+  if (!name) throw Error(file.string() + ": no cell name");
+  cell.name = *name;
+  auto inputs = table["inputs"].as_array();
+  if (!inputs || inputs->empty()) throw Error(file.string() + ": no inputs");
+  for (const auto& input : *inputs) {
+    auto pin = input.value<std::string>();
+    if (!pin) throw Error(file.string() + ": an input is not a string");
+    cell.inputs.push_back(*pin);
+  }
+  auto outputs = table["output"].as_array();
+  if (!outputs || outputs->empty()) throw Error(file.string() + ": no output");
+  for (const auto& output : *outputs) {
+    auto group = output.as_table();
+    if (!group) throw Error(file.string() + ": an output is not a table");
+    auto pin = (*group)["name"].value<std::string>();
+    auto function = (*group)["function"].value<std::string>();
+    if (!pin || !function) throw Error(file.string() + ": an output lacks its name or function");
+    cell.outputs.push_back({*pin, Function(*function)});
+  }
+  if (auto window = table["window_kohm"].value<double>()) {
+    if (*window <= 0) throw Error(file.string() + ": window_kohm must be positive");
+    cell.windowKohm = *window;
+  }
+  for (const auto& [key, value] : table) {
+    std::string word(key.str());
+    if (word != "cell" && word != "inputs" && word != "output" && word != "window_kohm")
+      throw Error(file.string() + ": unknown key " + word);
+    (void)value;
+  }
+  return cell;
+}
+
+std::vector<std::string> subcktPorts(const std::string& spiceText, const std::string& cell) {
+  std::istringstream lines(spiceText);
+  std::string line;
+  std::vector<std::string> ports;
+  bool inside = false;
+  while (std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string first;
+    words >> first;
+    std::string lower = first;
+    std::transform(lower.begin(), lower.end(), lower.begin(), ::tolower);
+    if (!inside) {
+      std::string name;
+      if (lower == ".subckt" && (words >> name) && name == cell) {
+        inside = true;
+        for (std::string port; words >> port;) ports.push_back(port);
+      }
+    } else if (first == "+") {
+      for (std::string port; words >> port;) ports.push_back(port);
+    } else {
+      break;
+    }
+  }
+  if (!inside) throw Error("no .subckt " + cell);
+  if (ports.empty()) throw Error(".subckt " + cell + " has no ports");
+  return ports;
+}
+
+double lefArea(const std::filesystem::path& lef, const std::string& cell) {
+  std::istringstream lines(spice::readText(lef));
+  std::string line;
+  bool inside = false;
+  while (std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string first;
+    words >> first;
+    if (first == "MACRO") {
+      std::string name;
+      words >> name;
+      inside = name == cell;
+    } else if (inside && first == "SIZE") {
+      double width = 0, height = 0;
+      std::string by;
+      if (!(words >> width >> by >> height) || by != "BY" || width <= 0 || height <= 0)
+        throw Error(lef.string() + ": bad SIZE of " + cell);
+      return width * height;
+    } else if (inside && first == "END") {
+      std::string name;
+      if ((words >> name) && name == cell) break;
+    }
+  }
+  throw Error(lef.string() + ": no SIZE for " + cell);
+}
+
+void checkCell(const CellSpec& cell) {
+  std::vector<std::string> signals = cell.inputs;
+  for (const auto& output : cell.outputs) signals.push_back(output.name);
+  for (const auto& supply : supplyPins()) signals.push_back(supply);
+  for (const auto& pin : signals)
+    if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end())
+      throw Error(cell.name + ": pin " + pin + " is not a port of the netlist");
+  if (signals.size() != cell.ports.size())
+    throw Error(cell.name + ": the netlist has " + std::to_string(cell.ports.size()) + " ports, the description " +
+                std::to_string(signals.size()));
+  for (const auto& output : cell.outputs)
+    for (const auto& variable : output.function.variables())
+      if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
+        throw Error(cell.name + ": function of " + output.name + " names " + variable + ", which is no input");
+}
+
+}

@@ -1,0 +1,41 @@
+// Cell descriptions
+#pragma once
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "characterise/function.h"
+
+namespace vorcc::characterise {
+
+struct OutputPin {
+  std::string name;
+  Function function;
+};
+
+struct CellSpec {
+  std::string name;
+  std::vector<std::string> inputs;
+  std::vector<OutputPin> outputs;
+  std::vector<std::string> ports;  // .subckt order of the netlist
+  double areaUm2 = 0;
+  double windowKohm = 5;  // drive resistance guess that sizes the first transient window
+};
+
+inline const std::vector<std::string>& supplyPins() {
+  static const std::vector<std::string> pins = {"VGND", "VNB", "VPB", "VPWR"};
+  return pins;
+}
+
+CellSpec readCellSpec(const std::filesystem::path& toml);
+
+// Port order of the .subckt of that name in a SPICE file
+std::vector<std::string> subcktPorts(const std::string& spiceText, const std::string& cell);
+
+// Width times height of the MACRO in a LEF file, in um2
+double lefArea(const std::filesystem::path& lef, const std::string& cell);
+
+// Checks that ports, inputs, outputs and functions agree
+void checkCell(const CellSpec& cell);
+
+}

@@ -1,0 +1,614 @@
+// Cell characterisation
+#include "characterise/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include "common/error.h"
+#include "spice/hash.h"
+#include "spice/template.h"
+
+namespace vorcc::characterise {
+
+using spice::Batch;
+using spice::Point;
+using spice::Waveform;
+
+const char* senseName(Sense sense) {
+  switch (sense) {
+    case Sense::positive: return "positive_unate";
+    case Sense::negative: return "negative_unate";
+    case Sense::non: return "non_unate";
+  }
+  return "";
+}
+
+std::string whenString(const std::map<std::string, bool>& levels) {
+  std::string text;
+  for (const auto& [pin, level] : levels) {
+    if (!text.empty()) text += "&";
+    text += (level ? "" : "!") + pin;
+  }
+  return text;
+}
+
+static std::vector<std::map<std::string, bool>> allVectors(const std::vector<std::string>& pins) {
+  if (pins.size() > 16) throw Error("too many inputs to enumerate");
+  std::vector<std::map<std::string, bool>> vectors;
+  for (unsigned code = 0; code < (1u << pins.size()); ++code) {
+    std::map<std::string, bool> vector;
+    for (size_t i = 0; i < pins.size(); ++i) vector[pins[i]] = (code >> (pins.size() - 1 - i)) & 1u;
+    vectors.push_back(vector);
+  }
+  return vectors;
+}
+
+std::vector<Arc> findArcs(const CellSpec& cell) {
+  std::vector<Arc> arcs;
+  for (const auto& output : cell.outputs) {
+    for (const auto& pin : cell.inputs) {
+      std::vector<std::string> others;
+      for (const auto& input : cell.inputs)
+        if (input != pin) others.push_back(input);
+      Arc arc{pin, output.name, Sense::positive, {}, {}};
+      bool positive = false, negative = false;
+      for (auto side : allVectors(others)) {
+        auto low = side, high = side;
+        low[pin] = false;
+        high[pin] = true;
+        bool atLow = output.function.evaluate(low), atHigh = output.function.evaluate(high);
+        if (atLow == atHigh) continue;
+        arc.states.push_back(side);
+        (atHigh ? positive : negative) = true;
+        arc.cases.push_back({side, true, atHigh});
+        arc.cases.push_back({side, false, atLow});
+      }
+      if (arc.states.empty()) continue;
+      arc.sense = positive && negative ? Sense::non : positive ? Sense::positive : Sense::negative;
+      arcs.push_back(arc);
+    }
+  }
+  return arcs;
+}
+
+void checkTruthTable(const CellSpec& cell, const std::vector<std::map<std::string, bool>>& vectors,
+                     const std::vector<std::map<std::string, double>>& outputVolts, double vdd) {
+  if (vectors.size() != outputVolts.size()) throw Error(cell.name + ": truth table sizes differ");
+  if (vectors.empty()) throw Error(cell.name + ": empty truth table");
+  for (size_t row = 0; row < vectors.size(); ++row) {
+    for (const auto& output : cell.outputs) {
+      auto found = outputVolts[row].find(output.name);
+      if (found == outputVolts[row].end())
+        throw Error(cell.name + ": no voltage for " + output.name + " at " + whenString(vectors[row]));
+      double volts = found->second;
+      bool expected = output.function.evaluate(vectors[row]);
+      bool high = volts > 0.9 * vdd, low = volts < 0.1 * vdd;
+      if (!high && !low)
+        throw Error(cell.name + ": " + output.name + " sits at " + std::to_string(volts) + " V at " +
+                    whenString(vectors[row]) + ", neither level");
+      if (high != expected)
+        throw Error(cell.name + ": " + output.name + " is " + (high ? "1" : "0") + " at " + whenString(vectors[row]) +
+                    " but its function \"" + output.function.text() + "\" gives " + (expected ? "1" : "0"));
+    }
+  }
+}
+
+namespace {
+
+struct CellRun {
+  CellSpec spec;
+  std::filesystem::path netlist;
+  std::string circuit;
+  std::string circuitLeakage;
+  std::vector<Arc> arcs;
+  std::vector<Grid> grids;
+  std::vector<ArcResult> results;
+  std::vector<bool> done;
+  std::string failure;
+  size_t points = 0;
+};
+
+std::string vin(const std::string& pin) { return "Vin_" + pin; }
+
+std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& decks, double vdd,
+                          const std::string& options) {
+  std::string drivers, loads, ports;
+  for (const auto& pin : cell.inputs)
+    drivers += vin(pin) + " " + pin + " 0 pwl(0 {from_" + pin + "} {t0} {from_" + pin + "} {t0+slew/0.6} {to_" +
+               pin + "})\n";
+  for (const auto& output : cell.outputs) loads += "Cload_" + output.name + " " + output.name + " 0 {load_" + output.name + "}\n";
+  for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + port;
+  return spice::render(spice::readText(decks / "cell.sp"),
+                       {{"cell", cell.name},
+                        {"netlist", "{{netlist}}"},
+                        {"params", "{{params}}"},
+                        {"options", options},
+                        {"drivers", drivers},
+                        {"vdd", spice::spiceNumber(vdd)},
+                        {"ports", ports},
+                        {"loads", loads}});
+}
+
+// Smallest load on an output that no arc is measuring, in farads
+constexpr double idleLoad = 1e-18;
+
+Point basePoint(const CellSpec& cell, double vdd) {
+  Point point;
+  point.params["slew"] = 1e-10;
+  point.params["t0"] = 1e-10;
+  for (const auto& pin : cell.inputs) point.params["from_" + pin] = point.params["to_" + pin] = 0;
+  for (const auto& output : cell.outputs) point.params["load_" + output.name] = idleLoad;
+  (void)vdd;
+  return point;
+}
+
+std::string pointName(double slewNs, double loadPf) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "s%.6g_l%.6g", slewNs, loadPf);
+  return buffer;
+}
+
+
+Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, double slewNs, double loadPf,
+               const Settings& settings) {
+  double vdd = settings.setup.vdd;
+  Point point = basePoint(cell, vdd);
+  double slew = slewNs * 1e-9, load = loadPf * 1e-12, t0 = settings.startNs * 1e-9;
+  point.params["slew"] = slew;
+  point.params["t0"] = t0;
+  for (const auto& [pin, level] : arcCase.side) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+  point.params["from_" + arc.pin] = arcCase.inputRising ? 0 : vdd;
+  point.params["to_" + arc.pin] = arcCase.inputRising ? vdd : 0;
+  point.params["load_" + arc.output] = load;
+  // Window and step follow the ramp and a guessed drive resistance; the runner doubles a short window
+  double settle = 5 * cell.windowKohm * 1e3 * load;
+  point.params["tstep"] = std::clamp((slew / 0.6 + settle) / 300, 1e-12, 20e-12);
+  point.params["tstop"] = t0 + slew / 0.6 + 0.3e-9 + settle;
+  point.id = arc.pin + "-" + arc.output + (arcCase.inputRising ? "-r-" : "-f-") + whenString(arcCase.side) + "-" +
+             pointName(slewNs, loadPf);
+  point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(Vvpwr)", "i(Vvpb)"};
+  return point;
+}
+
+spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings) {
+  double vdd = settings.setup.vdd;
+  Thresholds thresholds = settings.thresholds;
+  double settleShare = settings.settleShare;
+  return [=](const Point& point, const Waveform& wave) {
+    const auto& time = wave.time;
+    const auto& input = wave.column("v(" + arc.pin + ")");
+    const auto& output = wave.column("v(" + arc.output + ")");
+    if (!settled(output, arcCase.outputRising, vdd, settleShare))
+      throw spice::WindowTooShort("output at " + std::to_string(output.back()) + " V at the end of the window");
+    double t0 = point.params.at("t0");
+    EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, arcCase.outputRising, vdd, thresholds, t0);
+
+    // Supply energy less leakage and the charge that the load takes from the supply
+    const auto& pwr = wave.column("i(Vvpwr)");
+    const auto& pb = wave.column("i(Vvpb)");
+    std::vector<double> drawn(time.size());
+    for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
+    double tEnd = time.back();
+    double inputMid = crossing(time, input, 0.5 * vdd, arcCase.inputRising, t0);
+    double supply = integrate(time, drawn, t0, tEnd);
+    double leakage = valueAt(time, drawn, t0) * (inputMid - t0) + drawn.back() * (tEnd - inputMid);
+    double load = point.params.at("load_" + arc.output);
+    double swing = output.back() - valueAt(time, output, t0);
+    double loadEnergy = swing > 0 ? load * vdd * swing : 0;
+    boost::json::object result;
+    result["delay"] = timing.delay;
+    result["transition"] = timing.transition;
+    result["energy"] = supply - leakage - loadEnergy;
+    return result;
+  };
+}
+
+struct ArcPoints {
+  size_t cell, arc;
+  std::vector<std::pair<double, double>> at;  // slew ns, load pF
+  size_t first;                               // first point index in the batch
+};
+
+// Simulates every case of every arc at the given points and returns, per arc
+// and point, the slowest case of each output edge.
+struct Slowest {
+  double riseDelay, riseTransition, risePower;
+  double fallDelay, fallTransition, fallPower;
+  int riseCase, fallCase;
+};
+
+}  // namespace
+
+static std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const Batch& batch, size_t first,
+                                                            const std::vector<std::pair<double, double>>& at) {
+  std::map<std::pair<double, double>, Slowest> out;
+  size_t cases = arc.cases.size();
+  for (size_t p = 0; p < at.size(); ++p) {
+    std::vector<double> rise, fall;
+    std::vector<int> riseIndex, fallIndex;
+    for (size_t c = 0; c < cases; ++c) {
+      const auto& result = batch.results[first + p * cases + c];
+      double delay = result.at("delay").as_double();
+      if (arc.cases[c].outputRising) {
+        rise.push_back(delay);
+        riseIndex.push_back(int(c));
+      } else {
+        fall.push_back(delay);
+        fallIndex.push_back(int(c));
+      }
+    }
+    size_t r = slowest(rise), f = slowest(fall);
+    const auto& riseResult = batch.results[first + p * cases + riseIndex[r]];
+    const auto& fallResult = batch.results[first + p * cases + fallIndex[f]];
+    out[at[p]] = {rise[r] * 1e9,
+                  riseResult.at("transition").as_double() * 1e9,
+                  riseResult.at("energy").as_double() * 1e12,
+                  fall[f] * 1e9,
+                  fallResult.at("transition").as_double() * 1e9,
+                  fallResult.at("energy").as_double() * 1e12,
+                  riseIndex[r],
+                  fallIndex[f]};
+  }
+  return out;
+}
+
+static Table makeTable(const Grid& grid) {
+  Table table;
+  table.index1 = grid.slews;
+  table.index2 = grid.loads;
+  table.values.assign(grid.slews.size(), std::vector<double>(grid.loads.size(), 0));
+  return table;
+}
+
+std::vector<CellResult> characterise(const std::vector<std::string>& names, const Settings& settings,
+                                     spice::RunStatistics* statistics) {
+  double vdd = settings.setup.vdd;
+  spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
+  std::vector<CellRun> runs;
+
+  // Read descriptions, netlists and areas
+  for (const auto& name : names) {
+    CellRun run;
+    run.spec = readCellSpec(settings.cells / (name + ".toml"));
+    if (run.spec.name != name) throw Error(name + ": description names " + run.spec.name);
+    run.netlist = std::filesystem::absolute(settings.netlists / (name + ".spice"));
+    run.spec.ports = subcktPorts(spice::readText(run.netlist), name);
+    run.spec.areaUm2 = lefArea(settings.lef, name);
+    checkCell(run.spec);
+    run.circuit = renderCircuit(run.spec, settings.decks, vdd, "");
+    // Lower gmin so that its currents do not swamp the leakage
+    run.circuitLeakage = renderCircuit(run.spec, settings.decks, vdd, ".option gmin=1e-15");
+    run.arcs = findArcs(run.spec);
+    if (run.arcs.empty()) throw Error(name + ": no timing arc");
+    for (const auto& arc : run.arcs) {
+      Grid grid = settings.grid(name, arc.output, arc.pin);
+      if (grid.slews.size() < 2 || grid.loads.size() < 2) throw Error(name + ": grid too small");
+      run.grids.push_back(grid);
+      ArcResult result;
+      result.arc = arc;
+      run.results.push_back(result);
+    }
+    run.done.assign(run.arcs.size(), false);
+    runs.push_back(std::move(run));
+  }
+
+  // Static states: truth table and leakage
+  std::vector<Batch> statics(runs.size());
+  std::vector<std::vector<std::map<std::string, bool>>> vectors(runs.size());
+  for (size_t c = 0; c < runs.size(); ++c) {
+    auto& run = runs[c];
+    auto& batch = statics[c];
+    batch.name = run.spec.name + "/static";
+    batch.circuit = run.circuitLeakage;
+    batch.netlist = run.netlist;
+    vectors[c] = allVectors(run.spec.inputs);
+    for (const auto& vector : vectors[c]) {
+      Point point = basePoint(run.spec, vdd);
+      for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+      point.analysis = "op";
+      point.id = "static-" + whenString(vector);
+      for (const auto& output : run.spec.outputs) point.vectors.push_back("v(" + output.name + ")");
+      point.vectors.push_back("i(Vvpwr)");
+      point.vectors.push_back("i(Vvpb)");
+      batch.points.push_back(point);
+    }
+    auto outputs = run.spec.outputs;
+    batch.measure = [outputs, vdd](const Point&, const Waveform& wave) {
+      boost::json::object result;
+      for (const auto& output : outputs) result["v_" + output.name] = wave.column("v(" + output.name + ")").at(0);
+      result["leakage"] = -(wave.column("i(Vvpwr)").at(0) + wave.column("i(Vvpb)").at(0)) * vdd;
+      return result;
+    };
+  }
+
+  // Pin capacitance: charge over swing on a slow edge, outputs unloaded, in every sensitising state
+  std::vector<Batch> capacitance(runs.size());
+  for (size_t c = 0; c < runs.size(); ++c) {
+    auto& run = runs[c];
+    auto& batch = capacitance[c];
+    batch.name = run.spec.name + "/capacitance";
+    batch.circuit = run.circuit;
+    batch.netlist = run.netlist;
+    for (const auto& arc : run.arcs) {
+      if (arc.output != run.spec.outputs.front().name) continue;
+      for (const auto& arcCase : arc.cases) {
+        Point point = arcPoint(run.spec, arc, arcCase, settings.capacitanceSlewNs, 0, settings);
+        point.params["load_" + arc.output] = idleLoad;
+        point.id = "cap-" + point.id;
+        point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(" + vin(arc.pin) + ")"};
+        batch.points.push_back(point);
+      }
+    }
+    batch.measure = [vdd, &settings](const Point& point, const Waveform& wave) {
+      const auto& output = wave.column(wave.names.at(1));
+      const auto& current = wave.column(wave.names.at(2));
+      std::string pin = wave.names.at(0).substr(2, wave.names.at(0).size() - 3);
+      bool rising = point.params.at("to_" + pin) > point.params.at("from_" + pin);
+      double outputStart = valueAt(wave.time, output, point.params.at("t0"));
+      bool outputRising = outputStart < 0.5 * vdd;
+      if (!settled(output, outputRising, vdd, settings.settleShare))
+        throw spice::WindowTooShort("output not settled in the capacitance run");
+      std::vector<double> into(current.size());
+      for (size_t i = 0; i < current.size(); ++i) into[i] = -current[i];
+      double charge = integrate(wave.time, into, point.params.at("t0"), wave.time.back());
+      boost::json::object result;
+      result["capacitance"] = (rising ? charge : -charge) / vdd;
+      return result;
+    };
+  }
+  {
+    std::vector<Batch*> all;
+    for (auto& batch : statics) all.push_back(&batch);
+    for (auto& batch : capacitance) all.push_back(&batch);
+    std::cerr << "characterise: truth table, leakage and pin capacitance\n";
+    runner.run(all);
+  }
+  for (size_t c = 0; c < runs.size(); ++c) {
+    auto& run = runs[c];
+    run.points += statics[c].points.size() + capacitance[c].points.size();
+    std::vector<std::map<std::string, double>> volts;
+    for (const auto& result : statics[c].results) {
+      std::map<std::string, double> row;
+      for (const auto& output : run.spec.outputs) row[output.name] = result.at("v_" + output.name).as_double();
+      volts.push_back(row);
+    }
+    try {
+      checkTruthTable(run.spec, vectors[c], volts, vdd);
+    } catch (const std::exception& error) {
+      run.failure = error.what();
+    }
+  }
+
+  // Arc tables on the kit's grid, refined at interval midpoints
+  for (int pass = 0; pass <= settings.passes; ++pass) {
+    std::vector<Batch> batches(runs.size());
+    std::vector<std::vector<ArcPoints>> requests(runs.size());
+    for (size_t c = 0; c < runs.size(); ++c) {
+      auto& run = runs[c];
+      if (!run.failure.empty()) continue;
+      auto& batch = batches[c];
+      batch.name = run.spec.name + "/arcs" + std::to_string(pass);
+      batch.circuit = run.circuit;
+      batch.netlist = run.netlist;
+      for (size_t a = 0; a < run.arcs.size(); ++a) {
+        if (run.done[a]) continue;
+        const Grid& grid = run.grids[a];
+        ArcPoints request{c, a, {}, batch.points.size()};
+        for (double slew : grid.slews)
+          for (double load : grid.loads) request.at.push_back({slew, load});
+        for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
+          for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
+            request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
+                                  geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
+        for (const auto& [slew, load] : request.at)
+          for (const auto& arcCase : run.arcs[a].cases) {
+            batch.points.push_back(arcPoint(run.spec, run.arcs[a], arcCase, slew, load, settings));
+          }
+        requests[c].push_back(request);
+      }
+      std::vector<std::pair<const Arc*, const ArcCase*>> owners;
+      for (const auto& request : requests[c])
+        for (size_t p = 0; p < request.at.size(); ++p)
+          for (const auto& arcCase : run.arcs[request.arc].cases) owners.push_back({&run.arcs[request.arc], &arcCase});
+      batch.measure = [owners, &batch, &settings](const Point& point, const Waveform& wave) {
+        size_t index = 0;
+        while (index < batch.points.size() && batch.points[index].id != point.id) ++index;
+        if (index >= owners.size()) throw Error("point " + point.id + " has no arc");
+        return arcMeasure(*owners[index].first, *owners[index].second, settings)(point, wave);
+      };
+    }
+    std::vector<Batch*> pending;
+    for (auto& batch : batches)
+      if (!batch.points.empty()) pending.push_back(&batch);
+    if (pending.empty()) break;
+    std::cerr << "characterise: arc pass " << pass << "\n";
+    try {
+      runner.run(pending);
+    } catch (const std::exception& error) {
+      // Fail only the cells whose points failed
+      std::string message = error.what();
+      for (auto& run : runs)
+        if (run.failure.empty() && message.find(run.spec.name + "/") != std::string::npos) run.failure = message;
+      for (auto& run : runs)
+        if (run.failure.empty()) run.failure = message;
+      break;
+    }
+
+    for (size_t c = 0; c < runs.size(); ++c) {
+      auto& run = runs[c];
+      if (!run.failure.empty()) continue;
+      run.points += batches[c].points.size();
+      for (const auto& request : requests[c]) {
+        const Arc& arc = run.arcs[request.arc];
+        Grid& grid = run.grids[request.arc];
+        ArcResult& result = run.results[request.arc];
+        auto values = collect(arc, batches[c], request.first, request.at);
+        result.cellRise = result.cellFall = result.riseTransition = result.fallTransition = makeTable(grid);
+        result.risePower = result.fallPower = makeTable(grid);
+        result.riseCase.assign(grid.slews.size(), std::vector<int>(grid.loads.size(), 0));
+        result.fallCase = result.riseCase;
+        for (size_t i = 0; i < grid.slews.size(); ++i)
+          for (size_t j = 0; j < grid.loads.size(); ++j) {
+            const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
+            result.cellRise.values[i][j] = s.riseDelay;
+            result.riseTransition.values[i][j] = s.riseTransition;
+            result.risePower.values[i][j] = s.risePower;
+            result.cellFall.values[i][j] = s.fallDelay;
+            result.fallTransition.values[i][j] = s.fallTransition;
+            result.fallPower.values[i][j] = s.fallPower;
+            result.riseCase[i][j] = s.riseCase;
+            result.fallCase[i][j] = s.fallCase;
+          }
+        result.passes = pass;
+
+        // Check each interval at its geometric midpoint
+        std::set<size_t> splitSlew, splitLoad;
+        double worst = 0;
+        for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
+          for (size_t j = 0; j + 1 < grid.loads.size(); ++j) {
+            double slew = geometricMidpoint(grid.slews[i], grid.slews[i + 1]);
+            double load = geometricMidpoint(grid.loads[j], grid.loads[j + 1]);
+            const Slowest& s = values.at({slew, load});
+            std::pair<const Table*, double> checks[] = {{&result.cellRise, s.riseDelay},
+                                                        {&result.cellFall, s.fallDelay},
+                                                        {&result.riseTransition, s.riseTransition},
+                                                        {&result.fallTransition, s.fallTransition}};
+            for (const auto& [table, direct] : checks) {
+              double interpolated = table->lookup(slew, load);
+              double bound = std::max(settings.share * std::fabs(direct), settings.floorNs);
+              worst = std::max(worst, std::fabs(interpolated - direct) / bound);
+              if (missesBound(interpolated, direct, settings.share, settings.floorNs)) {
+                splitSlew.insert(i);
+                splitLoad.insert(j);
+              }
+            }
+          }
+        result.worstMidpointError = worst;
+        if (splitSlew.empty()) {
+          run.done[request.arc] = true;
+          continue;
+        }
+        if (pass == settings.passes) {
+          char buffer[200];
+          std::snprintf(buffer, sizeof buffer, "%s: arc %s to %s still misses the midpoint bound after %d passes (%.2f of it)",
+                        run.spec.name.c_str(), arc.pin.c_str(), arc.output.c_str(), settings.passes, worst);
+          run.failure = buffer;
+          continue;
+        }
+        for (auto i = splitSlew.rbegin(); i != splitSlew.rend(); ++i) {
+          double mid = geometricMidpoint(grid.slews[*i], grid.slews[*i + 1]);
+          grid.slews.insert(grid.slews.begin() + *i + 1, mid);
+          result.addedSlews.push_back(mid);
+        }
+        for (auto j = splitLoad.rbegin(); j != splitLoad.rend(); ++j) {
+          double mid = geometricMidpoint(grid.loads[*j], grid.loads[*j + 1]);
+          grid.loads.insert(grid.loads.begin() + *j + 1, mid);
+          result.addedLoads.push_back(mid);
+        }
+      }
+    }
+  }
+
+  // Gather results
+  std::vector<CellResult> out;
+  for (size_t c = 0; c < runs.size(); ++c) {
+    auto& run = runs[c];
+    CellResult result;
+    result.spec = run.spec;
+    result.failure = run.failure;
+    result.points = run.points;
+    for (size_t a = 0; a < run.arcs.size() && run.failure.empty(); ++a)
+      if (!run.done[a]) result.failure = run.spec.name + ": arc " + run.arcs[a].pin + " unfinished";
+    result.arcs = run.results;
+    if (result.failure.empty()) {
+      std::map<std::string, std::vector<double>> rise, fall;
+      for (size_t p = 0; p < capacitance[c].points.size(); ++p) {
+        const auto& point = capacitance[c].points[p];
+        std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
+        double value = capacitance[c].results[p].at("capacitance").as_double() * 1e12;
+        (point.params.at("to_" + pin) > point.params.at("from_" + pin) ? rise : fall)[pin].push_back(value);
+      }
+      for (const auto& pin : run.spec.inputs) {
+        if (rise[pin].empty() || fall[pin].empty()) {
+          result.failure = run.spec.name + ": no capacitance run for " + pin;
+          break;
+        }
+        auto mean = [](const std::vector<double>& v) {
+          double sum = 0;
+          for (double x : v) sum += x;
+          return sum / v.size();
+        };
+        result.capacitance[pin] = {mean(rise[pin]), mean(fall[pin])};
+      }
+      for (size_t v = 0; v < vectors[c].size(); ++v)
+        result.leakage.push_back({vectors[c][v], statics[c].results[v].at("leakage").as_double() * 1e9});
+    }
+    out.push_back(std::move(result));
+  }
+  if (statistics) *statistics = runner.statistics();
+  return out;
+}
+
+static boost::json::array tableJson(const Table& table) {
+  boost::json::array rows;
+  for (const auto& row : table.values) {
+    boost::json::array values;
+    for (double value : row) values.push_back(value);
+    rows.push_back(values);
+  }
+  return rows;
+}
+
+static boost::json::array numbers(const std::vector<double>& values) {
+  boost::json::array out;
+  for (double value : values) out.push_back(value);
+  return out;
+}
+
+boost::json::object resultJson(const CellResult& result) {
+  boost::json::object out;
+  out["cell"] = result.spec.name;
+  out["status"] = result.failure.empty() ? "pass" : "fail";
+  if (!result.failure.empty()) out["failure"] = result.failure;
+  out["points"] = result.points;
+  boost::json::array arcs;
+  for (const auto& arc : result.arcs) {
+    boost::json::object item;
+    item["pin"] = arc.arc.pin;
+    item["output"] = arc.arc.output;
+    item["sense"] = senseName(arc.arc.sense);
+    item["side_states"] = arc.arc.states.size();
+    item["index_1"] = numbers(arc.cellRise.index1);
+    item["index_2"] = numbers(arc.cellRise.index2);
+    item["added_slews"] = numbers(arc.addedSlews);
+    item["added_loads"] = numbers(arc.addedLoads);
+    item["passes"] = arc.passes;
+    item["worst_midpoint_error_of_bound"] = arc.worstMidpointError;
+    item["cell_rise"] = tableJson(arc.cellRise);
+    item["cell_fall"] = tableJson(arc.cellFall);
+    item["rise_transition"] = tableJson(arc.riseTransition);
+    item["fall_transition"] = tableJson(arc.fallTransition);
+    boost::json::array riseStates, fallStates;
+    for (size_t i = 0; i < arc.riseCase.size(); ++i)
+      for (size_t j = 0; j < arc.riseCase[i].size(); ++j) {
+        riseStates.push_back(boost::json::string(whenString(arc.arc.cases[arc.riseCase[i][j]].side)));
+        fallStates.push_back(boost::json::string(whenString(arc.arc.cases[arc.fallCase[i][j]].side)));
+      }
+    item["slowest_rise_state"] = riseStates;
+    item["slowest_fall_state"] = fallStates;
+    arcs.push_back(item);
+  }
+  out["arcs"] = arcs;
+  boost::json::object capacitance;
+  for (const auto& [pin, value] : result.capacitance) capacitance[pin] = boost::json::array{value.rise, value.fall};
+  out["pin_capacitance_rise_fall_pf"] = capacitance;
+  boost::json::object leakage;
+  for (const auto& state : result.leakage) leakage[whenString(state.inputs)] = state.power;
+  out["leakage_nw"] = leakage;
+  return out;
+}
+
+}

@@ -1,0 +1,100 @@
+// Cell characterisation
+#pragma once
+#include <boost/json.hpp>
+
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/cell.h"
+#include "characterise/measure.h"
+#include "characterise/table.h"
+#include "spice/model_setup.h"
+#include "spice/runner.h"
+
+namespace vorcc::characterise {
+
+enum class Sense { positive, negative, non };
+const char* senseName(Sense sense);
+
+// One way of switching an output from an input: the side inputs' levels and
+// the input edge
+struct ArcCase {
+  std::map<std::string, bool> side;
+  bool inputRising;
+  bool outputRising;
+};
+
+struct Arc {
+  std::string pin;
+  std::string output;
+  Sense sense;
+  std::vector<std::map<std::string, bool>> states;  // sensitising side states
+  std::vector<ArcCase> cases;
+};
+
+std::vector<Arc> findArcs(const CellSpec& cell);
+std::string whenString(const std::map<std::string, bool>& levels);
+
+struct Grid {
+  std::vector<double> slews;  // ns
+  std::vector<double> loads;  // pF
+};
+
+struct ArcResult {
+  Arc arc;
+  Table cellRise, cellFall, riseTransition, fallTransition;  // ns
+  Table risePower, fallPower;                                // pJ
+  std::vector<std::vector<int>> riseCase, fallCase;          // slowest case per entry
+  std::vector<double> addedSlews, addedLoads;
+  int passes = 0;
+  double worstMidpointError = 0;  // share of the bound, last pass
+};
+
+struct PinCapacitance {
+  double rise = 0, fall = 0;  // pF
+};
+
+struct LeakageState {
+  std::map<std::string, bool> inputs;
+  double power = 0;  // nW
+};
+
+struct CellResult {
+  CellSpec spec;
+  std::vector<ArcResult> arcs;
+  std::map<std::string, PinCapacitance> capacitance;
+  std::vector<LeakageState> leakage;
+  std::string failure;  // empty when the cell passed every step
+  size_t points = 0;
+};
+
+struct Settings {
+  spice::ModelSetup setup;
+  Thresholds thresholds;
+  std::function<Grid(const std::string& cell, const std::string& output, const std::string& pin)> grid;
+  std::filesystem::path decks, cells, netlists, lef, runs, cache;
+  int jobs = 1;
+  int passes = 3;                 // refinement splits
+  double share = 0.025;           // half the arc bound
+  double floorNs = 0.001;         // half the arc bound, 1 ps
+  double capacitanceSlewNs = 0.1;
+  double settleShare = 0.02;
+  double startNs = 0.1;           // input edge start
+};
+
+// Characterises every cell. A cell that fails any step carries its failure
+// and no tables; the others are complete.
+std::vector<CellResult> characterise(const std::vector<std::string>& cells, const Settings& settings,
+                                     spice::RunStatistics* statistics = nullptr);
+
+// Compares each output's function with the levels that ngspice gives at
+// every input vector; throws on the first disagreement or an undecided level.
+void checkTruthTable(const CellSpec& cell, const std::vector<std::map<std::string, bool>>& vectors,
+                     const std::vector<std::map<std::string, double>>& outputVolts, double vdd);
+
+boost::json::object resultJson(const CellResult& result);
+
+}

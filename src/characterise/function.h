@@ -1,0 +1,26 @@
+// Liberty function expressions
+#pragma once
+#include <map>
+#include <memory>
+#include <set>
+#include <string>
+
+namespace vorcc::characterise {
+
+// Parses Liberty's operators: ! and ' (not), & * and a space (and), | + (or), ^ (xor), 0 and 1.
+class Function {
+ public:
+  explicit Function(const std::string& text);
+  bool evaluate(const std::map<std::string, bool>& inputs) const;
+  const std::set<std::string>& variables() const { return variables_; }
+  const std::string& text() const { return text_; }
+
+  struct Node;
+
+ private:
+  std::string text_;
+  std::shared_ptr<Node> root_;
+  std::set<std::string> variables_;
+};
+
+}

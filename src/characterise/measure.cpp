@@ -1,0 +1,96 @@
+// Waveform measurements
+#include "characterise/measure.h"
+
+#include <cmath>
+
+#include "common/error.h"
+
+namespace vorcc::characterise {
+
+static void checkSizes(const std::vector<double>& time, const std::vector<double>& y) {
+  if (time.size() != y.size()) throw Error("measure: time and signal differ in length");
+  if (time.size() < 2) throw Error("measure: fewer than two samples");
+}
+
+double crossing(const std::vector<double>& time, const std::vector<double>& signal, double level, bool rising,
+                double after) {
+  checkSizes(time, signal);
+  for (size_t i = 1; i < time.size(); ++i) {
+    if (time[i] < after) continue;
+    double a = signal[i - 1] - level, b = signal[i] - level;
+    bool passes = rising ? (a < 0 && b >= 0) : (a > 0 && b <= 0);
+    if (!passes) continue;
+    double t = time[i - 1] + (time[i] - time[i - 1]) * (a / (a - b));
+    if (t < after) continue;
+    return t;
+  }
+  throw Error(std::string("measure: no ") + (rising ? "rising" : "falling") + " crossing of " + std::to_string(level) +
+              " V");
+}
+
+double valueAt(const std::vector<double>& time, const std::vector<double>& y, double at) {
+  checkSizes(time, y);
+  if (at <= time.front()) return y.front();
+  if (at >= time.back()) return y.back();
+  for (size_t i = 1; i < time.size(); ++i)
+    if (time[i] >= at) {
+      double span = time[i] - time[i - 1];
+      return span > 0 ? y[i - 1] + (y[i] - y[i - 1]) * (at - time[i - 1]) / span : y[i];
+    }
+  return y.back();
+}
+
+double integrate(const std::vector<double>& time, const std::vector<double>& y, double from, double to) {
+  checkSizes(time, y);
+  if (to < from) throw Error("measure: integral bounds reversed");
+  if (from < time.front() || to > time.back() * (1 + 1e-12)) throw Error("measure: integral outside the waveform");
+  double sum = 0;
+  for (size_t i = 1; i < time.size(); ++i) {
+    double a = std::max(time[i - 1], from), b = std::min(time[i], to);
+    if (b <= a) continue;
+    double span = time[i] - time[i - 1];
+    double ya = y[i - 1] + (y[i] - y[i - 1]) * (a - time[i - 1]) / span;
+    double yb = y[i - 1] + (y[i] - y[i - 1]) * (b - time[i - 1]) / span;
+    sum += 0.5 * (ya + yb) * (b - a);
+  }
+  return sum;
+}
+
+EdgeTiming measureEdge(const std::vector<double>& time, const std::vector<double>& input,
+                       const std::vector<double>& output, bool inputRising, bool outputRising, double vdd,
+                       const Thresholds& thresholds, double after) {
+  double inputLevel = (inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
+  double outputLevel = (outputRising ? thresholds.delayRise : thresholds.delayFall) * vdd;
+  double tIn = crossing(time, input, inputLevel, inputRising, after);
+  double tOut = crossing(time, output, outputLevel, outputRising, after);
+  double lower = (outputRising ? thresholds.slewLowerRise : thresholds.slewLowerFall) * vdd;
+  double upper = (outputRising ? thresholds.slewUpperRise : thresholds.slewUpperFall) * vdd;
+  double first = crossing(time, output, outputRising ? lower : upper, outputRising, after);
+  double second = crossing(time, output, outputRising ? upper : lower, outputRising, first);
+  if (thresholds.slewDerate <= 0) throw Error("measure: slew derate must be positive");
+  return {tOut - tIn, (second - first) / thresholds.slewDerate, first};
+}
+
+bool settled(const std::vector<double>& signal, bool rising, double vdd, double share) {
+  if (signal.empty()) throw Error("measure: empty signal");
+  double last = signal.back();
+  return rising ? last >= vdd * (1 - share) : last <= vdd * share;
+}
+
+size_t slowest(const std::vector<double>& values) {
+  if (values.empty()) throw Error("measure: no states to pick the slowest from");
+  size_t best = 0;
+  for (size_t i = 0; i < values.size(); ++i) {
+    if (!std::isfinite(values[i])) throw Error("measure: a state has no finite value");
+    if (values[i] > values[best]) best = i;
+  }
+  return best;
+}
+
+bool missesBound(double interpolated, double direct, double share, double floor) {
+  if (!std::isfinite(interpolated) || !std::isfinite(direct)) throw Error("measure: non-finite value in bound check");
+  double error = std::fabs(interpolated - direct);
+  return error > std::max(share * std::fabs(direct), floor);
+}
+
+}

@@ -1,0 +1,48 @@
+// Waveform measurements
+#pragma once
+#include <cstddef>
+#include <vector>
+
+namespace vorcc::characterise {
+
+// First time after 'after' at which the signal passes level in the given
+// direction, interpolated linearly. Throws when it never does.
+double crossing(const std::vector<double>& time, const std::vector<double>& signal, double level, bool rising,
+                double after = -1.0);
+
+// Trapezoidal integral of y over [from, to]
+double integrate(const std::vector<double>& time, const std::vector<double>& y, double from, double to);
+
+double valueAt(const std::vector<double>& time, const std::vector<double>& y, double at);
+
+struct Thresholds {
+  double delayRise = 0.5, delayFall = 0.5;  // output and input, share of swing
+  double inputRise = 0.5, inputFall = 0.5;
+  double slewLowerRise = 0.2, slewUpperRise = 0.8;
+  double slewLowerFall = 0.2, slewUpperFall = 0.8;
+  double slewDerate = 1.0;
+};
+
+struct EdgeTiming {
+  double delay;       // s
+  double transition;  // s
+  double outputStart; // first slew threshold crossing, s
+};
+
+// Delay from the input's threshold to the output's, and the output's slew
+// between its thresholds divided by the derate.
+EdgeTiming measureEdge(const std::vector<double>& time, const std::vector<double>& input,
+                       const std::vector<double>& output, bool inputRising, bool outputRising, double vdd,
+                       const Thresholds& thresholds, double after);
+
+// Whether the last sample lies within share*vdd of the rail the edge heads to
+bool settled(const std::vector<double>& signal, bool rising, double vdd, double share);
+
+// Slowest of several states: the index with the largest value; ties keep the first
+size_t slowest(const std::vector<double>& values);
+
+// Midpoint rule of the grid refinement: misses when the error exceeds both
+// the share of the direct value and the absolute floor
+bool missesBound(double interpolated, double direct, double share, double floor);
+
+}

@@ -1,0 +1,216 @@
+// ngspice worker pool
+#include "spice/runner.h"
+
+#include <algorithm>
+#include <atomic>
+#include <cstdlib>
+#include <iostream>
+#include <mutex>
+#include <thread>
+
+#include "common/error.h"
+#include "spice/hash.h"
+#include "spice/template.h"
+
+namespace vorcc::spice {
+
+std::string paramLine(const std::map<std::string, double>& params) {
+  if (params.empty()) return "";
+  std::string line = ".param";
+  for (const auto& [name, value] : params) line += " " + name + "=" + spiceNumber(value);
+  return line;
+}
+
+Runner::Runner(ModelSetup setup, std::filesystem::path decks, std::filesystem::path runRoot,
+               std::filesystem::path cacheFolder, int jobs, size_t chunkLimit)
+    : setup_(std::move(setup)),
+      decks_(std::move(decks)),
+      runRoot_(std::move(runRoot)),
+      cache_(std::move(cacheFolder)),
+      jobs_(std::max(1, jobs)),
+      chunkLimit_(std::max<size_t>(1, chunkLimit)) {
+  setupKey_ = setup_.key();
+  header_ = setup_.headerText(decks_);
+}
+
+static std::string analysisLine(const Point& point) {
+  if (point.analysis == "op") return "op";
+  if (point.analysis != "tran") throw Error("point " + point.id + ": unknown analysis " + point.analysis);
+  auto step = point.params.find("tstep"), stop = point.params.find("tstop");
+  if (step == point.params.end() || stop == point.params.end())
+    throw Error("point " + point.id + ": tran needs tstep and tstop");
+  return "tran " + spiceNumber(step->second) + " " + spiceNumber(stop->second);
+}
+
+static std::string vectorList(const Point& point) {
+  if (point.vectors.empty()) throw Error("point " + point.id + ": no vectors to save");
+  std::string list;
+  for (const auto& vector : point.vectors) list += " " + vector;
+  return list;
+}
+
+std::string Runner::circuitFor(const Batch& batch, const Point& point, bool forKey) const {
+  // Key the netlist by its text, not its path, so that another checkout or a
+  // signoff bench finds the same entry
+  return render(batch.circuit, {{"params", paramLine(point.params)},
+                                {"netlist", forKey ? std::string("<netlist>") : batch.netlist.string()}});
+}
+
+std::string Runner::pointKey(const Batch& batch, const Point& point) const {
+  std::string body = circuitFor(batch, point, true) + "\n" +
+                     analysisLine(point) + "\nsave" + vectorList(point) + "\n";
+  return cacheKey(body, batch.netlistText, setupKey_);
+}
+
+std::string Runner::standaloneDeck(const Batch& batch, const Point& point) const {
+  return "* vorcc point " + point.id + "\n" + header_ + "\n" +
+         circuitFor(batch, point, false) + "\n.control\nset wr_singlescale\n"
+         "set wr_vecnames\nsave" + vectorList(point) + "\n" + analysisLine(point) + "\nwrdata point.dat" +
+         vectorList(point) + "\nquit\n.endc\n.end\n";
+}
+
+std::string Runner::loopDeck(const std::vector<Task>& chunk) const {
+  const Batch& batch = *chunk.front().batch;
+  std::string deck = "* vorcc loop deck " + batch.name + ", " + std::to_string(chunk.size()) + " points\n";
+  deck += header_ + "\n";
+  deck += circuitFor(batch, chunk.front().simulated, false) + "\n";
+  deck += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n";
+  for (size_t index = 0; index < chunk.size(); ++index) {
+    const Point& point = chunk[index].simulated;
+    deck += "echo \"" + beginMarker(index) + "\"\n";
+    for (const auto& [name, value] : point.params) deck += "alterparam " + name + "=" + spiceNumber(value) + "\n";
+    deck += "reset\nsave" + vectorList(point) + "\n" + analysisLine(point) + "\n";
+    deck += "wrdata point_" + std::to_string(index) + ".dat" + vectorList(point) + "\n";
+    deck += "destroy all\necho \"" + endMarker(index) + "\"\n";
+  }
+  deck += "quit\n.endc\n.end\n";
+  return deck;
+}
+
+void Runner::runChunk(std::vector<Task>& chunk, const std::filesystem::path& folder, std::vector<Task>& retry,
+                      std::vector<std::string>& failures) {
+  std::filesystem::remove_all(folder);
+  std::filesystem::create_directories(folder);
+  writeText(folder / "deck.sp", loopDeck(chunk));
+  std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
+  int status = std::system(command.c_str());
+  std::string log = std::filesystem::exists(folder / "ngspice.log") ? readText(folder / "ngspice.log") : "";
+
+  auto fail = [&](const Task& task, const std::string& why) {
+    auto deck = folder / ("point_" + task.simulated.id + ".sp");
+    writeText(deck, standaloneDeck(*task.batch, task.simulated));
+    failures.push_back(task.batch->name + " point " + task.simulated.id + ": " + why + " (deck " + deck.string() + ")");
+  };
+
+  std::vector<std::string> segments;
+  try {
+    if (status != 0) throw Error("ngspice exited with status " + std::to_string(status));
+    segments = splitPointLogs(log, chunk.size());
+  } catch (const std::exception& error) {
+    for (auto& task : chunk) fail(task, error.what());
+    return;
+  }
+
+  for (size_t index = 0; index < chunk.size(); ++index) {
+    Task& task = chunk[index];
+    auto data = folder / ("point_" + std::to_string(index) + ".dat");
+    try {
+      std::string problem = findLogError(segments[index]);
+      if (!problem.empty()) throw Error("ngspice: " + problem);
+      Waveform wave = readWaveform(data);
+      if (wave.names.size() != task.simulated.vectors.size())
+        throw Error("waveform holds " + std::to_string(wave.names.size()) + " vectors, expected " +
+                    std::to_string(task.simulated.vectors.size()));
+      wave.names = task.simulated.vectors;
+      boost::json::object result = task.batch->measure(task.simulated, wave);
+      const Point& original = task.batch->points[task.point];
+      cache_.store(pointKey(*task.batch, original), result);
+      task.batch->results[task.point] = std::move(result);
+      std::filesystem::remove(data);
+    } catch (const WindowTooShort& error) {
+      if (task.doublings >= windowDoublings) {
+        fail(task, std::string("output not settled after ") + std::to_string(windowDoublings) +
+                       " window doublings: " + error.what());
+      } else {
+        Task next = task;
+        next.doublings++;
+        next.simulated.params["tstop"] *= 2;
+        retry.push_back(next);
+      }
+      std::filesystem::remove(data);
+    } catch (const std::exception& error) {
+      fail(task, error.what());
+    }
+  }
+}
+
+void Runner::run(std::vector<Batch*> batches) {
+  std::vector<Task> tasks;
+  for (Batch* batch : batches) {
+    batch->netlistText = readText(batch->netlist);
+    batch->results.assign(batch->points.size(), {});
+    for (size_t index = 0; index < batch->points.size(); ++index) {
+      statistics_.points++;
+      auto cached = cache_.find(pointKey(*batch, batch->points[index]));
+      if (cached) {
+        statistics_.cached++;
+        batch->results[index] = *cached;
+      } else {
+        tasks.push_back({batch, index, batch->points[index], 0});
+      }
+    }
+  }
+
+  std::vector<std::string> failures;
+  for (int round = 0; !tasks.empty(); ++round) {
+    // Split into chunks of one batch each, enough to keep every worker busy
+    size_t size = std::min(chunkLimit_, std::max<size_t>(1, (tasks.size() + jobs_ - 1) / jobs_));
+    std::vector<std::vector<Task>> chunks;
+    for (size_t start = 0; start < tasks.size();) {
+      std::vector<Task> chunk;
+      Batch* batch = tasks[start].batch;
+      while (start < tasks.size() && tasks[start].batch == batch && chunk.size() < size) chunk.push_back(tasks[start++]);
+      chunks.push_back(std::move(chunk));
+    }
+    statistics_.runs += chunks.size();
+    for (const auto& chunk : chunks) statistics_.simulated += chunk.size();
+    if (round > 0) statistics_.windowRetries += tasks.size();
+    std::cerr << "ngspice: " << tasks.size() << " points in " << chunks.size() << " runs"
+              << (round ? " (grown windows)" : "") << "\n";
+
+    std::vector<Task> retry;
+    std::mutex lock;
+    std::atomic<size_t> next{0};
+    std::vector<std::thread> workers;
+    for (int worker = 0; worker < jobs_; ++worker) {
+      workers.emplace_back([&] {
+        while (true) {
+          size_t index = next++;
+          if (index >= chunks.size()) return;
+          std::vector<Task> localRetry;
+          std::vector<std::string> localFailures;
+          auto folder = runRoot_ / chunks[index].front().batch->name /
+                        ("r" + std::to_string(round) + "_c" + std::to_string(index));
+          try {
+            runChunk(chunks[index], folder, localRetry, localFailures);
+          } catch (const std::exception& error) {
+            localFailures.push_back(folder.string() + ": " + error.what());
+          }
+          std::lock_guard<std::mutex> guard(lock);
+          retry.insert(retry.end(), localRetry.begin(), localRetry.end());
+          failures.insert(failures.end(), localFailures.begin(), localFailures.end());
+        }
+      });
+    }
+    for (auto& thread : workers) thread.join();
+    tasks = std::move(retry);
+  }
+
+  if (!failures.empty()) {
+    std::string message = std::to_string(failures.size()) + " point(s) failed:";
+    for (size_t i = 0; i < failures.size() && i < 20; ++i) message += "\n  " + failures[i];
+    throw Error(message);
+  }
+}
+
+}

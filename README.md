@@ -1,0 +1,77 @@
+# vorcc
+
+vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. It runs ngspice 45 on each extracted netlist, writes CCS Liberty one file per cell, and merges the cells into one library. Stages and short paths are timed with the project's own transient solver, and threshold variability is propagated by Weighted Monte Carlo, so that you can read the tails of a path's delay as well as its nominal value. ngspice is the reference for every number in the library. OpenSTA and Yosys read what vorcc writes.
+
+The cells characterised so far are sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, pin capacitance, leakage and internal power, pg_pin groups and function strings. CCS vectors, receiver capacitance, the other four cells, the stage solver, the path studies and the variability flow are not built yet. Each of them stands as a row in the pending list.
+
+## Requirements
+
+These tools must be installed on the machine before you build. vorcc does not install them.
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45 | every simulation |
+| Magic | 8.3 | RC extraction of the kit layouts |
+| OpenSTA (`sta`) | | reading the written Liberty |
+| Yosys | | reading the written Liberty and mapping a design with it |
+| netgen | | the LVS match of each extraction against the kit schematic |
+| sky130A PDK | | device models, layouts and the shipped tt Liberty, found in `$PDK_ROOT` |
+| `signoff` | | the project's sign-off command |
+
+The build needs a C++17 compiler, CMake and these libraries. All of them come from Debian, and `make` installs any that are missing when you run it as root.
+
+| library | Debian package | used for |
+|---|---|---|
+| Eigen | libeigen3-dev | sparse matrices |
+| Boost | libboost-dev, libboost-program-options-dev, libboost-json-dev, libboost-random-dev | command line, result files, seeded random numbers |
+| GoogleTest | libgtest-dev | unit tests |
+| toml++ | libtomlplusplus-dev | the cell descriptions in cells/ |
+| OpenSSL libcrypto | libssl-dev | SHA-256 keys of the result cache |
+
+## Building and testing
+
+You need exactly two commands, run from the repository root.
+
+```
+make
+```
+
+`make` installs missing Debian packages (as root), builds vorcc, extracts the cells with Magic, reads the header of the shipped tt Liberty and characterises every cell built so far. It writes build/lib/tt/vorcc_tt_025C_1v80.lib. The per-cell files go to build/cells/tt/ and their result files to build/results/tt/. Parallel ngspice runs default to the core count, and `make JOBS=4` sets them.
+
+```
+make test
+```
+
+`make test` runs everything that CI runs. It builds vorcc, runs the unit tests with ctest, extracts the cells, rebuilds the fixed CI sample (sky130_fd_sc_hd__clkbuf_8) into build/rebuilt/, merges the library from the committed cell files in lib/cells/tt/, runs `signoff run signoff/vorcc.toml` and prints the pending list. CI runs `.ci/run`, which installs the Debian packages, calls `make test`, prints the wall time of each step and fails when a row of the pending list excuses an accuracy check.
+
+## Sign-off
+
+signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. Its report is build/signoff/vorcc/report.json.
+
+The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list, so `make test` passes but the library is not signed off. SIGNOFF FAIL fails `make test`.
+
+## Pending list
+
+signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. A row under which nothing fails must be removed.
+
+An accuracy gate never stands in the list. `.ci/run` fails when a row names the reference check, the arcs check or one of the accuracy rows (unseen_points, playback, stage_error, path_error, path_sigma, global_sharing).
+
+## Repository layout
+
+| folder | contents |
+|---|---|
+| cells/ | one description per cell: pins, directions and function |
+| decks/ | SPICE deck templates, starting with the model header |
+| extract/ | the Magic extraction script and its settings |
+| src/ | the vorcc sources (liberty, spice, characterise, common) |
+| tests/unit/ | GoogleTest unit tests |
+| tests/cases/ | test inputs that the project writes itself |
+| lib/cells/tt/ | the committed per-cell Liberty, copied from a whole run |
+| signoff/ | vorcc.toml, the locked vorcc.limits.toml and the pending list |
+| doc/ | the user guide, the design review table and results |
+
+Everything that vorcc writes goes to build/, which is not committed.
+
+## Results
+
+Measured results go to doc/results/ as short Markdown files. Each is headed by the run that made it (commit, date, command and core count), and no figure is given without that run. Plots and waveforms stay in build/. The findings of the design review, with the test or run that covers each, are in doc/design_review.rst.
