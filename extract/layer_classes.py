@@ -5,27 +5,24 @@ import argparse
 import re
 import sys
 
-# Class names, their report labels and the tech lines they own
+# Class names and the tech lines they own
 # Each entry names the type list exactly as it stands in the tech file's extract section.
 CLASSES = [
-    ("ndiff", "n-diffusion", "resist", ["(*ndiff,nsd)", "(*mvndiff,mvnsd)", "ndiffres", "mvndiffres"]),
-    ("pdiff", "p-diffusion", "resist", ["(*pdiff,*psd)", "(*mvpdiff,*mvpsd)", "pdiffres", "mvpdiffres"]),
-    ("poly", "poly", "resist", ["(allpolynonres)", "rmp", "mrp1", "xhrpoly", "uhrpoly"]),
-    ("li", "local interconnect", "resist", ["(allli)"]),
-    ("metal", "metal", "resist", ["(allm1)", "(allm2)", "(allm3)", "(allm4)", "(allm5)", "mrdl"]),
-    ("well", "wells", "resist", ["(pwell,isosub)", "(dnwell)", "(nwell)", "(rpw)"]),
-    ("ndiff-contact", "licon to n-diffusion", "contact",
-     ["ndc,nsc", "ndic,ndilvtc,nndic", "mvndc,mvnsc,mvndic"]),
-    ("pdiff-contact", "licon to p-diffusion", "contact",
-     ["pdc,psc", "pdic,pdilvtc,pdihvtc", "mvpdc,mvpsc,mvpdic"]),
-    ("poly-contact", "licon to poly", "contact", ["pc,xpc"]),
-    ("mcon", "mcon", "contact", ["mcon"]),
-    ("via", "vias", "contact", ["m2c", "m3c", "via3", "via4", "mimcc", "mim2cc", "mrdlc"]),
+    ("ndiff", "resist", ["(*ndiff,nsd)", "(*mvndiff,mvnsd)", "ndiffres", "mvndiffres"]),
+    ("pdiff", "resist", ["(*pdiff,*psd)", "(*mvpdiff,*mvpsd)", "pdiffres", "mvpdiffres"]),
+    ("poly", "resist", ["(allpolynonres)", "rmp", "mrp1", "xhrpoly", "uhrpoly"]),
+    ("li", "resist", ["(allli)"]),
+    ("metal", "resist", ["(allm1)", "(allm2)", "(allm3)", "(allm4)", "(allm5)", "mrdl"]),
+    ("well", "resist", ["(pwell,isosub)", "(dnwell)", "(nwell)", "(rpw)"]),
+    ("ndiff-contact", "contact", ["ndc,nsc", "ndic,ndilvtc,nndic", "mvndc,mvnsc,mvndic"]),
+    ("pdiff-contact", "contact", ["pdc,psc", "pdic,pdilvtc,pdihvtc", "mvpdc,mvpsc,mvpdic"]),
+    ("poly-contact", "contact", ["pc,xpc"]),
+    ("mcon", "contact", ["mcon"]),
+    ("via", "contact", ["m2c", "m3c", "via3", "via4", "mimcc", "mim2cc", "mrdlc"]),
 ]
 
 CLASS_NAMES = [entry[0] for entry in CLASSES]
-LABELS = {entry[0]: entry[1] for entry in CLASSES}
-CONTACT_CLASSES = [entry[0] for entry in CLASSES if entry[2] == "contact"]
+CONTACT_CLASSES = [entry[0] for entry in CLASSES if entry[1] == "contact"]
 
 RESIST_LINE = re.compile(r"^(\s*resist\s+)(\S+)/(\S+)(\s+)([0-9.eE+-]+)(.*)$")
 CONTACT_LINE = re.compile(r"^(\s*contact\s+)(\S+)(\s+)([0-9.eE+-]+)(.*)$")
@@ -37,7 +34,7 @@ class TechError(Exception):
 
 def owner_table():
     table = {}
-    for name, _label, kind, types in CLASSES:
+    for name, kind, types in CLASSES:
         for type_list in types:
             table[(kind, type_list)] = name
     return table

@@ -2,6 +2,7 @@
 # Extracted resistance split by layer class
 
 import argparse
+import itertools
 import json
 import os
 import re
@@ -46,7 +47,6 @@ def parse_resext(path):
     nodes = {}
     resistors = []
     devices = []
-    killed = []
     scale_seen = False
     for number, line in enumerate(text.split("\n")[:-1], start=1):
         where = f"{path}:{number}"
@@ -60,10 +60,8 @@ def parse_resext(path):
             scale_seen = True
         elif keyword == "killnode":
             expect_count(fields, 2, where)
-            killed.append(fields[1])
         elif keyword == "rnode":
             expect_count(fields, 7, where)
-            numbers(fields[2:], where)
             values = numbers(fields[2:], where)
             nodes.setdefault(fields[1], []).append((values[1], values[2], values[3]))
         elif keyword == "resist":
@@ -85,7 +83,7 @@ def parse_resext(path):
         raise SplitError(f"{path} has no scale line")
     if not resistors:
         raise SplitError(f"{path} holds no resistor")
-    return {"nodes": nodes, "resistors": resistors, "devices": devices, "killed": killed}
+    return {"nodes": nodes, "resistors": resistors, "devices": devices}
 
 
 def split_fields(line, where):
@@ -224,8 +222,6 @@ def resistors_by_node(resistors):
 
 
 def best_arrangement(labels, base_groups, other_groups, fixed, base_by_node, other_by_node, where):
-    import itertools
-
     choices = [list(itertools.permutations(other_groups[label])) for label in labels]
     count = 1
     for options in choices:
@@ -264,9 +260,8 @@ def local_resistors(nodes, by_node):
     result = []
     for name in nodes:
         for resistor in by_node.get(name, []):
-            key = (resistor, id(resistor))
-            if key not in seen:
-                seen.add(key)
+            if id(resistor) not in seen:
+                seen.add(id(resistor))
                 result.append(resistor)
     return result
 
@@ -494,22 +489,35 @@ def split_cell(manifest_path):
     }
 
 
+def largest_resistors(resistors, count, exclude=()):
+    """Return the largest resistors, leaving out those mostly of the excluded classes."""
+    chosen = [r for r in resistors
+              if sum(r["shares"][name] for name in exclude) < 0.5 * r["value"]]
+    return sorted(chosen, key=lambda r: (-r["value"], r["name"]))[:count]
+
+
+def resistor_line(resistor):
+    parts = ", ".join(f"{name} {value:.1f}" for name, value in
+                      sorted(resistor["shares"].items(), key=lambda item: -abs(item[1]))
+                      if abs(value) >= 0.05)
+    return (f"    {resistor['name']:<5} {resistor['a']:<16} {resistor['b']:<16} "
+            f"{resistor['value']:9.2f}  {parts}")
+
+
 def report(split, largest):
-    lines = [f"cell {split['cell']}: {len(split['resistors'])} resistors, "
-             f"{split['total']:.1f} ohm in all"]
+    total = split["total"]
+    lines = [f"cell {split['cell']}: {len(split['resistors'])} resistors, {total:.1f} ohm in all, "
+             f"{len(split['shorted_by_ext2spice'])} more shorted by ext2spice"]
     lines.append(f"  {'class':<15} {'ohm':>10} {'share':>7}")
     for name in layer_classes.CLASS_NAMES:
         value = split["totals"][name]
-        lines.append(f"  {name:<15} {value:10.1f} {100 * value / split['total']:6.1f}%")
+        lines.append(f"  {name:<15} {value:10.1f} {100 * value / total:6.1f}%")
     contacts = sum(split["totals"][name] for name in layer_classes.CONTACT_CLASSES)
-    lines.append(f"  {'contacts':<15} {contacts:10.1f} {100 * contacts / split['total']:6.1f}%")
-    lines.append(f"  largest resistors:")
-    ordered = sorted(split["resistors"], key=lambda r: -r["value"])[:largest]
-    for resistor in ordered:
-        parts = ", ".join(f"{name} {value:.1f}" for name, value in
-                          sorted(resistor["shares"].items(), key=lambda item: -item[1]) if value >= 0.05)
-        lines.append(f"    {resistor['name']:<5} {resistor['a']:<16} {resistor['b']:<16} "
-                     f"{resistor['value']:9.2f}  {parts}")
+    lines.append(f"  {'contacts':<15} {contacts:10.1f} {100 * contacts / total:6.1f}%")
+    lines.append("  largest resistors:")
+    lines += [resistor_line(r) for r in largest_resistors(split["resistors"], largest)]
+    lines.append("  largest resistors outside the wells:")
+    lines += [resistor_line(r) for r in largest_resistors(split["resistors"], largest, ("well",))]
     return "\n".join(lines)
 
 

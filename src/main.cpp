@@ -14,6 +14,7 @@
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
+#include "report/report.h"
 #include "spice/hash.h"
 
 namespace po = boost::program_options;
@@ -208,11 +209,46 @@ int publish(const std::vector<std::string>& args) {
   return 0;
 }
 
+int reportCommand(const std::vector<std::string>& args) {
+  std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out;
+  std::vector<std::string> cells;
+  po::options_description options("vorcc report");
+  options.add_options()("kind", po::value(&kind)->required(), "first-cells")(
+      "run", po::value(&runFile)->required(), "run.json of the whole run")(
+      "results", po::value(&results)->required(), "folder of the cell result files")(
+      "signoff", po::value(&signoffFolder)->required(), "signoff output folder")(
+      "signoff-run", po::value(&signoffRun)->required(), "words naming the signoff run")(
+      "ci-log", po::value(&ciLog)->default_value(""), ".ci/run output")(
+      "ci-run", po::value(&ciRun)->default_value(""), "words naming the CI run")(
+      "out", po::value(&out)->required(), "Markdown file")("cells", po::value(&cells)->required(), "cells");
+  po::positional_options_description positional;
+  positional.add("kind", 1).add("cells", -1);
+  po::variables_map values;
+  po::store(po::command_line_parser(args).options(options).positional(positional).run(), values);
+  po::notify(values);
+  if (kind != "first-cells") throw Error("unknown report " + kind);
+  report::FirstCellsInput input;
+  input.run = boost::json::parse(spice::readText(runFile)).as_object();
+  for (const auto& cell : cells)
+    input.cells.push_back(boost::json::parse(spice::readText(fs::path(results) / (cell + ".json"))).as_object());
+  input.signoff = boost::json::parse(spice::readText(fs::path(signoffFolder) / "report.json"));
+  input.reference = report::readReference(spice::readText(fs::path(signoffFolder) / "models/reference.tt.csv"));
+  input.signoffRun = signoffRun;
+  if (!ciLog.empty()) {
+    if (ciRun.empty()) throw Error("--ci-log needs --ci-run");
+    input.ciSteps = report::readStepTimes(spice::readText(ciLog));
+    input.ciRun = ciRun;
+  }
+  spice::writeText(out, report::firstCellsReport(input));
+  std::cerr << "report: wrote " << out << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::cerr << "usage: vorcc header|libheader|characterise|publish [options]\n";
+    std::cerr << "usage: vorcc header|libheader|characterise|publish|report [options]\n";
     return 2;
   }
   std::string command = argv[1];
@@ -224,6 +260,7 @@ int main(int argc, char** argv) {
     if (command == "libheader") return libheader(args);
     if (command == "characterise") return characteriseCommand(args, commandLine);
     if (command == "publish") return publish(args);
+    if (command == "report") return reportCommand(args);
     std::cerr << "vorcc: unknown command " << command << "\n";
     return 2;
   } catch (const std::exception& error) {

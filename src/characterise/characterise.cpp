@@ -255,6 +255,19 @@ static std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, cons
   return out;
 }
 
+// Fails the cells that a runner error names, or every open cell when it names none
+static void failCells(std::vector<CellRun>& runs, const std::string& message) {
+  bool named = false;
+  for (auto& run : runs)
+    if (run.failure.empty() && message.find(run.spec.name + "/") != std::string::npos) {
+      run.failure = message;
+      named = true;
+    }
+  if (!named)
+    for (auto& run : runs)
+      if (run.failure.empty()) run.failure = message;
+}
+
 static Table makeTable(const Grid& grid) {
   Table table;
   table.index1 = grid.slews;
@@ -364,10 +377,15 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
     for (auto& batch : statics) all.push_back(&batch);
     for (auto& batch : capacitance) all.push_back(&batch);
     std::cerr << "characterise: truth table, leakage and pin capacitance\n";
-    runner.run(all);
+    try {
+      runner.run(all);
+    } catch (const std::exception& error) {
+      failCells(runs, error.what());
+    }
   }
   for (size_t c = 0; c < runs.size(); ++c) {
     auto& run = runs[c];
+    if (!run.failure.empty()) continue;
     run.points += statics[c].points.size() + capacitance[c].points.size();
     std::vector<std::map<std::string, double>> volts;
     for (const auto& result : statics[c].results) {
@@ -378,7 +396,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
     try {
       checkTruthTable(run.spec, vectors[c], volts, vdd);
     } catch (const std::exception& error) {
-      run.failure = error.what();
+      run.failure = std::string("truth table: ") + error.what();
     }
   }
 
@@ -428,13 +446,8 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
     try {
       runner.run(pending);
     } catch (const std::exception& error) {
-      // Fail only the cells whose points failed
-      std::string message = error.what();
-      for (auto& run : runs)
-        if (run.failure.empty() && message.find(run.spec.name + "/") != std::string::npos) run.failure = message;
-      for (auto& run : runs)
-        if (run.failure.empty()) run.failure = message;
-      break;
+      // Points of the other cells have their results; go on with those
+      failCells(runs, error.what());
     }
 
     for (size_t c = 0; c < runs.size(); ++c) {
@@ -523,7 +536,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
     for (size_t a = 0; a < run.arcs.size() && run.failure.empty(); ++a)
       if (!run.done[a]) result.failure = run.spec.name + ": arc " + run.arcs[a].pin + " unfinished";
     result.arcs = run.results;
-    if (result.failure.empty()) {
+    {
       std::map<std::string, std::vector<double>> rise, fall;
       for (size_t p = 0; p < capacitance[c].points.size(); ++p) {
         const auto& point = capacitance[c].points[p];
@@ -533,8 +546,8 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
       }
       for (const auto& pin : run.spec.inputs) {
         if (rise[pin].empty() || fall[pin].empty()) {
-          result.failure = run.spec.name + ": no capacitance run for " + pin;
-          break;
+          if (result.failure.empty()) result.failure = run.spec.name + ": no capacitance run for " + pin;
+          continue;
         }
         auto mean = [](const std::vector<double>& v) {
           double sum = 0;

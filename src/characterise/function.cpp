@@ -51,38 +51,38 @@ class Parser {
     return node;
   }
   NodePtr parseOr() {
-    NodePtr node = parseXor();
+    NodePtr node = parseAnd();
     while (true) {
       skipSpace();
       if (position_ < text_.size() && (text_[position_] == '|' || text_[position_] == '+')) {
         ++position_;
-        node = make('|', node, parseXor());
+        node = make('|', node, parseAnd());
       } else {
         return node;
       }
     }
   }
   NodePtr parseXor() {
-    NodePtr node = parseAnd();
+    NodePtr node = parseNot();
     while (true) {
       skipSpace();
       if (position_ < text_.size() && text_[position_] == '^') {
         ++position_;
-        node = make('^', node, parseAnd());
+        node = make('^', node, parseNot());
       } else {
         return node;
       }
     }
   }
   NodePtr parseAnd() {
-    NodePtr node = parseNot();
+    NodePtr node = parseXor();
     while (true) {
       skipSpace();
       if (position_ < text_.size() && (text_[position_] == '&' || text_[position_] == '*')) {
         ++position_;
-        node = make('&', node, parseNot());
+        node = make('&', node, parseXor());
       } else if (startsOperand()) {
-        node = make('&', node, parseNot());
+        node = make('&', node, parseXor());
       } else {
         return node;
       }
@@ -153,8 +153,15 @@ bool evaluateNode(const Function::Node& node, const std::map<std::string, bool>&
       return found->second;
     }
     case '!': return !evaluateNode(*node.left, inputs);
-    case '&': return evaluateNode(*node.left, inputs) && evaluateNode(*node.right, inputs);
-    case '|': return evaluateNode(*node.left, inputs) || evaluateNode(*node.right, inputs);
+    // Evaluate both sides, so that a missing input is caught whatever the other side gives
+    case '&': {
+      bool left = evaluateNode(*node.left, inputs), right = evaluateNode(*node.right, inputs);
+      return left && right;
+    }
+    case '|': {
+      bool left = evaluateNode(*node.left, inputs), right = evaluateNode(*node.right, inputs);
+      return left || right;
+    }
     case '^': return evaluateNode(*node.left, inputs) != evaluateNode(*node.right, inputs);
   }
   throw Error("function: bad node");

@@ -7,7 +7,8 @@
 
 namespace vorcc::characterise {
 
-// Parses Liberty's operators: ! and ' (not), & * and a space (and), | + (or), ^ (xor), 0 and 1.
+// Parses Liberty's operators: ! and ' (not), ^ (xor), & * and a space (and), | + (or), 0 and 1,
+// binding in that order.
 class Function {
  public:
   explicit Function(const std::string& text);

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <mutex>
+#include <sstream>
 #include <thread>
 
 #include "common/error.h"
@@ -63,7 +64,7 @@ std::string Runner::pointKey(const Batch& batch, const Point& point) const {
 }
 
 std::string Runner::standaloneDeck(const Batch& batch, const Point& point) const {
-  return "* vorcc point " + point.id + "\n" + header_ + "\n" +
+  return "* vorcc point deck\n" + header_ + "\n" +
          circuitFor(batch, point, false) + "\n.control\nset wr_singlescale\n"
          "set wr_vecnames\nsave" + vectorList(point) + "\n" + analysisLine(point) + "\nwrdata point.dat" +
          vectorList(point) + "\nquit\n.endc\n.end\n";
@@ -71,7 +72,8 @@ std::string Runner::standaloneDeck(const Batch& batch, const Point& point) const
 
 std::string Runner::loopDeck(const std::vector<Task>& chunk) const {
   const Batch& batch = *chunk.front().batch;
-  std::string deck = "* vorcc loop deck " + batch.name + ", " + std::to_string(chunk.size()) + " points\n";
+  // The title is echoed into the log, so it holds nothing that the log check could mistake for an error
+  std::string deck = "* vorcc loop deck\n";
   deck += header_ + "\n";
   deck += circuitFor(batch, chunk.front().simulated, false) + "\n";
   deck += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n";
@@ -92,9 +94,13 @@ void Runner::runChunk(std::vector<Task>& chunk, const std::filesystem::path& fol
   std::filesystem::remove_all(folder);
   std::filesystem::create_directories(folder);
   writeText(folder / "deck.sp", loopDeck(chunk));
-  std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
+  // Let ngspice write its own log, because stderr and buffered stdout
+  // interleave out of order and would put an error into the wrong point
+  std::string command =
+      "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b -o ngspice.log deck.sp > console.txt 2>&1";
   int status = std::system(command.c_str());
   std::string log = std::filesystem::exists(folder / "ngspice.log") ? readText(folder / "ngspice.log") : "";
+  std::string console = std::filesystem::exists(folder / "console.txt") ? readText(folder / "console.txt") : "";
 
   auto fail = [&](const Task& task, const std::string& why) {
     auto deck = folder / ("point_" + task.simulated.id + ".sp");
@@ -105,6 +111,15 @@ void Runner::runChunk(std::vector<Task>& chunk, const std::filesystem::path& fol
   std::vector<std::string> segments;
   try {
     if (status != 0) throw Error("ngspice exited with status " + std::to_string(status));
+    // ngspice announces the log file on the console in words that the log check would catch
+    std::string consoleRest;
+    {
+      std::istringstream lines(console);
+      for (std::string line; std::getline(lines, line);)
+        if (line.rfind("Comments and warnings go to log-file:", 0) != 0) consoleRest += line + "\n";
+    }
+    std::string problem = findLogError(consoleRest);
+    if (!problem.empty()) throw Error("ngspice console: " + problem);
     segments = splitPointLogs(log, chunk.size());
   } catch (const std::exception& error) {
     for (auto& task : chunk) fail(task, error.what());

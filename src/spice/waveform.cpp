@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <regex>
 #include <sstream>
@@ -26,7 +27,7 @@ static bool parseDouble(const std::string& field, double& value) {
   const char* begin = field.c_str();
   char* end = nullptr;
   value = std::strtod(begin, &end);
-  return end != begin && *end == '\0';
+  return end != begin && *end == '\0' && std::isfinite(value);
 }
 
 Waveform parseWaveform(const std::string& text, const std::string& source) {

@@ -24,8 +24,9 @@ Waveform readWaveform(const std::filesystem::path& file);
 // an aborted analysis, or an empty string when there is none.
 std::string findLogError(const std::string& log);
 
-// Splits a loop deck's log at the point markers. Fails on a point whose end
-// marker is missing or whose segment holds an error.
+// Splits a loop deck's log at the point markers. Fails on a point whose
+// markers are missing and on an error before the first point; each segment
+// is checked on its own by the caller.
 std::vector<std::string> splitPointLogs(const std::string& log, size_t points);
 
 std::string beginMarker(size_t index);

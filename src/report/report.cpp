@@ -1,0 +1,177 @@
+// Short Markdown reports
+#include "report/report.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <regex>
+#include <sstream>
+
+#include "common/error.h"
+
+namespace vorcc::report {
+
+static std::vector<std::string> splitCsv(const std::string& line) {
+  std::vector<std::string> fields;
+  std::string field;
+  std::istringstream in(line);
+  while (std::getline(in, field, ',')) fields.push_back(field);
+  if (!line.empty() && line.back() == ',') fields.push_back("");
+  return fields;
+}
+
+static double number(const std::string& text, const std::string& where) {
+  const char* begin = text.c_str();
+  char* end = nullptr;
+  double value = std::strtod(begin, &end);
+  if (end == begin || *end != '\0' || !std::isfinite(value)) throw Error(where + ": unparsed number '" + text + "'");
+  return value;
+}
+
+std::vector<ReferenceRow> readReference(const std::string& csvText) {
+  std::istringstream lines(csvText);
+  std::string line;
+  if (!std::getline(lines, line)) throw Error("reference: empty file");
+  auto header = splitCsv(line);
+  auto column = [&](const std::string& name) {
+    auto found = std::find(header.begin(), header.end(), name);
+    if (found == header.end()) throw Error("reference: no column " + name);
+    return size_t(found - header.begin());
+  };
+  size_t cell = column("cell"), arc = column("arc"), table = column("table"), own = column("own_ps"),
+         kit = column("kit_ps");
+  std::vector<ReferenceRow> rows;
+  for (size_t number_ = 2; std::getline(lines, line); ++number_) {
+    if (line.empty()) continue;
+    auto fields = splitCsv(line);
+    std::string where = "reference line " + std::to_string(number_);
+    if (fields.size() != header.size()) throw Error(where + ": expected " + std::to_string(header.size()) + " fields");
+    rows.push_back({fields[cell], fields[arc], fields[table], number(fields[own], where), number(fields[kit], where)});
+    if (rows.back().kit <= 0) throw Error(where + ": kit value is not positive");
+  }
+  if (rows.empty()) throw Error("reference: no rows");
+  return rows;
+}
+
+double median(std::vector<double> values) {
+  if (values.empty()) throw Error("median of no values");
+  std::sort(values.begin(), values.end());
+  size_t n = values.size();
+  return n % 2 ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
+}
+
+std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& rows) {
+  std::map<std::string, std::vector<double>> errors;
+  for (const auto& row : rows) errors[row.cell].push_back(std::fabs(row.own - row.kit) / row.kit * 100);
+  std::map<std::string, double> out;
+  for (auto& [cell, values] : errors) out[cell] = median(values);
+  return out;
+}
+
+double ArcError::errorPs() const { return std::fabs(tablePs - ngspicePs); }
+double ArcError::errorPct() const { return errorPs() / std::fabs(ngspicePs) * 100; }
+
+std::vector<ArcError> readArcErrors(const boost::json::value& report) {
+  const auto& checks = report.at("checks").as_object();
+  if (!checks.contains("arcs")) throw Error("signoff report has no arcs check");
+  std::vector<ArcError> out;
+  for (const auto& item : checks.at("arcs").at("items").as_array()) {
+    const auto& object = item.as_object();
+    if (!object.contains("table_ps")) continue;
+    const auto& ngspice = object.at("ngspice_ps").as_array();
+    if (ngspice.empty()) throw Error("arcs item without an ngspice value");
+    double worst = ngspice[0].to_number<double>();
+    for (const auto& value : ngspice)
+      if (std::fabs(value.to_number<double>() - object.at("table_ps").to_number<double>()) >
+          std::fabs(worst - object.at("table_ps").to_number<double>()))
+        worst = value.to_number<double>();
+    out.push_back({std::string(object.at("name").as_string()), object.at("table_ps").to_number<double>(), worst});
+  }
+  if (out.empty()) throw Error("signoff arcs check has no delay or slew items");
+  return out;
+}
+
+std::vector<StepTime> readStepTimes(const std::string& log) {
+  static const std::regex line("^=== (.+): (passed|FAILED[^)]*\\)?) in ([0-9.]+) s$");
+  std::vector<StepTime> out;
+  std::istringstream lines(log);
+  std::string text;
+  while (std::getline(lines, text)) {
+    std::smatch match;
+    if (std::regex_match(text, match, line)) out.push_back({match[1], std::stod(match[3])});
+  }
+  if (out.empty()) throw Error("no step times in the CI log");
+  return out;
+}
+
+static std::string fixed(double value, int digits) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+  return buffer;
+}
+
+std::string firstCellsReport(const FirstCellsInput& input) {
+  std::ostringstream out;
+  const auto& run = input.run;
+  out << "# First cells: clkbuf_8 and a221oi_1\n\n";
+  out << "This report is written by `vorcc report first-cells`. The characterisation run is commit "
+      << run.at("commit").as_string() << ", " << run.at("date").as_string() << ", `" << run.at("command").as_string()
+      << "` with " << run.at("jobs").as_int64() << " parallel ngspice runs. The sign-off figures come from "
+      << input.signoffRun << ".\n\n";
+
+  out << "## Kit median error\n\n";
+  out << "Each cell is judged on its default tables, whose entries are the slowest side state. The error is "
+         "|vorcc − kit| / kit over every delay and slew entry that signoff's reference check compares.\n\n";
+  out << "| cell | entries | median error against the kit | bound |\n|---|---|---|---|\n";
+  auto medians = kitMedianByCell(input.reference);
+  std::map<std::string, size_t> counts;
+  for (const auto& row : input.reference) counts[row.cell]++;
+  for (const auto& [cell, value] : medians)
+    out << "| " << cell << " | " << counts[cell] << " | " << fixed(value, 2) << "% | 10% |\n";
+  const auto& figures = input.signoff.at("figures").as_object();
+  if (figures.contains("kit_median_error_tt_extracted_pct"))
+    out << "\nsignoff's library-wide figure kit_median_error_tt_extracted_pct is "
+        << fixed(figures.at("kit_median_error_tt_extracted_pct").to_number<double>(), 2) << "%.\n";
+
+  out << "\n## Tables against ngspice\n\n";
+  out << "signoff's arcs check simulates each delay and slew table again at one grid point and one point "
+         "between grid points. The bound is 5% or 2 ps, whichever is larger.\n\n";
+  out << "| item | table (ps) | ngspice (ps) | error (ps) | error (%) |\n|---|---|---|---|---|\n";
+  auto errors = readArcErrors(input.signoff);
+  for (const auto& error : errors)
+    out << "| " << error.item << " | " << fixed(error.tablePs, 2) << " | " << fixed(error.ngspicePs, 2) << " | "
+        << fixed(error.errorPs(), 2) << " | " << fixed(error.errorPct(), 2) << " |\n";
+  auto worstOn = std::max_element(errors.begin(), errors.end(), [](const ArcError& a, const ArcError& b) {
+    return a.errorPct() < b.errorPct();
+  });
+  out << "\nThe largest error is " << fixed(worstOn->errorPct(), 2) << "% (" << fixed(worstOn->errorPs(), 2)
+      << " ps) on " << worstOn->item << ".\n";
+
+  out << "\n## Grids and simulation counts\n\n";
+  out << "| cell | arc | side states | index_1 points | index_2 points | points added | refinement passes | "
+         "worst midpoint error (share of 2.5% or 1 ps) |\n|---|---|---|---|---|---|---|---|\n";
+  for (const auto& cell : input.cells) {
+    for (const auto& arcValue : cell.at("arcs").as_array()) {
+      const auto& arc = arcValue.as_object();
+      out << "| " << cell.at("cell").as_string() << " | " << arc.at("pin").as_string() << " to "
+          << arc.at("output").as_string() << " | " << arc.at("side_states").as_int64() << " | "
+          << arc.at("index_1").as_array().size() << " | " << arc.at("index_2").as_array().size() << " | "
+          << arc.at("added_slews").as_array().size() + arc.at("added_loads").as_array().size() << " | "
+          << arc.at("passes").as_int64() << " | " << fixed(arc.at("worst_midpoint_error_of_bound").to_number<double>(), 2)
+          << " |\n";
+    }
+  }
+  out << "\nThe run asked for " << run.at("points").as_int64() << " points, of which " << run.at("cached").as_int64()
+      << " came from the cache. ngspice simulated " << run.at("simulated").as_int64() << " points in "
+      << run.at("ngspice_runs").as_int64() << " runs (" << run.at("window_retries").as_int64()
+      << " of them again with a longer window). The whole run took " << fixed(run.at("wall_seconds").to_number<double>() / 60, 1)
+      << " minutes of wall time.\n";
+
+  if (!input.ciSteps.empty()) {
+    out << "\n## CI step times\n\nFrom " << input.ciRun << ".\n\n| step | wall time (s) |\n|---|---|\n";
+    for (const auto& step : input.ciSteps) out << "| " << step.step << " | " << fixed(step.seconds, 1) << " |\n";
+  }
+  return out.str();
+}
+
+}

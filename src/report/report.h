@@ -1,0 +1,55 @@
+// Short Markdown reports
+#pragma once
+#include <boost/json.hpp>
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace vorcc::report {
+
+struct ReferenceRow {
+  std::string cell, arc, table;
+  double own = 0, kit = 0;  // ps
+};
+
+// Reads signoff's models/reference.CORNER.csv; a missing column or an
+// unparsed number fails
+std::vector<ReferenceRow> readReference(const std::string& csvText);
+
+// Median of |own - kit| / kit in percent, per cell
+std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& rows);
+double median(std::vector<double> values);
+
+struct ArcError {
+  std::string item;
+  double tablePs = 0, ngspicePs = 0;
+  double errorPct() const;
+  double errorPs() const;
+};
+
+// Delay and slew items of signoff's arcs check, on and between grid points
+std::vector<ArcError> readArcErrors(const boost::json::value& report);
+
+struct StepTime {
+  std::string step;
+  double seconds = 0;
+};
+
+// Step times from the lines that .ci/run prints ("=== NAME: passed in S s")
+std::vector<StepTime> readStepTimes(const std::string& log);
+
+struct FirstCellsInput {
+  boost::json::object run;                     // run.json of the whole run
+  std::vector<boost::json::object> cells;      // result files
+  boost::json::value signoff;                  // report.json
+  std::vector<ReferenceRow> reference;
+  std::vector<StepTime> ciSteps;
+  std::string ciRun;                           // which run gave the step times
+  std::string signoffRun;                      // which run gave report.json
+};
+
+std::string firstCellsReport(const FirstCellsInput& input);
+
+}

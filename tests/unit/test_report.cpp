@@ -1,0 +1,58 @@
+// Report figure tests
+#include <gtest/gtest.h>
+
+#include <iostream>
+
+#include "common/error.h"
+#include "report/report.h"
+
+using namespace vorcc;
+using namespace vorcc::report;
+
+TEST(Report, KitMedianPerCell) {
+  std::string csv =
+      "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+      "a,A-X,combinational,cell_rise,0 0,110,100\n"
+      "a,A-X,combinational,cell_fall,0 1,95,100\n"
+      "a,A-X,combinational,cell_fall,0 2,100,100\n"
+      "b,A-Y,combinational,cell_rise,0 0,130,100\n";
+  std::cout << "report: median of |own - kit| / kit per cell\n";
+  auto medians = kitMedianByCell(readReference(csv));
+  EXPECT_NEAR(medians.at("a"), 5.0, 1e-9);
+  EXPECT_NEAR(medians.at("b"), 30.0, 1e-9);
+  EXPECT_NEAR(median({4, 1, 3, 2}), 2.5, 1e-12);
+  EXPECT_NEAR(median({3, 1, 2}), 2, 1e-12);
+}
+
+TEST(Report, GarbledReferenceFails) {
+  std::cout << "report: a missing column, a short row and an unparsed number fail\n";
+  EXPECT_THROW(readReference(""), Error);
+  EXPECT_THROW(readReference("cell,arc,table,own_ps\na,b,c,1\n"), Error);
+  EXPECT_THROW(readReference("cell,arc,table,own_ps,kit_ps\na,b,c,1\n"), Error);
+  EXPECT_THROW(readReference("cell,arc,table,own_ps,kit_ps\na,b,c,1x,2\n"), Error);
+  EXPECT_THROW(readReference("cell,arc,table,own_ps,kit_ps\na,b,c,1,0\n"), Error);
+  EXPECT_THROW(readReference("cell,arc,table,own_ps,kit_ps\n"), Error);
+}
+
+TEST(Report, ArcErrorTakesTheWorstNgspiceValueInBothOrders) {
+  auto make = [](const char* values) {
+    return boost::json::parse(std::string(R"({"checks":{"arcs":{"items":[{"name":"c/tt/delay/A-X/rise","table_ps":100,"ngspice_ps":)") +
+                              values + "}]}}}");
+  };
+  std::cout << "report: worst of two ngspice values, either order\n";
+  EXPECT_NEAR(readArcErrors(make("[101, 104]"))[0].errorPs(), 4, 1e-12);
+  EXPECT_NEAR(readArcErrors(make("[104, 101]"))[0].errorPs(), 4, 1e-12);
+  EXPECT_NEAR(readArcErrors(make("[104, 101]"))[0].errorPct(), 400.0 / 104, 1e-9);
+  EXPECT_THROW(readArcErrors(make("[]")), Error);
+  EXPECT_THROW(readArcErrors(boost::json::parse(R"({"checks":{}})")), Error);
+}
+
+TEST(Report, StepTimesFromTheCiLog) {
+  std::string log = "=== build: passed in 12.5 s\nnoise\n=== make test: FAILED (exit 2) in 3.0 s\n";
+  std::cout << "report: step times\n";
+  auto steps = readStepTimes(log);
+  ASSERT_EQ(steps.size(), 2u);
+  EXPECT_EQ(steps[0].step, "build");
+  EXPECT_NEAR(steps[1].seconds, 3.0, 1e-12);
+  EXPECT_THROW(readStepTimes("nothing here\n"), Error);
+}
