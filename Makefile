@@ -7,8 +7,11 @@ JOBS          ?= $(shell nproc)
 BUILD         := build
 VORCC         := $(BUILD)/cmake/vorcc
 
-# Cells that vorcc characterises so far, and the fixed sample that CI rebuilds
+# Cells that vorcc characterises so far, those of them whose models pass and
+# are written to the library, and the fixed sample that CI rebuilds. A cell
+# that is characterised but left out stands in signoff/pending with its error.
 CELLS         := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1
+LIBRARY_CELLS := sky130_fd_sc_hd__clkbuf_8
 SAMPLE_CELLS  := sky130_fd_sc_hd__clkbuf_8
 
 # Cells that the specification names for the library
@@ -55,19 +58,24 @@ characterise: build extract header
 	$(VORCC) characterise --corner $(CORNER) --header $(BUILD)/header/$(CORNER).json \
 	  --jobs $(JOBS) --out $(BUILD)/cells/$(CORNER) --results $(BUILD)/results/$(CORNER) $(CELLS)
 
-# Merged library from the cells just characterised
-lib: characterise
+# Merge a header written by vorcc and cell files into one library
+define merge_library
 	@mkdir -p $(BUILD)/lib/$(CORNER)
 	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(LIBNAME) > $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
-	cat $(addprefix $(BUILD)/cells/$(CORNER)/,$(addsuffix .lib,$(CELLS))) >> $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
+	cat $(1) >> $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
 	echo "}" >> $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
 	mv $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
 	@echo "wrote $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib"
+endef
+
+# Merged library from the cells just characterised
+lib: characterise
+	$(call merge_library,$(addprefix $(BUILD)/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))))
 
 # Copy the cell files of a whole run into the repository
 publish:
 	@test -f $(BUILD)/results/$(CORNER)/run.json || { echo "no whole run in $(BUILD)/results/$(CORNER)"; exit 1; }
-	$(VORCC) publish --run $(BUILD)/results/$(CORNER)/run.json --from $(BUILD)/cells/$(CORNER) --to lib/cells/$(CORNER) $(CELLS)
+	$(VORCC) publish --run $(BUILD)/results/$(CORNER)/run.json --from $(BUILD)/cells/$(CORNER) --to lib/cells/$(CORNER) $(LIBRARY_CELLS)
 
 # Fixed sample rebuilt in CI
 rebuilt: build extract header
@@ -76,11 +84,7 @@ rebuilt: build extract header
 
 # Merged library from the committed cell files
 committed-lib: build header
-	@mkdir -p $(BUILD)/lib/$(CORNER)
-	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(LIBNAME) > $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
-	for c in $(CELLS); do grep -v '^/\* generated' lib/cells/$(CORNER)/$$c.lib >> $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp; done
-	echo "}" >> $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
-	mv $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
+	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))))
 
 unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
@@ -88,8 +92,21 @@ unit: build
 signoff:
 	signoff run signoff/vorcc.toml
 
-test: unit extract rebuilt committed-lib
-	signoff run signoff/vorcc.toml
+# Run one step of the test and print its wall time
+define timed
+	@start=$$(date +%s.%N); echo "=== $(1)"; \
+	if $(2); then status=passed; else status=FAILED; fi; \
+	seconds=$$(awk -v a=$$start -v b=$$(date +%s.%N) 'BEGIN { printf "%.1f", b - a }'); \
+	echo "=== $(1): $$status in $$seconds s"; [ $$status = passed ]
+endef
+
+test:
+	$(call timed,build,$(MAKE) --no-print-directory build)
+	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
+	$(call timed,extraction,$(MAKE) --no-print-directory extract)
+	$(call timed,CI sample rebuilt,$(MAKE) --no-print-directory rebuilt)
+	$(call timed,library from committed cells,$(MAKE) --no-print-directory committed-lib)
+	$(call timed,signoff run,signoff run signoff/vorcc.toml)
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

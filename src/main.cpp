@@ -89,11 +89,13 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
   std::string corner, headerFile, out, results, netlists, build;
   std::vector<std::string> cells;
   int jobs = 1, passes = 3;
+  bool kitGridOnly = false;
   po::options_description options("vorcc characterise");
   options.add_options()("corner", po::value(&corner)->default_value("tt"), "corner")(
       "header", po::value(&headerFile)->required(), "header JSON")("jobs,j", po::value(&jobs)->default_value(1),
                                                                    "parallel ngspice runs")(
       "passes", po::value(&passes)->default_value(3), "grid refinement passes")(
+      "kit-grid-only", po::bool_switch(&kitGridOnly), "no midpoint runs or refinement (extraction study only)")(
       "out", po::value(&out)->required(), "folder for the cell Liberty files")(
       "results", po::value(&results)->required(), "folder for the result files")(
       "netlists", po::value(&netlists)->default_value(std::string(VORCC_SOURCE_DIR) + "/build/extracted"),
@@ -121,6 +123,7 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
   settings.cache = fs::path(build) / "cache";
   settings.jobs = jobs;
   settings.passes = passes;
+  settings.refine = !kitGridOnly;
   settings.thresholds.inputRise = info.inputThresholdRise / 100;
   settings.thresholds.inputFall = info.inputThresholdFall / 100;
   settings.thresholds.delayRise = info.outputThresholdRise / 100;
@@ -214,19 +217,29 @@ int reportCommand(const std::vector<std::string>& args) {
   std::vector<std::string> cells;
   po::options_description options("vorcc report");
   options.add_options()("kind", po::value(&kind)->required(), "first-cells")(
-      "run", po::value(&runFile)->required(), "run.json of the whole run")(
-      "results", po::value(&results)->required(), "folder of the cell result files")(
+      "run", po::value(&runFile), "run.json of the whole run")(
+      "results", po::value(&results), "folder of the cell result files")(
       "signoff", po::value(&signoffFolder)->required(), "signoff output folder")(
-      "signoff-run", po::value(&signoffRun)->required(), "words naming the signoff run")(
+      "signoff-run", po::value(&signoffRun), "words naming the signoff run")(
       "ci-log", po::value(&ciLog)->default_value(""), ".ci/run output")(
       "ci-run", po::value(&ciRun)->default_value(""), "words naming the CI run")(
-      "out", po::value(&out)->required(), "Markdown file")("cells", po::value(&cells)->required(), "cells");
+      "out", po::value(&out)->required(), "file to write")("cells", po::value(&cells), "cells");
   po::positional_options_description positional;
   positional.add("kind", 1).add("cells", -1);
   po::variables_map values;
   po::store(po::command_line_parser(args).options(options).positional(positional).run(), values);
   po::notify(values);
+  if (kind == "kit-median") {
+    auto rows = report::readReference(spice::readText(fs::path(signoffFolder) / "models/reference.tt.csv"));
+    boost::json::object medians;
+    for (const auto& [cell, value] : report::kitMedianByCell(rows)) medians[cell] = value;
+    spice::writeText(out, boost::json::serialize(medians) + "\n");
+    std::cerr << "report: wrote " << out << "\n";
+    return 0;
+  }
   if (kind != "first-cells") throw Error("unknown report " + kind);
+  if (runFile.empty() || results.empty() || signoffRun.empty() || cells.empty())
+    throw Error("first-cells needs --run, --results, --signoff-run and the cells");
   report::FirstCellsInput input;
   input.run = boost::json::parse(spice::readText(runFile)).as_object();
   for (const auto& cell : cells)

@@ -164,7 +164,8 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   point.params["to_" + arc.pin] = arcCase.inputRising ? vdd : 0;
   point.params["load_" + arc.output] = load;
   // Window and step follow the ramp and a guessed drive resistance; the runner doubles a short window
-  double settle = 5 * cell.windowKohm * 1e3 * load;
+  // Allow 5 fF of the cell's own nodes, which dominate the settling at the smallest loads
+  double settle = 5 * cell.windowKohm * 1e3 * (load + 5e-15);
   point.params["tstep"] = std::clamp((slew / 0.6 + settle) / 300, 1e-12, 20e-12);
   point.params["tstop"] = t0 + slew / 0.6 + 0.3e-9 + settle;
   point.id = arc.pin + "-" + arc.output + (arcCase.inputRising ? "-r-" : "-f-") + whenString(arcCase.side) + "-" +
@@ -417,7 +418,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
         ArcPoints request{c, a, {}, batch.points.size()};
         for (double slew : grid.slews)
           for (double load : grid.loads) request.at.push_back({slew, load});
-        for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
+        for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
           for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
             request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
                                   geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
@@ -480,7 +481,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
         // Check each interval at its geometric midpoint
         std::set<size_t> splitSlew, splitLoad;
         double worst = 0;
-        for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
+        for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
           for (size_t j = 0; j + 1 < grid.loads.size(); ++j) {
             double slew = geometricMidpoint(grid.slews[i], grid.slews[i + 1]);
             double load = geometricMidpoint(grid.loads[j], grid.loads[j + 1]);

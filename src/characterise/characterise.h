@@ -78,6 +78,7 @@ struct Settings {
   std::filesystem::path decks, cells, netlists, lef, runs, cache;
   int jobs = 1;
   int passes = 3;                 // refinement splits
+  bool refine = true;             // false: the kit's grid only, no midpoint runs (extraction study)
   double share = 0.025;           // half the arc bound
   double floorNs = 0.001;         // half the arc bound, 1 ps
   double capacitanceSlewNs = 0.1;

@@ -11,7 +11,8 @@
 
 namespace vorcc::report {
 
-static std::vector<std::string> splitCsv(const std::string& line) {
+static std::vector<std::string> splitCsv(std::string line) {
+  if (!line.empty() && line.back() == '\r') line.pop_back();
   std::vector<std::string> fields;
   std::string field;
   std::istringstream in(line);
@@ -42,7 +43,7 @@ std::vector<ReferenceRow> readReference(const std::string& csvText) {
          kit = column("kit_ps");
   std::vector<ReferenceRow> rows;
   for (size_t number_ = 2; std::getline(lines, line); ++number_) {
-    if (line.empty()) continue;
+    if (line.empty() || line == "\r") continue;
     auto fields = splitCsv(line);
     std::string where = "reference line " + std::to_string(number_);
     if (fields.size() != header.size()) throw Error(where + ": expected " + std::to_string(header.size()) + " fields");

@@ -20,6 +20,8 @@ TEST(Report, KitMedianPerCell) {
   auto medians = kitMedianByCell(readReference(csv));
   EXPECT_NEAR(medians.at("a"), 5.0, 1e-9);
   EXPECT_NEAR(medians.at("b"), 30.0, 1e-9);
+  std::string crlf = "cell,arc,table,own_ps,kit_ps\r\na,A-X,cell_rise,90,100\r\n";
+  EXPECT_NEAR(kitMedianByCell(readReference(crlf)).at("a"), 10.0, 1e-9);
   EXPECT_NEAR(median({4, 1, 3, 2}), 2.5, 1e-12);
   EXPECT_NEAR(median({3, 1, 2}), 2, 1e-12);
 }
