@@ -158,3 +158,65 @@ record their results, which CI prints.
        misses is left out of the library and listed with its median.
      - The extraction study in doc/results/extraction-study.md, and the
        per-cell kit medians in doc/results/first-cells.md.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave four more cases. Each
+was checked against the design as built, with the shortest simulation that
+shows it where one serves, and each one held. The table keeps the case, the
+rule that the design now follows, and where the case stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - ID
+     - Failing case
+     - Rule
+     - Status
+   * - S1
+     - A path ties the side inputs of a221oi_1 to a faster state than the
+       slowest one in the default table. One ngspice run on the extracted
+       netlist at a 0.1 ns slew and 10 fF: C1 falling with A1, A2, B1 and B2
+       low gives Y rising in 266 ps, while the slowest state (A1 and B1 high)
+       gives 446 ps. A path timed from the default table would be 68% slow on
+       that stage, against a stage bound of 5% or 2 ps.
+     - Every side state gets its own NLDM and CCS groups with ``when`` beside
+       the default group, and vorcc, OpenSTA and the variants use the group
+       that matches the tied inputs. Those groups never count toward a cell's
+       kit median.
+     - Open, because ``when`` groups are not built yet. The case stands in
+       signoff/pending as unbuilt:cells:when_tables and must be met before
+       the path rows exist.
+   * - S2
+     - The local entries of a cell population are normalised within a row of
+       four. On fa_2 (28 transistors) with an outlier frequency of 1e-4 and
+       gamma = 0.6 for the device picks, half of the entries hold an outlier
+       and 6% of the rows hold one in every entry, so the reported outlier
+       fraction is at least 6% against a true 0.28%.
+     - Each entry keeps its absolute likelihood ratio (true probability over
+       pick probability), and weights are normalised only over the final path
+       samples. The NAND estimator test also runs through population rows.
+     - Not built yet (unbuilt:variability:populations and
+       unbuilt:variability:nand_estimator carry the rule).
+   * - S3
+     - With 1e4 path samples over 100 random global rows, the slowest 0.1% of
+       samples comes from the slowest row when the global part dominates. The
+       largest of 100 normal draws averages about 2.5 sigma and moves by about
+       0.4 sigma with the seed, while the true 99.9% point is 3.09 sigma, and
+       the Kish effective sample size counts repeated rows as independent.
+     - The global table is built from weighted rows that reach well beyond
+       3 sigma, and a tail quantile is undecided unless enough distinct global
+       rows lie beyond it.
+     - Not built yet (unbuilt:variability:path_distribution carries the rule).
+   * - S4
+     - receiver_capacitance1 and receiver_capacitance2 that are twice too large,
+       or with rise and fall swapped, pass playback (both sides use the same
+       values) and signoff (which re-simulates into ideal capacitors), and
+       move a stage on a 200 um net by less than its bound.
+     - At one slew, C1 and C2 of each edge are compared with a second ngspice
+       measurement (the capacitor that gives the same threshold crossing
+       times behind a known resistor), on a pin whose rise and fall values
+       differ clearly.
+     - Not built yet (unbuilt:ccs:receiver_capacitance carries the rule).

@@ -141,6 +141,8 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
     return characterise::Grid{grid.index1, grid.index2};
   };
 
+  // Record the tree before the run, so later edits do not relabel it
+  std::string commit = runCommit(), date = utcNow();
   auto start = std::chrono::steady_clock::now();
   spice::RunStatistics statistics;
   auto cellResults = characterise::characterise(cells, settings, &statistics);
@@ -165,8 +167,8 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
                                               {"status", cell.failure.empty() ? "pass" : "fail"},
                                               {"points", cell.points}});
   }
-  boost::json::object run{{"commit", runCommit()},
-                          {"date", utcNow()},
+  boost::json::object run{{"commit", commit},
+                          {"date", date},
                           {"command", commandLine},
                           {"jobs", jobs},
                           {"wall_seconds", seconds},

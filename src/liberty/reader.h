@@ -1,0 +1,120 @@
+// Liberty timing model reader
+#pragma once
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace vorcc::liberty {
+
+// Lookups interpolate linearly inside the grid. Outside it they extrapolate
+// linearly along the first or last interval of each axis, so a point past the
+// grid follows the slope of the nearest two points. An axis needs two points.
+
+// NLDM table over input slew (ns) and load (pF), values[slew][load]
+struct Table2 {
+  std::vector<double> index1;
+  std::vector<double> index2;
+  std::vector<std::vector<double>> values;
+
+  double lookup(double slew, double load) const;
+};
+
+struct Table1 {
+  std::vector<double> index1;
+  std::vector<double> values;
+
+  double lookup(double x) const;
+};
+
+// One output_current vector (ns, pF, ns, ns, mA)
+struct CurrentVector {
+  double slew = 0;
+  double load = 0;
+  double referenceTime = 0;
+  std::vector<double> time;
+  std::vector<double> current;
+};
+
+struct CcsTable {
+  std::vector<CurrentVector> vectors;
+
+  // Sorted distinct grid values that the vectors span
+  std::vector<double> slews() const;
+  std::vector<double> loads() const;
+
+  // Vector at a grid point, matched to a relative 1e-9
+  const CurrentVector& at(double slew, double load) const;
+};
+
+// Time (ns) and voltage (V)
+struct Waveform {
+  std::vector<double> time;
+  std::vector<double> volts;
+};
+
+// Output voltage that the current vectors give into the load at any (slew,
+// load). Every vector is shifted so that its reference_time falls at t = 0 and
+// carries no current outside its own time span. The vectors of the four
+// neighbouring grid points are weighted bilinearly (extrapolating as the
+// tables do) and integrated exactly, so the samples fall on the union of the
+// shifted time points and v(t) = startVolts + (1/load) * integral of i dt.
+Waveform ccsOutput(const CcsTable& table, double slew, double load, double startVolts);
+
+struct TimingArc {
+  std::string pin;
+  std::string relatedPin;
+  std::string timingSense;
+  std::string timingType;
+  std::string when;
+  std::optional<Table2> cellRise;
+  std::optional<Table2> cellFall;
+  std::optional<Table2> riseTransition;
+  std::optional<Table2> fallTransition;
+  std::optional<CcsTable> currentRise;
+  std::optional<CcsTable> currentFall;
+};
+
+// Receiver capacitance (pF) over input slew (ns)
+struct ReceiverCapacitance {
+  Table1 c1Rise;
+  Table1 c1Fall;
+  Table1 c2Rise;
+  Table1 c2Fall;
+};
+
+struct PinModel {
+  std::string name;
+  std::string direction;
+  double capacitance = 0;
+  double riseCapacitance = 0;
+  double fallCapacitance = 0;
+  std::optional<ReceiverCapacitance> receiver;
+};
+
+struct CellModel {
+  std::string name;
+  std::vector<PinModel> pins;
+  std::vector<TimingArc> arcs;
+
+  // Throws when no arc or more than one arc matches
+  const TimingArc& arc(const std::string& pin, const std::string& relatedPin) const;
+  const PinModel& pin(const std::string& name) const;
+};
+
+// Every value is held in ns, pF and mA. The unit fields give the file's own
+// units in those terms (timeUnitNs = 0.001 for a library in ps).
+struct LibraryModel {
+  std::string name;
+  double timeUnitNs = 1;
+  double capacitanceUnitPf = 1;
+  double currentUnitMa = 1;
+  std::vector<CellModel> cells;
+
+  const CellModel& cell(const std::string& name) const;
+};
+
+LibraryModel readLibrary(const std::filesystem::path& file);
+LibraryModel readLibraryText(const std::string& text, const std::string& sourceName);
+
+}
