@@ -10,7 +10,7 @@ cd "$(dirname "$0")/.."
 jobs="${JOBS:-$(nproc)}"
 cells=("$@")
 [ ${#cells[@]} -gt 0 ] || { echo "usage: $0 CELL..." >&2; exit 2; }
-vorcc=build/cmake/vorcc
+vorcc="${VORCC:-build/cmake/vorcc}"
 library=build/lib/tt/vorcc_tt_025C_1v80.lib
 saved=build/study/saved-library.lib
 mkdir -p build/study

@@ -1,6 +1,7 @@
 // Waveform measurements
 #include "characterise/measure.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "common/error.h"
@@ -91,6 +92,98 @@ bool missesBound(double interpolated, double direct, double share, double floor)
   if (!std::isfinite(interpolated) || !std::isfinite(direct)) throw Error("measure: non-finite value in bound check");
   double error = std::fabs(interpolated - direct);
   return error > std::max(share * std::fabs(direct), floor);
+}
+
+}
+
+namespace vorcc::characterise {
+
+CurrentVector resampleVector(const std::vector<double>& time, const std::vector<double>& current, double from,
+                             double to, size_t maxPoints) {
+  checkSizes(time, current);
+  if (maxPoints < 3) throw Error("measure: a vector needs at least three points");
+  if (!(to > from)) throw Error("measure: vector window is empty");
+  std::vector<double> t, y;
+  t.push_back(from);
+  y.push_back(valueAt(time, current, from));
+  for (size_t i = 0; i < time.size(); ++i)
+    if (time[i] > from && time[i] < to) {
+      t.push_back(time[i]);
+      y.push_back(current[i]);
+    }
+  t.push_back(to);
+  y.push_back(valueAt(time, current, to));
+
+  // Keep the ends and the peak, then add the worst-fitting sample until full
+  std::vector<bool> kept(t.size(), false);
+  kept.front() = kept.back() = true;
+  size_t peak = 0;
+  for (size_t i = 0; i < y.size(); ++i)
+    if (std::fabs(y[i]) > std::fabs(y[peak])) peak = i;
+  kept[peak] = true;
+  size_t count = std::count(kept.begin(), kept.end(), true);
+  while (count < maxPoints) {
+    double worst = 0;
+    size_t pick = 0;
+    size_t left = 0;
+    for (size_t i = 1; i < t.size(); ++i) {
+      if (!kept[i]) continue;
+      for (size_t k = left + 1; k < i; ++k) {
+        double line = y[left] + (y[i] - y[left]) * (t[k] - t[left]) / (t[i] - t[left]);
+        double error = std::fabs(y[k] - line) * (t[i] - t[left]);
+        if (error > worst) {
+          worst = error;
+          pick = k;
+        }
+      }
+      left = i;
+    }
+    if (worst <= 0) break;
+    kept[pick] = true;
+    ++count;
+  }
+  CurrentVector out;
+  for (size_t i = 0; i < t.size(); ++i)
+    if (kept[i]) {
+      out.time.push_back(t[i]);
+      out.current.push_back(y[i]);
+    }
+  return out;
+}
+
+double vectorCharge(const CurrentVector& vector) {
+  if (vector.time.size() != vector.current.size()) throw Error("vector: time and current differ in length");
+  if (vector.time.size() < 2) throw Error("vector: fewer than two points");
+  double charge = 0;
+  for (size_t i = 0; i < vector.time.size(); ++i) {
+    if (!std::isfinite(vector.time[i]) || !std::isfinite(vector.current[i]))
+      throw Error("vector: non-finite point " + std::to_string(i));
+    if (i && !(vector.time[i] > vector.time[i - 1])) throw Error("vector: time does not ascend at point " + std::to_string(i));
+    if (i) charge += 0.5 * (vector.current[i] + vector.current[i - 1]) * (vector.time[i] - vector.time[i - 1]);
+  }
+  return charge;
+}
+
+void checkCharge(double charge, double expected, double share, const std::string& what) {
+  if (!std::isfinite(charge) || !std::isfinite(expected) || expected == 0)
+    throw Error(what + ": charge check on a non-finite or zero value");
+  double error = std::fabs(charge - expected) / std::fabs(expected);
+  if (error > share)
+    throw Error(what + ": vector charge " + std::to_string(charge) + " C misses C*V " + std::to_string(expected) +
+                " C by " + std::to_string(error * 100) + "%");
+}
+
+double settleTime(const std::vector<double>& time, const std::vector<double>& signal, bool rising, double vdd,
+                  double share) {
+  checkSizes(time, signal);
+  auto inside = [&](double v) { return rising ? v >= vdd * (1 - share) : v <= vdd * share; };
+  if (!inside(signal.back())) throw Error("measure: signal never settles within the window");
+  size_t i = signal.size() - 1;
+  while (i > 0 && inside(signal[i - 1])) --i;
+  if (i == 0) return time.front();
+  double level = rising ? vdd * (1 - share) : vdd * share;
+  double a = signal[i - 1] - level, b = signal[i] - level;
+  return time[i - 1] + (time[i] - time[i - 1]) * (a / (a - b));
 }
 
 }

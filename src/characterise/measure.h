@@ -1,6 +1,7 @@
 // Waveform measurements
 #pragma once
 #include <cstddef>
+#include <string>
 #include <vector>
 
 namespace vorcc::characterise {
@@ -40,6 +41,28 @@ bool settled(const std::vector<double>& signal, bool rising, double vdd, double 
 
 // Slowest of several states: the index with the largest value; ties keep the first
 size_t slowest(const std::vector<double>& values);
+
+struct CurrentVector {
+  std::vector<double> time;     // s
+  std::vector<double> current;  // A
+};
+
+// Samples of the current from 'from' to 'to', reduced to at most maxPoints
+// that keep both ends and the peak; each further point is the sample that
+// linear interpolation between the kept ones misses most.
+CurrentVector resampleVector(const std::vector<double>& time, const std::vector<double>& current, double from,
+                             double to, size_t maxPoints);
+
+// Checks ascending, finite time points and finite currents, and returns the
+// trapezoidal charge
+double vectorCharge(const CurrentVector& vector);
+
+// Fails when the charge misses the expected one by more than the share
+void checkCharge(double charge, double expected, double share, const std::string& what);
+
+// Time after which the signal stays within share*vdd of the rail it heads to
+double settleTime(const std::vector<double>& time, const std::vector<double>& signal, bool rising, double vdd,
+                  double share);
 
 // Midpoint rule of the grid refinement: misses when the error exceeds both
 // the share of the direct value and the absolute floor

@@ -27,7 +27,7 @@ bool ascending(const std::vector<double>& values) {
   return true;
 }
 
-// Interval and fraction along an axis; the fraction leaves [0, 1] outside it
+// Interval and fraction along an axis, the fraction leaving [0, 1] past either end
 struct Position {
   size_t index = 0;
   double fraction = 0;
@@ -80,7 +80,7 @@ class Reader {
     model.capacitanceUnitPf = capacitance_.factor();
     model.currentUnitMa = current_.factor();
 
-    // Index templates
+    // Collect templates
     collectTemplates("lu_table_template", tableTemplates_);
     collectTemplates("output_current_template", currentTemplates_);
 
@@ -153,6 +153,7 @@ class Reader {
     std::transform(suffix.begin(), suffix.end(), suffix.begin(), [](unsigned char c) { return std::tolower(c); });
 
     Scale scale;
+    if (split == 0) fail(line, name + " '" + text + "' does not start with a number");
     scale.value = parsed(text.substr(0, split), line, name + " '" + text + "'");
     if (!(scale.value > 0)) fail(line, name + " '" + text + "' is not positive");
     static const std::map<std::string, int> prefixes = {{"", 0},   {"m", -3},  {"u", -6},

@@ -683,10 +683,10 @@ TEST(LibertyCcs, AlignsReferenceTimes) {
   // the four currents) and stays there.
   std::cout << "combining four vectors with reference times 0.05, 0.12, 0.27 and 0.41 ns\n";
   liberty::CcsTable table;
-  table.vectors.push_back(rectangle(0.02, 0.002, 0.05, 0.15, 0.35, 0.18));
-  table.vectors.push_back(rectangle(0.02, 0.02, 0.12, 0.22, 0.42, 0.31));
-  table.vectors.push_back(rectangle(0.2, 0.002, 0.27, 0.37, 0.57, 0.07));
-  table.vectors.push_back(rectangle(0.2, 0.02, 0.41, 0.51, 0.71, 0.26));
+  table.vectors.push_back(rectangle(0.02, 0.002, 0.05, 0.15, 0.35, 0.05));
+  table.vectors.push_back(rectangle(0.02, 0.02, 0.12, 0.22, 0.42, 0.09));
+  table.vectors.push_back(rectangle(0.2, 0.002, 0.27, 0.37, 0.57, 0.06));
+  table.vectors.push_back(rectangle(0.2, 0.02, 0.41, 0.51, 0.71, 0.08));
   const double slew = 0.11;
   const double load = 0.0083;
   const std::vector<double> weights = cornerWeights(slew, load);

@@ -145,3 +145,59 @@ TEST(Table, BadTablesFail) {
   table.values = {{1, 2}, {3, std::nan("")}};
   EXPECT_THROW(table.lookup(1, 1), Error);
 }
+
+TEST(OutputVector, ChargeJustPastOnePercentFails) {
+  std::cout << "vector: a charge 1.01% off C*V fails, 0.99% passes\n";
+  EXPECT_NO_THROW(checkCharge(1.0099e-15, 1e-15, 0.01, "case"));
+  EXPECT_THROW(checkCharge(1.0101e-15, 1e-15, 0.01, "case"), Error);
+  EXPECT_THROW(checkCharge(0.9899e-15, 1e-15, 0.01, "case"), Error);
+  EXPECT_THROW(checkCharge(-1e-15, 1e-15, 0.01, "case"), Error);
+  EXPECT_THROW(checkCharge(std::nan(""), 1e-15, 0.01, "case"), Error);
+}
+
+TEST(OutputVector, MissingOrGarbledTimePointFails) {
+  std::cout << "vector: repeated, falling or non-finite time and a missing current fail\n";
+  CurrentVector good{{0, 1e-10, 2e-10}, {0, 1e-3, 0}};
+  EXPECT_NEAR(vectorCharge(good), 1e-13, 1e-25);
+  CurrentVector repeated{{0, 1e-10, 1e-10}, {0, 1e-3, 0}};
+  EXPECT_THROW(vectorCharge(repeated), Error);
+  CurrentVector falling{{0, 2e-10, 1e-10}, {0, 1e-3, 0}};
+  EXPECT_THROW(vectorCharge(falling), Error);
+  CurrentVector garbled{{0, std::nan(""), 2e-10}, {0, 1e-3, 0}};
+  EXPECT_THROW(vectorCharge(garbled), Error);
+  CurrentVector missing{{0, 1e-10, 2e-10}, {0, 1e-3}};
+  EXPECT_THROW(vectorCharge(missing), Error);
+}
+
+TEST(OutputVector, ResamplingKeepsEndsPeakAndCharge) {
+  // A skewed pulse sampled every picosecond
+  std::vector<double> time, current;
+  for (int i = 0; i <= 2000; ++i) {
+    double t = i * 1e-12;
+    time.push_back(t);
+    double x = (t - 0.2e-9) / 0.1e-9;
+    current.push_back(x > 0 ? 1e-3 * x * std::exp(1 - x) : 0.0);
+  }
+  std::cout << "vector: 2001 samples down to 20\n";
+  CurrentVector vector = resampleVector(time, current, 0.1e-9, 1.9e-9, 20);
+  EXPECT_LE(vector.time.size(), 20u);
+  EXPECT_NEAR(vector.time.front(), 0.1e-9, 1e-18);
+  EXPECT_NEAR(vector.time.back(), 1.9e-9, 1e-18);
+  double peak = *std::max_element(vector.current.begin(), vector.current.end());
+  EXPECT_NEAR(peak, 1e-3, 1e-9);
+  double full = integrate(time, current, 0.1e-9, 1.9e-9);
+  EXPECT_NEAR(vectorCharge(vector), full, 0.005 * full);
+  EXPECT_THROW(resampleVector(time, current, 1e-9, 1e-9, 20), Error);
+  EXPECT_THROW(resampleVector(time, current, 0, 1e-9, 2), Error);
+}
+
+TEST(OutputVector, SettleTimeJustInsideTheBand) {
+  std::vector<double> time = {0, 1, 2, 3}, rising = {0, 1.0, 1.7905, 1.795};
+  std::cout << "settle: the last entry into the 0.5% band\n";
+  // 0.5% of 1.8 V is 9 mV, so the band starts at 1.791 V
+  EXPECT_NEAR(settleTime(time, rising, true, 1.8, 0.005), 2 + (1.791 - 1.7905) / (1.795 - 1.7905), 1e-9);
+  std::vector<double> outside = {0, 1.0, 1.79, 1.7909};
+  EXPECT_THROW(settleTime(time, outside, true, 1.8, 0.005), Error);
+  std::vector<double> falling = {1.8, 0.5, 0.0085, 0.002};
+  EXPECT_NEAR(settleTime(time, falling, false, 1.8, 0.005), 1 + (0.5 - 0.009) / (0.5 - 0.0085), 1e-9);
+}
