@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "characterise/characterise.h"
+#include "characterise/unseen.h"
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
@@ -51,6 +52,20 @@ std::string utcNow() {
 
 liberty::HeaderInfo loadHeader(const fs::path& file) {
   return liberty::headerFromJson(boost::json::parse(spice::readText(file)));
+}
+
+characterise::Thresholds thresholdsOf(const liberty::HeaderInfo& info) {
+  characterise::Thresholds thresholds;
+  thresholds.inputRise = info.inputThresholdRise / 100;
+  thresholds.inputFall = info.inputThresholdFall / 100;
+  thresholds.delayRise = info.outputThresholdRise / 100;
+  thresholds.delayFall = info.outputThresholdFall / 100;
+  thresholds.slewLowerRise = info.slewLowerRise / 100;
+  thresholds.slewUpperRise = info.slewUpperRise / 100;
+  thresholds.slewLowerFall = info.slewLowerFall / 100;
+  thresholds.slewUpperFall = info.slewUpperFall / 100;
+  thresholds.slewDerate = info.slewDerate;
+  return thresholds;
 }
 
 int header(const std::vector<std::string>& args) {
@@ -124,15 +139,7 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
   settings.jobs = jobs;
   settings.passes = passes;
   settings.refine = !kitGridOnly;
-  settings.thresholds.inputRise = info.inputThresholdRise / 100;
-  settings.thresholds.inputFall = info.inputThresholdFall / 100;
-  settings.thresholds.delayRise = info.outputThresholdRise / 100;
-  settings.thresholds.delayFall = info.outputThresholdFall / 100;
-  settings.thresholds.slewLowerRise = info.slewLowerRise / 100;
-  settings.thresholds.slewUpperRise = info.slewUpperRise / 100;
-  settings.thresholds.slewLowerFall = info.slewLowerFall / 100;
-  settings.thresholds.slewUpperFall = info.slewUpperFall / 100;
-  settings.thresholds.slewDerate = info.slewDerate;
+  settings.thresholds = thresholdsOf(info);
   if (info.timeUnit.si() != 1e-9 || info.capacitiveLoadUnit.si() != 1e-12)
     throw Error("vorcc writes ns and pF; the kit header gives " + info.timeUnit.text() + " and " +
                 info.capacitiveLoadUnit.text());
@@ -215,8 +222,8 @@ int publish(const std::vector<std::string>& args) {
 }
 
 int reportCommand(const std::vector<std::string>& args) {
-  std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out;
-  std::vector<std::string> cells;
+  std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out, study, studyRun;
+  std::vector<std::string> cells, libraryCells;
   po::options_description options("vorcc report");
   options.add_options()("kind", po::value(&kind)->required(), "first-cells")(
       "run", po::value(&runFile), "run.json of the whole run")(
@@ -225,7 +232,10 @@ int reportCommand(const std::vector<std::string>& args) {
       "signoff-run", po::value(&signoffRun), "words naming the signoff run")(
       "ci-log", po::value(&ciLog)->default_value(""), ".ci/run output")(
       "ci-run", po::value(&ciRun)->default_value(""), "words naming the CI run")(
-      "out", po::value(&out)->required(), "file to write")("cells", po::value(&cells), "cells");
+      "out", po::value(&out)->required(), "file to write")("cells", po::value(&cells), "cells")(
+      "library-cell", po::value(&libraryCells), "cell written to the library, repeated")(
+      "study", po::value(&study), "folder of the extraction study's settings")(
+      "study-run", po::value(&studyRun), "words naming the study run");
   po::positional_options_description positional;
   positional.add("kind", 1).add("cells", -1);
   po::variables_map values;
@@ -249,6 +259,19 @@ int reportCommand(const std::vector<std::string>& args) {
   input.signoff = boost::json::parse(spice::readText(fs::path(signoffFolder) / "report.json"));
   input.reference = report::readReference(spice::readText(fs::path(signoffFolder) / "models/reference.tt.csv"));
   input.signoffRun = signoffRun;
+  input.libraryCells = libraryCells;
+  if (!study.empty()) {
+    if (studyRun.empty()) throw Error("--study needs --study-run");
+    for (const auto& entry : fs::directory_iterator(study)) {
+      auto file = entry.path() / "kit_median.json";
+      if (!entry.is_directory() || !fs::exists(file)) continue;
+      boost::json::value medians = boost::json::parse(spice::readText(file));
+      for (const auto& [cell, value] : medians.as_object())
+        input.study[entry.path().filename().string()][std::string(cell)] = value.to_number<double>();
+    }
+    if (input.study.empty()) throw Error("no study results in " + study);
+    input.studyRun = studyRun;
+  }
   if (!ciLog.empty()) {
     if (ciRun.empty()) throw Error("--ci-log needs --ci-run");
     input.ciSteps = report::readStepTimes(spice::readText(ciLog));
@@ -259,11 +282,98 @@ int reportCommand(const std::vector<std::string>& args) {
   return 0;
 }
 
+std::string environment(const char* name) {
+  const char* value = std::getenv(name);
+  return value ? value : "";
+}
+
+int unseenCommand(const std::vector<std::string>& args) {
+  std::string cell, pointsFile, libertyFile, headerFile, modelHeader, netlist, folder, corner, makePoints, out;
+  int jobs = 1;
+  po::options_description options("vorcc unseen");
+  options.add_options()("cell", po::value(&cell)->required(), "cell")(
+      "points", po::value(&pointsFile), "points file (tests/cases/unseen/CELL.toml)")(
+      "liberty", po::value(&libertyFile), "merged library")("header", po::value(&headerFile), "header JSON")(
+      "model-header", po::value(&modelHeader)->default_value(environment("SIGNOFF_HEADER")),
+      "model header file to include")(
+      "netlist", po::value(&netlist)->default_value(environment("SIGNOFF_NETLIST")), "cell netlist")(
+      "dir", po::value(&folder)->default_value(environment("SIGNOFF_DIR")), "work folder")(
+      "corner", po::value(&corner)->default_value(environment("SIGNOFF_CORNER").empty() ? "tt"
+                                                                                       : environment("SIGNOFF_CORNER")),
+      "corner")("jobs,j", po::value(&jobs)->default_value(1), "parallel ngspice runs")(
+      "make-points", po::value(&makePoints), "write the points from a whole run's result file")(
+      "out", po::value(&out), "points file to write");
+  po::variables_map values;
+  po::store(po::command_line_parser(args).options(options).run(), values);
+  po::notify(values);
+
+  if (!makePoints.empty()) {
+    if (out.empty()) throw Error("--make-points needs --out");
+    auto result = boost::json::parse(spice::readText(makePoints)).as_object();
+    auto run = boost::json::parse(spice::readText(fs::path(makePoints).parent_path() / "run.json")).as_object();
+    auto points = characterise::chooseUnseenPoints(result);
+    spice::writeText(out, characterise::unseenPointsToml(
+                              cell, points, "vorcc unseen --make-points from run " +
+                                                std::string(run.at("commit").as_string()) + ", " +
+                                                std::string(run.at("date").as_string())));
+    std::cerr << "unseen: wrote " << points.size() << " points to " << out << "\n";
+    return 0;
+  }
+  if (pointsFile.empty() || libertyFile.empty() || headerFile.empty())
+    throw Error("unseen needs --points, --liberty and --header");
+  if (modelHeader.empty() || netlist.empty() || folder.empty())
+    throw Error("unseen needs a model header, a netlist and a work folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)");
+
+  auto info = loadHeader(headerFile);
+  auto points = characterise::readUnseenPoints(pointsFile, cell);
+  auto library = liberty::readLibrary(libertyFile);
+  const auto& model = library.cell(cell);
+
+  characterise::Settings settings;
+  settings.setup = spice::ModelSetup::forCorner(corner);
+  fs::path source = VORCC_SOURCE_DIR;
+  settings.decks = source / "decks";
+  settings.cells = source / "cells";
+  settings.netlistFile = netlist;
+  settings.headerText = ".include " + fs::absolute(modelHeader).string();
+  settings.runs = fs::path(folder) / "runs";
+  settings.cache = fs::path(folder) / "cache";
+  settings.jobs = jobs;
+  settings.thresholds = thresholdsOf(info);
+
+  // Simulate each arc's points directly, every side state, slowest taken
+  std::vector<characterise::DirectPoint> direct(points.size());
+  std::map<std::pair<std::string, std::string>, std::vector<size_t>> byArc;
+  for (size_t k = 0; k < points.size(); ++k) byArc[{points[k].pin, points[k].output}].push_back(k);
+  for (const auto& [arc, indexes] : byArc) {
+    std::vector<std::pair<double, double>> at;
+    for (size_t k : indexes) at.push_back({points[k].slew, points[k].load});
+    auto runs = characterise::simulateArc(cell, arc.first, arc.second, at, settings);
+    for (size_t n = 0; n < indexes.size(); ++n) direct[indexes[n]] = runs[n];
+  }
+  auto errors = characterise::compareUnseen(model, points, direct, settings.setup.vdd, settings.thresholds);
+
+  double nldm = 0, ccs = 0;
+  const characterise::UnseenError* worst = &errors.front();
+  for (const auto& error : errors) {
+    (error.model == "nldm" ? nldm : ccs) = std::max(error.model == "nldm" ? nldm : ccs, error.ofBound);
+    if (error.ofBound > worst->ofBound) worst = &error;
+  }
+  std::printf("* worst: %s %s of %s to %s at slew %.4g ns, load %.4g pF: model %.4f ns, ngspice %.4f ns\n",
+              worst->model.c_str(), worst->figure.c_str(), worst->point.pin.c_str(), worst->point.output.c_str(),
+              worst->point.slew, worst->point.load, worst->modelNs, worst->directNs);
+  std::printf("points = %zu\n", points.size());
+  std::printf("nldm_worst_of_bound = %.6g\n", nldm);
+  std::printf("ccs_worst_of_bound = %.6g\n", ccs);
+  std::printf("worst_of_bound = %.6g\n", std::max(nldm, ccs));
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::cerr << "usage: vorcc header|libheader|characterise|publish|report [options]\n";
+    std::cerr << "usage: vorcc header|libheader|characterise|publish|report|unseen [options]\n";
     return 2;
   }
   std::string command = argv[1];
@@ -276,6 +386,7 @@ int main(int argc, char** argv) {
     if (command == "characterise") return characteriseCommand(args, commandLine);
     if (command == "publish") return publish(args);
     if (command == "report") return reportCommand(args);
+    if (command == "unseen") return unseenCommand(args);
     std::cerr << "vorcc: unknown command " << command << "\n";
     return 2;
   } catch (const std::exception& error) {

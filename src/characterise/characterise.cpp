@@ -119,7 +119,10 @@ std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& dec
   for (const auto& pin : cell.inputs)
     drivers += vin(pin) + " " + pin + " 0 pwl(0 {from_" + pin + "} {t0} {from_" + pin + "} {t0+slew/0.6} {to_" +
                pin + "})\n";
-  for (const auto& output : cell.outputs) loads += "Cload_" + output.name + " " + output.name + " 0 {load_" + output.name + "}\n";
+  for (const auto& output : cell.outputs) {
+    loads += "Vload_" + output.name + " " + output.name + " " + output.name + "_load 0\n";
+    loads += "Cload_" + output.name + " " + output.name + "_load 0 {load_" + output.name + "}\n";
+  }
   for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + port;
   return spice::render(spice::readText(decks / "cell.sp"),
                        {{"cell", cell.name},
@@ -170,7 +173,8 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   point.params["tstop"] = t0 + slew / 0.6 + 0.3e-9 + settle;
   point.id = arc.pin + "-" + arc.output + (arcCase.inputRising ? "-r-" : "-f-") + whenString(arcCase.side) + "-" +
              pointName(slewNs, loadPf);
-  point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(Vvpwr)", "i(Vvpb)"};
+  point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(Vvpwr)", "i(Vvpb)",
+                   "i(Vload_" + arc.output + ")", "i(" + vin(arc.pin) + ")"};
   return point;
 }
 
@@ -178,6 +182,8 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   double vdd = settings.setup.vdd;
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
+  double chargeShare = settings.chargeShare;
+  size_t vectorPoints = settings.vectorPoints;
   return [=](const Point& point, const Waveform& wave) {
     const auto& time = wave.time;
     const auto& input = wave.column("v(" + arc.pin + ")");
@@ -186,6 +192,25 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
       throw spice::WindowTooShort("output at " + std::to_string(output.back()) + " V at the end of the window");
     double t0 = point.params.at("t0");
     EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, arcCase.outputRising, vdd, thresholds, t0);
+    double load = point.params.at("load_" + arc.output);
+
+    // Output current from the start of the input ramp to the end of the window, by which the
+    // output has settled; stopping at the settling time itself would leave out up to 0.5% of the charge
+    CurrentVector vector =
+        resampleVector(time, wave.column("i(Vload_" + arc.output + ")"), t0, time.back(), vectorPoints);
+    checkCharge(vectorCharge(vector), load * vdd * (arcCase.outputRising ? 1 : -1), chargeShare,
+                "point " + point.id);
+
+    // Receiver charge up to the input's delay threshold and from there to the end of the ramp
+    double inputLevel = (arcCase.inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
+    double inputMid = crossing(time, input, inputLevel, arcCase.inputRising, t0);
+    double rampEnd = t0 + point.params.at("slew") / 0.6;
+    const auto& pinCurrent = wave.column("i(" + vin(arc.pin) + ")");
+    std::vector<double> into(pinCurrent.size());
+    for (size_t i = 0; i < into.size(); ++i) into[i] = -pinCurrent[i];
+    double start = valueAt(time, input, t0), end = valueAt(time, input, rampEnd);
+    double c1 = integrate(time, into, t0, inputMid) / (inputLevel - start);
+    double c2 = integrate(time, into, inputMid, rampEnd) / (end - inputLevel);
 
     // Supply energy less leakage and the charge that the load takes from the supply
     const auto& pwr = wave.column("i(Vvpwr)");
@@ -193,16 +218,22 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     std::vector<double> drawn(time.size());
     for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
     double tEnd = time.back();
-    double inputMid = crossing(time, input, 0.5 * vdd, arcCase.inputRising, t0);
     double supply = integrate(time, drawn, t0, tEnd);
     double leakage = valueAt(time, drawn, t0) * (inputMid - t0) + drawn.back() * (tEnd - inputMid);
-    double load = point.params.at("load_" + arc.output);
     double swing = output.back() - valueAt(time, output, t0);
     double loadEnergy = swing > 0 ? load * vdd * swing : 0;
     boost::json::object result;
     result["delay"] = timing.delay;
     result["transition"] = timing.transition;
     result["energy"] = supply - leakage - loadEnergy;
+    result["reference_time"] = inputMid;
+    boost::json::array vectorTime, vectorCurrent;
+    for (double t : vector.time) vectorTime.push_back(t);
+    for (double i : vector.current) vectorCurrent.push_back(i);
+    result["vector_time"] = vectorTime;
+    result["vector_current"] = vectorCurrent;
+    result["c1"] = c1;
+    result["c2"] = c2;
     return result;
   };
 }
@@ -219,7 +250,17 @@ struct Slowest {
   double riseDelay, riseTransition, risePower;
   double fallDelay, fallTransition, fallPower;
   int riseCase, fallCase;
+  OutputVector riseVector, fallVector;
+  double c1InputRise, c2InputRise, c1InputFall, c2InputFall;  // slowest case of each input edge
 };
+
+OutputVector vectorOf(const boost::json::object& result) {
+  OutputVector vector;
+  vector.referenceTime = result.at("reference_time").as_double() * 1e9;
+  for (const auto& t : result.at("vector_time").as_array()) vector.time.push_back(t.to_number<double>() * 1e9);
+  for (const auto& i : result.at("vector_current").as_array()) vector.current.push_back(i.to_number<double>() * 1e3);
+  return vector;
+}
 
 }  // namespace
 
@@ -228,8 +269,8 @@ static std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, cons
   std::map<std::pair<double, double>, Slowest> out;
   size_t cases = arc.cases.size();
   for (size_t p = 0; p < at.size(); ++p) {
-    std::vector<double> rise, fall;
-    std::vector<int> riseIndex, fallIndex;
+    std::vector<double> rise, fall, inputRise, inputFall;
+    std::vector<int> riseIndex, fallIndex, inputRiseIndex, inputFallIndex;
     for (size_t c = 0; c < cases; ++c) {
       const auto& result = batch.results[first + p * cases + c];
       double delay = result.at("delay").as_double();
@@ -240,8 +281,12 @@ static std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, cons
         fall.push_back(delay);
         fallIndex.push_back(int(c));
       }
+      (arc.cases[c].inputRising ? inputRise : inputFall).push_back(delay);
+      (arc.cases[c].inputRising ? inputRiseIndex : inputFallIndex).push_back(int(c));
     }
     size_t r = slowest(rise), f = slowest(fall);
+    const auto& inputRiseResult = batch.results[first + p * cases + inputRiseIndex[slowest(inputRise)]];
+    const auto& inputFallResult = batch.results[first + p * cases + inputFallIndex[slowest(inputFall)]];
     const auto& riseResult = batch.results[first + p * cases + riseIndex[r]];
     const auto& fallResult = batch.results[first + p * cases + fallIndex[f]];
     out[at[p]] = {rise[r] * 1e9,
@@ -251,7 +296,13 @@ static std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, cons
                   fallResult.at("transition").as_double() * 1e9,
                   fallResult.at("energy").as_double() * 1e12,
                   riseIndex[r],
-                  fallIndex[f]};
+                  fallIndex[f],
+                  vectorOf(riseResult),
+                  vectorOf(fallResult),
+                  inputRiseResult.at("c1").as_double() * 1e12,
+                  inputRiseResult.at("c2").as_double() * 1e12,
+                  inputFallResult.at("c1").as_double() * 1e12,
+                  inputFallResult.at("c2").as_double() * 1e12};
   }
   return out;
 }
@@ -281,6 +332,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
                                      spice::RunStatistics* statistics) {
   double vdd = settings.setup.vdd;
   spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
+  if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
   std::vector<CellRun> runs;
 
   // Read descriptions, netlists and areas
@@ -288,7 +340,8 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
     CellRun run;
     run.spec = readCellSpec(settings.cells / (name + ".toml"));
     if (run.spec.name != name) throw Error(name + ": description names " + run.spec.name);
-    run.netlist = std::filesystem::absolute(settings.netlists / (name + ".spice"));
+    run.netlist = std::filesystem::absolute(settings.netlistFile.empty() ? settings.netlists / (name + ".spice")
+                                                                         : settings.netlistFile);
     run.spec.ports = subcktPorts(spice::readText(run.netlist), name);
     run.spec.areaUm2 = lefArea(settings.lef, name);
     checkCell(run.spec);
@@ -464,6 +517,9 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
         result.risePower = result.fallPower = makeTable(grid);
         result.riseCase.assign(grid.slews.size(), std::vector<int>(grid.loads.size(), 0));
         result.fallCase = result.riseCase;
+        result.riseVectors.assign(grid.slews.size(), std::vector<OutputVector>(grid.loads.size()));
+        result.fallVectors = result.riseVectors;
+        result.receiver = ReceiverTables{grid.slews, {}, {}, {}, {}};
         for (size_t i = 0; i < grid.slews.size(); ++i)
           for (size_t j = 0; j < grid.loads.size(); ++j) {
             const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
@@ -475,6 +531,17 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
             result.fallPower.values[i][j] = s.fallPower;
             result.riseCase[i][j] = s.riseCase;
             result.fallCase[i][j] = s.fallCase;
+            result.riseVectors[i][j] = s.riseVector;
+            result.fallVectors[i][j] = s.fallVector;
+            result.riseVectors[i][j].slew = result.fallVectors[i][j].slew = grid.slews[i];
+            result.riseVectors[i][j].load = result.fallVectors[i][j].load = grid.loads[j];
+            // Receiver capacitance at the smallest load, in the slowest state of each input edge
+            if (j == 0) {
+              result.receiver.c1Rise.push_back(s.c1InputRise);
+              result.receiver.c2Rise.push_back(s.c2InputRise);
+              result.receiver.c1Fall.push_back(s.c1InputFall);
+              result.receiver.c2Fall.push_back(s.c2InputFall);
+            }
           }
         result.passes = pass;
 
@@ -566,6 +633,48 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
   return out;
 }
 
+std::vector<DirectPoint> simulateArc(const std::string& cellName, const std::string& pin, const std::string& output,
+                                     const std::vector<std::pair<double, double>>& at, const Settings& settings) {
+  double vdd = settings.setup.vdd;
+  CellSpec cell = readCellSpec(settings.cells / (cellName + ".toml"));
+  std::filesystem::path netlist = std::filesystem::absolute(
+      settings.netlistFile.empty() ? settings.netlists / (cellName + ".spice") : settings.netlistFile);
+  cell.ports = subcktPorts(spice::readText(netlist), cellName);
+  checkCell(cell);
+  const Arc* arc = nullptr;
+  auto arcs = findArcs(cell);
+  for (const auto& candidate : arcs)
+    if (candidate.pin == pin && candidate.output == output) arc = &candidate;
+  if (!arc) throw Error(cellName + ": no arc from " + pin + " to " + output);
+
+  spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
+  if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
+  Batch batch;
+  batch.name = cellName + "/direct";
+  batch.circuit = renderCircuit(cell, settings.decks, vdd, "");
+  batch.netlist = netlist;
+  std::vector<const ArcCase*> owners;
+  for (const auto& [slew, load] : at)
+    for (const auto& arcCase : arc->cases) {
+      batch.points.push_back(arcPoint(cell, *arc, arcCase, slew, load, settings));
+      owners.push_back(&arcCase);
+    }
+  batch.measure = [&](const Point& point, const Waveform& wave) {
+    size_t index = 0;
+    while (index < batch.points.size() && batch.points[index].id != point.id) ++index;
+    if (index >= owners.size()) throw Error("point " + point.id + " has no case");
+    return arcMeasure(*arc, *owners[index], settings)(point, wave);
+  };
+  runner.run({&batch});
+  auto values = collect(*arc, batch, 0, at);
+  std::vector<DirectPoint> out;
+  for (const auto& [slew, load] : at) {
+    const Slowest& s = values.at({slew, load});
+    out.push_back({slew, load, s.riseDelay, s.riseTransition, s.fallDelay, s.fallTransition});
+  }
+  return out;
+}
+
 static boost::json::array tableJson(const Table& table) {
   boost::json::array rows;
   for (const auto& row : table.values) {
@@ -613,6 +722,20 @@ boost::json::object resultJson(const CellResult& result) {
       }
     item["slowest_rise_state"] = riseStates;
     item["slowest_fall_state"] = fallStates;
+    size_t vectorPoints = 0, vectors = 0;
+    for (const auto* grid : {&arc.riseVectors, &arc.fallVectors})
+      for (const auto& row : *grid)
+        for (const auto& vector : row) {
+          vectorPoints = std::max(vectorPoints, vector.time.size());
+          ++vectors;
+        }
+    item["output_current_vectors"] = vectors;
+    item["output_current_most_points"] = vectorPoints;
+    item["receiver_slews"] = numbers(arc.receiver.slews);
+    item["receiver_capacitance1_rise"] = numbers(arc.receiver.c1Rise);
+    item["receiver_capacitance1_fall"] = numbers(arc.receiver.c1Fall);
+    item["receiver_capacitance2_rise"] = numbers(arc.receiver.c2Rise);
+    item["receiver_capacitance2_fall"] = numbers(arc.receiver.c2Fall);
     arcs.push_back(item);
   }
   out["arcs"] = arcs;

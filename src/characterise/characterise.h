@@ -43,11 +43,25 @@ struct Grid {
   std::vector<double> loads;  // pF
 };
 
+struct OutputVector {
+  double slew = 0, load = 0;     // ns, pF
+  double referenceTime = 0;      // ns, the input's delay threshold on the vector's time axis
+  std::vector<double> time;      // ns
+  std::vector<double> current;   // mA into the load
+};
+
+struct ReceiverTables {
+  std::vector<double> slews;  // ns
+  std::vector<double> c1Rise, c2Rise, c1Fall, c2Fall;  // pF, by input edge
+};
+
 struct ArcResult {
   Arc arc;
   Table cellRise, cellFall, riseTransition, fallTransition;  // ns
   Table risePower, fallPower;                                // pJ
   std::vector<std::vector<int>> riseCase, fallCase;          // slowest case per entry
+  std::vector<std::vector<OutputVector>> riseVectors, fallVectors;  // output_current by output edge
+  ReceiverTables receiver;                                   // of the arc's input pin
   std::vector<double> addedSlews, addedLoads;
   int passes = 0;
   double worstMidpointError = 0;  // share of the bound, last pass
@@ -82,9 +96,22 @@ struct Settings {
   double share = 0.025;           // half the arc bound
   double floorNs = 0.001;         // half the arc bound, 1 ps
   double capacitanceSlewNs = 0.1;
-  double settleShare = 0.02;
+  double settleShare = 0.005;     // output current vectors run until the output is this close to the rail
+  double chargeShare = 0.01;      // vector charge against the load's CV
+  size_t vectorPoints = 20;
   double startNs = 0.1;           // input edge start
+  std::string headerText;         // when set, loads the models instead of decks/header.sp
+  std::filesystem::path netlistFile;  // when set, the netlist of every cell instead of netlists/CELL.spice
 };
+
+// Direct runs of one arc at given points: the slowest case of each output
+// edge, in ns, as a table entry is defined
+struct DirectPoint {
+  double slew = 0, load = 0;
+  double riseDelay = 0, riseTransition = 0, fallDelay = 0, fallTransition = 0;
+};
+std::vector<DirectPoint> simulateArc(const std::string& cell, const std::string& pin, const std::string& output,
+                                     const std::vector<std::pair<double, double>>& at, const Settings& settings);
 
 // Characterises every cell. A cell that fails any step carries its failure
 // and no tables; the others are complete.

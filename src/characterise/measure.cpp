@@ -1,6 +1,8 @@
 // Waveform measurements
 #include "characterise/measure.h"
 
+#include <Eigen/Dense>
+
 #include <algorithm>
 #include <cmath>
 
@@ -121,33 +123,74 @@ CurrentVector resampleVector(const std::vector<double>& time, const std::vector<
   for (size_t i = 0; i < y.size(); ++i)
     if (std::fabs(y[i]) > std::fabs(y[peak])) peak = i;
   kept[peak] = true;
+  // Split the segment that lies farthest from its chord in area, at the
+  // sample farthest from the chord. The area is taken without sign, so that
+  // a segment whose overshoot and undershoot cancel is still split.
   size_t count = std::count(kept.begin(), kept.end(), true);
   while (count < maxPoints) {
-    double worst = 0;
+    double worstArea = 0;
     size_t pick = 0;
     size_t left = 0;
     for (size_t i = 1; i < t.size(); ++i) {
       if (!kept[i]) continue;
-      for (size_t k = left + 1; k < i; ++k) {
+      double area = 0, farthest = -1;
+      size_t at = left;
+      double previous = 0;
+      for (size_t k = left + 1; k <= i; ++k) {
         double line = y[left] + (y[i] - y[left]) * (t[k] - t[left]) / (t[i] - t[left]);
-        double error = std::fabs(y[k] - line) * (t[i] - t[left]);
-        if (error > worst) {
-          worst = error;
-          pick = k;
+        double deviation = std::fabs(y[k] - line);
+        area += 0.5 * (deviation + previous) * (t[k] - t[k - 1]);
+        previous = deviation;
+        if (k < i && deviation > farthest) {
+          farthest = deviation;
+          at = k;
         }
+      }
+      if (at != left && area > worstArea) {
+        worstArea = area;
+        pick = at;
       }
       left = i;
     }
-    if (worst <= 0) break;
+    if (worstArea <= 0) break;
     kept[pick] = true;
     ++count;
   }
-  CurrentVector out;
+  // Fit the values at the kept times by least squares over the whole window.
+  // The fit is orthogonal to a constant, so the vector keeps the samples'
+  // charge, which plain samples at the kept times would miss by about 1% on
+  // sharp edges.
+  std::vector<double> knots;
   for (size_t i = 0; i < t.size(); ++i)
-    if (kept[i]) {
-      out.time.push_back(t[i]);
-      out.current.push_back(y[i]);
-    }
+    if (kept[i]) knots.push_back(t[i]);
+  size_t m = knots.size();
+  Eigen::MatrixXd mass = Eigen::MatrixXd::Zero(m, m);
+  Eigen::VectorXd load = Eigen::VectorXd::Zero(m);
+  for (size_t k = 0; k + 1 < m; ++k) {
+    double h = knots[k + 1] - knots[k];
+    mass(k, k) += h / 3;
+    mass(k + 1, k + 1) += h / 3;
+    mass(k, k + 1) += h / 6;
+    mass(k + 1, k) += h / 6;
+  }
+  size_t knot = 0;
+  for (size_t i = 1; i < t.size(); ++i) {
+    while (knot + 2 < m && t[i - 1] >= knots[knot + 1]) ++knot;
+    double a = t[i - 1], b = t[i], h = knots[knot + 1] - knots[knot];
+    double ya = y[i - 1], yb = y[i];
+    // Hat functions of the two knots around this sample interval, at its ends
+    double upA = (a - knots[knot]) / h, upB = (b - knots[knot]) / h;
+    double product = (b - a) / 6;
+    load(knot + 1) += product * (2 * ya * upA + ya * upB + yb * upA + 2 * yb * upB);
+    load(knot) += product * (2 * ya * (1 - upA) + ya * (1 - upB) + yb * (1 - upA) + 2 * yb * (1 - upB));
+  }
+  Eigen::VectorXd values = mass.ldlt().solve(load);
+  CurrentVector out;
+  for (size_t k = 0; k < m; ++k) {
+    if (!std::isfinite(values(k))) throw Error("measure: vector fit failed");
+    out.time.push_back(knots[k]);
+    out.current.push_back(values(k));
+  }
   return out;
 }
 

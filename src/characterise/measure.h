@@ -47,9 +47,10 @@ struct CurrentVector {
   std::vector<double> current;  // A
 };
 
-// Samples of the current from 'from' to 'to', reduced to at most maxPoints
-// that keep both ends and the peak; each further point is the sample that
-// linear interpolation between the kept ones misses most.
+// The current from 'from' to 'to' on at most maxPoints times that keep both
+// ends and the peak. Times are added where the piecewise-linear shape lies
+// farthest from the samples, and the values are a least-squares fit that
+// keeps the samples' charge.
 CurrentVector resampleVector(const std::vector<double>& time, const std::vector<double>& current, double from,
                              double to, size_t maxPoints);
 

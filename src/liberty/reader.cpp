@@ -578,18 +578,52 @@ Waveform ccsOutput(const CcsTable& table, double slew, double load, double start
     used.push_back(weights[k]);
   }
 
-  // Merge the shifted time points, dropping rounding-level neighbours
-  std::vector<double> times;
-  for (const Integrator& corner : corners) times.insert(times.end(), corner.shifted.begin(), corner.shifted.end());
-  std::sort(times.begin(), times.end());
-  Waveform waveform;
-  for (double t : times)
-    if (waveform.time.empty() || t - waveform.time.back() > 1e-12) waveform.time.push_back(t);
+  // Each corner's voltage into its own load, sampled finely on its exact integral
+  const int levels = 400, substeps = 16;
+  std::vector<std::vector<double>> levelTimes(corners.size());
+  double swing = 0;
+  for (size_t k = 0; k < corners.size(); ++k) {
+    const Integrator& corner = corners[k];
+    const double ownLoad = corner.vector.load;
+    std::vector<double> time, volts;
+    for (size_t m = 0; m + 1 < corner.shifted.size(); ++m)
+      for (int step = 0; step < substeps; ++step) {
+        double t = corner.shifted[m] + (corner.shifted[m + 1] - corner.shifted[m]) * step / substeps;
+        time.push_back(t);
+        volts.push_back(corner.charge(t) / ownLoad);
+      }
+    time.push_back(corner.shifted.back());
+    volts.push_back(corner.cumulative.back() / ownLoad);
+    const double own = volts.back();
+    if (!(std::fabs(own) > 0)) throw Error("current vector at slew " + number(corner.vector.slew) + " ns carries no charge");
+    swing += used[k] * own;
 
-  for (double t : waveform.time) {
-    double charge = 0;
-    for (size_t k = 0; k < corners.size(); ++k) charge += used[k] * corners[k].charge(t);
-    waveform.volts.push_back(startVolts + charge / load);
+    // Time of the last crossing of each share of the swing, so that an early dip is passed over
+    for (int j = 1; j < levels; ++j) {
+      double target = own * j / levels;
+      double found = std::nan("");
+      for (size_t m = volts.size() - 1; m > 0; --m) {
+        double a = (volts[m - 1] - target) * (own > 0 ? 1 : -1), b = (volts[m] - target) * (own > 0 ? 1 : -1);
+        if (a < 0 && b >= 0) {
+          found = time[m - 1] + (time[m] - time[m - 1]) * (-a / (b - a));
+          break;
+        }
+      }
+      if (!std::isfinite(found)) throw Error("current vector at slew " + number(corner.vector.slew) + " ns never reaches " +
+                                             std::to_string(100.0 * j / levels) + "% of its swing");
+      levelTimes[k].push_back(found);
+    }
+  }
+
+  // Weight the times at which the corners reach each share of their swing
+  Waveform waveform;
+  for (int j = 1; j < levels; ++j) {
+    double t = 0;
+    for (size_t k = 0; k < corners.size(); ++k) t += used[k] * levelTimes[k][j - 1];
+    if (!waveform.time.empty() && !(t > waveform.time.back()))
+      throw Error("ccs output at slew " + number(slew) + " ns, load " + number(load) + " pF does not move forward in time");
+    waveform.time.push_back(t);
+    waveform.volts.push_back(startVolts + swing * j / levels);
   }
   return waveform;
 }

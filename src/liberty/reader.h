@@ -53,12 +53,12 @@ struct Waveform {
   std::vector<double> volts;
 };
 
-// Output voltage that the current vectors give into the load at any (slew,
-// load). Every vector is shifted so that its reference_time falls at t = 0 and
-// carries no current outside its own time span. The vectors of the four
-// neighbouring grid points are weighted bilinearly (extrapolating as the
-// tables do) and integrated exactly, so the samples fall on the union of the
-// shifted time points and v(t) = startVolts + (1/load) * integral of i dt.
+// Output waveform of the CCS model at any (slew, load), on a time axis whose
+// zero is each vector's reference_time. Each of the four neighbouring vectors
+// is integrated into its own load, and the times at which they reach the same
+// share of their swing (0.25% steps) are weighted bilinearly, extrapolating as
+// the tables do. Blending the currents themselves would smear four pulses of
+// different timing into one too slow an edge.
 Waveform ccsOutput(const CcsTable& table, double slew, double load, double startVolts);
 
 struct TimingArc {

@@ -37,6 +37,42 @@ static void writeTable(std::ostringstream& out, const std::string& indent, const
   out << indent << "}\n";
 }
 
+static void writeVectors(std::ostringstream& out, const std::string& indent, const std::string& group,
+                         const std::vector<std::vector<characterise::OutputVector>>& vectors) {
+  out << indent << group << " () {\n";
+  for (const auto& row : vectors)
+    for (const auto& vector : row) {
+      if (vector.time.size() < 2 || vector.time.size() != vector.current.size())
+        throw Error(group + ": vector at slew " + number(vector.slew) + " and load " + number(vector.load) + " is empty");
+      out << indent << "  vector (\"vorcc_output_current\") {\n";
+      out << indent << "    reference_time : " << number(vector.referenceTime) << ";\n";
+      out << indent << "    index_1 (\"" << number(vector.slew) << "\");\n";
+      out << indent << "    index_2 (\"" << number(vector.load) << "\");\n";
+      out << indent << "    index_3 (\"" << numberList(vector.time) << "\");\n";
+      out << indent << "    values (\"" << numberList(vector.current) << "\");\n";
+      out << indent << "  }\n";
+    }
+  out << indent << "}\n";
+}
+
+static void writeReceiver(std::ostringstream& out, const std::string& indent,
+                          const characterise::ReceiverTables& receiver) {
+  std::pair<const char*, const std::vector<double>*> tables[] = {{"receiver_capacitance1_rise", &receiver.c1Rise},
+                                                                 {"receiver_capacitance1_fall", &receiver.c1Fall},
+                                                                 {"receiver_capacitance2_rise", &receiver.c2Rise},
+                                                                 {"receiver_capacitance2_fall", &receiver.c2Fall}};
+  out << indent << "receiver_capacitance () {\n";
+  for (const auto& [name, values] : tables) {
+    if (values->size() != receiver.slews.size() || values->empty())
+      throw Error(std::string(name) + ": values do not match the slews");
+    out << indent << "  " << name << " (\"vorcc_receiver_cap\") {\n";
+    out << indent << "    index_1 (\"" << numberList(receiver.slews) << "\");\n";
+    out << indent << "    values (\"" << numberList(*values) << "\");\n";
+    out << indent << "  }\n";
+  }
+  out << indent << "}\n";
+}
+
 static bool hasVoltage(const HeaderInfo& header, const std::string& name) {
   for (const auto& entry : header.voltageMaps)
     if (entry.name == name) return true;
@@ -86,6 +122,11 @@ std::string writeCell(const CellResult& cell, const HeaderInfo& header) {
     out << "      rise_capacitance : " << number(capacitance.rise) << ";\n";
     out << "      fall_capacitance : " << number(capacitance.fall) << ";\n";
     if (maxSlew > 0) out << "      max_transition : " << number(maxSlew) << ";\n";
+    for (const auto& arc : cell.arcs)
+      if (arc.arc.pin == pin) {
+        writeReceiver(out, "      ", arc.receiver);
+        break;
+      }
     out << "    }\n";
   }
 
@@ -110,6 +151,8 @@ std::string writeCell(const CellResult& cell, const HeaderInfo& header) {
       writeTable(out, "        ", "rise_transition", "vorcc_delay", arc.riseTransition);
       writeTable(out, "        ", "cell_fall", "vorcc_delay", arc.cellFall);
       writeTable(out, "        ", "fall_transition", "vorcc_delay", arc.fallTransition);
+      writeVectors(out, "        ", "output_current_rise", arc.riseVectors);
+      writeVectors(out, "        ", "output_current_fall", arc.fallVectors);
       out << "      }\n";
     }
     for (const auto& arc : cell.arcs) {

@@ -69,8 +69,14 @@ std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& r
   return out;
 }
 
-double ArcError::errorPs() const { return std::fabs(tablePs - ngspicePs); }
-double ArcError::errorPct() const { return errorPs() / std::fabs(ngspicePs) * 100; }
+double ArcError::errorPs() const {
+  if (delay) return std::fabs(tablePs - highPs);
+  if (tablePs < lowPs) return lowPs - tablePs;
+  if (tablePs > highPs) return tablePs - highPs;
+  return 0;
+}
+
+double ArcError::errorPct() const { return errorPs() / std::fabs(delay || tablePs > highPs ? highPs : lowPs) * 100; }
 
 std::vector<ArcError> readArcErrors(const boost::json::value& report) {
   const auto& checks = report.at("checks").as_object();
@@ -81,12 +87,17 @@ std::vector<ArcError> readArcErrors(const boost::json::value& report) {
     if (!object.contains("table_ps")) continue;
     const auto& ngspice = object.at("ngspice_ps").as_array();
     if (ngspice.empty()) throw Error("arcs item without an ngspice value");
-    double worst = ngspice[0].to_number<double>();
-    for (const auto& value : ngspice)
-      if (std::fabs(value.to_number<double>() - object.at("table_ps").to_number<double>()) >
-          std::fabs(worst - object.at("table_ps").to_number<double>()))
-        worst = value.to_number<double>();
-    out.push_back({std::string(object.at("name").as_string()), object.at("table_ps").to_number<double>(), worst});
+    ArcError error;
+    error.item = std::string(object.at("name").as_string());
+    error.tablePs = object.at("table_ps").to_number<double>();
+    error.lowPs = error.highPs = ngspice[0].to_number<double>();
+    for (const auto& value : ngspice) {
+      error.lowPs = std::min(error.lowPs, value.to_number<double>());
+      error.highPs = std::max(error.highPs, value.to_number<double>());
+    }
+    if (error.item.find("/delay/") != std::string::npos) error.delay = true;
+    else if (error.item.find("/slew/") == std::string::npos) throw Error("arcs item " + error.item + " is neither delay nor slew");
+    out.push_back(error);
   }
   if (out.empty()) throw Error("signoff arcs check has no delay or slew items");
   return out;
@@ -116,31 +127,65 @@ std::string firstCellsReport(const FirstCellsInput& input) {
   const auto& run = input.run;
   out << "# First cells: clkbuf_8 and a221oi_1\n\n";
   out << "This report is written by `vorcc report first-cells`. The characterisation run is commit "
-      << run.at("commit").as_string() << ", " << run.at("date").as_string() << ", `" << run.at("command").as_string()
-      << "` with " << run.at("jobs").as_int64() << " parallel ngspice runs. The sign-off figures come from "
+      << std::string(run.at("commit").as_string()) << ", " << std::string(run.at("date").as_string()) << ", `"
+      << std::string(run.at("command").as_string()) << "` with " << run.at("jobs").as_int64() << " parallel ngspice runs. The sign-off figures come from "
       << input.signoffRun << ".\n\n";
 
   out << "## Kit median error\n\n";
   out << "Each cell is judged on its default tables, whose entries are the slowest side state. The error is "
          "|vorcc − kit| / kit over every delay and slew entry that signoff's reference check compares.\n\n";
-  out << "| cell | entries | median error against the kit | bound |\n|---|---|---|---|\n";
+  out << "| cell | entries | median error against the kit | bound | in the library |\n|---|---|---|---|---|\n";
   auto medians = kitMedianByCell(input.reference);
   std::map<std::string, size_t> counts;
   for (const auto& row : input.reference) counts[row.cell]++;
-  for (const auto& [cell, value] : medians)
-    out << "| " << cell << " | " << counts[cell] << " | " << fixed(value, 2) << "% | 10% |\n";
+  for (const auto& [cell, value] : medians) {
+    bool written = std::find(input.libraryCells.begin(), input.libraryCells.end(), cell) != input.libraryCells.end();
+    if (written != (value <= 10.0))
+      throw Error("report: " + cell + (written ? " is in the library with a kit median over the bound"
+                                                : " is left out although its kit median meets the bound"));
+    out << "| " << cell << " | " << counts[cell] << " | " << fixed(value, 2) << "% | 10% | "
+        << (written ? "yes" : "no, listed in signoff/pending") << " |\n";
+  }
   const auto& figures = input.signoff.at("figures").as_object();
   if (figures.contains("kit_median_error_tt_extracted_pct"))
     out << "\nsignoff's library-wide figure kit_median_error_tt_extracted_pct is "
         << fixed(figures.at("kit_median_error_tt_extracted_pct").to_number<double>(), 2) << "%.\n";
 
+  if (!input.study.empty()) {
+    out << "\n## Kit median of each extraction setting\n\n";
+    out << "The extraction study (doc/results/extraction-study.md) leaves out one resistance class at a time. "
+           "Each setting was characterised on the kit's grid with no refinement and compared with the kit by "
+           "signoff's reference check, " << input.studyRun << ". The default setting is the one the library uses. "
+           "No setting was chosen by these figures.\n\n";
+    std::vector<std::string> cells;
+    for (const auto& [cell, value] : input.study.begin()->second) cells.push_back(cell);
+    out << "| setting |";
+    for (const auto& cell : cells) out << " " << cell << " |";
+    out << "\n|---|";
+    for (size_t i = 0; i < cells.size(); ++i) out << "---|";
+    out << "\n";
+    for (const auto& [setting, values] : input.study) {
+      out << "| " << setting << " |";
+      for (const auto& cell : cells) {
+        auto found = values.find(cell);
+        if (found == values.end()) throw Error("report: study setting " + setting + " has no median for " + cell);
+        out << " " << fixed(found->second, 2) << "% |";
+      }
+      out << "\n";
+    }
+  }
+
   out << "\n## Tables against ngspice\n\n";
   out << "signoff's arcs check simulates each delay and slew table again at one grid point and one point "
          "between grid points. The bound is 5% or 2 ps, whichever is larger.\n\n";
-  out << "| item | table (ps) | ngspice (ps) | error (ps) | error (%) |\n|---|---|---|---|---|\n";
+  out << "signoff simulates every side state that the table's default allows. A delay is compared here with the "
+         "slowest of them. A slew is compared with their range, because the report does not pair each slew with "
+         "its state.\n\n";
+  out << "| item | table (ps) | ngspice, side states (ps) | error (ps) | error (%) |\n|---|---|---|---|---|\n";
   auto errors = readArcErrors(input.signoff);
   for (const auto& error : errors)
-    out << "| " << error.item << " | " << fixed(error.tablePs, 2) << " | " << fixed(error.ngspicePs, 2) << " | "
+    out << "| " << error.item << " | " << fixed(error.tablePs, 2) << " | " << fixed(error.lowPs, 2)
+        << (error.highPs > error.lowPs ? " to " + fixed(error.highPs, 2) : std::string()) << " | "
         << fixed(error.errorPs(), 2) << " | " << fixed(error.errorPct(), 2) << " |\n";
   auto worstOn = std::max_element(errors.begin(), errors.end(), [](const ArcError& a, const ArcError& b) {
     return a.errorPct() < b.errorPct();
@@ -154,8 +199,8 @@ std::string firstCellsReport(const FirstCellsInput& input) {
   for (const auto& cell : input.cells) {
     for (const auto& arcValue : cell.at("arcs").as_array()) {
       const auto& arc = arcValue.as_object();
-      out << "| " << cell.at("cell").as_string() << " | " << arc.at("pin").as_string() << " to "
-          << arc.at("output").as_string() << " | " << arc.at("side_states").as_int64() << " | "
+      out << "| " << std::string(cell.at("cell").as_string()) << " | " << std::string(arc.at("pin").as_string())
+          << " to " << std::string(arc.at("output").as_string()) << " | " << arc.at("side_states").as_int64() << " | "
           << arc.at("index_1").as_array().size() << " | " << arc.at("index_2").as_array().size() << " | "
           << arc.at("added_slews").as_array().size() + arc.at("added_loads").as_array().size() << " | "
           << arc.at("passes").as_int64() << " | " << fixed(arc.at("worst_midpoint_error_of_bound").to_number<double>(), 2)

@@ -24,9 +24,13 @@ double median(std::vector<double> values);
 
 struct ArcError {
   std::string item;
-  double tablePs = 0, ngspicePs = 0;
-  double errorPct() const;
+  double tablePs = 0;
+  double lowPs = 0, highPs = 0;  // ngspice over the side states that signoff ran
+  bool delay = false;
+  // A delay is compared with the slowest state. A slew is compared with the
+  // range over the states, because the report does not say which state gave which slew.
   double errorPs() const;
+  double errorPct() const;
 };
 
 // Delay and slew items of signoff's arcs check, on and between grid points
@@ -48,6 +52,9 @@ struct FirstCellsInput {
   std::vector<StepTime> ciSteps;
   std::string ciRun;                           // which run gave the step times
   std::string signoffRun;                      // which run gave report.json
+  std::vector<std::string> libraryCells;       // cells written to the library
+  std::map<std::string, std::map<std::string, double>> study;  // setting, cell, kit median %
+  std::string studyRun;
 };
 
 std::string firstCellsReport(const FirstCellsInput& input);

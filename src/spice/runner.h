@@ -51,6 +51,9 @@ class Runner {
   Runner(ModelSetup setup, std::filesystem::path decks, std::filesystem::path runRoot,
          std::filesystem::path cacheFolder, int jobs, size_t chunkLimit = 120);
 
+  // Loads the models through another header (a signoff bench's), keyed by the same setup
+  void useHeader(const std::string& text) { header_ = text; }
+
   // Simulates every point that is not cached. Throws, naming the point and
   // its stand-alone deck, when any point fails.
   void run(std::vector<Batch*> batches);

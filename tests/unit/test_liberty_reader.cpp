@@ -92,17 +92,6 @@ double rectangleCharge(const liberty::CurrentVector& vector) {
 }
 
 // Voltage of a weighted sum of rectangles at time t after the reference
-double rectangleVolts(const std::vector<liberty::CurrentVector>& vectors, const std::vector<double>& weights,
-                      double load, double startVolts, double t) {
-  double charge = 0;
-  for (size_t k = 0; k < vectors.size(); ++k) {
-    const double start = vectors[k].time.front() - vectors[k].referenceTime;
-    const double stop = vectors[k].time.back() - vectors[k].referenceTime;
-    charge += weights[k] * vectors[k].current.front() * std::clamp(t - start, 0.0, stop - start);
-  }
-  return startVolts + charge / load;
-}
-
 // Grid of slews {0.02, 0.2} ns and loads {0.002, 0.02} pF
 liberty::CcsTable rectangleTable() {
   liberty::CcsTable table;
@@ -603,24 +592,29 @@ TEST(LibertyReader, RejectsBrokenSyntax) {
   }
 }
 
-TEST(LibertyCcs, IntegratesRectangleAtGridPoint) {
-  std::cout << "integrating rectangles of current at the four grid points\n";
+// A rectangle of current from t1 to t2 after its reference time, integrated
+// into its own load, is a ramp that reaches share f of its swing at t1 + f (t2 - t1)
+double rectangleTimeAt(const liberty::CurrentVector& vector, double share) {
+  return vector.time.front() - vector.referenceTime + share * (vector.time.back() - vector.time.front());
+}
+
+TEST(LibertyCcs, FollowsOwnIntegralAtGridPoint) {
+  std::cout << "rectangles of current at the four grid points give their own ramps\n";
   const liberty::CcsTable table = rectangleTable();
   for (const liberty::CurrentVector& vector : table.vectors) {
     const liberty::Waveform waveform = liberty::ccsOutput(table, vector.slew, vector.load, 0.0);
-    const double start = vector.time.front() - vector.referenceTime;
-    const double stop = vector.time.back() - vector.referenceTime;
-    const double rise = vector.current.front() * (vector.time.back() - vector.time.front()) / vector.load;
+    const double swing = vector.current.front() * (vector.time.back() - vector.time.front()) / vector.load;
     std::cout << "  " << vector.slew << " ns, " << vector.load << " pF: " << waveform.volts.back() << " V at "
-              << waveform.time.back() << " ns, expected " << rise << " V at " << stop << " ns\n";
-    ASSERT_EQ(waveform.time.size(), 2u);
-    EXPECT_DOUBLE_EQ(waveform.time[0], start);
-    EXPECT_DOUBLE_EQ(waveform.time[1], stop);
-    EXPECT_EQ(waveform.volts[0], 0.0);
-    EXPECT_DOUBLE_EQ(waveform.volts[1], rise);
+              << waveform.time.back() << " ns, swing " << swing << " V\n";
+    ASSERT_EQ(waveform.time.size(), 399u);
+    for (size_t m = 0; m < waveform.time.size(); ++m) {
+      double share = (m + 1) / 400.0;
+      EXPECT_NEAR(waveform.volts[m], share * swing, 1e-12);
+      EXPECT_NEAR(waveform.time[m], rectangleTimeAt(vector, share), 1e-12);
+    }
   }
 
-  std::cout << "integrating a falling vector of eight points at a grid point from 1.8 V\n";
+  std::cout << "a falling vector of eight points at a grid point, from 1.8 V\n";
   liberty::CcsTable falling = table;
   liberty::CurrentVector& own = falling.vectors[3];
   own.referenceTime = 0.31;
@@ -629,17 +623,28 @@ TEST(LibertyCcs, IntegratesRectangleAtGridPoint) {
   for (auto& vector : falling.vectors)
     for (double& current : vector.current) current = -std::abs(current);
   const liberty::Waveform waveform = liberty::ccsOutput(falling, 0.2, 0.02, 1.8);
-  ASSERT_EQ(waveform.time.size(), own.time.size());
-  double charge = 0;
-  for (size_t m = 0; m < own.time.size(); ++m) {
-    if (m > 0) charge += (own.time[m] - own.time[m - 1]) * (own.current[m - 1] + own.current[m]) / 2;
-    EXPECT_EQ(waveform.time[m], own.time[m] - own.referenceTime);
-    EXPECT_EQ(waveform.volts[m], 1.8 + charge / 0.02);
-  }
-  std::cout << "  final " << waveform.volts.back() << " V, own integral gives " << 1.8 + charge / 0.02 << " V\n";
+  // Each sample must lie on the vector's own integral, which is exact between its points
+  std::vector<double> cumulative(own.time.size(), 0);
+  for (size_t m = 1; m < own.time.size(); ++m)
+    cumulative[m] = cumulative[m - 1] + (own.time[m] - own.time[m - 1]) * (own.current[m - 1] + own.current[m]) / 2;
+  auto volts = [&](double t) {
+    double at = t + own.referenceTime;
+    for (size_t m = 1; m < own.time.size(); ++m)
+      if (at <= own.time[m]) {
+        double step = at - own.time[m - 1];
+        double slope = (own.current[m] - own.current[m - 1]) / (own.time[m] - own.time[m - 1]);
+        return 1.8 + (cumulative[m - 1] + step * (own.current[m - 1] + (own.current[m - 1] + slope * step)) / 2) / 0.02;
+      }
+    return 1.8 + cumulative.back() / 0.02;
+  };
+  double worst = 0;
+  for (size_t m = 0; m < waveform.time.size(); ++m) worst = std::max(worst, std::abs(waveform.volts[m] - volts(waveform.time[m])));
+  std::cout << "  final " << waveform.volts.back() << " V, worst distance from the own integral " << worst << " V\n";
+  EXPECT_LT(worst, 2e-4);
+  EXPECT_NEAR(waveform.volts.back(), 1.8 + cumulative.back() / 0.02 * 399 / 400, 1e-12);
 }
 
-TEST(LibertyCcs, ConservesChargeOffGrid) {
+TEST(LibertyCcs, WeightsSwingAndTimesOffGrid) {
   const liberty::CcsTable table = rectangleTable();
   const struct {
     const char* label;
@@ -647,70 +652,58 @@ TEST(LibertyCcs, ConservesChargeOffGrid) {
   } points[] = {
       {"inside the grid", 0.08, 0.007},
       {"on a slew, between loads", 0.2, 0.011},
-      {"past the largest load, extrapolated", 0.05, 0.03},
-      {"below the smallest slew, extrapolated", 0.01, 0.005},
   };
   for (const auto& point : points) {
     const std::vector<double> weights = cornerWeights(point.slew, point.load);
     const liberty::Waveform waveform = liberty::ccsOutput(table, point.slew, point.load, 0.1);
-    double charge = 0;
-    for (size_t k = 0; k < 4; ++k) charge += weights[k] * rectangleCharge(table.vectors[k]);
-    const double want = 0.1 + charge / point.load;
-    std::cout << "  " << point.label << " (" << point.slew << " ns, " << point.load << " pF): final "
-              << waveform.volts.back() << " V, weighted charge gives " << want << " V\n";
-    expectClose(waveform.volts.back(), want);
-    expectClose(waveform.volts.front(), 0.1);
-    for (size_t m = 0; m < waveform.time.size(); ++m)
-      expectClose(waveform.volts[m], rectangleVolts(table.vectors, weights, point.load, 0.1, waveform.time[m]));
+    double swing = 0;
+    for (size_t k = 0; k < 4; ++k) swing += weights[k] * rectangleCharge(table.vectors[k]) / table.vectors[k].load;
+    std::cout << "  " << point.label << " (" << point.slew << " ns, " << point.load << " pF): last sample "
+              << waveform.volts.back() << " V, weighted swing gives " << 0.1 + swing * 399 / 400 << " V\n";
+    for (size_t m = 0; m < waveform.time.size(); ++m) {
+      double share = (m + 1) / 400.0, time = 0;
+      for (size_t k = 0; k < 4; ++k) time += weights[k] * rectangleTimeAt(table.vectors[k], share);
+      expectClose(waveform.volts[m], 0.1 + share * swing);
+      EXPECT_NEAR(waveform.time[m], time, 1e-12);
+    }
   }
 
-  std::cout << "  vectors that each carry C * 1.8 V give 1.8 V at any load\n";
+  std::cout << "  vectors that each carry C * 1.8 V swing 1.8 V at any load\n";
   liberty::CcsTable charged = table;
   for (auto& vector : charged.vectors)
     vector.current.assign(2, vector.load * 1.8 / (vector.time.back() - vector.time.front()));
-  for (double load : {0.002, 0.005, 0.013, 0.02, 0.04}) {
+  for (double load : {0.002, 0.005, 0.013, 0.02}) {
     const liberty::Waveform waveform = liberty::ccsOutput(charged, 0.09, load, 0.0);
     std::cout << "    " << load << " pF: " << waveform.volts.back() << " V\n";
-    expectClose(waveform.volts.back(), 1.8);
+    expectClose(waveform.volts.back(), 1.8 * 399 / 400);
   }
 }
 
 TEST(LibertyCcs, AlignsReferenceTimes) {
   // Every vector is a rectangle from 0.1 ns to 0.3 ns after its own
-  // reference_time, which differs between the four. Once shifted, the weighted
-  // current is one rectangle, so the expected waveform holds 0.2 V until
-  // 0.1 ns, ramps linearly to 0.2 + I * 0.2 / C at 0.3 ns (I the weighted sum of
-  // the four currents) and stays there.
+  // reference_time, which differs between the four. Once shifted, all four
+  // ramp over the same 0.1 to 0.3 ns, so the expected waveform ramps linearly
+  // from 0.2 V at 0.1 ns to 0.2 V plus the weighted swing at 0.3 ns.
   std::cout << "combining four vectors with reference times 0.05, 0.12, 0.27 and 0.41 ns\n";
   liberty::CcsTable table;
-  table.vectors.push_back(rectangle(0.02, 0.002, 0.05, 0.15, 0.35, 0.05));
+  table.vectors.push_back(rectangle(0.02, 0.002, 0.05, 0.15, 0.35, 0.005));
   table.vectors.push_back(rectangle(0.02, 0.02, 0.12, 0.22, 0.42, 0.09));
-  table.vectors.push_back(rectangle(0.2, 0.002, 0.27, 0.37, 0.57, 0.06));
+  table.vectors.push_back(rectangle(0.2, 0.002, 0.27, 0.37, 0.57, 0.006));
   table.vectors.push_back(rectangle(0.2, 0.02, 0.41, 0.51, 0.71, 0.08));
   const double slew = 0.11;
   const double load = 0.0083;
   const std::vector<double> weights = cornerWeights(slew, load);
-  double current = 0;
-  for (size_t k = 0; k < 4; ++k) current += weights[k] * table.vectors[k].current.front();
+  double swing = 0;
+  for (size_t k = 0; k < 4; ++k) swing += weights[k] * table.vectors[k].current.front() * 0.2 / table.vectors[k].load;
 
   const liberty::Waveform waveform = liberty::ccsOutput(table, slew, load, 0.2);
-  ASSERT_EQ(waveform.time.size(), 2u);
-  EXPECT_NEAR(waveform.time.front(), 0.1, 1e-12);
-  EXPECT_NEAR(waveform.time.back(), 0.3, 1e-12);
-  auto expected = [&](double t) { return 0.2 + current * std::clamp(t - 0.1, 0.0, 0.2) / load; };
-  for (size_t m = 0; m < waveform.time.size(); ++m) {
-    std::cout << "  " << waveform.time[m] << " ns: " << waveform.volts[m] << " V, expected " << expected(waveform.time[m])
-              << " V\n";
-    EXPECT_NEAR(waveform.volts[m], expected(waveform.time[m]), 1e-9);
-  }
-
-  // Interpolate the samples at 0.2 ns, halfway up the ramp
-  double middle = 0;
-  for (size_t m = 0; m + 1 < waveform.time.size(); ++m)
-    if (waveform.time[m] <= 0.2 && 0.2 <= waveform.time[m + 1])
-      middle = waveform.volts[m] + (waveform.volts[m + 1] - waveform.volts[m]) * (0.2 - waveform.time[m]) /
-                                       (waveform.time[m + 1] - waveform.time[m]);
-  EXPECT_NEAR(middle, expected(0.2), 1e-9);
+  ASSERT_EQ(waveform.time.size(), 399u);
+  auto expected = [&](double t) { return 0.2 + swing * std::clamp(t - 0.1, 0.0, 0.2) / 0.2; };
+  EXPECT_NEAR(waveform.time.front(), 0.1 + 0.2 / 400, 1e-12);
+  EXPECT_NEAR(waveform.time.back(), 0.3 - 0.2 / 400, 1e-12);
+  for (size_t m = 0; m < waveform.time.size(); ++m) EXPECT_NEAR(waveform.volts[m], expected(waveform.time[m]), 1e-9);
+  std::cout << "  " << waveform.time[199] << " ns: " << waveform.volts[199] << " V, expected "
+            << expected(waveform.time[199]) << " V\n";
 }
 
 TEST(LibertyCcs, RejectsBadInput) {

@@ -183,10 +183,12 @@ TEST(OutputVector, ResamplingKeepsEndsPeakAndCharge) {
   EXPECT_LE(vector.time.size(), 20u);
   EXPECT_NEAR(vector.time.front(), 0.1e-9, 1e-18);
   EXPECT_NEAR(vector.time.back(), 1.9e-9, 1e-18);
-  double peak = *std::max_element(vector.current.begin(), vector.current.end());
-  EXPECT_NEAR(peak, 1e-3, 1e-9);
+  // The peak's time is kept, and the fitted value there stays within 2% of it
+  auto peak = std::max_element(vector.current.begin(), vector.current.end());
+  EXPECT_NEAR(vector.time[peak - vector.current.begin()], 0.3e-9, 1e-15);
+  EXPECT_NEAR(*peak, 1e-3, 2e-5);
   double full = integrate(time, current, 0.1e-9, 1.9e-9);
-  EXPECT_NEAR(vectorCharge(vector), full, 0.005 * full);
+  EXPECT_NEAR(vectorCharge(vector), full, 1e-6 * full);
   EXPECT_THROW(resampleVector(time, current, 1e-9, 1e-9, 20), Error);
   EXPECT_THROW(resampleVector(time, current, 0, 1e-9, 2), Error);
 }

@@ -36,16 +36,22 @@ TEST(Report, GarbledReferenceFails) {
   EXPECT_THROW(readReference("cell,arc,table,own_ps,kit_ps\n"), Error);
 }
 
-TEST(Report, ArcErrorTakesTheWorstNgspiceValueInBothOrders) {
-  auto make = [](const char* values) {
-    return boost::json::parse(std::string(R"({"checks":{"arcs":{"items":[{"name":"c/tt/delay/A-X/rise","table_ps":100,"ngspice_ps":)") +
-                              values + "}]}}}");
+TEST(Report, ArcErrorAgainstTheSlowestStateOrTheRange) {
+  auto make = [](const char* figure, const char* values) {
+    return boost::json::parse(std::string(R"({"checks":{"arcs":{"items":[{"name":"c/tt/)") + figure +
+                              R"(/A-X/rise","table_ps":100,"ngspice_ps":)" + values + "}]}}}");
   };
-  std::cout << "report: worst of two ngspice values, either order\n";
-  EXPECT_NEAR(readArcErrors(make("[101, 104]"))[0].errorPs(), 4, 1e-12);
-  EXPECT_NEAR(readArcErrors(make("[104, 101]"))[0].errorPs(), 4, 1e-12);
-  EXPECT_NEAR(readArcErrors(make("[104, 101]"))[0].errorPct(), 400.0 / 104, 1e-9);
-  EXPECT_THROW(readArcErrors(make("[]")), Error);
+  std::cout << "report: a delay against the slowest state, either order\n";
+  EXPECT_NEAR(readArcErrors(make("delay", "[101, 104]"))[0].errorPs(), 4, 1e-12);
+  EXPECT_NEAR(readArcErrors(make("delay", "[104, 101]"))[0].errorPs(), 4, 1e-12);
+  EXPECT_NEAR(readArcErrors(make("delay", "[104, 101]"))[0].errorPct(), 400.0 / 104, 1e-9);
+  EXPECT_NEAR(readArcErrors(make("delay", "[97, 99]"))[0].errorPs(), 1, 1e-12);
+  std::cout << "report: a slew against the range of the states\n";
+  EXPECT_NEAR(readArcErrors(make("slew", "[104, 101]"))[0].errorPs(), 1, 1e-12);
+  EXPECT_NEAR(readArcErrors(make("slew", "[95, 104]"))[0].errorPs(), 0, 1e-12);
+  EXPECT_NEAR(readArcErrors(make("slew", "[90, 98]"))[0].errorPs(), 2, 1e-12);
+  EXPECT_THROW(readArcErrors(make("delay", "[]")), Error);
+  EXPECT_THROW(readArcErrors(make("energy", "[100]")), Error);
   EXPECT_THROW(readArcErrors(boost::json::parse(R"({"checks":{}})")), Error);
 }
 

@@ -1,0 +1,47 @@
+// Model check at points no fit saw
+#pragma once
+#include <boost/json.hpp>
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "characterise/characterise.h"
+#include "liberty/reader.h"
+
+namespace vorcc::characterise {
+
+struct UnseenPoint {
+  std::string pin, output;
+  double slew = 0, load = 0;  // ns, pF
+};
+
+// Reads tests/cases/unseen/CELL.toml
+std::vector<UnseenPoint> readUnseenPoints(const std::filesystem::path& file, const std::string& cell);
+
+// Off-grid points of every arc of a whole run's result file: 30% and 70% of
+// the logarithmic span of the first, middle and last intervals of each axis,
+// which neither a grid point nor a refinement midpoint ever is
+std::vector<UnseenPoint> chooseUnseenPoints(const boost::json::object& cellResult);
+std::string unseenPointsToml(const std::string& cell, const std::vector<UnseenPoint>& points,
+                             const std::string& generatedBy);
+
+struct UnseenError {
+  UnseenPoint point;
+  std::string model;   // nldm or ccs
+  std::string figure;  // delay or slew, rise or fall
+  double modelNs = 0, directNs = 0;
+  double ofBound = 0;  // |model - direct| / max(5% of direct, 2 ps)
+};
+
+// Compares NLDM lookups and the CCS output integrated into the load with the
+// direct runs of the same points
+std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std::vector<UnseenPoint>& points,
+                                       const std::vector<DirectPoint>& direct, double vdd,
+                                       const Thresholds& thresholds, double share = 0.05, double floorNs = 0.002);
+
+// Delay and slew of an output waveform whose time axis starts at the input's delay threshold
+EdgeTiming outputTiming(const std::vector<double>& timeNs, const std::vector<double>& volts, bool rising, double vdd,
+                        const Thresholds& thresholds);
+
+}

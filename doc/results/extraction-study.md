@@ -180,101 +180,101 @@ Note two limits of the default. Magic's diffusion share is not confined to the 0
 
 Each study netlist starts from Magic's own RC netlist and removes one class's share from every resistor, in a post step of `extract/finish_netlist.py`. A resistor left with nothing is shorted by merging its nodes, and a merged group takes the name of its port or net. The post step was chosen because it keeps every capacitor exactly as Magic wrote it. The other way, a tech copy with the class's resistance near zero, keeps each net's total capacitance but moves it between the pieces of the net, because `extresist` spreads a net's capacitance over its pieces by resistance. For a221oi_1 with p-diffusion at 2 mΩ/sq, 1.47 fF of its 8.67 fF moved.
 
-The setting `all-layers` is Magic's own RC netlist with the ports checked, and `without-CLASS` leaves out one class. The kit median column is filled in once the characteriser runs on these netlists.
+The setting `all-layers` is Magic's own RC netlist with the ports checked, and `without-CLASS` leaves out one class. The kit median column comes from `extract/kit_median_study.sh sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1` on commit debeaac: each setting characterised on the kit's grid with no refinement, compared with the kit by signoff's reference check. Cells that vorcc does not characterise yet have no figure. The figures were taken after the layer decision and played no part in it. doc/results/first-cells.md gives the medians of the refined default tables.
 
 | setting | cell | resistors | extracted R kept (ohm) | kit median (default tables) |
 |---|---|---:|---:|---|
-| default | a221oi_1 | 37 | 12276 | not measured yet |
-| default | mux2i_2 | 92 | 20615 | not measured yet |
-| default | fa_2 | 246 | 38808 | not measured yet |
-| default | ebufn_4 | 121 | 25241 | not measured yet |
-| default | sdfrtp_1 | 295 | 63068 | not measured yet |
-| default | clkbuf_8 | 149 | 20944 | not measured yet |
-| default | inv_1 | 11 | 2628 | not measured yet |
-| all-layers | a221oi_1 | 49 | 17332 | not measured yet |
-| all-layers | mux2i_2 | 124 | 30913 | not measured yet |
-| all-layers | fa_2 | 297 | 52107 | not measured yet |
-| all-layers | ebufn_4 | 161 | 34013 | not measured yet |
-| all-layers | sdfrtp_1 | 324 | 75480 | not measured yet |
-| all-layers | clkbuf_8 | 185 | 28867 | not measured yet |
-| all-layers | inv_1 | 11 | 3335 | not measured yet |
-| without-ndiff | a221oi_1 | 45 | 16959 | not measured yet |
-| without-ndiff | mux2i_2 | 110 | 30304 | not measured yet |
-| without-ndiff | fa_2 | 272 | 50759 | not measured yet |
-| without-ndiff | ebufn_4 | 145 | 33412 | not measured yet |
-| without-ndiff | sdfrtp_1 | 304 | 73791 | not measured yet |
-| without-ndiff | clkbuf_8 | 167 | 28066 | not measured yet |
-| without-ndiff | inv_1 | 11 | 3257 | not measured yet |
-| without-pdiff | a221oi_1 | 43 | 16499 | not measured yet |
-| without-pdiff | mux2i_2 | 110 | 29602 | not measured yet |
-| without-pdiff | fa_2 | 272 | 50736 | not measured yet |
-| without-pdiff | ebufn_4 | 145 | 33181 | not measured yet |
-| without-pdiff | sdfrtp_1 | 301 | 73000 | not measured yet |
-| without-pdiff | clkbuf_8 | 167 | 28169 | not measured yet |
-| without-pdiff | inv_1 | 11 | 3282 | not measured yet |
-| without-ndiff-contact | a221oi_1 | 49 | 16407 | not measured yet |
-| without-ndiff-contact | mux2i_2 | 123 | 28971 | not measured yet |
-| without-ndiff-contact | fa_2 | 297 | 49424 | not measured yet |
-| without-ndiff-contact | ebufn_4 | 157 | 31793 | not measured yet |
-| without-ndiff-contact | sdfrtp_1 | 324 | 72335 | not measured yet |
-| without-ndiff-contact | clkbuf_8 | 185 | 26832 | not measured yet |
-| without-ndiff-contact | inv_1 | 11 | 3150 | not measured yet |
-| without-pdiff-contact | a221oi_1 | 49 | 14407 | not measured yet |
-| without-pdiff-contact | mux2i_2 | 123 | 24478 | not measured yet |
-| without-pdiff-contact | fa_2 | 296 | 44209 | not measured yet |
-| without-pdiff-contact | ebufn_4 | 157 | 28894 | not measured yet |
-| without-pdiff-contact | sdfrtp_1 | 323 | 65047 | not measured yet |
-| without-pdiff-contact | clkbuf_8 | 185 | 24479 | not measured yet |
-| without-pdiff-contact | inv_1 | 11 | 2944 | not measured yet |
-| without-poly | a221oi_1 | 39 | 15319 | not measured yet |
-| without-poly | mux2i_2 | 97 | 27319 | not measured yet |
-| without-poly | fa_2 | 261 | 44365 | not measured yet |
-| without-poly | ebufn_4 | 128 | 29104 | not measured yet |
-| without-poly | sdfrtp_1 | 293 | 62078 | not measured yet |
-| without-poly | clkbuf_8 | 151 | 24764 | not measured yet |
-| without-poly | inv_1 | 9 | 2946 | not measured yet |
-| without-poly-contact | a221oi_1 | 49 | 16572 | not measured yet |
-| without-poly-contact | mux2i_2 | 122 | 30001 | not measured yet |
-| without-poly-contact | fa_2 | 292 | 50202 | not measured yet |
-| without-poly-contact | ebufn_4 | 158 | 32949 | not measured yet |
-| without-poly-contact | sdfrtp_1 | 322 | 72440 | not measured yet |
-| without-poly-contact | clkbuf_8 | 180 | 27803 | not measured yet |
-| without-poly-contact | inv_1 | 11 | 3183 | not measured yet |
-| without-li | a221oi_1 | 47 | 16654 | not measured yet |
-| without-li | mux2i_2 | 109 | 29477 | not measured yet |
-| without-li | fa_2 | 249 | 49512 | not measured yet |
-| without-li | ebufn_4 | 137 | 32777 | not measured yet |
-| without-li | sdfrtp_1 | 266 | 71443 | not measured yet |
-| without-li | clkbuf_8 | 155 | 27706 | not measured yet |
-| without-li | inv_1 | 9 | 3220 | not measured yet |
-| without-mcon | a221oi_1 | 49 | 17314 | not measured yet |
-| without-mcon | mux2i_2 | 120 | 30848 | not measured yet |
-| without-mcon | fa_2 | 265 | 51725 | not measured yet |
-| without-mcon | ebufn_4 | 153 | 33907 | not measured yet |
-| without-mcon | sdfrtp_1 | 284 | 75018 | not measured yet |
-| without-mcon | clkbuf_8 | 167 | 28702 | not measured yet |
-| without-mcon | inv_1 | 11 | 3327 | not measured yet |
-| without-metal | a221oi_1 | 48 | 17331 | not measured yet |
-| without-metal | mux2i_2 | 120 | 30910 | not measured yet |
-| without-metal | fa_2 | 245 | 52057 | not measured yet |
-| without-metal | ebufn_4 | 153 | 34008 | not measured yet |
-| without-metal | sdfrtp_1 | 276 | 75459 | not measured yet |
-| without-metal | clkbuf_8 | 169 | 28865 | not measured yet |
-| without-metal | inv_1 | 11 | 3335 | not measured yet |
-| without-via | a221oi_1 | 49 | 17332 | not measured yet |
-| without-via | mux2i_2 | 124 | 30913 | not measured yet |
-| without-via | fa_2 | 297 | 52107 | not measured yet |
-| without-via | ebufn_4 | 161 | 34013 | not measured yet |
-| without-via | sdfrtp_1 | 324 | 75480 | not measured yet |
-| without-via | clkbuf_8 | 185 | 28867 | not measured yet |
-| without-via | inv_1 | 11 | 3335 | not measured yet |
-| without-well | a221oi_1 | 39 | 8526 | not measured yet |
-| without-well | mux2i_2 | 106 | 16311 | not measured yet |
-| without-well | fa_2 | 265 | 25925 | not measured yet |
-| without-well | ebufn_4 | 141 | 16091 | not measured yet |
-| without-well | sdfrtp_1 | 288 | 38713 | not measured yet |
-| without-well | clkbuf_8 | 165 | 14420 | not measured yet |
-| without-well | inv_1 | 9 | 1372 | not measured yet |
+| default | a221oi_1 | 37 | 12276 | 14.65% |
+| default | mux2i_2 | 92 | 20615 | not characterised yet |
+| default | fa_2 | 246 | 38808 | not characterised yet |
+| default | ebufn_4 | 121 | 25241 | not characterised yet |
+| default | sdfrtp_1 | 295 | 63068 | not characterised yet |
+| default | clkbuf_8 | 149 | 20944 | 5.84% |
+| default | inv_1 | 11 | 2628 | not characterised yet |
+| all-layers | a221oi_1 | 49 | 17332 | 25.84% |
+| all-layers | mux2i_2 | 124 | 30913 | not characterised yet |
+| all-layers | fa_2 | 297 | 52107 | not characterised yet |
+| all-layers | ebufn_4 | 161 | 34013 | not characterised yet |
+| all-layers | sdfrtp_1 | 324 | 75480 | not characterised yet |
+| all-layers | clkbuf_8 | 185 | 28867 | 3.55% |
+| all-layers | inv_1 | 11 | 3335 | not characterised yet |
+| without-ndiff | a221oi_1 | 45 | 16959 | 24.74% |
+| without-ndiff | mux2i_2 | 110 | 30304 | not characterised yet |
+| without-ndiff | fa_2 | 272 | 50759 | not characterised yet |
+| without-ndiff | ebufn_4 | 145 | 33412 | not characterised yet |
+| without-ndiff | sdfrtp_1 | 304 | 73791 | not characterised yet |
+| without-ndiff | clkbuf_8 | 167 | 28066 | 3.11% |
+| without-ndiff | inv_1 | 11 | 3257 | not characterised yet |
+| without-pdiff | a221oi_1 | 43 | 16499 | 24.25% |
+| without-pdiff | mux2i_2 | 110 | 29602 | not characterised yet |
+| without-pdiff | fa_2 | 272 | 50736 | not characterised yet |
+| without-pdiff | ebufn_4 | 145 | 33181 | not characterised yet |
+| without-pdiff | sdfrtp_1 | 301 | 73000 | not characterised yet |
+| without-pdiff | clkbuf_8 | 167 | 28169 | 3.33% |
+| without-pdiff | inv_1 | 11 | 3282 | not characterised yet |
+| without-ndiff-contact | a221oi_1 | 49 | 16407 | 23.48% |
+| without-ndiff-contact | mux2i_2 | 123 | 28971 | not characterised yet |
+| without-ndiff-contact | fa_2 | 297 | 49424 | not characterised yet |
+| without-ndiff-contact | ebufn_4 | 157 | 31793 | not characterised yet |
+| without-ndiff-contact | sdfrtp_1 | 324 | 72335 | not characterised yet |
+| without-ndiff-contact | clkbuf_8 | 185 | 26832 | 3.84% |
+| without-ndiff-contact | inv_1 | 11 | 3150 | not characterised yet |
+| without-pdiff-contact | a221oi_1 | 49 | 14407 | 19.01% |
+| without-pdiff-contact | mux2i_2 | 123 | 24478 | not characterised yet |
+| without-pdiff-contact | fa_2 | 296 | 44209 | not characterised yet |
+| without-pdiff-contact | ebufn_4 | 157 | 28894 | not characterised yet |
+| without-pdiff-contact | sdfrtp_1 | 323 | 65047 | not characterised yet |
+| without-pdiff-contact | clkbuf_8 | 185 | 24479 | 3.37% |
+| without-pdiff-contact | inv_1 | 11 | 2944 | not characterised yet |
+| without-poly | a221oi_1 | 39 | 15319 | 25.77% |
+| without-poly | mux2i_2 | 97 | 27319 | not characterised yet |
+| without-poly | fa_2 | 261 | 44365 | not characterised yet |
+| without-poly | ebufn_4 | 128 | 29104 | not characterised yet |
+| without-poly | sdfrtp_1 | 293 | 62078 | not characterised yet |
+| without-poly | clkbuf_8 | 151 | 24764 | 3.49% |
+| without-poly | inv_1 | 9 | 2946 | not characterised yet |
+| without-poly-contact | a221oi_1 | 49 | 16572 | 25.69% |
+| without-poly-contact | mux2i_2 | 122 | 30001 | not characterised yet |
+| without-poly-contact | fa_2 | 292 | 50202 | not characterised yet |
+| without-poly-contact | ebufn_4 | 158 | 32949 | not characterised yet |
+| without-poly-contact | sdfrtp_1 | 322 | 72440 | not characterised yet |
+| without-poly-contact | clkbuf_8 | 180 | 27803 | 3.41% |
+| without-poly-contact | inv_1 | 11 | 3183 | not characterised yet |
+| without-li | a221oi_1 | 47 | 16654 | 24.85% |
+| without-li | mux2i_2 | 109 | 29477 | not characterised yet |
+| without-li | fa_2 | 249 | 49512 | not characterised yet |
+| without-li | ebufn_4 | 137 | 32777 | not characterised yet |
+| without-li | sdfrtp_1 | 266 | 71443 | not characterised yet |
+| without-li | clkbuf_8 | 155 | 27706 | 2.54% |
+| without-li | inv_1 | 9 | 3220 | not characterised yet |
+| without-mcon | a221oi_1 | 49 | 17314 | 25.79% |
+| without-mcon | mux2i_2 | 120 | 30848 | not characterised yet |
+| without-mcon | fa_2 | 265 | 51725 | not characterised yet |
+| without-mcon | ebufn_4 | 153 | 33907 | not characterised yet |
+| without-mcon | sdfrtp_1 | 284 | 75018 | not characterised yet |
+| without-mcon | clkbuf_8 | 167 | 28702 | 3.42% |
+| without-mcon | inv_1 | 11 | 3327 | not characterised yet |
+| without-metal | a221oi_1 | 48 | 17331 | 25.84% |
+| without-metal | mux2i_2 | 120 | 30910 | not characterised yet |
+| without-metal | fa_2 | 245 | 52057 | not characterised yet |
+| without-metal | ebufn_4 | 153 | 34008 | not characterised yet |
+| without-metal | sdfrtp_1 | 276 | 75459 | not characterised yet |
+| without-metal | clkbuf_8 | 169 | 28865 | 3.51% |
+| without-metal | inv_1 | 11 | 3335 | not characterised yet |
+| without-via | a221oi_1 | 49 | 17332 | 25.84% |
+| without-via | mux2i_2 | 124 | 30913 | not characterised yet |
+| without-via | fa_2 | 297 | 52107 | not characterised yet |
+| without-via | ebufn_4 | 161 | 34013 | not characterised yet |
+| without-via | sdfrtp_1 | 324 | 75480 | not characterised yet |
+| without-via | clkbuf_8 | 185 | 28867 | 3.55% |
+| without-via | inv_1 | 11 | 3335 | not characterised yet |
+| without-well | a221oi_1 | 39 | 8526 | 25.77% |
+| without-well | mux2i_2 | 106 | 16311 | not characterised yet |
+| without-well | fa_2 | 265 | 25925 | not characterised yet |
+| without-well | ebufn_4 | 141 | 16091 | not characterised yet |
+| without-well | sdfrtp_1 | 288 | 38713 | not characterised yet |
+| without-well | clkbuf_8 | 165 | 14420 | 3.07% |
+| without-well | inv_1 | 9 | 1372 | not characterised yet |
 
 ## Checks
 
