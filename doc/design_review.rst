@@ -42,9 +42,11 @@ record their results, which CI prints.
      - Each vector starts at the start of the input ramp, reference_time stays
        at the input's 50% crossing, and the charge under every vector must
        equal the load's CV within 1%.
-     - Not built yet (unbuilt:ccs:output_current). The charge check at the
-       slowest slew and smallest load of every arc, and a unit test at that
-       corner, come with the part.
+     - The charge check in ``vorcc characterise``, which fails the cell when
+       any vector misses C·V by more than 1%, and
+       tests/unit/test_ccs.cpp: OutputCurrent.SlowestSlewSmallestLoadHoldsTheCharge
+       (inv_1 at 1.5 ns and 0.5 fF: the vector holds the charge, and its part
+       after the input's midpoint alone misses it by more than half).
    * - R3
      - In the stress case (20% of Vth, about 0.17 V on the hvt PMOS, with
        outliers) an inverter's delay grows from 0.38 ns to 13.3 ns and its 80%
@@ -164,7 +166,8 @@ Second review
 
 A second reading of the plan and the specification gave four more cases. Each
 was checked against the design as built, with the shortest simulation that
-shows it where one serves, and each one held. The table keeps the case, the
+shows it where one serves (S1 and S4), or by working the case through the
+plan where the part is not built (S2 and S3), and each one held. The table keeps the case, the
 rule that the design now follows, and where the case stands.
 
 .. list-table::
@@ -219,4 +222,6 @@ rule that the design now follows, and where the case stands.
        measurement (the capacitor that gives the same threshold crossing
        times behind a known resistor), on a pin whose rise and fall values
        differ clearly.
-     - Not built yet (unbuilt:ccs:receiver_capacitance carries the rule).
+     - tests/unit/test_ccs.cpp: ReceiverCapacitance.MatchesResistorDrivenEdges,
+       on clkbuf_8's A at 0.65 ns, where rise and fall differ by over 20% in
+       both C1 and C2 and each must lie within 8% of the resistor run.

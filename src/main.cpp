@@ -288,7 +288,8 @@ std::string environment(const char* name) {
 }
 
 int unseenCommand(const std::vector<std::string>& args) {
-  std::string cell, pointsFile, libertyFile, headerFile, modelHeader, netlist, folder, corner, makePoints, out;
+  std::string cell, pointsFile, libertyFile, headerFile, modelHeader, netlist, folder, corner, makePoints, out,
+      reportFile;
   int jobs = 1;
   po::options_description options("vorcc unseen");
   options.add_options()("cell", po::value(&cell)->required(), "cell")(
@@ -302,7 +303,8 @@ int unseenCommand(const std::vector<std::string>& args) {
                                                                                        : environment("SIGNOFF_CORNER")),
       "corner")("jobs,j", po::value(&jobs)->default_value(1), "parallel ngspice runs")(
       "make-points", po::value(&makePoints), "write the points from a whole run's result file")(
-      "out", po::value(&out), "points file to write");
+      "out", po::value(&out), "points file to write")("report", po::value(&reportFile),
+                                                          "Markdown table of every point, to write");
   po::variables_map values;
   po::store(po::command_line_parser(args).options(options).run(), values);
   po::notify(values);
@@ -321,8 +323,8 @@ int unseenCommand(const std::vector<std::string>& args) {
   }
   if (pointsFile.empty() || libertyFile.empty() || headerFile.empty())
     throw Error("unseen needs --points, --liberty and --header");
-  if (modelHeader.empty() || netlist.empty() || folder.empty())
-    throw Error("unseen needs a model header, a netlist and a work folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)");
+  if (netlist.empty() || folder.empty())
+    throw Error("unseen needs a netlist and a work folder (SIGNOFF_NETLIST and SIGNOFF_DIR in a bench)");
 
   auto info = loadHeader(headerFile);
   auto points = characterise::readUnseenPoints(pointsFile, cell);
@@ -335,7 +337,8 @@ int unseenCommand(const std::vector<std::string>& args) {
   settings.decks = source / "decks";
   settings.cells = source / "cells";
   settings.netlistFile = netlist;
-  settings.headerText = ".include " + fs::absolute(modelHeader).string();
+  // A bench loads the models through signoff's header; a run of its own uses the project's
+  if (!modelHeader.empty()) settings.headerText = ".include " + fs::absolute(modelHeader).string();
   settings.runs = fs::path(folder) / "runs";
   settings.cache = fs::path(folder) / "cache";
   settings.jobs = jobs;
@@ -353,15 +356,17 @@ int unseenCommand(const std::vector<std::string>& args) {
   }
   auto errors = characterise::compareUnseen(model, points, direct, settings.setup.vdd, settings.thresholds);
 
-  double nldm = 0, ccs = 0;
-  const characterise::UnseenError* worst = &errors.front();
-  for (const auto& error : errors) {
-    (error.model == "nldm" ? nldm : ccs) = std::max(error.model == "nldm" ? nldm : ccs, error.ofBound);
-    if (error.ofBound > worst->ofBound) worst = &error;
-  }
+  double nldm = characterise::worstOf(errors, "nldm"), ccs = characterise::worstOf(errors, "ccs");
+  const characterise::UnseenError* worst = &characterise::worstError(errors);
   std::printf("* worst: %s %s of %s to %s at slew %.4g ns, load %.4g pF: model %.4f ns, ngspice %.4f ns\n",
               worst->model.c_str(), worst->figure.c_str(), worst->point.pin.c_str(), worst->point.output.c_str(),
               worst->point.slew, worst->point.load, worst->modelNs, worst->directNs);
+  if (!reportFile.empty()) {
+    std::string run = "`vorcc unseen --cell " + cell + "` on commit " + runCommit() + ", " + utcNow() + ", with " +
+                      (modelHeader.empty() ? std::string("the project's model header") : "the model header " + modelHeader) +
+                      ", the netlist " + netlist + " and the library " + libertyFile;
+    spice::writeText(reportFile, characterise::unseenReport(cell, errors, run));
+  }
   std::printf("points = %zu\n", points.size());
   std::printf("nldm_worst_of_bound = %.6g\n", nldm);
   std::printf("ccs_worst_of_bound = %.6g\n", ccs);

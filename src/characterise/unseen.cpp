@@ -5,6 +5,8 @@
 
 #include <cmath>
 #include <cstdio>
+#include <map>
+#include <tuple>
 #include <sstream>
 
 #include "common/error.h"
@@ -82,6 +84,57 @@ std::string unseenPointsToml(const std::string& cell, const std::vector<UnseenPo
   return out.str();
 }
 
+const UnseenError& worstError(const std::vector<UnseenError>& errors) {
+  if (errors.empty()) throw Error("unseen: no figures");
+  const UnseenError* worst = &errors.front();
+  for (const auto& error : errors)
+    if (error.ofBound > worst->ofBound) worst = &error;
+  return *worst;
+}
+
+double worstOf(const std::vector<UnseenError>& errors, const std::string& model) {
+  double worst = -1;
+  for (const auto& error : errors)
+    if (error.model == model) worst = std::max(worst, error.ofBound);
+  if (worst < 0) throw Error("unseen: no " + model + " figures");
+  return worst;
+}
+
+std::string unseenReport(const std::string& cell, const std::vector<UnseenError>& errors, const std::string& run) {
+  if (errors.empty()) throw Error("unseen: nothing to report");
+  std::ostringstream out;
+  char buffer[300];
+  out << "# Unseen points of " << cell << "\n\n";
+  out << "This page is written by " << run << ". Each point lies between grid points that the characterisation "
+         "simulated, at a slew and load that no fit or refinement ever ran. ngspice simulates every side state there, "
+         "and the slowest is the reference, as for a table entry. NLDM values are bilinear lookups. The CCS figures "
+         "come from the output_current vectors of the four neighbouring grid points, integrated into their loads "
+         "and combined by the time at which each reaches the same share of its swing. The bound is 5% or 2 ps, "
+         "whichever is larger, and every figure is given as a share of it.\n\n";
+  out << "## Worst error per arc class\n\n| arc class | model | figure | worst of bound | at |\n|---|---|---|---|---|\n";
+  std::map<std::tuple<std::string, std::string, std::string>, const UnseenError*> worst;
+  for (const auto& error : errors) {
+    auto& slot = worst[{error.arcClass, error.model, error.figure}];
+    if (!slot || error.ofBound > slot->ofBound) slot = &error;
+  }
+  for (const auto& [key, error] : worst) {
+    std::snprintf(buffer, sizeof buffer, "| %s | %s | %s | %.3f | %s to %s, %.4g ns, %.4g pF |\n",
+                  std::get<0>(key).c_str(), std::get<1>(key).c_str(), std::get<2>(key).c_str(), error->ofBound,
+                  error->point.pin.c_str(),
+                  error->point.output.c_str(), error->point.slew, error->point.load);
+    out << buffer;
+  }
+  out << "\n## Every point\n\n| arc | slew (ns) | load (pF) | model | figure | model (ns) | ngspice (ns) | of bound |\n"
+         "|---|---|---|---|---|---|---|---|\n";
+  for (const auto& error : errors) {
+    std::snprintf(buffer, sizeof buffer, "| %s to %s | %.4g | %.4g | %s | %s | %.5f | %.5f | %.3f |\n",
+                  error.point.pin.c_str(), error.point.output.c_str(), error.point.slew, error.point.load,
+                  error.model.c_str(), error.figure.c_str(), error.modelNs, error.directNs, error.ofBound);
+    out << buffer;
+  }
+  return out.str();
+}
+
 EdgeTiming outputTiming(const std::vector<double>& timeNs, const std::vector<double>& volts, bool rising, double vdd,
                         const Thresholds& thresholds) {
   double level = (rising ? thresholds.delayRise : thresholds.delayFall) * vdd;
@@ -99,10 +152,11 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
                                        const Thresholds& thresholds, double share, double floorNs) {
   if (points.size() != direct.size()) throw Error("unseen: points and direct runs differ in number");
   std::vector<UnseenError> out;
+  std::string arcClass;
   auto add = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double reference) {
     if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("unseen: non-finite figure");
     double bound = std::max(share * std::fabs(reference), floorNs);
-    out.push_back({point, model, figure, value, reference, std::fabs(value - reference) / bound});
+    out.push_back({point, arcClass, model, figure, value, reference, std::fabs(value - reference) / bound});
   };
   for (size_t k = 0; k < points.size(); ++k) {
     const auto& point = points[k];
@@ -110,6 +164,7 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
     if (std::fabs(run.slew - point.slew) > 1e-12 || std::fabs(run.load - point.load) > 1e-15)
       throw Error("unseen: direct run " + std::to_string(k) + " is of another point");
     const auto& arc = cell.arc(point.output, point.pin);
+    arcClass = arc.timingType.empty() ? "combinational" : arc.timingType;
     if (!arc.cellRise || !arc.cellFall || !arc.riseTransition || !arc.fallTransition)
       throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks an NLDM table");
     if (!arc.currentRise || !arc.currentFall)

@@ -28,6 +28,7 @@ std::string unseenPointsToml(const std::string& cell, const std::vector<UnseenPo
 
 struct UnseenError {
   UnseenPoint point;
+  std::string arcClass;  // the arc's timing_type
   std::string model;   // nldm or ccs
   std::string figure;  // delay or slew, rise or fall
   double modelNs = 0, directNs = 0;
@@ -39,6 +40,13 @@ struct UnseenError {
 std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std::vector<UnseenPoint>& points,
                                        const std::vector<DirectPoint>& direct, double vdd,
                                        const Thresholds& thresholds, double share = 0.05, double floorNs = 0.002);
+
+// Largest share of the bound, over every figure or one model's; ties keep the first
+const UnseenError& worstError(const std::vector<UnseenError>& errors);
+double worstOf(const std::vector<UnseenError>& errors, const std::string& model);
+
+// Markdown: the worst error of each model and figure, then every point
+std::string unseenReport(const std::string& cell, const std::vector<UnseenError>& errors, const std::string& run);
 
 // Delay and slew of an output waveform whose time axis starts at the input's delay threshold
 EdgeTiming outputTiming(const std::vector<double>& timeNs, const std::vector<double>& volts, bool rising, double vdd,

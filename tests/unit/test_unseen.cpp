@@ -1,0 +1,145 @@
+// Unseen-point check tests
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include "characterise/unseen.h"
+#include "common/error.h"
+#include "liberty/reader.h"
+
+using namespace vorcc;
+using namespace vorcc::characterise;
+namespace fs = std::filesystem;
+
+namespace {
+
+liberty::CellModel caseCell() {
+  static liberty::LibraryModel library =
+      liberty::readLibrary(fs::path(VORCC_SOURCE_DIR) / "tests/cases/liberty/reader_case.lib");
+  return library.cell("case_buf");
+}
+
+// Direct runs that equal the NLDM lookups, with the rise delay set apart
+DirectPoint directNear(const liberty::TimingArc& arc, double slew, double load, double riseDelay) {
+  return {slew, load, riseDelay, arc.riseTransition->lookup(slew, load), arc.cellFall->lookup(slew, load),
+          arc.fallTransition->lookup(slew, load)};
+}
+
+double riseDelayOfBound(const std::vector<UnseenError>& errors) {
+  for (const auto& error : errors)
+    if (error.model == "nldm" && error.figure == "delay rise") return error.ofBound;
+  throw std::runtime_error("no rise delay figure");
+}
+
+fs::path writeCase(const std::string& name, const std::string& text) {
+  fs::path folder = fs::path(VORCC_SOURCE_DIR) / "build/test-runs/unseen";
+  fs::create_directories(folder);
+  std::ofstream(folder / name) << text;
+  return folder / name;
+}
+
+}
+
+TEST(Unseen, JustPastFivePercent) {
+  auto cell = caseCell();
+  const auto& arc = cell.arc("X", "A");
+  UnseenPoint point{"A", "X", 0.09, 0.009};
+  double model = arc.cellRise->lookup(point.slew, point.load);
+  ASSERT_GT(0.05 * model, 0.002);
+  Thresholds thresholds;
+  std::cout << "unseen: a rise delay of " << model << " ns against direct runs 4.99% and 5.01% away\n";
+  auto inside = compareUnseen(cell, {point}, {directNear(arc, point.slew, point.load, model / 1.0499)}, 1.8, thresholds);
+  auto outside = compareUnseen(cell, {point}, {directNear(arc, point.slew, point.load, model / 1.0501)}, 1.8, thresholds);
+  EXPECT_LT(riseDelayOfBound(inside), 1.0);
+  EXPECT_GT(riseDelayOfBound(outside), 1.0);
+}
+
+TEST(Unseen, JustPastTwoPicoseconds) {
+  auto cell = caseCell();
+  const auto& arc = cell.arc("X", "A");
+  UnseenPoint point{"A", "X", 0.012, 0.0012};
+  double model = arc.cellRise->lookup(point.slew, point.load);
+  ASSERT_LT(0.05 * model, 0.002);
+  Thresholds thresholds;
+  std::cout << "unseen: a rise delay of " << model << " ns, where the 2 ps floor governs\n";
+  auto inside = compareUnseen(cell, {point}, {directNear(arc, point.slew, point.load, model - 0.00199)}, 1.8, thresholds);
+  auto outside = compareUnseen(cell, {point}, {directNear(arc, point.slew, point.load, model - 0.00201)}, 1.8, thresholds);
+  EXPECT_LT(riseDelayOfBound(inside), 1.0);
+  EXPECT_GT(riseDelayOfBound(outside), 1.0);
+}
+
+TEST(Unseen, WorstInBothOrders) {
+  UnseenError small{{"A", "X", 0.1, 0.01}, "combinational", "nldm", "delay rise", 0.1, 0.1, 0.4};
+  UnseenError large{{"A", "X", 0.2, 0.02}, "combinational", "ccs", "slew fall", 0.1, 0.1, 0.9};
+  std::cout << "unseen: the worst of two figures, either order\n";
+  EXPECT_DOUBLE_EQ(worstError({small, large}).ofBound, 0.9);
+  EXPECT_DOUBLE_EQ(worstError({large, small}).ofBound, 0.9);
+  EXPECT_DOUBLE_EQ(worstOf({small, large}, "nldm"), 0.4);
+  EXPECT_DOUBLE_EQ(worstOf({large, small}, "ccs"), 0.9);
+  EXPECT_THROW(worstError({}), Error);
+  EXPECT_THROW(worstOf({small}, "ccs"), Error);
+}
+
+TEST(Unseen, MismatchedOrMissingInputFails) {
+  auto cell = caseCell();
+  const auto& arc = cell.arc("X", "A");
+  Thresholds thresholds;
+  UnseenPoint point{"A", "X", 0.05, 0.005};
+  std::cout << "unseen: a run of another point, a missing run, an unknown arc\n";
+  EXPECT_THROW(compareUnseen(cell, {point}, {directNear(arc, 0.04, 0.005, 0.1)}, 1.8, thresholds), Error);
+  EXPECT_THROW(compareUnseen(cell, {point}, {}, 1.8, thresholds), Error);
+  UnseenPoint unknown{"B", "X", 0.05, 0.005};
+  EXPECT_THROW(compareUnseen(cell, {unknown}, {directNear(arc, 0.05, 0.005, 0.1)}, 1.8, thresholds), Error);
+  DirectPoint broken = directNear(arc, 0.05, 0.005, std::nan(""));
+  EXPECT_THROW(compareUnseen(cell, {point}, {broken}, 1.8, thresholds), Error);
+}
+
+TEST(Unseen, PointsFileMustBeWhole) {
+  std::cout << "unseen: points files that are garbled, of another cell, or missing a value\n";
+  auto good = writeCase("good.toml", "cell = \"c\"\n[[point]]\npin = \"A\"\noutput = \"X\"\nslew = 0.1\nload = 0.01\n");
+  EXPECT_EQ(readUnseenPoints(good, "c").size(), 1u);
+  EXPECT_THROW(readUnseenPoints(good, "other"), Error);
+  EXPECT_THROW(readUnseenPoints(writeCase("garbled.toml", "cell = \"c\"\n[[point]\npin = \"A\"\n"), "c"), Error);
+  EXPECT_THROW(readUnseenPoints(writeCase("noload.toml", "cell = \"c\"\n[[point]]\npin = \"A\"\noutput = \"X\"\nslew = 0.1\n"), "c"), Error);
+  EXPECT_THROW(readUnseenPoints(writeCase("negative.toml", "cell = \"c\"\n[[point]]\npin = \"A\"\noutput = \"X\"\nslew = -0.1\nload = 0.01\n"), "c"), Error);
+  EXPECT_THROW(readUnseenPoints(writeCase("empty.toml", "cell = \"c\"\n"), "c"), Error);
+  EXPECT_THROW(readUnseenPoints(fs::path(VORCC_SOURCE_DIR) / "build/test-runs/unseen/absent.toml", "c"), Error);
+}
+
+TEST(Unseen, ChosenPointsAreNeverGridPointsOrMidpoints) {
+  auto result = boost::json::parse(R"({"arcs":[{"pin":"A","output":"X",
+      "index_1":[0.01,0.03,0.1,0.3,1.5],"index_2":[0.0005,0.002,0.01,0.05]}]})").as_object();
+  auto points = chooseUnseenPoints(result);
+  std::cout << "unseen: " << points.size() << " points on a 5 by 4 grid\n";
+  EXPECT_EQ(points.size(), 3u * 3u * 2u);
+  std::vector<double> slews = {0.01, 0.03, 0.1, 0.3, 1.5}, loads = {0.0005, 0.002, 0.01, 0.05};
+  for (const auto& point : points) {
+    for (size_t i = 0; i + 1 < slews.size(); ++i) {
+      EXPECT_GT(std::fabs(point.slew - slews[i]), 1e-9);
+      EXPECT_GT(std::fabs(point.slew - std::sqrt(slews[i] * slews[i + 1])), 1e-9);
+    }
+    for (size_t j = 0; j + 1 < loads.size(); ++j) {
+      EXPECT_GT(std::fabs(point.load - loads[j]), 1e-12);
+      EXPECT_GT(std::fabs(point.load - std::sqrt(loads[j] * loads[j + 1])), 1e-12);
+    }
+    EXPECT_GT(point.slew, slews.front());
+    EXPECT_LT(point.slew, slews.back());
+  }
+  auto text = unseenPointsToml("c", points, "a test");
+  auto file = writeCase("chosen.toml", text);
+  EXPECT_EQ(readUnseenPoints(file, "c").size(), points.size());
+}
+
+TEST(Unseen, OutputTimingOfARamp) {
+  // 0 to 1.8 V over 1 ns starting at 0.2 ns after the input's threshold
+  std::vector<double> time = {0.0, 0.2, 1.2, 2.0}, volts = {0.0, 0.0, 1.8, 1.8};
+  Thresholds thresholds;
+  std::cout << "unseen: delay and slew of a ramp\n";
+  EdgeTiming rise = outputTiming(time, volts, true, 1.8, thresholds);
+  EXPECT_NEAR(rise.delay, 0.7, 1e-12);
+  EXPECT_NEAR(rise.transition, 0.6, 1e-12);
+  EXPECT_THROW(outputTiming(time, volts, false, 1.8, thresholds), Error);
+}
