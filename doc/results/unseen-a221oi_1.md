@@ -1,6 +1,6 @@
 # Unseen points of sky130_fd_sc_hd__a221oi_1
 
-This page is written by `vorcc unseen --cell sky130_fd_sc_hd__a221oi_1` on commit 77000e2 with uncommitted changes, 2026-12-19 23:02 UTC, with the project's model header, the netlist build/extracted/sky130_fd_sc_hd__a221oi_1.spice and the library build/both-cells.lib. Each point lies between grid points that the characterisation simulated, at a slew and load that no fit or refinement ever ran. ngspice simulates every side state there, and the slowest is the reference, as for a table entry. NLDM values are bilinear lookups. The CCS figures come from the output_current vectors of the four neighbouring grid points, integrated into their loads and combined by the time at which each reaches the same share of its swing. The bound is 5% or 2 ps, whichever is larger, and every figure is given as a share of it.
+This page is written by `vorcc unseen --cell sky130_fd_sc_hd__a221oi_1` on commit c8cee52, 2026-12-19 23:03 UTC, with the project's model header, the netlist build/extracted/sky130_fd_sc_hd__a221oi_1.spice and the library build/both-cells.lib. Each point lies between grid points that the characterisation simulated, at a slew and load that no fit or refinement ever ran. ngspice simulates every side state there, and the slowest is the reference, as for a table entry. NLDM values are bilinear lookups. The CCS figures come from the output_current vectors of the four neighbouring grid points, integrated into their loads and combined by the time at which each reaches the same share of its swing. The bound is 5% or 2 ps, whichever is larger, and every figure is given as a share of it.
 
 ## Worst error per arc class
 
