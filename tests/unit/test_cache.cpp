@@ -1,6 +1,8 @@
 // Result cache tests
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -21,28 +23,11 @@ namespace spice = vorcc::spice;
 
 namespace {
 
+using vorcc::testing::freshRunFolder;
+using vorcc::testing::missingTools;
+
 const fs::path sourceFolder = VORCC_SOURCE_DIR;
 const fs::path caseFolder = sourceFolder / "tests/cases/spice";
-
-// Name what keeps a real ngspice run from starting, or return nothing
-std::string missingTools() {
-  if (std::system("command -v ngspice > /dev/null 2>&1") != 0) return "ngspice is not on PATH";
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) return "PDK_ROOT is not set";
-  if (!fs::is_directory(fs::path(root) / "sky130A/libs.tech/combined/continuous"))
-    return std::string("no sky130A combined models under ") + root;
-  return "";
-}
-
-// Make an empty run folder named after the running test
-fs::path freshRunFolder() {
-  const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
-  fs::path folder = sourceFolder / "build/test-runs" / (std::string(test->test_suite_name()) + "." + test->name());
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  std::cout << "run folder " << folder.string() << "\n";
-  return folder;
-}
 
 const std::string rcCircuit =
     "* RC stage testbench\n"

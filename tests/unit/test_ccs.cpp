@@ -1,6 +1,8 @@
 // CCS vectors and receiver capacitance against ngspice
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -16,26 +18,17 @@ namespace fs = std::filesystem;
 
 namespace {
 
-fs::path freshFolder(const std::string& name) {
-  fs::path folder = fs::path(VORCC_SOURCE_DIR) / "build/test-runs" / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder / "netlists");
-  return folder;
-}
-
 // Characterises one kit cell from its schematic on a 2 by 2 grid
 characterise::CellResult characteriseSmall(const std::string& cell, const fs::path& cells, const fs::path& folder,
                                           characterise::Grid grid) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) throw std::runtime_error("PDK_ROOT is not set");
-  fs::copy_file(fs::path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-                folder / "netlists" / (cell + ".spice"), fs::copy_options::overwrite_existing);
+  fs::create_directories(folder / "netlists");
+  fs::copy_file(vorcc::testing::kitSchematic(), folder / "netlists" / (cell + ".spice"), fs::copy_options::overwrite_existing);
   characterise::Settings settings;
   settings.setup = spice::ModelSetup::forCorner("tt");
   settings.decks = fs::path(VORCC_SOURCE_DIR) / "decks";
   settings.cells = cells;
   settings.netlists = folder / "netlists";
-  settings.lef = fs::path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+  settings.lef = vorcc::testing::kitLef();
   settings.runs = folder / "runs";
   settings.cache = folder / "cache";
   settings.jobs = 2;
@@ -57,7 +50,7 @@ double chargeFrom(const characterise::OutputVector& vector, double fromNs) {
 // the ramp's start and holds the load's charge; on the falling output the
 // part after the input's midpoint alone misses it by more than half.
 TEST(OutputCurrent, SlowestSlewSmallestLoadHoldsTheCharge) {
-  fs::path folder = freshFolder("ccs_corner");
+  fs::path folder = vorcc::testing::freshRunFolder();
   std::cout << "ccs: inv_1 at 1.5 ns and 0.5 fF\n";
   auto result = characteriseSmall("sky130_fd_sc_hd__inv_1", fs::path(VORCC_SOURCE_DIR) / "tests/cases/cells", folder,
                                   {{0.65, 1.5}, {0.0005, 0.002}});
@@ -90,7 +83,7 @@ TEST(OutputCurrent, SlowestSlewSmallestLoadHoldsTheCharge) {
 // of clkbuf_8's A differ by over 20% between rise and fall, so a swap fails,
 // as does a factor of 2.
 TEST(ReceiverCapacitance, MatchesResistorDrivenEdges) {
-  fs::path folder = freshFolder("receiver_capacitance");
+  fs::path folder = vorcc::testing::freshRunFolder();
   const std::string cell = "sky130_fd_sc_hd__clkbuf_8";
   std::cout << "receiver: product measurement on " << cell << "\n";
   auto result =

@@ -1,6 +1,8 @@
 // ngspice memory over a long .control loop
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
@@ -23,44 +25,15 @@ namespace spice = vorcc::spice;
 
 namespace {
 
+using vorcc::testing::freshRunFolder;
+using vorcc::testing::kitSubckt;
+using vorcc::testing::missingTools;
+
 const fs::path sourceFolder = VORCC_SOURCE_DIR;
 const std::string cell = "sky130_fd_sc_hd__inv_1";
 constexpr size_t points = 50;
 constexpr size_t settledPoint = 10;  // first point of the flat stretch, counted from 1
 constexpr long boundKb = 2048;       // allowed RSS growth from point 10 to point 50
-
-// Name what keeps a real ngspice run from starting, or return nothing
-std::string missingTools() {
-  if (std::system("command -v ngspice > /dev/null 2>&1") != 0) return "ngspice is not on PATH";
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) return "PDK_ROOT is not set";
-  if (!fs::is_directory(fs::path(root) / "sky130A/libs.tech/combined/continuous"))
-    return std::string("no sky130A combined models under ") + root;
-  if (!fs::exists(fs::path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
-    return std::string("no sky130_fd_sc_hd SPICE netlists under ") + root;
-  return "";
-}
-
-// Make an empty run folder named after the running test
-fs::path freshRunFolder() {
-  const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
-  fs::path folder = sourceFolder / "build/test-runs" / (std::string(test->test_suite_name()) + "." + test->name());
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  std::cout << "run folder " << folder.string() << "\n";
-  return folder;
-}
-
-// Cut one .subckt out of the kit's schematic netlists
-std::string kitSubckt(const std::string& name) {
-  std::string text = spice::readText(fs::path(std::getenv("PDK_ROOT")) /
-                                     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
-  size_t start = text.find(".subckt " + name + " ");
-  if (start == std::string::npos) throw vorcc::Error("the kit has no .subckt " + name);
-  size_t end = text.find(".ends", start);
-  if (end == std::string::npos) throw vorcc::Error(".subckt " + name + " has no .ends");
-  return text.substr(start, end + 5 - start) + "\n";
-}
 
 // Finds ngspice above the shell that its 'shell' command starts and appends
 // "point kB" to rss.txt. ngspice expands every $ in a control line, so the

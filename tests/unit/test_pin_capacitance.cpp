@@ -1,6 +1,8 @@
 // Pin capacitance against a second simulation
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -15,22 +17,13 @@
 using namespace vorcc;
 namespace fs = std::filesystem;
 
+using vorcc::testing::freshRunFolder;
+using vorcc::testing::kitLef;
+using vorcc::testing::kitSchematic;
+
 namespace {
 
 const char* kCell = "sky130_fd_sc_hd__clkbuf_8";
-
-fs::path kitSchematic() {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) throw std::runtime_error("PDK_ROOT is not set");
-  return fs::path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
-}
-
-fs::path freshFolder(const std::string& name) {
-  fs::path folder = fs::path(VORCC_SOURCE_DIR) / "build/test-runs" / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
 
 }
 
@@ -40,7 +33,7 @@ fs::path freshFolder(const std::string& name) {
 // fall agree with each other by construction and a swapped edge cannot show;
 // each edge is still compared on its own, within 3%, which a factor of 2 misses.
 TEST(PinCapacitance, MatchesResistorChargingRun) {
-  fs::path folder = freshFolder("pin_capacitance");
+  fs::path folder = freshRunFolder();
   fs::create_directories(folder / "netlists");
   fs::copy_file(kitSchematic(), folder / "netlists" / (std::string(kCell) + ".spice"));
 
@@ -49,7 +42,7 @@ TEST(PinCapacitance, MatchesResistorChargingRun) {
   settings.decks = fs::path(VORCC_SOURCE_DIR) / "decks";
   settings.cells = fs::path(VORCC_SOURCE_DIR) / "cells";
   settings.netlists = folder / "netlists";
-  settings.lef = fs::path(std::getenv("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+  settings.lef = kitLef();
   settings.runs = folder / "runs";
   settings.cache = folder / "cache";
   settings.jobs = 2;

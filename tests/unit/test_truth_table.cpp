@@ -1,6 +1,8 @@
 // Truth table check tests
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -25,43 +27,13 @@ namespace spice = vorcc::spice;
 
 namespace {
 
+using vorcc::testing::errorOf;
+using vorcc::testing::freshRunFolder;
+using vorcc::testing::kitSubckt;
+using vorcc::testing::missingTools;
+
 const fs::path sourceFolder = VORCC_SOURCE_DIR;
 constexpr double vdd = 1.8;
-
-// Name what keeps a real ngspice run from starting, or return nothing
-std::string missingTools() {
-  if (std::system("command -v ngspice > /dev/null 2>&1") != 0) return "ngspice is not on PATH";
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) return "PDK_ROOT is not set";
-  fs::path kit = fs::path(root) / "sky130A";
-  if (!fs::is_directory(kit / "libs.tech/combined/continuous")) return "no sky130A combined models under " + kit.string();
-  if (!fs::exists(kit / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
-    return "no sky130_fd_sc_hd SPICE netlists under " + kit.string();
-  if (!fs::exists(kit / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
-    return "no sky130_fd_sc_hd LEF under " + kit.string();
-  return "";
-}
-
-// Make an empty run folder named after the running test
-fs::path freshRunFolder() {
-  const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
-  fs::path folder = sourceFolder / "build/test-runs" / (std::string(test->test_suite_name()) + "." + test->name());
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  std::cout << "run folder " << folder.string() << "\n";
-  return folder;
-}
-
-// Cut one .subckt out of the kit's schematic netlists
-std::string kitSubckt(const std::string& name) {
-  std::string text = spice::readText(fs::path(std::getenv("PDK_ROOT")) /
-                                     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
-  size_t start = text.find(".subckt " + name + " ");
-  if (start == std::string::npos) throw Error("the kit has no .subckt " + name);
-  size_t end = text.find(".ends", start);
-  if (end == std::string::npos) throw Error(".subckt " + name + " has no .ends");
-  return text.substr(start, end + 5 - start) + "\n";
-}
 
 // Build a nand2 with a second output copying A
 CellSpec twoOutputCell() {
@@ -91,15 +63,6 @@ std::vector<std::map<std::string, double>> agreeingVolts(const CellSpec& cell) {
 // Check a message names the row
 bool namesRow(const std::string& message, const std::string& when) {
   return message.find("at " + when + " ") != std::string::npos || message.find("at " + when + ",") != std::string::npos;
-}
-
-std::string errorOf(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "";
 }
 
 }

@@ -1,0 +1,24 @@
+// Shared test helpers
+#pragma once
+#include <filesystem>
+#include <functional>
+#include <string>
+
+namespace vorcc::testing {
+
+// Names what keeps a real ngspice run on the kit from starting, or returns nothing
+std::string missingTools();
+
+// An empty run folder named after the running test
+std::filesystem::path freshRunFolder();
+
+// One .subckt cut out of the kit's schematic netlists
+std::string kitSubckt(const std::string& name);
+
+// The message of what the action throws, or an empty string
+std::string errorOf(const std::function<void()>& action);
+
+std::filesystem::path kitSchematic();
+std::filesystem::path kitLef();
+
+}

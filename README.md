@@ -2,7 +2,7 @@
 
 vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. It runs ngspice 45 on each extracted netlist, writes CCS Liberty one file per cell, and merges the cells into one library. Stages and short paths are timed with the project's own transient solver, and threshold variability is propagated by Weighted Monte Carlo, so that you can read the tails of a path's delay as well as its nominal value. ngspice is the reference for every number in the library. OpenSTA and Yosys read what vorcc writes.
 
-The cells characterised so far are sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, pin capacitance, leakage and internal power, pg_pin groups and function strings. CCS vectors, receiver capacitance, the other four cells, the stage solver, the path studies and the variability flow are not built yet. Each of them stands as a row in the pending list.
+The cells characterised so far are sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, pin capacitance, leakage and internal power, pg_pin groups and function strings. Only clkbuf_8 is in the written library, because a221oi_1 misses the kit median (doc/results/first-cells.md). The other four cells, the stage solver, the path studies and the variability flow are not built yet. Each of them stands as a row in the pending list.
 
 ## Requirements
 
@@ -22,7 +22,7 @@ The build needs a C++17 compiler, CMake and these libraries. All of them come fr
 
 | library | Debian package | used for |
 |---|---|---|
-| Eigen | libeigen3-dev | sparse matrices |
+| Eigen | libeigen3-dev | linear algebra (the least-squares fit of the CCS vectors) |
 | Boost | libboost-dev, libboost-program-options-dev, libboost-json-dev, libboost-random-dev | command line, result files, seeded random numbers |
 | GoogleTest | libgtest-dev | unit tests |
 | toml++ | libtomlplusplus-dev | the cell descriptions in cells/ |
@@ -44,9 +44,22 @@ make test
 
 `make test` runs everything that CI runs. It builds vorcc, runs the unit tests with ctest, extracts the cells, rebuilds the fixed CI sample (sky130_fd_sc_hd__clkbuf_8) into build/rebuilt/, merges the library from the committed cell files in lib/cells/tt/, runs `signoff run signoff/vorcc.toml` and prints the pending list. CI runs `.ci/run`, which installs the Debian packages, calls `make test`, prints the wall time of each step and fails when a row of the pending list excuses an accuracy check.
 
+## The vorcc command
+
+make calls these subcommands, and you can run them yourself from build/cmake/vorcc.
+
+| subcommand | does |
+|---|---|
+| `header` | reads the thresholds, units, operating conditions, driver waveform and index grids of the shipped Liberty into build/header/tt.json |
+| `characterise` | simulates the cells and writes one Liberty file and one result file per cell |
+| `libheader` | writes the library header that make puts in front of the cell files |
+| `publish` | copies the cell files of a whole run to lib/cells/tt/ with a first line that names the run |
+| `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs; signoff runs it as a bench |
+| `report` | writes the Markdown results in doc/results/ from a run's files |
+
 ## Sign-off
 
-signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. Its report is build/signoff/vorcc/report.json.
+signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs the project's unseen-point bench and holds its figure to the unseen_points row. Its report is build/signoff/vorcc/report.json.
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list, so `make test` passes but the library is not signed off. SIGNOFF FAIL fails `make test`.
 
@@ -62,13 +75,14 @@ An accuracy gate never stands in the list. `.ci/run` fails when a row names the 
 |---|---|
 | cells/ | one description per cell: pins, directions and function |
 | decks/ | SPICE deck templates, starting with the model header |
-| extract/ | the Magic extraction script and its settings |
-| src/ | the vorcc sources (liberty, spice, characterise, common) |
+| extract/ | the Magic extraction script, its layer setting and the extraction study |
+| src/ | the vorcc sources (liberty, spice, characterise, report, common) |
 | tests/unit/ | GoogleTest unit tests |
-| tests/cases/ | test inputs that the project writes itself |
+| tests/extract/ | unit tests of the extraction scripts, run by ctest |
+| tests/cases/ | test inputs that the project writes itself, the unseen points among them |
 | lib/cells/tt/ | the committed per-cell Liberty, copied from a whole run |
 | signoff/ | vorcc.toml, the locked vorcc.limits.toml and the pending list |
-| doc/ | the user guide, the design review table and results |
+| doc/ | the design review table and results |
 
 Everything that vorcc writes goes to build/, which is not committed.
 
