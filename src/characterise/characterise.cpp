@@ -6,6 +6,7 @@
 #include <iostream>
 #include <set>
 #include <sstream>
+#include <unordered_map>
 
 #include "common/error.h"
 #include "spice/hash.h"
@@ -138,13 +139,12 @@ std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& dec
 // Smallest load on an output that no arc is measuring, in farads
 constexpr double idleLoad = 1e-18;
 
-Point basePoint(const CellSpec& cell, double vdd) {
+Point basePoint(const CellSpec& cell) {
   Point point;
   point.params["slew"] = 1e-10;
   point.params["t0"] = 1e-10;
   for (const auto& pin : cell.inputs) point.params["from_" + pin] = point.params["to_" + pin] = 0;
   for (const auto& output : cell.outputs) point.params["load_" + output.name] = idleLoad;
-  (void)vdd;
   return point;
 }
 
@@ -158,7 +158,7 @@ std::string pointName(double slewNs, double loadPf) {
 Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, double slewNs, double loadPf,
                const Settings& settings) {
   double vdd = settings.setup.vdd;
-  Point point = basePoint(cell, vdd);
+  Point point = basePoint(cell);
   double slew = slewNs * 1e-9, load = loadPf * 1e-12, t0 = settings.startNs * 1e-9;
   point.params["slew"] = slew;
   point.params["t0"] = t0;
@@ -236,6 +236,14 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     result["c2"] = c2;
     return result;
   };
+}
+
+// Point index by id; ids are unique within a batch
+std::unordered_map<std::string, size_t> indexById(const std::vector<Point>& points) {
+  std::unordered_map<std::string, size_t> index;
+  for (size_t i = 0; i < points.size(); ++i)
+    if (!index.emplace(points[i].id, i).second) throw Error("two points share the id " + points[i].id);
+  return index;
 }
 
 struct ArcPoints {
@@ -373,7 +381,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
     batch.netlist = run.netlist;
     vectors[c] = allVectors(run.spec.inputs);
     for (const auto& vector : vectors[c]) {
-      Point point = basePoint(run.spec, vdd);
+      Point point = basePoint(run.spec);
       for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
       point.analysis = "op";
       point.id = "static-" + whenString(vector);
@@ -485,11 +493,11 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
       for (const auto& request : requests[c])
         for (size_t p = 0; p < request.at.size(); ++p)
           for (const auto& arcCase : run.arcs[request.arc].cases) owners.push_back({&run.arcs[request.arc], &arcCase});
-      batch.measure = [owners, &batch, &settings](const Point& point, const Waveform& wave) {
-        size_t index = 0;
-        while (index < batch.points.size() && batch.points[index].id != point.id) ++index;
-        if (index >= owners.size()) throw Error("point " + point.id + " has no arc");
-        return arcMeasure(*owners[index].first, *owners[index].second, settings)(point, wave);
+      batch.measure = [owners, index = indexById(batch.points), &settings](const Point& point, const Waveform& wave) {
+        auto found = index.find(point.id);
+        if (found == index.end() || found->second >= owners.size()) throw Error("point " + point.id + " has no arc");
+        const auto& [arc, arcCase] = owners[found->second];
+        return arcMeasure(*arc, *arcCase, settings)(point, wave);
       };
     }
     std::vector<Batch*> pending;
@@ -659,11 +667,10 @@ std::vector<DirectPoint> simulateArc(const std::string& cellName, const std::str
       batch.points.push_back(arcPoint(cell, *arc, arcCase, slew, load, settings));
       owners.push_back(&arcCase);
     }
-  batch.measure = [&](const Point& point, const Waveform& wave) {
-    size_t index = 0;
-    while (index < batch.points.size() && batch.points[index].id != point.id) ++index;
-    if (index >= owners.size()) throw Error("point " + point.id + " has no case");
-    return arcMeasure(*arc, *owners[index], settings)(point, wave);
+  batch.measure = [&, index = indexById(batch.points)](const Point& point, const Waveform& wave) {
+    auto found = index.find(point.id);
+    if (found == index.end() || found->second >= owners.size()) throw Error("point " + point.id + " has no case");
+    return arcMeasure(*arc, *owners[found->second], settings)(point, wave);
   };
   runner.run({&batch});
   auto values = collect(*arc, batch, 0, at);
