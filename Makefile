@@ -106,7 +106,7 @@ test:
 	$(call timed,extraction,$(MAKE) --no-print-directory -j $(JOBS) extract)
 	$(call timed,CI sample rebuilt,$(MAKE) --no-print-directory rebuilt)
 	$(call timed,library from committed cells,$(MAKE) --no-print-directory committed-lib)
-	$(call timed,signoff run,signoff run signoff/vorcc.toml)
+	$(call timed,signoff run,$(MAKE) --no-print-directory signoff)
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

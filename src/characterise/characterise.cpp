@@ -238,12 +238,30 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   };
 }
 
-// Point index by id; ids are unique within a batch
-std::unordered_map<std::string, size_t> indexById(const std::vector<Point>& points) {
+using Owners = std::vector<std::pair<const Arc*, const ArcCase*>>;
+
+// Add every case of an arc at each point, remembering whose each point is
+void addArcPoints(Batch& batch, Owners& owners, const CellSpec& cell, const Arc& arc,
+                  const std::vector<std::pair<double, double>>& at, const Settings& settings) {
+  for (const auto& [slew, load] : at)
+    for (const auto& arcCase : arc.cases) {
+      batch.points.push_back(arcPoint(cell, arc, arcCase, slew, load, settings));
+      owners.push_back({&arc, &arcCase});
+    }
+}
+
+// Measures each point as its own arc and case, found by the point's id
+spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, const Settings& settings) {
   std::unordered_map<std::string, size_t> index;
   for (size_t i = 0; i < points.size(); ++i)
     if (!index.emplace(points[i].id, i).second) throw Error("two points share the id " + points[i].id);
-  return index;
+  if (owners.size() != points.size()) throw Error("points and their arcs differ in number");
+  return [owners = std::move(owners), index = std::move(index), &settings](const Point& point, const Waveform& wave) {
+    auto found = index.find(point.id);
+    if (found == index.end()) throw Error("point " + point.id + " has no arc");
+    const auto& [arc, arcCase] = owners[found->second];
+    return arcMeasure(*arc, *arcCase, settings)(point, wave);
+  };
 }
 
 struct ArcPoints {
@@ -473,6 +491,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
       batch.name = run.spec.name + "/arcs" + std::to_string(pass);
       batch.circuit = run.circuit;
       batch.netlist = run.netlist;
+      Owners owners;
       for (size_t a = 0; a < run.arcs.size(); ++a) {
         if (run.done[a]) continue;
         const Grid& grid = run.grids[a];
@@ -483,22 +502,10 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
           for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
             request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
                                   geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
-        for (const auto& [slew, load] : request.at)
-          for (const auto& arcCase : run.arcs[a].cases) {
-            batch.points.push_back(arcPoint(run.spec, run.arcs[a], arcCase, slew, load, settings));
-          }
+        addArcPoints(batch, owners, run.spec, run.arcs[a], request.at, settings);
         requests[c].push_back(request);
       }
-      std::vector<std::pair<const Arc*, const ArcCase*>> owners;
-      for (const auto& request : requests[c])
-        for (size_t p = 0; p < request.at.size(); ++p)
-          for (const auto& arcCase : run.arcs[request.arc].cases) owners.push_back({&run.arcs[request.arc], &arcCase});
-      batch.measure = [owners, index = indexById(batch.points), &settings](const Point& point, const Waveform& wave) {
-        auto found = index.find(point.id);
-        if (found == index.end() || found->second >= owners.size()) throw Error("point " + point.id + " has no arc");
-        const auto& [arc, arcCase] = owners[found->second];
-        return arcMeasure(*arc, *arcCase, settings)(point, wave);
-      };
+      batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
     }
     std::vector<Batch*> pending;
     for (auto& batch : batches)
@@ -661,17 +668,9 @@ std::vector<DirectPoint> simulateArc(const std::string& cellName, const std::str
   batch.name = cellName + "/direct";
   batch.circuit = renderCircuit(cell, settings.decks, vdd, "");
   batch.netlist = netlist;
-  std::vector<const ArcCase*> owners;
-  for (const auto& [slew, load] : at)
-    for (const auto& arcCase : arc->cases) {
-      batch.points.push_back(arcPoint(cell, *arc, arcCase, slew, load, settings));
-      owners.push_back(&arcCase);
-    }
-  batch.measure = [&, index = indexById(batch.points)](const Point& point, const Waveform& wave) {
-    auto found = index.find(point.id);
-    if (found == index.end() || found->second >= owners.size()) throw Error("point " + point.id + " has no case");
-    return arcMeasure(*arc, *owners[found->second], settings)(point, wave);
-  };
+  Owners owners;
+  addArcPoints(batch, owners, cell, *arc, at, settings);
+  batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
   runner.run({&batch});
   auto values = collect(*arc, batch, 0, at);
   std::vector<DirectPoint> out;

@@ -59,19 +59,26 @@ double integrate(const std::vector<double>& time, const std::vector<double>& y, 
   return sum;
 }
 
+EdgeTiming outputEdge(const std::vector<double>& time, const std::vector<double>& output, bool rising, double vdd,
+                      const Thresholds& thresholds, double after) {
+  if (thresholds.slewDerate <= 0) throw Error("measure: slew derate must be positive");
+  double level = (rising ? thresholds.delayRise : thresholds.delayFall) * vdd;
+  double lower = (rising ? thresholds.slewLowerRise : thresholds.slewLowerFall) * vdd;
+  double upper = (rising ? thresholds.slewUpperRise : thresholds.slewUpperFall) * vdd;
+  double delay = crossing(time, output, level, rising, after);
+  double first = crossing(time, output, rising ? lower : upper, rising, after);
+  double second = crossing(time, output, rising ? upper : lower, rising, first);
+  return {delay, (second - first) / thresholds.slewDerate, first};
+}
+
 EdgeTiming measureEdge(const std::vector<double>& time, const std::vector<double>& input,
                        const std::vector<double>& output, bool inputRising, bool outputRising, double vdd,
                        const Thresholds& thresholds, double after) {
   double inputLevel = (inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
-  double outputLevel = (outputRising ? thresholds.delayRise : thresholds.delayFall) * vdd;
   double tIn = crossing(time, input, inputLevel, inputRising, after);
-  double tOut = crossing(time, output, outputLevel, outputRising, after);
-  double lower = (outputRising ? thresholds.slewLowerRise : thresholds.slewLowerFall) * vdd;
-  double upper = (outputRising ? thresholds.slewUpperRise : thresholds.slewUpperFall) * vdd;
-  double first = crossing(time, output, outputRising ? lower : upper, outputRising, after);
-  double second = crossing(time, output, outputRising ? upper : lower, outputRising, first);
-  if (thresholds.slewDerate <= 0) throw Error("measure: slew derate must be positive");
-  return {tOut - tIn, (second - first) / thresholds.slewDerate, first};
+  EdgeTiming timing = outputEdge(time, output, outputRising, vdd, thresholds, after);
+  timing.delay -= tIn;
+  return timing;
 }
 
 bool settled(const std::vector<double>& signal, bool rising, double vdd, double share) {
@@ -96,10 +103,6 @@ bool missesBound(double interpolated, double direct, double share, double floor)
   return error > std::max(share * std::fabs(direct), floor);
 }
 
-}
-
-namespace vorcc::characterise {
-
 CurrentVector resampleVector(const std::vector<double>& time, const std::vector<double>& current, double from,
                              double to, size_t maxPoints) {
   checkSizes(time, current);
@@ -116,7 +119,7 @@ CurrentVector resampleVector(const std::vector<double>& time, const std::vector<
   t.push_back(to);
   y.push_back(valueAt(time, current, to));
 
-  // Keep the ends and the peak, then add the worst-fitting sample until full
+  // Keep the ends and the peak
   std::vector<bool> kept(t.size(), false);
   kept.front() = kept.back() = true;
   size_t peak = 0;

@@ -30,6 +30,11 @@ struct EdgeTiming {
   double outputStart; // first slew threshold crossing, s
 };
 
+// The output's delay-threshold crossing time (in 'delay') and its slew
+// between its thresholds divided by the derate, both after 'after'
+EdgeTiming outputEdge(const std::vector<double>& time, const std::vector<double>& output, bool rising, double vdd,
+                      const Thresholds& thresholds, double after);
+
 // Delay from the input's threshold to the output's, and the output's slew
 // between its thresholds divided by the derate.
 EdgeTiming measureEdge(const std::vector<double>& time, const std::vector<double>& input,

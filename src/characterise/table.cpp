@@ -30,6 +30,7 @@ size_t intervalOf(const std::vector<double>& axis, double x) {
 
 double Table::lookup(double x, double y) const {
   check();
+  if (!std::isfinite(x) || !std::isfinite(y)) throw Error("table: lookup at a point that is not finite");
   size_t i = intervalOf(index1, x), j = intervalOf(index2, y);
   double u = (x - index1[i]) / (index1[i + 1] - index1[i]);
   double v = (y - index2[j]) / (index2[j + 1] - index2[j]);

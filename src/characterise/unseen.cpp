@@ -3,6 +3,7 @@
 
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -135,18 +136,6 @@ std::string unseenReport(const std::string& cell, const std::vector<UnseenError>
   return out.str();
 }
 
-EdgeTiming outputTiming(const std::vector<double>& timeNs, const std::vector<double>& volts, bool rising, double vdd,
-                        const Thresholds& thresholds) {
-  double level = (rising ? thresholds.delayRise : thresholds.delayFall) * vdd;
-  double lower = (rising ? thresholds.slewLowerRise : thresholds.slewLowerFall) * vdd;
-  double upper = (rising ? thresholds.slewUpperRise : thresholds.slewUpperFall) * vdd;
-  double start = timeNs.front() - 1;
-  double delay = crossing(timeNs, volts, level, rising, start);
-  double first = crossing(timeNs, volts, rising ? lower : upper, rising, start);
-  double second = crossing(timeNs, volts, rising ? upper : lower, rising, first);
-  return {delay, (second - first) / thresholds.slewDerate, first};
-}
-
 std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std::vector<UnseenPoint>& points,
                                        const std::vector<DirectPoint>& direct, double vdd,
                                        const Thresholds& thresholds, double share, double floorNs) {
@@ -175,8 +164,9 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
     add(point, "nldm", "slew fall", arc.fallTransition->lookup(point.slew, point.load), run.fallTransition);
     auto rise = liberty::ccsOutput(*arc.currentRise, point.slew, point.load, 0.0);
     auto fall = liberty::ccsOutput(*arc.currentFall, point.slew, point.load, vdd);
-    EdgeTiming riseTiming = outputTiming(rise.time, rise.volts, true, vdd, thresholds);
-    EdgeTiming fallTiming = outputTiming(fall.time, fall.volts, false, vdd, thresholds);
+    // The waveform's time axis starts at the input's delay threshold, so the crossing is the delay
+    EdgeTiming riseTiming = outputEdge(rise.time, rise.volts, true, vdd, thresholds, rise.time.front() - 1);
+    EdgeTiming fallTiming = outputEdge(fall.time, fall.volts, false, vdd, thresholds, fall.time.front() - 1);
     add(point, "ccs", "delay rise", riseTiming.delay, run.riseDelay);
     add(point, "ccs", "delay fall", fallTiming.delay, run.fallDelay);
     add(point, "ccs", "slew rise", riseTiming.transition, run.riseTransition);

@@ -48,8 +48,4 @@ double worstOf(const std::vector<UnseenError>& errors, const std::string& model)
 // Markdown: the worst error of each model and figure, then every point
 std::string unseenReport(const std::string& cell, const std::vector<UnseenError>& errors, const std::string& run);
 
-// Delay and slew of an output waveform whose time axis starts at the input's delay threshold
-EdgeTiming outputTiming(const std::vector<double>& timeNs, const std::vector<double>& volts, bool rising, double vdd,
-                        const Thresholds& thresholds);
-
 }

@@ -7,6 +7,7 @@
 #include <map>
 #include <sstream>
 
+#include "characterise/table.h"
 #include "common/error.h"
 #include "liberty/parser.h"
 
@@ -508,23 +509,9 @@ struct Integrator {
 
 }
 
+// One bilinear rule for the characteriser's tables and the ones read back
 double Table2::lookup(double slew, double load) const {
-  const Position row = locate(index1, slew, "slew");
-  const Position column = locate(index2, load, "load");
-  if (values.size() != index1.size()) throw Error("table has " + std::to_string(values.size()) + " rows for " +
-                                                  std::to_string(index1.size()) + " slews");
-  for (const auto& line : values)
-    if (line.size() != index2.size())
-      throw Error("table row has " + std::to_string(line.size()) + " values for " + std::to_string(index2.size()) +
-                  " loads");
-
-  const double v00 = values[row.index][column.index];
-  const double v01 = values[row.index][column.index + 1];
-  const double v10 = values[row.index + 1][column.index];
-  const double v11 = values[row.index + 1][column.index + 1];
-  const double s = row.fraction;
-  const double l = column.fraction;
-  return (1 - s) * (1 - l) * v00 + (1 - s) * l * v01 + s * (1 - l) * v10 + s * l * v11;
+  return characterise::Table{index1, index2, values}.lookup(slew, load);
 }
 
 double Table1::lookup(double x) const {

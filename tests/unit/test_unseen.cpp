@@ -138,8 +138,8 @@ TEST(Unseen, OutputTimingOfARamp) {
   std::vector<double> time = {0.0, 0.2, 1.2, 2.0}, volts = {0.0, 0.0, 1.8, 1.8};
   Thresholds thresholds;
   std::cout << "unseen: delay and slew of a ramp\n";
-  EdgeTiming rise = outputTiming(time, volts, true, 1.8, thresholds);
+  EdgeTiming rise = outputEdge(time, volts, true, 1.8, thresholds, -1);
   EXPECT_NEAR(rise.delay, 0.7, 1e-12);
   EXPECT_NEAR(rise.transition, 0.6, 1e-12);
-  EXPECT_THROW(outputTiming(time, volts, false, 1.8, thresholds), Error);
+  EXPECT_THROW(outputEdge(time, volts, false, 1.8, thresholds, -1), Error);
 }
