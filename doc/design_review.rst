@@ -180,8 +180,9 @@ rule that the design now follows, and where the case stands.
      - Status
    * - S1
      - A path ties the side inputs of a221oi_1 to a faster state than the
-       slowest one in the default table. One ngspice run on the extracted
-       netlist at a 0.1 ns slew and 10 fF: C1 falling with A1, A2, B1 and B2
+       slowest one in the default table. One ngspice run on 2026-12-19, on
+       the extracted netlist of commit 1358950, at a 0.1 ns slew and 10 fF:
+       C1 falling with A1, A2, B1 and B2
        low gives Y rising in 266 ps, while the slowest state (A1 and B1 high)
        gives 446 ps. A path timed from the default table would be 68% slow on
        that stage, against a stage bound of 5% or 2 ps.
