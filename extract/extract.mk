@@ -14,7 +14,7 @@ EXTRACT_SPECIAL   := $(EXTRACT_KIT)/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__sp
                      $(EXTRACT_KIT)/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice
 
 EXTRACT_CLASSES   := ndiff pdiff poly li metal well ndiff-contact pdiff-contact poly-contact mcon via
-EXTRACT_SCRIPTS   := extract/extract_cell.tcl extract/layer_classes.py
+EXTRACT_SCRIPTS   := extract/extract_cell.tcl extract/magic_run.py extract/layer_classes.py
 EXTRACT_STUDY     := $(BUILD)/extract/study
 
 # Resistance left out of the default extraction
@@ -40,12 +40,16 @@ extract-study: $(foreach setting,$(EXTRACT_SETTINGS),$(foreach cell,$(EXTRACT_CE
 
 extract-check: $(foreach cell,$(EXTRACT_CELLS),$(BUILD)/extract/$(cell)/check/check.json)
 
+EXTRACT_FINISH    := extract/finish_netlist.py extract/capacitance.py extract/resistance_by_layer.py
+
+# Magic's own C-only extraction and its piece capacitances
+extract_c_only = --ext $(BUILD)/extract/$(1)/$(1).ext --resext $(BUILD)/extract/$(1)/$(1).res.ext
+
 define extract_cell_rules
 # Run Magic in the cell's own folder
-$(BUILD)/extract/$(1)/$(1).spice: $(EXTRACT_MAG)/$(1).mag extract/extract_cell.tcl
-	@mkdir -p $$(dir $$@)
-	EXTRACT_CELL=$(1) EXTRACT_DIR=$(BUILD)/extract/$(1) magic -dnull -noconsole -rcfile $(EXTRACT_MAGICRC) \
-	  extract/extract_cell.tcl </dev/null >$(BUILD)/extract/$(1)/magic.log 2>&1 \
+$(BUILD)/extract/$(1)/$(1).spice: $(EXTRACT_MAG)/$(1).mag extract/extract_cell.tcl extract/magic_run.py
+	python3 extract/magic_run.py --cell $(1) --dir $(BUILD)/extract/$(1) --magicrc $(EXTRACT_MAGICRC) \
+	  --script extract/extract_cell.tcl --log $(BUILD)/extract/$(1)/magic.log \
 	  || { tail -n 20 $(BUILD)/extract/$(1)/magic.log; exit 1; }
 
 # Rerun Magic with each layer class scaled, and split the resistance by class
@@ -56,18 +60,23 @@ $(BUILD)/extract/$(1)/sensitivity/manifest.json: $(BUILD)/extract/$(1)/$(1).spic
 $(BUILD)/extract/$(1)/split.json: $(BUILD)/extract/$(1)/sensitivity/manifest.json extract/resistance_by_layer.py
 	python3 extract/resistance_by_layer.py $$< --json $$@ >$(BUILD)/extract/$(1)/split.txt
 
-# Write the default netlist
-$(BUILD)/extracted/$(1).spice: $(BUILD)/extract/$(1)/$(1).spice $(BUILD)/extract/$(1)/split.json extract/finish_netlist.py
+# Write the default netlist and check its capacitance net by net
+$(BUILD)/extracted/$(1).spice: $(BUILD)/extract/$(1)/$(1).spice $(BUILD)/extract/$(1)/split.json $(EXTRACT_FINISH)
 	python3 extract/finish_netlist.py --cell $(1) --raw $(BUILD)/extract/$(1)/$(1).spice --schematic $(EXTRACT_SCHEMATIC) \
-	  --split $(BUILD)/extract/$(1)/split.json --leave-out $(EXTRACT_LEAVE_OUT) --held-models $(EXTRACT_HELD_MODELS) --out $$@
+	  $(call extract_c_only,$(1)) --split $(BUILD)/extract/$(1)/split.json --leave-out $(EXTRACT_LEAVE_OUT) \
+	  --held-models $(EXTRACT_HELD_MODELS) --out $$@
+	python3 extract/capacitance.py --cell $(1) --ext $(BUILD)/extract/$(1)/$(1).ext --netlist $$@ \
+	  --report $(BUILD)/extract/$(1)/capacitance.txt >/dev/null
 
 # Write the study netlists
-$(BUILD)/extracted/study/all-layers/$(1).spice: $(BUILD)/extract/$(1)/$(1).spice extract/finish_netlist.py
-	python3 extract/finish_netlist.py --cell $(1) --raw $$< --schematic $(EXTRACT_SCHEMATIC) --out $$@
+$(BUILD)/extracted/study/all-layers/$(1).spice: $(BUILD)/extract/$(1)/$(1).spice $(EXTRACT_FINISH)
+	python3 extract/finish_netlist.py --cell $(1) --raw $$< --schematic $(EXTRACT_SCHEMATIC) $(call extract_c_only,$(1)) --out $$@
+	python3 extract/capacitance.py --cell $(1) --ext $(BUILD)/extract/$(1)/$(1).ext --netlist $$@ >/dev/null
 
-$(BUILD)/extracted/study/without-%/$(1).spice: $(BUILD)/extract/$(1)/$(1).spice $(BUILD)/extract/$(1)/split.json extract/finish_netlist.py
+$(BUILD)/extracted/study/without-%/$(1).spice: $(BUILD)/extract/$(1)/$(1).spice $(BUILD)/extract/$(1)/split.json $(EXTRACT_FINISH)
 	python3 extract/finish_netlist.py --cell $(1) --raw $(BUILD)/extract/$(1)/$(1).spice --schematic $(EXTRACT_SCHEMATIC) \
-	  --split $(BUILD)/extract/$(1)/split.json --leave-out $$* --out $$@
+	  $(call extract_c_only,$(1)) --split $(BUILD)/extract/$(1)/split.json --leave-out $$* --out $$@
+	python3 extract/capacitance.py --cell $(1) --ext $(BUILD)/extract/$(1)/$(1).ext --netlist $$@ >/dev/null
 
 $(EXTRACT_STUDY)/split-$(1).txt: $(BUILD)/extract/$(1)/split.json extract/resistance_by_layer.py
 	@mkdir -p $$(dir $$@)

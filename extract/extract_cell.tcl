@@ -7,19 +7,22 @@ proc fail {message} {
 
 proc run_extraction {} {
     # Read the run settings
-    foreach name {EXTRACT_CELL EXTRACT_DIR} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            fail "$name is not set"
-        }
+    if {![info exists ::env(EXTRACT_CELL)] || $::env(EXTRACT_CELL) eq ""} {
+        fail "EXTRACT_CELL is not set"
     }
     set cell $::env(EXTRACT_CELL)
-    set rundir [file normalize $::env(EXTRACT_DIR)]
     set magdir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
     # Load a scratch tech copy when one is given
+    # magic_run.py starts Magic in a scratch folder with a fixed environment, and
+    # every path here is relative to that folder or in the kit, because extresist
+    # writes another network when the strings that Magic holds change length.
     # The copy must keep the kit's tech name, or the .ext files would name another technology.
     if {[info exists ::env(EXTRACT_TECH)] && $::env(EXTRACT_TECH) ne ""} {
-        tech load [file normalize $::env(EXTRACT_TECH)]
+        if {[file pathtype $::env(EXTRACT_TECH)] ne "relative"} {
+            fail "EXTRACT_TECH must be relative to the run folder"
+        }
+        tech load $::env(EXTRACT_TECH)
         if {[tech name] ne "sky130A"} {
             fail "$::env(EXTRACT_TECH) is not a sky130A tech file"
         }
@@ -29,17 +32,14 @@ proc run_extraction {} {
     if {![file exists $magdir/$cell.mag]} {
         fail "no layout $magdir/$cell.mag"
     }
-    file mkdir $rundir
-    cd $rundir
-    foreach stale [glob -nocomplain $rundir/$cell.ext $rundir/$cell.res.ext $rundir/$cell.sim \
-                       $rundir/$cell.nodes $rundir/$cell.spice] {
+    foreach stale [glob -nocomplain $cell.ext $cell.res.ext $cell.sim $cell.nodes $cell.spice] {
         file delete $stale
     }
     load $magdir/$cell.mag
     select top cell
 
     # Extract devices, parasitic capacitance and the resistor networks
-    extract path $rundir
+    extract path .
     extract all
     ext2sim labels on
     ext2sim
@@ -49,16 +49,16 @@ proc run_extraction {} {
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice extresist on
-    ext2spice -o $rundir/$cell.spice
+    ext2spice -o $cell.spice
 
     # Check that every stage left its file
     # Magic reports a failed extresist on the console only, so a missing .res.ext is the sign.
     foreach suffix {ext res.ext spice} {
-        if {![file exists $rundir/$cell.$suffix]} {
-            fail "Magic wrote no $rundir/$cell.$suffix"
+        if {![file exists $cell.$suffix]} {
+            fail "Magic wrote no $cell.$suffix"
         }
     }
-    puts "extract_cell: wrote $rundir/$cell.spice"
+    puts "extract_cell: wrote $cell.spice"
 }
 
 if {[catch run_extraction message]} {

@@ -8,7 +8,9 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import capacitance  # noqa: E402
 import layer_classes  # noqa: E402
+import resistance_by_layer  # noqa: E402
 
 # A resistor whose remainder is within this limit is shorted
 SHORT_OHM = 0.01
@@ -191,7 +193,7 @@ def element_line(element):
     return " ".join([element["name"]] + element["nodes"] + [element["text"]])
 
 
-def capacitance(elements):
+def capacitor_values(elements):
     return sorted((e["value"], e["text"]) for e in elements if e["kind"] == "C")
 
 
@@ -216,6 +218,8 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--raw", required=True, help="Magic's netlist")
     parser.add_argument("--schematic", required=True, help="kit spice netlist")
+    parser.add_argument("--ext", required=True, help="Magic's .ext, the C-only extraction")
+    parser.add_argument("--resext", required=True, help="Magic's .res.ext")
     parser.add_argument("--out", required=True)
     parser.add_argument("--split", help="split JSON, needed with --leave-out")
     parser.add_argument("--leave-out", nargs="*", default=[], metavar="CLASS")
@@ -241,9 +245,15 @@ def main(argv=None):
         if not any(e["kind"] == "C" for e in elements):
             raise NetlistError(f"{args.raw} holds no capacitor")
 
+        # Take the capacitance from the C-only extraction
+        ext = capacitance.read_ext(args.ext)
+        resext = resistance_by_layer.parse_resext(args.resext)
+        elements = capacitance.spread(elements, ext, resext["nodes"])
+
         # Apply the layer setting
-        before = capacitance(elements)
-        notes = []
+        before = capacitor_values(elements)
+        notes = ["* capacitance: Magic's C-only extraction, each net's part to the substrate spread over its "
+                 "pieces as extresist spreads it"]
         if args.leave_out:
             if not args.split:
                 raise NetlistError("--leave-out needs --split")
@@ -261,10 +271,10 @@ def main(argv=None):
                     notes.append(f"* kept on {' '.join(summary['guarded_nets'])} "
                                  f"({summary['kept_on_guarded_nets_ohm']:.1f} ohm)")
         elements = order_capacitors(elements)
-        after = capacitance(elements)
+        after = capacitor_values(elements)
         if before != after:
             raise NetlistError("capacitors changed")
-    except (NetlistError, OSError, ValueError) as error:
+    except (NetlistError, capacitance.CapacitanceError, resistance_by_layer.SplitError, OSError, ValueError) as error:
         print(f"finish_netlist: {error}", file=sys.stderr)
         return 1
 

@@ -13,7 +13,7 @@ cells=("$@")
 vorcc="${VORCC:-build/cmake/vorcc}"
 library=build/lib/tt/vorcc_tt_025C_1v80.lib
 saved=build/study/saved-library.lib
-mkdir -p build/study
+mkdir -p build/study "$(dirname "$library")"
 [ -f "$library" ] && cp "$library" "$saved"
 restore() { if [ -f "$saved" ]; then cp "$saved" "$library"; else rm -f "$library"; fi; }
 trap restore EXIT

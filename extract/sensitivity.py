@@ -4,35 +4,17 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import layer_classes  # noqa: E402
+from magic_run import run_magic  # noqa: E402
 
 # Relative step of each class
 # Magic reads the tech values as whole milliohms, so a step must keep the values
 # of every layer in a cell whole. Metal needs 0.2 because m1 is 125 milliohm/sq.
 DEFAULT_STEP = 0.1
 STEPS = {"metal": 0.2}
-
-
-def run_magic(cell, rundir, tech, magicrc, script, log_path):
-    environment = dict(os.environ)
-    environment["EXTRACT_CELL"] = cell
-    environment["EXTRACT_DIR"] = rundir
-    environment["EXTRACT_TECH"] = tech
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", magicrc, script]
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise RuntimeError(f"Magic failed for {cell} in {rundir} (see {log_path})")
-    if "truncated to integer" in text:
-        raise RuntimeError(f"Magic truncated a scaled resistance (see {log_path})")
-    return os.path.join(rundir, cell + ".res.ext")
 
 
 def main(argv=None):
@@ -76,7 +58,7 @@ def main(argv=None):
                 # Rerun the extraction
                 print(f"sensitivity: {args.cell} {name} x{factor:g}", flush=True)
                 resext = run_magic(args.cell, rundir, tech_path, os.path.abspath(args.magicrc),
-                                   os.path.abspath(args.script), os.path.join(rundir, "magic.log"))
+                                   args.script, os.path.join(rundir, "magic.log"))
                 entry[side] = os.path.relpath(resext, args.out)
             runs[name] = entry
     except (RuntimeError, layer_classes.TechError, OSError) as error:

@@ -14,6 +14,8 @@ import resistance_by_layer  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "extract")
 FINISH = os.path.join(CASES, "finish")
+EXT = os.path.join(FINISH, "testcell.ext")
+RESEXT = os.path.join(CASES, "split", "base.res.ext")
 
 
 def read(path):
@@ -32,9 +34,10 @@ class FinishCase(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def run_finish(self, raw, *extra):
+    def run_finish(self, raw, *extra, ext=EXT):
         return finish_netlist.main(["--cell", "testcell", "--raw", raw, "--schematic",
-                                    os.path.join(FINISH, "schematic.spice"), "--out", self.out] + list(extra))
+                                    os.path.join(FINISH, "schematic.spice"), "--ext", ext, "--resext", RESEXT,
+                                    "--out", self.out] + list(extra))
 
     def write_raw(self, text):
         path = os.path.join(self.folder, "raw.spice")
@@ -54,7 +57,9 @@ class PortOrder(FinishCase):
     def test_ports_reordered_like_schematic(self):
         self.assertEqual(self.run_finish(os.path.join(FINISH, "raw_reordered.spice")), 0)
         self.assertEqual(self.subckt_line(), ".subckt testcell A VGND VNB Y")
-        self.assertEqual(len(self.elements()), 8)
+
+        # One device, 4 resistors, 4 + 2 + 1 pieces to the substrate and the A-Y coupling
+        self.assertEqual(len(self.elements()), 13)
 
     def test_capacitor_order_does_not_change_text(self):
         text = read(os.path.join(FINISH, "raw_reordered.spice"))
@@ -84,6 +89,11 @@ class PortOrder(FinishCase):
         raw = self.write_raw(read(os.path.join(FINISH, "raw_reordered.spice")).replace("R3 Y Y.t0", "R3 Y"))
         self.assertEqual(self.run_finish(raw), 1)
 
+    def test_missing_ext_fails(self):
+        raw = os.path.join(FINISH, "raw_reordered.spice")
+        self.assertEqual(self.run_finish(raw, ext=os.path.join(self.folder, "missing.ext")), 1)
+        self.assertFalse(os.path.exists(self.out))
+
     def test_netlist_without_resistors_fails(self):
         text = "\n".join(line for line in read(os.path.join(FINISH, "raw_reordered.spice")).split("\n")
                          if not line.startswith("R"))
@@ -98,15 +108,24 @@ class LeaveOut(FinishCase):
         self.assertEqual(self.run_finish(self.raw(), "--split", self.split, "--leave-out", "ndiff", "ndiff-contact"), 0)
         elements = self.elements()
         self.assertAlmostEqual(float(elements["R3"][3]), 20.0, delta=0.01)
+
+        # A's 44 aF goes by the rnode weights 10:5:5:2 of 22 to A, A.n1, A.n0 and A.t0 (20, 10, 10, 4 aF),
+        # Y's 50 aF by 6:4 of 10 to Y and Y.t0 (30, 20 aF), VGND keeps its 30 aF
         self.assertEqual(sorted(tuple(line[1:4]) for name, line in elements.items() if name.startswith("C")),
-                         [("A", "Y", "0.1f"), ("A.t0", "VNB", "0.02f"), ("VNB", "Y.t0", "0.05f")])
+                         [("A", "VNB", "0.02f"), ("A", "Y", "0.1f"), ("A.n0", "VNB", "0.01f"),
+                          ("A.n1", "VNB", "0.01f"), ("A.t0", "VNB", "0.004f"), ("VGND", "VNB", "0.03f"),
+                          ("VNB", "Y", "0.03f"), ("VNB", "Y.t0", "0.02f")])
 
     def test_whole_resistor_shorted_by_merging(self):
         self.assertEqual(self.run_finish(self.raw(), "--split", self.split, "--leave-out", "poly"), 0)
         elements = self.elements()
         self.assertNotIn("R2", elements)
         self.assertEqual(elements["X0"][2], "A.n0")
-        self.assertIn(["A.n0", "VNB", "0.02f"], [line[1:4] for line in elements.values()])
+
+        # A.t0 (4 aF) merges into A.n0 and keeps its own capacitor beside A.n0's 10 aF
+        lines = [line[1:4] for line in elements.values()]
+        self.assertIn(["A.n0", "VNB", "0.004f"], lines)
+        self.assertIn(["A.n0", "VNB", "0.01f"], lines)
         self.assertNotIn("A.t0", " ".join(" ".join(line) for line in elements.values()))
 
     def test_short_to_port_keeps_port_name(self):
@@ -126,8 +145,11 @@ class LeaveOut(FinishCase):
         self.assertAlmostEqual(float(self.elements()["R3"][3]), 112.5, delta=0.01)
 
     def test_shorted_capacitor_fails(self):
-        text = read(self.raw()).replace("C2 A.t0 VNB 0.02f", "C2 A.t0 A.n0 0.02f")
-        self.assertEqual(self.run_finish(self.write_raw(text), "--split", self.split, "--leave-out", "poly"), 1)
+        # Place the capacitor in the .ext, because the raw netlist's capacitors are replaced
+        ext = os.path.join(self.folder, "shorted.ext")
+        with open(ext, "w") as handle:
+            handle.write(read(EXT).replace('cap "A" "Y" 100\n', 'cap "A" "Y" 100\ncap "A" "A" 20\n'))
+        self.assertEqual(self.run_finish(self.raw(), "--split", self.split, "--leave-out", "poly", ext=ext), 1)
 
     def test_unknown_class_fails(self):
         self.assertEqual(self.run_finish(self.raw(), "--split", self.split, "--leave-out", "nokit"), 1)

@@ -9,6 +9,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "extract"))
+import magic_run  # noqa: E402
 import sensitivity  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A")
@@ -27,7 +28,7 @@ class MagicRuns(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def test_inv_1_extracts_with_resistors(self):
-        resext = sensitivity.run_magic("sky130_fd_sc_hd__inv_1", self.folder, "", MAGICRC, SCRIPT,
+        resext = magic_run.run_magic("sky130_fd_sc_hd__inv_1", self.folder, "", MAGICRC, SCRIPT,
                                        os.path.join(self.folder, "magic.log"))
         self.assertTrue(os.path.isfile(resext))
         with open(os.path.join(self.folder, "sky130_fd_sc_hd__inv_1.spice")) as handle:
@@ -37,7 +38,7 @@ class MagicRuns(unittest.TestCase):
 
     def test_unknown_cell_fails(self):
         with self.assertRaisesRegex(RuntimeError, "Magic failed"):
-            sensitivity.run_magic("sky130_fd_sc_hd__nokit", self.folder, "", MAGICRC, SCRIPT,
+            magic_run.run_magic("sky130_fd_sc_hd__nokit", self.folder, "", MAGICRC, SCRIPT,
                                   os.path.join(self.folder, "magic.log"))
 
     def test_tech_of_another_name_fails(self):
@@ -48,7 +49,7 @@ class MagicRuns(unittest.TestCase):
         with open(tech, "w") as target:
             target.write(text)
         with self.assertRaisesRegex(RuntimeError, "Magic failed"):
-            sensitivity.run_magic("sky130_fd_sc_hd__inv_1", os.path.join(self.folder, "run"), tech, MAGICRC,
+            magic_run.run_magic("sky130_fd_sc_hd__inv_1", os.path.join(self.folder, "run"), tech, MAGICRC,
                                   SCRIPT, os.path.join(self.folder, "magic.log"))
 
     def test_missing_default_run_fails(self):
