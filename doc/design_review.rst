@@ -6,7 +6,8 @@ cases: headroom, range and start-up at the worst corner with real loads and
 parasitics, the error paths, and the budgets recounted from the kit's Liberty.
 Only faults that could be shown with a case were kept, and the design carries
 the fix for each of them. R12 was found afterwards by measurement, while the
-kit median that the plan relied on was being checked.
+kit median that the plan relied on was being checked, and R13 and R14 once the
+first cells had landed.
 
 The table lists every finding with the test or run that covers it. Where the
 part is not built yet, neither is its test, and the row of signoff/pending that
@@ -160,6 +161,56 @@ record their results, which CI prints.
        misses is left out of the library and listed with its median.
      - The extraction study in doc/results/extraction-study.md, and the
        per-cell kit medians in doc/results/first-cells.md.
+
+Found after the first cells landed
+----------------------------------
+
+Two faults were found by running the landed tree from fresh clones and
+comparing its netlists with Magic's own C-only extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - a221oi_1's RC netlist held 1.6 to 1.8 times the capacitance of
+       Magic's C-only extraction on every net that ``extresist`` split (Y
+       2.345 fF against 1.369 fF, VNB 6.933 fF against 1.971 fF), because
+       ``extresist`` adds each coupling capacitor to both nets' lumped
+       capacitance and ext2spice writes that sum to the substrate as well as
+       the coupling capacitors. With every resistor shorted the kit median
+       was still 13.6%, against 6.3% on the C-only netlist.
+     - high
+     - The written netlist takes every net's capacitance from the C-only
+       extraction, its part to the substrate spread over the net's pieces in
+       ``extresist``'s proportions and every coupling capacitor once. The
+       extraction fails on any net that misses the C-only extraction by more
+       than 1% or 0.01 fF.
+     - The conservation check in ``extract/capacitance.py``, run on every
+       default and study netlist by make, and tests/extract/test_capacitance.py
+       (a net just past each bound, both orders, garbled and missing input,
+       and Magic's own inv_1 netlist, which must fail on Y by exactly its
+       coupling capacitance).
+   * - R14
+     - Three of seven fresh clones of one commit failed in the layer split of
+       a221oi_1, depending only on the folder's path. ``extresist`` numbered
+       and placed the inner nodes of a net differently when the strings that
+       Magic held changed length (run folders of 88 characters or more), and
+       the jobserver name in MAKEFLAGS and address randomisation moved the
+       numbering and the last digits as well.
+     - high
+     - Magic runs in a scratch folder of fixed name length, on copies of the
+       script and tech file under fixed names, with an environment of PATH,
+       HOME and PDK_ROOT only and address randomisation off. Nothing is
+       retried.
+     - The ctest extract_any_folder, which extracts a221oi_1 and clkbuf_8 in
+       two checkouts of different length and depth and requires identical
+       netlists and Magic files. It fails on the scripts of commit 2fe7fb9.
 
 Second review
 -------------

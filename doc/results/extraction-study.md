@@ -1,27 +1,84 @@
 # Extraction study
 
-vorcc characterises the netlists that Magic extracts from the kit layouts, one flat subcircuit per cell in `build/extracted/CELL.spice`. Each netlist keeps every capacitor Magic writes and the resistance of every layer except the diffusion and the diffusion contacts of devices whose models already hold that resistance. This page shows how the extracted resistance splits by layer, the one-transistor measurement behind the one setting that leaves resistance out, and the study netlists that leave out one layer class at a time.
+vorcc characterises the netlists that Magic extracts from the kit layouts, one flat subcircuit per cell in `build/extracted/CELL.spice`. Each netlist holds, net by net, the capacitance of Magic's C-only extraction of the same layout, spread over the pieces of the net, and the resistance of every layer except the diffusion and the diffusion contacts of devices whose models already hold that resistance. This page shows where the capacitance comes from, why Magic runs in a scratch folder, how the extracted resistance splits by layer, the one-transistor measurement behind the one setting that leaves resistance out, and the study netlists that leave out one layer class at a time.
 
 ## Running the extraction
 
-`make -j extract` writes the seven netlists of `EXTRACT_CELLS`, and `make -j extract-study` writes the study netlists, the per-cell split reports and the drive-current figures. `make -j extract-check` runs the LVS and logic check of the default netlists. The `extract` target takes about one minute with eight jobs, most of it in the 22 Magic reruns per cell that the split needs.
+`make -j extract` writes the seven netlists of `EXTRACT_CELLS`, and `make -j extract-study` writes the study netlists, the per-cell split reports and the drive-current figures. `make -j extract-check` runs the LVS and logic check of the default netlists. The `extract` target takes about 30 seconds with eight jobs, most of it in the 22 Magic reruns per cell that the split needs.
 
 Each cell works in its own folder, so parallel jobs never share files.
 
 | file | contents |
 |---|---|
-| `build/extract/CELL/CELL.spice` | Magic's own RC netlist, with `CELL.ext`, `CELL.res.ext` and `magic.log` |
+| `build/extract/CELL/CELL.spice` | Magic's own RC netlist, with `CELL.ext` (the C-only extraction), `CELL.res.ext` and `magic.log` |
 | `build/extract/CELL/sensitivity/` | one rerun per layer class and direction, each with its scaled tech copy, and `manifest.json` |
 | `build/extract/CELL/split.json` | every netlist resistor with its share per layer class |
+| `build/extract/CELL/capacitance.txt` | the capacitance of every net of the default netlist against the C-only extraction |
 | `build/extracted/CELL.spice` | the default netlist |
 | `build/extracted/study/SETTING/CELL.spice` | the study netlists |
 | `build/extract/study/split-CELL.txt` | the split report of a cell |
 | `build/extract/study/drive_current.txt` | the one-transistor figures, with the decks in `drive/` |
 | `build/extract/CELL/check/check.json` | the LVS and logic check of the default netlist |
 
-Magic runs `extract/extract_cell.tcl` with the kit's `sky130A.magicrc`. The script loads the kit `.mag`, then runs `extract all`, `ext2sim labels on`, `ext2sim`, `extresist all`, and `ext2spice` with `lvs`, `cthresh 0` and `extresist on`. A run takes under a second per cell. The script exits with status 1 when a file is missing, because Magic reports a failed `extresist` only on the console.
+`extract/magic_run.py` starts Magic with the kit's `sky130A.magicrc` on `extract/extract_cell.tcl`. The script loads the kit `.mag`, then runs `extract all`, `ext2sim labels on`, `ext2sim`, `extresist all`, and `ext2spice` with `lvs`, `cthresh 0` and `extresist on`. A run takes under a second per cell. The script exits with status 1 when a file is missing, because Magic reports a failed `extresist` only on the console.
 
-`extract/finish_netlist.py` then writes the netlist. It orders the `.subckt` ports like the kit schematic and fails when a port name is missing or extra. Magic already writes all seven cells in the kit's order. It also applies the layer setting and checks that every capacitor is written with its value unchanged. Magic writes the coupling capacitors, and the two nodes of each, in a different order on each run, so the capacitors are sorted and renumbered. In one comparison of two extractions from scratch, six of the seven netlists came out with the same text. Magic's own values can still differ in the sixth digit (a node capacitance of clkbuf_8 came out as 0.18511 fF and 0.1851 fF), so a cache keyed on the netlist text can miss after a fresh extraction.
+`extract/finish_netlist.py` then writes the netlist. It orders the `.subckt` ports like the kit schematic and fails when a port name is missing or extra. Magic already writes all seven cells in the kit's order. It rebuilds the capacitors from the C-only extraction, as the next section describes, applies the layer setting, and sorts and renumbers the capacitors. `extract/capacitance.py` then checks every net of the written netlist against the C-only extraction and fails the extraction on a miss.
+
+## Capacitance
+
+Magic's resistive extraction writes too much capacitance on every net that it splits into pieces. When `extresist` reads the `.ext` file, it adds each coupling capacitor to the lumped capacitance of both of its nets, spreads that sum over the net's pieces and writes it in the `rnode` lines of the `.res.ext`. ext2spice writes those piece capacitances to the substrate, and writes the net's own substrate capacitance and the coupling capacitors as well. A net that keeps its own name (a port) therefore carries its coupling capacitance twice, once as coupling and once to the substrate. An inner net (`a_193_297#`) loses its name, and ext2spice drops its coupling capacitors and its own substrate capacitance, so its total is kept but its coupling is turned into capacitance to the substrate. The substrate net collects every extra piece capacitance.
+
+The smallest run that shows it is inv_1, with `python3 extract/capacitance.py --cell sky130_fd_sc_hd__inv_1 --ext build/extract/sky130_fd_sc_hd__inv_1/sky130_fd_sc_hd__inv_1.ext --netlist build/extract/sky130_fd_sc_hd__inv_1/sky130_fd_sc_hd__inv_1.spice --resext build/extract/sky130_fd_sc_hd__inv_1/sky130_fd_sc_hd__inv_1.res.ext` on Magic's own netlist. On every net, the excess over the C-only extraction equals the net's coupling capacitance and the sum of its `rnode` capacitances, in fF.
+
+| inv_1 net | to substrate | coupling | C-only | Magic's RC netlist | excess | `rnode` sum |
+|---|---:|---:|---:|---:|---:|---:|
+| Y | 0.09610 | 0.29280 | 0.38890 | 0.68169 | +0.29279 | 0.29280 |
+| A | 0.13300 | 0.18606 | 0.31906 | 0.50512 | +0.18606 | 0.18606 |
+| VGND | 0.24421 | 0.19474 | 0.43895 | 0.63369 | +0.19474 | 0.19474 |
+| VPWR | 0.20582 | 0.27381 | 0.47963 | 0.75342 | +0.27379 | 0.27381 |
+| VPB | 0.33898 | 0.14249 | 0.48146 | 0.62394 | +0.14248 | 0.14249 |
+| VNB (substrate) | | | 1.01811 | 2.10800 | +1.08989 | 0 |
+
+The `rnode` sum of every split net of the seven cells equals its coupling capacitance to five digits, while the net's own substrate capacitance is not in it. The `.ext` and the layout are not at fault. The node lines of the `.ext` hold only each net's capacitance to the substrate, and the device regions in them are not counted twice, because inv_1's Y holds 0.096 fF to the substrate in the `.ext` against 0.293 fF of extra piece capacitance.
+
+The netlist is mended after Magic, in `extract/finish_netlist.py`. Every capacitor of Magic's netlist is replaced by the C-only extraction: each net's capacitance to the substrate is spread over its pieces in the proportions of the `rnode` capacitances that `extresist` wrote, and every coupling capacitor of the `.ext` is written once. A coupling capacitor sits on the piece that carries the net's own name, where ext2spice already places it on ports, and on an inner net on the piece with the largest share. One piece of one net (sdfrtp_1's D, −8.43 aF) comes out of `extresist` below zero, and it is given no share. The `rnode` proportions follow the geometry of the pieces, and no better split of a coupling capacitor over the pieces of two nets is available from Magic's files, which is a limit of this netlist.
+
+The check in `extract/capacitance.py` sums, for every net, every capacitor that touches any of its pieces, and compares it with the net's capacitance to the substrate plus its coupling capacitors in the `.ext`. A net that misses by more than 1% or 0.01 fF, whichever is larger, fails the extraction and is named. Every default and study netlist of the seven cells passes it, and the default netlists match the C-only extraction on every net within 0.00001 fF. The table gives a221oi_1 net by net, from the extraction of commit 3fea3a7.
+
+| a221oi_1 net | C-only (fF) | Magic's RC netlist (fF) | written netlist (fF) |
+|---|---:|---:|---:|
+| Y | 1.369 | 2.345 | 1.369 |
+| A1 | 0.388 | 0.689 | 0.388 |
+| A2 | 0.340 | 0.589 | 0.340 |
+| B1 | 0.403 | 0.714 | 0.403 |
+| B2 | 0.373 | 0.674 | 0.373 |
+| C1 | 0.345 | 0.573 | 0.345 |
+| VGND | 0.934 | 1.457 | 0.934 |
+| VPWR | 0.954 | 1.252 | 0.954 |
+| VPB | 0.992 | 1.275 | 0.992 |
+| VNB (substrate) | 1.971 | 6.933 | 1.971 |
+| a_109_297 | 0.368 | 0.368 | 0.368 |
+| a_193_297 | 0.443 | 0.441 | 0.443 |
+| a_204_47 | 0.010 | 0.010 | 0.010 |
+| a_465_47 | 0.015 | 0.015 | 0.015 |
+
+Over whole cells, the sum of all capacitors is as follows.
+
+| cell | C-only (fF) | Magic's RC netlist (fF) | written netlist (fF) | coupling capacitors |
+|---|---:|---:|---:|---:|
+| a221oi_1 | 4.453 | 8.668 | 4.453 | 59 |
+| mux2i_2 | 6.730 | 11.634 | 6.730 | 66 |
+| fa_2 | 13.353 | 25.393 | 13.353 | 102 |
+| ebufn_4 | 8.545 | 13.864 | 8.545 | 41 |
+| sdfrtp_1 | 18.593 | 30.946 | 18.594 | 154 |
+| clkbuf_8 | 6.615 | 11.259 | 6.615 | 15 |
+| inv_1 | 1.563 | 2.653 | 1.563 | 10 |
+
+## The same netlist from any folder
+
+Magic's output depended on the checkout's folder. `extresist` numbered the pieces of a net and placed its inner nodes differently when the strings that Magic held changed length, and it summed piece capacitances in an order set by memory addresses. In a scan of one rerun of a221oi_1 (the n-diffusion tech copy scaled by 1.1) over run folders of 15 to 102 characters, every folder of 88 characters or more moved the node `a_193_297.n0` from (492, 390) to (220, 392). The network was the same, but the layer split matches pieces by position and rightly refused it, so `make` failed for a checkout whose folder was deep enough. Within one folder, the working folder that the magic wrapper's shell exports as PWD and the jobserver name in MAKEFLAGS also changed the numbering, and the last digits of the piece capacitances changed from run to run.
+
+`extract/magic_run.py` therefore gives Magic nothing that depends on the checkout or the run. It copies the script and the scaled tech copy under fixed names into a scratch folder `/tmp/vorcc-magic-XXXXXXXX`, whose path has the same length every time, starts Magic there with an environment of PATH, HOME and PDK_ROOT only and with address randomisation turned off (`setarch -R`), and moves Magic's files into the run folder. Four copies of the tree that became commit 3fea3a7, in folders of 10, 22, 31 and 140 characters and three to seven levels deep, then wrote byte-identical `.ext`, `.res.ext` and netlist files for all seven cells and all 154 reruns with `make -j2 extract` running in all four at once. The ctest `extract_any_folder` (`tests/extract/any_folder.py`) extracts a221oi_1 and clkbuf_8 in two checkouts, one 32 and one 174 characters long and five folders deeper, and fails unless the netlists and Magic's files are identical. On the extraction scripts of commit 2fe7fb9 it fails in the layer split of a221oi_1.
 
 ## Splitting the resistance by layer
 
