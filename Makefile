@@ -11,7 +11,7 @@ VORCC         := $(BUILD)/cmake/vorcc
 # are written to the library, and the fixed sample that CI rebuilds. A cell
 # that is characterised but left out stands in signoff/pending with its error.
 CELLS         := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1
-LIBRARY_CELLS := sky130_fd_sc_hd__clkbuf_8
+LIBRARY_CELLS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1
 SAMPLE_CELLS  := sky130_fd_sc_hd__clkbuf_8
 
 # Cells that the specification names for the library
