@@ -235,102 +235,102 @@ Note two limits of the default. Magic's diffusion share is not confined to the 0
 
 ## Study settings
 
-Each study netlist starts from Magic's own RC netlist and removes one class's share from every resistor, in a post step of `extract/finish_netlist.py`. A resistor left with nothing is shorted by merging its nodes, and a merged group takes the name of its port or net. The post step was chosen because it keeps every capacitor exactly as Magic wrote it. The other way, a tech copy with the class's resistance near zero, keeps each net's total capacitance but moves it between the pieces of the net, because `extresist` spreads a net's capacitance over its pieces by resistance. For a221oi_1 with p-diffusion at 2 mΩ/sq, 1.47 fF of its 8.67 fF moved.
+Each study netlist starts from Magic's own RC netlist and removes one class's share from every resistor, in a post step of `extract/finish_netlist.py`. A resistor left with nothing is shorted by merging its nodes, and a merged group takes the name of its port or net. The post step was chosen because it keeps every capacitor as the capacitance step wrote it. The other way, a tech copy with the class's resistance near zero, would change the `rnode` proportions, because `extresist` spreads a net's capacitance over its pieces by resistance. For a221oi_1 with p-diffusion at 2 mΩ/sq, 1.47 fF of the 8.67 fF in Magic's own RC netlist moved between pieces (measured on commit 744405a, before the capacitance was taken from the C-only extraction).
 
-The setting `all-layers` is Magic's own RC netlist with the ports checked, and `without-CLASS` leaves out one class. The kit median column comes from `extract/kit_median_study.sh sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1` on commit debeaac: each setting characterised on the kit's grid with no refinement, compared with the kit by signoff's reference check. Cells that vorcc does not characterise yet have no figure. The figures were taken after the layer decision and played no part in it. doc/results/first-cells.md gives the medians of the refined default tables.
+The setting `all-layers` keeps all of Magic's resistance, and `without-CLASS` leaves out one class. Every setting carries the capacitance of the C-only extraction. The kit median column comes from `JOBS=6 extract/kit_median_study.sh sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1` on the netlists of commit 3fea3a7 (2026-12-20, 16 minutes): each setting characterised on the kit's grid with no refinement, compared with the kit by signoff's reference check. Cells that vorcc does not characterise yet have no figure. The figures were taken after the layer decision and played no part in it. doc/results/first-cells.md gives the medians of the refined default tables.
 
 | setting | cell | resistors | extracted R kept (ohm) | kit median (default tables) |
 |---|---|---:|---:|---|
-| default | a221oi_1 | 37 | 12276 | 14.65% |
+| default | a221oi_1 | 37 | 12276 | 7.57% |
 | default | mux2i_2 | 92 | 20615 | not characterised yet |
 | default | fa_2 | 246 | 38808 | not characterised yet |
 | default | ebufn_4 | 121 | 25241 | not characterised yet |
 | default | sdfrtp_1 | 295 | 63068 | not characterised yet |
-| default | clkbuf_8 | 149 | 20944 | 5.84% |
+| default | clkbuf_8 | 149 | 20944 | 4.89% |
 | default | inv_1 | 11 | 2628 | not characterised yet |
-| all-layers | a221oi_1 | 49 | 17332 | 25.84% |
+| all-layers | a221oi_1 | 49 | 17332 | 16.83% |
 | all-layers | mux2i_2 | 124 | 30913 | not characterised yet |
 | all-layers | fa_2 | 297 | 52107 | not characterised yet |
 | all-layers | ebufn_4 | 161 | 34013 | not characterised yet |
 | all-layers | sdfrtp_1 | 324 | 75480 | not characterised yet |
-| all-layers | clkbuf_8 | 185 | 28867 | 3.55% |
+| all-layers | clkbuf_8 | 185 | 28867 | 4.86% |
 | all-layers | inv_1 | 11 | 3335 | not characterised yet |
-| without-ndiff | a221oi_1 | 45 | 16959 | 24.74% |
+| without-ndiff | a221oi_1 | 45 | 16959 | 15.06% |
 | without-ndiff | mux2i_2 | 110 | 30304 | not characterised yet |
 | without-ndiff | fa_2 | 272 | 50759 | not characterised yet |
 | without-ndiff | ebufn_4 | 145 | 33412 | not characterised yet |
 | without-ndiff | sdfrtp_1 | 304 | 73791 | not characterised yet |
-| without-ndiff | clkbuf_8 | 167 | 28066 | 3.11% |
+| without-ndiff | clkbuf_8 | 167 | 28066 | 4.57% |
 | without-ndiff | inv_1 | 11 | 3257 | not characterised yet |
-| without-pdiff | a221oi_1 | 43 | 16499 | 24.25% |
+| without-pdiff | a221oi_1 | 43 | 16499 | 16.16% |
 | without-pdiff | mux2i_2 | 110 | 29602 | not characterised yet |
 | without-pdiff | fa_2 | 272 | 50736 | not characterised yet |
 | without-pdiff | ebufn_4 | 145 | 33181 | not characterised yet |
 | without-pdiff | sdfrtp_1 | 301 | 73000 | not characterised yet |
-| without-pdiff | clkbuf_8 | 167 | 28169 | 3.33% |
+| without-pdiff | clkbuf_8 | 167 | 28169 | 4.59% |
 | without-pdiff | inv_1 | 11 | 3282 | not characterised yet |
-| without-ndiff-contact | a221oi_1 | 49 | 16407 | 23.48% |
+| without-ndiff-contact | a221oi_1 | 49 | 16407 | 12.31% |
 | without-ndiff-contact | mux2i_2 | 123 | 28971 | not characterised yet |
 | without-ndiff-contact | fa_2 | 297 | 49424 | not characterised yet |
 | without-ndiff-contact | ebufn_4 | 157 | 31793 | not characterised yet |
 | without-ndiff-contact | sdfrtp_1 | 324 | 72335 | not characterised yet |
-| without-ndiff-contact | clkbuf_8 | 185 | 26832 | 3.84% |
+| without-ndiff-contact | clkbuf_8 | 185 | 26832 | 4.20% |
 | without-ndiff-contact | inv_1 | 11 | 3150 | not characterised yet |
-| without-pdiff-contact | a221oi_1 | 49 | 14407 | 19.01% |
+| without-pdiff-contact | a221oi_1 | 49 | 14407 | 11.53% |
 | without-pdiff-contact | mux2i_2 | 123 | 24478 | not characterised yet |
 | without-pdiff-contact | fa_2 | 296 | 44209 | not characterised yet |
 | without-pdiff-contact | ebufn_4 | 157 | 28894 | not characterised yet |
 | without-pdiff-contact | sdfrtp_1 | 323 | 65047 | not characterised yet |
-| without-pdiff-contact | clkbuf_8 | 185 | 24479 | 3.37% |
+| without-pdiff-contact | clkbuf_8 | 185 | 24479 | 4.57% |
 | without-pdiff-contact | inv_1 | 11 | 2944 | not characterised yet |
-| without-poly | a221oi_1 | 39 | 15319 | 25.77% |
+| without-poly | a221oi_1 | 39 | 15319 | 16.78% |
 | without-poly | mux2i_2 | 97 | 27319 | not characterised yet |
 | without-poly | fa_2 | 261 | 44365 | not characterised yet |
 | without-poly | ebufn_4 | 128 | 29104 | not characterised yet |
 | without-poly | sdfrtp_1 | 293 | 62078 | not characterised yet |
-| without-poly | clkbuf_8 | 151 | 24764 | 3.49% |
+| without-poly | clkbuf_8 | 151 | 24764 | 4.76% |
 | without-poly | inv_1 | 9 | 2946 | not characterised yet |
-| without-poly-contact | a221oi_1 | 49 | 16572 | 25.69% |
+| without-poly-contact | a221oi_1 | 49 | 16572 | 16.77% |
 | without-poly-contact | mux2i_2 | 122 | 30001 | not characterised yet |
 | without-poly-contact | fa_2 | 292 | 50202 | not characterised yet |
 | without-poly-contact | ebufn_4 | 158 | 32949 | not characterised yet |
 | without-poly-contact | sdfrtp_1 | 322 | 72440 | not characterised yet |
-| without-poly-contact | clkbuf_8 | 180 | 27803 | 3.41% |
+| without-poly-contact | clkbuf_8 | 180 | 27803 | 4.71% |
 | without-poly-contact | inv_1 | 11 | 3183 | not characterised yet |
-| without-li | a221oi_1 | 47 | 16654 | 24.85% |
+| without-li | a221oi_1 | 47 | 16654 | 15.83% |
 | without-li | mux2i_2 | 109 | 29477 | not characterised yet |
 | without-li | fa_2 | 249 | 49512 | not characterised yet |
 | without-li | ebufn_4 | 137 | 32777 | not characterised yet |
 | without-li | sdfrtp_1 | 266 | 71443 | not characterised yet |
-| without-li | clkbuf_8 | 155 | 27706 | 2.54% |
+| without-li | clkbuf_8 | 155 | 27706 | 3.96% |
 | without-li | inv_1 | 9 | 3220 | not characterised yet |
-| without-mcon | a221oi_1 | 49 | 17314 | 25.79% |
+| without-mcon | a221oi_1 | 49 | 17314 | 16.70% |
 | without-mcon | mux2i_2 | 120 | 30848 | not characterised yet |
 | without-mcon | fa_2 | 265 | 51725 | not characterised yet |
 | without-mcon | ebufn_4 | 153 | 33907 | not characterised yet |
 | without-mcon | sdfrtp_1 | 284 | 75018 | not characterised yet |
-| without-mcon | clkbuf_8 | 167 | 28702 | 3.42% |
+| without-mcon | clkbuf_8 | 167 | 28702 | 4.75% |
 | without-mcon | inv_1 | 11 | 3327 | not characterised yet |
-| without-metal | a221oi_1 | 48 | 17331 | 25.84% |
+| without-metal | a221oi_1 | 48 | 17331 | 16.82% |
 | without-metal | mux2i_2 | 120 | 30910 | not characterised yet |
 | without-metal | fa_2 | 245 | 52057 | not characterised yet |
 | without-metal | ebufn_4 | 153 | 34008 | not characterised yet |
 | without-metal | sdfrtp_1 | 276 | 75459 | not characterised yet |
-| without-metal | clkbuf_8 | 169 | 28865 | 3.51% |
+| without-metal | clkbuf_8 | 169 | 28865 | 4.82% |
 | without-metal | inv_1 | 11 | 3335 | not characterised yet |
-| without-via | a221oi_1 | 49 | 17332 | 25.84% |
+| without-via | a221oi_1 | 49 | 17332 | 16.83% |
 | without-via | mux2i_2 | 124 | 30913 | not characterised yet |
 | without-via | fa_2 | 297 | 52107 | not characterised yet |
 | without-via | ebufn_4 | 161 | 34013 | not characterised yet |
 | without-via | sdfrtp_1 | 324 | 75480 | not characterised yet |
-| without-via | clkbuf_8 | 185 | 28867 | 3.55% |
+| without-via | clkbuf_8 | 185 | 28867 | 4.86% |
 | without-via | inv_1 | 11 | 3335 | not characterised yet |
-| without-well | a221oi_1 | 39 | 8526 | 25.77% |
+| without-well | a221oi_1 | 39 | 8526 | 16.76% |
 | without-well | mux2i_2 | 106 | 16311 | not characterised yet |
 | without-well | fa_2 | 265 | 25925 | not characterised yet |
 | without-well | ebufn_4 | 141 | 16091 | not characterised yet |
 | without-well | sdfrtp_1 | 288 | 38713 | not characterised yet |
-| without-well | clkbuf_8 | 165 | 14420 | 3.07% |
+| without-well | clkbuf_8 | 165 | 14420 | 4.60% |
 | without-well | inv_1 | 9 | 1372 | not characterised yet |
 
 ## Checks
@@ -347,15 +347,18 @@ The setting `all-layers` is Magic's own RC netlist with the ports checked, and `
 | clkbuf_8 | Circuits match uniquely | 2 | 1 | pass |
 | inv_1 | Circuits match uniquely | 2 | 1 | pass |
 
-The table holds the default netlists. The twelve study settings of all seven cells passed the same check, run with the same script outside make. The simulations include the five files of `libs.tech/combined/continuous` for tt. sdfrtp_1 also needs `sky130_fd_pr__special_nfet_01v8__tt.pm3.spice` and its `__mismatch.corner.spice` from `libs.ref/sky130_fd_pr/spice`, because the combined set does not define that device, and so does any deck that simulates sdfrtp_1.
+The table holds the default netlists, from `make -j8 extract-check` on the netlists of commit 3fea3a7 (2026-12-20). The twelve study settings of all seven cells passed the same check on 2026-12-19, run with the same script outside make on the netlists of that day, and were not checked again after the capacitance was rebuilt. The simulations include the five files of `libs.tech/combined/continuous` for tt. sdfrtp_1 also needs `sky130_fd_pr__special_nfet_01v8__tt.pm3.spice` and its `__mismatch.corner.spice` from `libs.ref/sky130_fd_pr/spice`, because the combined set does not define that device, and so does any deck that simulates sdfrtp_1.
 
 ## Reproducing the figures
 
-The figures on this page were made on 2026-12-19 from commit 744405a, with the study's own files in `extract/` and `tests/extract/` not yet committed (an uncommitted tree). The tools were Magic 8.3.629, netgen 1.5.321 and ngspice 45 with the sky130A kit in `/opt/pdk`.
+The resistance split, the drive-current figures and the LVS and logic checks were first made on 2026-12-19 from commit 744405a, with the study's own files in `extract/` and `tests/extract/` not yet committed (an uncommitted tree). On 2026-12-20 the extraction, the split and the drive current were run again on commit 3fea3a7, with Magic in its scratch folder and the capacitance taken from the C-only extraction, and every resistance share and drive-current figure on this page came out the same. The capacitance tables and the kit medians come from that run. The tools were Magic 8.3.629, netgen 1.5.321 and ngspice 45 with the sky130A kit in `/opt/pdk`.
 
 ```
 make -j8 extract extract-study extract-check
 python3 extract/resistance_by_layer.py build/extract/sky130_fd_sc_hd__a221oi_1/sensitivity/manifest.json
+python3 extract/capacitance.py --cell sky130_fd_sc_hd__inv_1 --ext build/extract/sky130_fd_sc_hd__inv_1/sky130_fd_sc_hd__inv_1.ext \
+  --netlist build/extract/sky130_fd_sc_hd__inv_1/sky130_fd_sc_hd__inv_1.spice \
+  --resext build/extract/sky130_fd_sc_hd__inv_1/sky130_fd_sc_hd__inv_1.res.ext
 python3 extract/drive_current.py --split build/extract/sky130_fd_sc_hd__inv_1/split.json \
   --schematic $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
   --models $PDK_ROOT/sky130A/libs.tech/combined/continuous \
@@ -364,14 +367,15 @@ python3 extract/drive_current.py --split build/extract/sky130_fd_sc_hd__inv_1/sp
   --extra-models $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice \
                  $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice \
   --decks build/extract/study/drive --json build/extract/study/drive_current.json
+JOBS=6 extract/kit_median_study.sh sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1
 python3 -m unittest discover -s tests/extract
 ```
 
-The second and third commands repeat what the make targets run, for one cell and for the drive current. The capacitance figure of the study settings came from one Magic run of a221oi_1 with a tech copy whose pdiff lines were scaled by 1e-5, compared with the default run by summing the capacitance on each pair of nodes. The comparison was a one-off script that is not kept, and it has no make target. The tech copy and the run are made as follows, with SCRATCH any folder.
+The second and fourth commands repeat what the make targets run, for one cell and for the drive current. The third runs the capacitance check on Magic's own inv_1 netlist, which no target does, and exits with status 1, because Magic's own netlist misses the C-only extraction, and prints the table of the capacitance section. The pieces that moved in the p-diffusion run above came from one Magic run of a221oi_1 with a tech copy whose pdiff lines were scaled by 1e-5, compared with the default run by summing the capacitance on each pair of nodes. The comparison was a one-off script that is not kept, and it has no make target. The tech copy and the run are made as follows, with SCRATCH any folder.
 
 ```
 python3 extract/layer_classes.py --tech $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech --scale pdiff=1e-5 \
   --out SCRATCH/sky130A.tech
-EXTRACT_CELL=sky130_fd_sc_hd__a221oi_1 EXTRACT_DIR=SCRATCH/run EXTRACT_TECH=SCRATCH/sky130A.tech \
-  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract/extract_cell.tcl </dev/null
+python3 extract/magic_run.py --cell sky130_fd_sc_hd__a221oi_1 --dir SCRATCH/run --tech SCRATCH/sky130A.tech \
+  --magicrc $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc --script extract/extract_cell.tcl --log SCRATCH/magic.log
 ```
