@@ -2,7 +2,7 @@
 
 vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. It runs ngspice 45 on each extracted netlist, writes CCS Liberty one file per cell, and merges the cells into one library. Stages and short paths are timed with the project's own transient solver, and threshold variability is propagated by Weighted Monte Carlo, so that you can read the tails of a path's delay as well as its nominal value. ngspice is the reference for every number in the library. OpenSTA and Yosys read what vorcc writes.
 
-The cells characterised so far are sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, pin capacitance, leakage and internal power, pg_pin groups and function strings. Only clkbuf_8 is in the written library, because a221oi_1 misses the kit median (doc/results/first-cells.md). The other four cells, the stage solver, the path studies and the variability flow are not built yet. Each of them stands as a row in the pending list.
+The cells characterised so far are sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, pin capacitance, leakage and internal power, pg_pin groups and function strings. Both are in the written library, and their kit medians are in doc/results/first-cells.md. The other four cells, the stage solver, the path studies and the variability flow are not built yet. Each of them stands as a row in the pending list.
 
 ## Requirements
 
@@ -36,7 +36,7 @@ You need exactly two commands, run from the repository root.
 make
 ```
 
-`make` installs missing Debian packages (as root), builds vorcc, extracts the cells with Magic, reads the header of the shipped tt Liberty and characterises every cell built so far. It writes build/lib/tt/vorcc_tt_025C_1v80.lib. The per-cell files go to build/cells/tt/ and their result files to build/results/tt/. Parallel ngspice runs default to the core count, and `make JOBS=4` sets them.
+`make` installs missing Debian packages (as root), builds vorcc, extracts the cells with Magic and checks every net's capacitance against Magic's C-only extraction, reads the header of the shipped tt Liberty and characterises every cell built so far. It writes build/lib/tt/vorcc_tt_025C_1v80.lib. The per-cell files go to build/cells/tt/ and their result files to build/results/tt/. Parallel ngspice runs default to the core count, and `make JOBS=4` sets them.
 
 ```
 make test
@@ -59,7 +59,7 @@ make calls these subcommands, and you can run them yourself from build/cmake/vor
 
 ## Sign-off
 
-signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs the project's unseen-point bench and holds its figure to the unseen_points row. Its report is build/signoff/vorcc/report.json.
+signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs one unseen-point bench for each cell of the library and holds each figure to its unseen_points row. Its report is build/signoff/vorcc/report.json.
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list, so `make test` passes but the library is not signed off. SIGNOFF FAIL fails `make test`.
 

@@ -1,6 +1,6 @@
 # CCS on the first cells
 
-vorcc takes the CCS groups from the same transients as the NLDM tables, so every output_current vector and receiver capacitance belongs to the side state that its table entry uses. The figures on this page come from the whole run on commit 77000e2 (2026-12-19 22:55 UTC, `make lib` with 8 parallel ngspice runs, 4.8 minutes), from `signoff run signoff/vorcc.toml` on the library published from that run (commit c8cee52), and from the unit tests named below on commit c8cee52.
+vorcc takes the CCS groups from the same transients as the NLDM tables, so every output_current vector and receiver capacitance belongs to the side state that its table entry uses. The vector counts, file sizes and unseen-point figures on this page come from the whole run on commit 8e6da09 (2026-12-20 05:19 UTC, `make lib` with 8 parallel ngspice runs, 3.6 minutes), on the netlists whose capacitance is taken from Magic's C-only extraction, and from `signoff run signoff/vorcc.toml` on the library published from that run (commit 910248f). The unit test figures come from commit c8cee52.
 
 ## Output current
 
@@ -11,7 +11,7 @@ The charge under every vector must equal the load's C·V within 1%, or the cell 
 | cell | vectors | most points in a vector | cell file |
 |---|---|---|---|
 | sky130_fd_sc_hd__clkbuf_8 | 198 | 20 | 145 kB, committed in lib/cells/tt/ |
-| sky130_fd_sc_hd__a221oi_1 | 1274 | 20 | 944 kB, not committed, because the cell is left out of the library on its kit median |
+| sky130_fd_sc_hd__a221oi_1 | 1326 | 20 | 981 kB, committed in lib/cells/tt/ |
 
 Every vector of both cells met the charge check in that run. The unit test OutputCurrent.SlowestSlewSmallestLoadHoldsTheCharge runs inv_1 at a 1.5 ns slew and 0.5 fF. Its falling vector holds 0.9000 fC against C·V of 0.9 fC, while the part after the input's midpoint holds only 0.129 fC, so a vector that started there would fail by 86%.
 
@@ -34,12 +34,12 @@ The test bound is 8%. Rise and fall differ by 26% in C1 and 27% in C2 at this sl
 
 `vorcc unseen` simulates a fixed list of points in tests/cases/unseen/, at 30% and 70% of the logarithmic span of the first, middle and last intervals of each axis, where no grid point or refinement midpoint lies. Every side state is simulated and the slowest is the reference. NLDM values are bilinear lookups. The CCS waveform at an off-grid point is built from the four neighbouring vectors, each integrated into its own load, by weighting the times at which they reach the same share of their swing. Weighting the currents themselves smears the four edges together. In a run of `vorcc unseen` on a clkbuf_8 library from an uncommitted tree on 2026-12-19 it gave a fall slew of 0.121 ns where ngspice gave 0.053 ns (1.32 ns slew, 0.6 fF), so that method was dropped.
 
-The signoff row unseen_points holds the worst of these errors for each cell in the library, as a share of 5% or 2 ps. It read 0.283 in `signoff run signoff/vorcc.toml` on the files of commit c8cee52. The per-point tables are in unseen-clkbuf_8.md and unseen-a221oi_1.md.
+The signoff rows unseen_points_clkbuf_8 and unseen_points_a221oi_1 hold the worst of these errors for each cell in the library, as a share of 5% or 2 ps. They read 0.338 and 0.422 in `signoff run signoff/vorcc.toml` on the files of commit 910248f. The per-point tables are in unseen-clkbuf_8.md and unseen-a221oi_1.md.
 
 | cell | points | worst NLDM error (share of bound) | worst CCS error (share of bound) |
 |---|---|---|---|
-| sky130_fd_sc_hd__clkbuf_8 | 18 | 0.169 | 0.283 |
-| sky130_fd_sc_hd__a221oi_1 | 90 | 0.312 | 0.307 |
+| sky130_fd_sc_hd__clkbuf_8 | 18 | 0.178 | 0.338 |
+| sky130_fd_sc_hd__a221oi_1 | 90 | 0.422 | 0.365 |
 
 ## What was not run
 

@@ -74,6 +74,8 @@ Over whole cells, the sum of all capacitors is as follows.
 | clkbuf_8 | 6.615 | 11.259 | 6.615 | 15 |
 | inv_1 | 1.563 | 2.653 | 1.563 | 10 |
 
+With the capacitance conserved, a221oi_1's kit median on its refined default tables fell from 14.45% (whole run 794de08) to 7.55% (whole run 8e6da09), and clkbuf_8's went from 4.68% to 4.56%, so both cells are in the library. doc/results/first-cells.md gives the new run in full.
+
 ## The same netlist from any folder
 
 Magic's output depended on the checkout's folder. `extresist` numbered the pieces of a net and placed its inner nodes differently when the strings that Magic held changed length, and it summed piece capacitances in an order set by memory addresses. In a scan of one rerun of a221oi_1 (the n-diffusion tech copy scaled by 1.1) over run folders of 15 to 102 characters, every folder of 88 characters or more moved the node `a_193_297.n0` from (492, 390) to (220, 392). The network was the same, but the layer split matches pieces by position and rightly refused it, so `make` failed for a checkout whose folder was deep enough. Within one folder, the working folder that the magic wrapper's shell exports as PWD and the jobserver name in MAKEFLAGS also changed the numbering, and the last digits of the piece capacitances changed from run to run.
