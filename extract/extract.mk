@@ -46,7 +46,7 @@ EXTRACT_FINISH    := extract/finish_netlist.py extract/capacitance.py extract/re
 extract_c_only = --ext $(BUILD)/extract/$(1)/$(1).ext --resext $(BUILD)/extract/$(1)/$(1).res.ext
 
 define extract_cell_rules
-# Run Magic in the cell's own folder
+# Run Magic for the cell, whose files land in its own folder
 $(BUILD)/extract/$(1)/$(1).spice: $(EXTRACT_MAG)/$(1).mag extract/extract_cell.tcl extract/magic_run.py
 	python3 extract/magic_run.py --cell $(1) --dir $(BUILD)/extract/$(1) --magicrc $(EXTRACT_MAGICRC) \
 	  --script extract/extract_cell.tcl --log $(BUILD)/extract/$(1)/magic.log \
