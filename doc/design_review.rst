@@ -1,13 +1,13 @@
 Design review
 =============
 
-Before any design work, the vorcc plan was worked through concrete failing
-cases: headroom, range and start-up at the worst corner with real loads and
-parasitics, the error paths, and the budgets recounted from the kit's Liberty.
-Only faults that could be shown with a case were kept, and the design carries
-the fix for each of them. R12 was found afterwards by measurement, while the
-kit median that the plan relied on was being checked, and R13 and R14 once the
-first cells had landed.
+Before any design work, the intended flow of vorcc was worked through
+concrete failing cases: headroom, range and start-up at the worst corner with
+real loads and parasitics, the error paths, and the budgets recounted from the
+kit's Liberty. Only faults that could be shown with a case were kept, and the
+design carries the fix for each of them. R12 was found afterwards by
+measurement, while the assumed kit median of 10% was being checked, and R13
+and R14 once the first cells had landed.
 
 The table lists every finding with the test or run that covers it. Where the
 part is not built yet, neither is its test, and the row of signoff/pending that
@@ -150,7 +150,7 @@ record their results, which CI prints.
        ``destroy all``.
      - tests/unit/test_loop_memory.cpp: LoopMemory.RssFlatOver50Points.
    * - R12
-     - The plan assumed that an RC extraction meets the kit median of 10%.
+     - The first design assumed that an RC extraction meets the kit median of 10%.
        With the slowest side state, a221oi_1 is 15.4% slower than the kit at
        the median over 160 points (6.1% with a C-only extraction), and
        signoff's sampled points put ebufn_4 at +21.8% and sdfrtp_1 at +16.8%.
@@ -215,11 +215,12 @@ comparing its netlists with Magic's own C-only extraction.
 Second review
 -------------
 
-A second reading of the plan and the specification gave four more cases. Each
-was checked against the design as built, with the shortest simulation that
-shows it where one serves (S1 and S4), or by working the case through the
-plan where the part is not built (S2 and S3), and each one held. The table keeps the case, the
-rule that the design now follows, and where the case stands.
+A second reading of the intended design and its checks gave four more cases.
+Each was checked against the design as built, with the shortest simulation
+that shows it where one serves (S1 and S4), or by working the case through on
+paper where the part is not built (S2 and S3), and each one held. The table
+keeps the case, the rule that the design now follows, and where the case
+stands.
 
 .. list-table::
    :header-rows: 1

@@ -110,6 +110,8 @@ struct CellRun {
   std::vector<bool> done;
   std::string failure;
   size_t points = 0;
+  std::vector<std::map<std::string, bool>> vectors;  // static input states
+  Batch statics, capacitance;
 };
 
 std::string vin(const std::string& pin) { return "Vin_" + pin; }
@@ -178,12 +180,17 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   return point;
 }
 
+// Change this with arcMeasure's results, so that the cache keeps none from before
+const char* const arcMeasureKey = "arc 3: vectors from the end of the coupling dip, knots at the output levels, points by area";
+
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings) {
   double vdd = settings.setup.vdd;
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
   double chargeShare = settings.chargeShare;
+  double shapeShare = settings.shapeShare, shapeFloor = settings.shapeFloor;
   size_t vectorPoints = settings.vectorPoints;
+  double vectorAreaShare = settings.vectorAreaShare;
   return [=](const Point& point, const Waveform& wave) {
     const auto& time = wave.time;
     const auto& input = wave.column("v(" + arc.pin + ")");
@@ -194,16 +201,25 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, arcCase.outputRising, vdd, thresholds, t0);
     double load = point.params.at("load_" + arc.output);
 
-    // Output current from the start of the input ramp to the end of the window, by which the
-    // output has settled; stopping at the settling time itself would leave out up to 0.5% of the charge
-    CurrentVector vector =
-        resampleVector(time, wave.column("i(Vload_" + arc.output + ")"), t0, time.back(), vectorPoints);
-    checkCharge(vectorCharge(vector), load * vdd * (arcCase.outputRising ? 1 : -1), chargeShare,
-                "point " + point.id);
-
-    // Receiver charge up to the input's delay threshold and from there to the end of the ramp
     double inputLevel = (arcCase.inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
     double inputMid = crossing(time, input, inputLevel, arcCase.inputRising, t0);
+
+    // Output current to the end of the window, by which the output has settled
+    // The vector starts where the output comes back to its first level after
+    // the input's coupling has pushed it the other way, because prima reads a
+    // vector as current against voltage and gave negative delays on that dip.
+    // No charge is lost, since the output is back where it began there.
+    bool rising = arcCase.outputRising;
+    double vectorFrom = vectorStart(time, output, rising, vdd, thresholds, t0);
+    auto knots = levelKnots(time, output, rising, vdd, load, thresholds, t0);
+    CurrentVector vector = resampleVector(time, wave.column("i(Vload_" + arc.output + ")"), vectorFrom, time.back(),
+                                          vectorPoints, knots, vectorAreaShare);
+    checkCharge(vectorCharge(vector), load * (output.back() - valueAt(time, output, vectorFrom)), chargeShare,
+                "point " + point.id);
+    checkVectorShape(vector, load, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
+                     "point " + point.id);
+
+    // Receiver charge up to the input's delay threshold and from there to the end of the ramp
     double rampEnd = t0 + point.params.at("slew") / 0.6;
     const auto& pinCurrent = wave.column("i(" + vin(arc.pin) + ")");
     std::vector<double> into(pinCurrent.size());
@@ -354,296 +370,336 @@ static Table makeTable(const Grid& grid) {
   return table;
 }
 
-std::vector<CellResult> characterise(const std::vector<std::string>& names, const Settings& settings,
-                                     spice::RunStatistics* statistics) {
+// Reads a cell's description, netlist, area, arcs and kit grids
+static CellRun prepareCell(const std::string& name, const Settings& settings) {
   double vdd = settings.setup.vdd;
-  spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
-  if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
-  std::vector<CellRun> runs;
-
-  // Read descriptions, netlists and areas
-  for (const auto& name : names) {
-    CellRun run;
-    run.spec = readCellSpec(settings.cells / (name + ".toml"));
-    if (run.spec.name != name) throw Error(name + ": description names " + run.spec.name);
-    run.netlist = std::filesystem::absolute(settings.netlistFile.empty() ? settings.netlists / (name + ".spice")
-                                                                         : settings.netlistFile);
-    run.spec.ports = subcktPorts(spice::readText(run.netlist), name);
-    run.spec.areaUm2 = lefArea(settings.lef, name);
-    checkCell(run.spec);
-    run.circuit = renderCircuit(run.spec, settings.decks, vdd, "");
-    // Lower gmin so that its currents do not swamp the leakage
-    run.circuitLeakage = renderCircuit(run.spec, settings.decks, vdd, ".option gmin=1e-15");
-    run.arcs = findArcs(run.spec);
-    if (run.arcs.empty()) throw Error(name + ": no timing arc");
-    for (const auto& arc : run.arcs) {
-      Grid grid = settings.grid(name, arc.output, arc.pin);
-      if (grid.slews.size() < 2 || grid.loads.size() < 2) throw Error(name + ": grid too small");
-      run.grids.push_back(grid);
-      ArcResult result;
-      result.arc = arc;
-      run.results.push_back(result);
-    }
-    run.done.assign(run.arcs.size(), false);
-    runs.push_back(std::move(run));
+  CellRun run;
+  run.spec = readCellSpec(settings.cells / (name + ".toml"));
+  if (run.spec.name != name) throw Error(name + ": description names " + run.spec.name);
+  run.netlist = std::filesystem::absolute(settings.netlistFile.empty() ? settings.netlists / (name + ".spice")
+                                                                       : settings.netlistFile);
+  run.spec.ports = subcktPorts(spice::readText(run.netlist), name);
+  run.spec.areaUm2 = lefArea(settings.lef, name);
+  checkCell(run.spec);
+  run.circuit = renderCircuit(run.spec, settings.decks, vdd, "");
+  // Lower gmin so that its currents do not swamp the leakage
+  run.circuitLeakage = renderCircuit(run.spec, settings.decks, vdd, ".option gmin=1e-15");
+  run.arcs = findArcs(run.spec);
+  if (run.arcs.empty()) throw Error(name + ": no timing arc");
+  for (const auto& arc : run.arcs) {
+    Grid grid = settings.grid(name, arc.output, arc.pin);
+    if (grid.slews.size() < 2 || grid.loads.size() < 2) throw Error(name + ": grid too small");
+    run.grids.push_back(grid);
+    ArcResult result;
+    result.arc = arc;
+    run.results.push_back(result);
   }
+  run.done.assign(run.arcs.size(), false);
+  return run;
+}
 
-  // Static states: truth table and leakage
-  std::vector<Batch> statics(runs.size());
-  std::vector<std::vector<std::map<std::string, bool>>> vectors(runs.size());
-  for (size_t c = 0; c < runs.size(); ++c) {
-    auto& run = runs[c];
-    auto& batch = statics[c];
-    batch.name = run.spec.name + "/static";
-    batch.circuit = run.circuitLeakage;
-    batch.netlist = run.netlist;
-    vectors[c] = allVectors(run.spec.inputs);
-    for (const auto& vector : vectors[c]) {
-      Point point = basePoint(run.spec);
-      for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
-      point.analysis = "op";
-      point.id = "static-" + whenString(vector);
-      for (const auto& output : run.spec.outputs) point.vectors.push_back("v(" + output.name + ")");
-      point.vectors.push_back("i(Vvpwr)");
-      point.vectors.push_back("i(Vvpb)");
+// Operating point of every input vector, for the truth table and leakage
+static Batch staticBatch(CellRun& run, double vdd) {
+  Batch batch;
+  batch.name = run.spec.name + "/static";
+  batch.circuit = run.circuitLeakage;
+  batch.netlist = run.netlist;
+  run.vectors = allVectors(run.spec.inputs);
+  for (const auto& vector : run.vectors) {
+    Point point = basePoint(run.spec);
+    for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+    point.analysis = "op";
+    point.id = "static-" + whenString(vector);
+    for (const auto& output : run.spec.outputs) point.vectors.push_back("v(" + output.name + ")");
+    point.vectors.push_back("i(Vvpwr)");
+    point.vectors.push_back("i(Vvpb)");
+    batch.points.push_back(point);
+  }
+  auto outputs = run.spec.outputs;
+  batch.measure = [outputs, vdd](const Point&, const Waveform& wave) {
+    boost::json::object result;
+    for (const auto& output : outputs) result["v_" + output.name] = wave.column("v(" + output.name + ")").at(0);
+    result["leakage"] = -(wave.column("i(Vvpwr)").at(0) + wave.column("i(Vvpb)").at(0)) * vdd;
+    return result;
+  };
+  return batch;
+}
+
+// Pin capacitance: charge over swing on a slow edge, outputs unloaded, in every sensitising state
+static Batch capacitanceBatch(const CellRun& run, const Settings& settings) {
+  double vdd = settings.setup.vdd;
+  Batch batch;
+  batch.name = run.spec.name + "/capacitance";
+  batch.circuit = run.circuit;
+  batch.netlist = run.netlist;
+  for (const auto& arc : run.arcs) {
+    if (arc.output != run.spec.outputs.front().name) continue;
+    for (const auto& arcCase : arc.cases) {
+      Point point = arcPoint(run.spec, arc, arcCase, settings.capacitanceSlewNs, 0, settings);
+      point.params["load_" + arc.output] = idleLoad;
+      point.id = "cap-" + point.id;
+      point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(" + vin(arc.pin) + ")"};
       batch.points.push_back(point);
     }
-    auto outputs = run.spec.outputs;
-    batch.measure = [outputs, vdd](const Point&, const Waveform& wave) {
-      boost::json::object result;
-      for (const auto& output : outputs) result["v_" + output.name] = wave.column("v(" + output.name + ")").at(0);
-      result["leakage"] = -(wave.column("i(Vvpwr)").at(0) + wave.column("i(Vvpb)").at(0)) * vdd;
-      return result;
-    };
+  }
+  batch.measure = [vdd, &settings](const Point& point, const Waveform& wave) {
+    const auto& output = wave.column(wave.names.at(1));
+    const auto& current = wave.column(wave.names.at(2));
+    std::string pin = wave.names.at(0).substr(2, wave.names.at(0).size() - 3);
+    bool rising = point.params.at("to_" + pin) > point.params.at("from_" + pin);
+    double outputStart = valueAt(wave.time, output, point.params.at("t0"));
+    bool outputRising = outputStart < 0.5 * vdd;
+    if (!settled(output, outputRising, vdd, settings.settleShare))
+      throw spice::WindowTooShort("output not settled in the capacitance run");
+    std::vector<double> into(current.size());
+    for (size_t i = 0; i < current.size(); ++i) into[i] = -current[i];
+    double charge = integrate(wave.time, into, point.params.at("t0"), wave.time.back());
+    boost::json::object result;
+    result["capacitance"] = (rising ? charge : -charge) / vdd;
+    return result;
+  };
+  return batch;
+}
+
+// Runs the static and capacitance batches of every cell together and checks each truth table
+static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, const Settings& settings) {
+  double vdd = settings.setup.vdd;
+  for (auto& run : runs) run.statics = staticBatch(run, vdd);
+  for (auto& run : runs) run.capacitance = capacitanceBatch(run, settings);
+
+  // Run statics first, then capacitance
+  std::vector<Batch*> all;
+  for (auto& run : runs) all.push_back(&run.statics);
+  for (auto& run : runs) all.push_back(&run.capacitance);
+  std::cerr << "characterise: truth table, leakage and pin capacitance\n";
+  try {
+    runner.run(all);
+  } catch (const std::exception& error) {
+    failCells(runs, error.what());
   }
 
-  // Pin capacitance: charge over swing on a slow edge, outputs unloaded, in every sensitising state
-  std::vector<Batch> capacitance(runs.size());
-  for (size_t c = 0; c < runs.size(); ++c) {
-    auto& run = runs[c];
-    auto& batch = capacitance[c];
-    batch.name = run.spec.name + "/capacitance";
-    batch.circuit = run.circuit;
-    batch.netlist = run.netlist;
-    for (const auto& arc : run.arcs) {
-      if (arc.output != run.spec.outputs.front().name) continue;
-      for (const auto& arcCase : arc.cases) {
-        Point point = arcPoint(run.spec, arc, arcCase, settings.capacitanceSlewNs, 0, settings);
-        point.params["load_" + arc.output] = idleLoad;
-        point.id = "cap-" + point.id;
-        point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(" + vin(arc.pin) + ")"};
-        batch.points.push_back(point);
-      }
-    }
-    batch.measure = [vdd, &settings](const Point& point, const Waveform& wave) {
-      const auto& output = wave.column(wave.names.at(1));
-      const auto& current = wave.column(wave.names.at(2));
-      std::string pin = wave.names.at(0).substr(2, wave.names.at(0).size() - 3);
-      bool rising = point.params.at("to_" + pin) > point.params.at("from_" + pin);
-      double outputStart = valueAt(wave.time, output, point.params.at("t0"));
-      bool outputRising = outputStart < 0.5 * vdd;
-      if (!settled(output, outputRising, vdd, settings.settleShare))
-        throw spice::WindowTooShort("output not settled in the capacitance run");
-      std::vector<double> into(current.size());
-      for (size_t i = 0; i < current.size(); ++i) into[i] = -current[i];
-      double charge = integrate(wave.time, into, point.params.at("t0"), wave.time.back());
-      boost::json::object result;
-      result["capacitance"] = (rising ? charge : -charge) / vdd;
-      return result;
-    };
-  }
-  {
-    std::vector<Batch*> all;
-    for (auto& batch : statics) all.push_back(&batch);
-    for (auto& batch : capacitance) all.push_back(&batch);
-    std::cerr << "characterise: truth table, leakage and pin capacitance\n";
-    try {
-      runner.run(all);
-    } catch (const std::exception& error) {
-      failCells(runs, error.what());
-    }
-  }
-  for (size_t c = 0; c < runs.size(); ++c) {
-    auto& run = runs[c];
+  // Compare the static output levels with each function
+  for (auto& run : runs) {
     if (!run.failure.empty()) continue;
-    run.points += statics[c].points.size() + capacitance[c].points.size();
+    run.points += run.statics.points.size() + run.capacitance.points.size();
     std::vector<std::map<std::string, double>> volts;
-    for (const auto& result : statics[c].results) {
+    for (const auto& result : run.statics.results) {
       std::map<std::string, double> row;
       for (const auto& output : run.spec.outputs) row[output.name] = result.at("v_" + output.name).as_double();
       volts.push_back(row);
     }
     try {
-      checkTruthTable(run.spec, vectors[c], volts, vdd);
+      checkTruthTable(run.spec, run.vectors, volts, vdd);
     } catch (const std::exception& error) {
       run.failure = std::string("truth table: ") + error.what();
     }
   }
+}
 
-  // Arc tables on the kit's grid, refined at interval midpoints
-  for (int pass = 0; pass <= settings.passes; ++pass) {
-    std::vector<Batch> batches(runs.size());
-    std::vector<std::vector<ArcPoints>> requests(runs.size());
-    for (size_t c = 0; c < runs.size(); ++c) {
-      auto& run = runs[c];
-      if (!run.failure.empty()) continue;
-      auto& batch = batches[c];
-      batch.name = run.spec.name + "/arcs" + std::to_string(pass);
-      batch.circuit = run.circuit;
-      batch.netlist = run.netlist;
-      Owners owners;
-      for (size_t a = 0; a < run.arcs.size(); ++a) {
-        if (run.done[a]) continue;
-        const Grid& grid = run.grids[a];
-        ArcPoints request{c, a, {}, batch.points.size()};
-        for (double slew : grid.slews)
-          for (double load : grid.loads) request.at.push_back({slew, load});
-        for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
-          for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
-            request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
-                                  geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
-        addArcPoints(batch, owners, run.spec, run.arcs[a], request.at, settings);
-        requests[c].push_back(request);
+// Every case of each unfinished arc at its grid points and, when refining, its interval midpoints
+static Batch arcBatch(const CellRun& run, size_t cell, int pass, const Settings& settings,
+                      std::vector<ArcPoints>& requests) {
+  Batch batch;
+  batch.name = run.spec.name + "/arcs" + std::to_string(pass);
+  batch.circuit = run.circuit;
+  batch.netlist = run.netlist;
+  Owners owners;
+  for (size_t a = 0; a < run.arcs.size(); ++a) {
+    if (run.done[a]) continue;
+    const Grid& grid = run.grids[a];
+    ArcPoints request{cell, a, {}, batch.points.size()};
+    for (double slew : grid.slews)
+      for (double load : grid.loads) request.at.push_back({slew, load});
+    for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
+      for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
+        request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
+                              geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
+    addArcPoints(batch, owners, run.spec, run.arcs[a], request.at, settings);
+    requests.push_back(request);
+  }
+  batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
+  batch.measureKey = arcMeasureKey;
+  return batch;
+}
+
+// Fills an arc's tables with the slowest case at each grid point
+static void fillArc(ArcResult& result, const Grid& grid, const std::map<std::pair<double, double>, Slowest>& values,
+                    int pass) {
+  result.cellRise = result.cellFall = result.riseTransition = result.fallTransition = makeTable(grid);
+  result.risePower = result.fallPower = makeTable(grid);
+  result.riseCase.assign(grid.slews.size(), std::vector<int>(grid.loads.size(), 0));
+  result.fallCase = result.riseCase;
+  result.riseVectors.assign(grid.slews.size(), std::vector<OutputVector>(grid.loads.size()));
+  result.fallVectors = result.riseVectors;
+  result.receiver = ReceiverTables{grid.slews, {}, {}, {}, {}};
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j) {
+      const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
+      result.cellRise.values[i][j] = s.riseDelay;
+      result.riseTransition.values[i][j] = s.riseTransition;
+      result.risePower.values[i][j] = s.risePower;
+      result.cellFall.values[i][j] = s.fallDelay;
+      result.fallTransition.values[i][j] = s.fallTransition;
+      result.fallPower.values[i][j] = s.fallPower;
+      result.riseCase[i][j] = s.riseCase;
+      result.fallCase[i][j] = s.fallCase;
+      result.riseVectors[i][j] = s.riseVector;
+      result.fallVectors[i][j] = s.fallVector;
+      result.riseVectors[i][j].slew = result.fallVectors[i][j].slew = grid.slews[i];
+      result.riseVectors[i][j].load = result.fallVectors[i][j].load = grid.loads[j];
+      // Receiver capacitance at the smallest load, in the slowest state of each input edge
+      if (j == 0) {
+        result.receiver.c1Rise.push_back(s.c1InputRise);
+        result.receiver.c2Rise.push_back(s.c2InputRise);
+        result.receiver.c1Fall.push_back(s.c1InputFall);
+        result.receiver.c2Fall.push_back(s.c2InputFall);
       }
-      batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
     }
-    std::vector<Batch*> pending;
-    for (auto& batch : batches)
-      if (!batch.points.empty()) pending.push_back(&batch);
-    if (pending.empty()) break;
-    std::cerr << "characterise: arc pass " << pass << "\n";
-    try {
-      runner.run(pending);
-    } catch (const std::exception& error) {
-      // Points of the other cells have their results; go on with those
-      failCells(runs, error.what());
-    }
+  result.passes = pass;
+}
 
-    for (size_t c = 0; c < runs.size(); ++c) {
-      auto& run = runs[c];
-      if (!run.failure.empty()) continue;
-      run.points += batches[c].points.size();
-      for (const auto& request : requests[c]) {
-        const Arc& arc = run.arcs[request.arc];
-        Grid& grid = run.grids[request.arc];
-        ArcResult& result = run.results[request.arc];
-        auto values = collect(arc, batches[c], request.first, request.at);
-        result.cellRise = result.cellFall = result.riseTransition = result.fallTransition = makeTable(grid);
-        result.risePower = result.fallPower = makeTable(grid);
-        result.riseCase.assign(grid.slews.size(), std::vector<int>(grid.loads.size(), 0));
-        result.fallCase = result.riseCase;
-        result.riseVectors.assign(grid.slews.size(), std::vector<OutputVector>(grid.loads.size()));
-        result.fallVectors = result.riseVectors;
-        result.receiver = ReceiverTables{grid.slews, {}, {}, {}, {}};
-        for (size_t i = 0; i < grid.slews.size(); ++i)
-          for (size_t j = 0; j < grid.loads.size(); ++j) {
-            const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
-            result.cellRise.values[i][j] = s.riseDelay;
-            result.riseTransition.values[i][j] = s.riseTransition;
-            result.risePower.values[i][j] = s.risePower;
-            result.cellFall.values[i][j] = s.fallDelay;
-            result.fallTransition.values[i][j] = s.fallTransition;
-            result.fallPower.values[i][j] = s.fallPower;
-            result.riseCase[i][j] = s.riseCase;
-            result.fallCase[i][j] = s.fallCase;
-            result.riseVectors[i][j] = s.riseVector;
-            result.fallVectors[i][j] = s.fallVector;
-            result.riseVectors[i][j].slew = result.fallVectors[i][j].slew = grid.slews[i];
-            result.riseVectors[i][j].load = result.fallVectors[i][j].load = grid.loads[j];
-            // Receiver capacitance at the smallest load, in the slowest state of each input edge
-            if (j == 0) {
-              result.receiver.c1Rise.push_back(s.c1InputRise);
-              result.receiver.c2Rise.push_back(s.c2InputRise);
-              result.receiver.c1Fall.push_back(s.c1InputFall);
-              result.receiver.c2Fall.push_back(s.c2InputFall);
-            }
-          }
-        result.passes = pass;
-
-        // Check each interval at its geometric midpoint
-        std::set<size_t> splitSlew, splitLoad;
-        double worst = 0;
-        for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
-          for (size_t j = 0; j + 1 < grid.loads.size(); ++j) {
-            double slew = geometricMidpoint(grid.slews[i], grid.slews[i + 1]);
-            double load = geometricMidpoint(grid.loads[j], grid.loads[j + 1]);
-            const Slowest& s = values.at({slew, load});
-            std::pair<const Table*, double> checks[] = {{&result.cellRise, s.riseDelay},
-                                                        {&result.cellFall, s.fallDelay},
-                                                        {&result.riseTransition, s.riseTransition},
-                                                        {&result.fallTransition, s.fallTransition}};
-            for (const auto& [table, direct] : checks) {
-              double interpolated = table->lookup(slew, load);
-              double bound = std::max(settings.share * std::fabs(direct), settings.floorNs);
-              worst = std::max(worst, std::fabs(interpolated - direct) / bound);
-              if (missesBound(interpolated, direct, settings.share, settings.floorNs)) {
-                splitSlew.insert(i);
-                splitLoad.insert(j);
-              }
-            }
-          }
-        result.worstMidpointError = worst;
-        if (splitSlew.empty()) {
-          run.done[request.arc] = true;
-          continue;
-        }
-        if (pass == settings.passes) {
-          char buffer[200];
-          std::snprintf(buffer, sizeof buffer, "%s: arc %s to %s still misses the midpoint bound after %d passes (%.2f of it)",
-                        run.spec.name.c_str(), arc.pin.c_str(), arc.output.c_str(), settings.passes, worst);
-          run.failure = buffer;
-          continue;
-        }
-        for (auto i = splitSlew.rbegin(); i != splitSlew.rend(); ++i) {
-          double mid = geometricMidpoint(grid.slews[*i], grid.slews[*i + 1]);
-          grid.slews.insert(grid.slews.begin() + *i + 1, mid);
-          result.addedSlews.push_back(mid);
-        }
-        for (auto j = splitLoad.rbegin(); j != splitLoad.rend(); ++j) {
-          double mid = geometricMidpoint(grid.loads[*j], grid.loads[*j + 1]);
-          grid.loads.insert(grid.loads.begin() + *j + 1, mid);
-          result.addedLoads.push_back(mid);
+// Checks each interval of an arc at its geometric midpoint, then marks the arc
+// done, fails the cell after the last pass, or splits the intervals that miss
+static void refineArc(CellRun& run, size_t a, const std::map<std::pair<double, double>, Slowest>& values, int pass,
+                      const Settings& settings) {
+  const Arc& arc = run.arcs[a];
+  Grid& grid = run.grids[a];
+  ArcResult& result = run.results[a];
+  std::set<size_t> splitSlew, splitLoad;
+  double worst = 0;
+  for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
+    for (size_t j = 0; j + 1 < grid.loads.size(); ++j) {
+      double slew = geometricMidpoint(grid.slews[i], grid.slews[i + 1]);
+      double load = geometricMidpoint(grid.loads[j], grid.loads[j + 1]);
+      const Slowest& s = values.at({slew, load});
+      std::pair<const Table*, double> checks[] = {{&result.cellRise, s.riseDelay},
+                                                  {&result.cellFall, s.fallDelay},
+                                                  {&result.riseTransition, s.riseTransition},
+                                                  {&result.fallTransition, s.fallTransition}};
+      for (const auto& [table, direct] : checks) {
+        double interpolated = table->lookup(slew, load);
+        double bound = std::max(settings.share * std::fabs(direct), settings.floorNs);
+        worst = std::max(worst, std::fabs(interpolated - direct) / bound);
+        if (missesBound(interpolated, direct, settings.share, settings.floorNs)) {
+          splitSlew.insert(i);
+          splitLoad.insert(j);
         }
       }
+    }
+  result.worstMidpointError = worst;
+  if (splitSlew.empty()) {
+    run.done[a] = true;
+    return;
+  }
+  if (pass == settings.passes) {
+    char buffer[200];
+    std::snprintf(buffer, sizeof buffer, "%s: arc %s to %s still misses the midpoint bound after %d passes (%.2f of it)",
+                  run.spec.name.c_str(), arc.pin.c_str(), arc.output.c_str(), settings.passes, worst);
+    run.failure = buffer;
+    return;
+  }
+  for (auto i = splitSlew.rbegin(); i != splitSlew.rend(); ++i) {
+    double mid = geometricMidpoint(grid.slews[*i], grid.slews[*i + 1]);
+    grid.slews.insert(grid.slews.begin() + *i + 1, mid);
+    result.addedSlews.push_back(mid);
+  }
+  for (auto j = splitLoad.rbegin(); j != splitLoad.rend(); ++j) {
+    double mid = geometricMidpoint(grid.loads[*j], grid.loads[*j + 1]);
+    grid.loads.insert(grid.loads.begin() + *j + 1, mid);
+    result.addedLoads.push_back(mid);
+  }
+}
+
+// One pass over the arcs of every open cell; false when no arc is left to run
+static bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass, const Settings& settings) {
+  std::vector<Batch> batches(runs.size());
+  std::vector<std::vector<ArcPoints>> requests(runs.size());
+  for (size_t c = 0; c < runs.size(); ++c)
+    if (runs[c].failure.empty()) batches[c] = arcBatch(runs[c], c, pass, settings, requests[c]);
+
+  // Run the batches that hold points
+  std::vector<Batch*> pending;
+  for (auto& batch : batches)
+    if (!batch.points.empty()) pending.push_back(&batch);
+  if (pending.empty()) return false;
+  std::cerr << "characterise: arc pass " << pass << "\n";
+  try {
+    runner.run(pending);
+  } catch (const std::exception& error) {
+    // Points of the other cells have their results; go on with those
+    failCells(runs, error.what());
+  }
+
+  // Fill and check each arc that ran
+  for (size_t c = 0; c < runs.size(); ++c) {
+    auto& run = runs[c];
+    if (!run.failure.empty()) continue;
+    run.points += batches[c].points.size();
+    for (const auto& request : requests[c]) {
+      auto values = collect(run.arcs[request.arc], batches[c], request.first, request.at);
+      fillArc(run.results[request.arc], run.grids[request.arc], values, pass);
+      refineArc(run, request.arc, values, pass, settings);
     }
   }
+  return true;
+}
+
+// The cell's result: its arcs, pin capacitance as the mean over states, and leakage per state
+static CellResult gather(const CellRun& run) {
+  CellResult result;
+  result.spec = run.spec;
+  result.failure = run.failure;
+  result.points = run.points;
+  for (size_t a = 0; a < run.arcs.size() && run.failure.empty(); ++a)
+    if (!run.done[a]) result.failure = run.spec.name + ": arc " + run.arcs[a].pin + " unfinished";
+  result.arcs = run.results;
+
+  // Average each pin's capacitance over its states
+  std::map<std::string, std::vector<double>> rise, fall;
+  for (size_t p = 0; p < run.capacitance.points.size(); ++p) {
+    const auto& point = run.capacitance.points[p];
+    std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
+    double value = run.capacitance.results[p].at("capacitance").as_double() * 1e12;
+    (point.params.at("to_" + pin) > point.params.at("from_" + pin) ? rise : fall)[pin].push_back(value);
+  }
+  for (const auto& pin : run.spec.inputs) {
+    if (rise[pin].empty() || fall[pin].empty()) {
+      if (result.failure.empty()) result.failure = run.spec.name + ": no capacitance run for " + pin;
+      continue;
+    }
+    auto mean = [](const std::vector<double>& v) {
+      double sum = 0;
+      for (double x : v) sum += x;
+      return sum / v.size();
+    };
+    result.capacitance[pin] = {mean(rise[pin]), mean(fall[pin])};
+  }
+
+  // Leakage of each input vector
+  for (size_t v = 0; v < run.vectors.size(); ++v)
+    result.leakage.push_back({run.vectors[v], run.statics.results[v].at("leakage").as_double() * 1e9});
+  return result;
+}
+
+std::vector<CellResult> characterise(const std::vector<std::string>& names, const Settings& settings,
+                                     spice::RunStatistics* statistics) {
+  spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
+  if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
+
+  // Read descriptions, netlists and areas
+  std::vector<CellRun> runs;
+  for (const auto& name : names) runs.push_back(prepareCell(name, settings));
+
+  // Static states: truth table, leakage and pin capacitance
+  runStaticStates(runner, runs, settings);
+
+  // Arc tables on the kit's grid, refined at interval midpoints
+  for (int pass = 0; pass <= settings.passes; ++pass)
+    if (!arcPass(runner, runs, pass, settings)) break;
 
   // Gather results
   std::vector<CellResult> out;
-  for (size_t c = 0; c < runs.size(); ++c) {
-    auto& run = runs[c];
-    CellResult result;
-    result.spec = run.spec;
-    result.failure = run.failure;
-    result.points = run.points;
-    for (size_t a = 0; a < run.arcs.size() && run.failure.empty(); ++a)
-      if (!run.done[a]) result.failure = run.spec.name + ": arc " + run.arcs[a].pin + " unfinished";
-    result.arcs = run.results;
-    {
-      std::map<std::string, std::vector<double>> rise, fall;
-      for (size_t p = 0; p < capacitance[c].points.size(); ++p) {
-        const auto& point = capacitance[c].points[p];
-        std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
-        double value = capacitance[c].results[p].at("capacitance").as_double() * 1e12;
-        (point.params.at("to_" + pin) > point.params.at("from_" + pin) ? rise : fall)[pin].push_back(value);
-      }
-      for (const auto& pin : run.spec.inputs) {
-        if (rise[pin].empty() || fall[pin].empty()) {
-          if (result.failure.empty()) result.failure = run.spec.name + ": no capacitance run for " + pin;
-          continue;
-        }
-        auto mean = [](const std::vector<double>& v) {
-          double sum = 0;
-          for (double x : v) sum += x;
-          return sum / v.size();
-        };
-        result.capacitance[pin] = {mean(rise[pin]), mean(fall[pin])};
-      }
-      for (size_t v = 0; v < vectors[c].size(); ++v)
-        result.leakage.push_back({vectors[c][v], statics[c].results[v].at("leakage").as_double() * 1e9});
-    }
-    out.push_back(std::move(result));
-  }
+  for (const auto& run : runs) out.push_back(gather(run));
   if (statistics) *statistics = runner.statistics();
   return out;
 }
@@ -671,6 +727,7 @@ std::vector<DirectPoint> simulateArc(const std::string& cellName, const std::str
   Owners owners;
   addArcPoints(batch, owners, cell, *arc, at, settings);
   batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
+  batch.measureKey = arcMeasureKey;
   runner.run({&batch});
   auto values = collect(*arc, batch, 0, at);
   std::vector<DirectPoint> out;
@@ -752,6 +809,63 @@ boost::json::object resultJson(const CellResult& result) {
   for (const auto& state : result.leakage) leakage[whenString(state.inputs)] = state.power;
   out["leakage_nw"] = leakage;
   return out;
+}
+
+// Output current vectors in the grid's row order
+static liberty::CcsTable currentTable(const std::vector<std::vector<OutputVector>>& vectors) {
+  liberty::CcsTable table;
+  for (const auto& row : vectors)
+    for (const auto& vector : row)
+      table.vectors.push_back({vector.slew, vector.load, vector.referenceTime, vector.time, vector.current});
+  return table;
+}
+
+liberty::CellData libertyCell(const CellResult& result) {
+  if (!result.failure.empty()) throw Error(result.spec.name + ": not written, " + result.failure);
+  liberty::CellData cell;
+  cell.name = result.spec.name;
+  cell.area = result.spec.areaUm2;
+  for (const auto& state : result.leakage) cell.leakage.push_back({whenString(state.inputs), state.power});
+
+  // Inputs, each with the receiver capacitance of its first arc
+  for (const auto& pin : result.spec.inputs) {
+    const PinCapacitance& capacitance = result.capacitance.at(pin);
+    liberty::InputPinData input{pin, capacitance.rise, capacitance.fall, std::nullopt};
+    for (const auto& arc : result.arcs) {
+      if (arc.arc.pin != pin) continue;
+      const ReceiverTables& tables = arc.receiver;
+      liberty::ReceiverCapacitance receiver;
+      receiver.c1Rise = {tables.slews, tables.c1Rise};
+      receiver.c1Fall = {tables.slews, tables.c1Fall};
+      receiver.c2Rise = {tables.slews, tables.c2Rise};
+      receiver.c2Fall = {tables.slews, tables.c2Fall};
+      input.receiver = receiver;
+      break;
+    }
+    cell.inputs.push_back(std::move(input));
+  }
+
+  // Outputs with their arcs
+  for (const auto& output : result.spec.outputs) {
+    liberty::OutputPinData pin{output.name, output.function.text(), {}};
+    for (const auto& arc : result.arcs) {
+      if (arc.arc.output != output.name) continue;
+      liberty::ArcData data;
+      data.relatedPin = arc.arc.pin;
+      data.timingSense = senseName(arc.arc.sense);
+      data.cellRise = arc.cellRise;
+      data.riseTransition = arc.riseTransition;
+      data.cellFall = arc.cellFall;
+      data.fallTransition = arc.fallTransition;
+      data.currentRise = currentTable(arc.riseVectors);
+      data.currentFall = currentTable(arc.fallVectors);
+      data.risePower = arc.risePower;
+      data.fallPower = arc.fallPower;
+      pin.arcs.push_back(std::move(data));
+    }
+    cell.outputs.push_back(std::move(pin));
+  }
+  return cell;
 }
 
 }

@@ -11,6 +11,7 @@
 #include "characterise/cell.h"
 #include "characterise/measure.h"
 #include "characterise/table.h"
+#include "liberty/writer.h"
 #include "spice/model_setup.h"
 #include "spice/runner.h"
 
@@ -98,7 +99,10 @@ struct Settings {
   double capacitanceSlewNs = 0.1;
   double settleShare = 0.005;     // output current vectors run until the output is this close to the rail
   double chargeShare = 0.01;      // vector charge against the load's CV
+  double shapeShare = 0.01;       // vector delay and slew, integrated as OpenSTA does, against the transient
+  double shapeFloor = 0.5e-12;    // s
   size_t vectorPoints = 20;
+  double vectorAreaShare = 0.002;   // a vector gains no more points once its shape strays by less than this share
   double startNs = 0.1;           // input edge start
   std::string headerText;         // when set, loads the models instead of decks/header.sp
   std::filesystem::path netlistFile;  // when set, the netlist of every cell instead of netlists/CELL.spice
@@ -124,5 +128,8 @@ void checkTruthTable(const CellSpec& cell, const std::vector<std::map<std::strin
                      const std::vector<std::map<std::string, double>>& outputVolts, double vdd);
 
 boost::json::object resultJson(const CellResult& result);
+
+// The cell's tables in the writer's terms; throws for a cell that failed
+liberty::CellData libertyCell(const CellResult& result);
 
 }

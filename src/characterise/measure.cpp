@@ -7,6 +7,7 @@
 #include <cmath>
 
 #include "common/error.h"
+#include "liberty/output_waveform.h"
 
 namespace vorcc::characterise {
 
@@ -104,10 +105,11 @@ bool missesBound(double interpolated, double direct, double share, double floor)
 }
 
 CurrentVector resampleVector(const std::vector<double>& time, const std::vector<double>& current, double from,
-                             double to, size_t maxPoints) {
+                             double to, size_t maxPoints, const std::vector<ChargeKnot>& knots,
+                             double areaShare) {
   checkSizes(time, current);
-  if (maxPoints < 3) throw Error("measure: a vector needs at least three points");
   if (!(to > from)) throw Error("measure: vector window is empty");
+  if (maxPoints < 3 + knots.size()) throw Error("measure: too few points for the vector's knots");
   std::vector<double> t, y;
   t.push_back(from);
   y.push_back(valueAt(time, current, from));
@@ -119,16 +121,35 @@ CurrentVector resampleVector(const std::vector<double>& time, const std::vector<
   t.push_back(to);
   y.push_back(valueAt(time, current, to));
 
-  // Keep the ends and the peak
+  // Insert each charge knot as a sample of its own
+  for (const auto& knot : knots) {
+    if (!std::isfinite(knot.time) || !std::isfinite(knot.charge)) throw Error("measure: charge knot is not a number");
+    if (!(knot.time > from && knot.time < to)) throw Error("measure: charge knot lies outside the vector's window");
+    auto at = std::lower_bound(t.begin(), t.end(), knot.time);
+    if (*at != knot.time) {
+      size_t index = at - t.begin();
+      double value = y[index - 1] + (y[index] - y[index - 1]) * (knot.time - t[index - 1]) / (t[index] - t[index - 1]);
+      t.insert(t.begin() + index, knot.time);
+      y.insert(y.begin() + index, value);
+    }
+  }
+
+  // Keep the ends, the peak and the knots
   std::vector<bool> kept(t.size(), false);
   kept.front() = kept.back() = true;
   size_t peak = 0;
   for (size_t i = 0; i < y.size(); ++i)
     if (std::fabs(y[i]) > std::fabs(y[peak])) peak = i;
   kept[peak] = true;
+  for (const auto& knot : knots) kept[std::lower_bound(t.begin(), t.end(), knot.time) - t.begin()] = true;
+
   // Split the segment that lies farthest from its chord in area, at the
   // sample farthest from the chord. The area is taken without sign, so that
-  // a segment whose overshoot and undershoot cancel is still split.
+  // a segment whose overshoot and undershoot cancel is still split. Splitting
+  // stops once no segment strays by more than the area share of the vector's
+  // whole charge without sign.
+  double wholeArea = 0;
+  for (size_t i = 1; i < t.size(); ++i) wholeArea += 0.5 * (std::fabs(y[i]) + std::fabs(y[i - 1])) * (t[i] - t[i - 1]);
   size_t count = std::count(kept.begin(), kept.end(), true);
   while (count < maxPoints) {
     double worstArea = 0;
@@ -155,46 +176,142 @@ CurrentVector resampleVector(const std::vector<double>& time, const std::vector<
       }
       left = i;
     }
-    if (worstArea <= 0) break;
+    if (worstArea <= areaShare * wholeArea) break;
     kept[pick] = true;
     ++count;
   }
-  // Fit the values at the kept times by least squares over the whole window.
-  // The fit is orthogonal to a constant, so the vector keeps the samples'
-  // charge, which plain samples at the kept times would miss by about 1% on
-  // sharp edges.
-  std::vector<double> knots;
+  std::vector<double> points;
   for (size_t i = 0; i < t.size(); ++i)
-    if (kept[i]) knots.push_back(t[i]);
-  size_t m = knots.size();
+    if (kept[i]) points.push_back(t[i]);
+  size_t m = points.size();
+
+  // Build the least-squares fit of the values at the kept times
+  // The normal equations use the hat functions of the kept times over the whole window.
   Eigen::MatrixXd mass = Eigen::MatrixXd::Zero(m, m);
   Eigen::VectorXd load = Eigen::VectorXd::Zero(m);
   for (size_t k = 0; k + 1 < m; ++k) {
-    double h = knots[k + 1] - knots[k];
+    double h = points[k + 1] - points[k];
     mass(k, k) += h / 3;
     mass(k + 1, k + 1) += h / 3;
     mass(k, k + 1) += h / 6;
     mass(k + 1, k) += h / 6;
   }
-  size_t knot = 0;
+  size_t segment = 0;
+  double sampleCharge = 0;
   for (size_t i = 1; i < t.size(); ++i) {
-    while (knot + 2 < m && t[i - 1] >= knots[knot + 1]) ++knot;
-    double a = t[i - 1], b = t[i], h = knots[knot + 1] - knots[knot];
+    while (segment + 2 < m && t[i - 1] >= points[segment + 1]) ++segment;
+    double a = t[i - 1], b = t[i], h = points[segment + 1] - points[segment];
     double ya = y[i - 1], yb = y[i];
-    // Hat functions of the two knots around this sample interval, at its ends
-    double upA = (a - knots[knot]) / h, upB = (b - knots[knot]) / h;
+    double upA = (a - points[segment]) / h, upB = (b - points[segment]) / h;
     double product = (b - a) / 6;
-    load(knot + 1) += product * (2 * ya * upA + ya * upB + yb * upA + 2 * yb * upB);
-    load(knot) += product * (2 * ya * (1 - upA) + ya * (1 - upB) + yb * (1 - upA) + 2 * yb * (1 - upB));
+    load(segment + 1) += product * (2 * ya * upA + ya * upB + yb * upA + 2 * yb * upB);
+    load(segment) += product * (2 * ya * (1 - upA) + ya * (1 - upB) + yb * (1 - upA) + 2 * yb * (1 - upB));
+    sampleCharge += 0.5 * (ya + yb) * (b - a);
   }
-  Eigen::VectorXd values = mass.ldlt().solve(load);
+
+  // Hold the samples' whole charge and each knot's charge exactly
+  // The trapezoids up to a knot must give its charge, so that a consumer that
+  // integrates the vector reaches the knot's voltage at the knot's time.
+  size_t rows = 1 + knots.size();
+  Eigen::MatrixXd constraint = Eigen::MatrixXd::Zero(rows, m);
+  Eigen::VectorXd target(rows);
+  auto trapezoidsUpTo = [&](size_t row, size_t last) {
+    for (size_t k = 0; k < last; ++k) {
+      double h = points[k + 1] - points[k];
+      constraint(row, k) += h / 2;
+      constraint(row, k + 1) += h / 2;
+    }
+  };
+  trapezoidsUpTo(0, m - 1);
+  target(0) = sampleCharge;
+  for (size_t c = 0; c < knots.size(); ++c) {
+    size_t index = std::lower_bound(points.begin(), points.end(), knots[c].time) - points.begin();
+    trapezoidsUpTo(c + 1, index);
+    target(c + 1) = knots[c].charge;
+  }
+  Eigen::MatrixXd system = Eigen::MatrixXd::Zero(m + rows, m + rows);
+  system.topLeftCorner(m, m) = mass;
+  system.topRightCorner(m, rows) = constraint.transpose();
+  system.bottomLeftCorner(rows, m) = constraint;
+  Eigen::VectorXd right(m + rows);
+  right << load, target;
+  Eigen::VectorXd solution = system.fullPivLu().solve(right);
+  Eigen::VectorXd held = constraint * solution.head(m);
+  for (size_t row = 0; row < rows; ++row)
+    if (!(std::fabs(held(row) - target(row)) <= 1e-9 * std::fabs(target(row)) + 1e-24))
+      throw Error("measure: vector fit misses a charge it must hold");
+
   CurrentVector out;
   for (size_t k = 0; k < m; ++k) {
-    if (!std::isfinite(values(k))) throw Error("measure: vector fit failed");
-    out.time.push_back(knots[k]);
-    out.current.push_back(values(k));
+    if (!std::isfinite(solution(k))) throw Error("measure: vector fit failed");
+    out.time.push_back(points[k]);
+    out.current.push_back(solution(k));
   }
   return out;
+}
+
+static liberty::EdgeLevels edgeLevels(bool rising, const Thresholds& thresholds) {
+  if (rising) return {thresholds.slewLowerRise, thresholds.delayRise, thresholds.slewUpperRise};
+  return {thresholds.slewLowerFall, thresholds.delayFall, thresholds.slewUpperFall};
+}
+
+double vectorStart(const std::vector<double>& time, const std::vector<double>& output, bool rising, double vdd,
+                   const Thresholds& thresholds, double after) {
+  checkSizes(time, output);
+  double start = valueAt(time, output, after);
+  EdgeTiming edge = outputEdge(time, output, rising, vdd, thresholds, after);
+
+  // Take the last pass of the starting level before the first slew level
+  double found = after;
+  for (size_t i = 1; i < time.size() && time[i - 1] < edge.outputStart; ++i) {
+    if (time[i] <= after) continue;
+    double a = output[i - 1] - start, b = output[i] - start;
+    bool passes = rising ? (a < 0 && b >= 0) : (a > 0 && b <= 0);
+    if (!passes) continue;
+    double t = time[i - 1] + (time[i] - time[i - 1]) * (a / (a - b));
+    if (t > after && t < edge.outputStart) found = t;
+  }
+  return found;
+}
+
+std::vector<ChargeKnot> levelKnots(const std::vector<double>& time, const std::vector<double>& output, bool rising,
+                                   double vdd, double load, const Thresholds& thresholds, double after) {
+  auto levels = edgeLevels(rising, thresholds);
+  std::vector<ChargeKnot> knots;
+  for (double share : {levels.lower, levels.delay, levels.upper}) {
+    double level = (rising ? share : 1 - share) * vdd;
+    knots.push_back({crossing(time, output, level, rising, after), load * share * vdd * (rising ? 1 : -1)});
+  }
+  std::sort(knots.begin(), knots.end(), [](const ChargeKnot& a, const ChargeKnot& b) { return a.time < b.time; });
+  return knots;
+}
+
+void checkVectorShape(const CurrentVector& vector, double load, double vdd, bool rising, const Thresholds& thresholds,
+                      double referenceTime, const EdgeTiming& timing, double share, double floor,
+                      const std::string& what) {
+  auto levels = edgeLevels(rising, thresholds);
+  liberty::CurrentVector written;
+  written.time = vector.time;
+  written.current = vector.current;
+  written.load = load;
+  written.referenceTime = referenceTime;
+
+  // Require a sample at or past the upper level before the last one, which the consumer sets to the rail
+  // A knot placed on the level may come out a rounding error short of it.
+  auto waveform = liberty::integrateVector(written.time, written.current, load, vdd, rising);
+  if (!(waveform.volts[waveform.volts.size() - 2] >= levels.upper * vdd * (1 - 1e-9)))
+    throw Error(what + ": the vector reaches its upper slew level only in its last interval");
+
+  // Compare the consumer's delay and slew with the transient's own
+  auto edge = liberty::vectorEdge(written, vdd, rising, levels, thresholds.slewDerate);
+  auto misses = [&](double value, double reference) {
+    return !(std::fabs(value - reference) <= std::max(share * std::fabs(reference), floor));
+  };
+  if (misses(edge.delay, timing.delay) || misses(edge.slew, timing.transition))
+    throw Error(what + ": the vector, integrated as OpenSTA does, gives delay " + std::to_string(edge.delay * 1e12) +
+                " ps and slew " + std::to_string(edge.slew * 1e12) + " ps against " +
+                std::to_string(timing.delay * 1e12) + " ps and " + std::to_string(timing.transition * 1e12) +
+                " ps in the transient");
 }
 
 double vectorCharge(const CurrentVector& vector) {

@@ -52,12 +52,38 @@ struct CurrentVector {
   std::vector<double> current;  // A
 };
 
+// A time at which the vector's trapezoidal charge from its start must equal charge
+struct ChargeKnot {
+  double time;    // s
+  double charge;  // C
+};
+
 // The current from 'from' to 'to' on at most maxPoints times that keep both
-// ends and the peak. Times are added where the piecewise-linear shape lies
-// farthest from the samples, and the values are a least-squares fit that
-// keeps the samples' charge.
+// ends, the peak and the knots. Times are added where the piecewise-linear
+// shape lies farthest from the samples, until no segment strays from them by
+// more than areaShare of the vector's charge, and the values are a
+// least-squares fit that keeps the samples' charge and each knot's charge exactly.
 CurrentVector resampleVector(const std::vector<double>& time, const std::vector<double>& current, double from,
-                             double to, size_t maxPoints);
+                             double to, size_t maxPoints, const std::vector<ChargeKnot>& knots = {},
+                             double areaShare = 0);
+
+// Start of the output current vector: the last time before the output's first
+// slew level at which it passes its level at 'after' in its own direction, or
+// 'after' when it never moves the other way. The charge before that is zero.
+double vectorStart(const std::vector<double>& time, const std::vector<double>& output, bool rising, double vdd,
+                   const Thresholds& thresholds, double after);
+
+// Knots at the times at which the output crosses OpenSTA's levels (lower,
+// delay and upper, on the waveform in its rising form), each with the charge
+// that puts the integrated vector exactly at its level there
+std::vector<ChargeKnot> levelKnots(const std::vector<double>& time, const std::vector<double>& output, bool rising,
+                                   double vdd, double load, const Thresholds& thresholds, double after);
+
+// Fails when the vector, integrated into its load as OpenSTA does, misses the
+// transient's own delay or slew by more than the share and the floor
+void checkVectorShape(const CurrentVector& vector, double load, double vdd, bool rising, const Thresholds& thresholds,
+                      double referenceTime, const EdgeTiming& timing, double share, double floor,
+                      const std::string& what);
 
 // Checks ascending, finite time points and finite currents, and returns the
 // trapezoidal charge

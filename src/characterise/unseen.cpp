@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "liberty/output_waveform.h"
 
 namespace vorcc::characterise {
 
@@ -109,8 +110,9 @@ std::string unseenReport(const std::string& cell, const std::vector<UnseenError>
   out << "This page is written by " << run << ". Each point lies between grid points that the characterisation "
          "simulated, at a slew and load that no fit or refinement ever ran. ngspice simulates every side state there, "
          "and the slowest is the reference, as for a table entry. NLDM values are bilinear lookups. The CCS figures "
-         "come from the output_current vectors of the four neighbouring grid points, integrated into their loads "
-         "and combined by the time at which each reaches the same share of its swing. The bound is 5% or 2 ps, "
+         "come from the output_current vectors of the four neighbouring grid points, integrated as OpenSTA 3.1.0 "
+         "does (trapezoids of current from zero, the last sample set to the rail, times linear in voltage between "
+         "samples), with the times at each output level weighted bilinearly in slew and load. The bound is 5% or 2 ps, "
          "whichever is larger, and every figure is given as a share of it.\n\n";
   out << "## Worst error per arc class\n\n| arc class | model | figure | worst of bound | at |\n|---|---|---|---|---|\n";
   std::map<std::tuple<std::string, std::string, std::string>, const UnseenError*> worst;
@@ -142,6 +144,8 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
   if (points.size() != direct.size()) throw Error("unseen: points and direct runs differ in number");
   std::vector<UnseenError> out;
   std::string arcClass;
+  liberty::EdgeLevels riseLevels{thresholds.slewLowerRise, thresholds.delayRise, thresholds.slewUpperRise};
+  liberty::EdgeLevels fallLevels{thresholds.slewLowerFall, thresholds.delayFall, thresholds.slewUpperFall};
   auto add = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double reference) {
     if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("unseen: non-finite figure");
     double bound = std::max(share * std::fabs(reference), floorNs);
@@ -162,15 +166,12 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
     add(point, "nldm", "delay fall", arc.cellFall->lookup(point.slew, point.load), run.fallDelay);
     add(point, "nldm", "slew rise", arc.riseTransition->lookup(point.slew, point.load), run.riseTransition);
     add(point, "nldm", "slew fall", arc.fallTransition->lookup(point.slew, point.load), run.fallTransition);
-    auto rise = liberty::ccsOutput(*arc.currentRise, point.slew, point.load, 0.0);
-    auto fall = liberty::ccsOutput(*arc.currentFall, point.slew, point.load, vdd);
-    // The waveform's time axis starts at the input's delay threshold, so the crossing is the delay
-    EdgeTiming riseTiming = outputEdge(rise.time, rise.volts, true, vdd, thresholds, rise.time.front() - 1);
-    EdgeTiming fallTiming = outputEdge(fall.time, fall.volts, false, vdd, thresholds, fall.time.front() - 1);
-    add(point, "ccs", "delay rise", riseTiming.delay, run.riseDelay);
-    add(point, "ccs", "delay fall", fallTiming.delay, run.fallDelay);
-    add(point, "ccs", "slew rise", riseTiming.transition, run.riseTransition);
-    add(point, "ccs", "slew fall", fallTiming.transition, run.fallTransition);
+    auto rise = liberty::ccsEdge(*arc.currentRise, point.slew, point.load, vdd, true, riseLevels, thresholds.slewDerate);
+    auto fall = liberty::ccsEdge(*arc.currentFall, point.slew, point.load, vdd, false, fallLevels, thresholds.slewDerate);
+    add(point, "ccs", "delay rise", rise.delay, run.riseDelay);
+    add(point, "ccs", "delay fall", fall.delay, run.fallDelay);
+    add(point, "ccs", "slew rise", rise.slew, run.riseTransition);
+    add(point, "ccs", "slew fall", fall.slew, run.fallTransition);
   }
   return out;
 }

@@ -35,8 +35,8 @@ struct UnseenError {
   double ofBound = 0;  // |model - direct| / max(5% of direct, 2 ps)
 };
 
-// Compares NLDM lookups and the CCS output integrated into the load with the
-// direct runs of the same points
+// Compares NLDM lookups and the CCS delay and slew, as OpenSTA integrates the
+// vectors, with the direct runs of the same points
 std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std::vector<UnseenPoint>& points,
                                        const std::vector<DirectPoint>& direct, double vdd,
                                        const Thresholds& thresholds, double share = 0.05, double floorNs = 0.002);

@@ -2,85 +2,19 @@
 #include "liberty/header.h"
 
 #include <algorithm>
-#include <cctype>
-#include <charconv>
-#include <cmath>
-#include <cstdio>
 #include <cstdlib>
 #include <map>
 
 #include "common/error.h"
 #include "liberty/parser.h"
+#include "liberty/table_model.h"
+#include "spice/hash.h"
 
 namespace vorcc::liberty {
 
 namespace json = boost::json;
 
 namespace {
-
-struct UnitParts {
-  std::string base;
-  double scale = 1;
-};
-
-// Split a suffix such as kohm or pf into its SI base and prefix scale
-UnitParts splitUnit(const std::string& suffix) {
-  std::string lower = suffix;
-  std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
-
-  UnitParts parts;
-  std::string prefix;
-  if (lower.size() >= 3 && lower.compare(lower.size() - 3, 3, "ohm") == 0) {
-    parts.base = "ohm";
-    prefix = suffix.substr(0, suffix.size() - 3);
-  } else if (!lower.empty()) {
-    static const std::map<char, std::string> bases = {{'s', "s"}, {'v', "V"}, {'a', "A"}, {'w', "W"}, {'f', "F"}};
-    auto found = bases.find(lower.back());
-    if (found == bases.end()) throw Error("unknown unit '" + suffix + "'");
-    parts.base = found->second;
-    prefix = suffix.substr(0, suffix.size() - 1);
-  } else {
-    throw Error("unit has no suffix");
-  }
-
-  static const std::map<std::string, double> scales = {{"", 1},     {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9},
-                                                       {"u", 1e-6}, {"m", 1e-3},  {"k", 1e3},   {"K", 1e3},
-                                                       {"M", 1e6}};
-  auto scale = scales.find(prefix);
-  if (scale == scales.end()) throw Error("unknown prefix in unit '" + suffix + "'");
-  parts.scale = scale->second;
-  return parts;
-}
-
-// Read 1ns, 1kohm and the like
-Unit parseUnit(const std::string& text, const std::string& base) {
-  const char* begin = text.data();
-  const char* end = begin + text.size();
-  while (begin < end && std::isspace(static_cast<unsigned char>(*begin))) ++begin;
-
-  Unit unit;
-  auto [stop, code] = std::from_chars(begin, end, unit.value);
-  if (code != std::errc() || stop == begin) throw Error("unit '" + text + "' does not start with a number");
-  while (stop < end && std::isspace(static_cast<unsigned char>(*stop))) ++stop;
-  unit.suffix.assign(stop, end);
-  while (!unit.suffix.empty() && std::isspace(static_cast<unsigned char>(unit.suffix.back()))) unit.suffix.pop_back();
-
-  if (!(unit.value > 0) || !std::isfinite(unit.value)) throw Error("unit '" + text + "' is not positive");
-  if (splitUnit(unit.suffix).base != base) throw Error("unit '" + text + "' is not in " + base);
-  return unit;
-}
-
-std::string format(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.10g", value);
-  return buffer;
-}
-
-std::string formatList(const std::vector<double>& values) {
-  std::string text;
-  for (size_t i = 0; i < values.size(); ++i) text += (i ? ", " : "") + format(values[i]);
-  return text;
-}
 
 std::string quote(const std::string& text) { return "\"" + text + "\""; }
 
@@ -133,7 +67,7 @@ namespace {
 
 double percent(const Group& library, const char* name) {
   double value = library.requireNumber(name);
-  if (value < 0 || value > 100) throw Error(std::string(name) + " = " + format(value) + " lies outside 0 to 100");
+  if (value < 0 || value > 100) throw Error(std::string(name) + " = " + formatNumber(value) + " lies outside 0 to 100");
   return value;
 }
 
@@ -141,30 +75,16 @@ std::vector<double> readIndex(const ComplexAttribute& attribute) {
   std::vector<std::vector<double>> rows = parseNumberRows(attribute);
   if (rows.size() != 1)
     throw Error("line " + std::to_string(attribute.line) + ": " + attribute.name + " holds more than one list");
-  for (size_t i = 1; i < rows[0].size(); ++i)
-    if (!(rows[0][i] > rows[0][i - 1]))
-      throw Error("line " + std::to_string(attribute.line) + ": " + attribute.name + " is not increasing");
+  if (!ascending(rows[0]))
+    throw Error("line " + std::to_string(attribute.line) + ": " + attribute.name + " is not ascending");
   return rows[0];
-}
-
-const Group* findTemplate(const Group& library, const std::string& name) {
-  for (const Group& child : library.groups) {
-    const std::string& type = child.type;
-    if (type.size() > 9 && type.compare(type.size() - 9, 9, "_template") == 0 && child.name() == name)
-      return &child;
-  }
-  return nullptr;
 }
 
 // Own index attributes first, then the template's
 Grid readGrid(const Group& library, const Group& table) {
   Grid grid;
   grid.templateName = table.name();
-  const Group* pattern = nullptr;
-  if (!grid.templateName.empty() && grid.templateName != "scalar") {
-    pattern = findTemplate(library, grid.templateName);
-    if (!pattern) throw Error(table.describe() + " names template '" + grid.templateName + "', which is not defined");
-  }
+  const Group* pattern = findTemplate(library, table);
 
   std::vector<double>* targets[] = {&grid.index1, &grid.index2, &grid.index3};
   const char* names[] = {"index_1", "index_2", "index_3"};
@@ -178,7 +98,11 @@ Grid readGrid(const Group& library, const Group& table) {
 
 std::vector<TableGrid> readTables(const Group& library, const Group& holder) {
   std::vector<TableGrid> tables;
-  for (const Group& table : holder.groups) tables.push_back({table.type, readGrid(library, table)});
+  for (const Group& table : holder.groups) {
+    for (const TableGrid& earlier : tables)
+      if (earlier.table == table.type) throw Error("second " + table.describe() + " in " + holder.describe());
+    tables.push_back({table.type, readGrid(library, table)});
+  }
   return tables;
 }
 
@@ -283,8 +207,8 @@ void readLibraryLevel(const Group& library, HeaderInfo& header) {
   const Group& waveform = *waveforms.front();
   DriverWaveform& driver = header.driverWaveform;
   driver.templateName = waveform.name();
-  const Group* pattern = findTemplate(library, driver.templateName);
-  if (!pattern) throw Error(waveform.describe() + " names template '" + driver.templateName + "', which is not defined");
+  const Group* pattern = findTemplate(library, waveform);
+  if (!pattern) throw Error(waveform.describe() + " is scalar");
   driver.variable1 = pattern->requireSimple("variable_1");
   driver.variable2 = pattern->requireSimple("variable_2");
   driver.name = optionalSimple(waveform, "driver_waveform_name");
@@ -417,10 +341,6 @@ const Grid& pickGrid(const HeaderInfo& header, const std::string& cellName, cons
 
 }
 
-std::string Unit::text() const { return format(value) + suffix; }
-
-double Unit::si() const { return value * splitUnit(suffix).scale; }
-
 bool Grid::operator==(const Grid& other) const {
   return templateName == other.templateName && index1 == other.index1 && index2 == other.index2 &&
          index3 == other.index3;
@@ -493,6 +413,12 @@ HeaderInfo readKitHeader(const std::filesystem::path& liberty, const std::vector
     throw Error(liberty.string() + ": " + error.what());
   }
   return header;
+}
+
+void writeKitHeader(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
+                    const std::filesystem::path& out) {
+  const std::string text = json::serialize(toJson(readKitHeader(liberty, cells))) + "\n";
+  spice::writeText(out, text);
 }
 
 json::value toJson(const HeaderInfo& header) {
@@ -665,34 +591,47 @@ std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libr
   simple("  ", "current_unit", quote(header.currentUnit.text()));
   simple("  ", "pulling_resistance_unit", quote(header.pullingResistanceUnit.text()));
   simple("  ", "leakage_power_unit", quote(header.leakagePowerUnit.text()));
-  line("  capacitive_load_unit (" + format(header.capacitiveLoadUnit.value) + ", " +
+  line("  capacitive_load_unit (" + formatNumber(header.capacitiveLoadUnit.value) + ", " +
        quote(header.capacitiveLoadUnit.suffix) + ");");
 
   // Write thresholds
-  simple("  ", "input_threshold_pct_rise", format(header.inputThresholdRise));
-  simple("  ", "input_threshold_pct_fall", format(header.inputThresholdFall));
-  simple("  ", "output_threshold_pct_rise", format(header.outputThresholdRise));
-  simple("  ", "output_threshold_pct_fall", format(header.outputThresholdFall));
-  simple("  ", "slew_lower_threshold_pct_rise", format(header.slewLowerRise));
-  simple("  ", "slew_lower_threshold_pct_fall", format(header.slewLowerFall));
-  simple("  ", "slew_upper_threshold_pct_rise", format(header.slewUpperRise));
-  simple("  ", "slew_upper_threshold_pct_fall", format(header.slewUpperFall));
-  simple("  ", "slew_derate_from_library", format(header.slewDerate));
+  simple("  ", "input_threshold_pct_rise", formatNumber(header.inputThresholdRise));
+  simple("  ", "input_threshold_pct_fall", formatNumber(header.inputThresholdFall));
+  simple("  ", "output_threshold_pct_rise", formatNumber(header.outputThresholdRise));
+  simple("  ", "output_threshold_pct_fall", formatNumber(header.outputThresholdFall));
+  simple("  ", "slew_lower_threshold_pct_rise", formatNumber(header.slewLowerRise));
+  simple("  ", "slew_lower_threshold_pct_fall", formatNumber(header.slewLowerFall));
+  simple("  ", "slew_upper_threshold_pct_rise", formatNumber(header.slewUpperRise));
+  simple("  ", "slew_upper_threshold_pct_fall", formatNumber(header.slewUpperFall));
+  simple("  ", "slew_derate_from_library", formatNumber(header.slewDerate));
 
   // Write operating point
-  simple("  ", "nom_process", format(header.nomProcess));
-  simple("  ", "nom_voltage", format(header.nomVoltage));
-  simple("  ", "nom_temperature", format(header.nomTemperature));
+  simple("  ", "nom_process", formatNumber(header.nomProcess));
+  simple("  ", "nom_voltage", formatNumber(header.nomVoltage));
+  simple("  ", "nom_temperature", formatNumber(header.nomTemperature));
   const OperatingConditions& conditions = header.operatingConditions;
   line("  operating_conditions (" + quote(conditions.name) + ") {");
-  simple("    ", "process", format(conditions.process));
-  simple("    ", "voltage", format(conditions.voltage));
-  simple("    ", "temperature", format(conditions.temperature));
+  simple("    ", "process", formatNumber(conditions.process));
+  simple("    ", "voltage", formatNumber(conditions.voltage));
+  simple("    ", "temperature", formatNumber(conditions.temperature));
   simple("    ", "tree_type", quote(conditions.treeType));
   line("  }");
   simple("  ", "default_operating_conditions", quote(header.defaultOperatingConditions));
-  for (const VoltageMap& entry : header.voltageMaps)
-    line("  voltage_map (" + quote(entry.name) + ", " + format(entry.voltage) + ");");
+
+  // Write supplies, adding VDD unless the kit gives it at the same voltage
+  const double supply = header.operatingConditions.voltage;
+  bool haveVdd = false;
+  for (const VoltageMap& entry : header.voltageMaps) {
+    if (entry.name == "VDD" && entry.voltage != supply)
+      throw Error("kit voltage_map VDD is " + formatNumber(entry.voltage) + " V, the operating conditions give " +
+                  formatNumber(supply) + " V");
+    haveVdd = haveVdd || entry.name == "VDD";
+    line("  voltage_map (" + quote(entry.name) + ", " + formatNumber(entry.voltage) + ");");
+  }
+  if (!haveVdd) {
+    line("  /* OpenSTA's CCS delay calculators (ccs_ceff, prima) look the supply up as VDD and stop without it */");
+    line("  voltage_map (\"VDD\", " + formatNumber(supply) + ");");
+  }
 
   // Write driver waveform
   const DriverWaveform& driver = header.driverWaveform;

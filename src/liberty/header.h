@@ -7,17 +7,9 @@
 #include <vector>
 
 #include "liberty/parser.h"
+#include "liberty/units.h"
 
 namespace vorcc::liberty {
-
-// A Liberty unit such as 1ns or capacitive_load_unit (1, pf)
-struct Unit {
-  double value = 0;
-  std::string suffix;
-
-  std::string text() const;
-  double si() const;
-};
 
 struct OperatingConditions {
   std::string name;
@@ -143,10 +135,15 @@ ParseFilter kitHeaderFilter(const std::vector<std::string>& cells);
 
 HeaderInfo readKitHeader(const std::filesystem::path& liberty, const std::vector<std::string>& cells);
 
+// Reads the kit header and writes it as JSON, leaving out untouched when the read fails
+void writeKitHeader(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
+                    const std::filesystem::path& out);
+
 boost::json::value toJson(const HeaderInfo& header);
 HeaderInfo headerFromJson(const boost::json::value& json);
 
-// Library opening up to the first cell, without the closing brace
+// Library opening up to the first cell, without the closing brace. Beside the
+// kit's voltage maps it holds VDD at the operating conditions' voltage.
 std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libraryName);
 
 }

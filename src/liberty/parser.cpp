@@ -415,15 +415,24 @@ const std::string& Group::name() const {
 }
 
 const Attribute* Group::findSimple(std::string_view attribute) const {
-  for (const Attribute& entry : simple)
-    if (entry.name == attribute) return &entry;
-  return nullptr;
+  const Attribute* found = nullptr;
+  for (const Attribute& entry : simple) {
+    if (entry.name != attribute) continue;
+    if (found) throw Error("line " + std::to_string(entry.line) + ": second '" + entry.name + "' in " + describe());
+    found = &entry;
+  }
+  return found;
 }
 
 const ComplexAttribute* Group::findComplex(std::string_view attribute) const {
-  for (const ComplexAttribute& entry : complex)
-    if (entry.name == attribute) return &entry;
-  return nullptr;
+  const ComplexAttribute* found = nullptr;
+  for (const ComplexAttribute& entry : complex) {
+    if (entry.name != attribute) continue;
+    if (found)
+      throw Error("line " + std::to_string(entry.line) + ": second '" + entry.name + " (...)' in " + describe());
+    found = &entry;
+  }
+  return found;
 }
 
 std::vector<const ComplexAttribute*> Group::complexAll(std::string_view attribute) const {
@@ -441,9 +450,13 @@ std::vector<const Group*> Group::children(std::string_view groupType) const {
 }
 
 const Group* Group::findChild(std::string_view groupType, std::string_view argument) const {
-  for (const Group& child : groups)
-    if (child.type == groupType && child.name() == argument) return &child;
-  return nullptr;
+  const Group* found = nullptr;
+  for (const Group& child : groups) {
+    if (child.type != groupType || child.name() != argument) continue;
+    if (found) throw Error("second " + child.describe() + " in " + describe());
+    found = &child;
+  }
+  return found;
 }
 
 std::string Group::describe() const {
@@ -479,6 +492,23 @@ const Group& Group::requireChild(std::string_view groupType, std::string_view ar
   if (!found)
     throw Error(describe() + " has no group " + std::string(groupType) + " (" + std::string(argument) + ")");
   return *found;
+}
+
+const Group* findTemplate(const Group& library, const Group& table) {
+  const std::string& name = table.name();
+  if (name.empty()) throw Error(table.describe() + " names no template");
+  if (name == "scalar") return nullptr;
+
+  // Find the one template of that name
+  const Group* found = nullptr;
+  for (const Group& child : library.groups) {
+    const std::string& type = child.type;
+    if (type.size() <= 9 || type.compare(type.size() - 9, 9, "_template") != 0 || child.name() != name) continue;
+    if (found) throw Error("template '" + name + "' is defined twice, by " + found->describe() + " and " + child.describe());
+    found = &child;
+  }
+  if (!found) throw Error(table.describe() + " names template '" + name + "', which is not defined");
+  return found;
 }
 
 Group parse(std::string_view text, const std::string& sourceName, const ParseFilter* filter) {

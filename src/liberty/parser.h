@@ -35,11 +35,14 @@ struct Group {
   // First argument, or empty for groups such as timing ()
   const std::string& name() const;
 
+  // The one attribute or child of that name, or null. A second one throws,
+  // naming it and its line, rather than leaving a choice between two values.
   const Attribute* findSimple(std::string_view attribute) const;
   const ComplexAttribute* findComplex(std::string_view attribute) const;
+  const Group* findChild(std::string_view groupType, std::string_view argument) const;
+
   std::vector<const ComplexAttribute*> complexAll(std::string_view attribute) const;
   std::vector<const Group*> children(std::string_view groupType) const;
-  const Group* findChild(std::string_view groupType, std::string_view argument) const;
 
   // Throwing lookups that name the group and its line
   const std::string& requireSimple(std::string_view attribute) const;
@@ -67,6 +70,10 @@ Group parse(std::string_view text, const std::string& sourceName, const ParseFil
 // Read a Liberty file, gzip-compressed when it ends in .gz
 std::string readText(const std::filesystem::path& path);
 Group parseFile(const std::filesystem::path& path, const ParseFilter* filter = nullptr);
+
+// Template that a table group names: null for scalar, else the library's one
+// group of that name whose type ends in _template
+const Group* findTemplate(const Group& library, const Group& table);
 
 double parseNumber(std::string_view text);
 std::vector<double> parseNumberList(const std::string& text);

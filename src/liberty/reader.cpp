@@ -2,58 +2,25 @@
 #include "liberty/reader.h"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
-#include <map>
 #include <sstream>
 
-#include "characterise/table.h"
 #include "common/error.h"
 #include "liberty/parser.h"
+#include "liberty/units.h"
 
 namespace vorcc::liberty {
 
 namespace {
 
-std::string number(double value) {
-  std::ostringstream out;
-  out.precision(10);
-  out << value;
-  return out.str();
-}
-
-bool ascending(const std::vector<double>& values) {
-  for (size_t i = 1; i < values.size(); ++i)
-    if (!(values[i] > values[i - 1])) return false;
-  return true;
-}
-
-// Interval and fraction along an axis, the fraction leaving [0, 1] past either end
-struct Position {
-  size_t index = 0;
-  double fraction = 0;
-};
-
-Position locate(const std::vector<double>& axis, double x, const char* what) {
-  if (axis.size() < 2) throw Error(std::string(what) + " axis has " + std::to_string(axis.size()) + " point(s), needs two");
-  if (!ascending(axis)) throw Error(std::string(what) + " axis is not ascending");
-  if (!std::isfinite(x)) throw Error(std::string(what) + " lookup at a value that is not finite");
-  size_t upper = std::upper_bound(axis.begin(), axis.end(), x) - axis.begin();
-  size_t index = std::min(std::max<size_t>(upper, 1), axis.size() - 1) - 1;
-  return {index, (x - axis[index]) / (axis[index + 1] - axis[index])};
-}
+std::string number(double value) { return formatNumber(value); }
 
 // File unit as value * 10^exponent of the unit vorcc holds
 struct Scale {
   double value = 1;
   int exponent = 0;
 
-  // Divide by the power of ten rather than multiply by its inexact inverse
-  double apply(double x) const {
-    double power = 1;
-    for (int k = 0; k < std::abs(exponent); ++k) power *= 10;
-    return exponent >= 0 ? x * value * power : x * value / power;
-  }
+  double apply(double x) const { return scaleByPowerOfTen(x * value, exponent); }
   double factor() const { return apply(1.0); }
 };
 
@@ -74,16 +41,12 @@ class Reader {
     model.name = library_.name();
 
     // Read units
-    time_ = unit(library_, "time_unit", 's', -9);
+    time_ = unit(library_, "time_unit", "s", -9);
     capacitance_ = capacitanceUnit();
-    current_ = unit(library_, "current_unit", 'a', -3);
+    current_ = unit(library_, "current_unit", "A", -3);
     model.timeUnitNs = time_.factor();
     model.capacitanceUnitPf = capacitance_.factor();
     model.currentUnitMa = current_.factor();
-
-    // Collect templates
-    collectTemplates("lu_table_template", tableTemplates_);
-    collectTemplates("output_current_template", currentTemplates_);
 
     for (const Group* cell : library_.children("cell")) model.cells.push_back(readCell(*cell));
     return model;
@@ -145,28 +108,21 @@ class Reader {
     return value;
   }
 
-  // Read 1ns, 10ps, 1uA and the like
-  Scale unitText(const std::string& text, char base, int targetExponent, int line, const std::string& name) const {
-    size_t split = 0;
-    while (split < text.size() && (std::isdigit(static_cast<unsigned char>(text[split])) || text[split] == '.')) ++split;
-    std::string suffix = text.substr(split);
-    suffix.erase(0, suffix.find_first_not_of(" \t"));
-    std::transform(suffix.begin(), suffix.end(), suffix.begin(), [](unsigned char c) { return std::tolower(c); });
-
-    Scale scale;
-    if (split == 0) fail(line, name + " '" + text + "' does not start with a number");
-    scale.value = parsed(text.substr(0, split), line, name + " '" + text + "'");
-    if (!(scale.value > 0)) fail(line, name + " '" + text + "' is not positive");
-    static const std::map<std::string, int> prefixes = {{"", 0},   {"m", -3},  {"u", -6},
-                                                        {"n", -9}, {"p", -12}, {"f", -15}};
-    auto prefix = suffix.empty() || suffix.back() != base ? prefixes.end()
-                                                          : prefixes.find(suffix.substr(0, suffix.size() - 1));
-    if (prefix == prefixes.end()) fail(line, name + " '" + text + "' cannot be converted");
-    scale.exponent = prefix->second - targetExponent;
-    return scale;
+  // Read 1ns, 10ps, 1uA and the like. Liberty gives time, capacitance and
+  // current in submultiples of their base, so a larger unit is refused.
+  Scale unitText(const std::string& text, const std::string& base, int targetExponent, int line,
+                 const std::string& name) const {
+    Unit unit;
+    try {
+      unit = parseUnit(text, base);
+    } catch (const Error& error) {
+      fail(line, name + ": " + error.what());
+    }
+    if (unit.exponent() > 0) fail(line, name + " '" + text + "' is larger than 1" + base);
+    return {unit.value, unit.exponent() - targetExponent};
   }
 
-  Scale unit(const Group& group, const std::string& name, char base, int targetExponent) const {
+  Scale unit(const Group& group, const std::string& name, const std::string& base, int targetExponent) const {
     const Attribute* attribute = simpleOnce(group, name);
     if (!attribute) fail(group.line, "library has no " + name);
     return unitText(attribute->value, base, targetExponent, attribute->line, name);
@@ -176,13 +132,7 @@ class Reader {
     const ComplexAttribute* attribute = complexOnce(library_, "capacitive_load_unit");
     if (!attribute) fail(library_.line, "library has no capacitive_load_unit");
     if (attribute->values.size() != 2) fail(attribute->line, "capacitive_load_unit needs a value and a unit");
-    return unitText(attribute->values[0] + attribute->values[1], 'f', -12, attribute->line, "capacitive_load_unit");
-  }
-
-  void collectTemplates(const std::string& type, std::map<std::string, const Group*>& templates) const {
-    for (const Group* group : library_.children(type))
-      if (!templates.emplace(group->name(), group).second)
-        fail(group->line, "second " + type + " '" + group->name() + "'");
+    return unitText(attribute->values[0] + attribute->values[1], "F", -12, attribute->line, "capacitive_load_unit");
   }
 
   // Axes of a template in the order of its variables
@@ -209,13 +159,15 @@ class Reader {
     return found;
   }
 
-  const Group& findTemplate(const Group& table, const std::map<std::string, const Group*>& templates) const {
-    const std::string& name = table.name();
-    if (name.empty()) fail(table.line, table.type + " names no template");
-    if (name == "scalar") fail(table.line, table.type + " is scalar and cannot be interpolated");
-    auto found = templates.find(name);
-    if (found == templates.end()) fail(table.line, table.type + " uses template '" + name + "', which is not defined");
-    return *found->second;
+  const Group& templateOf(const Group& table) const {
+    const Group* found = nullptr;
+    try {
+      found = findTemplate(library_, table);
+    } catch (const Error& error) {
+      fail(table.line, error.what());
+    }
+    if (!found) fail(table.line, table.type + " is scalar and cannot be interpolated");
+    return *found;
   }
 
   std::vector<std::vector<double>> rows(const ComplexAttribute& attribute) const {
@@ -252,7 +204,7 @@ class Reader {
   }
 
   Table2 readTable2(const Group& table, Quantity quantity) const {
-    const Group& templateGroup = findTemplate(table, tableTemplates_);
+    const Group& templateGroup = templateOf(table);
     const std::vector<Axis> order = axes(templateGroup, table, 2);
     if (std::find(order.begin(), order.end(), Axis::Time) != order.end())
       fail(table.line, table.type + " template '" + templateGroup.name() + "' has a time variable");
@@ -289,7 +241,7 @@ class Reader {
   }
 
   Table1 readTable1(const Group& table, Quantity quantity) const {
-    const Group& templateGroup = findTemplate(table, tableTemplates_);
+    const Group& templateGroup = templateOf(table);
     const std::vector<Axis> order = axes(templateGroup, table, 1);
     if (order[0] != Axis::Slew) fail(table.line, table.type + " template is not over input_net_transition");
     Table1 result;
@@ -307,7 +259,7 @@ class Reader {
   }
 
   CurrentVector readVector(const Group& vector) const {
-    const Group& templateGroup = findTemplate(vector, currentTemplates_);
+    const Group& templateGroup = templateOf(vector);
     const std::vector<Axis> order = axes(templateGroup, vector, 3);
     CurrentVector result;
     for (size_t k = 0; k < 3; ++k) {
@@ -462,8 +414,6 @@ class Reader {
   Scale time_;
   Scale capacitance_;
   Scale current_;
-  std::map<std::string, const Group*> tableTemplates_;
-  std::map<std::string, const Group*> currentTemplates_;
 };
 
 std::vector<double> distinct(std::vector<double> values) {
@@ -474,52 +424,6 @@ std::vector<double> distinct(std::vector<double> values) {
 
 bool sameGridValue(double a, double b) { return std::abs(a - b) <= 1e-9 * std::max(std::abs(a), std::abs(b)); }
 
-// Charge of one vector from its start up to each requested time
-struct Integrator {
-  const CurrentVector& vector;
-  std::vector<double> shifted;
-  std::vector<double> cumulative;
-
-  explicit Integrator(const CurrentVector& source) : vector(source) {
-    const auto& time = vector.time;
-    const auto& current = vector.current;
-    if (time.size() < 2 || current.size() != time.size())
-      throw Error("current vector at slew " + number(vector.slew) + " ns, load " + number(vector.load) +
-                  " pF has " + std::to_string(time.size()) + " times and " + std::to_string(current.size()) +
-                  " currents");
-    if (!ascending(time)) throw Error("current vector at slew " + number(vector.slew) + " ns has descending times");
-    cumulative.assign(time.size(), 0);
-    for (size_t m = 0; m + 1 < time.size(); ++m)
-      cumulative[m + 1] = cumulative[m] + (time[m + 1] - time[m]) * (current[m] + current[m + 1]) / 2;
-    for (double t : time) shifted.push_back(t - vector.referenceTime);
-  }
-
-  // The vector carries no current outside its own span
-  double charge(double t) const {
-    if (t <= shifted.front()) return 0;
-    if (t >= shifted.back()) return cumulative.back();
-    size_t m = std::upper_bound(shifted.begin(), shifted.end(), t) - shifted.begin() - 1;
-    double step = t - shifted[m];
-    if (step == 0) return cumulative[m];
-    double slope = (vector.current[m + 1] - vector.current[m]) / (shifted[m + 1] - shifted[m]);
-    double here = vector.current[m] + slope * step;
-    return cumulative[m] + step * (vector.current[m] + here) / 2;
-  }
-};
-
-}
-
-// One bilinear rule for the characteriser's tables and the ones read back
-double Table2::lookup(double slew, double load) const {
-  return characterise::Table{index1, index2, values}.lookup(slew, load);
-}
-
-double Table1::lookup(double x) const {
-  const Position at = locate(index1, x, "index");
-  if (values.size() != index1.size())
-    throw Error("table has " + std::to_string(values.size()) + " values for " + std::to_string(index1.size()) +
-                " index points");
-  return (1 - at.fraction) * values[at.index] + at.fraction * values[at.index + 1];
 }
 
 std::vector<double> CcsTable::slews() const {
@@ -543,76 +447,6 @@ const CurrentVector& CcsTable::at(double slew, double load) const {
   }
   if (!found) throw Error("no current vector at slew " + number(slew) + " ns, load " + number(load) + " pF");
   return *found;
-}
-
-Waveform ccsOutput(const CcsTable& table, double slew, double load, double startVolts) {
-  if (!(load > 0) || !std::isfinite(load)) throw Error("ccs output needs a positive load, got " + number(load));
-  if (!std::isfinite(startVolts)) throw Error("ccs output start voltage is not finite");
-  const std::vector<double> slews = table.slews();
-  const std::vector<double> loads = table.loads();
-  const Position row = locate(slews, slew, "ccs slew");
-  const Position column = locate(loads, load, "ccs load");
-
-  // Weight the four corners, dropping those that carry nothing
-  const double s = row.fraction;
-  const double l = column.fraction;
-  const double weights[4] = {(1 - s) * (1 - l), (1 - s) * l, s * (1 - l), s * l};
-  std::vector<Integrator> corners;
-  std::vector<double> used;
-  for (int k = 0; k < 4; ++k) {
-    if (weights[k] == 0) continue;
-    corners.emplace_back(table.at(slews[row.index + k / 2], loads[column.index + k % 2]));
-    used.push_back(weights[k]);
-  }
-
-  // Each corner's voltage into its own load, sampled finely on its exact integral
-  const int levels = 400, substeps = 16;
-  std::vector<std::vector<double>> levelTimes(corners.size());
-  double swing = 0;
-  for (size_t k = 0; k < corners.size(); ++k) {
-    const Integrator& corner = corners[k];
-    const double ownLoad = corner.vector.load;
-    std::vector<double> time, volts;
-    for (size_t m = 0; m + 1 < corner.shifted.size(); ++m)
-      for (int step = 0; step < substeps; ++step) {
-        double t = corner.shifted[m] + (corner.shifted[m + 1] - corner.shifted[m]) * step / substeps;
-        time.push_back(t);
-        volts.push_back(corner.charge(t) / ownLoad);
-      }
-    time.push_back(corner.shifted.back());
-    volts.push_back(corner.cumulative.back() / ownLoad);
-    const double own = volts.back();
-    if (!(std::fabs(own) > 0)) throw Error("current vector at slew " + number(corner.vector.slew) + " ns carries no charge");
-    swing += used[k] * own;
-
-    // Time of the last crossing of each share of the swing, so that an early dip is passed over
-    for (int j = 1; j < levels; ++j) {
-      double target = own * j / levels;
-      double found = std::nan("");
-      for (size_t m = volts.size() - 1; m > 0; --m) {
-        double a = (volts[m - 1] - target) * (own > 0 ? 1 : -1), b = (volts[m] - target) * (own > 0 ? 1 : -1);
-        if (a < 0 && b >= 0) {
-          found = time[m - 1] + (time[m] - time[m - 1]) * (-a / (b - a));
-          break;
-        }
-      }
-      if (!std::isfinite(found)) throw Error("current vector at slew " + number(corner.vector.slew) + " ns never reaches " +
-                                             std::to_string(100.0 * j / levels) + "% of its swing");
-      levelTimes[k].push_back(found);
-    }
-  }
-
-  // Weight the times at which the corners reach each share of their swing
-  Waveform waveform;
-  for (int j = 1; j < levels; ++j) {
-    double t = 0;
-    for (size_t k = 0; k < corners.size(); ++k) t += used[k] * levelTimes[k][j - 1];
-    if (!waveform.time.empty() && !(t > waveform.time.back()))
-      throw Error("ccs output at slew " + number(slew) + " ns, load " + number(load) + " pF does not move forward in time");
-    waveform.time.push_back(t);
-    waveform.volts.push_back(startVolts + swing * j / levels);
-  }
-  return waveform;
 }
 
 const TimingArc& CellModel::arc(const std::string& pinName, const std::string& relatedPin) const {

@@ -5,27 +5,9 @@
 #include <string>
 #include <vector>
 
+#include "liberty/table_model.h"
+
 namespace vorcc::liberty {
-
-// Lookups interpolate linearly inside the grid. Outside it they extrapolate
-// linearly along the first or last interval of each axis, so a point past the
-// grid follows the slope of the nearest two points. An axis needs two points.
-
-// NLDM table over input slew (ns) and load (pF), values[slew][load]
-struct Table2 {
-  std::vector<double> index1;
-  std::vector<double> index2;
-  std::vector<std::vector<double>> values;
-
-  double lookup(double slew, double load) const;
-};
-
-struct Table1 {
-  std::vector<double> index1;
-  std::vector<double> values;
-
-  double lookup(double x) const;
-};
 
 // One output_current vector (ns, pF, ns, ns, mA)
 struct CurrentVector {
@@ -46,20 +28,6 @@ struct CcsTable {
   // Vector at a grid point, matched to a relative 1e-9
   const CurrentVector& at(double slew, double load) const;
 };
-
-// Time (ns) and voltage (V)
-struct Waveform {
-  std::vector<double> time;
-  std::vector<double> volts;
-};
-
-// Output waveform of the CCS model at any (slew, load), on a time axis whose
-// zero is each vector's reference_time. Each of the four neighbouring vectors
-// is integrated into its own load, and the times at which they reach the same
-// share of their swing (0.25% steps) are weighted bilinearly, extrapolating as
-// the tables do. Blending the currents themselves would smear four pulses of
-// different timing into one too slow an edge.
-Waveform ccsOutput(const CcsTable& table, double slew, double load, double startVolts);
 
 struct TimingArc {
   std::string pin;

@@ -1,31 +1,27 @@
 // Cell Liberty writer
 #include "liberty/writer.h"
 
-#include <cstdio>
+#include <algorithm>
 #include <sstream>
+#include <utility>
 
 #include "common/error.h"
 #include "liberty/header.h"
+#include "liberty/units.h"
 
 namespace vorcc::liberty {
 
-using characterise::CellResult;
-using characterise::Table;
+namespace {
 
-static std::string number(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.7g", value);
-  return buffer;
-}
+// Cell files carry seven significant digits
+constexpr int cellDigits = 7;
 
-std::string numberList(const std::vector<double>& values) {
-  std::string text;
-  for (double value : values) text += (text.empty() ? "" : ", ") + number(value);
-  return text;
-}
+std::string number(double value) { return formatNumber(value, cellDigits); }
 
-static void writeTable(std::ostringstream& out, const std::string& indent, const std::string& group,
-                       const std::string& templateName, const Table& table) {
+std::string numberList(const std::vector<double>& values) { return formatList(values, cellDigits); }
+
+void writeTable(std::ostringstream& out, const std::string& indent, const std::string& group,
+                const std::string& templateName, const Table2& table) {
   table.check();
   out << indent << group << " (\"" << templateName << "\") {\n";
   out << indent << "  index_1 (\"" << numberList(table.index1) << "\");\n";
@@ -37,64 +33,63 @@ static void writeTable(std::ostringstream& out, const std::string& indent, const
   out << indent << "}\n";
 }
 
-static void writeVectors(std::ostringstream& out, const std::string& indent, const std::string& group,
-                         const std::vector<std::vector<characterise::OutputVector>>& vectors) {
+void writeVectors(std::ostringstream& out, const std::string& indent, const std::string& group,
+                  const CcsTable& table) {
   out << indent << group << " () {\n";
-  for (const auto& row : vectors)
-    for (const auto& vector : row) {
-      if (vector.time.size() < 2 || vector.time.size() != vector.current.size())
-        throw Error(group + ": vector at slew " + number(vector.slew) + " and load " + number(vector.load) + " is empty");
-      out << indent << "  vector (\"vorcc_output_current\") {\n";
-      out << indent << "    reference_time : " << number(vector.referenceTime) << ";\n";
-      out << indent << "    index_1 (\"" << number(vector.slew) << "\");\n";
-      out << indent << "    index_2 (\"" << number(vector.load) << "\");\n";
-      out << indent << "    index_3 (\"" << numberList(vector.time) << "\");\n";
-      out << indent << "    values (\"" << numberList(vector.current) << "\");\n";
-      out << indent << "  }\n";
-    }
-  out << indent << "}\n";
-}
-
-static void writeReceiver(std::ostringstream& out, const std::string& indent,
-                          const characterise::ReceiverTables& receiver) {
-  std::pair<const char*, const std::vector<double>*> tables[] = {{"receiver_capacitance1_rise", &receiver.c1Rise},
-                                                                 {"receiver_capacitance1_fall", &receiver.c1Fall},
-                                                                 {"receiver_capacitance2_rise", &receiver.c2Rise},
-                                                                 {"receiver_capacitance2_fall", &receiver.c2Fall}};
-  out << indent << "receiver_capacitance () {\n";
-  for (const auto& [name, values] : tables) {
-    if (values->size() != receiver.slews.size() || values->empty())
-      throw Error(std::string(name) + ": values do not match the slews");
-    out << indent << "  " << name << " (\"vorcc_receiver_cap\") {\n";
-    out << indent << "    index_1 (\"" << numberList(receiver.slews) << "\");\n";
-    out << indent << "    values (\"" << numberList(*values) << "\");\n";
+  for (const auto& vector : table.vectors) {
+    if (vector.time.size() < 2 || vector.time.size() != vector.current.size())
+      throw Error(group + ": vector at slew " + number(vector.slew) + " and load " + number(vector.load) + " is empty");
+    out << indent << "  vector (\"vorcc_output_current\") {\n";
+    out << indent << "    reference_time : " << number(vector.referenceTime) << ";\n";
+    out << indent << "    index_1 (\"" << number(vector.slew) << "\");\n";
+    out << indent << "    index_2 (\"" << number(vector.load) << "\");\n";
+    out << indent << "    index_3 (\"" << numberList(vector.time) << "\");\n";
+    out << indent << "    values (\"" << numberList(vector.current) << "\");\n";
     out << indent << "  }\n";
   }
   out << indent << "}\n";
 }
 
-static bool hasVoltage(const HeaderInfo& header, const std::string& name) {
+void writeReceiver(std::ostringstream& out, const std::string& indent, const ReceiverCapacitance& receiver) {
+  const std::pair<const char*, const Table1*> tables[] = {{"receiver_capacitance1_rise", &receiver.c1Rise},
+                                                          {"receiver_capacitance1_fall", &receiver.c1Fall},
+                                                          {"receiver_capacitance2_rise", &receiver.c2Rise},
+                                                          {"receiver_capacitance2_fall", &receiver.c2Fall}};
+  out << indent << "receiver_capacitance () {\n";
+  for (const auto& [name, table] : tables) {
+    if (table->values.size() != table->index1.size() || table->values.empty())
+      throw Error(std::string(name) + ": values do not match the slews");
+    out << indent << "  " << name << " (\"vorcc_receiver_cap\") {\n";
+    out << indent << "    index_1 (\"" << numberList(table->index1) << "\");\n";
+    out << indent << "    values (\"" << numberList(table->values) << "\");\n";
+    out << indent << "  }\n";
+  }
+  out << indent << "}\n";
+}
+
+bool hasVoltage(const HeaderInfo& header, const std::string& name) {
   for (const auto& entry : header.voltageMaps)
     if (entry.name == name) return true;
   return false;
 }
 
-std::string writeCell(const CellResult& cell, const HeaderInfo& header) {
-  if (!cell.failure.empty()) throw Error(cell.spec.name + ": not written, " + cell.failure);
+}
+
+std::string writeCell(const CellData& cell, const HeaderInfo& header) {
   for (const char* supply : {"VPWR", "VGND", "VPB", "VNB"})
     if (!hasVoltage(header, supply)) throw Error("library header has no voltage_map for " + std::string(supply));
   std::ostringstream out;
-  out << "  cell (\"" << cell.spec.name << "\") {\n";
-  out << "    area : " << number(cell.spec.areaUm2) << ";\n";
+  out << "  cell (\"" << cell.name << "\") {\n";
+  out << "    area : " << number(cell.area) << ";\n";
 
   // Leakage per input state
   double total = 0;
   for (const auto& state : cell.leakage) total += state.power;
-  if (cell.leakage.empty()) throw Error(cell.spec.name + ": no leakage states");
+  if (cell.leakage.empty()) throw Error(cell.name + ": no leakage states");
   out << "    cell_leakage_power : " << number(total / cell.leakage.size()) << ";\n";
   for (const auto& state : cell.leakage) {
     out << "    leakage_power () {\n";
-    out << "      when : \"" << characterise::whenString(state.inputs) << "\";\n";
+    out << "      when : \"" << state.when << "\";\n";
     out << "      value : " << number(state.power) << ";\n";
     out << "    }\n";
   }
@@ -109,56 +104,49 @@ std::string writeCell(const CellResult& cell, const HeaderInfo& header) {
   out << "    pg_pin (\"VPWR\") {\n      pg_type : primary_power;\n      voltage_name : \"VPWR\";\n"
          "      related_bias_pin : \"VPB\";\n    }\n";
 
-  // Input pins
-  for (const auto& pin : cell.spec.inputs) {
-    const auto& capacitance = cell.capacitance.at(pin);
+  // Input pins, whose slew limit is the largest of their arcs' grids
+  for (const auto& pin : cell.inputs) {
     double maxSlew = 0;
-    for (const auto& arc : cell.arcs)
-      if (arc.arc.pin == pin) maxSlew = std::max(maxSlew, arc.cellRise.index1.back());
-    out << "    pin (\"" << pin << "\") {\n";
+    for (const auto& output : cell.outputs)
+      for (const auto& arc : output.arcs)
+        if (arc.relatedPin == pin.name) maxSlew = std::max(maxSlew, arc.cellRise.index1.back());
+    out << "    pin (\"" << pin.name << "\") {\n";
     out << "      direction : input;\n";
     out << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n";
-    out << "      capacitance : " << number(0.5 * (capacitance.rise + capacitance.fall)) << ";\n";
-    out << "      rise_capacitance : " << number(capacitance.rise) << ";\n";
-    out << "      fall_capacitance : " << number(capacitance.fall) << ";\n";
+    out << "      capacitance : " << number(0.5 * (pin.riseCapacitance + pin.fallCapacitance)) << ";\n";
+    out << "      rise_capacitance : " << number(pin.riseCapacitance) << ";\n";
+    out << "      fall_capacitance : " << number(pin.fallCapacitance) << ";\n";
     if (maxSlew > 0) out << "      max_transition : " << number(maxSlew) << ";\n";
-    for (const auto& arc : cell.arcs)
-      if (arc.arc.pin == pin) {
-        writeReceiver(out, "      ", arc.receiver);
-        break;
-      }
+    if (pin.receiver) writeReceiver(out, "      ", *pin.receiver);
     out << "    }\n";
   }
 
   // Output pins with their arcs
-  for (const auto& output : cell.spec.outputs) {
+  for (const auto& output : cell.outputs) {
     double maxLoad = 0;
-    for (const auto& arc : cell.arcs)
-      if (arc.arc.output == output.name) maxLoad = std::max(maxLoad, arc.cellRise.index2.back());
+    for (const auto& arc : output.arcs) maxLoad = std::max(maxLoad, arc.cellRise.index2.back());
     out << "    pin (\"" << output.name << "\") {\n";
     out << "      direction : output;\n";
-    out << "      function : \"" << output.function.text() << "\";\n";
+    out << "      function : \"" << output.function << "\";\n";
     out << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n";
     out << "      power_down_function : \"(!VPWR + VGND)\";\n";
     if (maxLoad > 0) out << "      max_capacitance : " << number(maxLoad) << ";\n";
-    for (const auto& arc : cell.arcs) {
-      if (arc.arc.output != output.name) continue;
+    for (const auto& arc : output.arcs) {
       out << "      timing () {\n";
-      out << "        related_pin : \"" << arc.arc.pin << "\";\n";
-      out << "        timing_sense : " << characterise::senseName(arc.arc.sense) << ";\n";
+      out << "        related_pin : \"" << arc.relatedPin << "\";\n";
+      out << "        timing_sense : " << arc.timingSense << ";\n";
       out << "        timing_type : combinational;\n";
       writeTable(out, "        ", "cell_rise", "vorcc_delay", arc.cellRise);
       writeTable(out, "        ", "rise_transition", "vorcc_delay", arc.riseTransition);
       writeTable(out, "        ", "cell_fall", "vorcc_delay", arc.cellFall);
       writeTable(out, "        ", "fall_transition", "vorcc_delay", arc.fallTransition);
-      writeVectors(out, "        ", "output_current_rise", arc.riseVectors);
-      writeVectors(out, "        ", "output_current_fall", arc.fallVectors);
+      writeVectors(out, "        ", "output_current_rise", arc.currentRise);
+      writeVectors(out, "        ", "output_current_fall", arc.currentFall);
       out << "      }\n";
     }
-    for (const auto& arc : cell.arcs) {
-      if (arc.arc.output != output.name) continue;
+    for (const auto& arc : output.arcs) {
       out << "      internal_power () {\n";
-      out << "        related_pin : \"" << arc.arc.pin << "\";\n";
+      out << "        related_pin : \"" << arc.relatedPin << "\";\n";
       writeTable(out, "        ", "rise_power", "vorcc_power", arc.risePower);
       writeTable(out, "        ", "fall_power", "vorcc_power", arc.fallPower);
       out << "      }\n";

@@ -60,6 +60,7 @@ std::string Runner::circuitFor(const Batch& batch, const Point& point, bool forK
 std::string Runner::pointKey(const Batch& batch, const Point& point) const {
   std::string body = circuitFor(batch, point, true) + "\n" +
                      analysisLine(point) + "\nsave" + vectorList(point) + "\n";
+  if (!batch.measureKey.empty()) body += "* measure " + batch.measureKey + "\n";
   return cacheKey(body, batch.netlistText, setupKey_);
 }
 

@@ -35,6 +35,8 @@ struct Batch {
   std::string netlistText;  // read by the runner
   std::vector<Point> points;
   Measure measure;
+  // Revision of the measurement, part of the cache key, so that a changed measurement misses old entries
+  std::string measureKey;
   std::vector<boost::json::object> results;  // filled by the runner, in point order
 };
 

@@ -46,9 +46,11 @@ double chargeFrom(const characterise::OutputVector& vector, double fromNs) {
 }
 
 // At the slowest slew and the smallest load an inverter's output is well
-// through its swing when the input passes its midpoint. The vector starts at
-// the ramp's start and holds the load's charge; on the falling output the
-// part after the input's midpoint alone misses it by more than half.
+// through its swing when the input passes its midpoint. The vector starts
+// after the ramp's start, where the output has come back from the input's
+// coupling, and before the input's midpoint, and holds the load's charge; on
+// the falling output the part after the input's midpoint alone misses it by
+// more than half.
 TEST(OutputCurrent, SlowestSlewSmallestLoadHoldsTheCharge) {
   fs::path folder = vorcc::testing::freshRunFolder();
   std::cout << "ccs: inv_1 at 1.5 ns and 0.5 fF\n";
@@ -66,7 +68,7 @@ TEST(OutputCurrent, SlowestSlewSmallestLoadHoldsTheCharge) {
     double whole = characterise::vectorCharge({vector.time, vector.current});
     double late = chargeFrom(vector, vector.referenceTime);
     std::cout << "ccs: charge " << whole << " pC of " << expected << ", after the input midpoint " << late << " pC\n";
-    EXPECT_NEAR(vector.time.front(), 0.1, 1e-9);
+    EXPECT_GE(vector.time.front(), 0.1);
     EXPECT_LT(vector.time.front(), vector.referenceTime);
     EXPECT_LE(vector.time.size(), 20u);
     EXPECT_NEAR(whole, expected, 0.01 * std::fabs(expected));
@@ -79,9 +81,9 @@ TEST(OutputCurrent, SlowestSlewSmallestLoadHoldsTheCharge) {
 // Receiver capacitance at 0.65 ns against a second ngspice measurement: the
 // pin is driven through a resistor from a step, and the linear capacitor with
 // the same 0 to 50% time (C1) and 50% to 90% time (C2) behind that resistor
-// is compared with Liberty's value of the same edge. At this slew C1 and C2
-// of clkbuf_8's A differ by over 20% between rise and fall, so a swap fails,
-// as does a factor of 2.
+// is compared with Liberty's value of the same edge within 8%. At this slew
+// C1 and C2 of clkbuf_8's A must differ between rise and fall by over 16% of
+// the larger, twice that bound, so a swap fails, as does a factor of 2.
 TEST(ReceiverCapacitance, MatchesResistorDrivenEdges) {
   fs::path folder = vorcc::testing::freshRunFolder();
   const std::string cell = "sky130_fd_sc_hd__clkbuf_8";
@@ -95,8 +97,11 @@ TEST(ReceiverCapacitance, MatchesResistorDrivenEdges) {
   double c2Rise = receiver.c2Rise[0], c2Fall = receiver.c2Fall[0];
   std::cout << "receiver: C1 rise " << c1Rise * 1e3 << " fall " << c1Fall * 1e3 << ", C2 rise " << c2Rise * 1e3
             << " fall " << c2Fall * 1e3 << " fF\n";
-  ASSERT_GT(std::fabs(c1Rise - c1Fall), 0.16 * std::max(c1Rise, c1Fall));
-  ASSERT_GT(std::fabs(c2Rise - c2Fall), 0.16 * std::max(c2Rise, c2Fall));
+  std::cout << "receiver: rise and fall differ by " << 100 * std::fabs(c1Rise - c1Fall) / std::max(c1Rise, c1Fall)
+            << "% in C1 and " << 100 * std::fabs(c2Rise - c2Fall) / std::max(c2Rise, c2Fall) << "% in C2\n";
+  const double bound = 0.08;
+  ASSERT_GT(std::fabs(c1Rise - c1Fall), 2 * bound * std::max(c1Rise, c1Fall));
+  ASSERT_GT(std::fabs(c2Rise - c2Fall), 2 * bound * std::max(c2Rise, c2Fall));
 
   // Second simulation: a step through a resistor sized for a 0.65 ns 20% to 80% time
   const double resistance = 110e3, vdd = 1.8;
@@ -136,8 +141,8 @@ TEST(ReceiverCapacitance, MatchesResistorDrivenEdges) {
   std::cout << "receiver: resistor run C1 rise " << r1Rise * 1e3 << " fall " << r1Fall * 1e3 << ", C2 rise "
             << r2Rise * 1e3 << " fall " << r2Fall * 1e3 << " fF\n";
 
-  EXPECT_NEAR(c1Rise, r1Rise, 0.08 * r1Rise);
-  EXPECT_NEAR(c1Fall, r1Fall, 0.08 * r1Fall);
-  EXPECT_NEAR(c2Rise, r2Rise, 0.08 * r2Rise);
-  EXPECT_NEAR(c2Fall, r2Fall, 0.08 * r2Fall);
+  EXPECT_NEAR(c1Rise, r1Rise, bound * r1Rise);
+  EXPECT_NEAR(c1Fall, r1Fall, bound * r1Fall);
+  EXPECT_NEAR(c2Rise, r2Rise, bound * r2Rise);
+  EXPECT_NEAR(c2Fall, r2Fall, bound * r2Fall);
 }

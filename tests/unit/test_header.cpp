@@ -40,6 +40,7 @@ class ScratchFolder {
     std::ofstream(file) << text;
     return file;
   }
+  const std::filesystem::path& path() const { return path_; }
 
  private:
   std::filesystem::path path_;
@@ -59,6 +60,25 @@ void expectRejected(const std::filesystem::path& path, const std::vector<std::st
   } catch (const Error& error) {
     std::cout << "  rejected: " << error.what() << "\n";
   }
+}
+
+// The message of the read's error, which the test expects
+std::string rejection(const std::filesystem::path& path, const std::vector<std::string>& cells) {
+  try {
+    liberty::readKitHeader(path, cells);
+  } catch (const Error& error) {
+    std::cout << "  rejected: " << error.what() << "\n";
+    return error.what();
+  }
+  ADD_FAILURE() << "no error for " << path;
+  return "";
+}
+
+std::vector<const liberty::ComplexAttribute*> vddMaps(const liberty::Group& library) {
+  std::vector<const liberty::ComplexAttribute*> found;
+  for (const liberty::ComplexAttribute* entry : library.complexAll("voltage_map"))
+    if (!entry->values.empty() && entry->values[0] == "VDD") found.push_back(entry);
+  return found;
 }
 
 void visit(const liberty::Group& group, const std::function<void(const liberty::Group&)>& action) {
@@ -402,6 +422,75 @@ TEST(KitHeader, RejectsValuesPastLimits) {
   expectRejected(variant("values (\"0, 0.00625, 0.0125\", \\", "values (\"0, 0.00625\", \\"), {});
 }
 
+TEST(KitHeader, RejectsDuplicatedAttribute) {
+  const std::string text = readFile(caseFolder + "small_kit.lib");
+  ScratchFolder scratch;
+  const std::string line = "  slew_upper_threshold_pct_rise : 80;\n";
+  for (const char* second : {"70", "80"}) {
+    std::cout << "reading slew_upper_threshold_pct_rise as 80 and again as " << second << "\n";
+    const std::string twice = replaceOnce(text, line, line + "  slew_upper_threshold_pct_rise : " + second + ";\n");
+    const std::string message = rejection(scratch.write("variant.lib", twice), {"inv_1"});
+    EXPECT_NE(message.find("second 'slew_upper_threshold_pct_rise'"), std::string::npos) << message;
+  }
+
+  struct Case {
+    const char* name;
+    std::string from, to;
+  };
+  const std::vector<Case> cases = {
+      {"time_unit", "  time_unit : \"1ns\";\n", "  time_unit : \"1ns\";\n  time_unit : \"1ps\";\n"},
+      {"capacitive_load_unit", "  capacitive_load_unit (1, pf);\n",
+       "  capacitive_load_unit (1, pf);\n  capacitive_load_unit (1, ff);\n"},
+      {"tree_type", "    tree_type : balanced_tree;\n",
+       "    tree_type : balanced_tree;\n    tree_type : worst_case_tree;\n"},
+      {"operating_conditions", "  voltage_map (\"VPWR\", 1.8);\n",
+       "  operating_conditions (\"tt_case\") {\n    process : 1;\n    voltage : 1.6;\n    temperature : 25;\n"
+       "    tree_type : balanced_tree;\n  }\n  voltage_map (\"VPWR\", 1.8);\n"},
+      {"related_pin", "        related_pin : \"A\";\n", "        related_pin : \"A\";\n        related_pin : \"B\";\n"},
+      {"index_1", "index_1 (\"0.01, 0.5\");", "index_1 (\"0.01, 0.5\");\n          index_1 (\"0.02, 0.5\");"},
+      {"cell_fall", "        cell_fall (scalar) {\n", "        cell_fall (del_2_3) {\n        }\n        cell_fall (scalar) {\n"},
+  };
+  for (const Case& entry : cases) {
+    std::cout << "reading " << entry.name << " given twice\n";
+    const std::string message = rejection(scratch.write("variant.lib", replaceOnce(text, entry.from, entry.to)), {"inv_1"});
+    EXPECT_NE(message.find(entry.name), std::string::npos) << message;
+    EXPECT_NE(message.find("second"), std::string::npos) << message;
+  }
+}
+
+TEST(KitHeader, FailedReadWritesNoJson) {
+  ScratchFolder scratch;
+  const std::filesystem::path out = scratch.path() / "header.json";
+  const std::string text = readFile(caseFolder + "small_kit.lib");
+  const std::filesystem::path duplicated = scratch.write(
+      "duplicated.lib", replaceOnce(text, "  nom_voltage : 1.8;\n", "  nom_voltage : 1.8;\n  nom_voltage : 1.6;\n"));
+  const std::vector<std::filesystem::path> bad = {
+      caseFolder + "no_such_kit.lib",     caseFolder + "garbled_semicolon.lib", caseFolder + "garbled_braces.lib",
+      caseFolder + "truncated.lib",       caseFolder + "missing_threshold.lib", duplicated};
+  for (const std::filesystem::path& path : bad) {
+    std::cout << "writing the header JSON of " << path.filename().string() << "\n";
+    try {
+      liberty::writeKitHeader(path, {"inv_1"}, out);
+      ADD_FAILURE() << "no error for " << path;
+    } catch (const Error& error) {
+      std::cout << "  rejected: " << error.what() << "\n";
+    }
+    EXPECT_FALSE(std::filesystem::exists(out)) << path;
+  }
+
+  // Check that nothing else was left in the folder, then that a good header is written
+  size_t files = 0;
+  for (const auto& entry : std::filesystem::directory_iterator(scratch.path())) {
+    EXPECT_EQ(entry.path(), duplicated);
+    ++files;
+  }
+  EXPECT_EQ(files, 1u);
+  std::cout << "writing the header JSON of small_kit.lib\n";
+  liberty::writeKitHeader(caseFolder + "small_kit.lib", {"inv_1"}, out);
+  const liberty::HeaderInfo back = liberty::headerFromJson(json::parse(readFile(out.string())));
+  EXPECT_EQ(back.cell("inv_1").libertyName, "header_case__inv_1");
+}
+
 TEST(KitHeader, RejectsAbsentCell) {
   std::cout << "requesting a cell that the library lacks\n";
   expectRejected(caseFolder + "small_kit.lib", {"inv_1", "nand2_1"});
@@ -497,7 +586,9 @@ TEST(LibraryHeaderWriter, ParsesBackWithSameValues) {
 
     const liberty::HeaderInfo read = liberty::readKitHeader(scratch.write("written.lib", text), {});
     EXPECT_EQ(read.libraryName, "vorcc_case");
-    expectSameLibraryLevel(read, written);
+    liberty::HeaderInfo withVdd = written;
+    withVdd.voltageMaps.push_back({"VDD", written.operatingConditions.voltage});
+    expectSameLibraryLevel(read, withVdd);
   }
 }
 
@@ -544,4 +635,40 @@ TEST(LibraryHeaderWriter, WritesTemplatesAndFullDigits) {
   const std::string plain = liberty::writeLibraryHeader(header, "vorcc_case");
   EXPECT_EQ(plain.find("normalized_driver_waveform"), std::string::npos);
   EXPECT_EQ(plain.find("waveform_template"), std::string::npos);
+}
+
+TEST(LibraryHeaderWriter, AddsOneVddAtTheSupply) {
+  std::vector<liberty::HeaderInfo> headers;
+  for (const char* corner : {"tt", "ss"}) headers.push_back(liberty::readKitHeader(liberty::kitLiberty("sky130hd", corner), {}));
+  headers.push_back(handMadeHeader(false));
+  for (const liberty::HeaderInfo& header : headers) {
+    const double supply = header.operatingConditions.voltage;
+    std::cout << "writing the header of " << header.libraryName << ", supply " << supply << " V\n";
+    const std::string text = liberty::writeLibraryHeader(header, "vorcc_case");
+    const liberty::Group library = liberty::parse(text + "}\n", "written.lib");
+    const std::vector<const liberty::ComplexAttribute*> vdd = vddMaps(library);
+    ASSERT_EQ(vdd.size(), 1u);
+    ASSERT_EQ(vdd[0]->values.size(), 2u);
+    EXPECT_EQ(liberty::parseNumber(vdd[0]->values[1]), supply);
+    EXPECT_EQ(library.complexAll("voltage_map").size(), header.voltageMaps.size() + 1);
+
+    // Check the reason sits on the line above
+    const size_t at = text.find("  voltage_map (\"VDD\"");
+    ASSERT_NE(at, std::string::npos);
+    const size_t above = text.rfind('\n', at - 2);
+    const std::string comment = text.substr(above + 1, at - above - 1);
+    std::cout << comment;
+    EXPECT_EQ(comment.rfind("  /* ", 0), 0u) << comment;
+    EXPECT_NE(comment.find("ccs_ceff"), std::string::npos) << comment;
+    EXPECT_NE(comment.find("prima"), std::string::npos) << comment;
+  }
+  EXPECT_EQ(headers[1].operatingConditions.voltage, 1.44);
+
+  std::cout << "writing a header whose kit already maps VDD\n";
+  liberty::HeaderInfo own = handMadeHeader(false);
+  own.voltageMaps.push_back({"VDD", own.operatingConditions.voltage});
+  const liberty::Group library = liberty::parse(liberty::writeLibraryHeader(own, "vorcc_case") + "}\n", "written.lib");
+  EXPECT_EQ(vddMaps(library).size(), 1u);
+  own.voltageMaps.back().voltage = 1.8;
+  EXPECT_THROW(liberty::writeLibraryHeader(own, "vorcc_case"), Error);
 }

@@ -20,29 +20,6 @@ namespace {
 
 const std::string caseFolder = std::string(VORCC_SOURCE_DIR) + "/tests/cases/liberty/";
 
-// Bilinear value written out as two passes along the load, then one along the slew
-double bilinear(double s0, double s1, double l0, double l1, double v00, double v01, double v10, double v11, double s,
-                double l) {
-  const double low = v00 + (v01 - v00) * (l - l0) / (l1 - l0);
-  const double high = v10 + (v11 - v10) * (l - l0) / (l1 - l0);
-  return low + (high - low) * (s - s0) / (s1 - s0);
-}
-
-double surface(double slew, double load) { return std::exp(3 * slew) * (std::sqrt(load) + 40 * load * load); }
-
-liberty::Table2 productTable() {
-  liberty::Table2 table;
-  table.index1 = {0.01, 0.05, 0.2, 0.8};
-  table.index2 = {0.001, 0.004, 0.02, 0.1};
-  for (double slew : table.index1) {
-    table.values.emplace_back();
-    for (double load : table.index2) table.values.back().push_back(surface(slew, load));
-  }
-  return table;
-}
-
-void expectClose(double got, double want) { EXPECT_NEAR(got, want, 1e-12 * std::max(1.0, std::abs(want))); }
-
 std::string replaceOnce(std::string text, const std::string& from, const std::string& to) {
   size_t at = text.find(from);
   EXPECT_NE(at, std::string::npos) << from;
@@ -80,34 +57,6 @@ void expectRejectedAt(const std::string& text, int line) {
 }
 
 void expectRejected(const std::string& text, const std::string& anchor) { expectRejectedAt(text, lineOf(text, anchor)); }
-
-// Rectangle of current from start to stop, referenced to the given time
-liberty::CurrentVector rectangle(double slew, double load, double reference, double start, double stop,
-                                 double current) {
-  return {slew, load, reference, {start, stop}, {current, current}};
-}
-
-double rectangleCharge(const liberty::CurrentVector& vector) {
-  return vector.current.front() * (vector.time.back() - vector.time.front());
-}
-
-// Voltage of a weighted sum of rectangles at time t after the reference
-// Grid of slews {0.02, 0.2} ns and loads {0.002, 0.02} pF
-liberty::CcsTable rectangleTable() {
-  liberty::CcsTable table;
-  table.vectors.push_back(rectangle(0.02, 0.002, 0.11, 0.12, 0.14, 0.18));
-  table.vectors.push_back(rectangle(0.02, 0.02, 0.11, 0.12, 0.23, 0.33));
-  table.vectors.push_back(rectangle(0.2, 0.002, 0.2, 0.21, 0.26, 0.07));
-  table.vectors.push_back(rectangle(0.2, 0.02, 0.2, 0.22, 0.35, 0.28));
-  return table;
-}
-
-// Weights in the order 00, 01, 10, 11 of the rectangle table
-std::vector<double> cornerWeights(double slew, double load) {
-  const double s = (slew - 0.02) / (0.2 - 0.02);
-  const double l = (load - 0.002) / (0.02 - 0.002);
-  return {(1 - s) * (1 - l), (1 - s) * l, s * (1 - l), s * l};
-}
 
 void expectSameTable(const liberty::Table2& got, const liberty::Table2& want) {
   ASSERT_EQ(got.index1.size(), want.index1.size());
@@ -223,110 +172,6 @@ const char* writtenCell = R"(  cell ("reader_case__buf_1") {
   }
 )";
 
-}
-
-TEST(LibertyTable2, InterpolatesInsideAndOutsideGrid) {
-  std::cout << "looking up a table of exp(3s) * (sqrt(l) + 40 l^2), which is not bilinear itself\n";
-  const liberty::Table2 table = productTable();
-  const auto& s = table.index1;
-  const auto& l = table.index2;
-  const auto& v = table.values;
-
-  // Corners of every cell of the grid differ
-  for (size_t i = 0; i + 1 < s.size(); ++i)
-    for (size_t j = 0; j + 1 < l.size(); ++j) {
-      EXPECT_NE(v[i][j] - v[i][j + 1], v[i + 1][j] - v[i + 1][j + 1]);
-      EXPECT_NE(v[i][j], v[i + 1][j + 1]);
-    }
-
-  struct Point {
-    const char* label;
-    double slew, load;
-    size_t i, j;
-  };
-  const Point points[] = {
-      {"off grid in both axes", 0.11, 0.009, 1, 1},
-      {"last interval of both axes", 0.53, 0.061, 2, 2},
-      {"first interval of both axes", 0.02, 0.002, 0, 0},
-      {"on the last grid point", 0.8, 0.1, 2, 2},
-      {"past the last point of both axes", 1.1, 0.16, 2, 2},
-      {"below the first point of both axes", 0.002, 0.0004, 0, 0},
-      {"slew inside, load past the grid", 0.3, 0.13, 2, 2},
-      {"slew below the grid, load inside", 0.0, 0.03, 0, 2},
-  };
-  for (const Point& point : points) {
-    const double want = bilinear(s[point.i], s[point.i + 1], l[point.j], l[point.j + 1], v[point.i][point.j],
-                                 v[point.i][point.j + 1], v[point.i + 1][point.j], v[point.i + 1][point.j + 1],
-                                 point.slew, point.load);
-    const double got = table.lookup(point.slew, point.load);
-    std::cout << "  " << point.label << " (" << point.slew << " ns, " << point.load << " pF): " << got
-              << ", bilinear " << want << ", surface " << surface(point.slew, point.load) << "\n";
-    expectClose(got, want);
-  }
-
-  // The table is not bilinear, so the test can tell intervals apart
-  const double inside = table.lookup(0.11, 0.009);
-  EXPECT_GT(std::abs(inside - surface(0.11, 0.009)), 1e-4);
-  const double wrongInterval = bilinear(s[0], s[1], l[0], l[1], v[0][0], v[0][1], v[1][0], v[1][1], 1.1, 0.16);
-  EXPECT_GT(std::abs(table.lookup(1.1, 0.16) - wrongInterval), 1e-2);
-
-  // Grid points return the stored value
-  for (size_t i = 0; i < s.size(); ++i)
-    for (size_t j = 0; j < l.size(); ++j) expectClose(table.lookup(s[i], l[j]), v[i][j]);
-}
-
-TEST(LibertyTable2, RejectsOnePointAxisAndBadShape) {
-  std::cout << "looking up tables with a one-point axis, a short row or a non-finite point\n";
-  liberty::Table2 table = productTable();
-  EXPECT_THROW(table.lookup(std::numeric_limits<double>::quiet_NaN(), 0.01), Error);
-  EXPECT_THROW(table.lookup(0.1, std::numeric_limits<double>::infinity()), Error);
-
-  liberty::Table2 onePointSlew = table;
-  onePointSlew.index1 = {0.01};
-  onePointSlew.values.resize(1);
-  EXPECT_THROW(onePointSlew.lookup(0.01, 0.01), Error);
-
-  liberty::Table2 onePointLoad = table;
-  onePointLoad.index2 = {0.001};
-  for (auto& row : onePointLoad.values) row.resize(1);
-  EXPECT_THROW(onePointLoad.lookup(0.01, 0.001), Error);
-
-  liberty::Table2 shortRow = table;
-  shortRow.values[2].pop_back();
-  EXPECT_THROW(shortRow.lookup(0.1, 0.01), Error);
-
-  liberty::Table2 descending = table;
-  std::swap(descending.index2[1], descending.index2[2]);
-  EXPECT_THROW(descending.lookup(0.1, 0.01), Error);
-}
-
-TEST(LibertyTable1, InterpolatesInsideAndOutsideGrid) {
-  std::cout << "looking up a table of 0.0015 + 0.0004 * sqrt(x)\n";
-  liberty::Table1 table;
-  table.index1 = {0.01, 0.05, 0.3, 1.5};
-  for (double x : table.index1) table.values.push_back(0.0015 + 0.0004 * std::sqrt(x));
-  const auto& x = table.index1;
-  const auto& v = table.values;
-  auto line = [&](size_t i, double at) { return v[i] + (v[i + 1] - v[i]) * (at - x[i]) / (x[i + 1] - x[i]); };
-
-  const std::pair<double, size_t> points[] = {{0.02, 0}, {0.2, 1}, {0.9, 2}, {1.5, 2}, {2.4, 2}, {0.001, 0}};
-  for (const auto& [at, interval] : points) {
-    const double got = table.lookup(at);
-    std::cout << "  at " << at << " ns: " << got << ", linear over interval " << interval << " " << line(interval, at)
-              << "\n";
-    expectClose(got, line(interval, at));
-  }
-  EXPECT_GT(std::abs(table.lookup(0.9) - (0.0015 + 0.0004 * std::sqrt(0.9))), 1e-6);
-  EXPECT_GT(std::abs(table.lookup(2.4) - line(1, 2.4)), 1e-5);
-
-  liberty::Table1 onePoint;
-  onePoint.index1 = {0.01};
-  onePoint.values = {0.0016};
-  EXPECT_THROW(onePoint.lookup(0.01), Error);
-  liberty::Table1 shortValues = table;
-  shortValues.values.pop_back();
-  EXPECT_THROW(shortValues.lookup(0.1), Error);
-  EXPECT_THROW(table.lookup(std::numeric_limits<double>::quiet_NaN()), Error);
 }
 
 TEST(LibertyReader, ReadsCaseLibrary) {
@@ -592,150 +437,21 @@ TEST(LibertyReader, RejectsBrokenSyntax) {
   }
 }
 
-// A rectangle of current from t1 to t2 after its reference time, integrated
-// into its own load, is a ramp that reaches share f of its swing at t1 + f (t2 - t1)
-double rectangleTimeAt(const liberty::CurrentVector& vector, double share) {
-  return vector.time.front() - vector.referenceTime + share * (vector.time.back() - vector.time.front());
+// Vector with three samples at a grid point
+liberty::CurrentVector gridVector(double slew, double load) {
+  return {slew, load, 0.1, {0.1, 0.2, 0.3}, {0.1, 0.2, 0.0}};
 }
 
-TEST(LibertyCcs, FollowsOwnIntegralAtGridPoint) {
-  std::cout << "rectangles of current at the four grid points give their own ramps\n";
-  const liberty::CcsTable table = rectangleTable();
-  for (const liberty::CurrentVector& vector : table.vectors) {
-    const liberty::Waveform waveform = liberty::ccsOutput(table, vector.slew, vector.load, 0.0);
-    const double swing = vector.current.front() * (vector.time.back() - vector.time.front()) / vector.load;
-    std::cout << "  " << vector.slew << " ns, " << vector.load << " pF: " << waveform.volts.back() << " V at "
-              << waveform.time.back() << " ns, swing " << swing << " V\n";
-    ASSERT_EQ(waveform.time.size(), 399u);
-    for (size_t m = 0; m < waveform.time.size(); ++m) {
-      double share = (m + 1) / 400.0;
-      EXPECT_NEAR(waveform.volts[m], share * swing, 1e-12);
-      EXPECT_NEAR(waveform.time[m], rectangleTimeAt(vector, share), 1e-12);
-    }
-  }
-
-  std::cout << "a falling vector of eight points at a grid point, from 1.8 V\n";
-  liberty::CcsTable falling = table;
-  liberty::CurrentVector& own = falling.vectors[3];
-  own.referenceTime = 0.31;
-  own.time = {0.2, 0.26, 0.29, 0.31, 0.33, 0.36, 0.42, 0.55};
-  own.current = {-0.001, -0.04, -0.19, -0.36, -0.31, -0.17, -0.05, -0.004};
-  for (auto& vector : falling.vectors)
-    for (double& current : vector.current) current = -std::abs(current);
-  const liberty::Waveform waveform = liberty::ccsOutput(falling, 0.2, 0.02, 1.8);
-  // Each sample must lie on the vector's own integral, which is exact between its points
-  std::vector<double> cumulative(own.time.size(), 0);
-  for (size_t m = 1; m < own.time.size(); ++m)
-    cumulative[m] = cumulative[m - 1] + (own.time[m] - own.time[m - 1]) * (own.current[m - 1] + own.current[m]) / 2;
-  auto volts = [&](double t) {
-    double at = t + own.referenceTime;
-    for (size_t m = 1; m < own.time.size(); ++m)
-      if (at <= own.time[m]) {
-        double step = at - own.time[m - 1];
-        double slope = (own.current[m] - own.current[m - 1]) / (own.time[m] - own.time[m - 1]);
-        return 1.8 + (cumulative[m - 1] + step * (own.current[m - 1] + (own.current[m - 1] + slope * step)) / 2) / 0.02;
-      }
-    return 1.8 + cumulative.back() / 0.02;
-  };
-  double worst = 0;
-  for (size_t m = 0; m < waveform.time.size(); ++m) worst = std::max(worst, std::abs(waveform.volts[m] - volts(waveform.time[m])));
-  std::cout << "  final " << waveform.volts.back() << " V, worst distance from the own integral " << worst << " V\n";
-  EXPECT_LT(worst, 2e-4);
-  EXPECT_NEAR(waveform.volts.back(), 1.8 + cumulative.back() / 0.02 * 399 / 400, 1e-12);
-}
-
-TEST(LibertyCcs, WeightsSwingAndTimesOffGrid) {
-  const liberty::CcsTable table = rectangleTable();
-  const struct {
-    const char* label;
-    double slew, load;
-  } points[] = {
-      {"inside the grid", 0.08, 0.007},
-      {"on a slew, between loads", 0.2, 0.011},
-  };
-  for (const auto& point : points) {
-    const std::vector<double> weights = cornerWeights(point.slew, point.load);
-    const liberty::Waveform waveform = liberty::ccsOutput(table, point.slew, point.load, 0.1);
-    double swing = 0;
-    for (size_t k = 0; k < 4; ++k) swing += weights[k] * rectangleCharge(table.vectors[k]) / table.vectors[k].load;
-    std::cout << "  " << point.label << " (" << point.slew << " ns, " << point.load << " pF): last sample "
-              << waveform.volts.back() << " V, weighted swing gives " << 0.1 + swing * 399 / 400 << " V\n";
-    for (size_t m = 0; m < waveform.time.size(); ++m) {
-      double share = (m + 1) / 400.0, time = 0;
-      for (size_t k = 0; k < 4; ++k) time += weights[k] * rectangleTimeAt(table.vectors[k], share);
-      expectClose(waveform.volts[m], 0.1 + share * swing);
-      EXPECT_NEAR(waveform.time[m], time, 1e-12);
-    }
-  }
-
-  std::cout << "  vectors that each carry C * 1.8 V swing 1.8 V at any load\n";
-  liberty::CcsTable charged = table;
-  for (auto& vector : charged.vectors)
-    vector.current.assign(2, vector.load * 1.8 / (vector.time.back() - vector.time.front()));
-  for (double load : {0.002, 0.005, 0.013, 0.02}) {
-    const liberty::Waveform waveform = liberty::ccsOutput(charged, 0.09, load, 0.0);
-    std::cout << "    " << load << " pF: " << waveform.volts.back() << " V\n";
-    expectClose(waveform.volts.back(), 1.8 * 399 / 400);
-  }
-}
-
-TEST(LibertyCcs, AlignsReferenceTimes) {
-  // Every vector is a rectangle from 0.1 ns to 0.3 ns after its own
-  // reference_time, which differs between the four. Once shifted, all four
-  // ramp over the same 0.1 to 0.3 ns, so the expected waveform ramps linearly
-  // from 0.2 V at 0.1 ns to 0.2 V plus the weighted swing at 0.3 ns.
-  std::cout << "combining four vectors with reference times 0.05, 0.12, 0.27 and 0.41 ns\n";
+TEST(LibertyCcs, FindsVectorsByGridPoint) {
+  std::cout << "finding vectors by slew and load\n";
   liberty::CcsTable table;
-  table.vectors.push_back(rectangle(0.02, 0.002, 0.05, 0.15, 0.35, 0.005));
-  table.vectors.push_back(rectangle(0.02, 0.02, 0.12, 0.22, 0.42, 0.09));
-  table.vectors.push_back(rectangle(0.2, 0.002, 0.27, 0.37, 0.57, 0.006));
-  table.vectors.push_back(rectangle(0.2, 0.02, 0.41, 0.51, 0.71, 0.08));
-  const double slew = 0.11;
-  const double load = 0.0083;
-  const std::vector<double> weights = cornerWeights(slew, load);
-  double swing = 0;
-  for (size_t k = 0; k < 4; ++k) swing += weights[k] * table.vectors[k].current.front() * 0.2 / table.vectors[k].load;
-
-  const liberty::Waveform waveform = liberty::ccsOutput(table, slew, load, 0.2);
-  ASSERT_EQ(waveform.time.size(), 399u);
-  auto expected = [&](double t) { return 0.2 + swing * std::clamp(t - 0.1, 0.0, 0.2) / 0.2; };
-  EXPECT_NEAR(waveform.time.front(), 0.1 + 0.2 / 400, 1e-12);
-  EXPECT_NEAR(waveform.time.back(), 0.3 - 0.2 / 400, 1e-12);
-  for (size_t m = 0; m < waveform.time.size(); ++m) EXPECT_NEAR(waveform.volts[m], expected(waveform.time[m]), 1e-9);
-  std::cout << "  " << waveform.time[199] << " ns: " << waveform.volts[199] << " V, expected "
-            << expected(waveform.time[199]) << " V\n";
-}
-
-TEST(LibertyCcs, RejectsBadInput) {
-  std::cout << "calling ccsOutput with bad loads and broken tables\n";
-  const liberty::CcsTable table = rectangleTable();
-  EXPECT_THROW(liberty::ccsOutput(table, 0.1, 0.0, 0.0), Error);
-  EXPECT_THROW(liberty::ccsOutput(table, 0.1, -0.001, 0.0), Error);
-  EXPECT_THROW(liberty::ccsOutput(table, std::numeric_limits<double>::quiet_NaN(), 0.01, 0.0), Error);
-  EXPECT_THROW(liberty::ccsOutput(table, 0.1, 0.01, std::numeric_limits<double>::infinity()), Error);
-  EXPECT_THROW(liberty::ccsOutput(liberty::CcsTable{}, 0.1, 0.01, 0.0), Error);
-
-  liberty::CcsTable oneSlew = table;
-  oneSlew.vectors.resize(2);
-  EXPECT_THROW(liberty::ccsOutput(oneSlew, 0.02, 0.01, 0.0), Error);
-
-  liberty::CcsTable holed = table;
-  holed.vectors[1].load = 0.03;
-  EXPECT_THROW(liberty::ccsOutput(holed, 0.1, 0.01, 0.0), Error);
-
-  liberty::CcsTable uneven = table;
-  uneven.vectors[2].current.pop_back();
-  EXPECT_THROW(liberty::ccsOutput(uneven, 0.1, 0.01, 0.0), Error);
-
-  liberty::CcsTable backwards = table;
-  std::swap(backwards.vectors[0].time[0], backwards.vectors[0].time[1]);
-  EXPECT_THROW(liberty::ccsOutput(backwards, 0.1, 0.01, 0.0), Error);
-
+  for (double slew : {0.02, 0.2})
+    for (double load : {0.002, 0.02}) table.vectors.push_back(gridVector(slew, load));
+  EXPECT_NO_THROW(table.at(0.02 * (1 + 1e-12), 0.002));
+  EXPECT_THROW(table.at(0.02, 0.003), Error);
   liberty::CcsTable doubled = table;
   doubled.vectors.push_back(doubled.vectors[0]);
   EXPECT_THROW(doubled.at(0.02, 0.002), Error);
-  EXPECT_THROW(table.at(0.02, 0.003), Error);
-  EXPECT_NO_THROW(table.at(0.02 * (1 + 1e-12), 0.002));
 }
 
 TEST(LibertyReader, ReadsWrittenHeader) {

@@ -5,7 +5,6 @@
 #include <cmath>
 
 #include "characterise/measure.h"
-#include "characterise/table.h"
 #include "common/error.h"
 
 using namespace vorcc;
@@ -101,51 +100,6 @@ TEST(Integrate, ChargeOfAConstantCurrent) {
   EXPECT_THROW(integrate(time, current, 0, 4e-9), Error);
 }
 
-TEST(Table, OffGridInBothAxesAndLastInterval) {
-  // Corners all differ: v = 1 + 2x + 3y + 4xy is reproduced exactly by bilinear interpolation
-  Table table;
-  table.index1 = {0.01, 0.1, 1.0};
-  table.index2 = {0.001, 0.01, 0.1};
-  for (double x : table.index1) {
-    std::vector<double> row;
-    for (double y : table.index2) row.push_back(1 + 2 * x + 3 * y + 4 * x * y);
-    table.values.push_back(row);
-  }
-  auto exact = [](double x, double y) { return 1 + 2 * x + 3 * y + 4 * x * y; };
-  std::cout << "table: off-grid points, last interval and outside the grid\n";
-  EXPECT_NEAR(table.lookup(0.05, 0.005), exact(0.05, 0.005), 1e-12);
-  EXPECT_NEAR(table.lookup(0.5, 0.05), exact(0.5, 0.05), 1e-12);
-  EXPECT_NEAR(table.lookup(0.5, 0.005), exact(0.5, 0.005), 1e-12);
-  // Outside the grid the last interval is extrapolated linearly
-  EXPECT_NEAR(table.lookup(2.0, 0.2), exact(2.0, 0.2), 1e-12);
-  EXPECT_NEAR(table.lookup(0.001, 0.0005), exact(0.001, 0.0005), 1e-12);
-}
-
-TEST(Table, CurvedTableInterpolatesBetweenItsCorners) {
-  Table table;
-  table.index1 = {1, 2, 4};
-  table.index2 = {10, 20};
-  table.values = {{1, 2}, {3, 5}, {7, 11}};
-  std::cout << "table: a cell whose four corners differ\n";
-  // Midpoint of the last slew interval and the load interval: mean of 3, 5, 7, 11
-  EXPECT_NEAR(table.lookup(3, 15), 6.5, 1e-12);
-  EXPECT_NEAR(table.lookup(1.5, 12), 0.5 * 0.8 * 1 + 0.5 * 0.8 * 3 + 0.5 * 0.2 * 2 + 0.5 * 0.2 * 5, 1e-12);
-}
-
-TEST(Table, BadTablesFail) {
-  Table table;
-  table.index1 = {1, 1};
-  table.index2 = {1, 2};
-  table.values = {{1, 2}, {3, 4}};
-  std::cout << "table: repeated index, short row, missing value\n";
-  EXPECT_THROW(table.lookup(1, 1), Error);
-  table.index1 = {1, 2};
-  table.values = {{1, 2}, {3}};
-  EXPECT_THROW(table.lookup(1, 1), Error);
-  table.values = {{1, 2}, {3, std::nan("")}};
-  EXPECT_THROW(table.lookup(1, 1), Error);
-}
-
 TEST(OutputVector, ChargeJustPastOnePercentFails) {
   std::cout << "vector: a charge 1.01% off C*V fails, 0.99% passes\n";
   EXPECT_NO_THROW(checkCharge(1.0099e-15, 1e-15, 0.01, "case"));
@@ -202,4 +156,166 @@ TEST(OutputVector, SettleTimeJustInsideTheBand) {
   EXPECT_THROW(settleTime(time, outside, true, 1.8, 0.005), Error);
   std::vector<double> falling = {1.8, 0.5, 0.0085, 0.002};
   EXPECT_NEAR(settleTime(time, falling, false, 1.8, 0.005), 1 + (0.5 - 0.009) / (0.5 - 0.0085), 1e-9);
+}
+
+namespace {
+
+// An RC edge of 10 fF from 0.2 ns with a 0.3 ns time constant, sampled every picosecond
+struct RcEdge {
+  std::vector<double> time, output, current;
+  double load = 10e-15, vdd = 1.8, start = 0.2e-9, tau = 0.3e-9;
+
+  explicit RcEdge(bool rising) {
+    for (int i = 0; i <= 3000; ++i) {
+      double t = i * 1e-12, x = std::max(0.0, t - start);
+      double share = 1 - std::exp(-x / tau);
+      double slope = t > start ? vdd * std::exp(-x / tau) / tau : 0.0;
+      time.push_back(t);
+      output.push_back(rising ? vdd * share : vdd * (1 - share));
+      current.push_back(rising ? load * slope : -load * slope);
+    }
+  }
+};
+
+}
+
+TEST(OutputVector, LevelKnotsPutTheConsumerOnTheTransient) {
+  for (bool rising : {true, false}) {
+    RcEdge edge(rising);
+    Thresholds thresholds;
+    double reference = 0.15e-9;
+    EdgeTiming timing = outputEdge(edge.time, edge.output, rising, edge.vdd, thresholds, 0.1e-9);
+    timing.delay -= reference;
+    std::cout << "shape rule: " << (rising ? "rise" : "fall") << ", delay " << timing.delay * 1e12 << " ps, slew "
+              << timing.transition * 1e12 << " ps, six points\n";
+
+    // Knots at the three levels, and nothing else beyond the ends and the peak
+    auto knots = levelKnots(edge.time, edge.output, rising, edge.vdd, edge.load, thresholds, 0.1e-9);
+    ASSERT_EQ(knots.size(), 3u);
+    CurrentVector vector = resampleVector(edge.time, edge.current, 0.1e-9, 3e-9, 6, knots);
+    ASSERT_EQ(vector.time.size(), 6u);
+
+    // Each knot's charge is held exactly, and the whole charge too
+    for (const auto& knot : knots) {
+      CurrentVector part;
+      for (size_t i = 0; i < vector.time.size() && vector.time[i] <= knot.time; ++i) {
+        part.time.push_back(vector.time[i]);
+        part.current.push_back(vector.current[i]);
+      }
+      EXPECT_NEAR(vectorCharge(part), knot.charge, 1e-9 * std::fabs(knot.charge));
+    }
+    double full = integrate(edge.time, edge.current, 0.1e-9, 3e-9);
+    EXPECT_NEAR(vectorCharge(vector), full, 1e-9 * std::fabs(full));
+    EXPECT_NO_THROW(checkVectorShape(vector, edge.load, edge.vdd, rising, thresholds, reference, timing, 0.01,
+                                     0.5e-12, "good vector"));
+
+    // Remove the interior sample at the delay level, which the rule needs
+    CurrentVector thinned = vector;
+    size_t middle = std::lower_bound(thinned.time.begin(), thinned.time.end(), knots[1].time) - thinned.time.begin();
+    ASSERT_DOUBLE_EQ(thinned.time[middle], knots[1].time);
+    thinned.time.erase(thinned.time.begin() + middle);
+    thinned.current.erase(thinned.current.begin() + middle);
+    EXPECT_THROW(checkVectorShape(thinned, edge.load, edge.vdd, rising, thresholds, reference, timing, 0.01, 0.5e-12,
+                                  "thinned vector"),
+                 Error);
+
+    // Garble one sample
+    CurrentVector garbled = vector;
+    garbled.current[2] = std::nan("");
+    EXPECT_THROW(checkVectorShape(garbled, edge.load, edge.vdd, rising, thresholds, reference, timing, 0.01, 0.5e-12,
+                                  "garbled vector"),
+                 Error);
+  }
+}
+
+TEST(OutputVector, ShapeRuleJustPastEachLimit) {
+  RcEdge edge(true);
+  Thresholds thresholds;
+  auto knots = levelKnots(edge.time, edge.output, true, edge.vdd, edge.load, thresholds, 0.1e-9);
+  CurrentVector vector = resampleVector(edge.time, edge.current, 0.1e-9, 3e-9, 12, knots);
+  EdgeTiming exact = outputEdge(edge.time, edge.output, true, edge.vdd, thresholds, 0.1e-9);
+  double reference = 0.15e-9;
+  exact.delay -= reference;
+  auto check = [&](double delay, double slew, double referenceTime) {
+    EdgeTiming timing = exact;
+    timing.delay = delay;
+    timing.transition = slew;
+    checkVectorShape(vector, edge.load, edge.vdd, true, thresholds, referenceTime, timing, 0.01, 0.5e-12, "vector");
+  };
+
+  // A delay of about 258 ps takes the 1% bound
+  std::cout << "shape rule: 1% of " << exact.delay * 1e12 << " ps and of " << exact.transition * 1e12 << " ps\n";
+  EXPECT_NO_THROW(check(exact.delay * 1.0099, exact.transition, reference));
+  EXPECT_THROW(check(exact.delay * 1.0102, exact.transition, reference), Error);
+  EXPECT_NO_THROW(check(exact.delay, exact.transition * 0.9901, reference));
+  EXPECT_THROW(check(exact.delay, exact.transition * 0.9899, reference), Error);
+
+  // A delay of 20 ps takes the 0.5 ps floor
+  double late = reference + exact.delay - 20e-12;
+  std::cout << "shape rule: 0.5 ps on a 20 ps delay\n";
+  EXPECT_NO_THROW(check(20e-12 + 0.49e-12, exact.transition, late));
+  EXPECT_THROW(check(20e-12 + 0.51e-12, exact.transition, late), Error);
+  EXPECT_THROW(check(20e-12 - 0.51e-12, exact.transition, late), Error);
+}
+
+TEST(OutputVector, UpperLevelOnlyInTheLastIntervalFails) {
+  std::cout << "shape rule: a vector that passes 80% only in its last interval\n";
+  Thresholds thresholds;
+  CurrentVector vector{{0, 1e-9, 2e-9}, {0, 0.5e-3, 3e-3}};
+  EdgeTiming timing{1e-9, 1e-9, 0};
+  EXPECT_THROW(checkVectorShape(vector, 1e-12, 1.8, true, thresholds, 0, timing, 0.01, 0.5e-12, "late vector"),
+               Error);
+}
+
+TEST(OutputVector, KnotsOutsideTheWindowOrTooManyFail) {
+  RcEdge edge(true);
+  std::cout << "resample: bad knots\n";
+  EXPECT_THROW(resampleVector(edge.time, edge.current, 0.1e-9, 3e-9, 10, {{3.5e-9, 1e-15}}), Error);
+  EXPECT_THROW(resampleVector(edge.time, edge.current, 0.1e-9, 3e-9, 10, {{std::nan(""), 1e-15}}), Error);
+  EXPECT_THROW(resampleVector(edge.time, edge.current, 0.1e-9, 3e-9, 4, {{1e-9, 1e-15}, {2e-9, 2e-15}}), Error);
+}
+
+TEST(OutputVector, StartsWhereTheOutputComesBackFromItsDip) {
+  Thresholds thresholds;
+  for (bool rising : {true, false}) {
+    // The output moves 60 mV the wrong way from 0.2 ns, comes back at 0.4 ns and switches after that
+    std::vector<double> time, output;
+    for (int i = 0; i <= 200; ++i) {
+      double t = i * 10e-12, v;
+      if (t < 0.2e-9)
+        v = 0;
+      else if (t < 0.4e-9)
+        v = -0.06 * std::sin(M_PI * (t - 0.2e-9) / 0.2e-9);
+      else
+        v = 1.8 * (1 - std::exp(-(t - 0.4e-9) / 0.3e-9));
+      time.push_back(t);
+      output.push_back(rising ? v : 1.8 - v);
+    }
+    std::cout << "vector start: " << (rising ? "rise" : "fall") << " with a dip that ends at 0.4 ns\n";
+    EXPECT_NEAR(vectorStart(time, output, rising, 1.8, thresholds, 0.1e-9), 0.4e-9, 1e-12);
+
+    // Without the dip the vector starts where asked
+    std::vector<double> plain = output;
+    for (size_t i = 0; i < plain.size(); ++i)
+      if (time[i] < 0.4e-9) plain[i] = rising ? 0 : 1.8;
+    EXPECT_DOUBLE_EQ(vectorStart(time, plain, rising, 1.8, thresholds, 0.1e-9), 0.1e-9);
+  }
+
+  // An output that never switches has no start
+  std::vector<double> time = {0, 1e-9, 2e-9}, flat = {0, 0, 0};
+  EXPECT_THROW(vectorStart(time, flat, true, 1.8, thresholds, 0.1e-9), Error);
+}
+
+TEST(OutputVector, SmoothVectorStopsShortOfItsPointLimit) {
+  RcEdge edge(true);
+  Thresholds thresholds;
+  auto knots = levelKnots(edge.time, edge.output, true, edge.vdd, edge.load, thresholds, 0.1e-9);
+  CurrentVector full = resampleVector(edge.time, edge.current, 0.1e-9, 3e-9, 20, knots);
+  CurrentVector sparse = resampleVector(edge.time, edge.current, 0.1e-9, 3e-9, 20, knots, 0.002);
+  std::cout << "resample: " << full.time.size() << " points without an area share, " << sparse.time.size()
+            << " with 0.2%\n";
+  EXPECT_EQ(full.time.size(), 20u);
+  EXPECT_LT(sparse.time.size(), full.time.size());
+  EXPECT_GE(sparse.time.size(), 6u);
+  EXPECT_NEAR(vectorCharge(sparse), vectorCharge(full), 1e-9 * std::fabs(vectorCharge(full)));
 }

@@ -169,7 +169,7 @@ TEST(TruthTable, WrongDescriptionFailsInNgspice) {
   EXPECT_NE(wrong.failure.find(" X "), std::string::npos) << wrong.failure;
   for (const auto& arc : wrong.arcs) EXPECT_TRUE(arc.cellRise.values.empty()) << arc.arc.pin;
   vorcc::liberty::HeaderInfo header;
-  std::string message = errorOf([&] { vorcc::liberty::writeCell(wrong, header); });
+  std::string message = errorOf([&] { vorcc::liberty::writeCell(vorcc::characterise::libertyCell(wrong), header); });
   std::cout << "  writeCell: " << message << "\n";
   EXPECT_FALSE(message.empty()) << "writeCell wrote a cell that failed";
   EXPECT_EQ(vorcc::characterise::resultJson(wrong).at("status").as_string(), "fail");

@@ -1,0 +1,30 @@
+# Delay calculators on an RC load
+
+# Read the library, the design and its parasitics
+read_liberty $::env(VORCC_STA_LIBERTY)
+read_verilog $::env(VORCC_STA_VERILOG)
+link_design $::env(VORCC_STA_TOP)
+read_spef $::env(VORCC_STA_SPEF)
+
+# Constrain every port to a virtual clock
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]
+set_input_transition $::env(VORCC_STA_SLEW) [all_inputs]
+set_delay_calculator $::env(VORCC_STA_CALCULATOR)
+
+# Find the output port and the pin that drives it
+set port [all_outputs]
+set driver [get_pins -of_objects [get_cells *] -filter "direction == output"]
+if {[llength $port] != 1 || [llength $driver] != 1} {
+  error "expected one output port and one driving pin"
+}
+puts "driver [get_full_name $driver]"
+report_net -digits 5 [get_full_name $port]
+
+# Report both output edges
+report_checks -rise_to $port -fields {slew input_pins} -digits 5
+report_checks -fall_to $port -fields {slew input_pins} -digits 5
+report_arrival -digits 5 $driver
+report_slews -digits 5 $driver
+puts "sta finished"

@@ -1,0 +1,166 @@
+# OpenSTA runs on the committed cells
+
+import glob
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+VORCC = os.path.join(ROOT, "build", "cmake", "vorcc")
+CELL_FOLDER = os.path.join(ROOT, "lib", "cells", "tt")
+CASES = os.path.join(ROOT, "tests", "cases", "sta")
+LIBRARY_NAME = "vorcc_tt_025C_1v80"
+
+# Every command shares one budget so that a test ends well inside a minute
+BUDGET = 50.0
+START = time.monotonic()
+
+PROBLEM = re.compile(r"^\s*(Error|Warning)\b")
+FINISHED = "sta finished"
+
+# Path line with the slew and input pin fields, e.g.
+#    0.04591    0.14342    0.14342 ^ u1/X (sky130_fd_sc_hd__clkbuf_8)
+PATH_LINE = re.compile(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+EDGES = {"^": "rise", "v": "fall"}
+
+
+class CheckFailed(Exception):
+    pass
+
+
+def run(command, env=None):
+    remaining = START + BUDGET - time.monotonic()
+    if remaining <= 0:
+        raise CheckFailed(f"time budget of {BUDGET:.0f} s spent before {os.path.basename(command[0])}")
+    try:
+        return subprocess.run(command, cwd=ROOT, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True, timeout=remaining)
+    except FileNotFoundError:
+        raise CheckFailed(f"{command[0]} not found")
+    except subprocess.TimeoutExpired:
+        raise CheckFailed(f"{os.path.basename(command[0])} {' '.join(command[1:2])} timed out")
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CheckFailed(f"{what}: '{text}' is not a number")
+    if not math.isfinite(value):
+        raise CheckFailed(f"{what}: {text} is not finite")
+    return value
+
+
+def committed_cells():
+    cells = sorted(os.path.basename(path)[:-len(".lib")] for path in glob.glob(os.path.join(CELL_FOLDER, "*.lib")))
+    if not cells:
+        raise CheckFailed(f"no cell files in {CELL_FOLDER}")
+    return cells
+
+
+def merge_library(folder, cells):
+    if not os.access(VORCC, os.X_OK):
+        raise CheckFailed(f"{VORCC} is missing (build vorcc first)")
+
+    # Write the kit header and the library header
+    header = os.path.join(folder, "tt.json")
+    command = [VORCC, "header", "--kit", "sky130hd", "--corner", "tt"]
+    for cell in cells:
+        command += ["--cell", cell]
+    result = run(command + ["--out", header])
+    if result.returncode != 0:
+        raise CheckFailed(f"vorcc header failed: {(result.stdout + result.stderr).strip()}")
+    result = run([VORCC, "libheader", "--header", header, "--name", LIBRARY_NAME])
+    if result.returncode != 0:
+        raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
+
+    # Append the cell files and close the library as make does
+    library = os.path.join(folder, LIBRARY_NAME + ".lib")
+    with open(library, "w") as merged:
+        merged.write(result.stdout)
+        for cell in cells:
+            with open(os.path.join(CELL_FOLDER, cell + ".lib")) as part:
+                merged.write(part.read())
+        merged.write("}\n")
+    print(f"merged {len(cells)} cells into {library}", flush=True)
+    return library
+
+
+def top_module(verilog):
+    with open(verilog) as design:
+        match = re.search(r"^\s*module\s+(\w+)", design.read(), re.MULTILINE)
+    if not match:
+        raise CheckFailed(f"no module in {verilog}")
+    return match.group(1)
+
+
+def spef_capacitance(spef):
+    total = 0.0
+    section = None
+    with open(spef) as parasitics:
+        for line in parasitics:
+            fields = line.split()
+            if fields and fields[0].startswith("*"):
+                section = fields[0]
+            elif section == "*CAP" and len(fields) == 3:
+                total += number(fields[2], f"{spef} capacitance")
+            elif section == "*CAP" and fields:
+                raise CheckFailed(f"{spef}: unexpected capacitor line '{line.strip()}'")
+    if total <= 0:
+        raise CheckFailed(f"{spef} holds no capacitance")
+    return total
+
+
+def run_sta(script, settings):
+    """Run one script and return its output and the problems found in it."""
+    if shutil.which("sta") is None:
+        raise CheckFailed("sta is not on PATH")
+    env = dict(os.environ)
+    env.update(settings)
+    result = run(["sta", "-no_init", "-no_splash", "-exit", script], env=env)
+    output = result.stdout + result.stderr
+    problems = [line.strip() for line in output.splitlines() if PROBLEM.match(line)]
+    if result.returncode < 0:
+        problems.append(f"sta crashed on signal {-result.returncode}")
+    elif result.returncode != 0:
+        problems.append(f"sta exited with status {result.returncode}")
+    if FINISHED not in output.splitlines():
+        problems.append("sta stopped before the end of the script")
+    return output, problems
+
+
+def print_problems(prefix, output, problems):
+    for problem in problems:
+        print(f"{prefix}: {problem}")
+
+    # Show the end of the output when no OpenSTA message explains the failure
+    if problems and not any(PROBLEM.match(problem) for problem in problems):
+        print("\n".join("    " + line for line in output.splitlines()[-12:]))
+
+
+def driver_figures(output, pin):
+    """Delay, slew and arrival of each edge of one pin in report_checks output."""
+    figures = {}
+    for line in output.splitlines():
+        match = PATH_LINE.match(line)
+        if match and match.group(5) == pin:
+            edge = EDGES[match.group(4)]
+            if edge in figures:
+                raise CheckFailed(f"{pin} {edge} appears in more than one path")
+            figures[edge] = {"slew": number(match.group(1), f"{pin} {edge} slew"),
+                             "delay": number(match.group(2), f"{pin} {edge} delay"),
+                             "arrival": number(match.group(3), f"{pin} {edge} arrival")}
+    for edge in ("rise", "fall"):
+        if edge not in figures:
+            raise CheckFailed(f"no {edge} path through {pin} in the report")
+    return figures
+
+
+def net_capacitance(output):
+    match = re.search(r"^\s*Total capacitance:\s*(\S+)", output, re.MULTILINE)
+    if not match:
+        raise CheckFailed("report_net gave no total capacitance")
+    return number(match.group(1), "net capacitance")

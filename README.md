@@ -1,8 +1,10 @@
 # vorcc
 
-vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. It runs ngspice 45 on each extracted netlist, writes CCS Liberty one file per cell, and merges the cells into one library. Stages and short paths are timed with the project's own transient solver, and threshold variability is propagated by Weighted Monte Carlo, so that you can read the tails of a path's delay as well as its nominal value. ngspice is the reference for every number in the library. OpenSTA and Yosys read what vorcc writes.
+vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. Each cell is extracted with Magic, and every net's capacitance is checked against Magic's C-only extraction. vorcc then runs ngspice 45 on the extracted netlist, writes CCS Liberty one file per cell and merges the cells into one library. ngspice is the reference for every number in the library, and OpenSTA and Yosys read what vorcc writes.
 
-The cells characterised so far are sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, pin capacitance, leakage and internal power, pg_pin groups and function strings. Both are in the written library, and their kit medians are in doc/results/first-cells.md. The other four cells, the stage solver, the path studies and the variability flow are not built yet. Each of them stands as a row in the pending list.
+Two cells are characterised and in the library, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians are in doc/results/first-cells.md.
+
+The other four cells (mux2i_2, fa_2, ebufn_4 and sdfrtp_1) are still to come. So are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
 
 ## Requirements
 
