@@ -404,6 +404,13 @@ int unseenCommand(const std::vector<std::string>& args) {
                       ", the netlist " + netlist + " and the library " + libertyFile;
     spice::writeText(reportFile, characterise::unseenReport(cell, errors, run));
   }
+  auto grid = characterise::compareGridVectors(model, settings.setup.vdd, settings.thresholds);
+  const characterise::UnseenError& gridWorst = characterise::worstError(grid);
+  std::printf("* worst grid vector: %s of %s to %s at slew %.4g ns, load %.4g pF: vector %.5f ns, table %.5f ns\n",
+              gridWorst.figure.c_str(), gridWorst.point.pin.c_str(), gridWorst.point.output.c_str(),
+              gridWorst.point.slew, gridWorst.point.load, gridWorst.modelNs, gridWorst.directNs);
+  std::printf("grid_vectors = %zu\n", grid.size() / 2);
+  std::printf("ccs_grid_worst_of_bound = %.6g\n", gridWorst.ofBound);
   std::printf("points = %zu\n", points.size());
   std::printf("nldm_worst_of_bound = %.6g\n", nldm);
   std::printf("ccs_worst_of_bound = %.6g\n", ccs);

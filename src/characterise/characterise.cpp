@@ -654,6 +654,14 @@ static CellResult gather(const CellRun& run) {
     if (!run.done[a]) result.failure = run.spec.name + ": arc " + run.arcs[a].pin + " unfinished";
   result.arcs = run.results;
 
+  // Leave a failed cell's static results unread, since its runs may have none
+  if (!result.failure.empty()) return result;
+  if (run.capacitance.results.size() != run.capacitance.points.size() ||
+      run.statics.results.size() != run.vectors.size()) {
+    result.failure = run.spec.name + ": static runs returned too few results";
+    return result;
+  }
+
   // Average each pin's capacitance over its states
   std::map<std::string, std::vector<double>> rise, fall;
   for (size_t p = 0; p < run.capacitance.points.size(); ++p) {

@@ -176,4 +176,40 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
   return out;
 }
 
+std::vector<UnseenError> compareGridVectors(const liberty::CellModel& cell, double vdd, const Thresholds& thresholds,
+                                            double share, double floorNs) {
+  std::vector<UnseenError> out;
+  for (const auto& arc : cell.arcs) {
+    if (!arc.currentRise && !arc.currentFall) continue;
+    std::string arcClass = arc.timingType.empty() ? "combinational" : arc.timingType;
+    for (bool rising : {true, false}) {
+      const auto& vectors = rising ? arc.currentRise : arc.currentFall;
+      const auto& delay = rising ? arc.cellRise : arc.cellFall;
+      const auto& transition = rising ? arc.riseTransition : arc.fallTransition;
+      if (!vectors) continue;
+      if (!delay || !transition)
+        throw Error("grid vectors: " + arc.relatedPin + " to " + arc.pin + " has vectors but no NLDM table");
+      liberty::EdgeLevels levels{rising ? thresholds.slewLowerRise : thresholds.slewLowerFall,
+                                 rising ? thresholds.delayRise : thresholds.delayFall,
+                                 rising ? thresholds.slewUpperRise : thresholds.slewUpperFall};
+      const char* edge = rising ? "rise" : "fall";
+
+      // Compare each vector with the table entry of its own point
+      for (const auto& vector : vectors->vectors) {
+        auto timing = liberty::vectorEdge(vector, vdd, rising, levels, thresholds.slewDerate);
+        UnseenPoint point{arc.relatedPin, arc.pin, vector.slew, vector.load};
+        for (const auto& [figure, value, reference] :
+             {std::tuple{std::string("delay ") + edge, timing.delay, delay->lookup(vector.slew, vector.load)},
+              std::tuple{std::string("slew ") + edge, timing.slew, transition->lookup(vector.slew, vector.load)}}) {
+          if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("grid vectors: non-finite figure");
+          double bound = std::max(share * std::fabs(reference), floorNs);
+          out.push_back({point, arcClass, "ccs grid", figure, value, reference, std::fabs(value - reference) / bound});
+        }
+      }
+    }
+  }
+  if (out.empty()) throw Error("grid vectors: " + cell.name + " has no output_current vectors");
+  return out;
+}
+
 }

@@ -41,6 +41,12 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
                                        const std::vector<DirectPoint>& direct, double vdd,
                                        const Thresholds& thresholds, double share = 0.05, double floorNs = 0.002);
 
+// Every output_current vector of the cell, integrated into its own load as
+// OpenSTA does, against the NLDM entry of the same grid point, with the bound
+// of the vector shape rule (1% or 0.5 ps). The errors carry the model "ccs grid".
+std::vector<UnseenError> compareGridVectors(const liberty::CellModel& cell, double vdd, const Thresholds& thresholds,
+                                            double share = 0.01, double floorNs = 0.0005);
+
 // Largest share of the bound, over every figure or one model's; ties keep the first
 const UnseenError& worstError(const std::vector<UnseenError>& errors);
 double worstOf(const std::vector<UnseenError>& errors, const std::string& model);

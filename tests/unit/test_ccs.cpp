@@ -10,6 +10,7 @@
 
 #include "characterise/characterise.h"
 #include "characterise/measure.h"
+#include "spice/hash.h"
 #include "spice/runner.h"
 #include "spice/template.h"
 
@@ -145,4 +146,38 @@ TEST(ReceiverCapacitance, MatchesResistorDrivenEdges) {
   EXPECT_NEAR(c1Fall, r1Fall, bound * r1Fall);
   EXPECT_NEAR(c2Rise, r2Rise, bound * r2Rise);
   EXPECT_NEAR(c2Fall, r2Fall, bound * r2Fall);
+}
+
+// A cell whose netlist names a model that does not exist fails alone, and the
+// other cell of the run is still characterised
+TEST(Characterise, OneBrokenCellFailsAlone) {
+  fs::path folder = vorcc::testing::freshRunFolder();
+  fs::create_directories(folder / "netlists");
+  fs::copy_file(vorcc::testing::kitSchematic(), folder / "netlists" / "sky130_fd_sc_hd__inv_1.spice");
+  std::string broken = vorcc::testing::kitSubckt("sky130_fd_sc_hd__clkbuf_8");
+  size_t at = broken.find("sky130_fd_pr__nfet_01v8");
+  ASSERT_NE(at, std::string::npos);
+  broken.replace(at, std::string("sky130_fd_pr__nfet_01v8").size(), "sky130_fd_pr__nfet_nokit");
+  spice::writeText(folder / "netlists" / "sky130_fd_sc_hd__clkbuf_8.spice", broken);
+  std::cout << "characterise: inv_1 beside a clkbuf_8 with the model nfet_nokit\n";
+
+  characterise::Settings settings;
+  settings.setup = spice::ModelSetup::forCorner("tt");
+  settings.decks = fs::path(VORCC_SOURCE_DIR) / "decks";
+  settings.cells = fs::path(VORCC_SOURCE_DIR) / "tests/cases/cells";
+  settings.netlists = folder / "netlists";
+  settings.lef = vorcc::testing::kitLef();
+  settings.runs = folder / "runs";
+  settings.cache = folder / "cache";
+  settings.jobs = 2;
+  settings.refine = false;
+  settings.grid = [](const std::string&, const std::string&, const std::string&) {
+    return characterise::Grid{{0.05, 0.2}, {0.002, 0.01}};
+  };
+  auto results = characterise::characterise({"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_8"}, settings);
+  ASSERT_EQ(results.size(), 2u);
+  std::cout << "characterise: inv_1 '" << results[0].failure << "', clkbuf_8 '" << results[1].failure << "'\n";
+  EXPECT_TRUE(results[0].failure.empty());
+  EXPECT_FALSE(results[0].arcs.empty());
+  EXPECT_NE(results[1].failure.find("sky130_fd_sc_hd__clkbuf_8"), std::string::npos);
 }

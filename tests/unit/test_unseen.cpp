@@ -143,3 +143,70 @@ TEST(Unseen, OutputTimingOfARamp) {
   EXPECT_NEAR(rise.transition, 0.6, 1e-12);
   EXPECT_THROW(outputEdge(time, volts, false, 1.8, thresholds, -1), Error);
 }
+
+namespace {
+
+// One arc whose two rise vectors climb at 1.8 V/ns and 1.35 V/ns from 1 ns,
+// so they reach 0.9 V 1.0 ns and 1.17 ns after their reference time of 0.5 ns
+liberty::CellModel gridCell(double delayShift) {
+  liberty::TimingArc arc;
+  arc.pin = "X";
+  arc.relatedPin = "A";
+  liberty::CcsTable table;
+  for (double load : {0.01, 0.02}) {
+    double span = load == 0.01 ? 1.2 : 1.6;
+    double rate = 1.8 / span * 1.2;
+    table.vectors.push_back({0.1, load, 0.5, {1.0, 1.0 + span, 2.0 + span}, {rate * load, rate * load, 0}});
+  }
+  arc.currentRise = table;
+  auto own = [&](size_t k, double share) {
+    const auto& v = table.vectors[k];
+    return v.time[0] + share * 1.8 * v.load / v.current[0];
+  };
+  liberty::Table2 delay{{0.1, 0.2}, {0.01, 0.02}, {}}, slew{{0.1, 0.2}, {0.01, 0.02}, {}};
+  std::vector<double> delays, slews;
+  for (size_t k = 0; k < 2; ++k) {
+    delays.push_back(own(k, 0.5) - 0.5 + (k == 1 ? delayShift : 0));
+    slews.push_back(own(k, 0.8) - own(k, 0.2));
+  }
+  delay.values = {delays, delays};
+  slew.values = {slews, slews};
+  arc.cellRise = delay;
+  arc.riseTransition = slew;
+  liberty::CellModel cell;
+  cell.name = "grid_case";
+  cell.arcs.push_back(arc);
+  return cell;
+}
+
+double worstGrid(const std::vector<UnseenError>& errors) { return worstError(errors).ofBound; }
+
+}
+
+TEST(GridVectors, JustPastTheShapeBound) {
+  Thresholds thresholds;
+  auto exact = compareGridVectors(gridCell(0), 1.8, thresholds);
+  ASSERT_EQ(exact.size(), 4u);
+  std::cout << "grid vectors: exact vectors, worst share " << worstGrid(exact) << "\n";
+  EXPECT_LT(worstGrid(exact), 1e-6);
+
+  // The second vector's table delay of about 0.7 ns sits 1.01% and 0.99% away
+  auto cell = gridCell(0);
+  double delay = cell.arcs[0].cellRise->values[0][1];
+  auto outside = compareGridVectors(gridCell(delay * 0.0102), 1.8, thresholds);
+  auto inside = compareGridVectors(gridCell(delay * 0.0099), 1.8, thresholds);
+  std::cout << "grid vectors: table delay " << delay << " ns moved by 1.02% and 0.99%\n";
+  EXPECT_GT(worstGrid(outside), 1.0);
+  EXPECT_LT(worstGrid(inside), 1.0);
+  EXPECT_EQ(worstError(outside).point.load, 0.02);
+}
+
+TEST(GridVectors, MissingTablesFail) {
+  Thresholds thresholds;
+  auto cell = gridCell(0);
+  cell.arcs[0].cellRise.reset();
+  EXPECT_THROW(compareGridVectors(cell, 1.8, thresholds), Error);
+  auto bare = gridCell(0);
+  bare.arcs[0].currentRise.reset();
+  EXPECT_THROW(compareGridVectors(bare, 1.8, thresholds), Error);
+}
