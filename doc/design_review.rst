@@ -40,9 +40,11 @@ record their results, which CI prints.
        a221oi_1 the output is already 55 to 62% through its swing, so the charge
        check misses and OpenSTA's ccs_ceff integrates from the wrong voltage.
      - high
-     - Each vector starts at the start of the input ramp, reference_time stays
-       at the input's 50% crossing, and the charge under every vector must
-       equal the load's CV within 1%.
+     - Each vector starts before the output moves, at the start of the input
+       ramp or, where the input's coupling first pushes the output the wrong
+       way, where it comes back to its starting level (T1). reference_time
+       stays at the input's 50% crossing, and the charge under every vector
+       must equal C times the swing it covers within 1%.
      - The charge check in ``vorcc characterise``, which fails the cell when
        any vector misses C·V by more than 1%, and
        tests/unit/test_ccs.cpp: OutputCurrent.SlowestSlewSmallestLoadHoldsTheCharge
@@ -211,6 +213,73 @@ comparing its netlists with Magic's own C-only extraction.
      - The ctest extract_any_folder, which extracts a221oi_1 and clkbuf_8 in
        two checkouts of different length and depth and requires identical
        netlists and Magic files. It fails on the scripts of commit 2fe7fb9.
+
+Found by putting the library in front of OpenSTA
+-------------------------------------------------
+
+Three more cases came from reading the landed library with OpenSTA 3.1.0 on an
+RC load, the only case in which its CCS delay calculators use the vectors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - ccs_ceff and prima stopped on the merged library with ``VDD not defined
+       in library vorcc_tt_025C_1v80`` (errors 1700 and 1720), because the
+       header had voltage_map entries for the kit's supply names only. With
+       ``set_load`` alone ccs_ceff fell back to the NLDM tables, so no run had
+       used the vectors.
+     - high
+     - The written header carries ``voltage_map ("VDD", ...)`` at the
+       corner's supply, with a comment that gives the reason.
+     - The ctest opensta_ccs_calculators, which runs dmp_ceff_elmore,
+       ccs_ceff and prima on both cells with a SPEF load and fails on any
+       error or warning, and a unit test that the header holds one VDD at the
+       supply.
+   * - R18
+     - At the grid point of clkbuf_8 at 0.0230506 ns and 0.260225 pF, the
+       20-point rise vector, integrated as OpenSTA does (trapezoids of current
+       from zero, the last sample set to the rail, times linear in voltage
+       between samples), gave 344.45 ps delay and 374.00 ps slew against
+       342.56 ps and 364.93 ps in the NLDM table of the same transient, and
+       ccs_ceff gave slews up to 5% high. The project's own check integrated
+       differently and reported 0.28 of its bound.
+     - high
+     - Each vector has samples at the times at which the output crosses the
+       20%, 50% and 80% levels, and its values are a least-squares fit that
+       holds the charge up to each of them exactly, so the consumer's
+       integration meets each level at the transient's own time. Every vector
+       must give its table's delay and slew within 1% or 0.5 ps, or the cell
+       fails. The charge check compares with C times the swing that the
+       vector covers.
+     - The shape rule in ``vorcc characterise`` and its unit tests
+       (OutputVector.*: a needed sample removed, a value just past each
+       bound, a garbled sample), the ccs_grid rows of signoff, which check
+       every written vector again, and the ctest opensta_ccs_point, which
+       compares ccs_ceff at an off-grid point with ``vorcc ccs-point``
+       within 0.5 ps.
+   * - T1
+     - prima gave clkbuf_8 negative delays (−37.6 ps rise and fall on a
+       20 fF, 300 ohm load) and a221oi_1 equal rise and fall figures, while
+       ccs_ceff gave 142.9 ps and 172.3 ps. Each vector then started at the
+       input ramp's start, where the input's coupling first pushes the output
+       the wrong way (to −64 mV on a rise). prima reads a vector as current
+       against voltage, and that dip made the current at 0 V that of the
+       output already moving.
+     - high
+     - Each vector starts where the output, after the dip, comes back to its
+       starting level. The charge before that point is zero, so the vector
+       still holds the whole swing, which the start at the ramp's start was
+       kept for (R2).
+     - The ctest opensta_ccs_calculators, which fails on a delay or slew that
+       is not positive, and the unit test
+       OutputVector.StartsWhereTheOutputComesBackFromItsDip.
 
 Second review
 -------------

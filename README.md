@@ -56,7 +56,8 @@ make calls these subcommands, and you can run them yourself from build/cmake/vor
 | `characterise` | simulates the cells and writes one Liberty file and one result file per cell |
 | `libheader` | writes the library header that make puts in front of the cell files |
 | `publish` | copies the cell files of a whole run to lib/cells/tt/ with a first line that names the run |
-| `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs; signoff runs it as a bench |
+| `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs, and every written vector against its own NLDM entry; signoff runs it as a bench |
+| `ccs-point` | prints the delay and slew of one CCS arc at one slew and load, integrated as OpenSTA 3.1.0 does |
 | `report` | writes the Markdown results in doc/results/ from a run's files |
 
 ## Sign-off
@@ -81,6 +82,8 @@ An accuracy gate never stands in the list. `.ci/run` fails when a row names the 
 | src/ | the vorcc sources (liberty, spice, characterise, report, common) |
 | tests/unit/ | GoogleTest unit tests |
 | tests/extract/ | unit tests of the extraction scripts, run by ctest |
+| sta/ | OpenSTA Tcl, and the sweep of ccs_ceff over every grid and unseen point |
+| tests/sta/ | ctests that run OpenSTA's delay calculators on the committed cells |
 | tests/cases/ | test inputs that the project writes itself, the unseen points among them |
 | lib/cells/tt/ | the committed per-cell Liberty, copied from a whole run |
 | signoff/ | vorcc.toml, the locked vorcc.limits.toml and the pending list |
