@@ -289,20 +289,23 @@ std::string environment(const char* name) {
   return value ? value : "";
 }
 
-// Delay and slew of one CCS arc at one point, by OpenSTA's own integration
+// Delay and slew of CCS arcs by OpenSTA's own integration: at one point, or
+// with --table at every vector's grid point and every point of a points file,
+// beside the NLDM lookup at the same point
 int ccsPointCommand(const std::vector<std::string>& args) {
-  std::string libertyFile, cell, pin, output, edge;
+  std::string libertyFile, cell, pin, output, edge, pointsFile;
   double slew = 0, load = 0;
+  bool table = false;
   po::options_description options("vorcc ccs-point");
   options.add_options()("liberty", po::value(&libertyFile)->required(), "merged library")(
-      "cell", po::value(&cell)->required(), "cell")("pin", po::value(&pin)->required(), "input pin")(
-      "output", po::value(&output)->required(), "output pin")("slew", po::value(&slew)->required(), "input slew, ns")(
-      "load", po::value(&load)->required(), "load, pF")("edge", po::value(&edge)->required(), "output edge: rise or fall");
+      "cell", po::value(&cell)->required(), "cell")("pin", po::value(&pin), "input pin")(
+      "output", po::value(&output), "output pin")("slew", po::value(&slew), "input slew, ns")(
+      "load", po::value(&load), "load, pF")("edge", po::value(&edge), "output edge: rise or fall")(
+      "table", po::bool_switch(&table), "every grid point and point of --points, as CSV")(
+      "points", po::value(&pointsFile), "points file for --table (tests/cases/unseen/CELL.toml)");
   po::variables_map values;
   po::store(po::command_line_parser(args).options(options).run(), values);
   po::notify(values);
-  if (edge != "rise" && edge != "fall") throw Error("ccs-point: --edge must be rise or fall");
-  bool rising = edge == "rise";
 
   // Take the thresholds, derate and VDD from the library itself, as OpenSTA does
   auto header = liberty::readKitHeader(libertyFile, {});
@@ -310,17 +313,52 @@ int ccsPointCommand(const std::vector<std::string>& args) {
   for (const auto& map : header.voltageMaps)
     if (map.name == "VDD") vdd = &map;
   if (!vdd) throw Error("ccs-point: " + libertyFile + " has no VDD voltage_map");
-  liberty::EdgeLevels levels{(rising ? header.slewLowerRise : header.slewLowerFall) / 100,
-                             (rising ? header.outputThresholdRise : header.outputThresholdFall) / 100,
-                             (rising ? header.slewUpperRise : header.slewUpperFall) / 100};
-
-  // Integrate the four neighbouring vectors
+  auto levels = [&](bool rising) {
+    return liberty::EdgeLevels{(rising ? header.slewLowerRise : header.slewLowerFall) / 100,
+                               (rising ? header.outputThresholdRise : header.outputThresholdFall) / 100,
+                               (rising ? header.slewUpperRise : header.slewUpperFall) / 100};
+  };
   auto library = liberty::readLibrary(libertyFile);
-  const auto& arc = library.cell(cell).arc(output, pin);
-  const auto& table = rising ? arc.currentRise : arc.currentFall;
-  if (!table) throw Error("ccs-point: " + pin + " to " + output + " has no output_current_" + edge);
-  auto result = liberty::ccsEdge(*table, slew, load, vdd->voltage, rising, levels, header.slewDerate);
-  std::printf("delay = %.9g\nslew = %.9g\n", result.delay, result.slew);
+  const auto& model = library.cell(cell);
+  auto vectorsOf = [&](const liberty::TimingArc& arc, bool rising) -> const liberty::CcsTable& {
+    const auto& vectors = rising ? arc.currentRise : arc.currentFall;
+    if (!vectors)
+      throw Error("ccs-point: " + arc.relatedPin + " to " + arc.pin + " has no output_current_" +
+                  (rising ? "rise" : "fall"));
+    return *vectors;
+  };
+
+  // Print one point
+  if (!table) {
+    if (pin.empty() || output.empty() || edge.empty() || !values.count("slew") || !values.count("load"))
+      throw Error("ccs-point needs --pin, --output, --slew, --load and --edge, or --table");
+    if (edge != "rise" && edge != "fall") throw Error("ccs-point: --edge must be rise or fall");
+    bool rising = edge == "rise";
+    auto result = liberty::ccsEdge(vectorsOf(model.arc(output, pin), rising), slew, load, vdd->voltage, rising,
+                                   levels(rising), header.slewDerate);
+    std::printf("delay = %.9g\nslew = %.9g\n", result.delay, result.slew);
+    return 0;
+  }
+
+  // Print every grid point, then every listed point
+  std::printf("kind,pin,output,edge,slew,load,ccs_delay,ccs_slew,nldm_delay,nldm_slew\n");
+  auto row = [&](const char* kind, const liberty::TimingArc& arc, bool rising, double at, double loadAt) {
+    auto result =
+        liberty::ccsEdge(vectorsOf(arc, rising), at, loadAt, vdd->voltage, rising, levels(rising), header.slewDerate);
+    const auto& delay = rising ? arc.cellRise : arc.cellFall;
+    const auto& transition = rising ? arc.riseTransition : arc.fallTransition;
+    if (!delay || !transition) throw Error("ccs-point: " + arc.relatedPin + " to " + arc.pin + " has no NLDM table");
+    std::printf("%s,%s,%s,%s,%.9g,%.9g,%.9g,%.9g,%.9g,%.9g\n", kind, arc.relatedPin.c_str(), arc.pin.c_str(),
+                rising ? "rise" : "fall", at, loadAt, result.delay, result.slew, delay->lookup(at, loadAt),
+                transition->lookup(at, loadAt));
+  };
+  for (const auto& arc : model.arcs)
+    for (bool rising : {true, false})
+      if (rising ? arc.currentRise.has_value() : arc.currentFall.has_value())
+        for (const auto& vector : vectorsOf(arc, rising).vectors) row("grid", arc, rising, vector.slew, vector.load);
+  if (!pointsFile.empty())
+    for (const auto& point : characterise::readUnseenPoints(pointsFile, cell))
+      for (bool rising : {true, false}) row("point", model.arc(point.output, point.pin), rising, point.slew, point.load);
   return 0;
 }
 

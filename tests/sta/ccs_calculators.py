@@ -7,8 +7,9 @@ import shutil
 import sys
 import tempfile
 
-import opensta
-from opensta import CheckFailed
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "sta"))
+import opensta  # noqa: E402
+from opensta import CheckFailed  # noqa: E402
 
 SCRIPT = os.path.join(opensta.ROOT, "sta", "ccs_calculators.tcl")
 CALCULATORS = ["dmp_ceff_elmore", "ccs_ceff", "prima"]

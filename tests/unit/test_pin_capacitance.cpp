@@ -47,12 +47,14 @@ TEST(PinCapacitance, MatchesResistorChargingRun) {
   settings.cache = folder / "cache";
   settings.jobs = 2;
   settings.passes = 0;
+  settings.refine = false;
   settings.grid = [](const std::string&, const std::string&, const std::string&) {
     return characterise::Grid{{0.05, 0.2}, {0.002, 0.01}};
   };
   std::cout << "pin capacitance: product measurement on " << kCell << "\n";
   auto results = characterise::characterise({kCell}, settings);
   ASSERT_EQ(results.size(), 1u);
+  ASSERT_TRUE(results[0].failure.empty()) << results[0].failure;
   ASSERT_TRUE(results[0].capacitance.count("A"));
   double productRise = results[0].capacitance.at("A").rise;
   double productFall = results[0].capacitance.at("A").fall;

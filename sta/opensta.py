@@ -8,13 +8,14 @@ import shutil
 import subprocess
 import time
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VORCC = os.path.join(ROOT, "build", "cmake", "vorcc")
 CELL_FOLDER = os.path.join(ROOT, "lib", "cells", "tt")
 CASES = os.path.join(ROOT, "tests", "cases", "sta")
 LIBRARY_NAME = "vorcc_tt_025C_1v80"
 
-# Every command shares one budget so that a test ends well inside a minute
+# Every command shares one budget so that a test ends well inside a minute.
+# The sweep sets a longer one.
 BUDGET = 50.0
 START = time.monotonic()
 
@@ -61,19 +62,19 @@ def committed_cells():
     return cells
 
 
-def merge_library(folder, cells):
-    if not os.access(VORCC, os.X_OK):
-        raise CheckFailed(f"{VORCC} is missing (build vorcc first)")
+def merge_library(folder, cells, vorcc=VORCC):
+    if not os.access(vorcc, os.X_OK):
+        raise CheckFailed(f"{vorcc} is missing (build vorcc first)")
 
     # Write the kit header and the library header
     header = os.path.join(folder, "tt.json")
-    command = [VORCC, "header", "--kit", "sky130hd", "--corner", "tt"]
+    command = [vorcc, "header", "--kit", "sky130hd", "--corner", "tt"]
     for cell in cells:
         command += ["--cell", cell]
     result = run(command + ["--out", header])
     if result.returncode != 0:
         raise CheckFailed(f"vorcc header failed: {(result.stdout + result.stderr).strip()}")
-    result = run([VORCC, "libheader", "--header", header, "--name", LIBRARY_NAME])
+    result = run([vorcc, "libheader", "--header", header, "--name", LIBRARY_NAME])
     if result.returncode != 0:
         raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
 
