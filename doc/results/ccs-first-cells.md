@@ -1,6 +1,6 @@
 # CCS on the first cells
 
-vorcc takes the CCS groups from the same transients as the NLDM tables, so every output_current vector and receiver capacitance belongs to the side state that its table entry uses. The vectors are written so that OpenSTA, integrating them its own way, gives each table point's delay and slew. The figures on this page come from the whole run on commit bd6daf0 (2026-12-20 06:22 UTC, `make lib` with 8 parallel ngspice runs and an empty cache, 4.6 minutes), from `signoff run signoff/vorcc.toml` and `vorcc unseen` on the library published from that run (commit 2f54da4), and from `python3 sta/ccs_sweep.py` on the same library (commit 2f54da4, 14 s). The receiver capacitance test figures come from commit c8cee52.
+vorcc takes the CCS groups from the same transients as the NLDM tables, so every output_current vector and receiver capacitance belongs to the side state that its table entry uses. The vectors are written so that OpenSTA, integrating them its own way, gives each table point's delay and slew. The figures on this page come from the whole run on commit bd6daf0 (2026-12-20 06:22 UTC, `make lib` with 8 parallel ngspice runs and an empty cache, 4.6 minutes), from `signoff run signoff/vorcc.toml` and `vorcc unseen` on the library published from that run (commit 2f54da4), and from `python3 sta/ccs_sweep.py` on the same library (commit 1c4be03, 4 s). The receiver capacitance test figures come from commit c8cee52.
 
 ## Output current
 

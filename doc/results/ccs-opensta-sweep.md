@@ -2,7 +2,7 @@
 
 This page is written by `sta/ccs_sweep.py`, which times the committed cells with OpenSTA's ccs_ceff delay calculator at every grid point of every output_current table and at every unseen point of tests/cases/unseen/. Each point is one instance in a single design per cell, driven by its own input port and set_input_transition. Its output net carries the point's load in SPEF, 99.9% on the driver pin and the rest 1 ohm away at the output port, so the load is nearly lumped. The cell delay (input pin to output pin) and the output pin slew are read from report_checks. Edges are output edges.
 
-The library was merged from lib/cells/tt as make does, with cells published from run bd6daf0. The sweep took 14 s.
+The library was merged from lib/cells/tt as make does, with cells published from run bd6daf0. The sweep took 4 s.
 
 To repeat it, you build vorcc and run `python3 sta/ccs_sweep.py --out PAGE.md` from the repository root. The sweep fails on a missing file, an OpenSTA error or warning, a report line it cannot read, a point without a figure or a point where OpenSTA and ccs-point differ by more than 0.5 ps.
 

@@ -74,7 +74,7 @@ Over whole cells, the sum of all capacitors is as follows.
 | clkbuf_8 | 6.615 | 11.259 | 6.615 | 15 |
 | inv_1 | 1.563 | 2.653 | 1.563 | 10 |
 
-With the capacitance conserved, a221oi_1's kit median on its refined default tables fell from 14.45% (whole run 794de08) to 7.55% (whole run 8e6da09), and clkbuf_8's went from 4.68% to 4.56%, so both cells are in the library. doc/results/first-cells.md gives the new run in full.
+With the capacitance conserved, a221oi_1's kit median on its refined default tables fell from 14.45% (whole run 794de08) to 7.55% (whole run 8e6da09), and clkbuf_8's went from 4.68% to 4.56%, so both cells are in the library. The later whole run bd6daf0, which changed only the output current vectors, gave the same NLDM tables and medians, and doc/results/first-cells.md gives it in full.
 
 ## The same netlist from any folder
 

@@ -1,6 +1,6 @@
 # First cells: clkbuf_8 and a221oi_1
 
-This report is written by `vorcc report first-cells`. The characterisation run is commit 8e6da09, 2026-12-20 05:19 UTC, `vorcc characterise --corner tt --header build/header/tt.json --jobs 8 --out build/cells/tt --results build/results/tt sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1` with 8 parallel ngspice runs. The sign-off figures come from signoff 1.6c, `signoff run signoff/vorcc.toml` on the library merged from the cell files that commit 910248f published from that run (2026-12-20).
+This report is written by `vorcc report first-cells`. The characterisation run is commit bd6daf0, 2026-12-20 06:22 UTC, `vorcc characterise --corner tt --header build/header/tt.json --jobs 8 --out build/cells/tt --results build/results/tt sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1` with 8 parallel ngspice runs. The sign-off figures come from signoff 1.6c, `signoff run signoff/vorcc.toml` on the library merged from the cell files that commit 2f54da4 published from that run (2026-12-20).
 
 ## Kit median error
 
@@ -103,22 +103,22 @@ The largest error is 2.38% (34.42 ps) on sky130_fd_sc_hd__a221oi_1/tt/delay/C1-Y
 | sky130_fd_sc_hd__a221oi_1 | B2 to Y | 3 | 9 | 13 | 8 | 1 | 0.84 |
 | sky130_fd_sc_hd__a221oi_1 | C1 to Y | 9 | 11 | 13 | 10 | 1 | 0.79 |
 
-The run asked for 14622 points, of which 5286 came from the cache. ngspice simulated 10000 points in 98 runs (664 of them again with a longer window). The whole run took 3.6 minutes of wall time.
+The run asked for 14622 points, of which 3052 came from the cache. ngspice simulated 12415 points in 129 runs (845 of them again with a longer window). The whole run took 4.6 minutes of wall time.
 
 ## CI step times
 
-From `.ci/run` on a fresh clone of 47af837 with an empty HOME and CI=true, under `taskset -c 0,1` on an 8-core machine.
+From `.ci/run` on a fresh clone of 1c4be03 with an empty HOME and CI=true, under `taskset -c 0,1` on an 8-core machine.
 
 | step | wall time (s) |
 |---|---|
 | tools on the machine | 0.0 |
-| apt-get update | 1.9 |
-| Debian packages | 6.0 |
-| build | 180.2 |
-| unit tests | 120.4 |
-| extraction | 128.7 |
-| CI sample rebuilt | 88.7 |
-| library from committed cells | 2.7 |
-| signoff run | 83.5 |
-| make test | 604.1 |
+| apt-get update | 1.6 |
+| Debian packages | 2.4 |
+| build | 164.5 |
+| unit tests | 87.2 |
+| extraction | 98.2 |
+| CI sample rebuilt | 66.7 |
+| library from committed cells | 1.8 |
+| signoff run | 52.7 |
+| make test | 471.1 |
 | signoff/pending | 0.0 |
