@@ -313,19 +313,16 @@ int ccsPointCommand(const std::vector<std::string>& args) {
   for (const auto& map : header.voltageMaps)
     if (map.name == "VDD") vdd = &map;
   if (!vdd) throw Error("ccs-point: " + libertyFile + " has no VDD voltage_map");
-  auto levels = [&](bool rising) {
-    return liberty::EdgeLevels{(rising ? header.slewLowerRise : header.slewLowerFall) / 100,
-                               (rising ? header.outputThresholdRise : header.outputThresholdFall) / 100,
-                               (rising ? header.slewUpperRise : header.slewUpperFall) / 100};
-  };
+  const characterise::Thresholds thresholds = thresholdsOf(header);
+  auto levels = [&](bool rising) { return characterise::edgeLevels(rising, thresholds); };
   auto library = liberty::readLibrary(libertyFile);
   const auto& model = library.cell(cell);
-  auto vectorsOf = [&](const liberty::TimingArc& arc, bool rising) -> const liberty::CcsTable& {
+  auto edgeAt = [&](const liberty::TimingArc& arc, bool rising, double at, double loadAt) {
     const auto& vectors = rising ? arc.currentRise : arc.currentFall;
     if (!vectors)
       throw Error("ccs-point: " + arc.relatedPin + " to " + arc.pin + " has no output_current_" +
                   (rising ? "rise" : "fall"));
-    return *vectors;
+    return liberty::ccsEdge(*vectors, at, loadAt, vdd->voltage, rising, levels(rising), thresholds.slewDerate);
   };
 
   // Print one point
@@ -334,8 +331,7 @@ int ccsPointCommand(const std::vector<std::string>& args) {
       throw Error("ccs-point needs --pin, --output, --slew, --load and --edge, or --table");
     if (edge != "rise" && edge != "fall") throw Error("ccs-point: --edge must be rise or fall");
     bool rising = edge == "rise";
-    auto result = liberty::ccsEdge(vectorsOf(model.arc(output, pin), rising), slew, load, vdd->voltage, rising,
-                                   levels(rising), header.slewDerate);
+    auto result = edgeAt(model.arc(output, pin), rising, slew, load);
     std::printf("delay = %.9g\nslew = %.9g\n", result.delay, result.slew);
     return 0;
   }
@@ -343,8 +339,7 @@ int ccsPointCommand(const std::vector<std::string>& args) {
   // Print every grid point, then every listed point
   std::printf("kind,pin,output,edge,slew,load,ccs_delay,ccs_slew,nldm_delay,nldm_slew\n");
   auto row = [&](const char* kind, const liberty::TimingArc& arc, bool rising, double at, double loadAt) {
-    auto result =
-        liberty::ccsEdge(vectorsOf(arc, rising), at, loadAt, vdd->voltage, rising, levels(rising), header.slewDerate);
+    auto result = edgeAt(arc, rising, at, loadAt);
     const auto& delay = rising ? arc.cellRise : arc.cellFall;
     const auto& transition = rising ? arc.riseTransition : arc.fallTransition;
     if (!delay || !transition) throw Error("ccs-point: " + arc.relatedPin + " to " + arc.pin + " has no NLDM table");
@@ -354,8 +349,8 @@ int ccsPointCommand(const std::vector<std::string>& args) {
   };
   for (const auto& arc : model.arcs)
     for (bool rising : {true, false})
-      if (rising ? arc.currentRise.has_value() : arc.currentFall.has_value())
-        for (const auto& vector : vectorsOf(arc, rising).vectors) row("grid", arc, rising, vector.slew, vector.load);
+      if (const auto& vectors = rising ? arc.currentRise : arc.currentFall)
+        for (const auto& vector : vectors->vectors) row("grid", arc, rising, vector.slew, vector.load);
   if (!pointsFile.empty())
     for (const auto& point : characterise::readUnseenPoints(pointsFile, cell))
       for (bool rising : {true, false}) row("point", model.arc(point.output, point.pin), rising, point.slew, point.load);

@@ -822,9 +822,7 @@ boost::json::object resultJson(const CellResult& result) {
 // Output current vectors in the grid's row order
 static liberty::CcsTable currentTable(const std::vector<std::vector<OutputVector>>& vectors) {
   liberty::CcsTable table;
-  for (const auto& row : vectors)
-    for (const auto& vector : row)
-      table.vectors.push_back({vector.slew, vector.load, vector.referenceTime, vector.time, vector.current});
+  for (const auto& row : vectors) table.vectors.insert(table.vectors.end(), row.begin(), row.end());
   return table;
 }
 

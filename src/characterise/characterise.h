@@ -11,6 +11,7 @@
 #include "characterise/cell.h"
 #include "characterise/measure.h"
 #include "characterise/table.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "spice/model_setup.h"
 #include "spice/runner.h"
@@ -44,12 +45,8 @@ struct Grid {
   std::vector<double> loads;  // pF
 };
 
-struct OutputVector {
-  double slew = 0, load = 0;     // ns, pF
-  double referenceTime = 0;      // ns, the input's delay threshold on the vector's time axis
-  std::vector<double> time;      // ns
-  std::vector<double> current;   // mA into the load
-};
+// One output_current vector as Liberty holds it (ns, pF, mA into the load)
+using OutputVector = liberty::CurrentVector;
 
 struct ReceiverTables {
   std::vector<double> slews;  // ns

@@ -250,7 +250,7 @@ CurrentVector resampleVector(const std::vector<double>& time, const std::vector<
   return out;
 }
 
-static liberty::EdgeLevels edgeLevels(bool rising, const Thresholds& thresholds) {
+liberty::EdgeLevels edgeLevels(bool rising, const Thresholds& thresholds) {
   if (rising) return {thresholds.slewLowerRise, thresholds.delayRise, thresholds.slewUpperRise};
   return {thresholds.slewLowerFall, thresholds.delayFall, thresholds.slewUpperFall};
 }

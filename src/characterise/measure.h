@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "liberty/output_waveform.h"
+
 namespace vorcc::characterise {
 
 // First time after 'after' at which the signal passes level in the given
@@ -72,6 +74,9 @@ CurrentVector resampleVector(const std::vector<double>& time, const std::vector<
 // 'after' when it never moves the other way. The charge before that is zero.
 double vectorStart(const std::vector<double>& time, const std::vector<double>& output, bool rising, double vdd,
                    const Thresholds& thresholds, double after);
+
+// OpenSTA's output levels of an edge: its slew thresholds and delay threshold as shares
+liberty::EdgeLevels edgeLevels(bool rising, const Thresholds& thresholds);
 
 // Knots at the times at which the output crosses OpenSTA's levels (lower,
 // delay and upper, on the waveform in its rising form), each with the charge

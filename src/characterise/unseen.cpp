@@ -144,8 +144,7 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
   if (points.size() != direct.size()) throw Error("unseen: points and direct runs differ in number");
   std::vector<UnseenError> out;
   std::string arcClass;
-  liberty::EdgeLevels riseLevels{thresholds.slewLowerRise, thresholds.delayRise, thresholds.slewUpperRise};
-  liberty::EdgeLevels fallLevels{thresholds.slewLowerFall, thresholds.delayFall, thresholds.slewUpperFall};
+  const liberty::EdgeLevels riseLevels = edgeLevels(true, thresholds), fallLevels = edgeLevels(false, thresholds);
   auto add = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double reference) {
     if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("unseen: non-finite figure");
     double bound = std::max(share * std::fabs(reference), floorNs);
@@ -189,9 +188,7 @@ std::vector<UnseenError> compareGridVectors(const liberty::CellModel& cell, doub
       if (!vectors) continue;
       if (!delay || !transition)
         throw Error("grid vectors: " + arc.relatedPin + " to " + arc.pin + " has vectors but no NLDM table");
-      liberty::EdgeLevels levels{rising ? thresholds.slewLowerRise : thresholds.slewLowerFall,
-                                 rising ? thresholds.delayRise : thresholds.delayFall,
-                                 rising ? thresholds.slewUpperRise : thresholds.slewUpperFall};
+      const liberty::EdgeLevels levels = edgeLevels(rising, thresholds);
       const char* edge = rising ? "rise" : "fall";
 
       // Compare each vector with the table entry of its own point
