@@ -102,8 +102,8 @@ endef
 
 test:
 	$(call timed,build,$(MAKE) --no-print-directory build)
-	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,extraction,$(MAKE) --no-print-directory -j $(JOBS) extract)
+	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,CI sample rebuilt,$(MAKE) --no-print-directory rebuilt)
 	$(call timed,library from committed cells,$(MAKE) --no-print-directory committed-lib)
 	$(call timed,signoff run,$(MAKE) --no-print-directory signoff)

@@ -18,6 +18,7 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "report/report.h"
+#include "report/when_states.h"
 #include "spice/hash.h"
 
 namespace po = boost::program_options;
@@ -226,6 +227,34 @@ int publish(const std::vector<std::string>& args) {
 int reportCommand(const std::vector<std::string>& args) {
   std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out, study, studyRun;
   std::vector<std::string> cells, libraryCells;
+
+  // Parse when-states apart, because the other reports require --signoff
+  if (!args.empty() && args[0] == "when-states") {
+    std::string kitFile;
+    po::options_description stateOptions("vorcc report when-states");
+    stateOptions.add_options()("kit", po::value(&kitFile)->required(), "kit Liberty file")(
+        "results", po::value(&results)->required(), "folder of the cell result files")(
+        "run", po::value(&runFile)->required(), "run.json of the run")("out", po::value(&out)->required(),
+                                                                        "Markdown file to write")(
+        "cells", po::value(&cells)->required(), "cells");
+    po::positional_options_description statePositional;
+    statePositional.add("cells", -1);
+    po::variables_map stateValues;
+    std::vector<std::string> rest(args.begin() + 1, args.end());
+    po::store(po::command_line_parser(rest).options(stateOptions).positional(statePositional).run(), stateValues);
+    po::notify(stateValues);
+    auto run = report::readJsonObject(runFile);
+    std::cerr << "report: reading " << kitFile << "\n";
+    auto library = report::readKitCells(kitFile, cells);
+    std::vector<report::CellStates> compared;
+    for (const auto& cell : cells)
+      compared.push_back(report::compareWithKit(report::readJsonObject(fs::path(results) / (cell + ".json")),
+                                                library.cell(cell)));
+    spice::writeText(out, report::whenStatesReport(run, fs::path(kitFile).filename().string(), compared));
+    std::cerr << "report: wrote " << out << "\n";
+    return 0;
+  }
+
   po::options_description options("vorcc report");
   options.add_options()("kind", po::value(&kind)->required(), "first-cells")(
       "run", po::value(&runFile), "run.json of the whole run")(
@@ -293,7 +322,7 @@ std::string environment(const char* name) {
 // with --table at every vector's grid point and every point of a points file,
 // beside the NLDM lookup at the same point
 int ccsPointCommand(const std::vector<std::string>& args) {
-  std::string libertyFile, cell, pin, output, edge, pointsFile;
+  std::string libertyFile, cell, pin, output, edge, pointsFile, sense, when;
   double slew = 0, load = 0;
   bool table = false;
   po::options_description options("vorcc ccs-point");
@@ -301,6 +330,8 @@ int ccsPointCommand(const std::vector<std::string>& args) {
       "cell", po::value(&cell)->required(), "cell")("pin", po::value(&pin), "input pin")(
       "output", po::value(&output), "output pin")("slew", po::value(&slew), "input slew, ns")(
       "load", po::value(&load), "load, pF")("edge", po::value(&edge), "output edge: rise or fall")(
+      "sense", po::value(&sense), "timing_sense, where the pin pair has two")(
+      "when", po::value(&when), "when of a conditional group; without it, the default group")(
       "table", po::bool_switch(&table), "every grid point and point of --points, as CSV")(
       "points", po::value(&pointsFile), "points file for --table (tests/cases/unseen/CELL.toml)");
   po::variables_map values;
@@ -331,21 +362,29 @@ int ccsPointCommand(const std::vector<std::string>& args) {
       throw Error("ccs-point needs --pin, --output, --slew, --load and --edge, or --table");
     if (edge != "rise" && edge != "fall") throw Error("ccs-point: --edge must be rise or fall");
     bool rising = edge == "rise";
-    auto result = edgeAt(model.arc(output, pin), rising, slew, load);
+    const liberty::TimingArc* chosen = nullptr;
+    for (const auto& arc : model.arcs) {
+      if (arc.pin != output || arc.relatedPin != pin || arc.when != when) continue;
+      if (!sense.empty() && arc.timingSense != sense) continue;
+      if (chosen) throw Error("ccs-point: " + pin + " to " + output + " has more than one such group; give --sense");
+      chosen = &arc;
+    }
+    if (!chosen) throw Error("ccs-point: no group " + pin + " to " + output + (when.empty() ? "" : " when " + when));
+    auto result = edgeAt(*chosen, rising, slew, load);
     std::printf("delay = %.9g\nslew = %.9g\n", result.delay, result.slew);
     return 0;
   }
 
   // Print every grid point, then every listed point
-  std::printf("kind,pin,output,edge,slew,load,ccs_delay,ccs_slew,nldm_delay,nldm_slew\n");
+  std::printf("kind,pin,output,edge,slew,load,ccs_delay,ccs_slew,nldm_delay,nldm_slew,sense,when\n");
   auto row = [&](const char* kind, const liberty::TimingArc& arc, bool rising, double at, double loadAt) {
     auto result = edgeAt(arc, rising, at, loadAt);
     const auto& delay = rising ? arc.cellRise : arc.cellFall;
     const auto& transition = rising ? arc.riseTransition : arc.fallTransition;
     if (!delay || !transition) throw Error("ccs-point: " + arc.relatedPin + " to " + arc.pin + " has no NLDM table");
-    std::printf("%s,%s,%s,%s,%.9g,%.9g,%.9g,%.9g,%.9g,%.9g\n", kind, arc.relatedPin.c_str(), arc.pin.c_str(),
-                rising ? "rise" : "fall", at, loadAt, result.delay, result.slew, delay->lookup(at, loadAt),
-                transition->lookup(at, loadAt));
+    std::printf("%s,%s,%s,%s,%.9g,%.9g,%.9g,%.9g,%.9g,%.9g,%s,\"%s\"\n", kind, arc.relatedPin.c_str(),
+                arc.pin.c_str(), rising ? "rise" : "fall", at, loadAt, result.delay, result.slew,
+                delay->lookup(at, loadAt), transition->lookup(at, loadAt), arc.timingSense.c_str(), arc.when.c_str());
   };
   for (const auto& arc : model.arcs)
     for (bool rising : {true, false})
@@ -353,7 +392,9 @@ int ccsPointCommand(const std::vector<std::string>& args) {
         for (const auto& vector : vectors->vectors) row("grid", arc, rising, vector.slew, vector.load);
   if (!pointsFile.empty())
     for (const auto& point : characterise::readUnseenPoints(pointsFile, cell))
-      for (bool rising : {true, false}) row("point", model.arc(point.output, point.pin), rising, point.slew, point.load);
+      for (const auto& arc : model.arcs)
+        if (arc.pin == point.output && arc.relatedPin == point.pin)
+          for (bool rising : {true, false}) row("point", arc, rising, point.slew, point.load);
   return 0;
 }
 
@@ -414,17 +455,36 @@ int unseenCommand(const std::vector<std::string>& args) {
   settings.jobs = jobs;
   settings.thresholds = thresholdsOf(info);
 
-  // Simulate each arc's points directly, every side state, slowest taken
-  std::vector<characterise::DirectPoint> direct(points.size());
+  // Simulate each pin pair's points directly, every side state, and judge each
+  // written timing group against the slowest of the states its when allows
   std::map<std::pair<std::string, std::string>, std::vector<size_t>> byArc;
   for (size_t k = 0; k < points.size(); ++k) byArc[{points[k].pin, points[k].output}].push_back(k);
-  for (const auto& [arc, indexes] : byArc) {
+  std::vector<characterise::UnseenError> errors;
+  for (const auto& [pair, indexes] : byArc) {
     std::vector<std::pair<double, double>> at;
-    for (size_t k : indexes) at.push_back({points[k].slew, points[k].load});
-    auto runs = characterise::simulateArc(cell, arc.first, arc.second, at, settings);
-    for (size_t n = 0; n < indexes.size(); ++n) direct[indexes[n]] = runs[n];
+    std::vector<characterise::UnseenPoint> those;
+    for (size_t k : indexes) {
+      at.push_back({points[k].slew, points[k].load});
+      those.push_back(points[k]);
+    }
+    auto direct = characterise::simulateArcs(cell, pair.first, pair.second, at, settings);
+    size_t groups = 0;
+    for (const auto& arc : model.arcs) {
+      if (arc.relatedPin != pair.first || arc.pin != pair.second) continue;
+      size_t sense = direct.arcs.size();
+      for (size_t a = 0; a < direct.arcs.size(); ++a)
+        if (arc.timingSense == characterise::senseName(direct.arcs[a].sense)) sense = a;
+      if (sense == direct.arcs.size())
+        throw Error("unseen: " + pair.first + " to " + pair.second + " is written " + arc.timingSense +
+                    ", which the function does not give");
+      auto states = characterise::statesOfWhen(direct.arcs[sense], arc.when);
+      auto found = characterise::compareUnseenGroup(arc, those, direct.slowest(sense, states), settings.setup.vdd,
+                                                    settings.thresholds);
+      errors.insert(errors.end(), found.begin(), found.end());
+      ++groups;
+    }
+    if (groups == 0) throw Error("unseen: the library has no arc " + pair.first + " to " + pair.second);
   }
-  auto errors = characterise::compareUnseen(model, points, direct, settings.setup.vdd, settings.thresholds);
 
   double nldm = characterise::worstOf(errors, "nldm"), ccs = characterise::worstOf(errors, "ccs");
   const characterise::UnseenError* worst = &characterise::worstError(errors);

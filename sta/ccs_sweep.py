@@ -28,7 +28,8 @@ KIT_PREFIX = "sky130_fd_sc_hd__"
 EDGES = ("rise", "fall")
 FIGURES = ("delay", "slew")
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TABLE_HEADER = ["kind", "pin", "output", "edge", "slew", "load", "ccs_delay", "ccs_slew", "nldm_delay", "nldm_slew"]
+TABLE_HEADER = ["kind", "pin", "output", "edge", "slew", "load", "ccs_delay", "ccs_slew", "nldm_delay", "nldm_slew",
+                "sense", "when"]
 COMPARISONS = {"vectors": "ccs-point (ps)", "fallback": "ccs-point, table fallback (ps)",
                "nldm tight": "NLDM, 1% or 0.5 ps", "nldm loose": "NLDM, 5% or 2 ps", "ngspice": "ngspice, 5% or 2 ps"}
 
@@ -48,8 +49,8 @@ PIN_LINE = re.compile(rf"^\s*((?:{NUMBER}\s+){{3,4}})([\^v])\s+(\S+)\s+\((\S+)\)
 LABEL_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+){{1,3}}(?:[\^v]\s+)?(clock virtual \((?:rise|fall) edge\)|"
                         r"clock network delay \(ideal\)|clock reconvergence pessimism|input external delay|"
                         r"output external delay|data arrival time|data required time|slack \((?:MET|VIOLATED)\))\s*$")
-REPORT_HEADER = "| arc | slew (ns) | load (pF) | model | figure | model (ns) | ngspice (ns) | of bound |"
-REPORT_ROW = re.compile(r"\| (\w+ to \w+) \| (\S+) \| (\S+) \| \w+ \| (\w+ \w+) \| \S+ \| (\S+) \| \S+ \|")
+REPORT_HEADER = "| arc | group | slew (ns) | load (pF) | model | figure | model (ns) | ngspice (ns) | of bound |"
+REPORT_ROW = re.compile(r"\| (\w+ to \w+) \| ([^|]+) \| (\S+) \| (\S+) \| \w+ \| (\w+ \w+) \| \S+ \| (\S+) \| \S+ \|")
 KNOWN_LINE = re.compile(r"^(\s*|-+|endpoints \d+|Path Group: virtual|Path Type: max|"
                         r"\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*|sta finished)$")
 PYTHON_OPERATORS = {"!": "~", "'": ".__invert__()", "^": "+", "&": "&", "*": "&", "|": "|", "+": "|",
@@ -191,7 +192,10 @@ def ccs_table(vorcc, library, cell):
     for row in rows[1:]:
         if len(row) != len(TABLE_HEADER) or row[0] not in ("grid", "point") or row[3] not in EDGES:
             raise CheckFailed(f"vorcc ccs-point --table printed '{','.join(row)}'")
-        values = [number(text, f"ccs-point {name}") for name, text in zip(TABLE_HEADER[4:], row[4:])]
+        # The sweep follows OpenSTA's default groups only
+        if row[11]:
+            continue
+        values = [number(text, f"ccs-point {name}") for name, text in zip(TABLE_HEADER[4:10], row[4:10])]
         points.append(Point("grid" if row[0] == "grid" else "unseen", *row[1:4], *values[:2],
                             vorcc=dict(zip(FIGURES, values[2:4])),
                             reference=dict(zip(FIGURES, values[4:])) if row[0] == "grid" else {}))
@@ -204,7 +208,7 @@ def add_ngspice(cell, points, path):
         raise CheckFailed(f"{path} is not the unseen report of {cell}")
     section = text.partition("\n## Every point\n")[2].split("\n#")[0]
     rows = [line for line in section.splitlines() if line.startswith("|")]
-    if rows[:2] != [REPORT_HEADER, "|---" * 8 + "|"]:
+    if rows[:2] != [REPORT_HEADER, "|---" * 9 + "|"]:
         raise CheckFailed(f"{path} has no table of every point")
 
     # Key the rows by arc, point and figure, as the report rounds them
@@ -212,7 +216,11 @@ def add_ngspice(cell, points, path):
     for row in rows[2:]:
         if not (match := REPORT_ROW.fullmatch(row)):
             raise CheckFailed(f"{path}: unreadable row '{row}'")
-        ngspice[match.groups()[:4]].add(number(match.group(5), f"{path} ngspice"))
+        # The sweep follows OpenSTA's default groups only
+        if " when " in match.group(2):
+            continue
+        arc, _, slew, load, figure, value = match.groups()
+        ngspice[(arc, slew, load, figure)].add(number(value, f"{path} ngspice"))
     used = set()
     for point, figure in itertools.product((point for point in points if point.kind == "unseen"), FIGURES):
         key = (point.name(), f"{point.slew:.4g}", f"{point.load:.4g}", f"{figure} {point.edge}")

@@ -2,6 +2,7 @@
 #include "characterise/characterise.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <iostream>
 #include <set>
@@ -27,6 +28,20 @@ const char* senseName(Sense sense) {
   return "";
 }
 
+Thresholds thresholdsOf(const liberty::HeaderInfo& header) {
+  Thresholds thresholds;
+  thresholds.inputRise = header.inputThresholdRise / 100;
+  thresholds.inputFall = header.inputThresholdFall / 100;
+  thresholds.delayRise = header.outputThresholdRise / 100;
+  thresholds.delayFall = header.outputThresholdFall / 100;
+  thresholds.slewLowerRise = header.slewLowerRise / 100;
+  thresholds.slewUpperRise = header.slewUpperRise / 100;
+  thresholds.slewLowerFall = header.slewLowerFall / 100;
+  thresholds.slewUpperFall = header.slewUpperFall / 100;
+  thresholds.slewDerate = header.slewDerate;
+  return thresholds;
+}
+
 std::string whenString(const std::map<std::string, bool>& levels) {
   std::string text;
   for (const auto& [pin, level] : levels) {
@@ -47,32 +62,110 @@ static std::vector<std::map<std::string, bool>> allVectors(const std::vector<std
   return vectors;
 }
 
-std::vector<Arc> findArcs(const CellSpec& cell) {
+std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswitched) {
   std::vector<Arc> arcs;
   for (const auto& output : cell.outputs) {
     for (const auto& pin : cell.inputs) {
       std::vector<std::string> others;
       for (const auto& input : cell.inputs)
         if (input != pin) others.push_back(input);
-      Arc arc{pin, output.name, Sense::positive, {}, {}};
-      bool positive = false, negative = false;
+      Arc positive{pin, output.name, Sense::positive, {}, {}};
+      Arc negative{pin, output.name, Sense::negative, {}, {}};
       for (auto side : allVectors(others)) {
         auto low = side, high = side;
         low[pin] = false;
         high[pin] = true;
         bool atLow = output.function.evaluate(low), atHigh = output.function.evaluate(high);
         if (atLow == atHigh) continue;
+        Arc& arc = atHigh ? positive : negative;
+        size_t state = arc.states.size();
         arc.states.push_back(side);
-        (atHigh ? positive : negative) = true;
-        arc.cases.push_back({side, true, atHigh});
-        arc.cases.push_back({side, false, atLow});
+        arc.cases.push_back({side, true, atHigh, state});
+        arc.cases.push_back({side, false, atLow, state});
       }
-      if (arc.states.empty()) continue;
-      arc.sense = positive && negative ? Sense::non : positive ? Sense::positive : Sense::negative;
-      arcs.push_back(arc);
+      if (positive.states.empty() && negative.states.empty() && unswitched)
+        unswitched->push_back(pin + " to " + output.name);
+      if (!positive.states.empty()) arcs.push_back(positive);
+      if (!negative.states.empty()) arcs.push_back(negative);
     }
   }
   return arcs;
+}
+
+static void checkStates(const Arc& arc, const std::vector<size_t>& states) {
+  if (states.empty()) throw Error("arc " + arc.pin + " to " + arc.output + ": a group without states");
+  for (size_t state : states)
+    if (state >= arc.states.size())
+      throw Error("arc " + arc.pin + " to " + arc.output + ": no state " + std::to_string(state));
+}
+
+std::string groupWhen(const Arc& arc, const std::vector<size_t>& states) {
+  checkStates(arc, states);
+  if (states.size() == 1) return whenString(arc.states[states[0]]);
+  std::string text;
+  for (size_t state : states) text += (text.empty() ? "(" : " | (") + whenString(arc.states[state]) + ")";
+  return text;
+}
+
+std::string groupSdfCond(const Arc& arc, const std::vector<size_t>& states) {
+  checkStates(arc, states);
+  auto levels = [](const std::map<std::string, bool>& side) {
+    std::string text;
+    for (const auto& [pin, level] : side) text += (text.empty() ? "" : " && ") + pin + (level ? " == 1'b1" : " == 1'b0");
+    return text;
+  };
+  if (states.size() == 1) return levels(arc.states[states[0]]);
+  std::string text;
+  for (size_t state : states) text += (text.empty() ? "(" : " || (") + levels(arc.states[state]) + ")";
+  return text;
+}
+
+std::vector<size_t> statesOfWhen(const Arc& arc, const std::string& when) {
+  std::vector<size_t> states;
+  if (when.empty()) {
+    for (size_t state = 0; state < arc.states.size(); ++state) states.push_back(state);
+    return states;
+  }
+  Function condition(when);
+  for (size_t state = 0; state < arc.states.size(); ++state) {
+    auto levels = arc.states[state];
+    for (const auto& pin : condition.variables())
+      if (!levels.count(pin))
+        throw Error("when \"" + when + "\" of " + arc.pin + " to " + arc.output + " names " + pin + ", no side pin");
+    if (condition.evaluate(levels)) states.push_back(state);
+  }
+  if (states.empty())
+    throw Error("when \"" + when + "\" of " + arc.pin + " to " + arc.output + " (" + senseName(arc.sense) +
+                ") holds in none of its states");
+  return states;
+}
+
+bool statesClose(const std::vector<double>& a, const std::vector<double>& b, double share, double floor) {
+  if (a.size() != b.size() || a.empty()) throw Error("merge: two states have different or no table entries");
+  for (size_t k = 0; k < a.size(); ++k) {
+    if (!std::isfinite(a[k]) || !std::isfinite(b[k])) throw Error("merge: a table entry is not finite");
+    if (std::fabs(a[k] - b[k]) > std::max(share * std::max(std::fabs(a[k]), std::fabs(b[k])), floor)) return false;
+  }
+  return true;
+}
+
+std::vector<std::vector<size_t>> mergeStates(const std::vector<std::vector<double>>& entries, double share,
+                                             double floor) {
+  std::vector<std::vector<size_t>> groups;
+  for (size_t state = 0; state < entries.size(); ++state) {
+    bool placed = false;
+    for (auto& group : groups) {
+      bool close = true;
+      for (size_t member : group) close = close && statesClose(entries[member], entries[state], share, floor);
+      if (close) {
+        group.push_back(state);
+        placed = true;
+        break;
+      }
+    }
+    if (!placed) groups.push_back({state});
+  }
+  return groups;
 }
 
 void checkTruthTable(const CellSpec& cell, const std::vector<std::map<std::string, bool>>& vectors,
@@ -286,16 +379,6 @@ struct ArcPoints {
   size_t first;                               // first point index in the batch
 };
 
-// Simulates every case of every arc at the given points and returns, per arc
-// and point, the slowest case of each output edge.
-struct Slowest {
-  double riseDelay, riseTransition, risePower;
-  double fallDelay, fallTransition, fallPower;
-  int riseCase, fallCase;
-  OutputVector riseVector, fallVector;
-  double c1InputRise, c2InputRise, c1InputFall, c2InputFall;  // slowest case of each input edge
-};
-
 OutputVector vectorOf(const boost::json::object& result) {
   OutputVector vector;
   vector.referenceTime = result.at("reference_time").as_double() * 1e9;
@@ -306,45 +389,59 @@ OutputVector vectorOf(const boost::json::object& result) {
 
 }  // namespace
 
-static std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const Batch& batch, size_t first,
-                                                            const std::vector<std::pair<double, double>>& at) {
-  std::map<std::pair<double, double>, Slowest> out;
+std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::vector<boost::json::object>& results,
+                                                     size_t first, const std::vector<std::pair<double, double>>& at,
+                                                     const std::vector<size_t>& states) {
+  checkStates(arc, states);
+  std::vector<bool> member(arc.states.size(), false);
+  for (size_t state : states) member[state] = true;
   size_t cases = arc.cases.size();
+  std::string name = "arc " + arc.pin + " to " + arc.output + " (" + senseName(arc.sense) + ")";
+  if (first + at.size() * cases > results.size()) throw Error(name + ": fewer results than points");
+
+  // Read one figure of a case, failing on a missing one
+  auto figure = [&](size_t p, size_t c, const char* key) {
+    const auto& result = results[first + p * cases + c];
+    const auto* value = result.if_contains(key);
+    if (!value || !value->is_number())
+      throw Error(name + ": no " + key + " for state " + whenString(arc.cases[c].side) + " at slew " +
+                  std::to_string(at[p].first) + " ns, load " + std::to_string(at[p].second) + " pF");
+    return value->to_number<double>();
+  };
+
+  std::map<std::pair<double, double>, Slowest> out;
   for (size_t p = 0; p < at.size(); ++p) {
     std::vector<double> rise, fall, inputRise, inputFall;
-    std::vector<int> riseIndex, fallIndex, inputRiseIndex, inputFallIndex;
+    std::vector<size_t> riseIndex, fallIndex, inputRiseIndex, inputFallIndex;
+    Slowest& entry = out[at[p]];
     for (size_t c = 0; c < cases; ++c) {
-      const auto& result = batch.results[first + p * cases + c];
-      double delay = result.at("delay").as_double();
-      if (arc.cases[c].outputRising) {
-        rise.push_back(delay);
-        riseIndex.push_back(int(c));
-      } else {
-        fall.push_back(delay);
-        fallIndex.push_back(int(c));
-      }
+      if (!member[arc.cases[c].state]) continue;
+      double delay = figure(p, c, "delay");
+      (arc.cases[c].outputRising ? entry.riseStates : entry.fallStates)
+          .push_back({delay * 1e9, figure(p, c, "transition") * 1e9});
+      (arc.cases[c].outputRising ? rise : fall).push_back(delay);
+      (arc.cases[c].outputRising ? riseIndex : fallIndex).push_back(c);
       (arc.cases[c].inputRising ? inputRise : inputFall).push_back(delay);
-      (arc.cases[c].inputRising ? inputRiseIndex : inputFallIndex).push_back(int(c));
+      (arc.cases[c].inputRising ? inputRiseIndex : inputFallIndex).push_back(c);
     }
-    size_t r = slowest(rise), f = slowest(fall);
-    const auto& inputRiseResult = batch.results[first + p * cases + inputRiseIndex[slowest(inputRise)]];
-    const auto& inputFallResult = batch.results[first + p * cases + inputFallIndex[slowest(inputFall)]];
-    const auto& riseResult = batch.results[first + p * cases + riseIndex[r]];
-    const auto& fallResult = batch.results[first + p * cases + fallIndex[f]];
-    out[at[p]] = {rise[r] * 1e9,
-                  riseResult.at("transition").as_double() * 1e9,
-                  riseResult.at("energy").as_double() * 1e12,
-                  fall[f] * 1e9,
-                  fallResult.at("transition").as_double() * 1e9,
-                  fallResult.at("energy").as_double() * 1e12,
-                  riseIndex[r],
-                  fallIndex[f],
-                  vectorOf(riseResult),
-                  vectorOf(fallResult),
-                  inputRiseResult.at("c1").as_double() * 1e12,
-                  inputRiseResult.at("c2").as_double() * 1e12,
-                  inputFallResult.at("c1").as_double() * 1e12,
-                  inputFallResult.at("c2").as_double() * 1e12};
+    if (rise.empty() || fall.empty() || inputRise.empty() || inputFall.empty())
+      throw Error(name + ": the states of a group do not give both edges");
+    size_t r = riseIndex[slowest(rise)], f = fallIndex[slowest(fall)];
+    size_t inRise = inputRiseIndex[slowest(inputRise)], inFall = inputFallIndex[slowest(inputFall)];
+    entry.riseDelay = figure(p, r, "delay") * 1e9;
+    entry.riseTransition = figure(p, r, "transition") * 1e9;
+    entry.risePower = figure(p, r, "energy") * 1e12;
+    entry.fallDelay = figure(p, f, "delay") * 1e9;
+    entry.fallTransition = figure(p, f, "transition") * 1e9;
+    entry.fallPower = figure(p, f, "energy") * 1e12;
+    entry.riseCase = int(r);
+    entry.fallCase = int(f);
+    entry.riseVector = vectorOf(results[first + p * cases + r]);
+    entry.fallVector = vectorOf(results[first + p * cases + f]);
+    entry.c1InputRise = figure(p, inRise, "c1") * 1e12;
+    entry.c2InputRise = figure(p, inRise, "c2") * 1e12;
+    entry.c1InputFall = figure(p, inFall, "c1") * 1e12;
+    entry.c2InputFall = figure(p, inFall, "c2") * 1e12;
   }
   return out;
 }
@@ -384,8 +481,13 @@ static CellRun prepareCell(const std::string& name, const Settings& settings) {
   run.circuit = renderCircuit(run.spec, settings.decks, vdd, "");
   // Lower gmin so that its currents do not swamp the leakage
   run.circuitLeakage = renderCircuit(run.spec, settings.decks, vdd, ".option gmin=1e-15");
-  run.arcs = findArcs(run.spec);
-  if (run.arcs.empty()) throw Error(name + ": no timing arc");
+  std::vector<std::string> unswitched;
+  run.arcs = findArcs(run.spec, &unswitched);
+  if (run.arcs.empty()) {
+    std::string pairs;
+    for (const auto& pair : unswitched) pairs += (pairs.empty() ? "" : ", ") + pair;
+    throw Error(name + ": no timing arc, since no side state lets an input switch an output (" + pairs + ")");
+  }
   for (const auto& arc : run.arcs) {
     Grid grid = settings.grid(name, arc.output, arc.pin);
     if (grid.slews.size() < 2 || grid.loads.size() < 2) throw Error(name + ": grid too small");
@@ -514,6 +616,9 @@ static Batch arcBatch(const CellRun& run, size_t cell, int pass, const Settings&
       for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
         request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
                               geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
+    for (size_t i = 0; i < grid.slews.size() && settings.refine; ++i)
+      for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
+        request.at.push_back({grid.slews[i], geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
     addArcPoints(batch, owners, run.spec, run.arcs[a], request.at, settings);
     requests.push_back(request);
   }
@@ -522,31 +627,55 @@ static Batch arcBatch(const CellRun& run, size_t cell, int pass, const Settings&
   return batch;
 }
 
-// Fills an arc's tables with the slowest case at each grid point
-static void fillArc(ArcResult& result, const Grid& grid, const std::map<std::pair<double, double>, Slowest>& values,
-                    int pass) {
-  result.cellRise = result.cellFall = result.riseTransition = result.fallTransition = makeTable(grid);
+using PointValues = std::map<std::pair<double, double>, Slowest>;
+
+// Fills a group's tables with the slowest of its states at each grid point
+static void fillGroup(GroupTables& group, const Grid& grid, const PointValues& values, bool vectors) {
+  group.cellRise = group.cellFall = group.riseTransition = group.fallTransition = makeTable(grid);
+  group.riseCase.assign(grid.slews.size(), std::vector<int>(grid.loads.size(), 0));
+  group.fallCase = group.riseCase;
+  group.riseVectors.clear();
+  group.fallVectors.clear();
+  if (vectors) {
+    group.riseVectors.assign(grid.slews.size(), std::vector<OutputVector>(grid.loads.size()));
+    group.fallVectors = group.riseVectors;
+  }
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j) {
+      const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
+      group.cellRise.values[i][j] = s.riseDelay;
+      group.riseTransition.values[i][j] = s.riseTransition;
+      group.cellFall.values[i][j] = s.fallDelay;
+      group.fallTransition.values[i][j] = s.fallTransition;
+      group.riseCase[i][j] = s.riseCase;
+      group.fallCase[i][j] = s.fallCase;
+      if (!vectors) continue;
+      group.riseVectors[i][j] = s.riseVector;
+      group.fallVectors[i][j] = s.fallVector;
+      group.riseVectors[i][j].slew = group.fallVectors[i][j].slew = grid.slews[i];
+      group.riseVectors[i][j].load = group.fallVectors[i][j].load = grid.loads[j];
+    }
+}
+
+// Fills an arc's default tables with the slowest of every state at each grid point
+static void fillArc(ArcResult& result, const Grid& grid, const PointValues& values, int pass) {
+  GroupTables all;
+  fillGroup(all, grid, values, true);
+  result.cellRise = all.cellRise;
+  result.cellFall = all.cellFall;
+  result.riseTransition = all.riseTransition;
+  result.fallTransition = all.fallTransition;
+  result.riseCase = all.riseCase;
+  result.fallCase = all.fallCase;
+  result.riseVectors = std::move(all.riseVectors);
+  result.fallVectors = std::move(all.fallVectors);
   result.risePower = result.fallPower = makeTable(grid);
-  result.riseCase.assign(grid.slews.size(), std::vector<int>(grid.loads.size(), 0));
-  result.fallCase = result.riseCase;
-  result.riseVectors.assign(grid.slews.size(), std::vector<OutputVector>(grid.loads.size()));
-  result.fallVectors = result.riseVectors;
   result.receiver = ReceiverTables{grid.slews, {}, {}, {}, {}};
   for (size_t i = 0; i < grid.slews.size(); ++i)
     for (size_t j = 0; j < grid.loads.size(); ++j) {
       const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
-      result.cellRise.values[i][j] = s.riseDelay;
-      result.riseTransition.values[i][j] = s.riseTransition;
       result.risePower.values[i][j] = s.risePower;
-      result.cellFall.values[i][j] = s.fallDelay;
-      result.fallTransition.values[i][j] = s.fallTransition;
       result.fallPower.values[i][j] = s.fallPower;
-      result.riseCase[i][j] = s.riseCase;
-      result.fallCase[i][j] = s.fallCase;
-      result.riseVectors[i][j] = s.riseVector;
-      result.fallVectors[i][j] = s.fallVector;
-      result.riseVectors[i][j].slew = result.fallVectors[i][j].slew = grid.slews[i];
-      result.riseVectors[i][j].load = result.fallVectors[i][j].load = grid.loads[j];
       // Receiver capacitance at the smallest load, in the slowest state of each input edge
       if (j == 0) {
         result.receiver.c1Rise.push_back(s.c1InputRise);
@@ -558,43 +687,121 @@ static void fillArc(ArcResult& result, const Grid& grid, const std::map<std::pai
   result.passes = pass;
 }
 
-// Checks each interval of an arc at its geometric midpoint, then marks the arc
-// done, fails the cell after the last pass, or splits the intervals that miss
-static void refineArc(CellRun& run, size_t a, const std::map<std::pair<double, double>, Slowest>& values, int pass,
-                      const Settings& settings) {
+// Delay and transition entries of a group in one list, for merging
+static std::vector<double> entriesOf(const GroupTables& group) {
+  std::vector<double> out;
+  for (const Table* table : {&group.cellRise, &group.cellFall, &group.riseTransition, &group.fallTransition})
+    for (const auto& row : table->values) out.insert(out.end(), row.begin(), row.end());
+  return out;
+}
+
+// Fills the default tables, each state's own tables, and the when groups of
+// states merged within half the bound; returns the values of each group in
+// the order of result.groups
+static std::vector<PointValues> fillArcGroups(ArcResult& result, const Grid& grid,
+                                              const std::vector<boost::json::object>& results, size_t first,
+                                              const std::vector<std::pair<double, double>>& at, int pass,
+                                              const Settings& settings, PointValues& all) {
+  const Arc& arc = result.arc;
+  std::vector<size_t> every(arc.states.size());
+  for (size_t state = 0; state < every.size(); ++state) every[state] = state;
+  all = collect(arc, results, first, at, every);
+  fillArc(result, grid, all, pass);
+
+  // Each state alone
+  std::vector<PointValues> stateValues;
+  std::vector<std::vector<double>> entries;
+  result.stateTables.clear();
+  for (size_t state = 0; state < arc.states.size(); ++state) {
+    stateValues.push_back(collect(arc, results, first, at, {state}));
+    GroupTables tables;
+    tables.states = {state};
+    fillGroup(tables, grid, stateValues.back(), false);
+    entries.push_back(entriesOf(tables));
+    result.stateTables.push_back(std::move(tables));
+  }
+
+  // when groups of merged states
+  std::vector<PointValues> groupValues;
+  result.groups.clear();
+  if (arc.states.size() < 2) return groupValues;
+  for (const auto& members : mergeStates(entries, settings.share, settings.floorNs)) {
+    groupValues.push_back(members.size() == 1 ? stateValues[members[0]] : collect(arc, results, first, at, members));
+    GroupTables group;
+    group.states = members;
+    fillGroup(group, grid, groupValues.back(), true);
+    result.groups.push_back(std::move(group));
+  }
+  return groupValues;
+}
+
+// Checks each interval of an arc's default and when groups at its geometric
+// midpoint and each load interval at every grid slew, then marks the arc done,
+// fails the cell after the last pass, or splits the intervals that miss. A
+// miss between grid slews splits the slew interval and a miss at a grid slew
+// the load interval, because delay is close to linear in load and splitting
+// both axes on every miss doubled the tables for nothing. A slew is judged
+// against the slews of the states whose delays tie with the slowest one,
+// since the slowest state can change across an interval, and two states whose
+// delays cross can differ in slew by more than the bound.
+static void refineArc(CellRun& run, size_t a, const PointValues& all, const std::vector<PointValues>& groupValues,
+                      int pass, const Settings& settings) {
   const Arc& arc = run.arcs[a];
   Grid& grid = run.grids[a];
   ArcResult& result = run.results[a];
+  std::vector<std::pair<std::array<const Table*, 4>, const PointValues*>> checked;
+  checked.push_back({{&result.cellRise, &result.cellFall, &result.riseTransition, &result.fallTransition}, &all});
+  for (size_t g = 0; g < result.groups.size(); ++g) {
+    const GroupTables& group = result.groups[g];
+    checked.push_back({{&group.cellRise, &group.cellFall, &group.riseTransition, &group.fallTransition},
+                       &groupValues.at(g)});
+  }
+
+  // Share of the bound of every table at one point
+  auto worstAt = [&](double slew, double load) {
+    double worst = 0;
+    for (const auto& [tables, values] : checked) {
+      const Slowest& s = values->at({slew, load});
+      auto rise = tiedSlews(s.riseStates, settings.share, settings.floorNs);
+      auto fall = tiedSlews(s.fallStates, settings.share, settings.floorNs);
+      double delays[] = {s.riseDelay, s.fallDelay};
+      for (size_t t = 0; t < 2; ++t) {
+        double interpolated = tables[t]->lookup(slew, load);
+        worst = std::max(worst, std::fabs(interpolated - delays[t]) /
+                                    std::max(settings.share * std::fabs(delays[t]), settings.floorNs));
+      }
+      worst = std::max(worst, outsideOfBound(tables[2]->lookup(slew, load), rise.first, rise.second, settings.share,
+                                             settings.floorNs));
+      worst = std::max(worst, outsideOfBound(tables[3]->lookup(slew, load), fall.first, fall.second, settings.share,
+                                             settings.floorNs));
+    }
+    return worst;
+  };
+
   std::set<size_t> splitSlew, splitLoad;
   double worst = 0;
   for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
     for (size_t j = 0; j + 1 < grid.loads.size(); ++j) {
-      double slew = geometricMidpoint(grid.slews[i], grid.slews[i + 1]);
-      double load = geometricMidpoint(grid.loads[j], grid.loads[j + 1]);
-      const Slowest& s = values.at({slew, load});
-      std::pair<const Table*, double> checks[] = {{&result.cellRise, s.riseDelay},
-                                                  {&result.cellFall, s.fallDelay},
-                                                  {&result.riseTransition, s.riseTransition},
-                                                  {&result.fallTransition, s.fallTransition}};
-      for (const auto& [table, direct] : checks) {
-        double interpolated = table->lookup(slew, load);
-        double bound = std::max(settings.share * std::fabs(direct), settings.floorNs);
-        worst = std::max(worst, std::fabs(interpolated - direct) / bound);
-        if (missesBound(interpolated, direct, settings.share, settings.floorNs)) {
-          splitSlew.insert(i);
-          splitLoad.insert(j);
-        }
-      }
+      double centre = worstAt(geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
+                              geometricMidpoint(grid.loads[j], grid.loads[j + 1]));
+      worst = std::max(worst, centre);
+      if (centre > 1) splitSlew.insert(i);
+    }
+  for (size_t i = 0; i < grid.slews.size() && settings.refine; ++i)
+    for (size_t j = 0; j + 1 < grid.loads.size(); ++j) {
+      double edge = worstAt(grid.slews[i], geometricMidpoint(grid.loads[j], grid.loads[j + 1]));
+      worst = std::max(worst, edge);
+      if (edge > 1) splitLoad.insert(j);
     }
   result.worstMidpointError = worst;
-  if (splitSlew.empty()) {
+  if (splitSlew.empty() && splitLoad.empty()) {
     run.done[a] = true;
     return;
   }
   if (pass == settings.passes) {
-    char buffer[200];
-    std::snprintf(buffer, sizeof buffer, "%s: arc %s to %s still misses the midpoint bound after %d passes (%.2f of it)",
-                  run.spec.name.c_str(), arc.pin.c_str(), arc.output.c_str(), settings.passes, worst);
+    char buffer[240];
+    std::snprintf(buffer, sizeof buffer, "%s: arc %s to %s (%s) still misses the midpoint bound after %d passes (%.2f of it)",
+                  run.spec.name.c_str(), arc.pin.c_str(), arc.output.c_str(), senseName(arc.sense), settings.passes, worst);
     run.failure = buffer;
     return;
   }
@@ -636,9 +843,15 @@ static bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass,
     if (!run.failure.empty()) continue;
     run.points += batches[c].points.size();
     for (const auto& request : requests[c]) {
-      auto values = collect(run.arcs[request.arc], batches[c], request.first, request.at);
-      fillArc(run.results[request.arc], run.grids[request.arc], values, pass);
-      refineArc(run, request.arc, values, pass, settings);
+      try {
+        PointValues all;
+        auto groupValues = fillArcGroups(run.results[request.arc], run.grids[request.arc], batches[c].results,
+                                         request.first, request.at, pass, settings, all);
+        refineArc(run, request.arc, all, groupValues, pass, settings);
+      } catch (const std::exception& error) {
+        run.failure = run.spec.name + ": " + error.what();
+        break;
+      }
     }
   }
   return true;
@@ -712,20 +925,35 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
   return out;
 }
 
-std::vector<DirectPoint> simulateArc(const std::string& cellName, const std::string& pin, const std::string& output,
-                                     const std::vector<std::pair<double, double>>& at, const Settings& settings) {
+std::vector<DirectPoint> DirectArcs::slowest(size_t arc, const std::vector<size_t>& states, double tieShare,
+                                             double tieFloorNs) const {
+  if (arc >= arcs.size() || arc >= results.size()) throw Error("direct runs: no arc " + std::to_string(arc));
+  auto values = collect(arcs[arc], results[arc], 0, at, states);
+  std::vector<DirectPoint> out;
+  for (const auto& [slew, load] : at) {
+    const Slowest& s = values.at({slew, load});
+    auto rise = tiedSlews(s.riseStates, tieShare, tieFloorNs), fall = tiedSlews(s.fallStates, tieShare, tieFloorNs);
+    out.push_back({slew, load, s.riseDelay, s.riseTransition, s.fallDelay, s.fallTransition, rise.first, rise.second,
+                   fall.first, fall.second});
+  }
+  return out;
+}
+
+DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, const std::string& output,
+                        const std::vector<std::pair<double, double>>& at, const Settings& settings) {
   double vdd = settings.setup.vdd;
   CellSpec cell = readCellSpec(settings.cells / (cellName + ".toml"));
   std::filesystem::path netlist = std::filesystem::absolute(
       settings.netlistFile.empty() ? settings.netlists / (cellName + ".spice") : settings.netlistFile);
   cell.ports = subcktPorts(spice::readText(netlist), cellName);
   checkCell(cell);
-  const Arc* arc = nullptr;
-  auto arcs = findArcs(cell);
-  for (const auto& candidate : arcs)
-    if (candidate.pin == pin && candidate.output == output) arc = &candidate;
-  if (!arc) throw Error(cellName + ": no arc from " + pin + " to " + output);
+  DirectArcs direct;
+  direct.at = at;
+  for (const auto& arc : findArcs(cell))
+    if (arc.pin == pin && arc.output == output) direct.arcs.push_back(arc);
+  if (direct.arcs.empty()) throw Error(cellName + ": no arc from " + pin + " to " + output);
 
+  // Every case of each sense at every point, one sense after the other
   spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
   if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
   Batch batch;
@@ -733,17 +961,20 @@ std::vector<DirectPoint> simulateArc(const std::string& cellName, const std::str
   batch.circuit = renderCircuit(cell, settings.decks, vdd, "");
   batch.netlist = netlist;
   Owners owners;
-  addArcPoints(batch, owners, cell, *arc, at, settings);
+  std::vector<size_t> firsts;
+  for (const auto& arc : direct.arcs) {
+    firsts.push_back(batch.points.size());
+    addArcPoints(batch, owners, cell, arc, at, settings);
+  }
   batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
   batch.measureKey = arcMeasureKey;
   runner.run({&batch});
-  auto values = collect(*arc, batch, 0, at);
-  std::vector<DirectPoint> out;
-  for (const auto& [slew, load] : at) {
-    const Slowest& s = values.at({slew, load});
-    out.push_back({slew, load, s.riseDelay, s.riseTransition, s.fallDelay, s.fallTransition});
+  if (batch.results.size() != batch.points.size()) throw Error(cellName + ": direct runs returned too few results");
+  for (size_t a = 0; a < direct.arcs.size(); ++a) {
+    size_t end = a + 1 < firsts.size() ? firsts[a + 1] : batch.results.size();
+    direct.results.emplace_back(batch.results.begin() + firsts[a], batch.results.begin() + end);
   }
-  return out;
+  return direct;
 }
 
 static boost::json::array tableJson(const Table& table) {
@@ -807,6 +1038,31 @@ boost::json::object resultJson(const CellResult& result) {
     item["receiver_capacitance1_fall"] = numbers(arc.receiver.c1Fall);
     item["receiver_capacitance2_rise"] = numbers(arc.receiver.c2Rise);
     item["receiver_capacitance2_fall"] = numbers(arc.receiver.c2Fall);
+
+    // Each state's own tables, and the when groups written
+    boost::json::array stateTables, groups;
+    for (const auto& tables : arc.stateTables) {
+      boost::json::object state;
+      state["when"] = groupWhen(arc.arc, tables.states);
+      state["cell_rise"] = tableJson(tables.cellRise);
+      state["cell_fall"] = tableJson(tables.cellFall);
+      state["rise_transition"] = tableJson(tables.riseTransition);
+      state["fall_transition"] = tableJson(tables.fallTransition);
+      stateTables.push_back(state);
+    }
+    for (const auto& tables : arc.groups) {
+      boost::json::object group;
+      group["when"] = groupWhen(arc.arc, tables.states);
+      group["sdf_cond"] = groupSdfCond(arc.arc, tables.states);
+      group["states"] = tables.states.size();
+      group["cell_rise"] = tableJson(tables.cellRise);
+      group["cell_fall"] = tableJson(tables.cellFall);
+      group["rise_transition"] = tableJson(tables.riseTransition);
+      group["fall_transition"] = tableJson(tables.fallTransition);
+      groups.push_back(group);
+    }
+    item["state_tables"] = stateTables;
+    item["when_groups"] = groups;
     arcs.push_back(item);
   }
   out["arcs"] = arcs;
@@ -851,9 +1107,9 @@ liberty::CellData libertyCell(const CellResult& result) {
     cell.inputs.push_back(std::move(input));
   }
 
-  // Outputs with their arcs
+  // Outputs with their arcs: each sense's default group, then its when groups
   for (const auto& output : result.spec.outputs) {
-    liberty::OutputPinData pin{output.name, output.function.text(), {}};
+    liberty::OutputPinData pin{output.name, output.function.text(), {}, {}};
     for (const auto& arc : result.arcs) {
       if (arc.arc.output != output.name) continue;
       liberty::ArcData data;
@@ -865,9 +1121,34 @@ liberty::CellData libertyCell(const CellResult& result) {
       data.fallTransition = arc.fallTransition;
       data.currentRise = currentTable(arc.riseVectors);
       data.currentFall = currentTable(arc.fallVectors);
-      data.risePower = arc.risePower;
-      data.fallPower = arc.fallPower;
-      pin.arcs.push_back(std::move(data));
+      pin.arcs.push_back(data);
+      for (const auto& group : arc.groups) {
+        liberty::ArcData conditional = data;
+        conditional.when = groupWhen(arc.arc, group.states);
+        conditional.sdfCond = groupSdfCond(arc.arc, group.states);
+        conditional.cellRise = group.cellRise;
+        conditional.riseTransition = group.riseTransition;
+        conditional.cellFall = group.cellFall;
+        conditional.fallTransition = group.fallTransition;
+        conditional.currentRise = currentTable(group.riseVectors);
+        conditional.currentFall = currentTable(group.fallVectors);
+        pin.arcs.push_back(std::move(conditional));
+      }
+
+      // Internal power of the slowest case; a pin pair of two senses gives each its states
+      liberty::PowerData power;
+      power.relatedPin = arc.arc.pin;
+      size_t senses = 0;
+      for (const auto& other : result.arcs)
+        if (other.arc.pin == arc.arc.pin && other.arc.output == output.name) ++senses;
+      if (senses > 1) {
+        std::vector<size_t> every(arc.arc.states.size());
+        for (size_t state = 0; state < every.size(); ++state) every[state] = state;
+        power.when = groupWhen(arc.arc, every);
+      }
+      power.risePower = arc.risePower;
+      power.fallPower = arc.fallPower;
+      pin.power.push_back(std::move(power));
     }
     cell.outputs.push_back(std::move(pin));
   }

@@ -11,6 +11,7 @@
 #include "characterise/cell.h"
 #include "characterise/measure.h"
 #include "characterise/table.h"
+#include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "spice/model_setup.h"
@@ -27,8 +28,11 @@ struct ArcCase {
   std::map<std::string, bool> side;
   bool inputRising;
   bool outputRising;
+  size_t state = 0;  // index into the arc's states
 };
 
+// One timing sense of an input to an output. A non-unate pin pair is two
+// arcs, one positive_unate and one negative_unate, each with its own states.
 struct Arc {
   std::string pin;
   std::string output;
@@ -37,8 +41,31 @@ struct Arc {
   std::vector<ArcCase> cases;
 };
 
-std::vector<Arc> findArcs(const CellSpec& cell);
+// Every arc of the cell; an input that no side state lets switch an output
+// gets no arc to it and is named in *unswitched when that is given
+std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswitched = nullptr);
 std::string whenString(const std::map<std::string, bool>& levels);
+
+// when and sdf_cond of a group of an arc's states: one state's levels, or the
+// OR of several
+std::string groupWhen(const Arc& arc, const std::vector<size_t>& states);
+std::string groupSdfCond(const Arc& arc, const std::vector<size_t>& states);
+
+// The arc's states in which a when expression holds; an empty when holds in
+// every state, and one that holds in none fails
+std::vector<size_t> statesOfWhen(const Arc& arc, const std::string& when);
+
+// Whether two states' table entries all lie within max(share x the larger, floor)
+// of each other; the entries come in the same order for both
+bool statesClose(const std::vector<double>& a, const std::vector<double>& b, double share, double floor);
+
+// Groups states whose entries are all close to every other member's, taking
+// the states in order and each into the first group that admits it
+std::vector<std::vector<size_t>> mergeStates(const std::vector<std::vector<double>>& entries, double share,
+                                             double floor);
+
+// Thresholds and slew derate of a library header, as shares of the swing
+Thresholds thresholdsOf(const liberty::HeaderInfo& header);
 
 struct Grid {
   std::vector<double> slews;  // ns
@@ -53,16 +80,26 @@ struct ReceiverTables {
   std::vector<double> c1Rise, c2Rise, c1Fall, c2Fall;  // pF, by input edge
 };
 
+// Tables of one set of an arc's states, each entry the slowest of them
+struct GroupTables {
+  std::vector<size_t> states;
+  Table cellRise, cellFall, riseTransition, fallTransition;  // ns
+  std::vector<std::vector<int>> riseCase, fallCase;          // slowest case per entry
+  std::vector<std::vector<OutputVector>> riseVectors, fallVectors;  // output_current by output edge
+};
+
 struct ArcResult {
   Arc arc;
-  Table cellRise, cellFall, riseTransition, fallTransition;  // ns
+  Table cellRise, cellFall, riseTransition, fallTransition;  // ns, slowest of every state
   Table risePower, fallPower;                                // pJ
   std::vector<std::vector<int>> riseCase, fallCase;          // slowest case per entry
   std::vector<std::vector<OutputVector>> riseVectors, fallVectors;  // output_current by output edge
+  std::vector<GroupTables> stateTables;                      // each state alone, without vectors
+  std::vector<GroupTables> groups;                           // when groups of an arc with several states
   ReceiverTables receiver;                                   // of the arc's input pin
   std::vector<double> addedSlews, addedLoads;
   int passes = 0;
-  double worstMidpointError = 0;  // share of the bound, last pass
+  double worstMidpointError = 0;  // share of the bound over every group, last pass
 };
 
 struct PinCapacitance {
@@ -105,14 +142,46 @@ struct Settings {
   std::filesystem::path netlistFile;  // when set, the netlist of every cell instead of netlists/CELL.spice
 };
 
+// Slowest case of an arc's states at one point, by output edge, and of each
+// input edge for the receiver capacitance (s, J, F as ngspice gives them,
+// scaled to ns, pJ and pF)
+struct Slowest {
+  double riseDelay = 0, riseTransition = 0, risePower = 0;
+  double fallDelay = 0, fallTransition = 0, fallPower = 0;
+  std::vector<std::pair<double, double>> riseStates, fallStates;  // delay and slew of each state, ns
+  int riseCase = 0, fallCase = 0;
+  OutputVector riseVector, fallVector;
+  double c1InputRise = 0, c2InputRise = 0, c1InputFall = 0, c2InputFall = 0;
+};
+
+// Picks the slowest case of the given states at each point from the results
+// of every case at every point (point-major, cases in the arc's order); a
+// state without a result fails
+std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::vector<boost::json::object>& results,
+                                                     size_t first, const std::vector<std::pair<double, double>>& at,
+                                                     const std::vector<size_t>& states);
+
 // Direct runs of one arc at given points: the slowest case of each output
 // edge, in ns, as a table entry is defined
 struct DirectPoint {
   double slew = 0, load = 0;
   double riseDelay = 0, riseTransition = 0, fallDelay = 0, fallTransition = 0;
+  // Slews of the states whose delay ties with the slowest, by the tie bound
+  // given to slowest(); a slew between them is as right as the slowest state's
+  double riseTransitionLow = 0, riseTransitionHigh = 0, fallTransitionLow = 0, fallTransitionHigh = 0;
 };
-std::vector<DirectPoint> simulateArc(const std::string& cell, const std::string& pin, const std::string& output,
-                                     const std::vector<std::pair<double, double>>& at, const Settings& settings);
+
+// Direct runs of every case of an input-output pair's arcs at the given
+// points; slowest() then gives a table entry of any set of states
+struct DirectArcs {
+  std::vector<Arc> arcs;  // one per sense
+  std::vector<std::pair<double, double>> at;
+  std::vector<std::vector<boost::json::object>> results;  // per arc, as collect() takes them
+  std::vector<DirectPoint> slowest(size_t arc, const std::vector<size_t>& states, double tieShare = 0.025,
+                                   double tieFloorNs = 0.001) const;
+};
+DirectArcs simulateArcs(const std::string& cell, const std::string& pin, const std::string& output,
+                        const std::vector<std::pair<double, double>>& at, const Settings& settings);
 
 // Characterises every cell. A cell that fails any step carries its failure
 // and no tables; the others are complete.

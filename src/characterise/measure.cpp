@@ -98,6 +98,31 @@ size_t slowest(const std::vector<double>& values) {
   return best;
 }
 
+std::pair<double, double> tiedSlews(const std::vector<std::pair<double, double>>& states, double share, double floor) {
+  if (states.empty()) throw Error("measure: no states to take the tied slews from");
+  double slowestDelay = states.front().first;
+  for (const auto& [delay, slew] : states) {
+    if (!std::isfinite(delay) || !std::isfinite(slew)) throw Error("measure: a state has no finite delay or slew");
+    slowestDelay = std::max(slowestDelay, delay);
+  }
+  double margin = std::max(share * std::fabs(slowestDelay), floor);
+  double low = INFINITY, high = -INFINITY;
+  for (const auto& [delay, slew] : states)
+    if (slowestDelay - delay <= margin) {
+      low = std::min(low, slew);
+      high = std::max(high, slew);
+    }
+  return {low, high};
+}
+
+double outsideOfBound(double value, double low, double high, double share, double floor) {
+  if (!std::isfinite(value) || !std::isfinite(low) || !std::isfinite(high) || low > high)
+    throw Error("measure: bad value or range in bound check");
+  if (value < low) return (low - value) / std::max(share * std::fabs(low), floor);
+  if (value > high) return (value - high) / std::max(share * std::fabs(high), floor);
+  return 0;
+}
+
 bool missesBound(double interpolated, double direct, double share, double floor) {
   if (!std::isfinite(interpolated) || !std::isfinite(direct)) throw Error("measure: non-finite value in bound check");
   double error = std::fabs(interpolated - direct);

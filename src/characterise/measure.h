@@ -2,6 +2,7 @@
 #pragma once
 #include <cstddef>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "liberty/output_waveform.h"
@@ -104,5 +105,14 @@ double settleTime(const std::vector<double>& time, const std::vector<double>& si
 // Midpoint rule of the grid refinement: misses when the error exceeds both
 // the share of the direct value and the absolute floor
 bool missesBound(double interpolated, double direct, double share, double floor);
+
+// Slews of the states whose delay ties with the slowest one, within
+// max(share x the slowest delay, floor): the lowest and highest of them.
+// Each state is given as (delay, slew).
+std::pair<double, double> tiedSlews(const std::vector<std::pair<double, double>>& states, double share, double floor);
+
+// How far a value lies outside [low, high], as a share of max(share x the
+// nearer end, floor); zero inside
+double outsideOfBound(double value, double low, double high, double share, double floor);
 
 }

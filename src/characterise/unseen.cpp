@@ -67,7 +67,17 @@ std::vector<UnseenPoint> chooseUnseenPoints(const boost::json::object& cellResul
           points.push_back({std::string(arc.at("pin").as_string()), std::string(arc.at("output").as_string()),
                             at(slews, i, share), at(loads, j, 1 - share)});
   }
-  return points;
+
+  // Two senses of one pin pair may share their grid
+  std::vector<UnseenPoint> unique;
+  for (const auto& point : points) {
+    bool seen = false;
+    for (const auto& kept : unique)
+      seen = seen || (kept.pin == point.pin && kept.output == point.output && kept.slew == point.slew &&
+                      kept.load == point.load);
+    if (!seen) unique.push_back(point);
+  }
+  return unique;
 }
 
 std::string unseenPointsToml(const std::string& cell, const std::vector<UnseenPoint>& points,
@@ -121,21 +131,78 @@ std::string unseenReport(const std::string& cell, const std::vector<UnseenError>
     if (!slot || error.ofBound > slot->ofBound) slot = &error;
   }
   for (const auto& [key, error] : worst) {
-    std::snprintf(buffer, sizeof buffer, "| %s | %s | %s | %.3f | %s to %s, %.4g ns, %.4g pF |\n",
+    std::snprintf(buffer, sizeof buffer, "| %s | %s | %s | %.3f | %s to %s, %s, %.4g ns, %.4g pF |\n",
                   std::get<0>(key).c_str(), std::get<1>(key).c_str(), std::get<2>(key).c_str(), error->ofBound,
-                  error->point.pin.c_str(),
-                  error->point.output.c_str(), error->point.slew, error->point.load);
+                  error->point.pin.c_str(), error->point.output.c_str(), error->group.c_str(), error->point.slew,
+                  error->point.load);
     out << buffer;
   }
-  out << "\n## Every point\n\n| arc | slew (ns) | load (pF) | model | figure | model (ns) | ngspice (ns) | of bound |\n"
-         "|---|---|---|---|---|---|---|---|\n";
+  out << "\n## Every point\n\n| arc | group | slew (ns) | load (pF) | model | figure | model (ns) | ngspice (ns) | of bound |\n"
+         "|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& error : errors) {
-    std::snprintf(buffer, sizeof buffer, "| %s to %s | %.4g | %.4g | %s | %s | %.5f | %.5f | %.3f |\n",
-                  error.point.pin.c_str(), error.point.output.c_str(), error.point.slew, error.point.load,
+    std::snprintf(buffer, sizeof buffer, "| %s to %s | %s | %.4g | %.4g | %s | %s | %.5f | %.5f | %.3f |\n",
+                  error.point.pin.c_str(), error.point.output.c_str(), error.group.c_str(), error.point.slew,
+                  error.point.load,
                   error.model.c_str(), error.figure.c_str(), error.modelNs, error.directNs, error.ofBound);
     out << buffer;
   }
   return out.str();
+}
+
+static std::string groupLabel(const liberty::TimingArc& arc) {
+  std::string label = arc.timingSense.empty() ? "no sense" : arc.timingSense;
+  return arc.when.empty() ? label : label + " when " + arc.when;
+}
+
+std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const std::vector<UnseenPoint>& points,
+                                            const std::vector<DirectPoint>& direct, double vdd,
+                                            const Thresholds& thresholds, double share, double floorNs) {
+  if (points.size() != direct.size()) throw Error("unseen: points and direct runs differ in number");
+  std::vector<UnseenError> out;
+  std::string arcClass = arc.timingType.empty() ? "combinational" : arc.timingType;
+  std::string group = groupLabel(arc);
+  const liberty::EdgeLevels riseLevels = edgeLevels(true, thresholds), fallLevels = edgeLevels(false, thresholds);
+  auto add = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double reference) {
+    if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("unseen: non-finite figure");
+    double bound = std::max(share * std::fabs(reference), floorNs);
+    out.push_back({point, arcClass, group, model, figure, value, reference, std::fabs(value - reference) / bound});
+  };
+
+  // Judge a slew against the tied states' slews, reporting the nearer end
+  auto addSlew = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double low,
+                     double high) {
+    if (!std::isfinite(value) || !std::isfinite(low) || !std::isfinite(high) || low > high)
+      throw Error("unseen: non-finite figure or empty slew range");
+    double nearer = value < low ? low : value > high ? high : value;
+    out.push_back({point, arcClass, group, model, figure, value, nearer,
+                   outsideOfBound(value, low, high, share, floorNs)});
+  };
+  for (size_t k = 0; k < points.size(); ++k) {
+    const auto& point = points[k];
+    const auto& run = direct[k];
+    if (std::fabs(run.slew - point.slew) > 1e-12 || std::fabs(run.load - point.load) > 1e-15)
+      throw Error("unseen: direct run " + std::to_string(k) + " is of another point");
+    if (point.pin != arc.relatedPin || point.output != arc.pin)
+      throw Error("unseen: a point of " + point.pin + " to " + point.output + " given to the arc " + arc.relatedPin +
+                  " to " + arc.pin);
+    if (!arc.cellRise || !arc.cellFall || !arc.riseTransition || !arc.fallTransition)
+      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks an NLDM table");
+    if (!arc.currentRise || !arc.currentFall)
+      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks output_current vectors");
+    add(point, "nldm", "delay rise", arc.cellRise->lookup(point.slew, point.load), run.riseDelay);
+    add(point, "nldm", "delay fall", arc.cellFall->lookup(point.slew, point.load), run.fallDelay);
+    addSlew(point, "nldm", "slew rise", arc.riseTransition->lookup(point.slew, point.load), run.riseTransitionLow,
+            run.riseTransitionHigh);
+    addSlew(point, "nldm", "slew fall", arc.fallTransition->lookup(point.slew, point.load), run.fallTransitionLow,
+            run.fallTransitionHigh);
+    auto rise = liberty::ccsEdge(*arc.currentRise, point.slew, point.load, vdd, true, riseLevels, thresholds.slewDerate);
+    auto fall = liberty::ccsEdge(*arc.currentFall, point.slew, point.load, vdd, false, fallLevels, thresholds.slewDerate);
+    add(point, "ccs", "delay rise", rise.delay, run.riseDelay);
+    add(point, "ccs", "delay fall", fall.delay, run.fallDelay);
+    addSlew(point, "ccs", "slew rise", rise.slew, run.riseTransitionLow, run.riseTransitionHigh);
+    addSlew(point, "ccs", "slew fall", fall.slew, run.fallTransitionLow, run.fallTransitionHigh);
+  }
+  return out;
 }
 
 std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std::vector<UnseenPoint>& points,
@@ -143,34 +210,10 @@ std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std
                                        const Thresholds& thresholds, double share, double floorNs) {
   if (points.size() != direct.size()) throw Error("unseen: points and direct runs differ in number");
   std::vector<UnseenError> out;
-  std::string arcClass;
-  const liberty::EdgeLevels riseLevels = edgeLevels(true, thresholds), fallLevels = edgeLevels(false, thresholds);
-  auto add = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double reference) {
-    if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("unseen: non-finite figure");
-    double bound = std::max(share * std::fabs(reference), floorNs);
-    out.push_back({point, arcClass, model, figure, value, reference, std::fabs(value - reference) / bound});
-  };
   for (size_t k = 0; k < points.size(); ++k) {
-    const auto& point = points[k];
-    const auto& run = direct[k];
-    if (std::fabs(run.slew - point.slew) > 1e-12 || std::fabs(run.load - point.load) > 1e-15)
-      throw Error("unseen: direct run " + std::to_string(k) + " is of another point");
-    const auto& arc = cell.arc(point.output, point.pin);
-    arcClass = arc.timingType.empty() ? "combinational" : arc.timingType;
-    if (!arc.cellRise || !arc.cellFall || !arc.riseTransition || !arc.fallTransition)
-      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks an NLDM table");
-    if (!arc.currentRise || !arc.currentFall)
-      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks output_current vectors");
-    add(point, "nldm", "delay rise", arc.cellRise->lookup(point.slew, point.load), run.riseDelay);
-    add(point, "nldm", "delay fall", arc.cellFall->lookup(point.slew, point.load), run.fallDelay);
-    add(point, "nldm", "slew rise", arc.riseTransition->lookup(point.slew, point.load), run.riseTransition);
-    add(point, "nldm", "slew fall", arc.fallTransition->lookup(point.slew, point.load), run.fallTransition);
-    auto rise = liberty::ccsEdge(*arc.currentRise, point.slew, point.load, vdd, true, riseLevels, thresholds.slewDerate);
-    auto fall = liberty::ccsEdge(*arc.currentFall, point.slew, point.load, vdd, false, fallLevels, thresholds.slewDerate);
-    add(point, "ccs", "delay rise", rise.delay, run.riseDelay);
-    add(point, "ccs", "delay fall", fall.delay, run.fallDelay);
-    add(point, "ccs", "slew rise", rise.slew, run.riseTransition);
-    add(point, "ccs", "slew fall", fall.slew, run.fallTransition);
+    auto errors = compareUnseenGroup(cell.arc(points[k].output, points[k].pin), {points[k]}, {direct[k]}, vdd,
+                                     thresholds, share, floorNs);
+    out.insert(out.end(), errors.begin(), errors.end());
   }
   return out;
 }
@@ -200,7 +243,8 @@ std::vector<UnseenError> compareGridVectors(const liberty::CellModel& cell, doub
               std::tuple{std::string("slew ") + edge, timing.slew, transition->lookup(vector.slew, vector.load)}}) {
           if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("grid vectors: non-finite figure");
           double bound = std::max(share * std::fabs(reference), floorNs);
-          out.push_back({point, arcClass, "ccs grid", figure, value, reference, std::fabs(value - reference) / bound});
+          out.push_back({point, arcClass, groupLabel(arc), "ccs grid", figure, value, reference,
+                         std::fabs(value - reference) / bound});
         }
       }
     }

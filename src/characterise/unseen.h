@@ -29,14 +29,22 @@ std::string unseenPointsToml(const std::string& cell, const std::vector<UnseenPo
 struct UnseenError {
   UnseenPoint point;
   std::string arcClass;  // the arc's timing_type
+  std::string group;     // timing_sense, and the when of a conditional group
   std::string model;   // nldm or ccs
   std::string figure;  // delay or slew, rise or fall
   double modelNs = 0, directNs = 0;
   double ofBound = 0;  // |model - direct| / max(5% of direct, 2 ps)
 };
 
-// Compares NLDM lookups and the CCS delay and slew, as OpenSTA integrates the
-// vectors, with the direct runs of the same points
+// Compares one timing group's NLDM lookups and CCS delay and slew, as OpenSTA
+// integrates the vectors, with direct runs of the states its when allows. A
+// delay is judged against the slowest state and a slew against the range of
+// the tied states' slews that the direct point carries.
+std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const std::vector<UnseenPoint>& points,
+                                            const std::vector<DirectPoint>& direct, double vdd,
+                                            const Thresholds& thresholds, double share = 0.05, double floorNs = 0.002);
+
+// The same for a cell with one timing group per pin pair
 std::vector<UnseenError> compareUnseen(const liberty::CellModel& cell, const std::vector<UnseenPoint>& points,
                                        const std::vector<DirectPoint>& direct, double vdd,
                                        const Thresholds& thresholds, double share = 0.05, double floorNs = 0.002);

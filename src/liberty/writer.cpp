@@ -136,6 +136,11 @@ std::string writeCell(const CellData& cell, const HeaderInfo& header) {
       out << "        related_pin : \"" << arc.relatedPin << "\";\n";
       out << "        timing_sense : " << arc.timingSense << ";\n";
       out << "        timing_type : combinational;\n";
+      if (!arc.when.empty()) {
+        if (arc.sdfCond.empty()) throw Error(cell.name + ": a when group of " + arc.relatedPin + " has no sdf_cond");
+        out << "        when : \"" << arc.when << "\";\n";
+        out << "        sdf_cond : \"" << arc.sdfCond << "\";\n";
+      }
       writeTable(out, "        ", "cell_rise", "vorcc_delay", arc.cellRise);
       writeTable(out, "        ", "rise_transition", "vorcc_delay", arc.riseTransition);
       writeTable(out, "        ", "cell_fall", "vorcc_delay", arc.cellFall);
@@ -144,11 +149,12 @@ std::string writeCell(const CellData& cell, const HeaderInfo& header) {
       writeVectors(out, "        ", "output_current_fall", arc.currentFall);
       out << "      }\n";
     }
-    for (const auto& arc : output.arcs) {
+    for (const auto& power : output.power) {
       out << "      internal_power () {\n";
-      out << "        related_pin : \"" << arc.relatedPin << "\";\n";
-      writeTable(out, "        ", "rise_power", "vorcc_power", arc.risePower);
-      writeTable(out, "        ", "fall_power", "vorcc_power", arc.fallPower);
+      out << "        related_pin : \"" << power.relatedPin << "\";\n";
+      if (!power.when.empty()) out << "        when : \"" << power.when << "\";\n";
+      writeTable(out, "        ", "rise_power", "vorcc_power", power.risePower);
+      writeTable(out, "        ", "fall_power", "vorcc_power", power.fallPower);
       out << "      }\n";
     }
     out << "    }\n";

@@ -24,13 +24,20 @@ struct InputPinData {
   std::optional<ReceiverCapacitance> receiver;
 };
 
-// One combinational arc: delay and transition tables in ns, vectors in row
-// order of the grid, power in pJ
+// One combinational timing group: delay and transition tables in ns, vectors
+// in row order of the grid. A group with a when holds the states it allows.
 struct ArcData {
   std::string relatedPin;
   std::string timingSense;
+  std::string when, sdfCond;  // empty for the default group
   Table2 cellRise, riseTransition, cellFall, fallTransition;
   CcsTable currentRise, currentFall;
+};
+
+// Internal power of one related pin, in pJ
+struct PowerData {
+  std::string relatedPin;
+  std::string when;  // empty unless the pin pair has two senses
   Table2 risePower, fallPower;
 };
 
@@ -38,6 +45,7 @@ struct OutputPinData {
   std::string name;
   std::string function;
   std::vector<ArcData> arcs;
+  std::vector<PowerData> power;
 };
 
 struct CellData {

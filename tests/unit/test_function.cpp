@@ -57,6 +57,18 @@ const Arc& arcOf(const std::vector<Arc>& arcs, const std::string& pin) {
   throw Error("no arc from " + pin);
 }
 
+const Arc& arcOf(const std::vector<Arc>& arcs, const std::string& pin, const std::string& output, Sense sense) {
+  for (const auto& arc : arcs)
+    if (arc.pin == pin && arc.output == output && arc.sense == sense) return arc;
+  throw Error("no arc from " + pin + " to " + output + " " + senseName(sense));
+}
+
+std::set<std::string> whens(const Arc& arc) {
+  std::set<std::string> out;
+  for (const auto& state : arc.states) out.insert(whenString(state));
+  return out;
+}
+
 CellSpec spec(const std::string& name, const std::vector<std::string>& inputs, const std::string& output,
               const std::string& function) {
   CellSpec cell;
@@ -195,26 +207,44 @@ TEST(FunctionTest, A221oiArcs) {
   EXPECT_EQ(a1, (std::set<std::string>{"A2&!B1&!B2&!C1", "A2&!B1&B2&!C1", "A2&B1&!B2&!C1"}));
 }
 
-TEST(FunctionTest, Mux2SelectIsNonUnate) {
-  std::cout << "arcs: mux2 data pins positive, select non unate\n";
+TEST(FunctionTest, Mux2SelectIsTwoSenses) {
+  std::cout << "arcs: mux2 data pins positive, select one positive and one negative arc\n";
   CellSpec cell = spec("mux2", {"A0", "A1", "S"}, "X", "(A0&!S) | (A1&S)");
   auto arcs = findArcs(cell);
-  ASSERT_EQ(arcs.size(), 3u);
+  ASSERT_EQ(arcs.size(), 4u);
   for (const auto& arc : arcs)
     std::cout << "  " << arc.pin << ": " << senseName(arc.sense) << ", " << arc.states.size() << " side states\n";
-  EXPECT_EQ(arcOf(arcs, "A0").sense, Sense::positive);
-  EXPECT_EQ(arcOf(arcs, "A1").sense, Sense::positive);
-  const Arc& select = arcOf(arcs, "S");
-  EXPECT_EQ(select.sense, Sense::non);
-  EXPECT_STREQ(senseName(select.sense), "non_unate");
-  ASSERT_EQ(select.states.size(), 2u);
+  EXPECT_EQ(arcOf(arcs, "A0", "X", Sense::positive).states.size(), 2u);
+  EXPECT_EQ(arcOf(arcs, "A1", "X", Sense::positive).states.size(), 2u);
+  EXPECT_THROW(arcOf(arcs, "A0", "X", Sense::negative), Error);
 
   // S rising raises X when A1 is high and lowers it when A0 is high
-  for (const auto& arcCase : select.cases) {
-    if (!arcCase.inputRising) continue;
-    EXPECT_EQ(arcCase.outputRising, arcCase.side.at("A1")) << whenString(arcCase.side);
-    EXPECT_NE(arcCase.side.at("A0"), arcCase.side.at("A1"));
-  }
+  const Arc& rising = arcOf(arcs, "S", "X", Sense::positive);
+  const Arc& falling = arcOf(arcs, "S", "X", Sense::negative);
+  EXPECT_EQ(whens(rising), (std::set<std::string>{"!A0&A1"}));
+  EXPECT_EQ(whens(falling), (std::set<std::string>{"A0&!A1"}));
+  for (const Arc* arc : {&rising, &falling})
+    for (const auto& arcCase : arc->cases) {
+      EXPECT_EQ(arcCase.outputRising == arcCase.inputRising, arc->sense == Sense::positive);
+      EXPECT_EQ(arcCase.state, 0u);
+    }
+}
+
+TEST(FunctionTest, FullAdderSumIsTwoSensesPerInput) {
+  std::cout << "arcs: fa_2 SUM two senses per input, COUT positive only\n";
+  CellSpec cell = spec("fa", {"A", "B", "CIN"}, "SUM", "A^B^CIN");
+  cell.outputs.insert(cell.outputs.begin(), {"COUT", Function("(A&B) | (A&CIN) | (B&CIN)")});
+  auto arcs = findArcs(cell);
+  ASSERT_EQ(arcs.size(), 9u);
+  EXPECT_EQ(whens(arcOf(arcs, "A", "SUM", Sense::positive)), (std::set<std::string>{"!B&!CIN", "B&CIN"}));
+  EXPECT_EQ(whens(arcOf(arcs, "A", "SUM", Sense::negative)), (std::set<std::string>{"!B&CIN", "B&!CIN"}));
+  EXPECT_EQ(whens(arcOf(arcs, "CIN", "SUM", Sense::negative)), (std::set<std::string>{"!A&B", "A&!B"}));
+  EXPECT_EQ(whens(arcOf(arcs, "B", "COUT", Sense::positive)), (std::set<std::string>{"!A&CIN", "A&!CIN"}));
+  EXPECT_THROW(arcOf(arcs, "B", "COUT", Sense::negative), Error);
+
+  // Each case's state is the one whose levels it carries
+  for (const auto& arc : arcs)
+    for (const auto& arcCase : arc.cases) EXPECT_EQ(arc.states.at(arcCase.state), arcCase.side) << arc.pin;
 }
 
 TEST(FunctionTest, SenseFromEitherOrder) {
@@ -222,17 +252,25 @@ TEST(FunctionTest, SenseFromEitherOrder) {
   EXPECT_EQ(findArcs(spec("buf", {"A"}, "X", "A")).at(0).sense, Sense::positive);
   EXPECT_EQ(findArcs(spec("inv", {"A"}, "Y", "!A")).at(0).sense, Sense::negative);
   auto xorArcs = findArcs(spec("xor", {"A", "B"}, "X", "A^B"));
-  ASSERT_EQ(xorArcs.size(), 2u);
-  for (const auto& arc : xorArcs) EXPECT_EQ(arc.sense, Sense::non) << arc.pin;
+  ASSERT_EQ(xorArcs.size(), 4u);
+  for (const auto& pin : {"A", "B"}) {
+    EXPECT_EQ(arcOf(xorArcs, pin, "X", Sense::positive).states.size(), 1u);
+    EXPECT_EQ(arcOf(xorArcs, pin, "X", Sense::negative).states.size(), 1u);
+  }
   auto xnorArcs = findArcs(spec("xnor", {"B", "A"}, "Y", "!(A^B)"));
-  ASSERT_EQ(xnorArcs.size(), 2u);
-  for (const auto& arc : xnorArcs) EXPECT_EQ(arc.sense, Sense::non) << arc.pin;
+  ASSERT_EQ(xnorArcs.size(), 4u);
+  EXPECT_EQ(whens(arcOf(xnorArcs, "B", "Y", Sense::positive)), (std::set<std::string>{"A"}));
+  EXPECT_EQ(whens(arcOf(xnorArcs, "B", "Y", Sense::negative)), (std::set<std::string>{"!A"}));
 
-  // Drop a pin that never changes the output
-  auto unused = findArcs(spec("unused", {"A", "B"}, "X", "A"));
+  // Drop a pin that never changes the output, and say which
+  std::vector<std::string> unswitched;
+  auto unused = findArcs(spec("unused", {"A", "B"}, "X", "A"), &unswitched);
   ASSERT_EQ(unused.size(), 1u);
   EXPECT_EQ(unused[0].pin, "A");
   EXPECT_EQ(unused[0].states.size(), 2u);
-  EXPECT_TRUE(findArcs(spec("tie", {"A"}, "X", "1")).empty());
+  EXPECT_EQ(unswitched, (std::vector<std::string>{"B to X"}));
+  unswitched.clear();
+  EXPECT_TRUE(findArcs(spec("tie", {"A"}, "X", "1"), &unswitched).empty());
+  EXPECT_EQ(unswitched, (std::vector<std::string>{"A to X"}));
   EXPECT_EQ(whenString({{"B", false}, {"A", true}}), "A&!B");
 }

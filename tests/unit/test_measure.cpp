@@ -77,6 +77,33 @@ TEST(Slowest, UnequalValuesInBothOrders) {
   EXPECT_THROW(slowest({0.1, std::nan("")}), Error);
 }
 
+TEST(Slowest, TiedSlewsJustInsideAndPastTheTie) {
+  std::cout << "tied slews: states 2.4% and 2.6% below the slowest delay, either order\n";
+  std::vector<std::pair<double, double>> inside = {{1.0, 0.30}, {0.976, 0.40}};
+  std::vector<std::pair<double, double>> outside = {{1.0, 0.30}, {0.974, 0.40}};
+  EXPECT_EQ(tiedSlews(inside, 0.025, 0.001), (std::pair<double, double>{0.30, 0.40}));
+  EXPECT_EQ(tiedSlews({inside[1], inside[0]}, 0.025, 0.001), (std::pair<double, double>{0.30, 0.40}));
+  EXPECT_EQ(tiedSlews(outside, 0.025, 0.001), (std::pair<double, double>{0.30, 0.30}));
+  EXPECT_EQ(tiedSlews({outside[1], outside[0]}, 0.025, 0.001), (std::pair<double, double>{0.30, 0.30}));
+
+  // A faster state with the larger slew, and the 1 ps floor on short delays
+  EXPECT_EQ(tiedSlews({{0.010, 0.02}, {0.00901, 0.05}}, 0.025, 0.001), (std::pair<double, double>{0.02, 0.05}));
+  EXPECT_EQ(tiedSlews({{0.010, 0.02}, {0.00899, 0.05}}, 0.025, 0.001), (std::pair<double, double>{0.02, 0.02}));
+  EXPECT_THROW(tiedSlews({}, 0.025, 0.001), Error);
+  EXPECT_THROW(tiedSlews({{1.0, std::nan("")}}, 0.025, 0.001), Error);
+}
+
+TEST(Slowest, OutsideOfBoundJustPastEachEnd) {
+  std::cout << "range check: inside, and 2.4% and 2.6% past each end of [0.2, 0.3] ns\n";
+  EXPECT_DOUBLE_EQ(outsideOfBound(0.25, 0.2, 0.3, 0.025, 0.001), 0.0);
+  EXPECT_LT(outsideOfBound(0.3 * 1.024, 0.2, 0.3, 0.025, 0.001), 1.0);
+  EXPECT_GT(outsideOfBound(0.3 * 1.026, 0.2, 0.3, 0.025, 0.001), 1.0);
+  EXPECT_LT(outsideOfBound(0.2 * 0.976, 0.2, 0.3, 0.025, 0.001), 1.0);
+  EXPECT_GT(outsideOfBound(0.2 * 0.974, 0.2, 0.3, 0.025, 0.001), 1.0);
+  EXPECT_THROW(outsideOfBound(0.25, 0.3, 0.2, 0.025, 0.001), Error);
+  EXPECT_THROW(outsideOfBound(std::nan(""), 0.2, 0.3, 0.025, 0.001), Error);
+}
+
 TEST(Refinement, JustPastTwoAndAHalfPercent) {
   std::cout << "refinement: 2.5% of 1 ns is 25 ps, above the 1 ps floor\n";
   EXPECT_FALSE(missesBound(1.0249, 1.0, 0.025, 0.001));

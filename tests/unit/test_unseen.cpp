@@ -24,8 +24,14 @@ liberty::CellModel caseCell() {
 
 // Direct runs that equal the NLDM lookups, with the rise delay set apart
 DirectPoint directNear(const liberty::TimingArc& arc, double slew, double load, double riseDelay) {
-  return {slew, load, riseDelay, arc.riseTransition->lookup(slew, load), arc.cellFall->lookup(slew, load),
-          arc.fallTransition->lookup(slew, load)};
+  double rise = arc.riseTransition->lookup(slew, load), fall = arc.fallTransition->lookup(slew, load);
+  return {slew, load, riseDelay, rise, arc.cellFall->lookup(slew, load), fall, rise, rise, fall, fall};
+}
+
+double ofBound(const std::vector<UnseenError>& errors, const std::string& model, const std::string& figure) {
+  for (const auto& error : errors)
+    if (error.model == model && error.figure == figure) return error.ofBound;
+  throw std::runtime_error("no figure " + model + " " + figure);
 }
 
 double riseDelayOfBound(const std::vector<UnseenError>& errors) {
@@ -72,8 +78,8 @@ TEST(Unseen, JustPastTwoPicoseconds) {
 }
 
 TEST(Unseen, WorstInBothOrders) {
-  UnseenError small{{"A", "X", 0.1, 0.01}, "combinational", "nldm", "delay rise", 0.1, 0.1, 0.4};
-  UnseenError large{{"A", "X", 0.2, 0.02}, "combinational", "ccs", "slew fall", 0.1, 0.1, 0.9};
+  UnseenError small{{"A", "X", 0.1, 0.01}, "combinational", "positive_unate", "nldm", "delay rise", 0.1, 0.1, 0.4};
+  UnseenError large{{"A", "X", 0.2, 0.02}, "combinational", "positive_unate", "ccs", "slew fall", 0.1, 0.1, 0.9};
   std::cout << "unseen: the worst of two figures, either order\n";
   EXPECT_DOUBLE_EQ(worstError({small, large}).ofBound, 0.9);
   EXPECT_DOUBLE_EQ(worstError({large, small}).ofBound, 0.9);
@@ -209,4 +215,35 @@ TEST(GridVectors, MissingTablesFail) {
   auto bare = gridCell(0);
   bare.arcs[0].currentRise.reset();
   EXPECT_THROW(compareGridVectors(bare, 1.8, thresholds), Error);
+}
+
+TEST(Unseen, SlewJudgedAgainstTiedStates) {
+  auto cell = caseCell();
+  const auto& arc = cell.arc("X", "A");
+  Thresholds thresholds;
+  UnseenPoint point{"A", "X", 0.09, 0.009};
+  double model = arc.fallTransition->lookup(point.slew, point.load);
+  ASSERT_GT(0.05 * model, 0.002);
+  std::cout << "unseen: a fall slew of " << model << " ns between two tied states' slews, and just past each end\n";
+  DirectPoint run = directNear(arc, point.slew, point.load, arc.cellRise->lookup(point.slew, point.load));
+  run.fallTransitionLow = model * 0.9;
+  run.fallTransitionHigh = model * 1.1;
+  EXPECT_DOUBLE_EQ(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 0.0);
+  run.fallTransitionLow = model / 1.0499;
+  run.fallTransitionHigh = model * 1.2;
+  EXPECT_DOUBLE_EQ(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 0.0);
+  run.fallTransitionLow = model / 0.9501;
+  EXPECT_LT(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 1.0);
+  run.fallTransitionLow = model / 0.9499;
+  EXPECT_GT(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 1.0);
+  run.fallTransitionLow = model * 0.8;
+  run.fallTransitionHigh = model / 1.0501;
+  EXPECT_GT(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 1.0);
+  run.fallTransitionHigh = model / 1.0499;
+  EXPECT_LT(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 1.0);
+
+  // An empty range fails
+  run.fallTransitionLow = model * 1.1;
+  run.fallTransitionHigh = model * 0.9;
+  EXPECT_THROW(compareUnseen(cell, {point}, {run}, 1.8, thresholds), Error);
 }
