@@ -234,15 +234,16 @@ int reportCommand(const std::vector<std::string>& args) {
     po::options_description stateOptions("vorcc report when-states");
     stateOptions.add_options()("kit", po::value(&kitFile)->required(), "kit Liberty file")(
         "results", po::value(&results)->required(), "folder of the cell result files")(
-        "run", po::value(&runFile)->required(), "run.json of the run")("out", po::value(&out)->required(),
-                                                                        "Markdown file to write")(
-        "cells", po::value(&cells)->required(), "cells");
+        "run", po::value(&runFile)->required(), "run.json of the run")(
+        "out", po::value(&out)->required(), "Markdown file to write")("cells", po::value(&cells)->required(), "cells");
     po::positional_options_description statePositional;
     statePositional.add("cells", -1);
     po::variables_map stateValues;
     std::vector<std::string> rest(args.begin() + 1, args.end());
     po::store(po::command_line_parser(rest).options(stateOptions).positional(statePositional).run(), stateValues);
     po::notify(stateValues);
+
+    // Compare each cell with the kit
     auto run = report::readJsonObject(runFile);
     std::cerr << "report: reading " << kitFile << "\n";
     auto library = report::readKitCells(kitFile, cells);

@@ -378,7 +378,7 @@ class Reader {
     // Liberty takes an absent rise or fall capacitance as the pin's capacitance
     const Attribute* capacitance = simpleOnce(group, "capacitance");
     if (capacitance) pin.capacitance = simpleNumber(*capacitance, Quantity::Capacitance);
-    if (!capacitance && pin.direction != "output")
+    if (!capacitance && pin.direction != "output" && pin.direction != "internal")
       fail(group.line, pin.direction + " pin " + group.name() + " has no capacitance");
     const Attribute* rise = simpleOnce(group, "rise_capacitance");
     const Attribute* fall = simpleOnce(group, "fall_capacitance");
