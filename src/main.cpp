@@ -1,6 +1,7 @@
 // vorcc command line
 #include <boost/json.hpp>
 #include <boost/program_options.hpp>
+#include <sys/resource.h>
 
 #include <chrono>
 #include <cstdio>
@@ -173,10 +174,19 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
       fs::remove(fs::path(out) / (cell.spec.name + ".lib"));
       std::cerr << "characterise: FAILED " << cell.failure << "\n";
     }
-    cellSummary.push_back(boost::json::object{{"cell", cell.spec.name},
-                                              {"status", cell.failure.empty() ? "pass" : "fail"},
-                                              {"points", cell.points}});
+    auto simulated = statistics.simulatedByCell.find(cell.spec.name);
+    cellSummary.push_back(boost::json::object{
+        {"cell", cell.spec.name},
+        {"status", cell.failure.empty() ? "pass" : "fail"},
+        {"points", cell.points},
+        {"simulated", simulated == statistics.simulatedByCell.end() ? 0 : simulated->second}});
   }
+  // CPU time of every ngspice process, which are this process's only children here
+  rusage children{};
+  if (getrusage(RUSAGE_CHILDREN, &children) != 0) throw Error("characterise: getrusage failed");
+  double cpuSeconds = children.ru_utime.tv_sec + children.ru_stime.tv_sec +
+                      1e-6 * (children.ru_utime.tv_usec + children.ru_stime.tv_usec);
+
   boost::json::object run{{"commit", commit},
                           {"date", date},
                           {"command", commandLine},
@@ -187,6 +197,7 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
                           {"simulated", statistics.simulated},
                           {"ngspice_runs", statistics.runs},
                           {"window_retries", statistics.windowRetries},
+                          {"ngspice_cpu_seconds", cpuSeconds},
                           {"cells", cellSummary}};
   spice::writeText(fs::path(results) / "run.json", boost::json::serialize(run) + "\n");
   std::cerr << "characterise: " << statistics.points << " points, " << statistics.cached << " from the cache, "

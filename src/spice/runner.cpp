@@ -189,7 +189,11 @@ void Runner::run(std::vector<Batch*> batches) {
       chunks.push_back(std::move(chunk));
     }
     statistics_.runs += chunks.size();
-    for (const auto& chunk : chunks) statistics_.simulated += chunk.size();
+    for (const auto& chunk : chunks) {
+      statistics_.simulated += chunk.size();
+      const std::string& name = chunk.front().batch->name;
+      statistics_.simulatedByCell[name.substr(0, name.find('/'))] += chunk.size();
+    }
     if (round > 0) statistics_.windowRetries += tasks.size();
     std::cerr << "ngspice: " << tasks.size() << " points in " << chunks.size() << " runs"
               << (round ? " (grown windows)" : "") << "\n";

@@ -46,6 +46,7 @@ struct RunStatistics {
   size_t simulated = 0;
   size_t runs = 0;
   size_t windowRetries = 0;
+  std::map<std::string, size_t> simulatedByCell;  // by the batch name's first part, retries counted again
 };
 
 class Runner {
