@@ -15,7 +15,7 @@ set_delay_calculator $::env(VORCC_STA_CALCULATOR)
 
 # Find the output port and the pin that drives it
 set port [all_outputs]
-set driver [get_pins -of_objects [get_nets -of_objects $port] -filter "direction == output"]
+set driver [get_pins -of_objects [get_nets [get_full_name $port]] -filter "direction == output"]
 if {[llength $port] != 1 || [llength $driver] != 1} {
   error "expected one output port and one driving pin"
 }

@@ -270,6 +270,8 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
              pointName(slewNs, loadPf);
   point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(Vvpwr)", "i(Vvpb)",
                    "i(Vload_" + arc.output + ")", "i(" + vin(arc.pin) + ")"};
+  for (const auto& output : cell.outputs)
+    if (output.name != arc.output) point.vectors.push_back("v(" + output.name + ")");
   return point;
 }
 
@@ -290,6 +292,14 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     const auto& output = wave.column("v(" + arc.output + ")");
     if (!settled(output, arcCase.outputRising, vdd, settleShare))
       throw spice::WindowTooShort("output at " + std::to_string(output.back()) + " V at the end of the window");
+
+    // Run until every other output has settled too, because the supply
+    // energy must hold their switching as well (fa_2's SUM follows COUT)
+    for (size_t column = 6; column < wave.names.size(); ++column) {
+      double last = wave.column(wave.names[column]).back();
+      if (std::min(std::fabs(last), std::fabs(vdd - last)) > settleShare * vdd)
+        throw spice::WindowTooShort(wave.names[column] + " at " + std::to_string(last) + " V at the end of the window");
+    }
     double t0 = point.params.at("t0");
     EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, arcCase.outputRising, vdd, thresholds, t0);
     double load = point.params.at("load_" + arc.output);

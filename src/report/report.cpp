@@ -63,7 +63,9 @@ double median(std::vector<double> values) {
 
 std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& rows) {
   std::map<std::string, std::vector<double>> errors;
-  for (const auto& row : rows) errors[row.cell].push_back(std::fabs(row.own - row.kit) / row.kit * 100);
+  for (const auto& row : rows)
+    if (row.arc.find('@') == std::string::npos)
+      errors[row.cell].push_back(std::fabs(row.own - row.kit) / row.kit * 100);
   std::map<std::string, double> out;
   for (auto& [cell, values] : errors) out[cell] = median(values);
   return out;
@@ -125,19 +127,21 @@ static std::string fixed(double value, int digits) {
 std::string firstCellsReport(const FirstCellsInput& input) {
   std::ostringstream out;
   const auto& run = input.run;
-  out << "# First cells: clkbuf_8 and a221oi_1\n\n";
-  out << "This report is written by `vorcc report first-cells`. The characterisation run is commit "
+  out << "# " << input.title << "\n\n";
+  out << "This report is written by `vorcc report " << input.kind << "`. The characterisation run is commit "
       << std::string(run.at("commit").as_string()) << ", " << std::string(run.at("date").as_string()) << ", `"
       << std::string(run.at("command").as_string()) << "` with " << run.at("jobs").as_int64() << " parallel ngspice runs. The sign-off figures come from "
       << input.signoffRun << ".\n\n";
 
   out << "## Kit median error\n\n";
   out << "Each cell is judged on its default tables, whose entries are the slowest side state. The error is "
-         "|vorcc − kit| / kit over every delay and slew entry that signoff's reference check compares.\n\n";
+         "|vorcc − kit| / kit over every delay and slew entry of the default groups that signoff's reference check "
+         "compares. The rows of `when` groups, which signoff writes as ARC@WHEN, do not count here.\n\n";
   out << "| cell | entries | median error against the kit | bound | in the library |\n|---|---|---|---|---|\n";
   auto medians = kitMedianByCell(input.reference);
   std::map<std::string, size_t> counts;
-  for (const auto& row : input.reference) counts[row.cell]++;
+  for (const auto& row : input.reference)
+    if (row.arc.find('@') == std::string::npos) counts[row.cell]++;
   for (const auto& [cell, value] : medians) {
     bool written = std::find(input.libraryCells.begin(), input.libraryCells.end(), cell) != input.libraryCells.end();
     if (written != (value <= 10.0))
@@ -206,6 +210,37 @@ std::string firstCellsReport(const FirstCellsInput& input) {
           << arc.at("passes").as_int64() << " | " << fixed(arc.at("worst_midpoint_error_of_bound").to_number<double>(), 2)
           << " |\n";
     }
+  }
+  if (!input.committedBytes.empty()) {
+    out << "\n## Budget\n\n";
+    out << "A timing group is one `timing` group of the Liberty, a default group per arc and sense and one group "
+           "per `when`. The size is that of the cell file committed in lib/cells/tt.\n\n";
+    out << "| cell | points asked | points simulated | default groups | when groups | committed size (kB) |\n"
+           "|---|---|---|---|---|---|\n";
+    std::map<std::string, const boost::json::object*> summaries;
+    for (const auto& item : run.at("cells").as_array()) {
+      const auto& summary = item.as_object();
+      summaries[std::string(summary.at("cell").as_string())] = &summary;
+    }
+    std::uintmax_t total = 0;
+    for (const auto& cell : input.cells) {
+      std::string name(cell.at("cell").as_string());
+      auto summary = summaries.find(name);
+      if (summary == summaries.end()) throw Error("report: run.json has no summary of " + name);
+      size_t defaults = 0, conditional = 0;
+      for (const auto& arc : cell.at("arcs").as_array()) {
+        ++defaults;
+        conditional += arc.as_object().at("when_groups").as_array().size();
+      }
+      auto size = input.committedBytes.find(name);
+      out << "| " << name << " | " << summary->second->at("points").as_int64() << " | "
+          << summary->second->at("simulated").as_int64() << " | " << defaults << " | " << conditional << " | "
+          << (size == input.committedBytes.end() ? std::string("not committed") : fixed(size->second / 1000.0, 0))
+          << " |\n";
+      if (size != input.committedBytes.end()) total += size->second;
+    }
+    out << "\nThe committed cell files come to " << fixed(total / 1e6, 2) << " MB. The ngspice processes of the run "
+        << "used " << fixed(run.at("ngspice_cpu_seconds").to_number<double>() / 60, 1) << " core-minutes.\n";
   }
   out << "\nThe run asked for " << run.at("points").as_int64() << " points, of which " << run.at("cached").as_int64()
       << " came from the cache. ngspice simulated " << run.at("simulated").as_int64() << " points in "

@@ -2,6 +2,7 @@
 #pragma once
 #include <boost/json.hpp>
 
+#include <cstdint>
 #include <filesystem>
 #include <map>
 #include <string>
@@ -18,7 +19,8 @@ struct ReferenceRow {
 // unparsed number fails
 std::vector<ReferenceRow> readReference(const std::string& csvText);
 
-// Median of |own - kit| / kit in percent, per cell
+// Median of |own - kit| / kit in percent, per cell, over the default groups
+// (signoff names a when group's rows ARC@WHEN)
 std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& rows);
 double median(std::vector<double> values);
 
@@ -45,6 +47,8 @@ struct StepTime {
 std::vector<StepTime> readStepTimes(const std::string& log);
 
 struct FirstCellsInput {
+  std::string title = "First cells: clkbuf_8 and a221oi_1";
+  std::string kind = "first-cells";            // the report kind that wrote the page
   boost::json::object run;                     // run.json of the whole run
   std::vector<boost::json::object> cells;      // result files
   boost::json::value signoff;                  // report.json
@@ -55,6 +59,7 @@ struct FirstCellsInput {
   std::vector<std::string> libraryCells;       // cells written to the library
   std::map<std::string, std::map<std::string, double>> study;  // setting, cell, kit median %
   std::string studyRun;
+  std::map<std::string, std::uintmax_t> committedBytes;  // cell file sizes in lib/cells, by cell
 };
 
 std::string firstCellsReport(const FirstCellsInput& input);

@@ -23,6 +23,13 @@ TEST(Report, KitMedianPerCell) {
   std::string crlf = "cell,arc,table,own_ps,kit_ps\r\na,A-X,cell_rise,90,100\r\n";
   EXPECT_NEAR(kitMedianByCell(readReference(crlf)).at("a"), 10.0, 1e-9);
   EXPECT_NEAR(median({4, 1, 3, 2}), 2.5, 1e-12);
+
+  // Rows of when groups do not count toward a cell's median
+  std::string groups = csv + "a,A-X@B&!C,combinational,cell_rise,0 0,200,100\n"
+                             "a,A-X@(B&C)|(!B&!C),combinational,cell_rise,0 0,300,100\n";
+  EXPECT_NEAR(kitMedianByCell(readReference(groups)).at("a"), 5.0, 1e-9);
+  EXPECT_THROW(kitMedianByCell(readReference("cell,arc,table,own_ps,kit_ps\na,A-X@B,cell_rise,90,100\n")).at("a"),
+               std::out_of_range);
   EXPECT_NEAR(median({3, 1, 2}), 2, 1e-12);
 }
 
