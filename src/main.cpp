@@ -58,20 +58,6 @@ liberty::HeaderInfo loadHeader(const fs::path& file) {
   return liberty::headerFromJson(boost::json::parse(spice::readText(file)));
 }
 
-characterise::Thresholds thresholdsOf(const liberty::HeaderInfo& info) {
-  characterise::Thresholds thresholds;
-  thresholds.inputRise = info.inputThresholdRise / 100;
-  thresholds.inputFall = info.inputThresholdFall / 100;
-  thresholds.delayRise = info.outputThresholdRise / 100;
-  thresholds.delayFall = info.outputThresholdFall / 100;
-  thresholds.slewLowerRise = info.slewLowerRise / 100;
-  thresholds.slewUpperRise = info.slewUpperRise / 100;
-  thresholds.slewLowerFall = info.slewLowerFall / 100;
-  thresholds.slewUpperFall = info.slewUpperFall / 100;
-  thresholds.slewDerate = info.slewDerate;
-  return thresholds;
-}
-
 int header(const std::vector<std::string>& args) {
   std::string kit, corner, out;
   std::vector<std::string> cells;
@@ -143,7 +129,7 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
   settings.jobs = jobs;
   settings.passes = passes;
   settings.refine = !kitGridOnly;
-  settings.thresholds = thresholdsOf(info);
+  settings.thresholds = characterise::thresholdsOf(info);
   if (info.timeUnit.si() != 1e-9 || info.capacitiveLoadUnit.si() != 1e-12)
     throw Error("vorcc writes ns and pF; the kit header gives " + info.timeUnit.text() + " and " +
                 info.capacitiveLoadUnit.text());
@@ -236,7 +222,7 @@ int publish(const std::vector<std::string>& args) {
 }
 
 int reportCommand(const std::vector<std::string>& args) {
-  std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out, study, studyRun;
+  std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out, study, studyRun, title, committed;
   std::vector<std::string> cells, libraryCells;
 
   // Parse when-states apart, because the other reports require --signoff
@@ -278,7 +264,9 @@ int reportCommand(const std::vector<std::string>& args) {
       "out", po::value(&out)->required(), "file to write")("cells", po::value(&cells), "cells")(
       "library-cell", po::value(&libraryCells), "cell written to the library, repeated")(
       "study", po::value(&study), "folder of the extraction study's settings")(
-      "study-run", po::value(&studyRun), "words naming the study run");
+      "study-run", po::value(&studyRun), "words naming the study run")(
+      "title", po::value(&title), "title of a cells page")("committed", po::value(&committed),
+                                                               "folder of the committed cell files");
   po::positional_options_description positional;
   positional.add("kind", 1).add("cells", -1);
   po::variables_map values;
@@ -292,10 +280,17 @@ int reportCommand(const std::vector<std::string>& args) {
     std::cerr << "report: wrote " << out << "\n";
     return 0;
   }
-  if (kind != "first-cells") throw Error("unknown report " + kind);
+  if (kind != "first-cells" && kind != "cells") throw Error("unknown report " + kind);
   if (runFile.empty() || results.empty() || signoffRun.empty() || cells.empty())
-    throw Error("first-cells needs --run, --results, --signoff-run and the cells");
+    throw Error(kind + " needs --run, --results, --signoff-run and the cells");
+  if (kind == "cells" && (title.empty() || committed.empty())) throw Error("cells needs --title and --committed");
   report::FirstCellsInput input;
+  if (kind == "cells") {
+    input.kind = kind;
+    input.title = title;
+    for (const auto& cell : libraryCells)
+      input.committedBytes[cell] = fs::file_size(fs::path(committed) / (cell + ".lib"));
+  }
   input.run = boost::json::parse(spice::readText(runFile)).as_object();
   for (const auto& cell : cells)
     input.cells.push_back(boost::json::parse(spice::readText(fs::path(results) / (cell + ".json"))).as_object());
@@ -356,7 +351,7 @@ int ccsPointCommand(const std::vector<std::string>& args) {
   for (const auto& map : header.voltageMaps)
     if (map.name == "VDD") vdd = &map;
   if (!vdd) throw Error("ccs-point: " + libertyFile + " has no VDD voltage_map");
-  const characterise::Thresholds thresholds = thresholdsOf(header);
+  const characterise::Thresholds thresholds = characterise::thresholdsOf(header);
   auto levels = [&](bool rising) { return characterise::edgeLevels(rising, thresholds); };
   auto library = liberty::readLibrary(libertyFile);
   const auto& model = library.cell(cell);
@@ -465,7 +460,7 @@ int unseenCommand(const std::vector<std::string>& args) {
   settings.runs = fs::path(folder) / "runs";
   settings.cache = fs::path(folder) / "cache";
   settings.jobs = jobs;
-  settings.thresholds = thresholdsOf(info);
+  settings.thresholds = characterise::thresholdsOf(info);
 
   // Simulate each pin pair's points directly, every side state, and judge each
   // written timing group against the slowest of the states its when allows

@@ -1051,24 +1051,20 @@ boost::json::object resultJson(const CellResult& result) {
 
     // Each state's own tables, and the when groups written
     boost::json::array stateTables, groups;
-    for (const auto& tables : arc.stateTables) {
-      boost::json::object state;
-      state["when"] = groupWhen(arc.arc, tables.states);
-      state["cell_rise"] = tableJson(tables.cellRise);
-      state["cell_fall"] = tableJson(tables.cellFall);
-      state["rise_transition"] = tableJson(tables.riseTransition);
-      state["fall_transition"] = tableJson(tables.fallTransition);
-      stateTables.push_back(state);
-    }
-    for (const auto& tables : arc.groups) {
+    auto groupJson = [&](const GroupTables& tables) {
       boost::json::object group;
       group["when"] = groupWhen(arc.arc, tables.states);
-      group["sdf_cond"] = groupSdfCond(arc.arc, tables.states);
-      group["states"] = tables.states.size();
       group["cell_rise"] = tableJson(tables.cellRise);
       group["cell_fall"] = tableJson(tables.cellFall);
       group["rise_transition"] = tableJson(tables.riseTransition);
       group["fall_transition"] = tableJson(tables.fallTransition);
+      return group;
+    };
+    for (const auto& tables : arc.stateTables) stateTables.push_back(groupJson(tables));
+    for (const auto& tables : arc.groups) {
+      boost::json::object group = groupJson(tables);
+      group["sdf_cond"] = groupSdfCond(arc.arc, tables.states);
+      group["states"] = tables.states.size();
       groups.push_back(group);
     }
     item["state_tables"] = stateTables;
@@ -1122,26 +1118,27 @@ liberty::CellData libertyCell(const CellResult& result) {
     liberty::OutputPinData pin{output.name, output.function.text(), {}, {}};
     for (const auto& arc : result.arcs) {
       if (arc.arc.output != output.name) continue;
-      liberty::ArcData data;
-      data.relatedPin = arc.arc.pin;
-      data.timingSense = senseName(arc.arc.sense);
-      data.cellRise = arc.cellRise;
-      data.riseTransition = arc.riseTransition;
-      data.cellFall = arc.cellFall;
-      data.fallTransition = arc.fallTransition;
-      data.currentRise = currentTable(arc.riseVectors);
-      data.currentFall = currentTable(arc.fallVectors);
-      pin.arcs.push_back(data);
-      for (const auto& group : arc.groups) {
-        liberty::ArcData conditional = data;
-        conditional.when = groupWhen(arc.arc, group.states);
-        conditional.sdfCond = groupSdfCond(arc.arc, group.states);
-        conditional.cellRise = group.cellRise;
-        conditional.riseTransition = group.riseTransition;
-        conditional.cellFall = group.cellFall;
-        conditional.fallTransition = group.fallTransition;
-        conditional.currentRise = currentTable(group.riseVectors);
-        conditional.currentFall = currentTable(group.fallVectors);
+      auto group = [&](const Table& cellRise, const Table& riseTransition, const Table& cellFall,
+                       const Table& fallTransition, const std::vector<std::vector<OutputVector>>& riseVectors,
+                       const std::vector<std::vector<OutputVector>>& fallVectors) {
+        liberty::ArcData data;
+        data.relatedPin = arc.arc.pin;
+        data.timingSense = senseName(arc.arc.sense);
+        data.cellRise = cellRise;
+        data.riseTransition = riseTransition;
+        data.cellFall = cellFall;
+        data.fallTransition = fallTransition;
+        data.currentRise = currentTable(riseVectors);
+        data.currentFall = currentTable(fallVectors);
+        return data;
+      };
+      pin.arcs.push_back(group(arc.cellRise, arc.riseTransition, arc.cellFall, arc.fallTransition, arc.riseVectors,
+                               arc.fallVectors));
+      for (const auto& tables : arc.groups) {
+        liberty::ArcData conditional = group(tables.cellRise, tables.riseTransition, tables.cellFall,
+                                             tables.fallTransition, tables.riseVectors, tables.fallVectors);
+        conditional.when = groupWhen(arc.arc, tables.states);
+        conditional.sdfCond = groupSdfCond(arc.arc, tables.states);
         pin.arcs.push_back(std::move(conditional));
       }
 
