@@ -10,8 +10,8 @@ VORCC         := $(BUILD)/cmake/vorcc
 # Cells that vorcc characterises so far, those of them whose models pass and
 # are written to the library, and the fixed sample that CI rebuilds. A cell
 # that is characterised but left out stands in signoff/pending with its error.
-CELLS         := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1
-LIBRARY_CELLS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1
+CELLS         := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2
+LIBRARY_CELLS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2
 SAMPLE_CELLS  := sky130_fd_sc_hd__clkbuf_8
 
 # Cells that the specification names for the library

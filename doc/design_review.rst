@@ -281,6 +281,55 @@ RC load, the only case in which its CCS delay calculators use the vectors.
        is not positive, and the unit test
        OutputVector.StartsWhereTheOutputComesBackFromItsDip.
 
+Found by characterising the when groups
+---------------------------------------
+
+Two cases came from the first whole run with a timing group per sense and
+``when`` groups on mux2i_2, fa_2 and a221oi_1, on commit f1d20e6 with the
+group code uncommitted (2026-12-20, 24 minutes on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - fa_2, B to SUM negative_unate: the slowest fall delay passes from the
+       state !A&CIN to A&!CIN in the middle of the slew axis, where the two
+       delays are within 0.1% of each other and their fall slews differ by
+       7%. The default slew table, which takes the slew of the slowest state,
+       steps there, and no refinement can bring a bilinear lookup within
+       2.5% of either side. The arc still missed by 1.47 of the half bound
+       after three passes on a 15 by 18 grid, and the cell failed.
+     - high
+     - Where the delays of several states lie within the half bound of the
+       slowest one, a slew between the tied states' slews is as right as the
+       slowest state's. Refinement and the unseen points judge a slew by its
+       distance from that range, and a delay against the slowest state as
+       before. signoff judges a slew against the range of every state the
+       group allows, so this rule is the stricter of the two.
+     - Unit tests Slowest.TiedSlewsJustInsideAndPastTheTie,
+       Slowest.OutsideOfBoundJustPastEachEnd and
+       Unseen.SlewJudgedAgainstTiedStates, and fa_2's unseen bench.
+   * - T3
+     - Refinement split the slew and the load interval of every midpoint
+       that missed. The load axis needed none of it: on a221oi_1, dropping
+       every added load left the tables within 0.59 to 0.88 of the half bound
+       at the added points, while dropping the added slews gave 1.55 to 2.87.
+       Grids grew to 11 by 13, and with ``when`` groups the a221oi_1 cell
+       file came to 4.4 MB against a budget of 6 MB for six cells (R19).
+     - medium
+     - Each pass also simulates the load midpoints at every grid slew. A
+       miss there splits the load interval, and a miss between grid slews
+       splits the slew interval only. Every group of the arc is judged at
+       both kinds of point.
+     - The budget table of the cells page, and the unseen benches, whose
+       points lie between the refined grid points on both axes.
+
 Second review
 -------------
 
@@ -311,9 +360,12 @@ stands.
        the default group, and vorcc, OpenSTA and the variants use the group
        that matches the tied inputs. Those groups never count toward a cell's
        kit median.
-     - Open, because ``when`` groups are not built yet. The case stands in
-       signoff/pending as unbuilt:cells:when_tables and must be met before
-       the path rows exist.
+     - Met. Each arc with more than one sensitising state carries ``when``
+       groups, states within the half bound of each other sharing one. The
+       unit test WhenStateS1.C1WithSideInputsLowMatchesItsGroup simulates
+       every state of C1 at this point on the extracted netlist and checks
+       the committed group of the all-low state and the default group, each
+       within 5% or 2 ps.
    * - S2
      - The local entries of a cell population are normalised within a row of
        four. On fa_2 (28 transistors) with an outlier frequency of 1e-4 and

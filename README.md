@@ -2,9 +2,19 @@
 
 vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. Each cell is extracted with Magic, and every net's capacitance is checked against Magic's C-only extraction. vorcc then runs ngspice 45 on the extracted netlist, writes CCS Liberty one file per cell and merges the cells into one library. ngspice is the reference for every number in the library, and OpenSTA and Yosys read what vorcc writes.
 
-Two cells are characterised and in the library, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a221oi_1. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians are in doc/results/first-cells.md.
+Four cells are characterised and in the library: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2 and sky130_fd_sc_hd__fa_2. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, `when` groups for every arc with more than one side state, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians, grids, budget and sign-off figures are in doc/results/cells-mux2i-fa.md, and the first two cells' extraction study is in doc/results/first-cells.md.
 
-The other four cells (mux2i_2, fa_2, ebufn_4 and sdfrtp_1) are still to come. So are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
+The other two cells (ebufn_4 and sdfrtp_1) are still to come. So are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
+
+## Timing groups
+
+Each input gets one timing group per timing sense to each output it can switch. A non-unate pin pair, such as S to Y of mux2i_2 or every input to SUM of fa_2, is written as the kit writes it, one positive_unate and one negative_unate group. Each group's entries are the slowest of the side states of its sense, and its slews come from the same state.
+
+An arc with more than one sensitising side state also gets `when` groups beside its default group, each with `sdf_cond`, its own NLDM tables and CCS vectors on the default's grid. States whose delay and slew tables all lie within 2.5% or 1 ps of each other share one group, whose `when` is their OR. A merged group holds the slowest of its states, which is what signoff judges it against. The midpoint refinement judges every group of an arc, so a state that needs a finer grid refines the grid of its whole arc. Internal power stays one group per related pin, except on a pin pair with two senses, where each sense has its own group and `when`.
+
+Where two states' delays lie within 2.5% or 1 ps of the slowest, their slews can still differ by more than that, and the slowest state can change across an interval. The refinement and the unseen points then accept a slew anywhere between the tied states' slews, while a delay is always judged against the slowest state.
+
+A cell is judged against the kit on its default groups only. doc/results/when-states.md gives the kit median of each state's own tables and names the state that lies closest to the kit, for the record.
 
 ## Requirements
 
@@ -44,7 +54,7 @@ make
 make test
 ```
 
-`make test` runs everything that CI runs. It builds vorcc, runs the unit tests with ctest, extracts the cells, rebuilds the fixed CI sample (sky130_fd_sc_hd__clkbuf_8) into build/rebuilt/, merges the library from the committed cell files in lib/cells/tt/, runs `signoff run signoff/vorcc.toml` and prints the pending list. CI runs `.ci/run`, which installs the Debian packages, calls `make test`, prints the wall time of each step and fails when a row of the pending list excuses an accuracy check.
+`make test` runs everything that CI runs. It builds vorcc, extracts the cells, runs the unit tests with ctest (some of which simulate the extracted netlists), rebuilds the fixed CI sample (sky130_fd_sc_hd__clkbuf_8) into build/rebuilt/, merges the library from the committed cell files in lib/cells/tt/, runs `signoff run signoff/vorcc.toml` and prints the pending list. CI runs `.ci/run`, which installs the Debian packages, calls `make test`, prints the wall time of each step and fails when a row of the pending list excuses an accuracy check.
 
 ## The vorcc command
 
@@ -58,11 +68,11 @@ make calls these subcommands, and you can run them yourself from build/cmake/vor
 | `publish` | copies the cell files of a whole run to lib/cells/tt/ with a first line that names the run |
 | `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs, and every written vector against its own NLDM entry; signoff runs it as a bench |
 | `ccs-point` | prints the delay and slew of one CCS arc at one slew and load, integrated as OpenSTA 3.1.0 does |
-| `report` | writes the Markdown results in doc/results/ from a run's files |
+| `report` | writes the Markdown results in doc/results/ from a run's files (first-cells, cells, when-states, kit-median) |
 
 ## Sign-off
 
-signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs one unseen-point bench for each cell of the library and holds each figure to its unseen_points row. Its report is build/signoff/vorcc/report.json.
+signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs one unseen-point bench for each cell of the library, which judges every timing group, default and `when`, against the states it allows, and holds each figure to its unseen_points and ccs_grid rows. Its report is build/signoff/vorcc/report.json.
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list, so `make test` passes but the library is not signed off. SIGNOFF FAIL fails `make test`.
 
