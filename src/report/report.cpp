@@ -105,6 +105,19 @@ std::vector<ArcError> readArcErrors(const boost::json::value& report) {
   return out;
 }
 
+std::map<std::string, CellArcErrors> worstArcErrorsByCell(const std::vector<ArcError>& errors) {
+  std::map<std::string, CellArcErrors> out;
+  for (const auto& error : errors) {
+    auto slash = error.item.find('/');
+    if (slash == std::string::npos || slash == 0) throw Error("arcs item " + error.item + " names no cell");
+    auto& row = out[error.item.substr(0, slash)];
+    (error.delay ? row.delayItems : row.slewItems)++;
+    double& worst = error.delay ? row.worstDelayPct : row.worstSlewPct;
+    worst = std::max(worst, error.errorPct());
+  }
+  return out;
+}
+
 std::vector<StepTime> readStepTimes(const std::string& log) {
   static const std::regex line("^=== (.+): (passed|FAILED[^)]*\\)?) in ([0-9.]+) s$");
   std::vector<StepTime> out;
@@ -185,12 +198,21 @@ std::string firstCellsReport(const FirstCellsInput& input) {
   out << "signoff simulates every side state that the table's default allows. A delay is compared here with the "
          "slowest of them. A slew is compared with their range, because the report does not pair each slew with "
          "its state.\n\n";
-  out << "| item | table (ps) | ngspice, side states (ps) | error (ps) | error (%) |\n|---|---|---|---|---|\n";
   auto errors = readArcErrors(input.signoff);
-  for (const auto& error : errors)
-    out << "| " << error.item << " | " << fixed(error.tablePs, 2) << " | " << fixed(error.lowPs, 2)
-        << (error.highPs > error.lowPs ? " to " + fixed(error.highPs, 2) : std::string()) << " | "
-        << fixed(error.errorPs(), 2) << " | " << fixed(error.errorPct(), 2) << " |\n";
+  if (input.kind == "cells") {
+    // Summarise per cell, since every when group adds its items
+    out << "| cell | delay items | worst delay error (%) | slew items | worst slew error (%) |\n"
+           "|---|---|---|---|---|\n";
+    for (const auto& [cell, row] : worstArcErrorsByCell(errors))
+      out << "| " << cell << " | " << row.delayItems << " | " << fixed(row.worstDelayPct, 2) << " | " << row.slewItems
+          << " | " << fixed(row.worstSlewPct, 2) << " |\n";
+  } else {
+    out << "| item | table (ps) | ngspice, side states (ps) | error (ps) | error (%) |\n|---|---|---|---|---|\n";
+    for (const auto& error : errors)
+      out << "| " << error.item << " | " << fixed(error.tablePs, 2) << " | " << fixed(error.lowPs, 2)
+          << (error.highPs > error.lowPs ? " to " + fixed(error.highPs, 2) : std::string()) << " | "
+          << fixed(error.errorPs(), 2) << " | " << fixed(error.errorPct(), 2) << " |\n";
+  }
   auto worstOn = std::max_element(errors.begin(), errors.end(), [](const ArcError& a, const ArcError& b) {
     return a.errorPct() < b.errorPct();
   });

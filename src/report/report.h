@@ -38,6 +38,13 @@ struct ArcError {
 // Delay and slew items of signoff's arcs check, on and between grid points
 std::vector<ArcError> readArcErrors(const boost::json::value& report);
 
+// Item counts and worst errors of signoff's arcs check, per cell
+struct CellArcErrors {
+  size_t delayItems = 0, slewItems = 0;
+  double worstDelayPct = 0, worstSlewPct = 0;
+};
+std::map<std::string, CellArcErrors> worstArcErrorsByCell(const std::vector<ArcError>& errors);
+
 struct StepTime {
   std::string step;
   double seconds = 0;

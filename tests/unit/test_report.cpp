@@ -62,6 +62,25 @@ TEST(Report, ArcErrorAgainstTheSlowestStateOrTheRange) {
   EXPECT_THROW(readArcErrors(boost::json::parse(R"({"checks":{}})")), Error);
 }
 
+TEST(Report, WorstArcErrorPerCellInBothOrders) {
+  ArcError small{"a/tt/delay/A-X/rise", 100, 101, 101, true};
+  ArcError large{"a/tt/delay/A-X/fall", 100, 104, 104, true};
+  ArcError slew{"a/tt/slew/A-X/rise", 100, 90, 98, false};
+  ArcError other{"b/tt/delay/A-Y/rise", 100, 99, 99, true};
+  std::cout << "report: the worst delay and slew error of each cell, either order\n";
+  for (const auto& errors : {std::vector<ArcError>{small, large, slew, other},
+                             std::vector<ArcError>{other, slew, large, small}}) {
+    auto cells = worstArcErrorsByCell(errors);
+    ASSERT_EQ(cells.size(), 2u);
+    EXPECT_EQ(cells.at("a").delayItems, 2u);
+    EXPECT_EQ(cells.at("a").slewItems, 1u);
+    EXPECT_NEAR(cells.at("a").worstDelayPct, 400.0 / 104, 1e-9);
+    EXPECT_NEAR(cells.at("a").worstSlewPct, 200.0 / 98, 1e-9);
+    EXPECT_NEAR(cells.at("b").worstDelayPct, 100.0 / 99, 1e-9);
+  }
+  EXPECT_THROW(worstArcErrorsByCell({ArcError{"noslash", 100, 100, 100, true}}), Error);
+}
+
 TEST(Report, StepTimesFromTheCiLog) {
   std::string log = "=== build: passed in 12.5 s\nnoise\n=== make test: FAILED (exit 2) in 3.0 s\n";
   std::cout << "report: step times\n";
