@@ -33,7 +33,8 @@ Quantity quantityOf(Axis axis) { return axis == Axis::Load ? Quantity::Capacitan
 
 class Reader {
  public:
-  Reader(const Group& library, const std::string& source) : library_(library), source_(source) {}
+  Reader(const Group& library, const std::string& source, const std::vector<std::string>& only)
+      : library_(library), source_(source), only_(only) {}
 
   LibraryModel read() {
     if (library_.type != "library") fail(library_.line, "top group is '" + library_.type + "', not library");
@@ -48,7 +49,10 @@ class Reader {
     model.capacitanceUnitPf = capacitance_.factor();
     model.currentUnitMa = current_.factor();
 
-    for (const Group* cell : library_.children("cell")) model.cells.push_back(readCell(*cell));
+    for (const Group* cell : library_.children("cell"))
+      if (only_.empty() || std::find(only_.begin(), only_.end(), cell->name()) != only_.end())
+        model.cells.push_back(readCell(*cell));
+    for (const auto& name : only_) model.cell(name);
     return model;
   }
 
@@ -411,6 +415,7 @@ class Reader {
 
   const Group& library_;
   const std::string& source_;
+  const std::vector<std::string>& only_;
   Scale time_;
   Scale capacitance_;
   Scale current_;
@@ -477,11 +482,14 @@ const CellModel& LibraryModel::cell(const std::string& cellName) const {
   return *found;
 }
 
-LibraryModel readLibraryText(const std::string& text, const std::string& sourceName) {
+LibraryModel readLibraryText(const std::string& text, const std::string& sourceName,
+                             const std::vector<std::string>& cells) {
   const Group library = parse(text, sourceName);
-  return Reader(library, sourceName).read();
+  return Reader(library, sourceName, cells).read();
 }
 
-LibraryModel readLibrary(const std::filesystem::path& file) { return readLibraryText(readText(file), file.string()); }
+LibraryModel readLibrary(const std::filesystem::path& file, const std::vector<std::string>& cells) {
+  return readLibraryText(readText(file), file.string(), cells);
+}
 
 }

@@ -82,7 +82,9 @@ struct LibraryModel {
   const CellModel& cell(const std::string& name) const;
 };
 
-LibraryModel readLibrary(const std::filesystem::path& file);
-LibraryModel readLibraryText(const std::string& text, const std::string& sourceName);
+// Reads every cell, or only the named ones, each of which must be there
+LibraryModel readLibrary(const std::filesystem::path& file, const std::vector<std::string>& cells = {});
+LibraryModel readLibraryText(const std::string& text, const std::string& sourceName,
+                             const std::vector<std::string>& cells = {});
 
 }

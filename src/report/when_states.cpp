@@ -70,9 +70,7 @@ static liberty::Table2 ownTable(const boost::json::object& tables, const char* n
 }
 
 liberty::LibraryModel readKitCells(const std::filesystem::path& file, const std::vector<std::string>& cells) {
-  auto library = liberty::readLibrary(file);
-  for (const auto& cell : cells) library.cell(cell);
-  return library;
+  return liberty::readLibrary(file, cells);
 }
 
 static const std::optional<liberty::Table2>& kitTable(const liberty::TimingArc& arc, const std::string& name) {

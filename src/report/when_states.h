@@ -16,7 +16,8 @@ namespace vorcc::report {
 inline constexpr std::array<const char*, 4> whenStateTables{"cell_rise", "rise_transition", "cell_fall",
                                                             "fall_transition"};
 
-// Reads a kit library and checks that it holds the named cells
+// Reads the named cells of a kit library, whose other cells may hold tables
+// that the reader refuses (the scalar three-state tables of ebufn)
 liberty::LibraryModel readKitCells(const std::filesystem::path& file, const std::vector<std::string>& cells);
 
 // |own - kit| / kit in percent at every point of the kit's grid. The own table

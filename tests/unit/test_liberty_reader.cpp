@@ -480,3 +480,16 @@ TEST(LibertyReader, ReadsWrittenHeader) {
   EXPECT_EQ(arc.currentRise->slews().size(), 2u);
   EXPECT_DOUBLE_EQ(arc.currentRise->at(0.5 * time, 0.05 * capacitance).current[1], 0.3 * library.currentUnitMa);
 }
+
+TEST(LibertyReader, NamedCellsOnly) {
+  std::string text = "library (\"two\") {\n  time_unit : \"1ns\";\n  capacitive_load_unit (1, pf);\n"
+                     "  current_unit : \"1mA\";\n"
+                     "  cell (\"good\") {\n    pin (\"A\") {\n      direction : input;\n      capacitance : 0.001;\n    }\n  }\n"
+                     "  cell (\"refused\") {\n    pin (\"A\") {\n      direction : input;\n    }\n  }\n}\n";
+  std::cout << "reader: a cell the reader refuses is skipped when only another is named\n";
+  EXPECT_THROW(liberty::readLibraryText(text, "two.lib"), Error);
+  auto library = liberty::readLibraryText(text, "two.lib", {"good"});
+  ASSERT_EQ(library.cells.size(), 1u);
+  EXPECT_DOUBLE_EQ(library.cell("good").pin("A").capacitance, 0.001);
+  EXPECT_THROW(liberty::readLibraryText(text, "two.lib", {"good", "absent"}), Error);
+}
