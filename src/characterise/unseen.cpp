@@ -118,8 +118,10 @@ std::string unseenReport(const std::string& cell, const std::vector<UnseenError>
   char buffer[300];
   out << "# Unseen points of " << cell << "\n\n";
   out << "This page is written by " << run << ". Each point lies between grid points that the characterisation "
-         "simulated, at a slew and load that no fit or refinement ever ran. ngspice simulates every side state there, "
-         "and the slowest is the reference, as for a table entry. NLDM values are bilinear lookups. The CCS figures "
+         "simulated, at a slew and load that no fit or refinement ever ran. Every timing group is judged, the default "
+         "group of each sense and each `when` group. ngspice simulates every side state that the group allows, and "
+         "the slowest is the reference for a delay, as for a table entry. A slew is judged against the slews of the "
+         "states whose delays lie within 2.5% or 1 ps of the slowest one, and a slew between them has no error. NLDM values are bilinear lookups. The CCS figures "
          "come from the output_current vectors of the four neighbouring grid points, integrated as OpenSTA 3.1.0 "
          "does (trapezoids of current from zero, the last sample set to the rail, times linear in voltage between "
          "samples), with the times at each output level weighted bilinearly in slew and load. The bound is 5% or 2 ps, "
