@@ -195,8 +195,8 @@ std::string firstCellsReport(const FirstCellsInput& input) {
   out << "\n## Tables against ngspice\n\n";
   out << "signoff's arcs check simulates each delay and slew table again at one grid point and one point "
          "between grid points. The bound is 5% or 2 ps, whichever is larger.\n\n";
-  out << "signoff simulates every side state that the table's default allows. A delay is compared here with the "
-         "slowest of them. A slew is compared with their range, because the report does not pair each slew with "
+  out << "signoff simulates every side state that the group allows, which is every state of its sense for a "
+         "default group. A delay is compared here with the slowest of them. A slew is compared with their range, because the report does not pair each slew with "
          "its state.\n\n";
   auto errors = readArcErrors(input.signoff);
   if (input.kind == "cells") {
@@ -220,13 +220,14 @@ std::string firstCellsReport(const FirstCellsInput& input) {
       << " ps) on " << worstOn->item << ".\n";
 
   out << "\n## Grids and simulation counts\n\n";
-  out << "| cell | arc | side states | index_1 points | index_2 points | points added | refinement passes | "
-         "worst midpoint error (share of 2.5% or 1 ps) |\n|---|---|---|---|---|---|---|---|\n";
+  out << "| cell | arc | sense | side states | when groups | index_1 points | index_2 points | points added | "
+         "refinement passes | worst midpoint error (share of 2.5% or 1 ps) |\n|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& cell : input.cells) {
     for (const auto& arcValue : cell.at("arcs").as_array()) {
       const auto& arc = arcValue.as_object();
       out << "| " << std::string(cell.at("cell").as_string()) << " | " << std::string(arc.at("pin").as_string())
-          << " to " << std::string(arc.at("output").as_string()) << " | " << arc.at("side_states").as_int64() << " | "
+          << " to " << std::string(arc.at("output").as_string()) << " | " << std::string(arc.at("sense").as_string())
+          << " | " << arc.at("side_states").as_int64() << " | " << arc.at("when_groups").as_array().size() << " | "
           << arc.at("index_1").as_array().size() << " | " << arc.at("index_2").as_array().size() << " | "
           << arc.at("added_slews").as_array().size() + arc.at("added_loads").as_array().size() << " | "
           << arc.at("passes").as_int64() << " | " << fixed(arc.at("worst_midpoint_error_of_bound").to_number<double>(), 2)
@@ -265,7 +266,8 @@ std::string firstCellsReport(const FirstCellsInput& input) {
         << "used " << fixed(run.at("ngspice_cpu_seconds").to_number<double>() / 60, 1) << " core-minutes.\n";
   }
   out << "\nThe run asked for " << run.at("points").as_int64() << " points, of which " << run.at("cached").as_int64()
-      << " came from the cache. ngspice simulated " << run.at("simulated").as_int64() << " points in "
+      << " came from the cache. Each refinement pass asks for its grid points again, so a run that starts with an "
+         "empty cache still finds points there. ngspice simulated " << run.at("simulated").as_int64() << " points in "
       << run.at("ngspice_runs").as_int64() << " runs (" << run.at("window_retries").as_int64()
       << " of them again with a longer window). The whole run took " << fixed(run.at("wall_seconds").to_number<double>() / 60, 1)
       << " minutes of wall time.\n";
