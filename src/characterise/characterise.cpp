@@ -23,7 +23,6 @@ const char* senseName(Sense sense) {
   switch (sense) {
     case Sense::positive: return "positive_unate";
     case Sense::negative: return "negative_unate";
-    case Sense::non: return "non_unate";
   }
   return "";
 }

@@ -19,7 +19,7 @@
 
 namespace vorcc::characterise {
 
-enum class Sense { positive, negative, non };
+enum class Sense { positive, negative };
 const char* senseName(Sense sense);
 
 // One way of switching an output from an input: the side inputs' levels and
