@@ -314,7 +314,11 @@ group code uncommitted (2026-12-20, 24 minutes on 8 cores).
        group allows, so this rule is the stricter of the two.
      - Unit tests Slowest.TiedSlewsJustInsideAndPastTheTie,
        Slowest.OutsideOfBoundJustPastEachEnd and
-       Unseen.SlewJudgedAgainstTiedStates, and fa_2's unseen bench.
+       Unseen.SlewJudgedAgainstTiedStates, and the unseen benches, which
+       print how many slews passed on a tie alone and the worst figure
+       against the slowest state alone. On the library of run 69fb5e7 no
+       slew passed on a tie alone, and fa_2's worst figure against the
+       slowest state alone is 0.547 of the bound (0.400 with the rule).
    * - T3
      - Refinement split the slew and the load interval of every midpoint
        that missed. The load axis needed none of it: on a221oi_1, dropping

@@ -512,6 +512,10 @@ int unseenCommand(const std::vector<std::string>& args) {
   std::printf("grid_vectors = %zu\n", grid.size() / 2);
   std::printf("ccs_grid_worst_of_bound = %.6g\n", gridWorst.ofBound);
   std::printf("points = %zu\n", points.size());
+  std::printf("slews_decided_by_tie = %zu\n", characterise::slewsDecidedByTie(errors));
+  double slowestOnly = 0;
+  for (const auto& error : errors) slowestOnly = std::max(slowestOnly, error.slowestOfBound);
+  std::printf("slowest_state_worst_of_bound = %.6g\n", slowestOnly);
   std::printf("nldm_worst_of_bound = %.6g\n", nldm);
   std::printf("ccs_worst_of_bound = %.6g\n", ccs);
   std::printf("worst_of_bound = %.6g\n", std::max(nldm, ccs));

@@ -295,9 +295,10 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     // Run until every other output has settled too, because the supply
     // energy must hold their switching as well (fa_2's SUM follows COUT)
     for (size_t column = 6; column < wave.names.size(); ++column) {
-      double last = wave.column(wave.names[column]).back();
-      if (std::min(std::fabs(last), std::fabs(vdd - last)) > settleShare * vdd)
-        throw spice::WindowTooShort(wave.names[column] + " at " + std::to_string(last) + " V at the end of the window");
+      const auto& other = wave.column(wave.names[column]);
+      if (!atRail(other, vdd, settleShare))
+        throw spice::WindowTooShort(wave.names[column] + " at " + std::to_string(other.back()) +
+                                    " V at the end of the window");
     }
     double t0 = point.params.at("t0");
     EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, arcCase.outputRising, vdd, thresholds, t0);

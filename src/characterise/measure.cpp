@@ -88,6 +88,13 @@ bool settled(const std::vector<double>& signal, bool rising, double vdd, double 
   return rising ? last >= vdd * (1 - share) : last <= vdd * share;
 }
 
+bool atRail(const std::vector<double>& signal, double vdd, double share) {
+  if (signal.empty()) throw Error("measure: empty signal");
+  double last = signal.back();
+  if (!std::isfinite(last)) throw Error("measure: signal ends in a value that is not a number");
+  return std::min(std::fabs(last), std::fabs(vdd - last)) <= share * vdd;
+}
+
 size_t slowest(const std::vector<double>& values) {
   if (values.empty()) throw Error("measure: no states to pick the slowest from");
   size_t best = 0;

@@ -47,6 +47,9 @@ EdgeTiming measureEdge(const std::vector<double>& time, const std::vector<double
 // Whether the last sample lies within share*vdd of the rail the edge heads to
 bool settled(const std::vector<double>& signal, bool rising, double vdd, double share);
 
+// Whether a signal ends within share x vdd of either rail
+bool atRail(const std::vector<double>& signal, double vdd, double share);
+
 // Slowest of several states: the index with the largest value; ties keep the first
 size_t slowest(const std::vector<double>& values);
 

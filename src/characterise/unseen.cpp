@@ -96,6 +96,13 @@ std::string unseenPointsToml(const std::string& cell, const std::vector<UnseenPo
   return out.str();
 }
 
+size_t slewsDecidedByTie(const std::vector<UnseenError>& errors) {
+  size_t count = 0;
+  for (const auto& error : errors)
+    if (error.ofBound <= 1 && error.slowestOfBound > 1) ++count;
+  return count;
+}
+
 const UnseenError& worstError(const std::vector<UnseenError>& errors) {
   if (errors.empty()) throw Error("unseen: no figures");
   const UnseenError* worst = &errors.front();
@@ -167,17 +174,19 @@ std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const
   auto add = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double reference) {
     if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("unseen: non-finite figure");
     double bound = std::max(share * std::fabs(reference), floorNs);
-    out.push_back({point, arcClass, group, model, figure, value, reference, std::fabs(value - reference) / bound});
+    double ofBound = std::fabs(value - reference) / bound;
+    out.push_back({point, arcClass, group, model, figure, value, reference, ofBound, ofBound});
   };
 
   // Judge a slew against the tied states' slews, reporting the nearer end
   auto addSlew = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double low,
-                     double high) {
-    if (!std::isfinite(value) || !std::isfinite(low) || !std::isfinite(high) || low > high)
+                     double high, double slowest) {
+    if (!std::isfinite(value) || !std::isfinite(low) || !std::isfinite(high) || !std::isfinite(slowest) || low > high)
       throw Error("unseen: non-finite figure or empty slew range");
     double nearer = value < low ? low : value > high ? high : value;
     out.push_back({point, arcClass, group, model, figure, value, nearer,
-                   outsideOfBound(value, low, high, share, floorNs)});
+                   outsideOfBound(value, low, high, share, floorNs),
+                   std::fabs(value - slowest) / std::max(share * std::fabs(slowest), floorNs)});
   };
   for (size_t k = 0; k < points.size(); ++k) {
     const auto& point = points[k];
@@ -194,15 +203,15 @@ std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const
     add(point, "nldm", "delay rise", arc.cellRise->lookup(point.slew, point.load), run.riseDelay);
     add(point, "nldm", "delay fall", arc.cellFall->lookup(point.slew, point.load), run.fallDelay);
     addSlew(point, "nldm", "slew rise", arc.riseTransition->lookup(point.slew, point.load), run.riseTransitionLow,
-            run.riseTransitionHigh);
+            run.riseTransitionHigh, run.riseTransition);
     addSlew(point, "nldm", "slew fall", arc.fallTransition->lookup(point.slew, point.load), run.fallTransitionLow,
-            run.fallTransitionHigh);
+            run.fallTransitionHigh, run.fallTransition);
     auto rise = liberty::ccsEdge(*arc.currentRise, point.slew, point.load, vdd, true, riseLevels, thresholds.slewDerate);
     auto fall = liberty::ccsEdge(*arc.currentFall, point.slew, point.load, vdd, false, fallLevels, thresholds.slewDerate);
     add(point, "ccs", "delay rise", rise.delay, run.riseDelay);
     add(point, "ccs", "delay fall", fall.delay, run.fallDelay);
-    addSlew(point, "ccs", "slew rise", rise.slew, run.riseTransitionLow, run.riseTransitionHigh);
-    addSlew(point, "ccs", "slew fall", fall.slew, run.fallTransitionLow, run.fallTransitionHigh);
+    addSlew(point, "ccs", "slew rise", rise.slew, run.riseTransitionLow, run.riseTransitionHigh, run.riseTransition);
+    addSlew(point, "ccs", "slew fall", fall.slew, run.fallTransitionLow, run.fallTransitionHigh, run.fallTransition);
   }
   return out;
 }
@@ -245,8 +254,8 @@ std::vector<UnseenError> compareGridVectors(const liberty::CellModel& cell, doub
               std::tuple{std::string("slew ") + edge, timing.slew, transition->lookup(vector.slew, vector.load)}}) {
           if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("grid vectors: non-finite figure");
           double bound = std::max(share * std::fabs(reference), floorNs);
-          out.push_back({point, arcClass, groupLabel(arc), "ccs grid", figure, value, reference,
-                         std::fabs(value - reference) / bound});
+          double ofBound = std::fabs(value - reference) / bound;
+          out.push_back({point, arcClass, groupLabel(arc), "ccs grid", figure, value, reference, ofBound, ofBound});
         }
       }
     }

@@ -34,7 +34,12 @@ struct UnseenError {
   std::string figure;  // delay or slew, rise or fall
   double modelNs = 0, directNs = 0;
   double ofBound = 0;  // |model - direct| / max(5% of direct, 2 ps)
+  double slowestOfBound = 0;  // the same against the slowest state alone, which differs for a slew at a tie
 };
+
+// Slews that pass only because several states' delays tie: within the bound
+// of the tied states' range, but not of the slowest state's own slew
+size_t slewsDecidedByTie(const std::vector<UnseenError>& errors);
 
 // Compares one timing group's NLDM lookups and CCS delay and slew, as OpenSTA
 // integrates the vectors, with direct runs of the states its when allows. A

@@ -77,6 +77,18 @@ TEST(Slowest, UnequalValuesInBothOrders) {
   EXPECT_THROW(slowest({0.1, std::nan("")}), Error);
 }
 
+TEST(Settle, SecondOutputJustInsideAndPastEitherRail) {
+  std::cout << "settle: a second output 0.49% and 0.51% of VDD from each rail\n";
+  const double vdd = 1.8, share = 0.005;
+  EXPECT_TRUE(atRail({0.9, 0.0049 * vdd}, vdd, share));
+  EXPECT_FALSE(atRail({0.9, 0.0051 * vdd}, vdd, share));
+  EXPECT_TRUE(atRail({0.9, vdd * (1 - 0.0049)}, vdd, share));
+  EXPECT_FALSE(atRail({0.9, vdd * (1 - 0.0051)}, vdd, share));
+  EXPECT_FALSE(atRail({0.0, 0.9}, vdd, share));
+  EXPECT_THROW(atRail({}, vdd, share), Error);
+  EXPECT_THROW(atRail({0.0, std::nan("")}, vdd, share), Error);
+}
+
 TEST(Slowest, TiedSlewsJustInsideAndPastTheTie) {
   std::cout << "tied slews: states 2.4% and 2.6% below the slowest delay, either order\n";
   std::vector<std::pair<double, double>> inside = {{1.0, 0.30}, {0.976, 0.40}};

@@ -78,8 +78,8 @@ TEST(Unseen, JustPastTwoPicoseconds) {
 }
 
 TEST(Unseen, WorstInBothOrders) {
-  UnseenError small{{"A", "X", 0.1, 0.01}, "combinational", "positive_unate", "nldm", "delay rise", 0.1, 0.1, 0.4};
-  UnseenError large{{"A", "X", 0.2, 0.02}, "combinational", "positive_unate", "ccs", "slew fall", 0.1, 0.1, 0.9};
+  UnseenError small{{"A", "X", 0.1, 0.01}, "combinational", "positive_unate", "nldm", "delay rise", 0.1, 0.1, 0.4, 0.4};
+  UnseenError large{{"A", "X", 0.2, 0.02}, "combinational", "positive_unate", "ccs", "slew fall", 0.1, 0.1, 0.9, 0.9};
   std::cout << "unseen: the worst of two figures, either order\n";
   EXPECT_DOUBLE_EQ(worstError({small, large}).ofBound, 0.9);
   EXPECT_DOUBLE_EQ(worstError({large, small}).ofBound, 0.9);
@@ -241,6 +241,18 @@ TEST(Unseen, SlewJudgedAgainstTiedStates) {
   EXPECT_GT(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 1.0);
   run.fallTransitionHigh = model / 1.0499;
   EXPECT_LT(ofBound(compareUnseen(cell, {point}, {run}, 1.8, thresholds), "nldm", "slew fall"), 1.0);
+
+  // Count an NLDM slew that passes only on the tie, not one that passes either way
+  auto nldmOnly = [&](const DirectPoint& direct) {
+    std::vector<UnseenError> out;
+    for (const auto& error : compareUnseen(cell, {point}, {direct}, 1.8, thresholds))
+      if (error.model == "nldm") out.push_back(error);
+    return out;
+  };
+  run.fallTransition = model * 0.8;
+  EXPECT_EQ(slewsDecidedByTie(nldmOnly(run)), 1u);
+  run.fallTransition = model;
+  EXPECT_EQ(slewsDecidedByTie(nldmOnly(run)), 0u);
 
   // An empty range fails
   run.fallTransitionLow = model * 1.1;
