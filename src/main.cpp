@@ -222,42 +222,15 @@ int publish(const std::vector<std::string>& args) {
 }
 
 int reportCommand(const std::vector<std::string>& args) {
-  std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out, study, studyRun, title, committed;
+  std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out, study, studyRun, title, committed,
+      kitFile;
   std::vector<std::string> cells, libraryCells;
 
-  // Parse when-states apart, because the other reports require --signoff
-  if (!args.empty() && args[0] == "when-states") {
-    std::string kitFile;
-    po::options_description stateOptions("vorcc report when-states");
-    stateOptions.add_options()("kit", po::value(&kitFile)->required(), "kit Liberty file")(
-        "results", po::value(&results)->required(), "folder of the cell result files")(
-        "run", po::value(&runFile)->required(), "run.json of the run")(
-        "out", po::value(&out)->required(), "Markdown file to write")("cells", po::value(&cells)->required(), "cells");
-    po::positional_options_description statePositional;
-    statePositional.add("cells", -1);
-    po::variables_map stateValues;
-    std::vector<std::string> rest(args.begin() + 1, args.end());
-    po::store(po::command_line_parser(rest).options(stateOptions).positional(statePositional).run(), stateValues);
-    po::notify(stateValues);
-
-    // Compare each cell with the kit
-    auto run = report::readJsonObject(runFile);
-    std::cerr << "report: reading " << kitFile << "\n";
-    auto library = report::readKitCells(kitFile, cells);
-    std::vector<report::CellStates> compared;
-    for (const auto& cell : cells)
-      compared.push_back(report::compareWithKit(report::readJsonObject(fs::path(results) / (cell + ".json")),
-                                                library.cell(cell)));
-    spice::writeText(out, report::whenStatesReport(run, fs::path(kitFile).filename().string(), compared));
-    std::cerr << "report: wrote " << out << "\n";
-    return 0;
-  }
-
   po::options_description options("vorcc report");
-  options.add_options()("kind", po::value(&kind)->required(), "first-cells")(
+  options.add_options()("kind", po::value(&kind)->required(), "first-cells, cells, when-states or kit-median")(
       "run", po::value(&runFile), "run.json of the whole run")(
       "results", po::value(&results), "folder of the cell result files")(
-      "signoff", po::value(&signoffFolder)->required(), "signoff output folder")(
+      "signoff", po::value(&signoffFolder), "signoff output folder")("kit", po::value(&kitFile), "kit Liberty file")(
       "signoff-run", po::value(&signoffRun), "words naming the signoff run")(
       "ci-log", po::value(&ciLog)->default_value(""), ".ci/run output")(
       "ci-run", po::value(&ciRun)->default_value(""), "words naming the CI run")(
@@ -272,6 +245,23 @@ int reportCommand(const std::vector<std::string>& args) {
   po::variables_map values;
   po::store(po::command_line_parser(args).options(options).positional(positional).run(), values);
   po::notify(values);
+
+  // Compare each state of each cell with the kit
+  if (kind == "when-states") {
+    if (kitFile.empty() || results.empty() || runFile.empty() || cells.empty())
+      throw Error("when-states needs --kit, --results, --run and the cells");
+    auto run = report::readJsonObject(runFile);
+    std::cerr << "report: reading " << kitFile << "\n";
+    auto library = report::readKitCells(kitFile, cells);
+    std::vector<report::CellStates> compared;
+    for (const auto& cell : cells)
+      compared.push_back(report::compareWithKit(report::readJsonObject(fs::path(results) / (cell + ".json")),
+                                                library.cell(cell)));
+    spice::writeText(out, report::whenStatesReport(run, fs::path(kitFile).filename().string(), compared));
+    std::cerr << "report: wrote " << out << "\n";
+    return 0;
+  }
+  if (signoffFolder.empty()) throw Error(kind + " needs --signoff");
   if (kind == "kit-median") {
     auto rows = report::readReference(spice::readText(fs::path(signoffFolder) / "models/reference.tt.csv"));
     boost::json::object medians;

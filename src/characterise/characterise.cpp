@@ -2,7 +2,7 @@
 #include "characterise/characterise.h"
 
 #include <algorithm>
-#include <array>
+#include <tuple>
 #include <cmath>
 #include <iostream>
 #include <set>
@@ -669,16 +669,8 @@ static void fillGroup(GroupTables& group, const Grid& grid, const PointValues& v
 
 // Fills an arc's default tables with the slowest of every state at each grid point
 static void fillArc(ArcResult& result, const Grid& grid, const PointValues& values, int pass) {
-  GroupTables all;
-  fillGroup(all, grid, values, true);
-  result.cellRise = all.cellRise;
-  result.cellFall = all.cellFall;
-  result.riseTransition = all.riseTransition;
-  result.fallTransition = all.fallTransition;
-  result.riseCase = all.riseCase;
-  result.fallCase = all.fallCase;
-  result.riseVectors = std::move(all.riseVectors);
-  result.fallVectors = std::move(all.fallVectors);
+  result.all.states = statesOfWhen(result.arc, "");
+  fillGroup(result.all, grid, values, true);
   result.risePower = result.fallPower = makeTable(grid);
   result.receiver = ReceiverTables{grid.slews, {}, {}, {}, {}};
   for (size_t i = 0; i < grid.slews.size(); ++i)
@@ -713,9 +705,7 @@ static std::vector<PointValues> fillArcGroups(ArcResult& result, const Grid& gri
                                               const std::vector<std::pair<double, double>>& at, int pass,
                                               const Settings& settings, PointValues& all) {
   const Arc& arc = result.arc;
-  std::vector<size_t> every(arc.states.size());
-  for (size_t state = 0; state < every.size(); ++state) every[state] = state;
-  all = collect(arc, results, first, at, every);
+  all = collect(arc, results, first, at, statesOfWhen(arc, ""));
   fillArc(result, grid, all, pass);
 
   // Each state alone
@@ -759,31 +749,23 @@ static void refineArc(CellRun& run, size_t a, const PointValues& all, const std:
   const Arc& arc = run.arcs[a];
   Grid& grid = run.grids[a];
   ArcResult& result = run.results[a];
-  std::vector<std::pair<std::array<const Table*, 4>, const PointValues*>> checked;
-  checked.push_back({{&result.cellRise, &result.cellFall, &result.riseTransition, &result.fallTransition}, &all});
-  for (size_t g = 0; g < result.groups.size(); ++g) {
-    const GroupTables& group = result.groups[g];
-    checked.push_back({{&group.cellRise, &group.cellFall, &group.riseTransition, &group.fallTransition},
-                       &groupValues.at(g)});
-  }
+  std::vector<std::pair<const GroupTables*, const PointValues*>> checked = {{&result.all, &all}};
+  for (size_t g = 0; g < result.groups.size(); ++g) checked.push_back({&result.groups[g], &groupValues.at(g)});
 
   // Share of the bound of every table at one point
   auto worstAt = [&](double slew, double load) {
     double worst = 0;
-    for (const auto& [tables, values] : checked) {
+    for (const auto& [group, values] : checked) {
       const Slowest& s = values->at({slew, load});
       auto rise = tiedSlews(s.riseStates, settings.share, settings.floorNs);
       auto fall = tiedSlews(s.fallStates, settings.share, settings.floorNs);
-      double delays[] = {s.riseDelay, s.fallDelay};
-      for (size_t t = 0; t < 2; ++t) {
-        double interpolated = tables[t]->lookup(slew, load);
-        worst = std::max(worst, std::fabs(interpolated - delays[t]) /
-                                    std::max(settings.share * std::fabs(delays[t]), settings.floorNs));
-      }
-      worst = std::max(worst, outsideOfBound(tables[2]->lookup(slew, load), rise.first, rise.second, settings.share,
-                                             settings.floorNs));
-      worst = std::max(worst, outsideOfBound(tables[3]->lookup(slew, load), fall.first, fall.second, settings.share,
-                                             settings.floorNs));
+      std::tuple<const Table&, double, double> checks[] = {
+          {group->cellRise, s.riseDelay, s.riseDelay},
+          {group->cellFall, s.fallDelay, s.fallDelay},
+          {group->riseTransition, rise.first, rise.second},
+          {group->fallTransition, fall.first, fall.second}};
+      for (const auto& [table, low, high] : checks)
+        worst = std::max(worst, outsideOfBound(table.lookup(slew, load), low, high, settings.share, settings.floorNs));
     }
     return worst;
   };
@@ -1016,26 +998,26 @@ boost::json::object resultJson(const CellResult& result) {
     item["output"] = arc.arc.output;
     item["sense"] = senseName(arc.arc.sense);
     item["side_states"] = arc.arc.states.size();
-    item["index_1"] = numbers(arc.cellRise.index1);
-    item["index_2"] = numbers(arc.cellRise.index2);
+    item["index_1"] = numbers(arc.all.cellRise.index1);
+    item["index_2"] = numbers(arc.all.cellRise.index2);
     item["added_slews"] = numbers(arc.addedSlews);
     item["added_loads"] = numbers(arc.addedLoads);
     item["passes"] = arc.passes;
     item["worst_midpoint_error_of_bound"] = arc.worstMidpointError;
-    item["cell_rise"] = tableJson(arc.cellRise);
-    item["cell_fall"] = tableJson(arc.cellFall);
-    item["rise_transition"] = tableJson(arc.riseTransition);
-    item["fall_transition"] = tableJson(arc.fallTransition);
+    item["cell_rise"] = tableJson(arc.all.cellRise);
+    item["cell_fall"] = tableJson(arc.all.cellFall);
+    item["rise_transition"] = tableJson(arc.all.riseTransition);
+    item["fall_transition"] = tableJson(arc.all.fallTransition);
     boost::json::array riseStates, fallStates;
-    for (size_t i = 0; i < arc.riseCase.size(); ++i)
-      for (size_t j = 0; j < arc.riseCase[i].size(); ++j) {
-        riseStates.push_back(boost::json::string(whenString(arc.arc.cases[arc.riseCase[i][j]].side)));
-        fallStates.push_back(boost::json::string(whenString(arc.arc.cases[arc.fallCase[i][j]].side)));
+    for (size_t i = 0; i < arc.all.riseCase.size(); ++i)
+      for (size_t j = 0; j < arc.all.riseCase[i].size(); ++j) {
+        riseStates.push_back(boost::json::string(whenString(arc.arc.cases[arc.all.riseCase[i][j]].side)));
+        fallStates.push_back(boost::json::string(whenString(arc.arc.cases[arc.all.fallCase[i][j]].side)));
       }
     item["slowest_rise_state"] = riseStates;
     item["slowest_fall_state"] = fallStates;
     size_t vectorPoints = 0, vectors = 0;
-    for (const auto* grid : {&arc.riseVectors, &arc.fallVectors})
+    for (const auto* grid : {&arc.all.riseVectors, &arc.all.fallVectors})
       for (const auto& row : *grid)
         for (const auto& vector : row) {
           vectorPoints = std::max(vectorPoints, vector.time.size());
@@ -1118,25 +1100,21 @@ liberty::CellData libertyCell(const CellResult& result) {
     liberty::OutputPinData pin{output.name, output.function.text(), {}, {}};
     for (const auto& arc : result.arcs) {
       if (arc.arc.output != output.name) continue;
-      auto group = [&](const Table& cellRise, const Table& riseTransition, const Table& cellFall,
-                       const Table& fallTransition, const std::vector<std::vector<OutputVector>>& riseVectors,
-                       const std::vector<std::vector<OutputVector>>& fallVectors) {
+      auto group = [&](const GroupTables& tables) {
         liberty::ArcData data;
         data.relatedPin = arc.arc.pin;
         data.timingSense = senseName(arc.arc.sense);
-        data.cellRise = cellRise;
-        data.riseTransition = riseTransition;
-        data.cellFall = cellFall;
-        data.fallTransition = fallTransition;
-        data.currentRise = currentTable(riseVectors);
-        data.currentFall = currentTable(fallVectors);
+        data.cellRise = tables.cellRise;
+        data.riseTransition = tables.riseTransition;
+        data.cellFall = tables.cellFall;
+        data.fallTransition = tables.fallTransition;
+        data.currentRise = currentTable(tables.riseVectors);
+        data.currentFall = currentTable(tables.fallVectors);
         return data;
       };
-      pin.arcs.push_back(group(arc.cellRise, arc.riseTransition, arc.cellFall, arc.fallTransition, arc.riseVectors,
-                               arc.fallVectors));
+      pin.arcs.push_back(group(arc.all));
       for (const auto& tables : arc.groups) {
-        liberty::ArcData conditional = group(tables.cellRise, tables.riseTransition, tables.cellFall,
-                                             tables.fallTransition, tables.riseVectors, tables.fallVectors);
+        liberty::ArcData conditional = group(tables);
         conditional.when = groupWhen(arc.arc, tables.states);
         conditional.sdfCond = groupSdfCond(arc.arc, tables.states);
         pin.arcs.push_back(std::move(conditional));
@@ -1148,11 +1126,7 @@ liberty::CellData libertyCell(const CellResult& result) {
       size_t senses = 0;
       for (const auto& other : result.arcs)
         if (other.arc.pin == arc.arc.pin && other.arc.output == output.name) ++senses;
-      if (senses > 1) {
-        std::vector<size_t> every(arc.arc.states.size());
-        for (size_t state = 0; state < every.size(); ++state) every[state] = state;
-        power.when = groupWhen(arc.arc, every);
-      }
+      if (senses > 1) power.when = groupWhen(arc.arc, arc.all.states);
       power.risePower = arc.risePower;
       power.fallPower = arc.fallPower;
       pin.power.push_back(std::move(power));

@@ -90,10 +90,8 @@ struct GroupTables {
 
 struct ArcResult {
   Arc arc;
-  Table cellRise, cellFall, riseTransition, fallTransition;  // ns, slowest of every state
+  GroupTables all;                                           // default group: slowest of every state
   Table risePower, fallPower;                                // pJ
-  std::vector<std::vector<int>> riseCase, fallCase;          // slowest case per entry
-  std::vector<std::vector<OutputVector>> riseVectors, fallVectors;  // output_current by output edge
   std::vector<GroupTables> stateTables;                      // each state alone, without vectors
   std::vector<GroupTables> groups;                           // when groups of an arc with several states
   ReceiverTables receiver;                                   // of the arc's input pin

@@ -130,12 +130,6 @@ double outsideOfBound(double value, double low, double high, double share, doubl
   return 0;
 }
 
-bool missesBound(double interpolated, double direct, double share, double floor) {
-  if (!std::isfinite(interpolated) || !std::isfinite(direct)) throw Error("measure: non-finite value in bound check");
-  double error = std::fabs(interpolated - direct);
-  return error > std::max(share * std::fabs(direct), floor);
-}
-
 CurrentVector resampleVector(const std::vector<double>& time, const std::vector<double>& current, double from,
                              double to, size_t maxPoints, const std::vector<ChargeKnot>& knots,
                              double areaShare) {

@@ -105,17 +105,14 @@ void checkCharge(double charge, double expected, double share, const std::string
 double settleTime(const std::vector<double>& time, const std::vector<double>& signal, bool rising, double vdd,
                   double share);
 
-// Midpoint rule of the grid refinement: misses when the error exceeds both
-// the share of the direct value and the absolute floor
-bool missesBound(double interpolated, double direct, double share, double floor);
-
 // Slews of the states whose delay ties with the slowest one, within
 // max(share x the slowest delay, floor): the lowest and highest of them.
 // Each state is given as (delay, slew).
 std::pair<double, double> tiedSlews(const std::vector<std::pair<double, double>>& states, double share, double floor);
 
 // How far a value lies outside [low, high], as a share of max(share x the
-// nearer end, floor); zero inside
+// nearer end, floor); zero inside. With low equal to high this is the
+// refinement's midpoint rule for a delay, which misses above 1.
 double outsideOfBound(double value, double low, double high, double share, double floor);
 
 }

@@ -173,8 +173,7 @@ std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const
   const liberty::EdgeLevels riseLevels = edgeLevels(true, thresholds), fallLevels = edgeLevels(false, thresholds);
   auto add = [&](const UnseenPoint& point, const char* model, const char* figure, double value, double reference) {
     if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("unseen: non-finite figure");
-    double bound = std::max(share * std::fabs(reference), floorNs);
-    double ofBound = std::fabs(value - reference) / bound;
+    double ofBound = outsideOfBound(value, reference, reference, share, floorNs);
     out.push_back({point, arcClass, group, model, figure, value, reference, ofBound, ofBound});
   };
 
@@ -186,7 +185,7 @@ std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const
     double nearer = value < low ? low : value > high ? high : value;
     out.push_back({point, arcClass, group, model, figure, value, nearer,
                    outsideOfBound(value, low, high, share, floorNs),
-                   std::fabs(value - slowest) / std::max(share * std::fabs(slowest), floorNs)});
+                   outsideOfBound(value, slowest, slowest, share, floorNs)});
   };
   for (size_t k = 0; k < points.size(); ++k) {
     const auto& point = points[k];
@@ -253,8 +252,7 @@ std::vector<UnseenError> compareGridVectors(const liberty::CellModel& cell, doub
              {std::tuple{std::string("delay ") + edge, timing.delay, delay->lookup(vector.slew, vector.load)},
               std::tuple{std::string("slew ") + edge, timing.slew, transition->lookup(vector.slew, vector.load)}}) {
           if (!std::isfinite(value) || !std::isfinite(reference)) throw Error("grid vectors: non-finite figure");
-          double bound = std::max(share * std::fabs(reference), floorNs);
-          double ofBound = std::fabs(value - reference) / bound;
+          double ofBound = outsideOfBound(value, reference, reference, share, floorNs);
           out.push_back({point, arcClass, groupLabel(arc), "ccs grid", figure, value, reference, ofBound, ofBound});
         }
       }

@@ -131,7 +131,7 @@ std::vector<StepTime> readStepTimes(const std::string& log) {
   return out;
 }
 
-static std::string fixed(double value, int digits) {
+std::string fixed(double value, int digits) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
   return buffer;

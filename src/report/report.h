@@ -24,6 +24,9 @@ std::vector<ReferenceRow> readReference(const std::string& csvText);
 std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& rows);
 double median(std::vector<double> values);
 
+// A value with the given number of decimals
+std::string fixed(double value, int digits);
+
 struct ArcError {
   std::string item;
   double tablePs = 0;

@@ -21,12 +21,6 @@ static std::string shortNumber(double value) {
   return buffer;
 }
 
-static std::string fixed2(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.2f", value);
-  return buffer;
-}
-
 // JSON fields that name what is missing
 static const boost::json::value& field(const boost::json::object& object, const char* key, const std::string& where) {
   auto found = object.find(key);
@@ -236,7 +230,7 @@ std::string whenStatesReport(const boost::json::object& run, const std::string& 
     for (const auto& arc : cell.arcs) {
       auto row = [&](const GroupErrors& group) {
         out << "| " << arc.pin << " to " << arc.output << " | " << arc.sense << " | " << group.group << " |";
-        for (double value : group.medians) out << " " << fixed2(value) << " |";
+        for (double value : group.medians) out << " " << fixed(value, 2) << " |";
         out << "\n";
       };
       row(arc.defaults);
@@ -247,7 +241,7 @@ std::string whenStatesReport(const boost::json::object& run, const std::string& 
     for (const auto& arc : cell.arcs) {
       const GroupErrors& closest = arc.states.at(arc.closest);
       out << "| " << arc.pin << " to " << arc.output << " | " << arc.sense << " | " << closest.group << " | "
-          << fixed2(closest.overall) << " | " << fixed2(arc.defaults.overall) << " |\n";
+          << fixed(closest.overall, 2) << " | " << fixed(arc.defaults.overall, 2) << " |\n";
     }
   }
   return out.str();

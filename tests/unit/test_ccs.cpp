@@ -66,7 +66,7 @@ TEST(OutputCurrent, SlowestSlewSmallestLoadHoldsTheCharge) {
   ASSERT_EQ(result.arcs.size(), 1u);
   const double vdd = 1.8;
   double worstLateMiss = 0;
-  for (const auto* vectors : {&result.arcs[0].riseVectors, &result.arcs[0].fallVectors}) {
+  for (const auto* vectors : {&result.arcs[0].all.riseVectors, &result.arcs[0].all.fallVectors}) {
     const auto& vector = (*vectors)[1][0];
     ASSERT_NEAR(vector.slew, 1.5, 1e-12);
     ASSERT_NEAR(vector.load, 0.0005, 1e-12);

@@ -118,17 +118,17 @@ TEST(Slowest, OutsideOfBoundJustPastEachEnd) {
 
 TEST(Refinement, JustPastTwoAndAHalfPercent) {
   std::cout << "refinement: 2.5% of 1 ns is 25 ps, above the 1 ps floor\n";
-  EXPECT_FALSE(missesBound(1.0249, 1.0, 0.025, 0.001));
-  EXPECT_TRUE(missesBound(1.0251, 1.0, 0.025, 0.001));
-  EXPECT_TRUE(missesBound(0.9749, 1.0, 0.025, 0.001));
+  EXPECT_LE(outsideOfBound(1.0249, 1.0, 1.0, 0.025, 0.001), 1.0);
+  EXPECT_GT(outsideOfBound(1.0251, 1.0, 1.0, 0.025, 0.001), 1.0);
+  EXPECT_GT(outsideOfBound(0.9749, 1.0, 1.0, 0.025, 0.001), 1.0);
 }
 
 TEST(Refinement, JustPastOnePicosecond) {
   std::cout << "refinement: at 20 ps the 1 ps floor governs\n";
-  EXPECT_FALSE(missesBound(0.0209, 0.020, 0.025, 0.001));
-  EXPECT_TRUE(missesBound(0.0211, 0.020, 0.025, 0.001));
-  EXPECT_TRUE(missesBound(0.0189, 0.020, 0.025, 0.001));
-  EXPECT_THROW(missesBound(std::nan(""), 0.02, 0.025, 0.001), Error);
+  EXPECT_LE(outsideOfBound(0.0209, 0.020, 0.020, 0.025, 0.001), 1.0);
+  EXPECT_GT(outsideOfBound(0.0211, 0.020, 0.020, 0.025, 0.001), 1.0);
+  EXPECT_GT(outsideOfBound(0.0189, 0.020, 0.020, 0.025, 0.001), 1.0);
+  EXPECT_THROW(outsideOfBound(std::nan(""), 0.02, 0.02, 0.025, 0.001), Error);
 }
 
 TEST(Integrate, ChargeOfAConstantCurrent) {

@@ -167,7 +167,7 @@ TEST(TruthTable, WrongDescriptionFailsInNgspice) {
   EXPECT_NE(wrong.failure.find("truth table"), std::string::npos) << "failure does not name the truth table: " << wrong.failure;
   EXPECT_NE(wrong.failure.find("\"!A\""), std::string::npos) << wrong.failure;
   EXPECT_NE(wrong.failure.find(" X "), std::string::npos) << wrong.failure;
-  for (const auto& arc : wrong.arcs) EXPECT_TRUE(arc.cellRise.values.empty()) << arc.arc.pin;
+  for (const auto& arc : wrong.arcs) EXPECT_TRUE(arc.all.cellRise.values.empty()) << arc.arc.pin;
   vorcc::liberty::HeaderInfo header;
   std::string message = errorOf([&] { vorcc::liberty::writeCell(vorcc::characterise::libertyCell(wrong), header); });
   std::cout << "  writeCell: " << message << "\n";
