@@ -483,6 +483,9 @@ int unseenCommand(const std::vector<std::string>& args) {
     if (groups == 0) throw Error("unseen: the library has no arc " + pair.first + " to " + pair.second);
   }
 
+  // Keep every figure beside the bench's runs for the error histograms
+  spice::writeText(fs::path(folder) / "unseen_errors.csv", characterise::unseenErrorsCsv(cell, errors));
+
   double nldm = characterise::worstOf(errors, "nldm"), ccs = characterise::worstOf(errors, "ccs");
   const characterise::UnseenError* worst = &characterise::worstError(errors);
   std::printf("* worst: %s %s of %s to %s at slew %.4g ns, load %.4g pF: model %.4f ns, ngspice %.4f ns\n",

@@ -158,6 +158,20 @@ std::string unseenReport(const std::string& cell, const std::vector<UnseenError>
   return out.str();
 }
 
+std::string unseenErrorsCsv(const std::string& cell, const std::vector<UnseenError>& errors) {
+  if (errors.empty()) throw Error("unseen: no errors to write");
+  std::ostringstream out;
+  out << "cell,pin,output,arc_class,group,model,figure,slew_ns,load_pf,model_ns,direct_ns,of_bound\n";
+  char buffer[160];
+  for (const auto& error : errors) {
+    std::snprintf(buffer, sizeof buffer, "%.8g,%.8g,%.8g,%.8g,%.6g", error.point.slew, error.point.load,
+                  error.modelNs, error.directNs, error.ofBound);
+    out << cell << "," << error.point.pin << "," << error.point.output << "," << error.arcClass << "," << error.group
+        << "," << error.model << "," << error.figure << "," << buffer << "\n";
+  }
+  return out.str();
+}
+
 static std::string groupLabel(const liberty::TimingArc& arc) {
   std::string label = arc.timingSense.empty() ? "no sense" : arc.timingSense;
   return arc.when.empty() ? label : label + " when " + arc.when;

@@ -64,6 +64,11 @@ std::vector<UnseenError> compareGridVectors(const liberty::CellModel& cell, doub
 const UnseenError& worstError(const std::vector<UnseenError>& errors);
 double worstOf(const std::vector<UnseenError>& errors, const std::string& model);
 
+// One line per figure: cell, pin, output, arc_class, group, model, figure,
+// slew_ns, load_pf, model_ns, direct_ns and of_bound. A when group's label
+// holds no comma, because when and sdf_cond use & and |.
+std::string unseenErrorsCsv(const std::string& cell, const std::vector<UnseenError>& errors);
+
 // Markdown: the worst error of each model and figure, then every point
 std::string unseenReport(const std::string& cell, const std::vector<UnseenError>& errors, const std::string& run);
 
