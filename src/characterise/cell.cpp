@@ -38,7 +38,14 @@ CellSpec readCellSpec(const std::filesystem::path& file) {
     auto pin = (*group)["name"].value<std::string>();
     auto function = (*group)["function"].value<std::string>();
     if (!pin || !function) throw Error(file.string() + ": an output lacks its name or function");
-    cell.outputs.push_back({*pin, Function(*function)});
+    cell.outputs.push_back({*pin, Function(*function), std::nullopt});
+    if (auto off = (*group)["three_state"].value<std::string>()) cell.outputs.back().threeState = Function(*off);
+    for (const auto& [key, value] : *group) {
+      std::string word(key.str());
+      if (word != "name" && word != "function" && word != "three_state")
+        throw Error(file.string() + ": unknown key " + word + " of output " + *pin);
+      (void)value;
+    }
   }
   if (auto window = table["window_kohm"].value<double>()) {
     if (*window <= 0) throw Error(file.string() + ": window_kohm must be positive");
@@ -117,10 +124,19 @@ void checkCell(const CellSpec& cell) {
   if (signals.size() != cell.ports.size())
     throw Error(cell.name + ": the netlist has " + std::to_string(cell.ports.size()) + " ports, the description " +
                 std::to_string(signals.size()));
-  for (const auto& output : cell.outputs)
+  for (const auto& output : cell.outputs) {
     for (const auto& variable : output.function.variables())
       if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
         throw Error(cell.name + ": function of " + output.name + " names " + variable + ", which is no input");
+    if (!output.threeState) continue;
+    for (const auto& variable : output.threeState->variables())
+      if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
+        throw Error(cell.name + ": three_state of " + output.name + " names " + variable + ", which is no input");
+  }
+  size_t threeState = 0;
+  for (const auto& output : cell.outputs) threeState += output.threeState ? 1 : 0;
+  // The three-state deck templates name one output's preset and pull
+  if (threeState > 1) throw Error(cell.name + ": more than one three-state output");
 }
 
 }

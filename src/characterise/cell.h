@@ -1,6 +1,7 @@
 // Cell descriptions
 #pragma once
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -11,6 +12,7 @@ namespace vorcc::characterise {
 struct OutputPin {
   std::string name;
   Function function;
+  std::optional<Function> threeState;  // true where the driver is off
 };
 
 struct CellSpec {

@@ -61,6 +61,47 @@ static std::vector<std::map<std::string, bool>> allVectors(const std::vector<std
   return vectors;
 }
 
+const char* timingTypeName(TimingType type) {
+  switch (type) {
+    case TimingType::combinational: return "combinational";
+    case TimingType::threeStateEnable: return "three_state_enable";
+    case TimingType::threeStateDisable: return "three_state_disable";
+  }
+  return "";
+}
+
+// Enable and disable arcs of one input of a three-state output's condition
+static void threeStateArcs(const CellSpec& cell, const OutputPin& output, const std::string& pin,
+                           std::vector<Arc>& arcs) {
+  std::vector<std::string> others;
+  for (const auto& input : cell.inputs)
+    if (input != pin) others.push_back(input);
+  std::vector<Arc> found;
+  auto arcOf = [&](TimingType type, Sense sense) -> Arc& {
+    for (auto& arc : found)
+      if (arc.type == type && arc.sense == sense) return arc;
+    found.push_back({pin, output.name, sense, {{}}, {}, type});
+    return found.back();
+  };
+  for (auto side : allVectors(others)) {
+    auto low = side, high = side;
+    low[pin] = false;
+    high[pin] = true;
+    bool offLow = output.threeState->evaluate(low), offHigh = output.threeState->evaluate(high);
+    if (offLow == offHigh) continue;
+
+    // The output drives the function's level once the pin leaves its off level
+    bool enabledLevel = offLow;
+    bool driven = output.function.evaluate(enabledLevel ? high : low);
+    Sense enableSense = enabledLevel ? Sense::positive : Sense::negative;
+    Sense disableSense = enabledLevel ? Sense::negative : Sense::positive;
+    arcOf(TimingType::threeStateEnable, enableSense).cases.push_back({side, enabledLevel, driven, 0});
+    // A disable from a low output is a rise (0 to Z), as Liberty's tables name it
+    arcOf(TimingType::threeStateDisable, disableSense).cases.push_back({side, !enabledLevel, !driven, 0});
+  }
+  arcs.insert(arcs.end(), found.begin(), found.end());
+}
+
 std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswitched) {
   std::vector<Arc> arcs;
   for (const auto& output : cell.outputs) {
@@ -74,6 +115,7 @@ std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswit
         auto low = side, high = side;
         low[pin] = false;
         high[pin] = true;
+        if (output.threeState && (output.threeState->evaluate(low) || output.threeState->evaluate(high))) continue;
         bool atLow = output.function.evaluate(low), atHigh = output.function.evaluate(high);
         if (atLow == atHigh) continue;
         Arc& arc = atHigh ? positive : negative;
@@ -82,10 +124,12 @@ std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswit
         arc.cases.push_back({side, true, atHigh, state});
         arc.cases.push_back({side, false, atLow, state});
       }
-      if (positive.states.empty() && negative.states.empty() && unswitched)
+      bool enables = output.threeState && output.threeState->variables().count(pin);
+      if (positive.states.empty() && negative.states.empty() && !enables && unswitched)
         unswitched->push_back(pin + " to " + output.name);
       if (!positive.states.empty()) arcs.push_back(positive);
       if (!negative.states.empty()) arcs.push_back(negative);
+      if (enables) threeStateArcs(cell, output, pin, arcs);
     }
   }
   return arcs;
@@ -167,12 +211,71 @@ std::vector<std::vector<size_t>> mergeStates(const std::vector<std::vector<doubl
   return groups;
 }
 
+DisableDeck readDisableDeck(const std::string& text) {
+  DisableDeck deck;
+  bool resistor = false;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::vector<std::string> tokens;
+    for (std::string word; words >> word;) tokens.push_back(word);
+    if (tokens.empty()) continue;
+    if (tokens[0] == ".param" && tokens.size() == 4 && tokens[2] == "=") {
+      double* slot = tokens[1] == "pull_ohm" ? &deck.pullOhm : tokens[1] == "disable_move" ? &deck.move : nullptr;
+      if (!slot) continue;
+      // Read a SPICE number with its scale suffix (10k, 1meg)
+      size_t used = 0;
+      try {
+        *slot = std::stod(tokens[3], &used);
+      } catch (const std::exception&) {
+        used = tokens[3].size() + 1;
+      }
+      std::string suffix = tokens[3].substr(std::min(used, tokens[3].size()));
+      std::transform(suffix.begin(), suffix.end(), suffix.begin(), ::tolower);
+      static const std::map<std::string, double> scales = {{"", 1},     {"t", 1e12}, {"g", 1e9},  {"meg", 1e6},
+                                                           {"k", 1e3},  {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9},
+                                                           {"p", 1e-12}, {"f", 1e-15}};
+      auto scale = scales.find(suffix);
+      if (used > tokens[3].size() || scale == scales.end() || !(*slot > 0))
+        throw Error("disable deck: " + tokens[1] + " is not a positive number");
+      *slot *= scale->second;
+    }
+    if (tokens.size() == 4 && tokens[0] == "Rpull_{{output}}" && tokens[1] == "{{output}}" && tokens[3] == "{pull_ohm}")
+      resistor = true;
+  }
+  if (!resistor) throw Error("disable deck: no pull resistor Rpull_{{output}} from {{output}} of value {pull_ohm}");
+  if (deck.pullOhm == 0) throw Error("disable deck: no .param pull_ohm");
+  if (deck.move == 0) throw Error("disable deck: no .param disable_move");
+  if (deck.move >= 0.5) throw Error("disable deck: disable_move must be below half of VDD");
+  return deck;
+}
+
+void checkFloating(const CellSpec& cell, const OutputPin& output, const std::vector<std::map<std::string, bool>>& vectors,
+                   const std::vector<double>& pulledLow, const std::vector<double>& pulledHigh, double vdd) {
+  if (!output.threeState) throw Error(cell.name + ": " + output.name + " is no three-state output");
+  size_t row = 0;
+  for (const auto& vector : vectors) {
+    if (!output.threeState->evaluate(vector)) continue;
+    if (row >= pulledLow.size() || row >= pulledHigh.size())
+      throw Error(cell.name + ": no pulled voltage of " + output.name + " at " + whenString(vector));
+    double low = pulledLow[row], high = pulledHigh[row];
+    if (!(low < 0.1 * vdd) || !(high > 0.9 * vdd))
+      throw Error(cell.name + ": " + output.name + " at " + whenString(vector) + " sits at " + std::to_string(low) +
+                  " V pulled low and " + std::to_string(high) + " V pulled high, so it does not float");
+    ++row;
+  }
+  if (row == 0) throw Error(cell.name + ": " + output.name + " is never off, so its float was not checked");
+  if (row != pulledLow.size() || row != pulledHigh.size())
+    throw Error(cell.name + ": more pulled voltages of " + output.name + " than vectors in which it is off");
+}
+
 void checkTruthTable(const CellSpec& cell, const std::vector<std::map<std::string, bool>>& vectors,
                      const std::vector<std::map<std::string, double>>& outputVolts, double vdd) {
   if (vectors.size() != outputVolts.size()) throw Error(cell.name + ": truth table sizes differ");
   if (vectors.empty()) throw Error(cell.name + ": empty truth table");
   for (size_t row = 0; row < vectors.size(); ++row) {
     for (const auto& output : cell.outputs) {
+      if (output.threeState && output.threeState->evaluate(vectors[row])) continue;
       auto found = outputVolts[row].find(output.name);
       if (found == outputVolts[row].end())
         throw Error(cell.name + ": no voltage for " + output.name + " at " + whenString(vectors[row]));
@@ -196,6 +299,7 @@ struct CellRun {
   std::filesystem::path netlist;
   std::string circuit;
   std::string circuitLeakage;
+  std::string circuitEnable, circuitDisable, circuitDriven;  // three-state cells only
   std::vector<Arc> arcs;
   std::vector<Grid> grids;
   std::vector<ArcResult> results;
@@ -203,20 +307,43 @@ struct CellRun {
   std::string failure;
   size_t points = 0;
   std::vector<std::map<std::string, bool>> vectors;  // static input states
-  Batch statics, capacitance;
+  Batch statics, floating;
+  std::vector<Batch> capacitance;
 };
 
 std::string vin(const std::string& pin) { return "Vin_" + pin; }
 
+// Circuits of a cell: the plain one; the three-state output preset to a rail
+// for enable arcs or pulled for disable arcs; or that output driven like an
+// input, for its capacitance with the driver off
+enum class Deck { plain, enable, disable, outputDriven };
+
+const OutputPin& threeStateOutput(const CellSpec& cell) {
+  for (const auto& output : cell.outputs)
+    if (output.threeState) return output;
+  throw Error(cell.name + ": no three-state output");
+}
+
 std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& decks, double vdd,
-                          const std::string& options) {
+                          const std::string& options, Deck deck = Deck::plain) {
   std::string drivers, loads, ports;
-  for (const auto& pin : cell.inputs)
-    drivers += vin(pin) + " " + pin + " 0 pwl(0 {from_" + pin + "} {t0} {from_" + pin + "} {t0+slew/0.6} {to_" +
-               pin + "})\n";
+  auto driver = [](const std::string& pin) {
+    return vin(pin) + " " + pin + " 0 pwl(0 {from_" + pin + "} {t0} {from_" + pin + "} {t0+slew/0.6} {to_" + pin +
+           "})\n";
+  };
+  for (const auto& pin : cell.inputs) drivers += driver(pin);
+  if (deck != Deck::plain) threeStateOutput(cell);
   for (const auto& output : cell.outputs) {
+    if (deck == Deck::outputDriven && output.threeState) {
+      drivers += driver(output.name);
+      continue;
+    }
     loads += "Vload_" + output.name + " " + output.name + " " + output.name + "_load 0\n";
     loads += "Cload_" + output.name + " " + output.name + "_load 0 {load_" + output.name + "}\n";
+    if (output.threeState && (deck == Deck::enable || deck == Deck::disable))
+      loads += "\n" + spice::render(spice::readText(decks / (deck == Deck::enable ? "three_state_enable.sp"
+                                                                                    : "three_state_disable.sp")),
+                                    {{"output", output.name}});
   }
   for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + port;
   return spice::render(spice::readText(decks / "cell.sp"),
@@ -260,6 +387,9 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   point.params["from_" + arc.pin] = arcCase.inputRising ? 0 : vdd;
   point.params["to_" + arc.pin] = arcCase.inputRising ? vdd : 0;
   point.params["load_" + arc.output] = load;
+  // An enabled output starts at the other rail; a released one is pulled toward it
+  if (arc.type == TimingType::threeStateEnable) point.params["preset_" + arc.output] = arcCase.outputRising ? 0 : vdd;
+  if (arc.type == TimingType::threeStateDisable) point.params["pull_to_" + arc.output] = arcCase.outputRising ? vdd : 0;
   // Window and step follow the ramp and a guessed drive resistance; the runner doubles a short window
   // Allow 5 fF of the cell's own nodes, which dominate the settling at the smallest loads
   double settle = 5 * cell.windowKohm * 1e3 * (load + 5e-15);
@@ -276,8 +406,9 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
 
 // Change this with arcMeasure's results, so that the cache keeps none from before
 const char* const arcMeasureKey = "arc 3: vectors from the end of the coupling dip, knots at the output levels, points by area";
+const char* const disableMeasureKey = "disable 1: input threshold to a move of disable_move x VDD from the level at t0";
 
-spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings) {
+spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove) {
   double vdd = settings.setup.vdd;
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
@@ -285,12 +416,29 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   double shapeShare = settings.shapeShare, shapeFloor = settings.shapeFloor;
   size_t vectorPoints = settings.vectorPoints;
   double vectorAreaShare = settings.vectorAreaShare;
+  bool released = arc.type == TimingType::threeStateDisable;
   return [=](const Point& point, const Waveform& wave) {
     const auto& time = wave.time;
     const auto& input = wave.column("v(" + arc.pin + ")");
     const auto& output = wave.column("v(" + arc.output + ")");
-    if (!settled(output, arcCase.outputRising, vdd, settleShare))
+    double t0 = point.params.at("t0");
+    double load = point.params.at("load_" + arc.output);
+    bool rising = arcCase.outputRising;
+    double inputLevel = (arcCase.inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
+
+    // A released output is timed to its move through the pull resistor
+    double outputFrom = valueAt(time, output, t0);
+    double target = outputFrom + (rising ? disableMove : -disableMove) * vdd;
+    if (released) {
+      double reached = outputFrom;
+      for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= t0) reached = rising ? std::max(reached, output[i]) : std::min(reached, output[i]);
+      if (rising ? reached < target : reached > target)
+        throw spice::WindowTooShort(arc.output + " released from " + std::to_string(outputFrom) + " V reached only " +
+                                    std::to_string(reached) + " V of " + std::to_string(target) + " V");
+    } else if (!settled(output, rising, vdd, settleShare)) {
       throw spice::WindowTooShort("output at " + std::to_string(output.back()) + " V at the end of the window");
+    }
 
     // Run until every other output has settled too, because the supply
     // energy must hold their switching as well (fa_2's SUM follows COUT)
@@ -300,27 +448,35 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
         throw spice::WindowTooShort(wave.names[column] + " at " + std::to_string(other.back()) +
                                     " V at the end of the window");
     }
-    double t0 = point.params.at("t0");
-    EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, arcCase.outputRising, vdd, thresholds, t0);
-    double load = point.params.at("load_" + arc.output);
-
-    double inputLevel = (arcCase.inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
     double inputMid = crossing(time, input, inputLevel, arcCase.inputRising, t0);
+    boost::json::object result;
+    if (released) {
+      result["delay"] = crossing(time, output, target, rising, t0) - inputMid;
+      result["transition"] = 0.0;
+    } else {
+      EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, rising, vdd, thresholds, t0);
+      result["delay"] = timing.delay;
+      result["transition"] = timing.transition;
 
-    // Output current to the end of the window, by which the output has settled
-    // The vector starts where the output comes back to its first level after
-    // the input's coupling has pushed it the other way, because prima reads a
-    // vector as current against voltage and gave negative delays on that dip.
-    // No charge is lost, since the output is back where it began there.
-    bool rising = arcCase.outputRising;
-    double vectorFrom = vectorStart(time, output, rising, vdd, thresholds, t0);
-    auto knots = levelKnots(time, output, rising, vdd, load, thresholds, t0);
-    CurrentVector vector = resampleVector(time, wave.column("i(Vload_" + arc.output + ")"), vectorFrom, time.back(),
-                                          vectorPoints, knots, vectorAreaShare);
-    checkCharge(vectorCharge(vector), load * (output.back() - valueAt(time, output, vectorFrom)), chargeShare,
-                "point " + point.id);
-    checkVectorShape(vector, load, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
-                     "point " + point.id);
+      // Output current to the end of the window, by which the output has settled
+      // The vector starts where the output comes back to its first level after
+      // the input's coupling has pushed it the other way, because prima reads a
+      // vector as current against voltage and gave negative delays on that dip.
+      // No charge is lost, since the output is back where it began there.
+      double vectorFrom = vectorStart(time, output, rising, vdd, thresholds, t0);
+      auto knots = levelKnots(time, output, rising, vdd, load, thresholds, t0);
+      CurrentVector vector = resampleVector(time, wave.column("i(Vload_" + arc.output + ")"), vectorFrom, time.back(),
+                                            vectorPoints, knots, vectorAreaShare);
+      checkCharge(vectorCharge(vector), load * (output.back() - valueAt(time, output, vectorFrom)), chargeShare,
+                  "point " + point.id);
+      checkVectorShape(vector, load, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
+                       "point " + point.id);
+      boost::json::array vectorTime, vectorCurrent;
+      for (double t : vector.time) vectorTime.push_back(t);
+      for (double i : vector.current) vectorCurrent.push_back(i);
+      result["vector_time"] = vectorTime;
+      result["vector_current"] = vectorCurrent;
+    }
 
     // Receiver charge up to the input's delay threshold and from there to the end of the ramp
     double rampEnd = t0 + point.params.at("slew") / 0.6;
@@ -331,7 +487,8 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     double c1 = integrate(time, into, t0, inputMid) / (inputLevel - start);
     double c2 = integrate(time, into, inputMid, rampEnd) / (end - inputLevel);
 
-    // Supply energy less leakage and the charge that the load takes from the supply
+    // Supply energy less leakage and the charge that the load takes from the
+    // supply; a released output's load is charged by the pull resistor instead
     const auto& pwr = wave.column("i(Vvpwr)");
     const auto& pb = wave.column("i(Vvpb)");
     std::vector<double> drawn(time.size());
@@ -339,18 +496,10 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     double tEnd = time.back();
     double supply = integrate(time, drawn, t0, tEnd);
     double leakage = valueAt(time, drawn, t0) * (inputMid - t0) + drawn.back() * (tEnd - inputMid);
-    double swing = output.back() - valueAt(time, output, t0);
-    double loadEnergy = swing > 0 ? load * vdd * swing : 0;
-    boost::json::object result;
-    result["delay"] = timing.delay;
-    result["transition"] = timing.transition;
+    double swing = output.back() - outputFrom;
+    double loadEnergy = swing > 0 && !released ? load * vdd * swing : 0;
     result["energy"] = supply - leakage - loadEnergy;
     result["reference_time"] = inputMid;
-    boost::json::array vectorTime, vectorCurrent;
-    for (double t : vector.time) vectorTime.push_back(t);
-    for (double i : vector.current) vectorCurrent.push_back(i);
-    result["vector_time"] = vectorTime;
-    result["vector_current"] = vectorCurrent;
     result["c1"] = c1;
     result["c2"] = c2;
     return result;
@@ -375,11 +524,16 @@ spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, co
   for (size_t i = 0; i < points.size(); ++i)
     if (!index.emplace(points[i].id, i).second) throw Error("two points share the id " + points[i].id);
   if (owners.size() != points.size()) throw Error("points and their arcs differ in number");
-  return [owners = std::move(owners), index = std::move(index), &settings](const Point& point, const Waveform& wave) {
+  double move = 0;
+  for (const auto& [arc, arcCase] : owners)
+    if (arc->type == TimingType::threeStateDisable && move == 0)
+      move = readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp")).move;
+  return [owners = std::move(owners), index = std::move(index), &settings, move](const Point& point,
+                                                                                 const Waveform& wave) {
     auto found = index.find(point.id);
     if (found == index.end()) throw Error("point " + point.id + " has no arc");
     const auto& [arc, arcCase] = owners[found->second];
-    return arcMeasure(*arc, *arcCase, settings)(point, wave);
+    return arcMeasure(*arc, *arcCase, settings, move)(point, wave);
   };
 }
 
@@ -387,7 +541,28 @@ struct ArcPoints {
   size_t cell, arc;
   std::vector<std::pair<double, double>> at;  // slew ns, load pF
   size_t first;                               // first point index in the batch
+  size_t batch = 0;                           // which of the cell's batches
 };
+
+const TimingType timingTypes[] = {TimingType::combinational, TimingType::threeStateEnable,
+                                  TimingType::threeStateDisable};
+
+// The batch suffix, circuit and measurement of each timing type
+std::string batchSuffix(TimingType type) {
+  return type == TimingType::combinational ? "" : std::string("-") + timingTypeName(type);
+}
+
+const std::string& circuitOf(const std::string& plain, const std::string& enable, const std::string& disable,
+                             TimingType type) {
+  const std::string& circuit =
+      type == TimingType::threeStateEnable ? enable : type == TimingType::threeStateDisable ? disable : plain;
+  if (circuit.empty()) throw Error(std::string("no circuit for ") + timingTypeName(type) + " arcs");
+  return circuit;
+}
+
+const char* measureKeyOf(TimingType type) {
+  return type == TimingType::threeStateDisable ? disableMeasureKey : arcMeasureKey;
+}
 
 OutputVector vectorOf(const boost::json::object& result) {
   OutputVector vector;
@@ -434,10 +609,8 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
       (arc.cases[c].inputRising ? inputRise : inputFall).push_back(delay);
       (arc.cases[c].inputRising ? inputRiseIndex : inputFallIndex).push_back(c);
     }
-    if (rise.empty() || fall.empty() || inputRise.empty() || inputFall.empty())
-      throw Error(name + ": the states of a group do not give both edges");
+    if (rise.empty() || fall.empty()) throw Error(name + ": the states of a group do not give both output edges");
     size_t r = riseIndex[slowest(rise)], f = fallIndex[slowest(fall)];
-    size_t inRise = inputRiseIndex[slowest(inputRise)], inFall = inputFallIndex[slowest(inputFall)];
     entry.riseDelay = figure(p, r, "delay") * 1e9;
     entry.riseTransition = figure(p, r, "transition") * 1e9;
     entry.risePower = figure(p, r, "energy") * 1e12;
@@ -446,12 +619,19 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
     entry.fallPower = figure(p, f, "energy") * 1e12;
     entry.riseCase = int(r);
     entry.fallCase = int(f);
-    entry.riseVector = vectorOf(results[first + p * cases + r]);
-    entry.fallVector = vectorOf(results[first + p * cases + f]);
-    entry.c1InputRise = figure(p, inRise, "c1") * 1e12;
-    entry.c2InputRise = figure(p, inRise, "c2") * 1e12;
-    entry.c1InputFall = figure(p, inFall, "c1") * 1e12;
-    entry.c2InputFall = figure(p, inFall, "c2") * 1e12;
+    // A released output has no vector, and an enable or disable arc has one input edge
+    if (results[first + p * cases + r].contains("vector_time")) entry.riseVector = vectorOf(results[first + p * cases + r]);
+    if (results[first + p * cases + f].contains("vector_time")) entry.fallVector = vectorOf(results[first + p * cases + f]);
+    if (!inputRise.empty()) {
+      size_t inRise = inputRiseIndex[slowest(inputRise)];
+      entry.c1InputRise = figure(p, inRise, "c1") * 1e12;
+      entry.c2InputRise = figure(p, inRise, "c2") * 1e12;
+    }
+    if (!inputFall.empty()) {
+      size_t inFall = inputFallIndex[slowest(inputFall)];
+      entry.c1InputFall = figure(p, inFall, "c1") * 1e12;
+      entry.c2InputFall = figure(p, inFall, "c2") * 1e12;
+    }
   }
   return out;
 }
@@ -491,6 +671,13 @@ static CellRun prepareCell(const std::string& name, const Settings& settings) {
   run.circuit = renderCircuit(run.spec, settings.decks, vdd, "");
   // Lower gmin so that its currents do not swamp the leakage
   run.circuitLeakage = renderCircuit(run.spec, settings.decks, vdd, ".option gmin=1e-15");
+  for (const auto& output : run.spec.outputs) {
+    if (!output.threeState) continue;
+    run.circuitEnable = renderCircuit(run.spec, settings.decks, vdd, "", Deck::enable);
+    run.circuitDisable = renderCircuit(run.spec, settings.decks, vdd, "", Deck::disable);
+    run.circuitDriven = renderCircuit(run.spec, settings.decks, vdd, "", Deck::outputDriven);
+    readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp"));
+  }
   std::vector<std::string> unswitched;
   run.arcs = findArcs(run.spec, &unswitched);
   if (run.arcs.empty()) {
@@ -537,15 +724,41 @@ static Batch staticBatch(CellRun& run, double vdd) {
   return batch;
 }
 
-// Pin capacitance: charge over swing on a slow edge, outputs unloaded, in every sensitising state
-static Batch capacitanceBatch(const CellRun& run, const Settings& settings) {
+// A three-state output pulled to either rail in every vector that turns its driver off
+static Batch floatingBatch(const CellRun& run, double vdd) {
+  Batch batch;
+  batch.name = run.spec.name + "/floating";
+  batch.circuit = run.circuitDisable;
+  batch.netlist = run.netlist;
+  const OutputPin& output = threeStateOutput(run.spec);
+  for (double rail : {0.0, vdd})
+    for (const auto& vector : run.vectors) {
+      if (!output.threeState->evaluate(vector)) continue;
+      Point point = basePoint(run.spec);
+      for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+      point.params["pull_to_" + output.name] = rail;
+      point.analysis = "op";
+      point.id = std::string(rail > 0 ? "pulled-high-" : "pulled-low-") + whenString(vector);
+      point.vectors = {"v(" + output.name + ")"};
+      batch.points.push_back(point);
+    }
+  batch.measure = [](const Point&, const Waveform& wave) {
+    return boost::json::object{{"volts", wave.column(wave.names.at(0)).at(0)}};
+  };
+  return batch;
+}
+
+// Pin capacitance: charge over swing on a slow edge, outputs unloaded, in
+// every sensitising state of the arcs of one type. An enable edge starts its
+// output at the other rail, and a released output is not waited for.
+static Batch capacitanceBatch(const CellRun& run, const Settings& settings, TimingType type) {
   double vdd = settings.setup.vdd;
   Batch batch;
-  batch.name = run.spec.name + "/capacitance";
-  batch.circuit = run.circuit;
+  batch.name = run.spec.name + "/capacitance" + (type == TimingType::combinational ? "" : std::string("-") + timingTypeName(type));
+  batch.circuit = type == TimingType::threeStateEnable ? run.circuitEnable : run.circuit;
   batch.netlist = run.netlist;
   for (const auto& arc : run.arcs) {
-    if (arc.output != run.spec.outputs.front().name) continue;
+    if (arc.output != run.spec.outputs.front().name || arc.type != type) continue;
     for (const auto& arcCase : arc.cases) {
       Point point = arcPoint(run.spec, arc, arcCase, settings.capacitanceSlewNs, 0, settings);
       point.params["load_" + arc.output] = idleLoad;
@@ -554,14 +767,15 @@ static Batch capacitanceBatch(const CellRun& run, const Settings& settings) {
       batch.points.push_back(point);
     }
   }
-  batch.measure = [vdd, &settings](const Point& point, const Waveform& wave) {
+  bool released = type == TimingType::threeStateDisable;
+  batch.measure = [vdd, &settings, released](const Point& point, const Waveform& wave) {
     const auto& output = wave.column(wave.names.at(1));
     const auto& current = wave.column(wave.names.at(2));
     std::string pin = wave.names.at(0).substr(2, wave.names.at(0).size() - 3);
     bool rising = point.params.at("to_" + pin) > point.params.at("from_" + pin);
     double outputStart = valueAt(wave.time, output, point.params.at("t0"));
     bool outputRising = outputStart < 0.5 * vdd;
-    if (!settled(output, outputRising, vdd, settings.settleShare))
+    if (!released && !settled(output, outputRising, vdd, settings.settleShare))
       throw spice::WindowTooShort("output not settled in the capacitance run");
     std::vector<double> into(current.size());
     for (size_t i = 0; i < current.size(); ++i) into[i] = -current[i];
@@ -573,16 +787,65 @@ static Batch capacitanceBatch(const CellRun& run, const Settings& settings) {
   return batch;
 }
 
+// A three-state output's capacitance with its driver off: the output driven
+// by a ramp like an input, in every vector that turns the driver off
+static Batch drivenOutputBatch(const CellRun& run, const Settings& settings) {
+  double vdd = settings.setup.vdd;
+  Batch batch;
+  batch.name = run.spec.name + "/capacitance-off";
+  batch.circuit = run.circuitDriven;
+  batch.netlist = run.netlist;
+  const OutputPin& output = threeStateOutput(run.spec);
+  double slew = settings.capacitanceSlewNs * 1e-9, t0 = settings.startNs * 1e-9;
+  for (bool rising : {true, false})
+    for (const auto& vector : run.vectors) {
+      if (!output.threeState->evaluate(vector)) continue;
+      Point point = basePoint(run.spec);
+      point.params.erase("load_" + output.name);
+      for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+      point.params["from_" + output.name] = rising ? 0 : vdd;
+      point.params["to_" + output.name] = rising ? vdd : 0;
+      point.params["slew"] = slew;
+      point.params["t0"] = t0;
+      point.params["tstep"] = std::clamp(slew / 0.6 / 300, 1e-12, 20e-12);
+      point.params["tstop"] = t0 + slew / 0.6 + 0.5e-9;
+      point.id = "cap-off-" + output.name + (rising ? "-r-" : "-f-") + whenString(vector);
+      point.vectors = {"v(" + output.name + ")", "i(" + vin(output.name) + ")"};
+      batch.points.push_back(point);
+    }
+  batch.measure = [vdd](const Point& point, const Waveform& wave) {
+    const auto& current = wave.column(wave.names.at(1));
+    std::string pin = wave.names.at(0).substr(2, wave.names.at(0).size() - 3);
+    bool rising = point.params.at("to_" + pin) > point.params.at("from_" + pin);
+    std::vector<double> into(current.size());
+    for (size_t i = 0; i < current.size(); ++i) into[i] = -current[i];
+    double charge = integrate(wave.time, into, point.params.at("t0"), wave.time.back());
+    return boost::json::object{{"capacitance", (rising ? charge : -charge) / vdd}};
+  };
+  return batch;
+}
+
 // Runs the static and capacitance batches of every cell together and checks each truth table
 static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, const Settings& settings) {
   double vdd = settings.setup.vdd;
-  for (auto& run : runs) run.statics = staticBatch(run, vdd);
-  for (auto& run : runs) run.capacitance = capacitanceBatch(run, settings);
+  for (auto& run : runs) {
+    run.statics = staticBatch(run, vdd);
+    run.capacitance.push_back(capacitanceBatch(run, settings, TimingType::combinational));
+    if (run.circuitDriven.empty()) continue;
+    run.floating = floatingBatch(run, vdd);
+    run.capacitance.push_back(capacitanceBatch(run, settings, TimingType::threeStateEnable));
+    run.capacitance.push_back(capacitanceBatch(run, settings, TimingType::threeStateDisable));
+    run.capacitance.push_back(drivenOutputBatch(run, settings));
+  }
 
   // Run statics first, then capacitance
   std::vector<Batch*> all;
   for (auto& run : runs) all.push_back(&run.statics);
-  for (auto& run : runs) all.push_back(&run.capacitance);
+  for (auto& run : runs)
+    if (!run.floating.points.empty()) all.push_back(&run.floating);
+  for (auto& run : runs)
+    for (auto& batch : run.capacitance)
+      if (!batch.points.empty()) all.push_back(&batch);
   std::cerr << "characterise: truth table, leakage and pin capacitance\n";
   try {
     runner.run(all);
@@ -593,7 +856,8 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
   // Compare the static output levels with each function
   for (auto& run : runs) {
     if (!run.failure.empty()) continue;
-    run.points += run.statics.points.size() + run.capacitance.points.size();
+    run.points += run.statics.points.size() + run.floating.points.size();
+    for (const auto& batch : run.capacitance) run.points += batch.points.size();
     std::vector<std::map<std::string, double>> volts;
     for (const auto& result : run.statics.results) {
       std::map<std::string, double> row;
@@ -602,39 +866,52 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
     }
     try {
       checkTruthTable(run.spec, run.vectors, volts, vdd);
+      if (!run.floating.points.empty()) {
+        std::vector<double> low, high;
+        for (size_t p = 0; p < run.floating.points.size(); ++p)
+          (run.floating.points[p].id.rfind("pulled-high-", 0) == 0 ? high : low)
+              .push_back(run.floating.results[p].at("volts").as_double());
+        checkFloating(run.spec, threeStateOutput(run.spec), run.vectors, low, high, vdd);
+      }
     } catch (const std::exception& error) {
       run.failure = std::string("truth table: ") + error.what();
     }
   }
 }
 
-// Every case of each unfinished arc at its grid points and, when refining, its interval midpoints
-static Batch arcBatch(const CellRun& run, size_t cell, int pass, const Settings& settings,
-                      std::vector<ArcPoints>& requests) {
-  Batch batch;
-  batch.name = run.spec.name + "/arcs" + std::to_string(pass);
-  batch.circuit = run.circuit;
-  batch.netlist = run.netlist;
-  Owners owners;
-  for (size_t a = 0; a < run.arcs.size(); ++a) {
-    if (run.done[a]) continue;
-    const Grid& grid = run.grids[a];
-    ArcPoints request{cell, a, {}, batch.points.size()};
-    for (double slew : grid.slews)
-      for (double load : grid.loads) request.at.push_back({slew, load});
-    for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
-      for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
-        request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
-                              geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
-    for (size_t i = 0; i < grid.slews.size() && settings.refine; ++i)
-      for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
-        request.at.push_back({grid.slews[i], geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
-    addArcPoints(batch, owners, run.spec, run.arcs[a], request.at, settings);
-    requests.push_back(request);
+// Every case of each unfinished arc at its grid points and, when refining,
+// its interval midpoints: one batch for each timing type, since each has its own circuit
+static std::vector<Batch> arcBatches(const CellRun& run, size_t cell, int pass, const Settings& settings,
+                                     std::vector<ArcPoints>& requests) {
+  std::vector<Batch> batches;
+  for (TimingType type : timingTypes) {
+    Batch batch;
+    batch.name = run.spec.name + "/arcs" + std::to_string(pass) + batchSuffix(type);
+    batch.netlist = run.netlist;
+    Owners owners;
+    for (size_t a = 0; a < run.arcs.size(); ++a) {
+      if (run.done[a] || run.arcs[a].type != type) continue;
+      const Grid& grid = run.grids[a];
+      ArcPoints request{cell, a, {}, batch.points.size(), batches.size()};
+      for (double slew : grid.slews)
+        for (double load : grid.loads) request.at.push_back({slew, load});
+      for (size_t i = 0; i + 1 < grid.slews.size() && settings.refine; ++i)
+        for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
+          request.at.push_back({geometricMidpoint(grid.slews[i], grid.slews[i + 1]),
+                                geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
+      for (size_t i = 0; i < grid.slews.size() && settings.refine; ++i)
+        for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
+          request.at.push_back({grid.slews[i], geometricMidpoint(grid.loads[j], grid.loads[j + 1])});
+      addArcPoints(batch, owners, run.spec, run.arcs[a], request.at, settings);
+      requests.push_back(request);
+    }
+    if (batch.points.empty()) continue;
+    batch.circuit = circuitOf(run.circuit, run.circuitEnable, run.circuitDisable, type);
+    batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
+    batch.measureKey = measureKeyOf(type);
+    batches.push_back(std::move(batch));
   }
-  batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
-  batch.measureKey = arcMeasureKey;
-  return batch;
+  return batches;
 }
 
 using PointValues = std::map<std::pair<double, double>, Slowest>;
@@ -811,15 +1088,15 @@ static void refineArc(CellRun& run, size_t a, const PointValues& all, const std:
 
 // One pass over the arcs of every open cell; false when no arc is left to run
 static bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass, const Settings& settings) {
-  std::vector<Batch> batches(runs.size());
+  std::vector<std::vector<Batch>> batches(runs.size());
   std::vector<std::vector<ArcPoints>> requests(runs.size());
   for (size_t c = 0; c < runs.size(); ++c)
-    if (runs[c].failure.empty()) batches[c] = arcBatch(runs[c], c, pass, settings, requests[c]);
+    if (runs[c].failure.empty()) batches[c] = arcBatches(runs[c], c, pass, settings, requests[c]);
 
   // Run the batches that hold points
   std::vector<Batch*> pending;
-  for (auto& batch : batches)
-    if (!batch.points.empty()) pending.push_back(&batch);
+  for (auto& cell : batches)
+    for (auto& batch : cell) pending.push_back(&batch);
   if (pending.empty()) return false;
   std::cerr << "characterise: arc pass " << pass << "\n";
   try {
@@ -833,12 +1110,13 @@ static bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass,
   for (size_t c = 0; c < runs.size(); ++c) {
     auto& run = runs[c];
     if (!run.failure.empty()) continue;
-    run.points += batches[c].points.size();
+    for (const auto& batch : batches[c]) run.points += batch.points.size();
     for (const auto& request : requests[c]) {
       try {
         PointValues all;
-        auto groupValues = fillArcGroups(run.results[request.arc], run.grids[request.arc], batches[c].results,
-                                         request.first, request.at, pass, settings, all);
+        auto groupValues = fillArcGroups(run.results[request.arc], run.grids[request.arc],
+                                         batches[c].at(request.batch).results, request.first, request.at, pass,
+                                         settings, all);
         refineArc(run, request.arc, all, groupValues, pass, settings);
       } catch (const std::exception& error) {
         run.failure = run.spec.name + ": " + error.what();
@@ -861,21 +1139,26 @@ static CellResult gather(const CellRun& run) {
 
   // Leave a failed cell's static results unread, since its runs may have none
   if (!result.failure.empty()) return result;
-  if (run.capacitance.results.size() != run.capacitance.points.size() ||
-      run.statics.results.size() != run.vectors.size()) {
+  bool complete = run.statics.results.size() == run.vectors.size();
+  for (const auto& batch : run.capacitance) complete = complete && batch.results.size() == batch.points.size();
+  if (!complete) {
     result.failure = run.spec.name + ": static runs returned too few results";
     return result;
   }
 
   // Average each pin's capacitance over its states
   std::map<std::string, std::vector<double>> rise, fall;
-  for (size_t p = 0; p < run.capacitance.points.size(); ++p) {
-    const auto& point = run.capacitance.points[p];
-    std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
-    double value = run.capacitance.results[p].at("capacitance").as_double() * 1e12;
-    (point.params.at("to_" + pin) > point.params.at("from_" + pin) ? rise : fall)[pin].push_back(value);
-  }
-  for (const auto& pin : run.spec.inputs) {
+  for (const auto& batch : run.capacitance)
+    for (size_t p = 0; p < batch.points.size(); ++p) {
+      const auto& point = batch.points[p];
+      std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
+      double value = batch.results[p].at("capacitance").as_double() * 1e12;
+      (point.params.at("to_" + pin) > point.params.at("from_" + pin) ? rise : fall)[pin].push_back(value);
+    }
+  std::vector<std::string> pins = run.spec.inputs;
+  for (const auto& output : run.spec.outputs)
+    if (output.threeState) pins.push_back(output.name);
+  for (const auto& pin : pins) {
     if (rise[pin].empty() || fall[pin].empty()) {
       if (result.failure.empty()) result.failure = run.spec.name + ": no capacitance run for " + pin;
       continue;
@@ -945,26 +1228,33 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
     if (arc.pin == pin && arc.output == output) direct.arcs.push_back(arc);
   if (direct.arcs.empty()) throw Error(cellName + ": no arc from " + pin + " to " + output);
 
-  // Every case of each sense at every point, one sense after the other
+  // Every case of each arc at every point, one batch per arc, because a
+  // three-state arc has a circuit of its own
   spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
   if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
-  Batch batch;
-  batch.name = cellName + "/direct";
-  batch.circuit = renderCircuit(cell, settings.decks, vdd, "");
-  batch.netlist = netlist;
-  Owners owners;
-  std::vector<size_t> firsts;
-  for (const auto& arc : direct.arcs) {
-    firsts.push_back(batch.points.size());
-    addArcPoints(batch, owners, cell, arc, at, settings);
-  }
-  batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
-  batch.measureKey = arcMeasureKey;
-  runner.run({&batch});
-  if (batch.results.size() != batch.points.size()) throw Error(cellName + ": direct runs returned too few results");
+  bool threeState = false;
+  for (const auto& arc : direct.arcs) threeState = threeState || arc.type != TimingType::combinational;
+  std::string plain = renderCircuit(cell, settings.decks, vdd, "");
+  std::string enable = threeState ? renderCircuit(cell, settings.decks, vdd, "", Deck::enable) : "";
+  std::string disable = threeState ? renderCircuit(cell, settings.decks, vdd, "", Deck::disable) : "";
+  std::vector<Batch> batches(direct.arcs.size());
+  std::vector<Batch*> all;
   for (size_t a = 0; a < direct.arcs.size(); ++a) {
-    size_t end = a + 1 < firsts.size() ? firsts[a + 1] : batch.results.size();
-    direct.results.emplace_back(batch.results.begin() + firsts[a], batch.results.begin() + end);
+    const Arc& arc = direct.arcs[a];
+    Batch& batch = batches[a];
+    batch.name = cellName + "/direct-" + std::to_string(a);
+    batch.circuit = circuitOf(plain, enable, disable, arc.type);
+    batch.netlist = netlist;
+    Owners owners;
+    addArcPoints(batch, owners, cell, arc, at, settings);
+    batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
+    batch.measureKey = measureKeyOf(arc.type);
+    all.push_back(&batch);
+  }
+  runner.run(all);
+  for (const auto& batch : batches) {
+    if (batch.results.size() != batch.points.size()) throw Error(cellName + ": direct runs returned too few results");
+    direct.results.push_back(batch.results);
   }
   return direct;
 }
@@ -997,6 +1287,7 @@ boost::json::object resultJson(const CellResult& result) {
     item["pin"] = arc.arc.pin;
     item["output"] = arc.arc.output;
     item["sense"] = senseName(arc.arc.sense);
+    item["timing_type"] = timingTypeName(arc.arc.type);
     item["side_states"] = arc.arc.states.size();
     item["index_1"] = numbers(arc.all.cellRise.index1);
     item["index_2"] = numbers(arc.all.cellRise.index2);
@@ -1077,39 +1368,63 @@ liberty::CellData libertyCell(const CellResult& result) {
   cell.area = result.spec.areaUm2;
   for (const auto& state : result.leakage) cell.leakage.push_back({whenString(state.inputs), state.power});
 
-  // Inputs, each with the receiver capacitance of its first arc
+  // Inputs, each with the receiver capacitance of the first arc that makes
+  // that input edge (an enable gives one edge of its pin, a disable the other)
+  auto finite = [](const std::vector<double>& values) {
+    return !values.empty() && std::all_of(values.begin(), values.end(), [](double v) { return std::isfinite(v); });
+  };
   for (const auto& pin : result.spec.inputs) {
     const PinCapacitance& capacitance = result.capacitance.at(pin);
     liberty::InputPinData input{pin, capacitance.rise, capacitance.fall, std::nullopt};
+    std::optional<liberty::Table1> c1Rise, c1Fall, c2Rise, c2Fall;
+    bool any = false;
     for (const auto& arc : result.arcs) {
       if (arc.arc.pin != pin) continue;
+      any = true;
       const ReceiverTables& tables = arc.receiver;
-      liberty::ReceiverCapacitance receiver;
-      receiver.c1Rise = {tables.slews, tables.c1Rise};
-      receiver.c1Fall = {tables.slews, tables.c1Fall};
-      receiver.c2Rise = {tables.slews, tables.c2Rise};
-      receiver.c2Fall = {tables.slews, tables.c2Fall};
-      input.receiver = receiver;
-      break;
+      if (!c1Rise && finite(tables.c1Rise) && finite(tables.c2Rise)) {
+        c1Rise = liberty::Table1{tables.slews, tables.c1Rise};
+        c2Rise = liberty::Table1{tables.slews, tables.c2Rise};
+      }
+      if (!c1Fall && finite(tables.c1Fall) && finite(tables.c2Fall)) {
+        c1Fall = liberty::Table1{tables.slews, tables.c1Fall};
+        c2Fall = liberty::Table1{tables.slews, tables.c2Fall};
+      }
     }
+    if (any && (!c1Rise || !c1Fall))
+      throw Error(result.spec.name + ": no arc of " + pin + " gives its receiver capacitance on both input edges");
+    if (any) input.receiver = liberty::ReceiverCapacitance{*c1Rise, *c1Fall, *c2Rise, *c2Fall};
     cell.inputs.push_back(std::move(input));
   }
 
   // Outputs with their arcs: each sense's default group, then its when groups
   for (const auto& output : result.spec.outputs) {
-    liberty::OutputPinData pin{output.name, output.function.text(), {}, {}};
+    liberty::OutputPinData pin;
+    pin.name = output.name;
+    pin.function = output.function.text();
+    if (output.threeState) {
+      pin.threeState = output.threeState->text();
+      const PinCapacitance& off = result.capacitance.at(output.name);
+      pin.riseCapacitance = off.rise;
+      pin.fallCapacitance = off.fall;
+    }
     for (const auto& arc : result.arcs) {
       if (arc.arc.output != output.name) continue;
+      bool released = arc.arc.type == TimingType::threeStateDisable;
       auto group = [&](const GroupTables& tables) {
         liberty::ArcData data;
         data.relatedPin = arc.arc.pin;
         data.timingSense = senseName(arc.arc.sense);
+        data.timingType = timingTypeName(arc.arc.type);
         data.cellRise = tables.cellRise;
-        data.riseTransition = tables.riseTransition;
         data.cellFall = tables.cellFall;
-        data.fallTransition = tables.fallTransition;
-        data.currentRise = currentTable(tables.riseVectors);
-        data.currentFall = currentTable(tables.fallVectors);
+        // A disable has no transition and no vector, since the output floats
+        if (!released) {
+          data.riseTransition = tables.riseTransition;
+          data.fallTransition = tables.fallTransition;
+          data.currentRise = currentTable(tables.riseVectors);
+          data.currentFall = currentTable(tables.fallVectors);
+        }
         return data;
       };
       pin.arcs.push_back(group(arc.all));
@@ -1118,6 +1433,33 @@ liberty::CellData libertyCell(const CellResult& result) {
         conditional.when = groupWhen(arc.arc, tables.states);
         conditional.sdfCond = groupSdfCond(arc.arc, tables.states);
         pin.arcs.push_back(std::move(conditional));
+      }
+      if (arc.arc.type == TimingType::threeStateEnable) continue;
+
+      // Internal power of a three-state pin pair: one group per side state,
+      // its rise from the edge that raises the output or lets it go from low
+      // (0 to Z) and its fall from the other, so that both edges of the pin count
+      if (released) {
+        const ArcResult* enable = nullptr;
+        for (const auto& other : result.arcs)
+          if (other.arc.pin == arc.arc.pin && other.arc.output == output.name &&
+              other.arc.type == TimingType::threeStateEnable)
+            enable = &other;
+        if (!enable) throw Error(result.spec.name + ": a disable of " + arc.arc.pin + " without its enable");
+        for (const auto& enableCase : enable->arc.cases) {
+          liberty::PowerData power;
+          power.relatedPin = arc.arc.pin;
+          power.when = whenString(enableCase.side);
+          const ArcCase* disableCase = nullptr;
+          for (const auto& candidate : arc.arc.cases)
+            if (candidate.side == enableCase.side) disableCase = &candidate;
+          if (!disableCase || power.when.empty())
+            throw Error(result.spec.name + ": enable and disable of " + arc.arc.pin + " differ in side states");
+          power.risePower = enableCase.outputRising ? enable->risePower : arc.risePower;
+          power.fallPower = enableCase.outputRising ? arc.fallPower : enable->fallPower;
+          pin.power.push_back(std::move(power));
+        }
+        continue;
       }
 
       // Internal power of the slowest case; a pin pair of two senses gives each its states

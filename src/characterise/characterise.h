@@ -2,6 +2,7 @@
 #pragma once
 #include <boost/json.hpp>
 
+#include <cmath>
 #include <filesystem>
 #include <functional>
 #include <map>
@@ -22,6 +23,9 @@ namespace vorcc::characterise {
 enum class Sense { positive, negative };
 const char* senseName(Sense sense);
 
+enum class TimingType { combinational, threeStateEnable, threeStateDisable };
+const char* timingTypeName(TimingType type);
+
 // One way of switching an output from an input: the side inputs' levels and
 // the input edge
 struct ArcCase {
@@ -33,16 +37,23 @@ struct ArcCase {
 
 // One timing sense of an input to an output. A non-unate pin pair is two
 // arcs, one positive_unate and one negative_unate, each with its own states.
+// A three-state arc has one state, whose cases set the side inputs each for
+// its own output edge, because an enable or disable edge of the input gives
+// one output edge per side state and no when group.
 struct Arc {
   std::string pin;
   std::string output;
   Sense sense;
   std::vector<std::map<std::string, bool>> states;  // sensitising side states
   std::vector<ArcCase> cases;
+  TimingType type = TimingType::combinational;
 };
 
 // Every arc of the cell; an input that no side state lets switch an output
-// gets no arc to it and is named in *unswitched when that is given
+// gets no arc to it and is named in *unswitched when that is given. A
+// three-state output's combinational arcs take only the side states in which
+// its driver is on, and each input of its three_state condition gets a
+// three_state_enable and a three_state_disable arc.
 std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswitched = nullptr);
 std::string whenString(const std::map<std::string, bool>& levels);
 
@@ -63,6 +74,20 @@ bool statesClose(const std::vector<double>& a, const std::vector<double>& b, dou
 // the states in order and each into the first group that admits it
 std::vector<std::vector<size_t>> mergeStates(const std::vector<std::vector<double>>& entries, double share,
                                              double floor);
+
+// Pull resistor and timed move of the three_state_disable deck template; a
+// template without the pull resistor or either parameter fails
+struct DisableDeck {
+  double pullOhm = 0;
+  double move = 0;  // share of VDD
+};
+DisableDeck readDisableDeck(const std::string& templateText);
+
+// Fails when a disabled three-state output does not follow a pull resistor
+// to either rail within 10% of VDD; each list holds one voltage per vector
+// in which the output's three_state holds, in the vectors' order
+void checkFloating(const CellSpec& cell, const OutputPin& output, const std::vector<std::map<std::string, bool>>& vectors,
+                   const std::vector<double>& pulledLow, const std::vector<double>& pulledHigh, double vdd);
 
 // Thresholds and slew derate of a library header, as shares of the swing
 Thresholds thresholdsOf(const liberty::HeaderInfo& header);
@@ -149,7 +174,8 @@ struct Slowest {
   std::vector<std::pair<double, double>> riseStates, fallStates;  // delay and slew of each state, ns
   int riseCase = 0, fallCase = 0;
   OutputVector riseVector, fallVector;
-  double c1InputRise = 0, c2InputRise = 0, c1InputFall = 0, c2InputFall = 0;
+  // Not a number for an input edge that the arc's states never make
+  double c1InputRise = std::nan(""), c2InputRise = std::nan(""), c1InputFall = std::nan(""), c2InputFall = std::nan("");
 };
 
 // Picks the slowest case of the given states at each point from the results
@@ -188,6 +214,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& cells, cons
 
 // Compares each output's function with the levels that ngspice gives at
 // every input vector; throws on the first disagreement or an undecided level.
+// A three-state output is not judged where its three_state holds.
 void checkTruthTable(const CellSpec& cell, const std::vector<std::map<std::string, bool>>& vectors,
                      const std::vector<std::map<std::string, double>>& outputVolts, double vdd);
 

@@ -130,23 +130,35 @@ std::string writeCell(const CellData& cell, const HeaderInfo& header) {
     out << "      function : \"" << output.function << "\";\n";
     out << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n";
     out << "      power_down_function : \"(!VPWR + VGND)\";\n";
+    if (!output.threeState.empty()) {
+      if (!(output.riseCapacitance > 0) || !(output.fallCapacitance > 0))
+        throw Error(cell.name + ": three-state output " + output.name + " has no capacitance with its driver off");
+      out << "      three_state : \"" << output.threeState << "\";\n";
+      out << "      capacitance : " << number(0.5 * (output.riseCapacitance + output.fallCapacitance)) << ";\n";
+      out << "      rise_capacitance : " << number(output.riseCapacitance) << ";\n";
+      out << "      fall_capacitance : " << number(output.fallCapacitance) << ";\n";
+    }
     if (maxLoad > 0) out << "      max_capacitance : " << number(maxLoad) << ";\n";
     for (const auto& arc : output.arcs) {
       out << "      timing () {\n";
       out << "        related_pin : \"" << arc.relatedPin << "\";\n";
       out << "        timing_sense : " << arc.timingSense << ";\n";
-      out << "        timing_type : combinational;\n";
+      bool released = arc.timingType == "three_state_disable";
+      if (arc.timingType != "combinational" && arc.timingType != "three_state_enable" && !released)
+        throw Error(cell.name + ": timing_type " + arc.timingType + " is not written");
+      out << "        timing_type : " << arc.timingType << ";\n";
       if (!arc.when.empty()) {
         if (arc.sdfCond.empty()) throw Error(cell.name + ": a when group of " + arc.relatedPin + " has no sdf_cond");
         out << "        when : \"" << arc.when << "\";\n";
         out << "        sdf_cond : \"" << arc.sdfCond << "\";\n";
       }
       writeTable(out, "        ", "cell_rise", "vorcc_delay", arc.cellRise);
-      writeTable(out, "        ", "rise_transition", "vorcc_delay", arc.riseTransition);
+      if (!released) writeTable(out, "        ", "rise_transition", "vorcc_delay", arc.riseTransition);
       writeTable(out, "        ", "cell_fall", "vorcc_delay", arc.cellFall);
-      writeTable(out, "        ", "fall_transition", "vorcc_delay", arc.fallTransition);
-      writeVectors(out, "        ", "output_current_rise", arc.currentRise);
-      writeVectors(out, "        ", "output_current_fall", arc.currentFall);
+      if (!released) writeTable(out, "        ", "fall_transition", "vorcc_delay", arc.fallTransition);
+      // A released output floats, so no vector describes its move
+      if (!released) writeVectors(out, "        ", "output_current_rise", arc.currentRise);
+      if (!released) writeVectors(out, "        ", "output_current_fall", arc.currentFall);
       out << "      }\n";
     }
     for (const auto& power : output.power) {

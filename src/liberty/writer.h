@@ -24,14 +24,16 @@ struct InputPinData {
   std::optional<ReceiverCapacitance> receiver;
 };
 
-// One combinational timing group: delay and transition tables in ns, vectors
-// in row order of the grid. A group with a when holds the states it allows.
+// One timing group: delay and transition tables in ns, vectors in row order
+// of the grid. A group with a when holds the states it allows. A
+// three_state_disable group has delays only.
 struct ArcData {
   std::string relatedPin;
   std::string timingSense;
   std::string when, sdfCond;  // empty for the default group
   Table2 cellRise, riseTransition, cellFall, fallTransition;
   CcsTable currentRise, currentFall;
+  std::string timingType = "combinational";
 };
 
 // Internal power of one related pin, in pJ
@@ -46,6 +48,8 @@ struct OutputPinData {
   std::string function;
   std::vector<ArcData> arcs;
   std::vector<PowerData> power;
+  std::string threeState;  // empty for an output that always drives
+  double riseCapacitance = 0, fallCapacitance = 0;  // pF, of a three-state output with its driver off
 };
 
 struct CellData {

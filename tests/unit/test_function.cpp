@@ -74,7 +74,7 @@ CellSpec spec(const std::string& name, const std::vector<std::string>& inputs, c
   CellSpec cell;
   cell.name = name;
   cell.inputs = inputs;
-  cell.outputs.push_back({output, Function(function)});
+  cell.outputs.push_back({output, Function(function), std::nullopt});
   return cell;
 }
 
@@ -233,7 +233,7 @@ TEST(FunctionTest, Mux2SelectIsTwoSenses) {
 TEST(FunctionTest, FullAdderSumIsTwoSensesPerInput) {
   std::cout << "arcs: fa_2 SUM two senses per input, COUT positive only\n";
   CellSpec cell = spec("fa", {"A", "B", "CIN"}, "SUM", "A^B^CIN");
-  cell.outputs.insert(cell.outputs.begin(), {"COUT", Function("(A&B) | (A&CIN) | (B&CIN)")});
+  cell.outputs.insert(cell.outputs.begin(), {"COUT", Function("(A&B) | (A&CIN) | (B&CIN)"), std::nullopt});
   auto arcs = findArcs(cell);
   ASSERT_EQ(arcs.size(), 9u);
   EXPECT_EQ(whens(arcOf(arcs, "A", "SUM", Sense::positive)), (std::set<std::string>{"!B&!CIN", "B&CIN"}));

@@ -40,8 +40,8 @@ CellSpec twoOutputCell() {
   CellSpec cell;
   cell.name = "nand_and_copy";
   cell.inputs = {"A", "B"};
-  cell.outputs.push_back({"Y", Function("!(A&B)")});
-  cell.outputs.push_back({"Z", Function("A")});
+  cell.outputs.push_back({"Y", Function("!(A&B)"), std::nullopt});
+  cell.outputs.push_back({"Z", Function("A"), std::nullopt});
   return cell;
 }
 

@@ -26,7 +26,7 @@ CellSpec a221oi() {
   CellSpec cell;
   cell.name = "a221oi";
   cell.inputs = {"A1", "A2", "B1", "B2", "C1"};
-  cell.outputs.push_back({"Y", Function("!((A1&A2) | (B1&B2) | C1)")});
+  cell.outputs.push_back({"Y", Function("!((A1&A2) | (B1&B2) | C1)"), std::nullopt});
   return cell;
 }
 
@@ -217,7 +217,7 @@ TEST(WhenGroups, WriterPutsWhenAndSdfCondOnGroupsOnly) {
   cell.leakage = {{"A", 1.0}};
   cell.inputs = {{"A", 0.001, 0.001, std::nullopt}, {"B", 0.001, 0.001, std::nullopt},
                  {"C", 0.001, 0.001, std::nullopt}};
-  cell.outputs.push_back({"Y", "!(A&(B|!C))", {base, conditional}, {{"A", "", delay, delay}}});
+  cell.outputs.push_back({"Y", "!(A&(B|!C))", {base, conditional}, {{"A", "", delay, delay}}, "", 0, 0});
   liberty::HeaderInfo header;
   for (const char* supply : {"VPWR", "VGND", "VPB", "VNB", "VDD"}) header.voltageMaps.push_back({supply, 1.8});
   std::string text = liberty::writeCell(cell, header);
