@@ -13,6 +13,10 @@ struct OutputPin {
   std::string name;
   Function function;
   std::optional<Function> threeState;  // true where the driver is off
+  // A three-state output's own capacitance with the driver off, by edge (pF).
+  // OpenSTA adds it to the net's load, so a table's load index holds it and
+  // the ideal load of a run is the index less this.
+  double ownRise = 0, ownFall = 0;
 };
 
 struct CellSpec {

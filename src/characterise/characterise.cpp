@@ -376,17 +376,35 @@ std::string pointName(double slewNs, double loadPf) {
 }
 
 
+const OutputPin& outputOf(const CellSpec& cell, const std::string& name) {
+  for (const auto& output : cell.outputs)
+    if (output.name == name) return output;
+  throw Error(cell.name + ": no output " + name);
+}
+
+// Output capacitance that a table's load index holds beyond the run's ideal load, in pF
+double ownCapacitance(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase) {
+  const OutputPin& output = outputOf(cell, arc.output);
+  return arcCase.outputRising ? output.ownRise : output.ownFall;
+}
+
 Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, double slewNs, double loadPf,
                const Settings& settings) {
   double vdd = settings.setup.vdd;
   Point point = basePoint(cell);
-  double slew = slewNs * 1e-9, load = loadPf * 1e-12, t0 = settings.startNs * 1e-9;
+  double external = loadPf - ownCapacitance(cell, arc, arcCase);
+  if (loadPf > 0 && !(external > 0))
+    throw Error(cell.name + ": load index " + std::to_string(loadPf) + " pF of " + arc.output +
+                " is no larger than its own capacitance");
+  double slew = slewNs * 1e-9, load = std::max(external, 0.0) * 1e-12, t0 = settings.startNs * 1e-9;
   point.params["slew"] = slew;
   point.params["t0"] = t0;
   for (const auto& [pin, level] : arcCase.side) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
   point.params["from_" + arc.pin] = arcCase.inputRising ? 0 : vdd;
   point.params["to_" + arc.pin] = arcCase.inputRising ? vdd : 0;
   point.params["load_" + arc.output] = load;
+  // The deck ignores own_ but the cache key must hold it, since the vectors scale with it
+  if (outputOf(cell, arc.output).threeState) point.params["own_" + arc.output] = ownCapacitance(cell, arc, arcCase) * 1e-12;
   // An enabled output starts at the other rail; a released one is pulled toward it
   if (arc.type == TimingType::threeStateEnable) point.params["preset_" + arc.output] = arcCase.outputRising ? 0 : vdd;
   if (arc.type == TimingType::threeStateDisable) point.params["pull_to_" + arc.output] = arcCase.outputRising ? vdd : 0;
@@ -408,7 +426,8 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
 const char* const arcMeasureKey = "arc 3: vectors from the end of the coupling dip, knots at the output levels, points by area";
 const char* const disableMeasureKey = "disable 1: input threshold to a move of disable_move x VDD from the level at t0";
 
-spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove) {
+spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
+                          double ownPf) {
   double vdd = settings.setup.vdd;
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
@@ -423,6 +442,8 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     const auto& output = wave.column("v(" + arc.output + ")");
     double t0 = point.params.at("t0");
     double load = point.params.at("load_" + arc.output);
+    // The vector charges the table's load, own capacitance included, as OpenSTA integrates it
+    double tableLoad = load + ownPf * 1e-12;
     bool rising = arcCase.outputRising;
     double inputLevel = (arcCase.inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
 
@@ -464,12 +485,14 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
       // vector as current against voltage and gave negative delays on that dip.
       // No charge is lost, since the output is back where it began there.
       double vectorFrom = vectorStart(time, output, rising, vdd, thresholds, t0);
-      auto knots = levelKnots(time, output, rising, vdd, load, thresholds, t0);
-      CurrentVector vector = resampleVector(time, wave.column("i(Vload_" + arc.output + ")"), vectorFrom, time.back(),
-                                            vectorPoints, knots, vectorAreaShare);
-      checkCharge(vectorCharge(vector), load * (output.back() - valueAt(time, output, vectorFrom)), chargeShare,
+      auto knots = levelKnots(time, output, rising, vdd, tableLoad, thresholds, t0);
+      std::vector<double> current = wave.column("i(Vload_" + arc.output + ")");
+      for (double& value : current) value *= tableLoad / load;
+      CurrentVector vector =
+          resampleVector(time, current, vectorFrom, time.back(), vectorPoints, knots, vectorAreaShare);
+      checkCharge(vectorCharge(vector), tableLoad * (output.back() - valueAt(time, output, vectorFrom)), chargeShare,
                   "point " + point.id);
-      checkVectorShape(vector, load, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
+      checkVectorShape(vector, tableLoad, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
                        "point " + point.id);
       boost::json::array vectorTime, vectorCurrent;
       for (double t : vector.time) vectorTime.push_back(t);
@@ -519,7 +542,8 @@ void addArcPoints(Batch& batch, Owners& owners, const CellSpec& cell, const Arc&
 }
 
 // Measures each point as its own arc and case, found by the point's id
-spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, const Settings& settings) {
+spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, const Settings& settings,
+                             const CellSpec& cell) {
   std::unordered_map<std::string, size_t> index;
   for (size_t i = 0; i < points.size(); ++i)
     if (!index.emplace(points[i].id, i).second) throw Error("two points share the id " + points[i].id);
@@ -528,12 +552,14 @@ spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, co
   for (const auto& [arc, arcCase] : owners)
     if (arc->type == TimingType::threeStateDisable && move == 0)
       move = readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp")).move;
-  return [owners = std::move(owners), index = std::move(index), &settings, move](const Point& point,
-                                                                                 const Waveform& wave) {
+  std::vector<double> own;
+  for (const auto& [arc, arcCase] : owners) own.push_back(ownCapacitance(cell, *arc, *arcCase));
+  return [owners = std::move(owners), index = std::move(index), own = std::move(own), &settings, move](
+             const Point& point, const Waveform& wave) {
     auto found = index.find(point.id);
     if (found == index.end()) throw Error("point " + point.id + " has no arc");
     const auto& [arc, arcCase] = owners[found->second];
-    return arcMeasure(*arc, *arcCase, settings, move)(point, wave);
+    return arcMeasure(*arc, *arcCase, settings, move, own[found->second])(point, wave);
   };
 }
 
@@ -907,7 +933,7 @@ static std::vector<Batch> arcBatches(const CellRun& run, size_t cell, int pass, 
     }
     if (batch.points.empty()) continue;
     batch.circuit = circuitOf(run.circuit, run.circuitEnable, run.circuitDisable, type);
-    batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
+    batch.measure = ownersMeasure(std::move(owners), batch.points, settings, run.spec);
     batch.measureKey = measureKeyOf(type);
     batches.push_back(std::move(batch));
   }
@@ -1127,6 +1153,57 @@ static bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass,
   return true;
 }
 
+// Each pin's capacitance, the mean over its states, from the capacitance runs
+static std::map<std::string, PinCapacitance> pinCapacitances(const CellRun& run) {
+  std::map<std::string, std::vector<double>> rise, fall;
+  for (const auto& batch : run.capacitance) {
+    if (batch.results.size() != batch.points.size()) throw Error("capacitance runs returned too few results");
+    for (size_t p = 0; p < batch.points.size(); ++p) {
+      const auto& point = batch.points[p];
+      std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
+      double value = batch.results[p].at("capacitance").as_double() * 1e12;
+      (point.params.at("to_" + pin) > point.params.at("from_" + pin) ? rise : fall)[pin].push_back(value);
+    }
+  }
+  std::vector<std::string> pins = run.spec.inputs;
+  for (const auto& output : run.spec.outputs)
+    if (output.threeState) pins.push_back(output.name);
+  auto mean = [](const std::vector<double>& v) {
+    double sum = 0;
+    for (double x : v) sum += x;
+    return sum / v.size();
+  };
+  std::map<std::string, PinCapacitance> out;
+  for (const auto& pin : pins) {
+    if (rise[pin].empty() || fall[pin].empty()) throw Error("no capacitance run for " + pin);
+    out[pin] = {mean(rise[pin]), mean(fall[pin])};
+  }
+  return out;
+}
+
+// Loads of a three-state output's tables: the kit's ideal loads plus the
+// output's own capacitance, which OpenSTA adds to the net's load (the kit's
+// own load index holds its pin capacitance the same way)
+static void addOwnCapacitance(CellRun& run, const Settings& settings) {
+  if (!run.failure.empty()) return;
+  for (auto& output : run.spec.outputs) {
+    if (!output.threeState) continue;
+    try {
+      PinCapacitance own = pinCapacitances(run).at(output.name);
+      if (!(own.rise > 0) || !(own.fall > 0)) throw Error("no positive capacitance of " + output.name);
+      output.ownRise = own.rise;
+      output.ownFall = own.fall;
+      if (!settings.idealLoads) throw Error("no ideal loads for the three-state output " + output.name);
+      std::vector<double> loads = settings.idealLoads(run.spec.name, output.name);
+      for (double& load : loads) load += 0.5 * (own.rise + own.fall);
+      for (size_t a = 0; a < run.arcs.size(); ++a)
+        if (run.arcs[a].output == output.name) run.grids[a].loads = loads;
+    } catch (const std::exception& error) {
+      run.failure = run.spec.name + ": " + error.what();
+    }
+  }
+}
+
 // The cell's result: its arcs, pin capacitance as the mean over states, and leakage per state
 static CellResult gather(const CellRun& run) {
   CellResult result;
@@ -1146,29 +1223,10 @@ static CellResult gather(const CellRun& run) {
     return result;
   }
 
-  // Average each pin's capacitance over its states
-  std::map<std::string, std::vector<double>> rise, fall;
-  for (const auto& batch : run.capacitance)
-    for (size_t p = 0; p < batch.points.size(); ++p) {
-      const auto& point = batch.points[p];
-      std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
-      double value = batch.results[p].at("capacitance").as_double() * 1e12;
-      (point.params.at("to_" + pin) > point.params.at("from_" + pin) ? rise : fall)[pin].push_back(value);
-    }
-  std::vector<std::string> pins = run.spec.inputs;
-  for (const auto& output : run.spec.outputs)
-    if (output.threeState) pins.push_back(output.name);
-  for (const auto& pin : pins) {
-    if (rise[pin].empty() || fall[pin].empty()) {
-      if (result.failure.empty()) result.failure = run.spec.name + ": no capacitance run for " + pin;
-      continue;
-    }
-    auto mean = [](const std::vector<double>& v) {
-      double sum = 0;
-      for (double x : v) sum += x;
-      return sum / v.size();
-    };
-    result.capacitance[pin] = {mean(rise[pin]), mean(fall[pin])};
+  try {
+    result.capacitance = pinCapacitances(run);
+  } catch (const std::exception& error) {
+    result.failure = run.spec.name + ": " + error.what();
   }
 
   // Leakage of each input vector
@@ -1188,6 +1246,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
 
   // Static states: truth table, leakage and pin capacitance
   runStaticStates(runner, runs, settings);
+  for (auto& run : runs) addOwnCapacitance(run, settings);
 
   // Arc tables on the kit's grid, refined at interval midpoints
   for (int pass = 0; pass <= settings.passes; ++pass)
@@ -1215,13 +1274,22 @@ std::vector<DirectPoint> DirectArcs::slowest(size_t arc, const std::vector<size_
 }
 
 DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, const std::string& output,
-                        const std::vector<std::pair<double, double>>& at, const Settings& settings) {
+                        const std::vector<std::pair<double, double>>& at, const Settings& settings,
+                        const std::map<std::string, PinCapacitance>& own) {
   double vdd = settings.setup.vdd;
   CellSpec cell = readCellSpec(settings.cells / (cellName + ".toml"));
   std::filesystem::path netlist = std::filesystem::absolute(
       settings.netlistFile.empty() ? settings.netlists / (cellName + ".spice") : settings.netlistFile);
   cell.ports = subcktPorts(spice::readText(netlist), cellName);
   checkCell(cell);
+  for (auto& pinOut : cell.outputs) {
+    if (!pinOut.threeState) continue;
+    auto found = own.find(pinOut.name);
+    if (found == own.end() || !(found->second.rise > 0) || !(found->second.fall > 0))
+      throw Error(cellName + ": direct runs need the library's capacitance of the three-state output " + pinOut.name);
+    pinOut.ownRise = found->second.rise;
+    pinOut.ownFall = found->second.fall;
+  }
   DirectArcs direct;
   direct.at = at;
   for (const auto& arc : findArcs(cell))
@@ -1247,7 +1315,7 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
     batch.netlist = netlist;
     Owners owners;
     addArcPoints(batch, owners, cell, arc, at, settings);
-    batch.measure = ownersMeasure(std::move(owners), batch.points, settings);
+    batch.measure = ownersMeasure(std::move(owners), batch.points, settings, cell);
     batch.measureKey = measureKeyOf(arc.type);
     all.push_back(&batch);
   }

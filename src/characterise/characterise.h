@@ -147,6 +147,8 @@ struct Settings {
   spice::ModelSetup setup;
   Thresholds thresholds;
   std::function<Grid(const std::string& cell, const std::string& output, const std::string& pin)> grid;
+  // Ideal loads of a three-state output's tables, before its own capacitance is added (pF)
+  std::function<std::vector<double>(const std::string& cell, const std::string& output)> idealLoads;
   std::filesystem::path decks, cells, netlists, lef, runs, cache;
   int jobs = 1;
   int passes = 3;                 // refinement splits
@@ -204,8 +206,11 @@ struct DirectArcs {
   std::vector<DirectPoint> slowest(size_t arc, const std::vector<size_t>& states, double tieShare = 0.025,
                                    double tieFloorNs = 0.001) const;
 };
+// A three-state output's load index holds its own capacitance, so the
+// library's capacitance of that output must be given in own
 DirectArcs simulateArcs(const std::string& cell, const std::string& pin, const std::string& output,
-                        const std::vector<std::pair<double, double>>& at, const Settings& settings);
+                        const std::vector<std::pair<double, double>>& at, const Settings& settings,
+                        const std::map<std::string, PinCapacitance>& own = {});
 
 // Characterises every cell. A cell that fails any step carries its failure
 // and no tables; the others are complete.

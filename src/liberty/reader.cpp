@@ -163,6 +163,15 @@ class Reader {
     return found;
   }
 
+  bool scalar(const Group& table) const {
+    try {
+      return findTemplate(library_, table) == nullptr;
+    } catch (const Error& error) {
+      fail(table.line, error.what());
+    }
+    return false;
+  }
+
   const Group& templateOf(const Group& table) const {
     const Group* found = nullptr;
     try {
@@ -328,6 +337,14 @@ class Reader {
       else continue;
 
       if ((nldm && *nldm) || (ccs && *ccs)) fail(child.line, "second " + child.type + " in timing group");
+
+      // A released output has no slew, so a disable group's transition may be one scalar, which is not kept
+      bool transition = child.type == "rise_transition" || child.type == "fall_transition";
+      if (transition && arc.timingType == "three_state_disable" && scalar(child)) {
+        const ComplexAttribute* values = complexOnce(child, "values");
+        if (!values || singleRow(*values).size() != 1) fail(child.line, child.type + " holds no single value");
+        continue;
+      }
       if (nldm) *nldm = readTable2(child, Quantity::Time);
       if (ccs) *ccs = readCcs(child);
     }

@@ -152,11 +152,14 @@ std::string writeCell(const CellData& cell, const HeaderInfo& header) {
         out << "        when : \"" << arc.when << "\";\n";
         out << "        sdf_cond : \"" << arc.sdfCond << "\";\n";
       }
+      // A released output floats, so its slew is the scalar zero that Liberty's readers expect
       writeTable(out, "        ", "cell_rise", "vorcc_delay", arc.cellRise);
-      if (!released) writeTable(out, "        ", "rise_transition", "vorcc_delay", arc.riseTransition);
+      if (released) out << "        rise_transition (\"scalar\") {\n          values (\"0\");\n        }\n";
+      else writeTable(out, "        ", "rise_transition", "vorcc_delay", arc.riseTransition);
       writeTable(out, "        ", "cell_fall", "vorcc_delay", arc.cellFall);
-      if (!released) writeTable(out, "        ", "fall_transition", "vorcc_delay", arc.fallTransition);
-      // A released output floats, so no vector describes its move
+      if (released) out << "        fall_transition (\"scalar\") {\n          values (\"0\");\n        }\n";
+      else writeTable(out, "        ", "fall_transition", "vorcc_delay", arc.fallTransition);
+      // No vector describes a released output's move
       if (!released) writeVectors(out, "        ", "output_current_rise", arc.currentRise);
       if (!released) writeVectors(out, "        ", "output_current_fall", arc.currentFall);
       out << "      }\n";
