@@ -18,6 +18,7 @@
 #include "liberty/output_waveform.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "report/histogram.h"
 #include "report/report.h"
 #include "report/when_states.h"
 #include "spice/hash.h"
@@ -137,6 +138,20 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
     const auto& grid = info.gridFor(cell, output, pin, "cell_rise");
     return characterise::Grid{grid.index1, grid.index2};
   };
+  // The kit's internal_power tables of an output hold its ideal loads, since
+  // its timing tables' loads hold the pin's own capacitance as well
+  settings.idealLoads = [&info](const std::string& cell, const std::string& output) {
+    std::vector<double> loads;
+    for (const auto& power : info.cell(cell).power)
+      for (const auto& table : power.tables) {
+        if (power.pin != output || table.grid.index2.empty()) continue;
+        if (!loads.empty() && loads != table.grid.index2)
+          throw Error(cell + ": the kit's power tables of " + output + " differ in loads");
+        loads = table.grid.index2;
+      }
+    if (loads.size() < 2) throw Error(cell + ": the kit gives no power table loads for " + output);
+    return loads;
+  };
 
   // Record the tree before the run, so later edits do not relabel it
   std::string commit = runCommit(), date = utcNow();
@@ -223,11 +238,12 @@ int publish(const std::vector<std::string>& args) {
 
 int reportCommand(const std::vector<std::string>& args) {
   std::string kind, runFile, results, signoffFolder, signoffRun, ciLog, ciRun, out, study, studyRun, title, committed,
-      kitFile;
-  std::vector<std::string> cells, libraryCells;
+      kitFile, libertyFile, plots;
+  std::vector<std::string> cells, libraryCells, unseen;
 
   po::options_description options("vorcc report");
-  options.add_options()("kind", po::value(&kind)->required(), "first-cells, cells, when-states or kit-median")(
+  options.add_options()("kind", po::value(&kind)->required(),
+                        "first-cells, cells, when-states, kit-median or histograms")(
       "run", po::value(&runFile), "run.json of the whole run")(
       "results", po::value(&results), "folder of the cell result files")(
       "signoff", po::value(&signoffFolder), "signoff output folder")("kit", po::value(&kitFile), "kit Liberty file")(
@@ -239,7 +255,10 @@ int reportCommand(const std::vector<std::string>& args) {
       "study", po::value(&study), "folder of the extraction study's settings")(
       "study-run", po::value(&studyRun), "words naming the study run")(
       "title", po::value(&title), "title of a cells page")("committed", po::value(&committed),
-                                                               "folder of the committed cell files");
+                                                               "folder of the committed cell files")(
+      "liberty", po::value(&libertyFile), "merged library of the signoff run")(
+      "unseen", po::value(&unseen), "unseen_errors.csv, or a folder to search for them, repeated")(
+      "plots", po::value(&plots)->default_value("build/histograms"), "folder of the histogram plots");
   po::positional_options_description positional;
   positional.add("kind", 1).add("cells", -1);
   po::variables_map values;
@@ -262,6 +281,17 @@ int reportCommand(const std::vector<std::string>& args) {
     return 0;
   }
   if (signoffFolder.empty()) throw Error(kind + " needs --signoff");
+  if (kind == "histograms") {
+    if (libertyFile.empty() || unseen.empty() || signoffRun.empty())
+      throw Error("histograms needs --liberty, --unseen and --signoff-run");
+    auto page =
+        report::collectHistograms(signoffFolder, libertyFile, {unseen.begin(), unseen.end()}, signoffRun, plots);
+    for (const auto& source : page.sources)
+      std::cerr << "report: drew " << report::drawHistograms(source, plots).string() << "\n";
+    spice::writeText(out, report::histogramReport(page));
+    std::cerr << "report: wrote " << out << "\n";
+    return 0;
+  }
   if (kind == "kit-median") {
     auto rows = report::readReference(spice::readText(fs::path(signoffFolder) / "models/reference.tt.csv"));
     boost::json::object medians;
@@ -464,7 +494,11 @@ int unseenCommand(const std::vector<std::string>& args) {
       at.push_back({points[k].slew, points[k].load});
       those.push_back(points[k]);
     }
-    auto direct = characterise::simulateArcs(cell, pair.first, pair.second, at, settings);
+    std::map<std::string, characterise::PinCapacitance> own;
+    for (const auto& pin : model.pins)
+      if (pin.direction == "output" && pin.riseCapacitance > 0)
+        own[pin.name] = {pin.riseCapacitance, pin.fallCapacitance};
+    auto direct = characterise::simulateArcs(cell, pair.first, pair.second, at, settings, own);
     size_t groups = 0;
     for (const auto& arc : model.arcs) {
       if (arc.relatedPin != pair.first || arc.pin != pair.second) continue;

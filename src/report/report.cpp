@@ -29,7 +29,7 @@ static double number(const std::string& text, const std::string& where) {
   return value;
 }
 
-std::vector<ReferenceRow> readReference(const std::string& csvText) {
+std::vector<ReferenceRow> readReference(const std::string& csvText, bool needTimingType) {
   std::istringstream lines(csvText);
   std::string line;
   if (!std::getline(lines, line)) throw Error("reference: empty file");
@@ -41,6 +41,8 @@ std::vector<ReferenceRow> readReference(const std::string& csvText) {
   };
   size_t cell = column("cell"), arc = column("arc"), table = column("table"), own = column("own_ps"),
          kit = column("kit_ps");
+  bool typed = needTimingType || std::find(header.begin(), header.end(), "timing_type") != header.end();
+  size_t timingType = typed ? column("timing_type") : 0;
   std::vector<ReferenceRow> rows;
   for (size_t number_ = 2; std::getline(lines, line); ++number_) {
     if (line.empty() || line == "\r") continue;
@@ -49,6 +51,7 @@ std::vector<ReferenceRow> readReference(const std::string& csvText) {
     if (fields.size() != header.size()) throw Error(where + ": expected " + std::to_string(header.size()) + " fields");
     rows.push_back({fields[cell], fields[arc], fields[table], number(fields[own], where), number(fields[kit], where)});
     if (rows.back().kit <= 0) throw Error(where + ": kit value is not positive");
+    if (typed) rows.back().timingType = fields[timingType];
   }
   if (rows.empty()) throw Error("reference: no rows");
   return rows;

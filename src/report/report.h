@@ -13,11 +13,12 @@ namespace vorcc::report {
 struct ReferenceRow {
   std::string cell, arc, table;
   double own = 0, kit = 0;  // ps
+  std::string timingType;   // empty where the file has no timing_type column
 };
 
 // Reads signoff's models/reference.CORNER.csv; a missing column or an
-// unparsed number fails
-std::vector<ReferenceRow> readReference(const std::string& csvText);
+// unparsed number fails, and so does a missing timing_type column when it is needed
+std::vector<ReferenceRow> readReference(const std::string& csvText, bool needTimingType = false);
 
 // Median of |own - kit| / kit in percent, per cell, over the default groups
 // (signoff names a when group's rows ARC@WHEN)
