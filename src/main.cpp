@@ -504,10 +504,12 @@ int unseenCommand(const std::vector<std::string>& args) {
       if (arc.relatedPin != pair.first || arc.pin != pair.second) continue;
       size_t sense = direct.arcs.size();
       for (size_t a = 0; a < direct.arcs.size(); ++a)
-        if (arc.timingSense == characterise::senseName(direct.arcs[a].sense)) sense = a;
+        if (arc.timingSense == characterise::senseName(direct.arcs[a].sense) &&
+            arc.timingType == characterise::timingTypeName(direct.arcs[a].type))
+          sense = a;
       if (sense == direct.arcs.size())
-        throw Error("unseen: " + pair.first + " to " + pair.second + " is written " + arc.timingSense +
-                    ", which the function does not give");
+        throw Error("unseen: " + pair.first + " to " + pair.second + " is written " + arc.timingType + " " +
+                    arc.timingSense + ", which the function does not give");
       auto states = characterise::statesOfWhen(direct.arcs[sense], arc.when);
       auto found = characterise::compareUnseenGroup(arc, those, direct.slowest(sense, states), settings.setup.vdd,
                                                     settings.thresholds);

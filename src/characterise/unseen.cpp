@@ -209,12 +209,16 @@ std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const
     if (point.pin != arc.relatedPin || point.output != arc.pin)
       throw Error("unseen: a point of " + point.pin + " to " + point.output + " given to the arc " + arc.relatedPin +
                   " to " + arc.pin);
-    if (!arc.cellRise || !arc.cellFall || !arc.riseTransition || !arc.fallTransition)
-      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks an NLDM table");
-    if (!arc.currentRise || !arc.currentFall)
-      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks output_current vectors");
+    if (!arc.cellRise || !arc.cellFall) throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks a delay table");
     add(point, "nldm", "delay rise", arc.cellRise->lookup(point.slew, point.load), run.riseDelay);
     add(point, "nldm", "delay fall", arc.cellFall->lookup(point.slew, point.load), run.fallDelay);
+
+    // A released output has delays only, since it floats
+    if (arcClass == "three_state_disable") continue;
+    if (!arc.riseTransition || !arc.fallTransition)
+      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks a transition table");
+    if (!arc.currentRise || !arc.currentFall)
+      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks output_current vectors");
     addSlew(point, "nldm", "slew rise", arc.riseTransition->lookup(point.slew, point.load), run.riseTransitionLow,
             run.riseTransitionHigh, run.riseTransition);
     addSlew(point, "nldm", "slew fall", arc.fallTransition->lookup(point.slew, point.load), run.fallTransitionLow,
