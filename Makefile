@@ -8,11 +8,15 @@ BUILD         := build
 VORCC         := $(BUILD)/cmake/vorcc
 
 # Cells that vorcc characterises so far, those of them whose models pass and
-# are written to the library, and the fixed sample that CI rebuilds. A cell
-# that is characterised but left out stands in signoff/pending with its error.
-CELLS         := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2
-LIBRARY_CELLS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2
-SAMPLE_CELLS  := sky130_fd_sc_hd__clkbuf_8
+# are written to the library, those left out of it, and the fixed sample that
+# CI rebuilds. A cell that is left out stands in signoff/pending with its
+# error; its committed file is merged into a library of its own, which its
+# own checks read.
+CELLS          := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2 \
+                  sky130_fd_sc_hd__ebufn_4
+LIBRARY_CELLS  := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2
+LEFT_OUT_CELLS := sky130_fd_sc_hd__ebufn_4
+SAMPLE_CELLS   := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__ebufn_4
 
 # Cells that the specification names for the library
 LIB_CELLS     := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2 \
@@ -24,7 +28,7 @@ EXTRACT_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc
                  sky130_fd_sc_hd__inv_1
 
 DEBIAN_PACKAGES := cmake g++ make pkg-config libeigen3-dev libboost-dev libboost-program-options-dev \
-                   libboost-json-dev libboost-random-dev libgtest-dev libtomlplusplus-dev libssl-dev
+                   libboost-json-dev libboost-random-dev libgtest-dev libtomlplusplus-dev libssl-dev gnuplot-nox
 
 .PHONY: all deps build extract header characterise lib publish rebuilt test unit signoff clean
 .DELETE_ON_ERROR:
@@ -58,33 +62,34 @@ characterise: build extract header
 	$(VORCC) characterise --corner $(CORNER) --header $(BUILD)/header/$(CORNER).json \
 	  --jobs $(JOBS) --out $(BUILD)/cells/$(CORNER) --results $(BUILD)/results/$(CORNER) $(CELLS)
 
-# Merge a header written by vorcc and cell files into one library
+# Merge a header written by vorcc and cell files into one library named $(2)
 define merge_library
 	@mkdir -p $(BUILD)/lib/$(CORNER)
-	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(LIBNAME) > $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
-	cat $(1) >> $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
-	echo "}" >> $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp
-	mv $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib.tmp $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
-	@echo "wrote $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib"
+	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(2) > $(BUILD)/lib/$(CORNER)/$(2).lib.tmp
+	cat $(1) >> $(BUILD)/lib/$(CORNER)/$(2).lib.tmp
+	echo "}" >> $(BUILD)/lib/$(CORNER)/$(2).lib.tmp
+	mv $(BUILD)/lib/$(CORNER)/$(2).lib.tmp $(BUILD)/lib/$(CORNER)/$(2).lib
+	@echo "wrote $(BUILD)/lib/$(CORNER)/$(2).lib"
 endef
 
 # Merged library from the cells just characterised
 lib: characterise
-	$(call merge_library,$(addprefix $(BUILD)/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))))
+	$(call merge_library,$(addprefix $(BUILD)/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME))
 
 # Copy the cell files of a whole run into the repository
 publish:
 	@test -f $(BUILD)/results/$(CORNER)/run.json || { echo "no whole run in $(BUILD)/results/$(CORNER)"; exit 1; }
-	$(VORCC) publish --run $(BUILD)/results/$(CORNER)/run.json --from $(BUILD)/cells/$(CORNER) --to lib/cells/$(CORNER) $(LIBRARY_CELLS)
+	$(VORCC) publish --run $(BUILD)/results/$(CORNER)/run.json --from $(BUILD)/cells/$(CORNER) --to lib/cells/$(CORNER) $(CELLS)
 
 # Fixed sample rebuilt in CI
 rebuilt: build extract header
 	$(VORCC) characterise --corner $(CORNER) --header $(BUILD)/header/$(CORNER).json \
 	  --jobs $(JOBS) --out $(BUILD)/rebuilt/$(CORNER) --results $(BUILD)/rebuilt/results/$(CORNER) $(SAMPLE_CELLS)
 
-# Merged library from the committed cell files
+# Merged library from the committed cell files, and that of the cells left out
 committed-lib: build header
-	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))))
+	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME))
+	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LEFT_OUT_CELLS))),$(LIBNAME)_left_out)
 
 unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)

@@ -15,7 +15,13 @@ set_delay_calculator $::env(VORCC_STA_CALCULATOR)
 
 # Find the output port and the pin that drives it
 set port [all_outputs]
-set driver [get_pins -of_objects [get_nets [get_full_name $port]] -filter "direction == output"]
+# A three-state output's pin is tristate, not output
+set driver {}
+foreach pin [get_pins -of_objects [get_nets [get_full_name $port]]] {
+  if {[lsearch -exact {output tristate} [get_property $pin direction]] >= 0} {
+    lappend driver $pin
+  }
+}
 if {[llength $port] != 1 || [llength $driver] != 1} {
   error "expected one output port and one driving pin"
 }

@@ -165,3 +165,34 @@ def net_capacitance(output):
     if not match:
         raise CheckFailed("report_net gave no total capacitance")
     return number(match.group(1), "net capacitance")
+
+
+def net_capacitance_range(output):
+    """Total capacitance of report_net, whose two ends differ where a pin's rise and fall capacitance do."""
+    match = re.search(r"^\s*Total capacitance:\s*([0-9.eE+-]+?)(?:-([0-9.eE+-]+))?\s*$", output, re.MULTILINE)
+    if not match:
+        raise CheckFailed("report_net gave no total capacitance")
+    low = number(match.group(1), "net capacitance")
+    high = number(match.group(2), "net capacitance") if match.group(2) else low
+    return low, high
+
+
+def own_capacitance(cell):
+    """Fall and rise capacitance of the cell's three-state output, which OpenSTA adds to the net it drives, or zeros."""
+    with open(os.path.join(CELL_FOLDER, cell + ".lib")) as part:
+        text = part.read()
+    found = []
+    for pin in re.finditer(r'pin \("(\w+)"\) \{(.*?)\n    \}', text, re.S):
+        body = pin.group(2)
+        if "three_state :" not in body:
+            continue
+        values = {}
+        for name in ("rise_capacitance", "fall_capacitance"):
+            match = re.search(rf"^\s*{name} : (\S+);", body, re.MULTILINE)
+            if not match:
+                raise CheckFailed(f"{cell}: three-state pin {pin.group(1)} has no {name}")
+            values[name] = number(match.group(1), name)
+        found.append((values["fall_capacitance"], values["rise_capacitance"]))
+    if len(found) > 1:
+        raise CheckFailed(f"{cell}: more than one three-state output")
+    return found[0] if found else (0.0, 0.0)
