@@ -62,19 +62,19 @@ characterise: build extract header
 	$(VORCC) characterise --corner $(CORNER) --header $(BUILD)/header/$(CORNER).json \
 	  --jobs $(JOBS) --out $(BUILD)/cells/$(CORNER) --results $(BUILD)/results/$(CORNER) $(CELLS)
 
-# Merge a header written by vorcc and cell files into one library named $(2)
+# Merge a header written by vorcc and cell files into the library $(3)/$(2).lib
 define merge_library
-	@mkdir -p $(BUILD)/lib/$(CORNER)
-	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(2) > $(BUILD)/lib/$(CORNER)/$(2).lib.tmp
-	cat $(1) >> $(BUILD)/lib/$(CORNER)/$(2).lib.tmp
-	echo "}" >> $(BUILD)/lib/$(CORNER)/$(2).lib.tmp
-	mv $(BUILD)/lib/$(CORNER)/$(2).lib.tmp $(BUILD)/lib/$(CORNER)/$(2).lib
-	@echo "wrote $(BUILD)/lib/$(CORNER)/$(2).lib"
+	@mkdir -p $(3)
+	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(2) > $(3)/$(2).lib.tmp
+	cat $(1) >> $(3)/$(2).lib.tmp
+	echo "}" >> $(3)/$(2).lib.tmp
+	mv $(3)/$(2).lib.tmp $(3)/$(2).lib
+	@echo "wrote $(3)/$(2).lib"
 endef
 
 # Merged library from the cells just characterised
 lib: characterise
-	$(call merge_library,$(addprefix $(BUILD)/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME))
+	$(call merge_library,$(addprefix $(BUILD)/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME),$(BUILD)/lib/$(CORNER))
 
 # Copy the cell files of a whole run into the repository
 publish:
@@ -86,10 +86,11 @@ rebuilt: build extract header
 	$(VORCC) characterise --corner $(CORNER) --header $(BUILD)/header/$(CORNER).json \
 	  --jobs $(JOBS) --out $(BUILD)/rebuilt/$(CORNER) --results $(BUILD)/rebuilt/results/$(CORNER) $(SAMPLE_CELLS)
 
-# Merged library from the committed cell files, and that of the cells left out
+# Merged library from the committed cell files, and that of the cells left
+# out, which stays out of build/lib/ because signoff reads every library there
 committed-lib: build header
-	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME))
-	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LEFT_OUT_CELLS))),$(LIBNAME)_left_out)
+	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME),$(BUILD)/lib/$(CORNER))
+	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LEFT_OUT_CELLS))),$(LIBNAME)_left_out,$(BUILD)/left_out/$(CORNER))
 
 unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
