@@ -334,6 +334,53 @@ group code uncommitted (2026-12-20, 24 minutes on 8 cores).
      - The budget table of the cells page, and the unseen benches, whose
        points lie between the refined grid points on both axes.
 
+Found by characterising ebufn_4
+-------------------------------
+
+Two cases came from the first runs of ebufn_4 with three-state groups, on
+2026-12-20, and one more from the energy that its tables then held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T4
+     - OpenSTA adds a three-state driver's own pin capacitance to the load of
+       the net it drives: with ``set_load 0.01`` on the port that ebufn_4's Z
+       drives, report_net gives 0.01881 to 0.01895 pF, Z's fall and rise
+       capacitance (8.81 and 8.95 fF) included. Tables whose load index is
+       the run's ideal load therefore count Z's own capacitance twice. At a
+       0.15 ns slew and 20 fF on the port, OpenSTA would give 256.2 ps rise
+       and 252.3 ps fall against 220.5 ps and 236.9 ps in ngspice, 16% and
+       6.5% slow. The kit's ebufn tables hold their Z capacitance in the
+       index (0.0057039 pF is 0.5 fF plus 5.204 fF).
+     - high
+     - A three-state output's tables take the kit's ideal loads plus the
+       output's own capacitance as their index, and each run is loaded with
+       the index less the capacitance of its edge. The vectors and the
+       internal energy are those of the whole index. signoff's arcs check
+       loads its runs with the whole index, so it cannot judge these tables,
+       and a ``tool:`` row of the pending list says so.
+     - The ctest opensta_three_state_delay (OpenSTA's dmp_ceff_elmore and
+       ccs_ceff against ngspice on a lumped load, within 5% or 2 ps, and the
+       net's load including Z), the ctests opensta_three_state_load and
+       opensta_ccs_calculators, and the unseen bench of ebufn_4.
+   * - T5
+     - The internal energy of a combinational or enable group took off only
+       the ideal load's charge. With T4's convention OpenSTA counts Z's own
+       capacitance in the net's switching power as well, so a rising Z would
+       count about 29 fJ (8.95 fF at 1.8 V) twice.
+     - medium
+     - The energy takes off the charge of the whole index, own capacitance
+       included, for a rising output.
+     - No test of its own yet. ebufn_4 is not in the library, so signoff's
+       energy check does not run on it either.
+
 Second review
 -------------
 

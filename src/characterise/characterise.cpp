@@ -425,6 +425,8 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
 // Change this with arcMeasure's results, so that the cache keeps none from before
 const char* const arcMeasureKey = "arc 3: vectors from the end of the coupling dip, knots at the output levels, points by area";
 const char* const disableMeasureKey = "disable 1: input threshold to a move of disable_move x VDD from the level at t0";
+const char* const ownMeasureKey =
+    "arc 3 on a three-state output: vectors and load energy of the table's load, own capacitance included";
 
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
                           double ownPf) {
@@ -510,8 +512,10 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     double c1 = integrate(time, into, t0, inputMid) / (inputLevel - start);
     double c2 = integrate(time, into, inputMid, rampEnd) / (end - inputLevel);
 
-    // Supply energy less leakage and the charge that the load takes from the
-    // supply; a released output's load is charged by the pull resistor instead
+    // Supply energy less leakage and the charge that the table's load takes
+    // from the supply, a three-state output's own capacitance included,
+    // because OpenSTA counts that in the net's switching power. A released
+    // output's load is charged by the pull resistor instead.
     const auto& pwr = wave.column("i(Vvpwr)");
     const auto& pb = wave.column("i(Vvpb)");
     std::vector<double> drawn(time.size());
@@ -520,7 +524,7 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     double supply = integrate(time, drawn, t0, tEnd);
     double leakage = valueAt(time, drawn, t0) * (inputMid - t0) + drawn.back() * (tEnd - inputMid);
     double swing = output.back() - outputFrom;
-    double loadEnergy = swing > 0 && !released ? load * vdd * swing : 0;
+    double loadEnergy = swing > 0 && !released ? tableLoad * vdd * swing : 0;
     result["energy"] = supply - leakage - loadEnergy;
     result["reference_time"] = inputMid;
     result["c1"] = c1;
@@ -586,8 +590,9 @@ const std::string& circuitOf(const std::string& plain, const std::string& enable
   return circuit;
 }
 
-const char* measureKeyOf(TimingType type) {
-  return type == TimingType::threeStateDisable ? disableMeasureKey : arcMeasureKey;
+const char* measureKeyOf(TimingType type, bool threeStateOutput) {
+  if (type == TimingType::threeStateDisable) return disableMeasureKey;
+  return threeStateOutput ? ownMeasureKey : arcMeasureKey;
 }
 
 OutputVector vectorOf(const boost::json::object& result) {
@@ -933,8 +938,10 @@ static std::vector<Batch> arcBatches(const CellRun& run, size_t cell, int pass, 
     }
     if (batch.points.empty()) continue;
     batch.circuit = circuitOf(run.circuit, run.circuitEnable, run.circuitDisable, type);
+    bool threeState = false;
+    for (const auto& [arc, arcCase] : owners) threeState = threeState || outputOf(run.spec, arc->output).threeState;
     batch.measure = ownersMeasure(std::move(owners), batch.points, settings, run.spec);
-    batch.measureKey = measureKeyOf(type);
+    batch.measureKey = measureKeyOf(type, threeState);
     batches.push_back(std::move(batch));
   }
   return batches;
@@ -1316,7 +1323,7 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
     Owners owners;
     addArcPoints(batch, owners, cell, arc, at, settings);
     batch.measure = ownersMeasure(std::move(owners), batch.points, settings, cell);
-    batch.measureKey = measureKeyOf(arc.type);
+    batch.measureKey = measureKeyOf(arc.type, outputOf(cell, arc.output).threeState.has_value());
     all.push_back(&batch);
   }
   runner.run(all);

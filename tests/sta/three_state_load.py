@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# OpenSTA net load of a three-state driver
+
+import os
+import re
+import shutil
+import sys
+import tempfile
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "sta"))
+import opensta  # noqa: E402
+from opensta import CheckFailed  # noqa: E402
+
+CELL = "sky130_fd_sc_hd__ebufn_4"
+OUTPUT = "Z"
+SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "three_state_load.tcl")
+VERILOG = os.path.join(opensta.CASES, CELL + ".v")
+HEADER = os.path.join(opensta.ROOT, "build", "header", "tt.json")
+LIBRARY_NAME = "three_state_case"
+LOAD = 0.01
+TOLERANCE = 1e-5
+PREFIX = "three_state_load"
+
+NUMBER = r"[0-9]+(?:\.[0-9]*)?"
+RANGE = re.compile(rf"({NUMBER})(?:-({NUMBER}))?")
+
+
+def pin_body(text, pin):
+    bodies = []
+    for match in re.finditer(rf'\bpin\s*\(\s*"?{pin}"?\s*\)\s*\{{', text):
+        depth = 1
+        for brace in re.finditer(r"[{}]", text[match.end():]):
+            depth += 1 if brace.group() == "{" else -1
+            if depth == 0:
+                bodies.append(text[match.end():match.end() + brace.start()])
+                break
+        else:
+            raise CheckFailed(f"pin {pin} is not closed")
+    if len(bodies) != 1:
+        raise CheckFailed(f"found {len(bodies)} groups of pin {pin}")
+    return bodies[0]
+
+
+def own_capacitance(text):
+    """Rise and fall capacitance of the output pin, from its own attributes."""
+    body = pin_body(text, OUTPUT)
+    group = re.search(r"\b(timing|internal_power)\s*\(", body)
+    own = body[:group.start()] if group else body
+    figures = {}
+    for edge in ("rise", "fall"):
+        found = re.findall(rf"^\s*{edge}_capacitance\s*:\s*([^;]*);", own, re.MULTILINE)
+        if len(found) != 1:
+            raise CheckFailed(f"pin {OUTPUT} holds {len(found)} {edge}_capacitance attributes")
+        figures[edge] = opensta.number(found[0].strip(), f"{OUTPUT} {edge}_capacitance")
+        if figures[edge] <= 0:
+            raise CheckFailed(f"{OUTPUT} {edge}_capacitance {figures[edge]} is not positive")
+    return figures
+
+
+def capacitance_range(text, what):
+    match = RANGE.fullmatch(text.strip())
+    if not match:
+        raise CheckFailed(f"{what}: '{text.strip()}' is no capacitance or range")
+    low = opensta.number(match.group(1), what)
+    high = opensta.number(match.group(2), what) if match.group(2) else low
+    return low, high
+
+
+def total_capacitance(output):
+    found = re.findall(r"^\s*Total capacitance:(.*)$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise CheckFailed(f"report_net gave {len(found)} total capacitance lines")
+    return capacitance_range(found[0], "total capacitance")
+
+
+def driver_capacitance(output):
+    found = re.findall(rf"^\s*u1/{OUTPUT}\s+(\S+)\s+\((\S+)\)\s+(\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise CheckFailed(f"report_net gave {len(found)} lines of the driver u1/{OUTPUT}")
+    kind, cell, figures = found[0]
+    if kind != "tristate" or cell != CELL:
+        raise CheckFailed(f"u1/{OUTPUT} is reported as {kind} of {cell}, not tristate of {CELL}")
+    return capacitance_range(figures, "driver capacitance")
+
+
+def difference(reported, expected):
+    return max(abs(a - b) for a, b in zip(sorted(reported), sorted(expected)))
+
+
+def self_check():
+    """Garbled, missing and just-off figures must all be refused."""
+    refused = 0
+    cases = [("no total line", lambda: total_capacitance("Net Z\n Pin capacitance: 0.01\n")),
+             ("garbled total", lambda: total_capacitance(" Total capacitance: 0.0188x-0.0189\n")),
+             ("two total lines", lambda: total_capacitance(" Total capacitance: 0.01\n Total capacitance: 0.01\n")),
+             ("no rise_capacitance", lambda: own_capacitance('pin ("Z") {\n  fall_capacitance : 0.0088;\n}')),
+             ("garbled fall_capacitance", lambda: own_capacitance(
+                 'pin ("Z") {\n  rise_capacitance : 0.009;\n  fall_capacitance : 0.0088f;\n}'))]
+    for what, action in cases:
+        try:
+            action()
+            print(f"{PREFIX}: self-check {what}: accepted")
+        except CheckFailed as error:
+            print(f"{PREFIX}: self-check {what}: refused ({error})")
+            refused += 1
+    expected = (0.018813, 0.018950)
+    past = difference([value + 1.1 * TOLERANCE for value in expected], expected) > TOLERANCE
+    inside = difference([value + 0.9 * TOLERANCE for value in expected], expected) <= TOLERANCE
+    print(f"{PREFIX}: self-check {1.1 * TOLERANCE:.2g} pF off refused: {past}, "
+          f"{0.9 * TOLERANCE:.2g} pF off accepted: {inside}")
+    if refused != len(cases) or not past or not inside:
+        raise CheckFailed("the self-check accepted a bad figure or refused a good one")
+
+
+def write_library(folder):
+    if not os.path.isfile(HEADER):
+        raise CheckFailed(f"{HEADER} is missing; run make header first")
+    if not os.access(opensta.VORCC, os.X_OK):
+        raise CheckFailed(f"{opensta.VORCC} is missing (build vorcc first)")
+    result = opensta.run([opensta.VORCC, "libheader", "--header", HEADER, "--name", LIBRARY_NAME])
+    if result.returncode != 0:
+        raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
+    with open(os.path.join(opensta.CELL_FOLDER, CELL + ".lib")) as part:
+        cell_text = part.read()
+    library = os.path.join(folder, LIBRARY_NAME + ".lib")
+    with open(library, "w") as merged:
+        merged.write(result.stdout + cell_text + "}\n")
+    print(f"{PREFIX}: wrote {library} from {os.path.relpath(HEADER, opensta.ROOT)} and {CELL}.lib", flush=True)
+    return library, cell_text
+
+
+def main():
+    scratch = tempfile.mkdtemp(prefix="vorcc-sta-three-state-")
+    failures = []
+    try:
+        self_check()
+
+        # Read Z's capacitance and run OpenSTA with the port loaded
+        library, cell_text = write_library(scratch)
+        own = own_capacitance(cell_text)
+        print(f"{PREFIX}: {OUTPUT} rise_capacitance {own['rise']:.8f} pF, fall_capacitance {own['fall']:.8f} pF")
+        print(f"{PREFIX}: running sta with set_load {LOAD} on port {OUTPUT}", flush=True)
+        output, problems = opensta.run_sta(SCRIPT, {
+            "VORCC_STA_LIBERTY": library, "VORCC_STA_VERILOG": VERILOG, "VORCC_STA_TOP": opensta.top_module(VERILOG),
+            "VORCC_STA_LOAD": str(LOAD)})
+        opensta.print_problems(f"{PREFIX}: sta", output, problems)
+        failures += problems
+
+        # Compare the driver's pin and the net's total
+        if not problems:
+            checks = [("driver u1/Z", driver_capacitance(output), (own["rise"], own["fall"])),
+                      ("net total", total_capacitance(output), (LOAD + own["rise"], LOAD + own["fall"]))]
+            for what, reported, expected in checks:
+                off = difference(reported, expected)
+                verdict = "ok" if off <= TOLERANCE else "DIFFERS"
+                print(f"{PREFIX}: {what} {reported[0]:.8f}-{reported[1]:.8f} pF, expected "
+                      f"{min(expected):.8f}-{max(expected):.8f} pF, off by {off:.2g} pF  {verdict}")
+                if verdict != "ok":
+                    failures.append(f"{what} is off by {off:.3g} pF")
+    except (CheckFailed, OSError) as error:
+        failures.append(str(error))
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+    for failure in failures:
+        print(f"{PREFIX}: {failure}")
+    if failures:
+        print(f"{PREFIX}: FAILED with {len(failures)} problems")
+        return 1
+    print(f"{PREFIX}: passed within {TOLERANCE:g} pF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

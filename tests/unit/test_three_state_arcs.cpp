@@ -1,0 +1,219 @@
+// Three-state arcs, float check and the written groups
+#include <gtest/gtest.h>
+
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/characterise.h"
+#include "characterise/function.h"
+#include "common/error.h"
+#include "liberty/header.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "test_support.h"
+
+using vorcc::Error;
+using vorcc::testing::errorOf;
+using namespace vorcc;
+using namespace vorcc::characterise;
+
+namespace {
+
+constexpr double vdd = 1.8;
+
+// ebufn: Z follows A while TE_B is low
+CellSpec ebufn(const std::string& off = "TE_B") {
+  CellSpec cell;
+  cell.name = "ebufn";
+  cell.inputs = {"A", "TE_B"};
+  cell.outputs.push_back({"Z", Function("A"), Function(off)});
+  return cell;
+}
+
+const Arc& arcOf(const std::vector<Arc>& arcs, const std::string& pin, TimingType type) {
+  for (const auto& arc : arcs)
+    if (arc.pin == pin && arc.type == type) return arc;
+  throw Error("no " + std::string(timingTypeName(type)) + " arc from " + pin);
+}
+
+// The case of an arc whose side input A has the given level
+const ArcCase& caseWithA(const Arc& arc, bool a) {
+  for (const auto& arcCase : arc.cases)
+    if (arcCase.side.at("A") == a) return arcCase;
+  throw Error("no case with A at that level");
+}
+
+std::vector<std::map<std::string, bool>> allFour() {
+  return {{{"A", false}, {"TE_B", false}}, {{"A", false}, {"TE_B", true}},
+          {{"A", true}, {"TE_B", false}}, {{"A", true}, {"TE_B", true}}};
+}
+
+}
+
+TEST(ThreeStateArcs, CombinationalArcOnlyWithTheDriverOn) {
+  std::cout << "arcs: A to Z of ebufn takes only TE_B low\n";
+  auto arcs = findArcs(ebufn());
+  const Arc& arc = arcOf(arcs, "A", TimingType::combinational);
+  EXPECT_EQ(arc.sense, Sense::positive);
+  ASSERT_EQ(arc.states.size(), 1u);
+  EXPECT_EQ(whenString(arc.states[0]), "!TE_B");
+  EXPECT_EQ(arcs.size(), 3u);
+}
+
+TEST(ThreeStateArcs, EnableAndDisableEdgesAndSenses) {
+  std::cout << "arcs: TE_B falling enables Z to A's level, rising releases it\n";
+  auto arcs = findArcs(ebufn());
+  const Arc& enable = arcOf(arcs, "TE_B", TimingType::threeStateEnable);
+  const Arc& disable = arcOf(arcs, "TE_B", TimingType::threeStateDisable);
+  EXPECT_EQ(enable.sense, Sense::negative);
+  EXPECT_EQ(disable.sense, Sense::positive);
+  ASSERT_EQ(enable.states.size(), 1u);
+  ASSERT_EQ(enable.cases.size(), 2u);
+  ASSERT_EQ(disable.cases.size(), 2u);
+
+  // Enable: TE_B falls, Z goes to A
+  EXPECT_FALSE(caseWithA(enable, true).inputRising);
+  EXPECT_TRUE(caseWithA(enable, true).outputRising);
+  EXPECT_FALSE(caseWithA(enable, false).outputRising);
+
+  // Disable: TE_B rises; a release from low is Liberty's rise (0 to Z)
+  EXPECT_TRUE(caseWithA(disable, false).inputRising);
+  EXPECT_TRUE(caseWithA(disable, false).outputRising);
+  EXPECT_FALSE(caseWithA(disable, true).outputRising);
+  EXPECT_EQ(groupWhen(enable, statesOfWhen(enable, "")), "");
+}
+
+TEST(ThreeStateArcs, ActiveHighEnableSwapsTheSenses) {
+  std::cout << "arcs: with three_state !EN, EN rising enables\n";
+  CellSpec cell = ebufn("!EN");
+  cell.inputs = {"A", "EN"};
+  auto arcs = findArcs(cell);
+  EXPECT_EQ(arcOf(arcs, "EN", TimingType::threeStateEnable).sense, Sense::positive);
+  EXPECT_EQ(arcOf(arcs, "EN", TimingType::threeStateDisable).sense, Sense::negative);
+  EXPECT_TRUE(arcOf(arcs, "EN", TimingType::threeStateEnable).cases[0].inputRising);
+}
+
+TEST(ThreeStateArcs, TruthTableSkipsTheOffRows) {
+  std::cout << "truth table: Z is not judged where TE_B is high\n";
+  CellSpec cell = ebufn();
+  std::vector<std::map<std::string, double>> volts = {{{"Z", 0}}, {{"Z", 0.9}}, {{"Z", vdd}}, {{"Z", 0.9}}};
+  EXPECT_NO_THROW(checkTruthTable(cell, allFour(), volts, vdd));
+  volts[0]["Z"] = 0.9;
+  EXPECT_NE(errorOf([&] { checkTruthTable(cell, allFour(), volts, vdd); }).find("neither level"), std::string::npos);
+}
+
+TEST(ThreeStateArcs, FloatJustInsideAndPastTenPercent) {
+  std::cout << "float: Z pulled within 10% of each rail passes, just past it fails\n";
+  CellSpec cell = ebufn();
+  const OutputPin& z = cell.outputs[0];
+  double inside = 0.1 * vdd * 0.999, past = 0.1 * vdd * 1.001;
+  EXPECT_NO_THROW(checkFloating(cell, z, allFour(), {inside, 0.0}, {vdd, vdd - inside}, vdd));
+  EXPECT_NE(errorOf([&] { checkFloating(cell, z, allFour(), {past, 0.0}, {vdd, vdd}, vdd); }).find("does not float"),
+            std::string::npos);
+  EXPECT_NE(errorOf([&] { checkFloating(cell, z, allFour(), {0.0, 0.0}, {vdd, vdd - past}, vdd); }).find("does not float"),
+            std::string::npos);
+}
+
+TEST(ThreeStateArcs, FloatWithMissingOrExtraVoltagesFails) {
+  std::cout << "float: a missing, extra or garbled voltage fails\n";
+  CellSpec cell = ebufn();
+  const OutputPin& z = cell.outputs[0];
+  EXPECT_NE(errorOf([&] { checkFloating(cell, z, allFour(), {0.0}, {vdd}, vdd); }).find("no pulled voltage"),
+            std::string::npos);
+  EXPECT_NE(errorOf([&] { checkFloating(cell, z, allFour(), {0.0, 0.0, 0.0}, {vdd, vdd, vdd}, vdd); })
+                .find("more pulled voltages"),
+            std::string::npos);
+  EXPECT_NE(errorOf([&] { checkFloating(cell, z, allFour(), {0.0, std::nan("")}, {vdd, vdd}, vdd); })
+                .find("does not float"),
+            std::string::npos);
+  CellSpec plain = cell;
+  plain.outputs[0].threeState.reset();
+  EXPECT_FALSE(errorOf([&] { checkFloating(plain, plain.outputs[0], allFour(), {}, {}, vdd); }).empty());
+}
+
+TEST(ThreeStateArcs, ThreeStateNamingNoInputFails) {
+  std::cout << "cell: a three_state condition on no input fails\n";
+  CellSpec cell = ebufn("OE");
+  cell.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
+  EXPECT_NE(errorOf([&] { checkCell(cell); }).find("three_state of Z names OE"), std::string::npos);
+}
+
+TEST(ThreeStateArcs, WriterAndReaderKeepThreeStateGroups) {
+  liberty::Table2 delay;
+  delay.index1 = {0.01, 0.5};
+  delay.index2 = {0.01, 0.05};
+  delay.values = {{0.02, 0.2}, {0.1, 0.3}};
+  liberty::CurrentVector vector;
+  vector.referenceTime = 0.1;
+  vector.time = {0.1, 0.2};
+  vector.current = {0.0, 0.1};
+  liberty::CcsTable vectors;
+  for (double slew : delay.index1)
+    for (double load : delay.index2) {
+      vector.slew = slew;
+      vector.load = load;
+      vectors.vectors.push_back(vector);
+    }
+  liberty::ArcData combinational{"A", "positive_unate", "", "", delay, delay, delay, delay, vectors, vectors};
+  liberty::ArcData enable = combinational;
+  enable.relatedPin = "TE_B";
+  enable.timingSense = "negative_unate";
+  enable.timingType = "three_state_enable";
+  liberty::ArcData disable;
+  disable.relatedPin = "TE_B";
+  disable.timingSense = "positive_unate";
+  disable.timingType = "three_state_disable";
+  disable.cellRise = disable.cellFall = delay;
+  liberty::CellData cell;
+  cell.name = "three_state_case";
+  cell.area = 1;
+  cell.leakage = {{"A&!TE_B", 1.0}};
+  cell.inputs = {{"A", 0.001, 0.001, std::nullopt}, {"TE_B", 0.002, 0.002, std::nullopt}};
+  cell.outputs.push_back({"Z", "A", {combinational, enable, disable}, {}, "TE_B", 0.009, 0.0088});
+  liberty::HeaderInfo header;
+  for (const char* supply : {"VPWR", "VGND", "VPB", "VNB", "VDD"}) header.voltageMaps.push_back({supply, 1.8});
+  std::string text = liberty::writeCell(cell, header);
+  std::cout << "writer: three_state, Z's capacitance and a disable group with scalar slews, read back\n";
+  EXPECT_NE(text.find("three_state : \"TE_B\";"), std::string::npos);
+  EXPECT_NE(text.find("rise_transition (\"scalar\")"), std::string::npos);
+
+  std::string library = "library (\"three_state_case\") {\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
+                        "  current_unit : \"1mA\";\n  capacitive_load_unit (1, pf);\n"
+                        "  lu_table_template (vorcc_delay) {\n    variable_1 : input_net_transition;\n"
+                        "    variable_2 : total_output_net_capacitance;\n  }\n"
+                        "  output_current_template (vorcc_output_current) {\n    variable_1 : input_net_transition;\n"
+                        "    variable_2 : total_output_net_capacitance;\n    variable_3 : time;\n  }\n" +
+                        text + "}\n";
+  auto model = liberty::readLibraryText(library, "three_state_case.lib").cell("three_state_case");
+  ASSERT_EQ(model.arcs.size(), 3u);
+  EXPECT_EQ(model.arcs[1].timingType, "three_state_enable");
+  EXPECT_TRUE(model.arcs[1].currentRise.has_value());
+  EXPECT_EQ(model.arcs[2].timingType, "three_state_disable");
+  EXPECT_TRUE(model.arcs[2].cellRise.has_value());
+  EXPECT_FALSE(model.arcs[2].riseTransition.has_value());
+  EXPECT_FALSE(model.arcs[2].currentFall.has_value());
+  for (const auto& pin : model.pins)
+    if (pin.name == "Z") {
+      EXPECT_DOUBLE_EQ(pin.riseCapacitance, 0.009);
+      EXPECT_DOUBLE_EQ(pin.fallCapacitance, 0.0088);
+    }
+
+  // Refuse a scalar slew outside a disable group, since it cannot be interpolated
+  std::string scalarEnable = library;
+  size_t at = scalarEnable.find("timing_type : three_state_disable;");
+  ASSERT_NE(at, std::string::npos);
+  scalarEnable.replace(at, std::string("timing_type : three_state_disable;").size(), "timing_type : three_state_enable;");
+  EXPECT_NE(errorOf([&] { liberty::readLibraryText(scalarEnable, "scalar_enable.lib"); }).find("scalar"),
+            std::string::npos);
+
+  // Refuse a three-state output without its capacitance, and an unknown timing_type
+  liberty::CellData bare = cell;
+  bare.outputs[0].fallCapacitance = 0;
+  EXPECT_NE(errorOf([&] { liberty::writeCell(bare, header); }).find("no capacitance with its driver off"),
+            std::string::npos);
+  liberty::CellData unknown = cell;
+  unknown.outputs[0].arcs[1].timingType = "rising_edge";
+  EXPECT_NE(errorOf([&] { liberty::writeCell(unknown, header); }).find("is not written"), std::string::npos);
+}

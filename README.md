@@ -4,7 +4,9 @@ vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractio
 
 Four cells are characterised and in the library: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2 and sky130_fd_sc_hd__fa_2. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, `when` groups for every arc with more than one side state, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians, grids, budget and sign-off figures are in doc/results/cells-mux2i-fa.md, and the first two cells' extraction study is in doc/results/first-cells.md.
 
-The other two cells (ebufn_4 and sdfrtp_1) are still to come. So are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
+sky130_fd_sc_hd__ebufn_4 is characterised as well, with three_state_enable and three_state_disable groups, but it is left out of the library because its default tables miss the kit median (14.6% against 10%). Its committed cell file is rebuilt in CI and checked by its own unseen-point bench, and doc/results/ebufn_4.md gives its figures.
+
+sdfrtp_1 is still to come. So are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
 
 ## Timing groups
 
@@ -15,6 +17,21 @@ An arc with more than one sensitising side state also gets `when` groups beside 
 Where two states' delays lie within 2.5% or 1 ps of the slowest, their slews can still differ by more than that, and the slowest state can change across an interval. The refinement and the unseen points then accept a slew anywhere between the tied states' slews, while a delay is always judged against the slowest state.
 
 A cell is judged against the kit on its default groups only. doc/results/when-states.md gives the kit median of each state's own tables and names the state that lies closest to the kit, for the record.
+
+## Three-state outputs
+
+A three-state output names its condition in cells/CELL.toml (`three_state = "TE_B"` on Z of ebufn_4), and the Liberty pin carries `three_state` with it. Each input of the condition gets a three_state_enable and a three_state_disable group, beside the combinational groups of the side states in which the driver is on. An enable or disable group has no `when` groups, because each side state gives it one output edge.
+
+| group | deck | delay | slew |
+|---|---|---|---|
+| three_state_enable | decks/three_state_enable.sp: the output is held at the other rail through a switch that opens at half the input edge's start time, before the edge | input 50% to output 50% | 20% to 80%, with CCS vectors as for a combinational group |
+| three_state_disable | decks/three_state_disable.sp: a pull resistor (10 kohm) to the rail opposite the driven level | input 50% to the output moving 10% of VDD from its level at the edge's start | none (scalar zero), and no vectors |
+
+A release from a low output is the disable group's rise table (0 to Z), and a release from a high output its fall table. The pull resistor and the 10% are given once, in the template, and vorcc reads them from there. The enable deck never holds the output through a resistor, because a 10 kohm hold resistor against the driver settles at 78.7% of VDD and the 80% level would never be crossed.
+
+The output's `capacitance`, `rise_capacitance` and `fall_capacitance` are measured with the driver off, as charge over swing with the output driven by a ramp in every state that turns the driver off. Where the driver is off, the truth table check pulls the output to either rail through the disable deck's resistor and fails unless it follows within 10% of VDD.
+
+OpenSTA adds a three-state driver's own pin capacitance to the load of the net it drives, and the kit's ebufn tables hold their Z capacitance in the load index (their first index is 0.5 fF plus 5.204 fF). vorcc's tables of a three-state output therefore take the kit's ideal loads (those of its internal_power tables) plus the output's own capacitance as their load index, and each run is loaded with the index less that capacitance, the rise capacitance for a rising output and the fall capacitance for a falling one. The output_current vectors and the internal energy are those of the whole index, so that OpenSTA's integration and its switching power count the own capacitance once. signoff's arcs check loads each run with the whole index instead, which is why a row of the pending list starts with `tool:`.
 
 ## Requirements
 
@@ -39,6 +56,7 @@ The build needs a C++17 compiler, CMake and these libraries. All of them come fr
 | GoogleTest | libgtest-dev | unit tests |
 | toml++ | libtomlplusplus-dev | the cell descriptions in cells/ |
 | OpenSSL libcrypto | libssl-dev | SHA-256 keys of the result cache |
+| gnuplot | gnuplot-nox | the error histograms as PNG under build/ |
 
 ## Building and testing
 
@@ -54,7 +72,7 @@ make
 make test
 ```
 
-`make test` runs everything that CI runs. It builds vorcc, extracts the cells, runs the unit tests with ctest (some of which simulate the extracted netlists), rebuilds the fixed CI sample (sky130_fd_sc_hd__clkbuf_8) into build/rebuilt/, merges the library from the committed cell files in lib/cells/tt/, runs `signoff run signoff/vorcc.toml` and prints the pending list. CI runs `.ci/run`, which installs the Debian packages, calls `make test`, prints the wall time of each step and fails when a row of the pending list excuses an accuracy check.
+`make test` runs everything that CI runs. It builds vorcc, extracts the cells, runs the unit tests with ctest (some of which simulate the extracted netlists), rebuilds the fixed CI sample (sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__ebufn_4) into build/rebuilt/, merges the library from the committed cell files in lib/cells/tt/, runs `signoff run signoff/vorcc.toml` and prints the pending list. The committed files of the cells left out of the library are merged into build/left_out/tt/vorcc_tt_025C_1v80_left_out.lib, which their own checks read. It stays out of build/lib/, because signoff reads every library there. CI runs `.ci/run`, which installs the Debian packages, calls `make test`, prints the wall time of each step and fails when a row of the pending list excuses an accuracy check.
 
 ## The vorcc command
 
@@ -68,17 +86,17 @@ make calls these subcommands, and you can run them yourself from build/cmake/vor
 | `publish` | copies the cell files of a whole run to lib/cells/tt/ with a first line that names the run |
 | `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs, and every written vector against its own NLDM entry; signoff runs it as a bench |
 | `ccs-point` | prints the delay and slew of one CCS arc at one slew and load, integrated as OpenSTA 3.1.0 does |
-| `report` | writes the Markdown results in doc/results/ from a run's files (first-cells, cells, when-states, kit-median) |
+| `report` | writes the Markdown results in doc/results/ from a run's files (first-cells, cells, when-states, kit-median, histograms) |
 
 ## Sign-off
 
-signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs one unseen-point bench for each cell of the library, which judges every timing group, default and `when`, against the states it allows, and holds each figure to its unseen_points and ccs_grid rows. Its report is build/signoff/vorcc/report.json.
+signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs one unseen-point bench for each characterised cell, which judges every timing group, default and `when`, against the states it allows, and holds each figure to its unseen_points and ccs_grid rows. The bench of a cell left out of the library reads the library of the cells left out, and a three_state_disable group, which signoff's arcs check does not simulate, is judged there on its delays. Its report is build/signoff/vorcc/report.json.
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list, so `make test` passes but the library is not signed off. SIGNOFF FAIL fails `make test`.
 
 ## Pending list
 
-signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. A row under which nothing fails must be removed.
+signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. A key that starts with `tool:` records where signoff cannot judge the design as built, and its reason names the own check that stands in. A row under which nothing fails must be removed.
 
 An accuracy gate never stands in the list. `.ci/run` fails when a row names the reference check, the arcs check or one of the accuracy rows (unseen_points, ccs_grid, playback, stage_error, path_error, path_sigma, global_sharing).
 
@@ -86,8 +104,8 @@ An accuracy gate never stands in the list. `.ci/run` fails when a row names the 
 
 | folder | contents |
 |---|---|
-| cells/ | one description per cell: pins, directions and function |
-| decks/ | SPICE deck templates, starting with the model header |
+| cells/ | one description per cell: pins, directions, function and three-state condition |
+| decks/ | SPICE deck templates: the model header, the cell testbench and the three-state enable and disable parts |
 | extract/ | the Magic extraction script, its layer setting and the extraction study |
 | src/ | the vorcc sources (liberty, spice, characterise, report, common) |
 | tests/unit/ | GoogleTest unit tests |
