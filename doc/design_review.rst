@@ -30,10 +30,12 @@ record their results, which CI prints.
      - high
      - Z is set to the opposite rail through a switch that opens before the
        TE_B edge. The pull resistor is placed only in the disable deck.
-     - Not built yet (unbuilt:cells:constraints_and_three_state and
-       vorcc:liberty:sky130_fd_sc_hd__ebufn_4/tt/present). The enable deck's
-       unit test (Z crosses both slew thresholds at the smallest and largest
-       load) and signoff's arcs check on ebufn_4 come with the part.
+     - The unit test ThreeStateEnable.BothEdgesReachBothThresholds: both Z
+       edges of the enable arc reach both slew thresholds at the smallest and
+       the largest load, and with a 10 kohm hold resistor in place of the
+       switch every enable point fails and names its deck (Z stops at
+       1.407 V, 78.2% of VDD, on the project's extraction). signoff's arcs
+       check cannot judge ebufn_4's tables (T4), so it does not cover this.
    * - R2
      - An output_current vector that starts at the input's 50% crossing misses
        the start of the edge. At a 1.5 ns slew and 0.5 fF load on mux2i_2 or
@@ -263,7 +265,9 @@ RC load, the only case in which its CCS delay calculators use the vectors.
        bound, a garbled sample), the ccs_grid rows of signoff, which check
        every written vector again, and the ctest opensta_ccs_point, which
        compares ccs_ceff at an off-grid point with ``vorcc ccs-point``
-       within 0.5 ps.
+       within 0.5 ps. The disable groups of ebufn_4 carry no vectors, which
+       the unit test ThreeStateArcs.WriterAndReaderKeepThreeStateGroups
+       checks on the written and read-back group.
    * - T1
      - prima gave clkbuf_8 negative delays (−37.6 ps rise and fall on a
        20 fF, 300 ohm load) and a221oi_1 equal rise and fall figures, while
@@ -372,14 +376,20 @@ Two cases came from the first runs of ebufn_4 with three-state groups, on
        opensta_ccs_calculators, and the unseen bench of ebufn_4.
    * - T5
      - The internal energy of a combinational or enable group took off only
-       the ideal load's charge. With T4's convention OpenSTA counts Z's own
-       capacitance in the net's switching power as well, so a rising Z would
-       count about 29 fJ (8.95 fF at 1.8 V) twice.
+       the ideal load's charge. OpenSTA's switching power counts Z's own
+       capacitance as well: with 10 fF on the port and A toggling once every
+       10 ns, report_power gives 3.070 uW, which is 18.95 fF at 1.8 V, Z's
+       8.95 fF included. A rising Z would count about 29 fJ twice.
      - medium
      - The energy takes off the charge of the whole index, own capacitance
-       included, for a rising output.
-     - No test of its own yet. ebufn_4 is not in the library, so signoff's
-       energy check does not run on it either.
+       included, for a rising output. ebufn_4's A to Z rise_power then lies
+       between -8.7 and -0.4 fJ (run 56589fb), because the driver charges
+       less of Z's own capacitance from the supply than the capacitance
+       measured with the driver off holds.
+     - The ctest opensta_three_state_load checks that OpenSTA's switching
+       power holds Z's own capacitance, within 1%. No test compares the
+       energy itself with a second simulation, and ebufn_4 is not in the
+       library, so signoff's energy check does not run on it either.
 
 Second review
 -------------

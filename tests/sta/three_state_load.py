@@ -19,6 +19,9 @@ HEADER = os.path.join(opensta.ROOT, "build", "header", "tt.json")
 LIBRARY_NAME = "three_state_case"
 LOAD = 0.01
 TOLERANCE = 1e-5
+PERIOD_NS = 10.0
+VDD = 1.8
+POWER_SHARE = 0.01
 PREFIX = "three_state_load"
 
 NUMBER = r"[0-9]+(?:\.[0-9]*)?"
@@ -83,6 +86,14 @@ def driver_capacitance(output):
     return capacitance_range(figures, "driver capacitance")
 
 
+def switching_power(output):
+    """Switching power of u1 in W from report_power -instances."""
+    found = re.findall(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+u1\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise CheckFailed(f"report_power gave {len(found)} lines of u1")
+    return opensta.number(found[0][1], "switching power")
+
+
 def difference(reported, expected):
     return max(abs(a - b) for a, b in zip(sorted(reported), sorted(expected)))
 
@@ -142,7 +153,7 @@ def main():
         print(f"{PREFIX}: running sta with set_load {LOAD} on port {OUTPUT}", flush=True)
         output, problems = opensta.run_sta(SCRIPT, {
             "VORCC_STA_LIBERTY": library, "VORCC_STA_VERILOG": VERILOG, "VORCC_STA_TOP": opensta.top_module(VERILOG),
-            "VORCC_STA_LOAD": str(LOAD)})
+            "VORCC_STA_LOAD": str(LOAD), "VORCC_STA_PERIOD": str(PERIOD_NS)})
         opensta.print_problems(f"{PREFIX}: sta", output, problems)
         failures += problems
 
@@ -157,6 +168,17 @@ def main():
                       f"{min(expected):.8f}-{max(expected):.8f} pF, off by {off:.2g} pF  {verdict}")
                 if verdict != "ok":
                     failures.append(f"{what} is off by {off:.3g} pF")
+
+            # Switching power counts Z's own capacitance too, so internal power must leave it out
+            toggles = 1e9 / PERIOD_NS
+            expected = 0.5 * (LOAD + max(own["rise"], own["fall"])) * 1e-12 * VDD * VDD * toggles
+            without = 0.5 * LOAD * 1e-12 * VDD * VDD * toggles
+            reported = switching_power(output)
+            share = abs(reported / expected - 1)
+            print(f"{PREFIX}: switching power {reported:.6g} W, with Z's own capacitance {expected:.6g} W, "
+                  f"without it {without:.6g} W, off by {100 * share:.2f}%")
+            if share > POWER_SHARE:
+                failures.append(f"switching power is {100 * share:.2f}% off that of the load and Z's own capacitance")
     except (CheckFailed, OSError) as error:
         failures.append(str(error))
     finally:
