@@ -1387,7 +1387,7 @@ boost::json::object resultJson(const CellResult& result) {
       for (const auto& row : *grid)
         for (const auto& vector : row) {
           vectorPoints = std::max(vectorPoints, vector.time.size());
-          ++vectors;
+          if (!vector.time.empty()) ++vectors;
         }
     item["output_current_vectors"] = vectors;
     item["output_current_most_points"] = vectorPoints;

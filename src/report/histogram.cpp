@@ -35,6 +35,15 @@ static std::string edgeText(double value) {
   return buffer;
 }
 
+// Error against a direct run in percent of the larger of the reference and
+// 40 ps, below which the 2 ps floor of the 5% bound governs. Then 5% is the
+// bound everywhere, and a negative delay (a three_state_disable entry that
+// moves before the input's threshold) has a defined error.
+double directError(double modelPs, double referencePs) {
+  if (!std::isfinite(modelPs) || !std::isfinite(referencePs)) throw Error("histogram: non-finite direct figure");
+  return (modelPs - referencePs) / std::max(std::fabs(referencePs), directFloorPs) * 100;
+}
+
 // Print a signed percentage without a negative zero
 static std::string percentText(double value) {
   std::string text = fixed(value, 2);
@@ -181,8 +190,7 @@ ErrorSource arcErrors(const std::vector<ArcError>& errors, const liberty::Librar
     double reference = error.delay || error.tablePs > error.highPs ? error.highPs
                        : error.tablePs < error.lowPs              ? error.lowPs
                                                                   : error.tablePs;
-    if (!(reference > 0)) throw Error("arcs item " + error.item + ": ngspice value is not positive");
-    double percent = (error.tablePs - reference) / reference * 100;
+    double percent = directError(error.tablePs, reference);
     if (!std::isfinite(percent)) throw Error("arcs item " + error.item + ": non-finite error");
     source.entries.push_back({arcClassOfItem(error.item, library), isWhenGroup(error.item) ? 1u : 0u, percent,
                               error.item});
@@ -269,8 +277,7 @@ UnseenRead readUnseenErrors(const std::string& csvText, const std::string& fileN
     if (kind != "nldm" && kind != "ccs" && kind != "ccs grid") throw Error(where + ": unknown model '" + kind + "'");
     double slewNs = parseNumber(fields[slew], where), loadPf = parseNumber(fields[load], where);
     double value = parseNumber(fields[modelNs], where), reference = parseNumber(fields[directNs], where);
-    if (!(reference > 0)) throw Error(where + ": direct_ns is not positive");
-    double percent = (value - reference) / reference * 100;
+    double percent = directError(value * 1e3, reference * 1e3);
     if (!std::isfinite(percent)) throw Error(where + ": non-finite error");
     if (kind == "ccs grid") {
       ++out.gridRows;
@@ -356,7 +363,9 @@ std::string histogramReport(const HistogramPage& page) {
     out << (k == 0 ? "" : k + 1 == page.inputs.size() ? " and " : ", ") << page.inputs[k];
   out << ".\n\n";
   out << "Every error is signed, (model − reference) / reference in percent, so a negative error means that the "
-         "model gives less than its reference. A bin holds the errors from its lower edge up to its upper edge, "
+         "model gives less than its reference. Against a direct run the divisor is the larger of the reference and "
+         "40 ps, the delay below which the 2 ps floor of the 5% bound governs, so 5% is the bound in every "
+         "direct-run table and a negative delay has a defined error. A bin holds the errors from its lower edge up to its upper edge, "
          "which belongs to the next bin, and the outer bins are open. Each column of a table has its own entry count, "
          "median, median magnitude and worst error, which is the error of largest magnitude. The histograms are kept "
          "per arc class, in this order:";

@@ -32,6 +32,10 @@ struct Bins {
 Bins kitBins();
 Bins directBins();
 
+// Signed error against a direct run, in percent of max(|reference|, 40 ps)
+constexpr double directFloorPs = 40;
+double directError(double modelPs, double referencePs);
+
 // One signed error, (model - reference) / reference in percent
 struct ErrorEntry {
   std::string arcClass;

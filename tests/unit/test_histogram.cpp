@@ -140,12 +140,9 @@ TEST(Histogram, GarbledUnseenLineFails) {
   EXPECT_NE(message.find(file.string() + " line 3"), std::string::npos);
   EXPECT_NE(message.find("unknown model 'ecsm'"), std::string::npos);
 
-  std::cout << "histogram: an unparsed number, a zero direct run and a header alone\n";
+  std::cout << "histogram: an unparsed number and a header alone\n";
   std::string header = "cell,pin,output,arc_class,group,model,figure,slew_ns,load_pf,model_ns,direct_ns,of_bound\n";
   EXPECT_THROW(readUnseenErrors(header + "a,A,X,combinational,positive_unate,nldm,delay rise,0.1,0.002,0.1q,0.1,0\n",
-                                "inline"),
-               Error);
-  EXPECT_THROW(readUnseenErrors(header + "a,A,X,combinational,positive_unate,nldm,delay rise,0.1,0.002,0.1,0,0\n",
                                 "inline"),
                Error);
   EXPECT_THROW(readUnseenErrors(header, "inline"), Error);
@@ -334,4 +331,24 @@ TEST(Histogram, GnuplotDrawsAPicture) {
   message = vorcc::testing::errorOf([&] { drawHistograms(source, folder); });
   std::cout << "histogram: " << message << "\n";
   EXPECT_NE(message.find("gnuplot is not installed"), std::string::npos);
+}
+
+TEST(Histogram, DirectErrorTakesFortyPicosecondsAtLeast) {
+  std::cout << "histogram: a direct-run error is a share of the larger of the reference and 40 ps\n";
+  EXPECT_NEAR(directError(44.1, 42), 5, 1e-9);
+  EXPECT_NEAR(directError(42, 40), 5, 1e-9);
+  EXPECT_NEAR(directError(22, 20), 5, 1e-9);
+  EXPECT_NEAR(directError(-89, -91), 200.0 / 91, 1e-9);
+  EXPECT_NEAR(directError(-19, -21), 5, 1e-9);
+  EXPECT_NEAR(directError(-1, 1), -5, 1e-9);
+  EXPECT_NEAR(directError(38, 40), -5, 1e-9);
+  EXPECT_THROW(directError(std::nan(""), 40), Error);
+  EXPECT_THROW(directError(40, INFINITY), Error);
+
+  std::cout << "histogram: a zero or negative direct delay is read\n";
+  std::string header = "cell,pin,output,arc_class,group,model,figure,slew_ns,load_pf,model_ns,direct_ns,of_bound\n";
+  auto read = readUnseenErrors(
+      header + "a,TE_B,Z,three_state_disable,positive_unate,nldm,delay fall,1.3,0.01,-0.019,-0.021,1\n", "inline");
+  ASSERT_EQ(read.entries.size(), 1u);
+  EXPECT_NEAR(read.entries[0].percent, 5, 1e-9);
 }
