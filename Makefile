@@ -92,7 +92,7 @@ committed-lib: build header
 	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME),$(BUILD)/lib/$(CORNER))
 	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LEFT_OUT_CELLS))),$(LIBNAME)_left_out,$(BUILD)/left_out/$(CORNER))
 
-unit: build
+unit: build header
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 signoff:
