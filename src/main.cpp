@@ -519,9 +519,6 @@ int unseenCommand(const std::vector<std::string>& args) {
     if (groups == 0) throw Error("unseen: the library has no arc " + pair.first + " to " + pair.second);
   }
 
-  // Keep every figure beside the bench's runs for the error histograms
-  spice::writeText(fs::path(folder) / "unseen_errors.csv", characterise::unseenErrorsCsv(cell, errors));
-
   double nldm = characterise::worstOf(errors, "nldm"), ccs = characterise::worstOf(errors, "ccs");
   const characterise::UnseenError* worst = &characterise::worstError(errors);
   std::printf("* worst: %s %s of %s to %s at slew %.4g ns, load %.4g pF: model %.4f ns, ngspice %.4f ns\n",
@@ -534,6 +531,11 @@ int unseenCommand(const std::vector<std::string>& args) {
     spice::writeText(reportFile, characterise::unseenReport(cell, errors, run));
   }
   auto grid = characterise::compareGridVectors(model, settings.setup.vdd, settings.thresholds);
+
+  // Keep every figure beside the bench's runs for the error histograms
+  std::vector<characterise::UnseenError> all = errors;
+  all.insert(all.end(), grid.begin(), grid.end());
+  spice::writeText(fs::path(folder) / "unseen_errors.csv", characterise::unseenErrorsCsv(cell, all));
   const characterise::UnseenError& gridWorst = characterise::worstError(grid);
   std::printf("* worst grid vector: %s of %s to %s at slew %.4g ns, load %.4g pF: vector %.5f ns, table %.5f ns\n",
               gridWorst.figure.c_str(), gridWorst.point.pin.c_str(), gridWorst.point.output.c_str(),

@@ -9,6 +9,7 @@
 #include "characterise/unseen.h"
 #include "common/error.h"
 #include "liberty/reader.h"
+#include "report/histogram.h"
 
 using namespace vorcc;
 using namespace vorcc::characterise;
@@ -258,4 +259,21 @@ TEST(Unseen, SlewJudgedAgainstTiedStates) {
   run.fallTransitionLow = model * 1.1;
   run.fallTransitionHigh = model * 0.9;
   EXPECT_THROW(compareUnseen(cell, {point}, {run}, 1.8, thresholds), Error);
+}
+
+TEST(Unseen, ErrorsFileReadsBackIntoTheHistograms) {
+  std::cout << "unseen: two figures and a grid vector written and read back\n";
+  UnseenPoint point{"TE_B", "Z", 0.3, 0.04};
+  std::vector<UnseenError> errors = {
+      {point, "three_state_disable", "positive_unate", "nldm", "delay fall", -0.089, -0.091, 1.0, 1.0},
+      {point, "three_state_enable", "negative_unate", "ccs", "slew rise", 0.105, 0.1, 1.0, 1.0},
+      {point, "three_state_enable", "negative_unate", "ccs grid", "delay rise", 0.2, 0.2, 0.0, 0.0}};
+  std::string text = unseenErrorsCsv("case_ebuf", errors);
+  auto read = report::readUnseenErrors(text, "inline");
+  ASSERT_EQ(read.entries.size(), 2u);
+  EXPECT_EQ(read.gridRows, 1u);
+  EXPECT_EQ(read.entries[0].arcClass, "three_state_disable");
+  EXPECT_NEAR(read.entries[0].percent, 200.0 / 91, 1e-6);
+  EXPECT_NEAR(read.entries[1].percent, 5, 1e-6);
+  EXPECT_THROW(unseenErrorsCsv("case_ebuf", {}), Error);
 }
