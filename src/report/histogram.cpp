@@ -224,29 +224,11 @@ std::vector<fs::path> findUnseenErrors(const std::vector<fs::path>& filesOrFolde
   return out;
 }
 
-static std::vector<std::string> splitFields(std::string line) {
-  if (!line.empty() && line.back() == '\r') line.pop_back();
-  std::vector<std::string> fields;
-  std::string field;
-  std::istringstream in(line);
-  while (std::getline(in, field, ',')) fields.push_back(field);
-  if (!line.empty() && line.back() == ',') fields.push_back("");
-  return fields;
-}
-
-static double parseNumber(const std::string& text, const std::string& where) {
-  const char* begin = text.c_str();
-  char* end = nullptr;
-  double value = std::strtod(begin, &end);
-  if (end == begin || *end != '\0' || !std::isfinite(value)) throw Error(where + ": unparsed number '" + text + "'");
-  return value;
-}
-
 UnseenRead readUnseenErrors(const std::string& csvText, const std::string& fileName) {
   std::istringstream lines(csvText);
   std::string line;
   if (!std::getline(lines, line)) throw Error(fileName + ": empty file");
-  auto header = splitFields(line);
+  auto header = splitCsv(line);
   auto column = [&](const std::string& name) {
     auto found = std::find(header.begin(), header.end(), name);
     if (found == header.end()) throw Error(fileName + " line 1: no column " + name);
@@ -261,7 +243,7 @@ UnseenRead readUnseenErrors(const std::string& csvText, const std::string& fileN
   for (size_t number = 2; std::getline(lines, line); ++number) {
     if (line.empty() || line == "\r") continue;
     std::string where = fileName + " line " + std::to_string(number);
-    auto fields = splitFields(line);
+    auto fields = splitCsv(line);
     if (fields.size() != header.size())
       throw Error(where + ": expected " + std::to_string(header.size()) + " fields, found " +
                   std::to_string(fields.size()));
@@ -275,8 +257,8 @@ UnseenRead readUnseenErrors(const std::string& csvText, const std::string& fileN
     }
     const std::string& kind = fields[model];
     if (kind != "nldm" && kind != "ccs" && kind != "ccs grid") throw Error(where + ": unknown model '" + kind + "'");
-    double slewNs = parseNumber(fields[slew], where), loadPf = parseNumber(fields[load], where);
-    double value = parseNumber(fields[modelNs], where), reference = parseNumber(fields[directNs], where);
+    double slewNs = csvNumber(fields[slew], where), loadPf = csvNumber(fields[load], where);
+    double value = csvNumber(fields[modelNs], where), reference = csvNumber(fields[directNs], where);
     double percent = directError(value * 1e3, reference * 1e3);
     if (!std::isfinite(percent)) throw Error(where + ": non-finite error");
     if (kind == "ccs grid") {

@@ -11,7 +11,7 @@
 
 namespace vorcc::report {
 
-static std::vector<std::string> splitCsv(std::string line) {
+std::vector<std::string> splitCsv(std::string line) {
   if (!line.empty() && line.back() == '\r') line.pop_back();
   std::vector<std::string> fields;
   std::string field;
@@ -21,7 +21,7 @@ static std::vector<std::string> splitCsv(std::string line) {
   return fields;
 }
 
-static double number(const std::string& text, const std::string& where) {
+double csvNumber(const std::string& text, const std::string& where) {
   const char* begin = text.c_str();
   char* end = nullptr;
   double value = std::strtod(begin, &end);
@@ -44,12 +44,13 @@ std::vector<ReferenceRow> readReference(const std::string& csvText, bool needTim
   bool typed = needTimingType || std::find(header.begin(), header.end(), "timing_type") != header.end();
   size_t timingType = typed ? column("timing_type") : 0;
   std::vector<ReferenceRow> rows;
-  for (size_t number_ = 2; std::getline(lines, line); ++number_) {
+  for (size_t lineNumber = 2; std::getline(lines, line); ++lineNumber) {
     if (line.empty() || line == "\r") continue;
     auto fields = splitCsv(line);
-    std::string where = "reference line " + std::to_string(number_);
+    std::string where = "reference line " + std::to_string(lineNumber);
     if (fields.size() != header.size()) throw Error(where + ": expected " + std::to_string(header.size()) + " fields");
-    rows.push_back({fields[cell], fields[arc], fields[table], number(fields[own], where), number(fields[kit], where)});
+    rows.push_back({fields[cell], fields[arc], fields[table], csvNumber(fields[own], where),
+                    csvNumber(fields[kit], where), ""});
     if (rows.back().kit <= 0) throw Error(where + ": kit value is not positive");
     if (typed) rows.back().timingType = fields[timingType];
   }

@@ -10,6 +10,12 @@
 
 namespace vorcc::report {
 
+// Fields of one comma-separated line, an empty last field kept
+std::vector<std::string> splitCsv(std::string line);
+
+// A finite number that fills its field, or a failure naming where
+double csvNumber(const std::string& text, const std::string& where);
+
 struct ReferenceRow {
   std::string cell, arc, table;
   double own = 0, kit = 0;  // ps

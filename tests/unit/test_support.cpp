@@ -61,4 +61,39 @@ std::string kitSubckt(const std::string& name) {
   return text.substr(start, end + 5 - start) + "\n";
 }
 
+liberty::Table2 smallDelayTable() {
+  liberty::Table2 delay;
+  delay.index1 = {0.01, 0.5};
+  delay.index2 = {0.0005, 0.05};
+  delay.values = {{0.02, 0.2}, {0.1, 0.3}};
+  return delay;
+}
+
+liberty::CcsTable vectorsOn(const liberty::Table2& table) {
+  liberty::CurrentVector vector;
+  vector.referenceTime = 0.1;
+  vector.time = {0.1, 0.2};
+  vector.current = {0.0, 0.1};
+  liberty::CcsTable vectors;
+  for (double slew : table.index1)
+    for (double load : table.index2) {
+      vector.slew = slew;
+      vector.load = load;
+      vectors.vectors.push_back(vector);
+    }
+  return vectors;
+}
+
+std::string smallLibrary(const std::string& name, const std::string& cells) {
+  return "library (\"" + name + "\") {\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
+         "  current_unit : \"1mA\";\n  capacitive_load_unit (1, pf);\n"
+         "  lu_table_template (vorcc_delay) {\n    variable_1 : input_net_transition;\n"
+         "    variable_2 : total_output_net_capacitance;\n  }\n"
+         "  power_lut_template (vorcc_power) {\n    variable_1 : input_transition_time;\n"
+         "    variable_2 : total_output_net_capacitance;\n  }\n"
+         "  output_current_template (vorcc_output_current) {\n    variable_1 : input_net_transition;\n"
+         "    variable_2 : total_output_net_capacitance;\n    variable_3 : time;\n  }\n" +
+         cells + "}\n";
+}
+
 }

@@ -4,6 +4,8 @@
 #include <functional>
 #include <string>
 
+#include "liberty/reader.h"
+
 namespace vorcc::testing {
 
 // Names what keeps a real ngspice run on the kit from starting, or returns nothing
@@ -20,5 +22,12 @@ std::string errorOf(const std::function<void()>& action);
 
 std::filesystem::path kitSchematic();
 std::filesystem::path kitLef();
+
+// A 2 by 2 delay table whose corners all differ, and a two-sample vector at each of its points
+liberty::Table2 smallDelayTable();
+liberty::CcsTable vectorsOn(const liberty::Table2& table);
+
+// A library around cell groups, with the units and the templates that the writer names
+std::string smallLibrary(const std::string& name, const std::string& cells);
 
 }

@@ -141,21 +141,8 @@ TEST(ThreeStateArcs, ThreeStateNamingNoInputFails) {
 }
 
 TEST(ThreeStateArcs, WriterAndReaderKeepThreeStateGroups) {
-  liberty::Table2 delay;
-  delay.index1 = {0.01, 0.5};
-  delay.index2 = {0.01, 0.05};
-  delay.values = {{0.02, 0.2}, {0.1, 0.3}};
-  liberty::CurrentVector vector;
-  vector.referenceTime = 0.1;
-  vector.time = {0.1, 0.2};
-  vector.current = {0.0, 0.1};
-  liberty::CcsTable vectors;
-  for (double slew : delay.index1)
-    for (double load : delay.index2) {
-      vector.slew = slew;
-      vector.load = load;
-      vectors.vectors.push_back(vector);
-    }
+  liberty::Table2 delay = vorcc::testing::smallDelayTable();
+  liberty::CcsTable vectors = vorcc::testing::vectorsOn(delay);
   liberty::ArcData combinational{"A", "positive_unate", "", "", delay, delay, delay, delay, vectors, vectors};
   liberty::ArcData enable = combinational;
   enable.relatedPin = "TE_B";
@@ -179,13 +166,7 @@ TEST(ThreeStateArcs, WriterAndReaderKeepThreeStateGroups) {
   EXPECT_NE(text.find("three_state : \"TE_B\";"), std::string::npos);
   EXPECT_NE(text.find("rise_transition (\"scalar\")"), std::string::npos);
 
-  std::string library = "library (\"three_state_case\") {\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
-                        "  current_unit : \"1mA\";\n  capacitive_load_unit (1, pf);\n"
-                        "  lu_table_template (vorcc_delay) {\n    variable_1 : input_net_transition;\n"
-                        "    variable_2 : total_output_net_capacitance;\n  }\n"
-                        "  output_current_template (vorcc_output_current) {\n    variable_1 : input_net_transition;\n"
-                        "    variable_2 : total_output_net_capacitance;\n    variable_3 : time;\n  }\n" +
-                        text + "}\n";
+  std::string library = vorcc::testing::smallLibrary("three_state_case", text);
   auto model = liberty::readLibraryText(library, "three_state_case.lib").cell("three_state_case");
   ASSERT_EQ(model.arcs.size(), 3u);
   EXPECT_EQ(model.arcs[1].timingType, "three_state_enable");

@@ -15,6 +15,7 @@
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "test_support.h"
 
 using vorcc::Error;
 using namespace vorcc;
@@ -191,21 +192,8 @@ TEST(WhenGroups, MissingStateResultFailsTheTable) {
 }
 
 TEST(WhenGroups, WriterPutsWhenAndSdfCondOnGroupsOnly) {
-  liberty::Table2 delay;
-  delay.index1 = {0.01, 0.5};
-  delay.index2 = {0.0005, 0.05};
-  delay.values = {{0.02, 0.2}, {0.1, 0.3}};
-  liberty::CurrentVector vector;
-  vector.referenceTime = 0.1;
-  vector.time = {0.1, 0.2};
-  vector.current = {0.0, 0.1};
-  liberty::CcsTable vectors;
-  for (double slew : delay.index1)
-    for (double load : delay.index2) {
-      vector.slew = slew;
-      vector.load = load;
-      vectors.vectors.push_back(vector);
-    }
+  liberty::Table2 delay = vorcc::testing::smallDelayTable();
+  liberty::CcsTable vectors = vorcc::testing::vectorsOn(delay);
   liberty::ArcData base{"A", "negative_unate", "", "", delay, delay, delay, delay, vectors, vectors};
   liberty::ArcData conditional = base;
   conditional.when = "!B&C";
@@ -223,15 +211,7 @@ TEST(WhenGroups, WriterPutsWhenAndSdfCondOnGroupsOnly) {
   std::string text = liberty::writeCell(cell, header);
   std::cout << "writer: a default group and one when group, read back\n";
 
-  std::string library = "library (\"when_case\") {\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
-                        "  current_unit : \"1mA\";\n  capacitive_load_unit (1, pf);\n"
-                        "  lu_table_template (vorcc_delay) {\n    variable_1 : input_net_transition;\n"
-                        "    variable_2 : total_output_net_capacitance;\n  }\n"
-                        "  power_lut_template (vorcc_power) {\n    variable_1 : input_transition_time;\n"
-                        "    variable_2 : total_output_net_capacitance;\n  }\n"
-                        "  output_current_template (vorcc_output_current) {\n    variable_1 : input_net_transition;\n"
-                        "    variable_2 : total_output_net_capacitance;\n    variable_3 : time;\n  }\n" +
-                        text + "}\n";
+  std::string library = vorcc::testing::smallLibrary("when_case", text);
   auto model = liberty::readLibraryText(library, "when_case.lib").cell("when_case");
   ASSERT_EQ(model.arcs.size(), 2u);
   EXPECT_EQ(model.arcs[0].when, "");
