@@ -51,6 +51,6 @@ signoff's arcs check loads each run with the whole load index, so it compares th
 
 ## Disable delays
 
-A three_state_disable delay runs from TE_B's 50% crossing to Z moving 10% of VDD (0.18 V) from its level at the start of the edge, toward the rail of the pull resistor. Z's level there is that of the driver against the resistor: 0.145 V with A low and 1.407 V with A high, because ebufn_4's pull-up is about three times weaker than its pull-down. The unit test ThreeStateDisable.TablesMatchHandCalculation compares the tables with the RC decay through the resistor from these levels: at a 10 ps slew the slope over the largest loads is 1155 ohm (rise) and 1374 ohm (fall) against 1152 and 1369 ohm by hand, and a table scaled by 2 or by 0.5 fails.
+A three_state_disable delay runs from TE_B's 50% crossing to Z moving 10% of VDD (0.18 V) from its level at the start of the edge, toward the rail of the pull resistor. Z's level there is that of the driver against the resistor: 0.145 V with A low and 1.407 V with A high, because ebufn_4's pull-up is about three times weaker than its pull-down. The unit test ThreeStateDisable.TablesMatchHandCalculation compares the tables with the RC decay through the resistor from these levels: at a 10 ps slew the slope over the largest loads is 1155 ohm (rise) and 1374 ohm (fall) against 1152 and 1369 ohm from the RC decay, and a table scaled by 2 or by 0.5 fails.
 
 On slow edges the driver weakens long before TE_B reaches 50%, because TE_B gates the pull-up transistors directly, so Z has moved 0.18 V before the input's threshold. The cell_fall entries fall to −0.613 ns at a 1.5 ns slew. They are what the definition gives, and the unseen bench judges them by the 2 ps floor of its bound.
