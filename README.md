@@ -121,4 +121,4 @@ Everything that vorcc writes goes to build/, which is not committed.
 
 ## Results
 
-Measured results go to doc/results/ as short Markdown files. Each is headed by the run that made it (commit, date, command and core count), and no figure is given without that run. Plots and waveforms stay in build/. The findings of the design review, with the test or run that covers each, are in doc/design_review.rst.
+Measured results go to doc/results/ as short Markdown files. doc/results/histograms.md gives the error histograms per arc class, against the kit's tables and against direct runs, and `vorcc report histograms` writes it from a signoff run. Each is headed by the run that made it (commit, date, command and core count), and no figure is given without that run. Plots and waveforms stay in build/. The findings of the design review, with the test or run that covers each, are in doc/design_review.rst.
