@@ -387,7 +387,9 @@ Two cases came from the first runs of ebufn_4 with three-state groups, on
        less of Z's own capacitance from the supply than the capacitance
        measured with the driver off holds.
      - The ctest opensta_three_state_load checks that OpenSTA's switching
-       power holds Z's own capacitance, within 1%. No test compares the
+       power holds Z's own capacitance, within 1%, and the unit test
+       ThreeStateArcs.PowerAndReceiverTakeEachEdgeFromItsOwnArc checks which
+       arc and edge fills each of TE_B's power groups. No test compares the
        energy itself with a second simulation, and ebufn_4 is not in the
        library, so signoff's energy check does not run on it either.
 

@@ -198,3 +198,82 @@ TEST(ThreeStateArcs, WriterAndReaderKeepThreeStateGroups) {
   unknown.outputs[0].arcs[1].timingType = "rising_edge";
   EXPECT_NE(errorOf([&] { liberty::writeCell(unknown, header); }).find("is not written"), std::string::npos);
 }
+
+// Each arc's tables filled with its own marker, so that the written groups
+// show where each value came from
+TEST(ThreeStateArcs, PowerAndReceiverTakeEachEdgeFromItsOwnArc) {
+  std::cout << "liberty cell: TE_B's power and receiver tables from the enable and disable arcs\n";
+  CellSpec spec = ebufn();
+  CellResult result;
+  result.spec = spec;
+  result.leakage = {{{{"A", false}, {"TE_B", false}}, 1.0}};
+  result.capacitance = {{"A", {0.002, 0.002}}, {"TE_B", {0.007, 0.007}}, {"Z", {0.009, 0.0088}}};
+  liberty::Table2 table = vorcc::testing::smallDelayTable();
+  liberty::CcsTable vectors = vorcc::testing::vectorsOn(table);
+  auto filled = [&](double value) {
+    liberty::Table2 out = table;
+    for (auto& row : out.values)
+      for (double& entry : row) entry = value;
+    return out;
+  };
+  double nan = std::nan("");
+  for (const Arc& arc : findArcs(spec)) {
+    ArcResult arcResult;
+    arcResult.arc = arc;
+    double marker = arc.type == TimingType::combinational ? 1 : arc.type == TimingType::threeStateEnable ? 2 : 3;
+    arcResult.all.states = statesOfWhen(arc, "");
+    arcResult.all.cellRise = arcResult.all.cellFall = arcResult.all.riseTransition = arcResult.all.fallTransition =
+        filled(marker);
+    arcResult.risePower = filled(10 * marker + 1);
+    arcResult.fallPower = filled(10 * marker + 2);
+    for (size_t row = 0; row < table.index1.size(); ++row)
+      for (size_t column = 0; column < table.index2.size(); ++column) {
+        OutputVector vector = vectors.vectors[row * table.index2.size() + column];
+        arcResult.all.riseVectors.resize(table.index1.size(), std::vector<OutputVector>(table.index2.size()));
+        arcResult.all.fallVectors.resize(table.index1.size(), std::vector<OutputVector>(table.index2.size()));
+        arcResult.all.riseVectors[row][column] = arcResult.all.fallVectors[row][column] = vector;
+      }
+
+    // An enable makes falling TE_B edges only, a disable rising ones
+    bool rises = arc.type != TimingType::threeStateEnable, falls = arc.type != TimingType::threeStateDisable;
+    std::vector<double> c(table.index1.size(), 0.1 * marker);
+    std::vector<double> none(table.index1.size(), nan);
+    arcResult.receiver = {table.index1, rises ? c : none, rises ? c : none, falls ? c : none, falls ? c : none};
+    result.arcs.push_back(arcResult);
+  }
+  liberty::CellData cell = libertyCell(result);
+
+  // Internal power of TE_B: when A, the enable's rise and the disable's fall
+  ASSERT_EQ(cell.outputs.size(), 1u);
+  std::map<std::string, const liberty::PowerData*> byWhen;
+  for (const auto& power : cell.outputs[0].power)
+    if (power.relatedPin == "TE_B") byWhen[power.when] = &power;
+  ASSERT_EQ(byWhen.size(), 2u);
+  ASSERT_TRUE(byWhen.count("A") && byWhen.count("!A"));
+  EXPECT_DOUBLE_EQ(byWhen["A"]->risePower.values[0][0], 21);
+  EXPECT_DOUBLE_EQ(byWhen["A"]->fallPower.values[0][0], 32);
+  EXPECT_DOUBLE_EQ(byWhen["!A"]->risePower.values[0][0], 31);
+  EXPECT_DOUBLE_EQ(byWhen["!A"]->fallPower.values[0][0], 22);
+
+  // Receiver of TE_B: rises from the disable, falls from the enable
+  const liberty::InputPinData* teb = nullptr;
+  for (const auto& input : cell.inputs)
+    if (input.name == "TE_B") teb = &input;
+  ASSERT_TRUE(teb && teb->receiver);
+  EXPECT_DOUBLE_EQ(teb->receiver->c1Rise.values[0], 0.3);
+  EXPECT_DOUBLE_EQ(teb->receiver->c1Fall.values[0], 0.2);
+
+  // The disable group has delays, no vectors, and Z carries its three_state
+  EXPECT_EQ(cell.outputs[0].threeState, "TE_B");
+  for (const auto& arc : cell.outputs[0].arcs)
+    if (arc.timingType == "three_state_disable") {
+      EXPECT_DOUBLE_EQ(arc.cellRise.values[0][0], 3);
+      EXPECT_TRUE(arc.currentRise.vectors.empty());
+    }
+
+  // Fail when no arc gives TE_B's rising receiver capacitance
+  for (auto& arcResult : result.arcs)
+    if (arcResult.arc.type == TimingType::threeStateDisable)
+      arcResult.receiver.c1Rise = std::vector<double>(table.index1.size(), nan);
+  EXPECT_NE(errorOf([&] { libertyCell(result); }).find("both input edges"), std::string::npos);
+}
