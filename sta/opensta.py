@@ -167,32 +167,68 @@ def net_capacitance(output):
     return number(match.group(1), "net capacitance")
 
 
-def net_capacitance_range(output):
-    """Total capacitance of report_net, whose two ends differ where a pin's rise and fall capacitance do."""
-    match = re.search(r"^\s*Total capacitance:\s*([0-9.eE+-]+?)(?:-([0-9.eE+-]+))?\s*$", output, re.MULTILINE)
+def group_bodies(text, header):
+    """Bodies of every group that starts with the header pattern, braces matched."""
+    bodies = []
+    for match in re.finditer(header + r"\s*\{", text):
+        depth = 1
+        for brace in re.finditer(r"[{}]", text[match.end():]):
+            depth += 1 if brace.group() == "{" else -1
+            if depth == 0:
+                bodies.append(text[match.end():match.end() + brace.start()])
+                break
+        else:
+            raise CheckFailed(f"unclosed group after '{match.group().strip()}'")
+    return bodies
+
+
+CAPACITANCE = r"[0-9]+(?:\.[0-9]*)?"
+CAPACITANCE_RANGE = re.compile(rf"({CAPACITANCE})(?:-({CAPACITANCE}))?")
+
+
+def capacitance_range(text, what):
+    """A capacitance of report_net, or its range where rise and fall differ."""
+    match = CAPACITANCE_RANGE.fullmatch(text.strip())
     if not match:
-        raise CheckFailed("report_net gave no total capacitance")
-    low = number(match.group(1), "net capacitance")
-    high = number(match.group(2), "net capacitance") if match.group(2) else low
+        raise CheckFailed(f"{what}: '{text.strip()}' is no capacitance or range")
+    low = number(match.group(1), what)
+    high = number(match.group(2), what) if match.group(2) else low
     return low, high
 
 
+def total_capacitance(output):
+    """The one total capacitance of report_net, as a range."""
+    found = re.findall(r"^\s*Total capacitance:(.*)$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise CheckFailed(f"report_net gave {len(found)} total capacitance lines")
+    return capacitance_range(found[0], "total capacitance")
+
+
+def pin_capacitance(text, pin):
+    """Rise and fall capacitance of one pin, from its own attributes ahead of its timing and power groups."""
+    bodies = group_bodies(text, rf'\bpin\s*\(\s*"?{pin}"?\s*\)')
+    if len(bodies) != 1:
+        raise CheckFailed(f"found {len(bodies)} groups of pin {pin}")
+    group = re.search(r"\b(timing|internal_power)\s*\(", bodies[0])
+    own = bodies[0][:group.start()] if group else bodies[0]
+    figures = {}
+    for edge in ("rise", "fall"):
+        found = re.findall(rf"^\s*{edge}_capacitance\s*:\s*([^;]*);", own, re.MULTILINE)
+        if len(found) != 1:
+            raise CheckFailed(f"pin {pin} holds {len(found)} {edge}_capacitance attributes")
+        figures[edge] = number(found[0].strip(), f"{pin} {edge}_capacitance")
+        if figures[edge] <= 0:
+            raise CheckFailed(f"{pin} {edge}_capacitance {figures[edge]} is not positive")
+    return figures
+
+
 def own_capacitance(cell):
-    """Fall and rise capacitance of the cell's three-state output, which OpenSTA adds to the net it drives, or zeros."""
+    """Rise and fall capacitance of the cell's three-state output, which OpenSTA adds to the net it drives, or zeros."""
     with open(os.path.join(CELL_FOLDER, cell + ".lib")) as part:
         text = part.read()
-    found = []
-    for pin in re.finditer(r'pin \("(\w+)"\) \{(.*?)\n    \}', text, re.S):
-        body = pin.group(2)
-        if "three_state :" not in body:
-            continue
-        values = {}
-        for name in ("rise_capacitance", "fall_capacitance"):
-            match = re.search(rf"^\s*{name} : (\S+);", body, re.MULTILINE)
-            if not match:
-                raise CheckFailed(f"{cell}: three-state pin {pin.group(1)} has no {name}")
-            values[name] = number(match.group(1), name)
-        found.append((values["fall_capacitance"], values["rise_capacitance"]))
-    if len(found) > 1:
+    pins = [name for name in re.findall(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', text)
+            if any(re.search(r"^\s*three_state\s*:", body, re.MULTILINE)
+                   for body in group_bodies(text, rf'\bpin\s*\(\s*"?{name}"?\s*\)'))]
+    if len(pins) > 1:
         raise CheckFailed(f"{cell}: more than one three-state output")
-    return found[0] if found else (0.0, 0.0)
+    return pin_capacitance(text, pins[0]) if pins else {"rise": 0.0, "fall": 0.0}

@@ -785,7 +785,7 @@ static Batch floatingBatch(const CellRun& run, double vdd) {
 static Batch capacitanceBatch(const CellRun& run, const Settings& settings, TimingType type) {
   double vdd = settings.setup.vdd;
   Batch batch;
-  batch.name = run.spec.name + "/capacitance" + (type == TimingType::combinational ? "" : std::string("-") + timingTypeName(type));
+  batch.name = run.spec.name + "/capacitance" + batchSuffix(type);
   batch.circuit = type == TimingType::threeStateEnable ? run.circuitEnable : run.circuit;
   batch.netlist = run.netlist;
   for (const auto& arc : run.arcs) {
@@ -1525,10 +1525,9 @@ liberty::CellData libertyCell(const CellResult& result) {
           liberty::PowerData power;
           power.relatedPin = arc.arc.pin;
           power.when = whenString(enableCase.side);
-          const ArcCase* disableCase = nullptr;
-          for (const auto& candidate : arc.arc.cases)
-            if (candidate.side == enableCase.side) disableCase = &candidate;
-          if (!disableCase || power.when.empty())
+          bool matched = std::any_of(arc.arc.cases.begin(), arc.arc.cases.end(),
+                                     [&](const ArcCase& candidate) { return candidate.side == enableCase.side; });
+          if (!matched || power.when.empty())
             throw Error(result.spec.name + ": enable and disable of " + arc.arc.pin + " differ in side states");
           power.risePower = enableCase.outputRising ? enable->risePower : arc.risePower;
           power.fallPower = enableCase.outputRising ? arc.fallPower : enable->fallPower;

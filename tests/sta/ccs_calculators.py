@@ -61,9 +61,9 @@ def check_run(library, cell, calculator):
             failed = True
 
     # The output net must carry the SPEF load, and a three-state driver's own capacitance as well
-    own_fall, own_rise = opensta.own_capacitance(cell)
-    low, high = opensta.net_capacitance_range(output)
-    expected = (load + min(own_fall, own_rise), load + max(own_fall, own_rise))
+    own = opensta.own_capacitance(cell)
+    low, high = opensta.total_capacitance(output)
+    expected = (load + min(own.values()), load + max(own.values()))
     if abs(low - expected[0]) > 1e-5 or abs(high - expected[1]) > 1e-5:
         print(f"ccs_calculators: {cell} with {calculator}: net capacitance {low}-{high} pF, the SPEF and the "
               f"driver's own capacitance give {expected[0]:.6g}-{expected[1]:.6g} pF")

@@ -25,28 +25,14 @@ INPUT_SLEW = "0.18595"
 TOLERANCE = 0.0005
 
 
-def group_bodies(text, header):
-    bodies = []
-    for match in re.finditer(header + r"\s*\{", text):
-        depth = 1
-        for brace in re.finditer(r"[{}]", text[match.end():]):
-            depth += 1 if brace.group() == "{" else -1
-            if depth == 0:
-                bodies.append(text[match.end():match.end() + brace.start()])
-                break
-        else:
-            raise CheckFailed(f"unclosed group after '{match.group().strip()}'")
-    return bodies
-
-
 def current_grid(text, edge):
-    pins = group_bodies(text, rf'\bpin\s*\(\s*"?{OUTPUT}"?\s*\)')
-    timings = [timing for pin in pins for timing in group_bodies(pin, r"\btiming\s*\(\s*\)")
+    pins = opensta.group_bodies(text, rf'\bpin\s*\(\s*"?{OUTPUT}"?\s*\)')
+    timings = [timing for pin in pins for timing in opensta.group_bodies(pin, r"\btiming\s*\(\s*\)")
                if re.search(rf'related_pin\s*:\s*"{PIN}"\s*;', timing)]
     if len(timings) != 1:
         raise CheckFailed(f"found {len(timings)} timing groups of {PIN} to {OUTPUT} in {CELL}")
-    vectors = [vector for table in group_bodies(timings[0], rf"\boutput_current_{edge}\s*\(\s*\)")
-               for vector in group_bodies(table, r"\bvector\s*\([^)]*\)")]
+    vectors = [vector for table in opensta.group_bodies(timings[0], rf"\boutput_current_{edge}\s*\(\s*\)")
+               for vector in opensta.group_bodies(table, r"\bvector\s*\([^)]*\)")]
     slews, loads = set(), set()
     for vector in vectors:
         axes = [re.search(rf'index_{axis}\s*\(\s*"([^"]*)"', vector) for axis in (1, 2)]

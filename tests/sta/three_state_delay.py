@@ -36,7 +36,7 @@ def sta_delays(library, calculator):
     if problems:
         raise CheckFailed(f"OpenSTA with {calculator} reported problems")
     figures = opensta.driver_figures(output, "u1/Z")
-    return {edge: figures[edge]["delay"] for edge in ("rise", "fall")}, opensta.net_capacitance_range(output)
+    return {edge: figures[edge]["delay"] for edge in ("rise", "fall")}, opensta.total_capacitance(output)
 
 
 def ngspice_delays(scratch, library, own):
@@ -71,19 +71,18 @@ def main():
     scratch = tempfile.mkdtemp(prefix="vorcc-three-state-delay-")
     failed = False
     try:
-        own_fall, own_rise = opensta.own_capacitance(CELL)
-        if own_rise <= 0 or own_fall <= 0:
+        own = opensta.own_capacitance(CELL)
+        if own["rise"] <= 0 or own["fall"] <= 0:
             raise CheckFailed(f"{CELL} has no three-state output capacitance")
-        own = {"rise": own_rise, "fall": own_fall}
         library = opensta.merge_library(scratch, [CELL])
         reference = ngspice_delays(scratch, library, own)
         for calculator in CALCULATORS:
             delays, (low, high) = sta_delays(library, calculator)
 
             # OpenSTA must count the driver's own capacitance on the net
-            if abs(low - (LOAD + min(own_fall, own_rise))) > 1e-6 or abs(high - (LOAD + max(own_fall, own_rise))) > 1e-6:
+            if abs(low - (LOAD + min(own.values()))) > 1e-6 or abs(high - (LOAD + max(own.values()))) > 1e-6:
                 print(f"three_state_delay: {calculator}: net load {low}-{high} pF, expected {LOAD} pF plus "
-                      f"{own_fall}-{own_rise} pF of Z")
+                      f"{own['fall']}-{own['rise']} pF of Z")
                 failed = True
             for edge in ("rise", "fall"):
                 error = abs(delays[edge] - reference[edge]) / max(SHARE * reference[edge], FLOOR)

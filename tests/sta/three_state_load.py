@@ -24,58 +24,6 @@ VDD = 1.8
 POWER_SHARE = 0.01
 PREFIX = "three_state_load"
 
-NUMBER = r"[0-9]+(?:\.[0-9]*)?"
-RANGE = re.compile(rf"({NUMBER})(?:-({NUMBER}))?")
-
-
-def pin_body(text, pin):
-    bodies = []
-    for match in re.finditer(rf'\bpin\s*\(\s*"?{pin}"?\s*\)\s*\{{', text):
-        depth = 1
-        for brace in re.finditer(r"[{}]", text[match.end():]):
-            depth += 1 if brace.group() == "{" else -1
-            if depth == 0:
-                bodies.append(text[match.end():match.end() + brace.start()])
-                break
-        else:
-            raise CheckFailed(f"pin {pin} is not closed")
-    if len(bodies) != 1:
-        raise CheckFailed(f"found {len(bodies)} groups of pin {pin}")
-    return bodies[0]
-
-
-def own_capacitance(text):
-    """Rise and fall capacitance of the output pin, from its own attributes."""
-    body = pin_body(text, OUTPUT)
-    group = re.search(r"\b(timing|internal_power)\s*\(", body)
-    own = body[:group.start()] if group else body
-    figures = {}
-    for edge in ("rise", "fall"):
-        found = re.findall(rf"^\s*{edge}_capacitance\s*:\s*([^;]*);", own, re.MULTILINE)
-        if len(found) != 1:
-            raise CheckFailed(f"pin {OUTPUT} holds {len(found)} {edge}_capacitance attributes")
-        figures[edge] = opensta.number(found[0].strip(), f"{OUTPUT} {edge}_capacitance")
-        if figures[edge] <= 0:
-            raise CheckFailed(f"{OUTPUT} {edge}_capacitance {figures[edge]} is not positive")
-    return figures
-
-
-def capacitance_range(text, what):
-    match = RANGE.fullmatch(text.strip())
-    if not match:
-        raise CheckFailed(f"{what}: '{text.strip()}' is no capacitance or range")
-    low = opensta.number(match.group(1), what)
-    high = opensta.number(match.group(2), what) if match.group(2) else low
-    return low, high
-
-
-def total_capacitance(output):
-    found = re.findall(r"^\s*Total capacitance:(.*)$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise CheckFailed(f"report_net gave {len(found)} total capacitance lines")
-    return capacitance_range(found[0], "total capacitance")
-
-
 def driver_capacitance(output):
     found = re.findall(rf"^\s*u1/{OUTPUT}\s+(\S+)\s+\((\S+)\)\s+(\S+)\s*$", output, re.MULTILINE)
     if len(found) != 1:
@@ -83,7 +31,7 @@ def driver_capacitance(output):
     kind, cell, figures = found[0]
     if kind != "tristate" or cell != CELL:
         raise CheckFailed(f"u1/{OUTPUT} is reported as {kind} of {cell}, not tristate of {CELL}")
-    return capacitance_range(figures, "driver capacitance")
+    return opensta.capacitance_range(figures, "driver capacitance")
 
 
 def switching_power(output):
@@ -101,12 +49,14 @@ def difference(reported, expected):
 def self_check():
     """Garbled, missing and just-off figures must all be refused."""
     refused = 0
-    cases = [("no total line", lambda: total_capacitance("Net Z\n Pin capacitance: 0.01\n")),
-             ("garbled total", lambda: total_capacitance(" Total capacitance: 0.0188x-0.0189\n")),
-             ("two total lines", lambda: total_capacitance(" Total capacitance: 0.01\n Total capacitance: 0.01\n")),
-             ("no rise_capacitance", lambda: own_capacitance('pin ("Z") {\n  fall_capacitance : 0.0088;\n}')),
-             ("garbled fall_capacitance", lambda: own_capacitance(
-                 'pin ("Z") {\n  rise_capacitance : 0.009;\n  fall_capacitance : 0.0088f;\n}'))]
+    cases = [("no total line", lambda: opensta.total_capacitance("Net Z\n Pin capacitance: 0.01\n")),
+             ("garbled total", lambda: opensta.total_capacitance(" Total capacitance: 0.0188x-0.0189\n")),
+             ("two total lines",
+              lambda: opensta.total_capacitance(" Total capacitance: 0.01\n Total capacitance: 0.01\n")),
+             ("no rise_capacitance",
+              lambda: opensta.pin_capacitance('pin ("Z") {\n  fall_capacitance : 0.0088;\n}', OUTPUT)),
+             ("garbled fall_capacitance", lambda: opensta.pin_capacitance(
+                 'pin ("Z") {\n  rise_capacitance : 0.009;\n  fall_capacitance : 0.0088f;\n}', OUTPUT))]
     for what, action in cases:
         try:
             action()
@@ -148,7 +98,7 @@ def main():
 
         # Read Z's capacitance and run OpenSTA with the port loaded
         library, cell_text = write_library(scratch)
-        own = own_capacitance(cell_text)
+        own = opensta.pin_capacitance(cell_text, OUTPUT)
         print(f"{PREFIX}: {OUTPUT} rise_capacitance {own['rise']:.8f} pF, fall_capacitance {own['fall']:.8f} pF")
         print(f"{PREFIX}: running sta with set_load {LOAD} on port {OUTPUT}", flush=True)
         output, problems = opensta.run_sta(SCRIPT, {
@@ -160,7 +110,7 @@ def main():
         # Compare the driver's pin and the net's total
         if not problems:
             checks = [("driver u1/Z", driver_capacitance(output), (own["rise"], own["fall"])),
-                      ("net total", total_capacitance(output), (LOAD + own["rise"], LOAD + own["fall"]))]
+                      ("net total", opensta.total_capacitance(output), (LOAD + own["rise"], LOAD + own["fall"]))]
             for what, reported, expected in checks:
                 off = difference(reported, expected)
                 verdict = "ok" if off <= TOLERANCE else "DIFFERS"
