@@ -30,7 +30,7 @@ EXTRACT_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc
 DEBIAN_PACKAGES := cmake g++ make pkg-config libeigen3-dev libboost-dev libboost-program-options-dev \
                    libboost-json-dev libboost-random-dev libgtest-dev libtomlplusplus-dev libssl-dev gnuplot-nox
 
-.PHONY: all deps build extract header characterise lib publish rebuilt test unit signoff clean
+.PHONY: all deps build extract header characterise lib publish rebuilt test unit signoff clean library-cells
 .DELETE_ON_ERROR:
 
 all: lib
@@ -91,6 +91,10 @@ rebuilt: build extract header
 committed-lib: build header
 	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LIBRARY_CELLS))),$(LIBNAME),$(BUILD)/lib/$(CORNER))
 	$(call merge_library,$(addprefix lib/cells/$(CORNER)/,$(addsuffix .lib,$(LEFT_OUT_CELLS))),$(LIBNAME)_left_out,$(BUILD)/left_out/$(CORNER))
+
+# Print the cells of the written library, for the tests that merge it themselves
+library-cells:
+	@echo $(LIBRARY_CELLS)
 
 unit: build header
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
