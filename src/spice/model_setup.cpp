@@ -1,6 +1,7 @@
 // Resolved device model setup
 #include "spice/model_setup.h"
 
+#include <cctype>
 #include <cstdlib>
 
 #include "common/error.h"
@@ -38,6 +39,34 @@ std::vector<std::filesystem::path> ModelSetup::modelFiles() const {
           continuous / "models_fet.spice"};
 }
 
+std::vector<std::filesystem::path> ModelSetup::deviceFiles(const std::string& netlistText) const {
+  static const char* const special[] = {"sky130_fd_pr__special_nfet_01v8"};
+  auto folder = combined.parent_path().parent_path() / "libs.ref/sky130_fd_pr/spice";
+  std::vector<std::filesystem::path> files;
+  for (const char* device : special) {
+    // Match the device name as a whole word, since longer names share its start
+    std::string name = device;
+    bool used = false;
+    for (size_t at = netlistText.find(name); at != std::string::npos && !used; at = netlistText.find(name, at + 1)) {
+      size_t end = at + name.size();
+      used = (at == 0 || std::isspace(static_cast<unsigned char>(netlistText[at - 1]))) &&
+             (end == netlistText.size() || std::isspace(static_cast<unsigned char>(netlistText[end])));
+    }
+    if (!used) continue;
+    for (const auto& file : {folder / (name + "__mismatch.corner.spice"), folder / (name + "__" + process + ".pm3.spice")}) {
+      if (!std::filesystem::is_regular_file(file)) throw Error("no model file " + file.string() + " for " + name);
+      files.push_back(file);
+    }
+  }
+  return files;
+}
+
+std::string ModelSetup::filesKey(const std::vector<std::filesystem::path>& files) {
+  std::string key;
+  for (const auto& file : files) key += " " + file.filename().string() + ":" + sha256File(file);
+  return key;
+}
+
 std::string ModelSetup::headerText(const std::filesystem::path& decks) const {
   std::string includes;
   for (const auto& file : modelFiles()) includes += ".include " + file.string() + "\n";
@@ -50,8 +79,7 @@ std::string ModelSetup::headerText(const std::filesystem::path& decks) const {
 std::string ModelSetup::key() const {
   std::string key = "corner=" + corner + " process=" + process + " res=" + res + " cap=" + cap +
                     " temp=" + spiceNumber(temperature) + " vdd=" + spiceNumber(vdd);
-  for (const auto& file : modelFiles()) key += " " + file.filename().string() + ":" + sha256File(file);
-  return key;
+  return key + filesKey(modelFiles());
 }
 
 }

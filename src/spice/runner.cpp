@@ -61,11 +61,21 @@ std::string Runner::pointKey(const Batch& batch, const Point& point) const {
   std::string body = circuitFor(batch, point, true) + "\n" +
                      analysisLine(point) + "\nsave" + vectorList(point) + "\n";
   if (!batch.measureKey.empty()) body += "* measure " + batch.measureKey + "\n";
-  return cacheKey(body, batch.netlistText, setupKey_);
+  return cacheKey(body, batch.netlistText, setupKey_ + ModelSetup::filesKey(batch.deviceFiles));
+}
+
+// The project's header gains the special device models of the batch's
+// netlist. Another header is taken as it is, because ngspice warns on a
+// subcircuit defined twice.
+std::string Runner::headerFor(const Batch& batch) const {
+  if (!ownHeader_) return header_;
+  std::string text = header_;
+  for (const auto& file : batch.deviceFiles) text += "\n.include " + file.string();
+  return text;
 }
 
 std::string Runner::standaloneDeck(const Batch& batch, const Point& point) const {
-  return "* vorcc point deck\n" + header_ + "\n" +
+  return "* vorcc point deck\n" + headerFor(batch) + "\n" +
          circuitFor(batch, point, false) + "\n.control\nset wr_singlescale\n"
          "set wr_vecnames\nsave" + vectorList(point) + "\n" + analysisLine(point) + "\nwrdata point.dat" +
          vectorList(point) + "\nquit\n.endc\n.end\n";
@@ -75,7 +85,7 @@ std::string Runner::loopDeck(const std::vector<Task>& chunk) const {
   const Batch& batch = *chunk.front().batch;
   // The title is echoed into the log, so it holds nothing that the log check could mistake for an error
   std::string deck = "* vorcc loop deck\n";
-  deck += header_ + "\n";
+  deck += headerFor(batch) + "\n";
   deck += circuitFor(batch, chunk.front().simulated, false) + "\n";
   deck += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n";
   for (size_t index = 0; index < chunk.size(); ++index) {
@@ -164,6 +174,7 @@ void Runner::run(std::vector<Batch*> batches) {
   std::vector<Task> tasks;
   for (Batch* batch : batches) {
     batch->netlistText = readText(batch->netlist);
+    batch->deviceFiles = setup_.deviceFiles(batch->netlistText);
     batch->results.assign(batch->points.size(), {});
     for (size_t index = 0; index < batch->points.size(); ++index) {
       statistics_.points++;

@@ -33,6 +33,7 @@ struct Batch {
   std::string circuit;      // deck body with {{params}} and {{netlist}} slots
   std::filesystem::path netlist;
   std::string netlistText;  // read by the runner
+  std::vector<std::filesystem::path> deviceFiles;  // special device models the netlist needs, found by the runner
   std::vector<Point> points;
   Measure measure;
   // Revision of the measurement, part of the cache key, so that a changed measurement misses old entries
@@ -54,8 +55,12 @@ class Runner {
   Runner(ModelSetup setup, std::filesystem::path decks, std::filesystem::path runRoot,
          std::filesystem::path cacheFolder, int jobs, size_t chunkLimit = 120);
 
-  // Loads the models through another header (a signoff bench's), keyed by the same setup
-  void useHeader(const std::string& text) { header_ = text; }
+  // Loads the models through another header (a signoff bench's), keyed by the same setup; that
+  // header must load any special device models itself
+  void useHeader(const std::string& text) {
+    header_ = text;
+    ownHeader_ = false;
+  }
 
   // Simulates every point that is not cached. Throws, naming the point and
   // its stand-alone deck, when any point fails.
@@ -76,6 +81,7 @@ class Runner {
     int doublings = 0;
   };
   std::string loopDeck(const std::vector<Task>& chunk) const;
+  std::string headerFor(const Batch& batch) const;
   std::string circuitFor(const Batch& batch, const Point& point, bool forKey) const;
   void runChunk(std::vector<Task>& chunk, const std::filesystem::path& folder, std::vector<Task>& retry,
                 std::vector<std::string>& failures);
@@ -88,6 +94,7 @@ class Runner {
   size_t chunkLimit_;
   std::string setupKey_;
   std::string header_;
+  bool ownHeader_ = true;
   RunStatistics statistics_;
 };
 

@@ -243,3 +243,39 @@ TEST(CacheTest, CorruptEntryThrows) {
   EXPECT_THROW(cache.store("abc", {}), Error);
   if (!HasFailure()) fs::remove_all(folder);
 }
+
+TEST(CacheTest, SpecialDeviceModelsLoadAndKey) {
+  auto setup = spice::ModelSetup::forCorner("tt");
+
+  // Find the special nfet as a whole word only
+  std::string used = "X14 a b c VNB sky130_fd_pr__special_nfet_01v8 ad=0.0759 w=0.36 l=0.15\n";
+  std::string longer = "X1 a b c VNB sky130_fd_pr__special_nfet_01v8_lvt w=0.36 l=0.15\n";
+  std::string plain = "X1 a b c VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+  auto files = setup.deviceFiles(used);
+  std::cout << "cache: the special nfet needs " << files.size() << " model files\n";
+  ASSERT_EQ(files.size(), 2u);
+  EXPECT_EQ(files[0].filename(), "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice");
+  EXPECT_EQ(files[1].filename(), "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice");
+  EXPECT_TRUE(setup.deviceFiles(longer).empty());
+  EXPECT_TRUE(setup.deviceFiles(plain).empty());
+  EXPECT_TRUE(setup.deviceFiles("").empty());
+
+  // Fail on a process whose model file the kit lacks
+  auto missing = setup;
+  missing.process = "nokit";
+  EXPECT_THROW(missing.deviceFiles(used), Error);
+
+  // Key and include the files in the project's header only
+  fs::path folder = freshRunFolder();
+  spice::Runner runner(setup, sourceFolder / "decks", folder / "runs", folder / "cache", 1);
+  spice::Batch batch = rcBatch("rc"), special = rcBatch("rc");
+  special.deviceFiles = files;
+  EXPECT_NE(runner.pointKey(batch, batch.points[0]), runner.pointKey(special, special.points[0]));
+  std::string deck = runner.standaloneDeck(special, special.points[0]);
+  for (const auto& file : files) EXPECT_NE(deck.find(".include " + file.string()), std::string::npos) << file;
+  spice::Runner signoffHeader(setup, sourceFolder / "decks", folder / "runs", folder / "cache", 1);
+  signoffHeader.useHeader("* another header\n");
+  EXPECT_EQ(signoffHeader.standaloneDeck(special, special.points[0]).find("special_nfet"), std::string::npos);
+  EXPECT_EQ(signoffHeader.pointKey(special, special.points[0]), runner.pointKey(special, special.points[0]));
+  fs::remove_all(folder);
+}
