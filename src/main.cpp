@@ -134,9 +134,34 @@ int characteriseCommand(const std::vector<std::string>& args, const std::string&
   if (info.timeUnit.si() != 1e-9 || info.capacitiveLoadUnit.si() != 1e-12)
     throw Error("vorcc writes ns and pF; the kit header gives " + info.timeUnit.text() + " and " +
                 info.capacitiveLoadUnit.text());
+  // A clear group of the kit holds its fall tables alone
   settings.grid = [&info](const std::string& cell, const std::string& output, const std::string& pin) {
+    for (const auto& timing : info.cell(cell).timing)
+      if (timing.pin == output && timing.relatedPin == pin && timing.timingType == "clear") {
+        const auto& grid = info.gridFor(cell, output, pin, "cell_fall");
+        return characterise::Grid{grid.index1, grid.index2};
+      }
     const auto& grid = info.gridFor(cell, output, pin, "cell_rise");
     return characterise::Grid{grid.index1, grid.index2};
+  };
+  settings.constraintGrid = [&info](const std::string& cell, const characterise::ConstraintSpec& spec) {
+    const auto& grid = info.gridFor(cell, spec.pin, spec.related, spec.rising ? "rise_constraint" : "fall_constraint",
+                                    spec.type);
+    if (spec.type == "min_pulse_width") return characterise::ConstraintGrid{{}, grid.index1};
+    return characterise::ConstraintGrid{grid.index1, grid.index2};
+  };
+  // The slews of the kit's input power tables of the pin
+  settings.pinSlews = [&info](const std::string& cell, const std::string& pin) {
+    std::vector<double> slews;
+    for (const auto& power : info.cell(cell).power)
+      for (const auto& table : power.tables) {
+        if (power.pin != pin || !table.grid.index2.empty()) continue;
+        if (!slews.empty() && slews != table.grid.index1)
+          throw Error(cell + ": the kit's input power tables of " + pin + " differ in slews");
+        slews = table.grid.index1;
+      }
+    if (slews.size() < 2) throw Error(cell + ": the kit gives no input power slews for " + pin);
+    return slews;
   };
   // The kit's internal_power tables of an output hold its ideal loads, since
   // its timing tables' loads hold the pin's own capacitance as well

@@ -17,15 +17,19 @@ bool trialPasses(const Trial& trial, std::optional<double> settled, double degra
   return *trial.delay <= (1 + degrade) * *settled;
 }
 
-Bisection::Bisection(double low, double high, double resolution, int moves, int steps, double degrade, bool timed)
+Bisection::Bisection(double low, double high, double resolution, int moves, int steps, double degrade, bool timed,
+                     std::optional<double> reference)
     : low_(low), high_(high), width_(high - low), resolution_(resolution), moves_(moves), steps_(steps),
-      degrade_(degrade), timed_(timed) {
+      degrade_(degrade), timed_(timed), reference_(reference) {
   if (!(high > low) || !(resolution > 0) || moves < 0 || steps < 1 || !(degrade > 0))
     throw Error("bisection: bad range, resolution, counts or degrade");
+  if (reference && !(*reference > high)) throw Error("bisection: the reference offset must lie above the range");
+  if (reference && timed) state_ = State::reference;
 }
 
 std::optional<double> Bisection::next() const {
   switch (state_) {
+    case State::reference: return *reference_;
     case State::top: return high_;
     case State::bottom: return low_;
     case State::halving: return 0.5 * (low_ + high_);
@@ -43,7 +47,39 @@ void Bisection::record(const Trial& trial) {
   ++runs_;
   char text[200];
 
-  // Top of the range: it must pass, and it sets the settled delay
+  // Reference offset: right, and it sets the settled delay
+  if (state_ == State::reference) {
+    if (!trial.right) {
+      std::snprintf(text, sizeof text, "wrong at the reference offset (%.4g ns)", *reference_);
+      return fail(text);
+    }
+    if (!trial.delay) throw Error("a timed check has a trial without its delay");
+    settled_ = *trial.delay;
+    state_ = State::top;
+    return;
+  }
+
+  // Top of the range: it must pass, and without a reference it sets the settled delay
+  if (state_ == State::top && reference_ && timed_) {
+    if (trialPasses(trial, settled_, degrade_)) {
+      state_ = State::bottom;
+      return;
+    }
+    if (topMoves_ == moves_) {
+      std::snprintf(text, sizeof text, "fails at the top of the range (%.4g ns) after %d moves", high_, moves_);
+      return fail(text);
+    }
+    ++topMoves_;
+    low_ = high_;
+    high_ += width_;
+    width_ *= 2;
+    // A top that reaches the reference needs no run of its own
+    if (high_ >= *reference_) {
+      high_ = *reference_;
+      state_ = State::bottom;
+    }
+    return;
+  }
   if (state_ == State::top) {
     if (trial.right && timed_ && !trial.delay) throw Error("a timed check has a trial without its delay");
     if (trial.right) {

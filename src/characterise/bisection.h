@@ -23,10 +23,12 @@ bool trialPasses(const Trial& trial, std::optional<double> settled, double degra
 // the settled delay, then the bottom, which must fail. An end that does not
 // hold moves out by the range's width, doubled each time, at most 'moves'
 // times. Then 'steps' halvings must bring the bracket within the resolution.
-// The result is the passing end of the last bracket.
+// The result is the passing end of the last bracket. A narrow range around a
+// guess takes its settled delay from a run at a separate, far offset first.
 class Bisection {
  public:
-  Bisection(double low, double high, double resolution, int moves, int steps, double degrade, bool timed);
+  Bisection(double low, double high, double resolution, int moves, int steps, double degrade, bool timed,
+            std::optional<double> reference = std::nullopt);
 
   // Offset to run next; empty once the search has ended
   std::optional<double> next() const;
@@ -42,7 +44,7 @@ class Bisection {
   double high() const { return high_; }
 
  private:
-  enum class State { top, bottom, halving, found, failed };
+  enum class State { reference, top, bottom, halving, found, failed };
   void fail(const std::string& why);
 
   State state_ = State::top;
@@ -50,7 +52,7 @@ class Bisection {
   int moves_, steps_, topMoves_ = 0, bottomMoves_ = 0, halvings_ = 0, runs_ = 0;
   double degrade_;
   bool timed_;
-  std::optional<double> settled_;
+  std::optional<double> settled_, reference_;
   std::string failure_;
 };
 

@@ -51,9 +51,31 @@ CellSpec readCellSpec(const std::filesystem::path& file) {
     if (*window <= 0) throw Error(file.string() + ": window_kohm must be positive");
     cell.windowKohm = *window;
   }
+  if (auto ff = table["ff"].as_table()) {
+    FlipFlop flop;
+    if (auto state = (*ff)["state"].as_array()) {
+      if (state->size() != 2 || !(*state)[0].value<std::string>() || !(*state)[1].value<std::string>())
+        throw Error(file.string() + ": ff state must name two variables");
+      flop.state = *(*state)[0].value<std::string>();
+      flop.stateNegated = *(*state)[1].value<std::string>();
+    }
+    auto clock = (*ff)["clocked_on"].value<std::string>();
+    auto next = (*ff)["next_state"].value<std::string>();
+    if (!clock || !next) throw Error(file.string() + ": ff lacks clocked_on or next_state");
+    flop.clockedOn = *clock;
+    flop.nextState = Function(*next);
+    if (auto clear = (*ff)["clear"].value<std::string>()) flop.clear = Function(*clear);
+    for (const auto& [key, value] : *ff) {
+      std::string word(key.str());
+      if (word != "state" && word != "clocked_on" && word != "next_state" && word != "clear")
+        throw Error(file.string() + ": unknown key " + word + " of ff");
+      (void)value;
+    }
+    cell.ff = flop;
+  }
   for (const auto& [key, value] : table) {
     std::string word(key.str());
-    if (word != "cell" && word != "inputs" && word != "output" && word != "window_kohm")
+    if (word != "cell" && word != "inputs" && word != "output" && word != "window_kohm" && word != "ff")
       throw Error(file.string() + ": unknown key " + word);
     (void)value;
   }
@@ -124,9 +146,32 @@ void checkCell(const CellSpec& cell) {
   if (signals.size() != cell.ports.size())
     throw Error(cell.name + ": the netlist has " + std::to_string(cell.ports.size()) + " ports, the description " +
                 std::to_string(signals.size()));
+  auto isInput = [&](const std::string& pin) {
+    return std::find(cell.inputs.begin(), cell.inputs.end(), pin) != cell.inputs.end();
+  };
+  if (cell.ff) {
+    const FlipFlop& ff = *cell.ff;
+    if (!isInput(ff.clockedOn)) throw Error(cell.name + ": ff clocked_on " + ff.clockedOn + " is no input");
+    for (const auto* function : {&ff.nextState, &ff.clear})
+      if (*function)
+        for (const auto& variable : (*function)->variables())
+          if (!isInput(variable) || variable == ff.clockedOn)
+            throw Error(cell.name + ": ff names " + variable + " in \"" + (*function)->text() +
+                        "\", which is no data input");
+    for (const auto& output : cell.outputs) {
+      if (output.threeState) throw Error(cell.name + ": a flip-flop with a three-state output");
+      const auto& variables = output.function.variables();
+      if (variables.empty() || std::any_of(variables.begin(), variables.end(), [&](const std::string& variable) {
+            return variable != ff.state && variable != ff.stateNegated;
+          }))
+        throw Error(cell.name + ": function of " + output.name + " must name only " + ff.state + " or " +
+                    ff.stateNegated);
+    }
+    return;
+  }
   for (const auto& output : cell.outputs) {
     for (const auto& variable : output.function.variables())
-      if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
+      if (!isInput(variable))
         throw Error(cell.name + ": function of " + output.name + " names " + variable + ", which is no input");
     if (!output.threeState) continue;
     for (const auto& variable : output.threeState->variables())

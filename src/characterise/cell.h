@@ -19,6 +19,15 @@ struct OutputPin {
   double ownRise = 0, ownFall = 0;
 };
 
+// ff group of a flip-flop: the state variables that outputs name, the clock
+// pin whose rising edge stores next_state, and an asynchronous clear
+struct FlipFlop {
+  std::string state = "IQ", stateNegated = "IQ_N";
+  std::string clockedOn;
+  std::optional<Function> nextState;
+  std::optional<Function> clear;  // true while the state is held at 0
+};
+
 struct CellSpec {
   std::string name;
   std::vector<std::string> inputs;
@@ -26,6 +35,7 @@ struct CellSpec {
   std::vector<std::string> ports;  // .subckt order of the netlist
   double areaUm2 = 0;
   double windowKohm = 5;  // drive resistance guess that sizes the first transient window
+  std::optional<FlipFlop> ff;
 };
 
 inline const std::vector<std::string>& supplyPins() {

@@ -23,6 +23,7 @@ const char* senseName(Sense sense) {
   switch (sense) {
     case Sense::positive: return "positive_unate";
     case Sense::negative: return "negative_unate";
+    case Sense::non: return "non_unate";
   }
   return "";
 }
@@ -50,22 +51,13 @@ std::string whenString(const std::map<std::string, bool>& levels) {
   return text;
 }
 
-static std::vector<std::map<std::string, bool>> allVectors(const std::vector<std::string>& pins) {
-  if (pins.size() > 16) throw Error("too many inputs to enumerate");
-  std::vector<std::map<std::string, bool>> vectors;
-  for (unsigned code = 0; code < (1u << pins.size()); ++code) {
-    std::map<std::string, bool> vector;
-    for (size_t i = 0; i < pins.size(); ++i) vector[pins[i]] = (code >> (pins.size() - 1 - i)) & 1u;
-    vectors.push_back(vector);
-  }
-  return vectors;
-}
-
 const char* timingTypeName(TimingType type) {
   switch (type) {
     case TimingType::combinational: return "combinational";
     case TimingType::threeStateEnable: return "three_state_enable";
     case TimingType::threeStateDisable: return "three_state_disable";
+    case TimingType::risingEdge: return "rising_edge";
+    case TimingType::clear: return "clear";
   }
   return "";
 }
@@ -309,6 +301,8 @@ struct CellRun {
   std::vector<std::map<std::string, bool>> vectors;  // static input states
   Batch statics, floating;
   std::vector<Batch> capacitance;
+  Batch function, pins;  // flip-flops: the stored-value check and the runs of each input alone
+  std::vector<ConstraintResult> constraints;
 };
 
 std::string vin(const std::string& pin) { return "Vin_" + pin; }
@@ -331,7 +325,13 @@ std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& dec
     return vin(pin) + " " + pin + " 0 pwl(0 {from_" + pin + "} {t0} {from_" + pin + "} {t0+slew/0.6} {to_" + pin +
            "})\n";
   };
-  for (const auto& pin : cell.inputs) drivers += driver(pin);
+  // A flip-flop's inputs follow a preset sequence before their measured ramps
+  if (cell.ff) {
+    std::string wave = spice::readText(decks / "sequence.sp");
+    for (const auto& pin : cell.inputs) drivers += spice::render(wave, {{"pin", pin}}) + "\n";
+  } else {
+    for (const auto& pin : cell.inputs) drivers += driver(pin);
+  }
   if (deck != Deck::plain) threeStateOutput(cell);
   for (const auto& output : cell.outputs) {
     if (deck == Deck::outputDriven && output.threeState) {
@@ -388,8 +388,45 @@ double ownCapacitance(const CellSpec& cell, const Arc& arc, const ArcCase& arcCa
   return arcCase.outputRising ? output.ownRise : output.ownFall;
 }
 
+// The stored value that puts a flip-flop's output at a level
+bool storedFor(const CellSpec& cell, bool level) {
+  const OutputPin& output = cell.outputs.front();
+  return output.function.evaluate({{cell.ff->state, true}, {cell.ff->stateNegated, false}}) == level;
+}
+
+// A flip-flop arc: the preset leaves the output at the other level and the
+// side inputs at the case's levels, then the pin's ramp starts at t0
+Point flopArcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, double slewNs, double loadPf,
+                   const Settings& settings) {
+  double vdd = settings.setup.vdd;
+  FlopPins pins = flopPins(cell);
+  double slew = slewNs * 1e-9, load = loadPf > 0 ? loadPf * 1e-12 : idleLoad;
+  auto state = arcCase.side;
+  state[arc.pin] = !arcCase.inputRising;
+  if (!state.count(pins.clock)) state[pins.clock] = false;
+  if (!state.count(pins.clear)) state[pins.clear] = pins.clearInactive;
+  Sequence sequence = presetSequence(cell, storedFor(cell, !arcCase.outputRising), state);
+  double t0 = measuredStart(cell, load);
+  sequence[arc.pin].ramps = {{t0, slew, arcCase.inputRising ? vdd : 0}};
+
+  Point point;
+  point.params = sequenceParams(cell, sequence, vdd);
+  point.params["slew"] = slew;
+  point.params["t0"] = t0;
+  point.params["load_" + arc.output] = load;
+  double settle = 5 * cell.windowKohm * 1e3 * (load + 5e-15);
+  point.params["tstep"] = std::clamp((slew / 0.6 + settle) / 300, 1e-12, 20e-12);
+  point.params["tstop"] = t0 + slew / 0.6 + 0.3e-9 + settle;
+  point.id = arc.pin + "-" + arc.output + (arcCase.inputRising ? "-r-" : "-f-") + whenString(arcCase.side) + "-" +
+             pointName(slewNs, loadPf);
+  point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(Vvpwr)", "i(Vvpb)",
+                   "i(Vload_" + arc.output + ")", "i(" + vin(arc.pin) + ")"};
+  return point;
+}
+
 Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, double slewNs, double loadPf,
                const Settings& settings) {
+  if (cell.ff) return flopArcPoint(cell, arc, arcCase, slewNs, loadPf, settings);
   double vdd = settings.setup.vdd;
   Point point = basePoint(cell);
   double external = loadPf - ownCapacitance(cell, arc, arcCase);
@@ -575,7 +612,7 @@ struct ArcPoints {
 };
 
 const TimingType timingTypes[] = {TimingType::combinational, TimingType::threeStateEnable,
-                                  TimingType::threeStateDisable};
+                                  TimingType::threeStateDisable, TimingType::risingEdge, TimingType::clear};
 
 // The batch suffix, circuit and measurement of each timing type
 std::string batchSuffix(TimingType type) {
@@ -604,6 +641,21 @@ OutputVector vectorOf(const boost::json::object& result) {
 }
 
 }  // namespace
+
+// The tied states' slews of an output edge, or its own zero entry for an edge that a clear never makes
+static std::pair<double, double> tiedSlewsOf(const std::vector<std::pair<double, double>>& states, double entry,
+                                             double share, double floor) {
+  if (states.empty()) return {entry, entry};
+  return tiedSlews(states, share, floor);
+}
+
+bool arcRises(const Arc& arc) {
+  return std::any_of(arc.cases.begin(), arc.cases.end(), [](const ArcCase& arcCase) { return arcCase.outputRising; });
+}
+
+bool arcFalls(const Arc& arc) {
+  return std::any_of(arc.cases.begin(), arc.cases.end(), [](const ArcCase& arcCase) { return !arcCase.outputRising; });
+}
 
 std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::vector<boost::json::object>& results,
                                                      size_t first, const std::vector<std::pair<double, double>>& at,
@@ -640,19 +692,26 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
       (arc.cases[c].inputRising ? inputRise : inputFall).push_back(delay);
       (arc.cases[c].inputRising ? inputRiseIndex : inputFallIndex).push_back(c);
     }
-    if (rise.empty() || fall.empty()) throw Error(name + ": the states of a group do not give both output edges");
-    size_t r = riseIndex[slowest(rise)], f = fallIndex[slowest(fall)];
-    entry.riseDelay = figure(p, r, "delay") * 1e9;
-    entry.riseTransition = figure(p, r, "transition") * 1e9;
-    entry.risePower = figure(p, r, "energy") * 1e12;
-    entry.fallDelay = figure(p, f, "delay") * 1e9;
-    entry.fallTransition = figure(p, f, "transition") * 1e9;
-    entry.fallPower = figure(p, f, "energy") * 1e12;
-    entry.riseCase = int(r);
-    entry.fallCase = int(f);
-    // A released output has no vector, and an enable or disable arc has one input edge
-    if (results[first + p * cases + r].contains("vector_time")) entry.riseVector = vectorOf(results[first + p * cases + r]);
-    if (results[first + p * cases + f].contains("vector_time")) entry.fallVector = vectorOf(results[first + p * cases + f]);
+    // A clear moves its output one way only; every other group gives both edges
+    if ((rise.empty() && arcRises(arc)) || (fall.empty() && arcFalls(arc)) || (rise.empty() && fall.empty()))
+      throw Error(name + ": the states of a group do not give both output edges");
+    if (!rise.empty()) {
+      size_t r = riseIndex[slowest(rise)];
+      entry.riseDelay = figure(p, r, "delay") * 1e9;
+      entry.riseTransition = figure(p, r, "transition") * 1e9;
+      entry.risePower = figure(p, r, "energy") * 1e12;
+      entry.riseCase = int(r);
+      // A released output has no vector, and an enable or disable arc has one input edge
+      if (results[first + p * cases + r].contains("vector_time")) entry.riseVector = vectorOf(results[first + p * cases + r]);
+    }
+    if (!fall.empty()) {
+      size_t f = fallIndex[slowest(fall)];
+      entry.fallDelay = figure(p, f, "delay") * 1e9;
+      entry.fallTransition = figure(p, f, "transition") * 1e9;
+      entry.fallPower = figure(p, f, "energy") * 1e12;
+      entry.fallCase = int(f);
+      if (results[first + p * cases + f].contains("vector_time")) entry.fallVector = vectorOf(results[first + p * cases + f]);
+    }
     if (!inputRise.empty()) {
       size_t inRise = inputRiseIndex[slowest(inputRise)];
       entry.c1InputRise = figure(p, inRise, "c1") * 1e12;
@@ -710,7 +769,7 @@ static CellRun prepareCell(const std::string& name, const Settings& settings) {
     readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp"));
   }
   std::vector<std::string> unswitched;
-  run.arcs = findArcs(run.spec, &unswitched);
+  run.arcs = run.spec.ff ? flopArcs(run.spec) : findArcs(run.spec, &unswitched);
   if (run.arcs.empty()) {
     std::string pairs;
     for (const auto& pair : unswitched) pairs += (pairs.empty() ? "" : ", ") + pair;
@@ -856,10 +915,202 @@ static Batch drivenOutputBatch(const CellRun& run, const Settings& settings) {
   return batch;
 }
 
+// A flip-flop point of a preset sequence alone, its output lightly loaded
+static Point flopPoint(const CellSpec& cell, const Sequence& sequence, double stop, const Settings& settings) {
+  Point point;
+  point.params = sequenceParams(cell, sequence, settings.setup.vdd);
+  point.params["load_" + cell.outputs.front().name] = idleLoad;
+  point.params["tstop"] = stop;
+  point.params["tstep"] = std::clamp(stop / 300, 1e-12, 20e-12);
+  return point;
+}
+
+// The stored value: each data state clocked in from either stored value,
+// and the clear held over a clock edge
+static Batch flopFunctionBatch(const CellRun& run, const Settings& settings) {
+  const CellSpec& cell = run.spec;
+  double vdd = settings.setup.vdd;
+  FlopPins pins = flopPins(cell);
+  double start = measuredStart(cell, idleLoad), edge = 0.05e-9;
+  Batch batch;
+  batch.name = cell.name + "/function";
+  batch.circuit = run.circuit;
+  batch.netlist = run.netlist;
+  for (bool q : {false, true})
+    for (auto state : allVectors(pins.data)) {
+      bool next = cell.ff->nextState->evaluate(state);
+      state[pins.clock] = false;
+      state[pins.clear] = pins.clearInactive;
+      Sequence sequence = presetSequence(cell, q, state);
+      sequence[pins.clock].ramps = {{start, edge, vdd}};
+      Point point = flopPoint(cell, sequence, start + 1.5e-9, settings);
+      point.params["q_final"] = storedFor(cell, true) == next ? 1 : 0;
+      point.id = std::string("store-from-") + (q ? "1-" : "0-") + whenString(state);
+      point.vectors = {"v(" + cell.outputs.front().name + ")"};
+      batch.points.push_back(point);
+    }
+  for (bool clock : {false, true}) {
+    auto state = pins.storeOne;
+    state[pins.clock] = clock;
+    state[pins.clear] = pins.clearInactive;
+    Sequence sequence = presetSequence(cell, true, state);
+    sequence[pins.clear].ramps = {{start, edge, pins.clearInactive ? 0 : vdd}};
+    sequence[pins.clock].ramps = {{start + 0.3e-9, edge, clock ? 0 : vdd}, {start + 0.6e-9, edge, clock ? vdd : 0}};
+    Point point = flopPoint(cell, sequence, start + 1.5e-9, settings);
+    point.params["q_final"] = storedFor(cell, true) ? 0 : 1;
+    point.id = std::string("clear-over-clock-") + (clock ? "high" : "low");
+    point.vectors = {"v(" + cell.outputs.front().name + ")"};
+    batch.points.push_back(point);
+  }
+  batch.measure = [vdd](const Point& point, const Waveform& wave) {
+    double level = wave.column(wave.names.at(0)).back();
+    bool high = level > 0.9 * vdd, low = level < 0.1 * vdd;
+    if (!high && !low) throw Error("point " + point.id + ": the output ends at " + std::to_string(level) + " V");
+    return boost::json::object{{"high", high}};
+  };
+  return batch;
+}
+
+// Leakage of every input state with either stored value that it allows
+static Batch flopLeakageBatch(CellRun& run, const Settings& settings) {
+  const CellSpec& cell = run.spec;
+  FlopPins pins = flopPins(cell);
+  const std::string& output = cell.outputs.front().name;
+  double stop = measuredStart(cell, idleLoad) + 2e-9;
+  Batch batch;
+  batch.name = cell.name + "/static";
+  batch.circuit = run.circuitLeakage;
+  batch.netlist = run.netlist;
+  run.vectors.clear();
+  for (const auto& state : allVectors(cell.inputs))
+    for (bool q : {false, true}) {
+      if (q && state.at(pins.clear) != pins.clearInactive) continue;
+      Point point = flopPoint(cell, presetSequence(cell, q, state), stop, settings);
+      auto levels = state;
+      levels[output] = storedFor(cell, true) == q;
+      point.params["q_final"] = levels[output] ? 1 : 0;
+      point.id = "static-" + whenString(levels);
+      point.vectors = {"v(" + output + ")", "i(Vvpwr)", "i(Vvpb)"};
+      batch.points.push_back(point);
+      run.vectors.push_back(levels);
+    }
+  double vdd = settings.setup.vdd;
+  batch.measure = [vdd](const Point& point, const Waveform& wave) {
+    double level = wave.column(wave.names.at(0)).back();
+    bool wanted = point.params.at("q_final") > 0.5;
+    if (wanted ? level < 0.9 * vdd : level > 0.1 * vdd)
+      throw Error("point " + point.id + ": the output ends at " + std::to_string(level) + " V, not the stored level");
+    return boost::json::object{
+        {"leakage", -(wave.column("i(Vvpwr)").back() + wave.column("i(Vvpb)").back()) * vdd}};
+  };
+  return batch;
+}
+
+// Each input alone in the states where its edge leaves the output where it
+// is: receiver capacitance and input energy at each slew of the pin, and pin
+// capacitance at the capacitance slew
+static Batch flopPinBatch(const CellRun& run, const Settings& settings) {
+  const CellSpec& cell = run.spec;
+  double vdd = settings.setup.vdd;
+  FlopPins pins = flopPins(cell);
+  const std::string& output = cell.outputs.front().name;
+  double start = measuredStart(cell, idleLoad);
+  Batch batch;
+  batch.name = cell.name + "/pins";
+  batch.circuit = run.circuit;
+  batch.netlist = run.netlist;
+
+  // Quiet states of each pin with the stored value they keep
+  std::vector<std::tuple<std::string, std::map<std::string, bool>, bool>> quiet;
+  for (auto state : allVectors(pins.data)) {
+    bool q = cell.ff->nextState->evaluate(state);
+    state[pins.clear] = pins.clearInactive;
+    state[pins.clock] = false;
+    quiet.emplace_back(pins.clock, state, q);
+  }
+  std::vector<std::string> others = pins.data;
+  others.insert(others.begin(), pins.clock);
+  for (auto state : allVectors(others)) {
+    state[pins.clear] = pins.clearInactive;
+    quiet.emplace_back(pins.clear, state, false);
+  }
+  for (const auto& pin : pins.data) {
+    std::vector<std::string> rest{pins.clock};
+    for (const auto& other : pins.data)
+      if (other != pin) rest.push_back(other);
+    for (auto state : allVectors(rest))
+      for (bool q : {false, true}) {
+        state[pin] = false;
+        state[pins.clear] = pins.clearInactive;
+        quiet.emplace_back(pin, state, q);
+      }
+  }
+
+  for (const auto& [pin, base, q] : quiet) {
+    std::vector<double> slews = settings.pinSlews(cell.name, pin);
+    slews.push_back(settings.capacitanceSlewNs);
+    for (bool rising : {true, false})
+      for (double slewNs : slews) {
+        auto state = base;
+        state[pin] = !rising;
+        Sequence sequence = presetSequence(cell, q, state);
+        double slew = slewNs * 1e-9;
+        sequence[pin].ramps = {{start, slew, rising ? vdd : 0}};
+        Point point = flopPoint(cell, sequence, start + slew / 0.6 + 0.5e-9, settings);
+        point.params["t0"] = start;
+        point.params["slew"] = slew;
+        point.id = "pin-" + pin + (rising ? "-r-" : "-f-") + whenString(state) + (q ? "-q1-" : "-q0-") +
+                   pointName(slewNs, 0);
+        point.vectors = {"v(" + pin + ")", "v(" + output + ")", "i(" + vin(pin) + ")", "i(Vvpwr)", "i(Vvpb)"};
+        batch.points.push_back(point);
+      }
+  }
+  Thresholds thresholds = settings.thresholds;
+  batch.measure = [vdd, thresholds](const Point& point, const Waveform& wave) {
+    const auto& time = wave.time;
+    const auto& input = wave.column(wave.names.at(0));
+    const auto& output = wave.column(wave.names.at(1));
+    const auto& pinCurrent = wave.column(wave.names.at(2));
+    double t0 = point.params.at("t0"), rampEnd = t0 + point.params.at("slew") / 0.6;
+    double from = valueAt(time, input, t0), to = input.back();
+    bool rising = to > from;
+    double outputStart = valueAt(time, output, t0);
+    if (std::fabs(output.back() - outputStart) > 0.1 * vdd)
+      throw Error("point " + point.id + ": the output moved from " + std::to_string(outputStart) + " V to " +
+                  std::to_string(output.back()) + " V in a run of the input alone");
+
+    // Charge into the pin before and after its delay threshold, and in all
+    double level = (rising ? thresholds.inputRise : thresholds.inputFall) * vdd;
+    double middle = crossing(time, input, level, rising, t0);
+    std::vector<double> into(pinCurrent.size());
+    for (size_t i = 0; i < into.size(); ++i) into[i] = -pinCurrent[i];
+    double end = valueAt(time, input, rampEnd);
+    double c1 = integrate(time, into, t0, middle) / (level - from);
+    double c2 = integrate(time, into, middle, rampEnd) / (end - level);
+    double total = integrate(time, into, t0, time.back()) / (to - from);
+
+    // Supply energy less leakage, as the arcs take it
+    const auto& pwr = wave.column("i(Vvpwr)");
+    const auto& pb = wave.column("i(Vvpb)");
+    std::vector<double> drawn(time.size());
+    for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
+    double supply = integrate(time, drawn, t0, time.back());
+    double leakage = valueAt(time, drawn, t0) * (middle - t0) + drawn.back() * (time.back() - middle);
+    return boost::json::object{{"c1", c1}, {"c2", c2}, {"capacitance", total}, {"energy", supply - leakage}};
+  };
+  return batch;
+}
+
 // Runs the static and capacitance batches of every cell together and checks each truth table
 static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, const Settings& settings) {
   double vdd = settings.setup.vdd;
   for (auto& run : runs) {
+    if (run.spec.ff) {
+      run.statics = flopLeakageBatch(run, settings);
+      run.function = flopFunctionBatch(run, settings);
+      run.pins = flopPinBatch(run, settings);
+      continue;
+    }
     run.statics = staticBatch(run, vdd);
     run.capacitance.push_back(capacitanceBatch(run, settings, TimingType::combinational));
     if (run.circuitDriven.empty()) continue;
@@ -877,6 +1128,9 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
   for (auto& run : runs)
     for (auto& batch : run.capacitance)
       if (!batch.points.empty()) all.push_back(&batch);
+  for (auto& run : runs)
+    for (Batch* batch : {&run.function, &run.pins})
+      if (!batch->points.empty()) all.push_back(batch);
   std::cerr << "characterise: truth table, leakage and pin capacitance\n";
   try {
     runner.run(all);
@@ -887,6 +1141,18 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
   // Compare the static output levels with each function
   for (auto& run : runs) {
     if (!run.failure.empty()) continue;
+    if (run.spec.ff) {
+      run.points += run.statics.points.size() + run.function.points.size() + run.pins.points.size();
+      for (size_t p = 0; p < run.function.points.size(); ++p) {
+        bool wanted = run.function.points[p].params.at("q_final") > 0.5;
+        if (run.function.results[p].at("high").as_bool() != wanted) {
+          run.failure = run.spec.name + ": stored value: " + run.function.points[p].id + " leaves the output " +
+                        (wanted ? "low" : "high") + " against the ff group";
+          break;
+        }
+      }
+      continue;
+    }
     run.points += run.statics.points.size() + run.floating.points.size();
     for (const auto& batch : run.capacitance) run.points += batch.points.size();
     std::vector<std::map<std::string, double>> volts;
@@ -1067,8 +1333,8 @@ static void refineArc(CellRun& run, size_t a, const PointValues& all, const std:
     double worst = 0;
     for (const auto& [group, values] : checked) {
       const Slowest& s = values->at({slew, load});
-      auto rise = tiedSlews(s.riseStates, settings.share, settings.floorNs);
-      auto fall = tiedSlews(s.fallStates, settings.share, settings.floorNs);
+      auto rise = tiedSlewsOf(s.riseStates, s.riseTransition, settings.share, settings.floorNs);
+      auto fall = tiedSlewsOf(s.fallStates, s.fallTransition, settings.share, settings.floorNs);
       std::tuple<const Table&, double, double> checks[] = {
           {group->cellRise, s.riseDelay, s.riseDelay},
           {group->cellFall, s.fallDelay, s.fallDelay},
@@ -1160,6 +1426,55 @@ static bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass,
   return true;
 }
 
+// A flip-flop's pin capacitance at the capacitance slew, and each input's
+// receiver capacitance and energy at its slews, the means over its quiet states
+static void flopInputs(const CellRun& run, const Settings& settings, CellResult& result) {
+  const Batch& batch = run.pins;
+  if (batch.results.size() != batch.points.size()) throw Error("pin runs returned too few results");
+  struct Sums {
+    std::map<double, std::vector<double>> c1, c2, energy;
+  };
+  std::map<std::string, Sums> rise, fall;
+  std::map<std::string, std::vector<double>> riseCapacitance, fallCapacitance;
+  for (size_t p = 0; p < batch.points.size(); ++p) {
+    const Point& point = batch.points[p];
+    std::string pin = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
+    bool rising = point.id.find("-" + pin + "-r-") != std::string::npos;
+    double slew = point.params.at("slew") * 1e9;
+    const auto& values = batch.results[p];
+    if (std::fabs(slew - settings.capacitanceSlewNs) < 1e-9) {
+      (rising ? riseCapacitance : fallCapacitance)[pin].push_back(values.at("capacitance").as_double() * 1e12);
+      continue;
+    }
+    Sums& sums = (rising ? rise : fall)[pin];
+    sums.c1[slew].push_back(values.at("c1").as_double() * 1e12);
+    sums.c2[slew].push_back(values.at("c2").as_double() * 1e12);
+    sums.energy[slew].push_back(values.at("energy").as_double() * 1e12);
+  }
+  auto mean = [](const std::vector<double>& v) {
+    double sum = 0;
+    for (double x : v) sum += x;
+    return sum / v.size();
+  };
+  for (const auto& pin : run.spec.inputs) {
+    if (riseCapacitance[pin].empty() || fallCapacitance[pin].empty()) throw Error("no capacitance run for " + pin);
+    result.capacitance[pin] = {mean(riseCapacitance[pin]), mean(fallCapacitance[pin])};
+    InputRuns runs;
+    runs.receiver.slews = settings.pinSlews(run.spec.name, pin);
+    for (double slew : runs.receiver.slews) {
+      for (auto* sums : {&rise[pin], &fall[pin]})
+        if (!sums->c1.count(slew)) throw Error("no run of " + pin + " alone at slew " + std::to_string(slew));
+      runs.receiver.c1Rise.push_back(mean(rise[pin].c1.at(slew)));
+      runs.receiver.c2Rise.push_back(mean(rise[pin].c2.at(slew)));
+      runs.receiver.c1Fall.push_back(mean(fall[pin].c1.at(slew)));
+      runs.receiver.c2Fall.push_back(mean(fall[pin].c2.at(slew)));
+      runs.risePower.push_back(mean(rise[pin].energy.at(slew)));
+      runs.fallPower.push_back(mean(fall[pin].energy.at(slew)));
+    }
+    result.inputRuns[pin] = runs;
+  }
+}
+
 // Each pin's capacitance, the mean over its states, from the capacitance runs
 static std::map<std::string, PinCapacitance> pinCapacitances(const CellRun& run) {
   std::map<std::string, std::vector<double>> rise, fall;
@@ -1212,7 +1527,7 @@ static void addOwnCapacitance(CellRun& run, const Settings& settings) {
 }
 
 // The cell's result: its arcs, pin capacitance as the mean over states, and leakage per state
-static CellResult gather(const CellRun& run) {
+static CellResult gather(const CellRun& run, const Settings& settings) {
   CellResult result;
   result.spec = run.spec;
   result.failure = run.failure;
@@ -1223,6 +1538,19 @@ static CellResult gather(const CellRun& run) {
 
   // Leave a failed cell's static results unread, since its runs may have none
   if (!result.failure.empty()) return result;
+  result.constraints = run.constraints;
+  if (run.spec.ff) {
+    try {
+      if (run.statics.results.size() != run.vectors.size()) throw Error("static runs returned too few results");
+      flopInputs(run, settings, result);
+    } catch (const std::exception& error) {
+      result.failure = run.spec.name + ": " + error.what();
+      return result;
+    }
+    for (size_t v = 0; v < run.vectors.size(); ++v)
+      result.leakage.push_back({run.vectors[v], run.statics.results[v].at("leakage").as_double() * 1e9});
+    return result;
+  }
   bool complete = run.statics.results.size() == run.vectors.size();
   for (const auto& batch : run.capacitance) complete = complete && batch.results.size() == batch.points.size();
   if (!complete) {
@@ -1259,9 +1587,22 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
   for (int pass = 0; pass <= settings.passes; ++pass)
     if (!arcPass(runner, runs, pass, settings)) break;
 
+  // Flip-flop timing checks on their kit grids, refined the same way
+  for (auto& run : runs) {
+    if (!run.spec.ff || !run.failure.empty()) continue;
+    try {
+      if (!settings.constraintGrid) throw Error("no grids for timing checks");
+      const std::string name = run.spec.name;
+      run.constraints = characteriseConstraints(runner, run.spec, run.netlist, run.circuit, settings,
+                                                [&](const ConstraintSpec& spec) { return settings.constraintGrid(name, spec); });
+    } catch (const std::exception& error) {
+      run.failure = run.spec.name + ": timing checks: " + error.what();
+    }
+  }
+
   // Gather results
   std::vector<CellResult> out;
-  for (const auto& run : runs) out.push_back(gather(run));
+  for (const auto& run : runs) out.push_back(gather(run, settings));
   if (statistics) *statistics = runner.statistics();
   return out;
 }
@@ -1273,7 +1614,8 @@ std::vector<DirectPoint> DirectArcs::slowest(size_t arc, const std::vector<size_
   std::vector<DirectPoint> out;
   for (const auto& [slew, load] : at) {
     const Slowest& s = values.at({slew, load});
-    auto rise = tiedSlews(s.riseStates, tieShare, tieFloorNs), fall = tiedSlews(s.fallStates, tieShare, tieFloorNs);
+    auto rise = tiedSlewsOf(s.riseStates, s.riseTransition, tieShare, tieFloorNs);
+    auto fall = tiedSlewsOf(s.fallStates, s.fallTransition, tieShare, tieFloorNs);
     out.push_back({slew, load, s.riseDelay, s.riseTransition, s.fallDelay, s.fallTransition, rise.first, rise.second,
                    fall.first, fall.second});
   }
@@ -1420,6 +1762,30 @@ boost::json::object resultJson(const CellResult& result) {
     arcs.push_back(item);
   }
   out["arcs"] = arcs;
+  boost::json::array checks;
+  for (const auto& check : result.constraints) {
+    boost::json::object item;
+    item["name"] = constraintName(check.spec);
+    item["pin"] = check.spec.pin;
+    item["related_pin"] = check.spec.related;
+    item["timing_type"] = check.spec.type;
+    item["table"] = check.spec.rising ? "rise_constraint" : "fall_constraint";
+    item["when"] = check.spec.when;
+    item["cases"] = check.spec.cases.size();
+    item["status"] = check.failure.empty() ? "pass" : "fail";
+    if (!check.failure.empty()) item["failure"] = check.failure;
+    item["index_related"] = numbers(check.grid.related);
+    item["index_pin"] = numbers(check.grid.pin);
+    item["added_related"] = numbers(check.addedRelated);
+    item["added_pin"] = numbers(check.addedPin);
+    item["passes"] = check.passes;
+    item["worst_midpoint_error_of_bound"] = check.worstMidpointError;
+    boost::json::array rows;
+    for (const auto& row : check.values) rows.push_back(numbers(row));
+    item["values"] = rows;
+    checks.push_back(item);
+  }
+  out["timing_checks"] = checks;
   boost::json::object capacitance;
   for (const auto& [pin, value] : result.capacitance) capacitance[pin] = boost::json::array{value.rise, value.fall};
   out["pin_capacitance_rise_fall_pf"] = capacitance;
@@ -1466,9 +1832,41 @@ liberty::CellData libertyCell(const CellResult& result) {
         c2Fall = liberty::Table1{tables.slews, tables.c2Fall};
       }
     }
+    // A flip-flop input takes an edge that no arc makes from its runs alone
+    auto alone = result.inputRuns.find(pin);
+    if (alone != result.inputRuns.end()) {
+      const ReceiverTables& tables = alone->second.receiver;
+      if (!c1Rise) c1Rise = liberty::Table1{tables.slews, tables.c1Rise};
+      if (!c2Rise) c2Rise = liberty::Table1{tables.slews, tables.c2Rise};
+      if (!c1Fall) c1Fall = liberty::Table1{tables.slews, tables.c1Fall};
+      if (!c2Fall) c2Fall = liberty::Table1{tables.slews, tables.c2Fall};
+      any = true;
+      input.power.push_back({"", liberty::Table1{tables.slews, alone->second.risePower},
+                             liberty::Table1{tables.slews, alone->second.fallPower}});
+    }
     if (any && (!c1Rise || !c1Fall))
       throw Error(result.spec.name + ": no arc of " + pin + " gives its receiver capacitance on both input edges");
     if (any) input.receiver = liberty::ReceiverCapacitance{*c1Rise, *c1Fall, *c2Rise, *c2Fall};
+    input.clock = result.spec.ff && result.spec.ff->clockedOn == pin;
+
+    // Timing checks of the pin, rise and fall tables of one type in one group
+    for (const auto& check : result.constraints) {
+      if (check.spec.pin != pin || !check.failure.empty()) continue;
+      auto group = std::find_if(input.constraints.begin(), input.constraints.end(), [&](const liberty::ConstraintData& data) {
+        return data.timingType == check.spec.type && data.relatedPin == check.spec.related;
+      });
+      if (group == input.constraints.end()) {
+        input.constraints.push_back({check.spec.related, check.spec.type, check.spec.when, check.spec.sdfCond, {}, {}, {}, {}});
+        group = input.constraints.end() - 1;
+      }
+      if (check.spec.type == "min_pulse_width") {
+        liberty::Table1 table{check.grid.pin, check.values.at(0)};
+        (check.spec.rising ? group->risePulse : group->fallPulse) = table;
+      } else {
+        liberty::Table2 table{check.grid.related, check.grid.pin, check.values};
+        (check.spec.rising ? group->riseConstraint : group->fallConstraint) = table;
+      }
+    }
     cell.inputs.push_back(std::move(input));
   }
 
@@ -1488,6 +1886,8 @@ liberty::CellData libertyCell(const CellResult& result) {
       bool released = arc.arc.type == TimingType::threeStateDisable;
       auto group = [&](const GroupTables& tables) {
         liberty::ArcData data;
+        data.rise = arcRises(arc.arc);
+        data.fall = arcFalls(arc.arc);
         data.relatedPin = arc.arc.pin;
         data.timingSense = senseName(arc.arc.sense);
         data.timingType = timingTypeName(arc.arc.type);
@@ -1545,9 +1945,16 @@ liberty::CellData libertyCell(const CellResult& result) {
       if (senses > 1) power.when = groupWhen(arc.arc, arc.all.states);
       power.risePower = arc.risePower;
       power.fallPower = arc.fallPower;
+      power.rise = arcRises(arc.arc);
+      power.fall = arcFalls(arc.arc);
       pin.power.push_back(std::move(power));
     }
     cell.outputs.push_back(std::move(pin));
+  }
+  if (result.spec.ff) {
+    const FlipFlop& ff = *result.spec.ff;
+    cell.ff = liberty::FlipFlopData{ff.state, ff.stateNegated, ff.clockedOn, ff.nextState->text(),
+                                    ff.clear ? ff.clear->text() : "", ""};
   }
   return cell;
 }

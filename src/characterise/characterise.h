@@ -11,6 +11,7 @@
 
 #include "characterise/cell.h"
 #include "characterise/measure.h"
+#include "characterise/sequential.h"
 #include "characterise/table.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
@@ -20,10 +21,10 @@
 
 namespace vorcc::characterise {
 
-enum class Sense { positive, negative };
+enum class Sense { positive, negative, non };
 const char* senseName(Sense sense);
 
-enum class TimingType { combinational, threeStateEnable, threeStateDisable };
+enum class TimingType { combinational, threeStateEnable, threeStateDisable, risingEdge, clear };
 const char* timingTypeName(TimingType type);
 
 // One way of switching an output from an input: the side inputs' levels and
@@ -55,6 +56,10 @@ struct Arc {
 // its driver is on, and each input of its three_state condition gets a
 // three_state_enable and a three_state_disable arc.
 std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswitched = nullptr);
+
+// Whether any case of the arc raises or lowers its output
+bool arcRises(const Arc& arc);
+bool arcFalls(const Arc& arc);
 std::string whenString(const std::map<std::string, bool>& levels);
 
 // when and sdf_cond of a group of an arc's states: one state's levels, or the
@@ -134,9 +139,18 @@ struct LeakageState {
   double power = 0;  // nW
 };
 
+// A flip-flop input's runs alone: receiver capacitance and energy at each of
+// its slews, the mean over the states in which its edge moves no output
+struct InputRuns {
+  ReceiverTables receiver;
+  std::vector<double> risePower, fallPower;  // pJ
+};
+
 struct CellResult {
   CellSpec spec;
   std::vector<ArcResult> arcs;
+  std::map<std::string, InputRuns> inputRuns;
+  std::vector<ConstraintResult> constraints;  // a table with a failure stays out of the Liberty
   std::map<std::string, PinCapacitance> capacitance;
   std::vector<LeakageState> leakage;
   std::string failure;  // empty when the cell passed every step
@@ -163,6 +177,16 @@ struct Settings {
   size_t vectorPoints = 20;
   double vectorAreaShare = 0.002;   // a vector gains no more points once its shape strays by less than this share
   double startNs = 0.1;           // input edge start
+  // Flip-flop timing checks: their grids, the search's resolution and counts,
+  // the clock-to-output push-out that makes a check fail, and the output load
+  std::function<ConstraintGrid(const std::string& cell, const ConstraintSpec& spec)> constraintGrid;
+  // Slews of the receiver tables and input power of a pin that no delay arc times (ns)
+  std::function<std::vector<double>(const std::string& cell, const std::string& pin)> pinSlews;
+  double constraintResolutionNs = 0.00025;
+  int constraintMoves = 2;
+  int constraintSteps = 18;
+  double constraintDegrade = 0.1;
+  double constraintLoadPf = 0.005;
   std::string headerText;         // when set, loads the models instead of decks/header.sp
   std::filesystem::path netlistFile;  // when set, the netlist of every cell instead of netlists/CELL.spice
 };

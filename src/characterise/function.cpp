@@ -177,4 +177,15 @@ Function::Function(const std::string& text) : text_(text) {
 
 bool Function::evaluate(const std::map<std::string, bool>& inputs) const { return evaluateNode(*root_, inputs); }
 
+std::vector<std::map<std::string, bool>> allVectors(const std::vector<std::string>& pins) {
+  if (pins.size() > 16) throw Error("too many inputs to enumerate");
+  std::vector<std::map<std::string, bool>> vectors;
+  for (unsigned code = 0; code < (1u << pins.size()); ++code) {
+    std::map<std::string, bool> vector;
+    for (size_t i = 0; i < pins.size(); ++i) vector[pins[i]] = (code >> (pins.size() - 1 - i)) & 1u;
+    vectors.push_back(vector);
+  }
+  return vectors;
+}
+
 }

@@ -4,11 +4,15 @@
 #include <memory>
 #include <set>
 #include <string>
+#include <vector>
 
 namespace vorcc::characterise {
 
 // Parses Liberty's operators: ! and ' (not), ^ (xor), & * and a space (and), | + (or), 0 and 1,
 // binding in that order.
+// Every combination of levels of the pins, the first pin the most significant
+std::vector<std::map<std::string, bool>> allVectors(const std::vector<std::string>& pins);
+
 class Function {
  public:
   explicit Function(const std::string& text);

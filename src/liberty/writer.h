@@ -17,11 +17,40 @@ struct LeakageData {
   double power = 0;
 };
 
+// ff group of a flip-flop, with Liberty's own attribute names
+struct FlipFlopData {
+  std::string state, stateNegated;   // "IQ", "IQ_N"
+  std::string clockedOn, nextState;
+  std::string clear, preset;          // empty when absent
+};
+
+// A timing check on an input pin: setup_rising, hold_rising, recovery_rising
+// or removal_rising over the related pin's slew (index_1) and this pin's own
+// slew (index_2), or min_pulse_width over this pin's own slew. An absent
+// table is not written (recovery and removal of an active-low reset hold a
+// rise_constraint only).
+struct ConstraintData {
+  std::string relatedPin;
+  std::string timingType;
+  std::string when, sdfCond;  // both or neither
+  std::optional<Table2> riseConstraint, fallConstraint;  // ns
+  std::optional<Table1> risePulse, fallPulse;  // min_pulse_width: high pulse (rise_constraint), low pulse (fall_constraint), ns
+};
+
+// Internal power of an input pin while no output switches (pJ over its own slew, ns)
+struct InputPowerData {
+  std::string when;
+  Table1 risePower, fallPower;
+};
+
 struct InputPinData {
   std::string name;
   double riseCapacitance = 0;  // pF
   double fallCapacitance = 0;
   std::optional<ReceiverCapacitance> receiver;
+  bool clock = false;
+  std::vector<ConstraintData> constraints;
+  std::vector<InputPowerData> power;
 };
 
 // One timing group: delay and transition tables in ns, vectors in row order
@@ -34,6 +63,7 @@ struct ArcData {
   Table2 cellRise, riseTransition, cellFall, fallTransition;
   CcsTable currentRise, currentFall;
   std::string timingType = "combinational";
+  bool rise = true, fall = true;
 };
 
 // Internal power of one related pin, in pJ
@@ -41,6 +71,7 @@ struct PowerData {
   std::string relatedPin;
   std::string when;  // empty unless the pin pair has two senses
   Table2 risePower, fallPower;
+  bool rise = true, fall = true;
 };
 
 struct OutputPinData {
@@ -58,6 +89,7 @@ struct CellData {
   std::vector<LeakageData> leakage;
   std::vector<InputPinData> inputs;
   std::vector<OutputPinData> outputs;
+  std::optional<FlipFlopData> ff;
 };
 
 // One cell group, written with Liberty's own names and the library's units

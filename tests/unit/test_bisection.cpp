@@ -116,3 +116,34 @@ TEST(Bisection, PushOutCriterionTakesItsOwnSettledDelay) {
   EXPECT_THROW(trialPasses(Trial{true, std::nan("")}, 0.3, 0.1), Error);
   EXPECT_THROW(trialPasses(Trial{true, 0.3}, 0.0, 0.1), Error);
 }
+
+TEST(Bisection, NarrowRangeTakesItsSettledDelayFromTheReference) {
+  // Right from 0.2 ns, with a delay that settles far above it
+  auto cell = [](double offset) { return Trial{offset >= 0.2, 0.3 + 0.002 / std::max(offset - 0.19, 1e-6)}; };
+  Bisection search(0.2, 0.3, 0.00025, 2, 14, 0.1, true, 2.0);
+  ASSERT_EQ(*search.next(), 2.0);
+  while (auto offset = search.next()) search.record(cell(*offset));
+  ASSERT_FALSE(search.failed()) << search.failure();
+  double settled = 0.3 + 0.002 / 1.81;
+  EXPECT_DOUBLE_EQ(*search.settled(), settled);
+  double expected = 0.19 + 0.002 / (1.1 * settled - 0.3);
+  std::cout << "bisection: narrow range found " << search.result() << " ns against " << expected << " ns\n";
+  EXPECT_GE(search.result(), expected);
+  EXPECT_LE(search.result() - expected, 0.00025);
+
+  // A range above the boundary moves its bottom down, one below it its top up
+  Bisection low(0.26, 0.3, 0.00025, 2, 16, 0.1, true, 2.0);
+  while (auto offset = low.next()) low.record(cell(*offset));
+  ASSERT_FALSE(low.failed()) << low.failure();
+  EXPECT_NEAR(low.result(), expected, 0.00025);
+  Bisection high(0.1, 0.15, 0.00025, 2, 16, 0.1, true, 2.0);
+  while (auto offset = high.next()) high.record(cell(*offset));
+  ASSERT_FALSE(high.failed()) << high.failure();
+  EXPECT_NEAR(high.result(), expected, 0.00025);
+
+  // Wrong at the reference fails, and a reference inside the range is refused
+  Bisection wrong(0.0, 0.05, 0.00025, 2, 16, 0.1, true, 0.1);
+  wrong.record(Trial{false, std::nullopt});
+  EXPECT_TRUE(wrong.failed());
+  EXPECT_THROW(Bisection(0.0, 0.5, 0.00025, 2, 16, 0.1, true, 0.4), Error);
+}
