@@ -676,6 +676,10 @@ std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libr
   line("    index_1 (\"1, 2\");");
   line("    index_2 (\"1, 2\");");
   line("  }");
+  line("  lu_table_template (vorcc_pulse) {");
+  simple("    ", "variable_1", "related_pin_transition");
+  line("    index_1 (\"1, 2\");");
+  line("  }");
   line("  lu_table_template (vorcc_receiver_cap) {");
   simple("    ", "variable_1", "input_net_transition");
   line("    index_1 (\"1, 2\");");

@@ -27,9 +27,17 @@ struct Scale {
 enum class Quantity { Time, Capacitance, Current };
 
 // Template variables that vorcc reads
-enum class Axis { Slew, Load, Time };
+enum class Axis { Slew, Load, Time, RelatedSlew, ConstrainedSlew };
 
 Quantity quantityOf(Axis axis) { return axis == Axis::Load ? Quantity::Capacitance : Quantity::Time; }
+
+// Timing types whose tables are constraints rather than delays
+bool isCheck(const std::string& type) {
+  for (const char* prefix : {"setup_", "hold_", "recovery_", "removal_", "skew_", "non_seq_setup_", "non_seq_hold_",
+                             "nochange_"})
+    if (type.rfind(prefix, 0) == 0) return true;
+  return type == "min_pulse_width" || type == "minimum_period";
+}
 
 class Reader {
  public:
@@ -151,6 +159,10 @@ class Reader {
         found.push_back(Axis::Load);
       else if (variable->value == "time")
         found.push_back(Axis::Time);
+      else if (variable->value == "related_pin_transition")
+        found.push_back(Axis::RelatedSlew);
+      else if (variable->value == "constrained_pin_transition")
+        found.push_back(Axis::ConstrainedSlew);
       else
         fail(variable->line, "variable '" + variable->value + "' is not read in " + table.type);
     }
@@ -216,11 +228,14 @@ class Reader {
     return values;
   }
 
-  Table2 readTable2(const Group& table, Quantity quantity) const {
+  // Table over two template variables, returned with rows along the first
+  Table2 readTable2(const Group& table, Quantity quantity, Axis rowAxis, Axis columnAxis) const {
     const Group& templateGroup = templateOf(table);
     const std::vector<Axis> order = axes(templateGroup, table, 2);
-    if (std::find(order.begin(), order.end(), Axis::Time) != order.end())
-      fail(table.line, table.type + " template '" + templateGroup.name() + "' has a time variable");
+    const bool straight = order[0] == rowAxis && order[1] == columnAxis;
+    if (!straight && !(order[0] == columnAxis && order[1] == rowAxis))
+      fail(table.line, table.type + " template '" + templateGroup.name() + "' has variables that " + table.type +
+                           " does not take");
     const std::vector<double> first = index(table, templateGroup, 1, order[0]);
     const std::vector<double> second = index(table, templateGroup, 2, order[1]);
     if (first.size() < 2 || second.size() < 2)
@@ -237,9 +252,9 @@ class Reader {
     for (auto& row : grid)
       for (double& value : row) value = convert(value, quantity);
 
-    // Transpose a template that puts the load first
+    // Transpose a template that gives the variables in the other order
     Table2 result;
-    if (order[0] == Axis::Slew) {
+    if (straight) {
       result.index1 = first;
       result.index2 = second;
       result.values = std::move(grid);
@@ -253,12 +268,14 @@ class Reader {
     return result;
   }
 
-  Table1 readTable1(const Group& table, Quantity quantity) const {
+  Table1 readTable1(const Group& table, Quantity quantity, const std::vector<Axis>& allowed,
+                    const char* allowedText) const {
     const Group& templateGroup = templateOf(table);
     const std::vector<Axis> order = axes(templateGroup, table, 1);
-    if (order[0] != Axis::Slew) fail(table.line, table.type + " template is not over input_net_transition");
+    if (std::find(allowed.begin(), allowed.end(), order[0]) == allowed.end())
+      fail(table.line, table.type + " template is not over " + allowedText);
     Table1 result;
-    result.index1 = index(table, templateGroup, 1, Axis::Slew);
+    result.index1 = index(table, templateGroup, 1, order[0]);
     if (result.index1.size() < 2) fail(table.line, table.type + " has a one-point index and cannot be interpolated");
 
     const ComplexAttribute* values = complexOnce(table, "values");
@@ -324,8 +341,31 @@ class Reader {
     return table;
   }
 
+  // Constraint tables, kept apart from delays so that neither kind is read as the other
+  void readConstraintTable(const Group& child, TimingArc& arc) const {
+    const bool rise = child.type == "rise_constraint";
+    if (!isCheck(arc.timingType))
+      fail(child.line, child.type + " in a timing group of type " + arc.timingType + ", which is no check");
+    if ((rise ? arc.riseConstraint || arc.risePulse : arc.fallConstraint || arc.fallPulse))
+      fail(child.line, "second " + child.type + " in timing group");
+
+    // A pulse width has one pin, so either slew variable names it
+    if (arc.timingType == "min_pulse_width")
+      (rise ? arc.risePulse : arc.fallPulse) =
+          readTable1(child, Quantity::Time, {Axis::RelatedSlew, Axis::ConstrainedSlew},
+                     "related_pin_transition or constrained_pin_transition");
+    else
+      (rise ? arc.riseConstraint : arc.fallConstraint) =
+          readTable2(child, Quantity::Time, Axis::RelatedSlew, Axis::ConstrainedSlew);
+  }
+
   void readTimingTables(const Group& timing, TimingArc& arc) const {
     for (const Group& child : timing.groups) {
+      if (child.type == "rise_constraint" || child.type == "fall_constraint") {
+        readConstraintTable(child, arc);
+        continue;
+      }
+
       std::optional<Table2>* nldm = nullptr;
       std::optional<CcsTable>* ccs = nullptr;
       if (child.type == "cell_rise") nldm = &arc.cellRise;
@@ -337,6 +377,7 @@ class Reader {
       else continue;
 
       if ((nldm && *nldm) || (ccs && *ccs)) fail(child.line, "second " + child.type + " in timing group");
+      if (isCheck(arc.timingType)) fail(child.line, child.type + " in a " + arc.timingType + " group");
 
       // A released output has no slew, so a disable group's transition may be one scalar, which is not kept
       bool transition = child.type == "rise_transition" || child.type == "fall_transition";
@@ -345,7 +386,7 @@ class Reader {
         if (!values || singleRow(*values).size() != 1) fail(child.line, child.type + " holds no single value");
         continue;
       }
-      if (nldm) *nldm = readTable2(child, Quantity::Time);
+      if (nldm) *nldm = readTable2(child, Quantity::Time, Axis::Slew, Axis::Load);
       if (ccs) *ccs = readCcs(child);
     }
   }
@@ -384,7 +425,7 @@ class Reader {
     for (const auto& [type, table] : parts) {
       const Group* child = childOnce(group, type);
       if (!child) fail(group.line, "receiver_capacitance has no " + std::string(type));
-      *table = readTable1(*child, Quantity::Capacitance);
+      *table = readTable1(*child, Quantity::Capacitance, {Axis::Slew}, "input_net_transition");
     }
     return receiver;
   }
@@ -407,6 +448,11 @@ class Reader {
     pin.fallCapacitance = fall ? simpleNumber(*fall, Quantity::Capacitance) : pin.capacitance;
 
     if (const Group* receiver = childOnce(group, "receiver_capacitance")) pin.receiver = readReceiver(*receiver);
+    if (const Attribute* clock = simpleOnce(group, "clock")) {
+      if (clock->value != "true" && clock->value != "false")
+        fail(clock->line, "clock of pin " + group.name() + " is '" + clock->value + "', not true or false");
+      pin.clock = clock->value == "true";
+    }
 
     // Give every name of pin (A, B) its own model and arcs
     for (const std::string& name : group.arguments) {
@@ -417,10 +463,27 @@ class Reader {
     }
   }
 
+  CellModel::FlipFlopModel readFlipFlop(const Group& group) const {
+    if (group.arguments.size() != 2) fail(group.line, "ff group needs two state names");
+    CellModel::FlipFlopModel ff;
+    ff.state = group.arguments[0];
+    ff.stateNegated = group.arguments[1];
+    const std::pair<const char*, std::string*> parts[] = {{"clocked_on", &ff.clockedOn},
+                                                          {"next_state", &ff.nextState},
+                                                          {"clear", &ff.clear},
+                                                          {"preset", &ff.preset}};
+    for (const auto& [name, field] : parts)
+      if (const Attribute* attribute = simpleOnce(group, name)) *field = attribute->value;
+    if (ff.state.empty() || ff.stateNegated.empty()) fail(group.line, "ff group has an empty state name");
+    if (ff.clockedOn.empty() || ff.nextState.empty()) fail(group.line, "ff group needs clocked_on and next_state");
+    return ff;
+  }
+
   CellModel readCell(const Group& group) const {
     CellModel cell;
     cell.name = group.name();
     if (cell.name.empty()) fail(group.line, "cell group names no cell");
+    if (const Group* ff = childOnce(group, "ff")) cell.ff = readFlipFlop(*ff);
     for (const Group& child : group.groups) {
       if (child.type == "pin")
         readPin(child, cell);
@@ -480,6 +543,26 @@ const TimingArc& CellModel::arc(const std::string& pinName, const std::string& r
   }
   if (!found) throw Error(name + ": no timing arc from " + relatedPin + " to " + pinName);
   return *found;
+}
+
+const TimingArc& CellModel::arc(const std::string& pinName, const std::string& relatedPin,
+                                const std::string& timingType) const {
+  const TimingArc* found = nullptr;
+  for (const TimingArc* entry : arcsBetween(pinName, relatedPin)) {
+    if (entry->timingType != timingType) continue;
+    if (found)
+      throw Error(name + ": several " + timingType + " arcs from " + relatedPin + " to " + pinName);
+    found = entry;
+  }
+  if (!found) throw Error(name + ": no " + timingType + " arc from " + relatedPin + " to " + pinName);
+  return *found;
+}
+
+std::vector<const TimingArc*> CellModel::arcsBetween(const std::string& pinName, const std::string& relatedPin) const {
+  std::vector<const TimingArc*> found;
+  for (const TimingArc& entry : arcs)
+    if (entry.pin == pinName && entry.relatedPin == relatedPin) found.push_back(&entry);
+  return found;
 }
 
 const PinModel& CellModel::pin(const std::string& pinName) const {

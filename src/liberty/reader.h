@@ -41,6 +41,13 @@ struct TimingArc {
   std::optional<Table2> fallTransition;
   std::optional<CcsTable> currentRise;
   std::optional<CcsTable> currentFall;
+
+  // Checks on an input pin (pin is the constrained pin), in ns. A setup, hold,
+  // recovery or removal table runs over the related pin's slew (index1) and
+  // the constrained pin's slew (index2). A min_pulse_width table runs over the
+  // pin's own slew, rise for the high pulse and fall for the low pulse.
+  std::optional<Table2> riseConstraint, fallConstraint;
+  std::optional<Table1> risePulse, fallPulse;
 };
 
 // Receiver capacitance (pF) over input slew (ns)
@@ -58,15 +65,26 @@ struct PinModel {
   double riseCapacitance = 0;
   double fallCapacitance = 0;
   std::optional<ReceiverCapacitance> receiver;
+  bool clock = false;
 };
 
 struct CellModel {
+  // ff group, clear and preset empty when absent
+  struct FlipFlopModel {
+    std::string state, stateNegated, clockedOn, nextState, clear, preset;
+  };
+
   std::string name;
   std::vector<PinModel> pins;
   std::vector<TimingArc> arcs;
+  std::optional<FlipFlopModel> ff;
 
   // Throws when no arc or more than one arc matches
   const TimingArc& arc(const std::string& pin, const std::string& relatedPin) const;
+  const TimingArc& arc(const std::string& pin, const std::string& relatedPin, const std::string& timingType) const;
+
+  // Every arc of the pin pair, in file order
+  std::vector<const TimingArc*> arcsBetween(const std::string& pin, const std::string& relatedPin) const;
   const PinModel& pin(const std::string& name) const;
 };
 

@@ -616,6 +616,7 @@ TEST(LibraryHeaderWriter, WritesTemplatesAndFullDigits) {
       {"power_lut_template", "vorcc_power", {"input_transition_time", "total_output_net_capacitance"}, 2},
       {"power_lut_template", "vorcc_power_input", {"input_transition_time"}, 1},
       {"lu_table_template", "vorcc_constraint", {"related_pin_transition", "constrained_pin_transition"}, 2},
+      {"lu_table_template", "vorcc_pulse", {"related_pin_transition"}, 1},
       {"lu_table_template", "vorcc_receiver_cap", {"input_net_transition"}, 1},
       {"output_current_template",
        "vorcc_output_current",
