@@ -17,27 +17,28 @@ struct LeakageData {
   double power = 0;
 };
 
-// ff group of a flip-flop, with Liberty's own attribute names
+// ff group, in Liberty's own terms
 struct FlipFlopData {
-  std::string state, stateNegated;   // "IQ", "IQ_N"
+  std::string state, stateNegated;  // "IQ", "IQ_N"
   std::string clockedOn, nextState;
-  std::string clear, preset;          // empty when absent
+  std::string clear, preset;  // empty when absent
 };
 
-// A timing check on an input pin: setup_rising, hold_rising, recovery_rising
-// or removal_rising over the related pin's slew (index_1) and this pin's own
-// slew (index_2), or min_pulse_width over this pin's own slew. An absent
-// table is not written (recovery and removal of an active-low reset hold a
-// rise_constraint only).
+// Check group of an input pin, in ns. Setup, hold, recovery and removal
+// tables run over the related pin's slew (index_1) and the pin's own slew
+// (index_2). A min_pulse_width group is related to the pin itself and holds
+// 1-D tables over its slew, the high pulse as rise_constraint and the low
+// pulse as fall_constraint. Only the tables that are present are written, so
+// the recovery of an active-low reset can hold a rise_constraint alone.
 struct ConstraintData {
   std::string relatedPin;
   std::string timingType;
   std::string when, sdfCond;  // both or neither
-  std::optional<Table2> riseConstraint, fallConstraint;  // ns
-  std::optional<Table1> risePulse, fallPulse;  // min_pulse_width: high pulse (rise_constraint), low pulse (fall_constraint), ns
+  std::optional<Table2> riseConstraint, fallConstraint;
+  std::optional<Table1> risePulse, fallPulse;
 };
 
-// Internal power of an input pin while no output switches (pJ over its own slew, ns)
+// Internal power of an input pin that switches no output, in pJ over its own slew
 struct InputPowerData {
   std::string when;
   Table1 risePower, fallPower;
@@ -49,13 +50,15 @@ struct InputPinData {
   double fallCapacitance = 0;
   std::optional<ReceiverCapacitance> receiver;
   bool clock = false;
-  std::vector<ConstraintData> constraints;
-  std::vector<InputPowerData> power;
+  std::vector<ConstraintData> constraints{};
+  std::vector<InputPowerData> power{};
 };
 
 // One timing group: delay and transition tables in ns, vectors in row order
 // of the grid. A group with a when holds the states it allows. A
-// three_state_disable group has delays only.
+// three_state_disable group has delays only. rise and fall say which output
+// edges the group holds, and an absent edge's tables must be left empty (the
+// clear group of an active-low reset holds the fall alone).
 struct ArcData {
   std::string relatedPin;
   std::string timingSense;
@@ -66,7 +69,7 @@ struct ArcData {
   bool rise = true, fall = true;
 };
 
-// Internal power of one related pin, in pJ
+// Internal power of one related pin, in pJ, with the edges as in ArcData
 struct PowerData {
   std::string relatedPin;
   std::string when;  // empty unless the pin pair has two senses
@@ -87,9 +90,9 @@ struct CellData {
   std::string name;
   double area = 0;  // um2
   std::vector<LeakageData> leakage;
+  std::optional<FlipFlopData> ff;
   std::vector<InputPinData> inputs;
   std::vector<OutputPinData> outputs;
-  std::optional<FlipFlopData> ff;
 };
 
 // One cell group, written with Liberty's own names and the library's units
