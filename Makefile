@@ -65,7 +65,7 @@ characterise: build extract header
 # Merge a header written by vorcc and cell files into the library $(3)/$(2).lib
 define merge_library
 	@mkdir -p $(3)
-	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(2) > $(3)/$(2).lib.tmp
+	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(2) $(1) > $(3)/$(2).lib.tmp
 	cat $(1) >> $(3)/$(2).lib.tmp
 	echo "}" >> $(3)/$(2).lib.tmp
 	mv $(3)/$(2).lib.tmp $(3)/$(2).lib

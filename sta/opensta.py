@@ -74,7 +74,8 @@ def merge_library(folder, cells, vorcc=VORCC):
     result = run(command + ["--out", header])
     if result.returncode != 0:
         raise CheckFailed(f"vorcc header failed: {(result.stdout + result.stderr).strip()}")
-    result = run([vorcc, "libheader", "--header", header, "--name", LIBRARY_NAME])
+    parts = [os.path.join(CELL_FOLDER, cell + ".lib") for cell in cells]
+    result = run([vorcc, "libheader", "--header", header, "--name", LIBRARY_NAME] + parts)
     if result.returncode != 0:
         raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
 

@@ -1461,15 +1461,20 @@ static void flopInputs(const CellRun& run, const Settings& settings, CellResult&
     result.capacitance[pin] = {mean(riseCapacitance[pin]), mean(fallCapacitance[pin])};
     InputRuns runs;
     runs.receiver.slews = settings.pinSlews(run.spec.name, pin);
+    // Find each slew's runs, whose slew went through seconds and back
+    auto at = [&](const std::map<double, std::vector<double>>& bySlew, double slew) {
+      auto found = bySlew.lower_bound(slew * (1 - 1e-9));
+      if (found == bySlew.end() || found->first > slew * (1 + 1e-9))
+        throw Error("no run of " + pin + " alone at slew " + std::to_string(slew));
+      return mean(found->second);
+    };
     for (double slew : runs.receiver.slews) {
-      for (auto* sums : {&rise[pin], &fall[pin]})
-        if (!sums->c1.count(slew)) throw Error("no run of " + pin + " alone at slew " + std::to_string(slew));
-      runs.receiver.c1Rise.push_back(mean(rise[pin].c1.at(slew)));
-      runs.receiver.c2Rise.push_back(mean(rise[pin].c2.at(slew)));
-      runs.receiver.c1Fall.push_back(mean(fall[pin].c1.at(slew)));
-      runs.receiver.c2Fall.push_back(mean(fall[pin].c2.at(slew)));
-      runs.risePower.push_back(mean(rise[pin].energy.at(slew)));
-      runs.fallPower.push_back(mean(fall[pin].energy.at(slew)));
+      runs.receiver.c1Rise.push_back(at(rise[pin].c1, slew));
+      runs.receiver.c2Rise.push_back(at(rise[pin].c2, slew));
+      runs.receiver.c1Fall.push_back(at(fall[pin].c1, slew));
+      runs.receiver.c2Fall.push_back(at(fall[pin].c2, slew));
+      runs.risePower.push_back(at(rise[pin].energy, slew));
+      runs.fallPower.push_back(at(fall[pin].energy, slew));
     }
     result.inputRuns[pin] = runs;
   }
@@ -1900,6 +1905,9 @@ liberty::CellData libertyCell(const CellResult& result) {
           data.currentRise = currentTable(tables.riseVectors);
           data.currentFall = currentTable(tables.fallVectors);
         }
+        // A clear writes only the edge it makes
+        if (!data.rise) data.cellRise = data.riseTransition = {}, data.currentRise = {};
+        if (!data.fall) data.cellFall = data.fallTransition = {}, data.currentFall = {};
         return data;
       };
       pin.arcs.push_back(group(arc.all));
@@ -1947,6 +1955,8 @@ liberty::CellData libertyCell(const CellResult& result) {
       power.fallPower = arc.fallPower;
       power.rise = arcRises(arc.arc);
       power.fall = arcFalls(arc.arc);
+      if (!power.rise) power.risePower = {};
+      if (!power.fall) power.fallPower = {};
       pin.power.push_back(std::move(power));
     }
     cell.outputs.push_back(std::move(pin));

@@ -4,6 +4,8 @@
 #include <algorithm>
 #include <cstdlib>
 #include <map>
+#include <regex>
+#include <set>
 
 #include "common/error.h"
 #include "liberty/parser.h"
@@ -574,7 +576,71 @@ HeaderInfo headerFromJson(const json::value& value) {
   return header;
 }
 
-std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libraryName) {
+namespace {
+
+struct TemplateKind {
+  const char* name;
+  const char* group;
+  const char* variable1;
+  const char* variable2;
+};
+
+const TemplateKind sizedKinds[] = {
+    {"vorcc_delay", "lu_table_template", "input_net_transition", "total_output_net_capacitance"},
+    {"vorcc_power", "power_lut_template", "input_transition_time", "total_output_net_capacitance"},
+    {"vorcc_receiver_cap", "lu_table_template", "input_net_transition", nullptr},
+    {"vorcc_power_input", "power_lut_template", "input_transition_time", nullptr},
+    {"vorcc_constraint", "lu_table_template", "related_pin_transition", "constrained_pin_transition"},
+    {"vorcc_pulse", "lu_table_template", "related_pin_transition", nullptr},
+};
+
+const std::regex sizedName("(vorcc_[a-z_]+?)_([1-9][0-9]*)(?:x([1-9][0-9]*))?");
+
+std::string placeholderIndex(size_t size) {
+  std::string text;
+  for (size_t i = 1; i <= size; ++i) text += (i > 1 ? ", " : "") + std::to_string(i);
+  return text;
+}
+
+}
+
+std::string sizedTemplate(const std::string& kind, size_t index1, size_t index2) {
+  if (index1 == 0) throw Error("template " + kind + " of an empty table");
+  return kind + "_" + std::to_string(index1) + (index2 ? "x" + std::to_string(index2) : "");
+}
+
+std::vector<std::string> sizedTemplates(const std::vector<std::string>& cellTexts) {
+  static const std::regex named("\\(\"(vorcc_[a-z_]+_[0-9]+(?:x[0-9]+)?)\"\\)");
+  std::set<std::string> found;
+  for (const std::string& text : cellTexts)
+    for (auto match = std::sregex_iterator(text.begin(), text.end(), named); match != std::sregex_iterator(); ++match)
+      found.insert((*match)[1]);
+  return {found.begin(), found.end()};
+}
+
+std::string writeSizedTemplates(const std::vector<std::string>& templates) {
+  std::string out;
+  for (const std::string& name : templates) {
+    std::smatch parts;
+    if (!std::regex_match(name, parts, sizedName)) throw Error("template " + name + " names no sizes");
+    const TemplateKind* kind = nullptr;
+    for (const TemplateKind& candidate : sizedKinds)
+      if (parts[1] == candidate.name) kind = &candidate;
+    if (!kind) throw Error("template " + name + " is of no kind that vorcc writes");
+    if ((kind->variable2 != nullptr) != parts[3].matched)
+      throw Error("template " + name + " does not have the dimensions of " + kind->name);
+    out += std::string("  ") + kind->group + " (" + name + ") {\n";
+    out += std::string("    variable_1 : ") + kind->variable1 + ";\n";
+    if (kind->variable2) out += std::string("    variable_2 : ") + kind->variable2 + ";\n";
+    out += "    index_1 (\"" + placeholderIndex(std::stoul(parts[2])) + "\");\n";
+    if (kind->variable2) out += "    index_2 (\"" + placeholderIndex(std::stoul(parts[3])) + "\");\n";
+    out += "  }\n";
+  }
+  return out;
+}
+
+std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libraryName,
+                               const std::vector<std::string>& templates) {
   std::string out;
   auto line = [&out](const std::string& text) { out += text + "\n"; };
   auto simple = [&line](const std::string& indent, const std::string& name, const std::string& value) {
@@ -689,7 +755,7 @@ std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libr
   simple("    ", "variable_2", "total_output_net_capacitance");
   simple("    ", "variable_3", "time");
   line("  }");
-  return out;
+  return out + writeSizedTemplates(templates);
 }
 
 }

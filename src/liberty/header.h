@@ -142,8 +142,22 @@ void writeKitHeader(const std::filesystem::path& liberty, const std::vector<std:
 boost::json::value toJson(const HeaderInfo& header);
 HeaderInfo headerFromJson(const boost::json::value& json);
 
+// Template of a table with the given index sizes, such as vorcc_delay_9x7 or
+// vorcc_receiver_cap_9 (index2 0 for a one-dimensional table). Every table
+// names the template of its own sizes, because ABC's Liberty reader stops
+// on a table whose index sizes differ from its template's.
+std::string sizedTemplate(const std::string& kind, size_t index1, size_t index2 = 0);
+
+// Sized templates that the cell texts name, sorted and each once
+std::vector<std::string> sizedTemplates(const std::vector<std::string>& cellTexts);
+
+// Template groups of the given sized templates
+std::string writeSizedTemplates(const std::vector<std::string>& templates);
+
 // Library opening up to the first cell, without the closing brace. Beside the
-// kit's voltage maps it holds VDD at the operating conditions' voltage.
-std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libraryName);
+// kit's voltage maps it holds VDD at the operating conditions' voltage, and
+// beside the unsized templates the sized templates that the cells name.
+std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libraryName,
+                               const std::vector<std::string>& templates = {});
 
 }

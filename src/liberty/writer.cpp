@@ -25,7 +25,8 @@ std::string numberList(const std::vector<double>& values) { return formatList(va
 void writeTable(std::ostringstream& out, const std::string& indent, const std::string& group,
                 const std::string& templateName, const Table2& table) {
   table.check();
-  out << indent << group << " (\"" << templateName << "\") {\n";
+  out << indent << group << " (\"" << sizedTemplate(templateName, table.index1.size(), table.index2.size())
+      << "\") {\n";
   out << indent << "  index_1 (\"" << numberList(table.index1) << "\");\n";
   out << indent << "  index_2 (\"" << numberList(table.index2) << "\");\n";
   out << indent << "  values ( \\\n";
@@ -48,7 +49,7 @@ void checkTable(const Table1& table) {
 void writeTable(std::ostringstream& out, const std::string& indent, const std::string& group,
                 const std::string& templateName, const Table1& table) {
   checkTable(table);
-  out << indent << group << " (\"" << templateName << "\") {\n";
+  out << indent << group << " (\"" << sizedTemplate(templateName, table.index1.size()) << "\") {\n";
   out << indent << "  index_1 (\"" << numberList(table.index1) << "\");\n";
   out << indent << "  values (\"" << numberList(table.values) << "\");\n";
   out << indent << "}\n";
@@ -80,7 +81,7 @@ void writeReceiver(std::ostringstream& out, const std::string& indent, const Rec
   for (const auto& [name, table] : tables) {
     if (table->values.size() != table->index1.size() || table->values.empty())
       throw Error(std::string(name) + ": values do not match the slews");
-    out << indent << "  " << name << " (\"vorcc_receiver_cap\") {\n";
+    out << indent << "  " << name << " (\"" << sizedTemplate("vorcc_receiver_cap", table->index1.size()) << "\") {\n";
     out << indent << "    index_1 (\"" << numberList(table->index1) << "\");\n";
     out << indent << "    values (\"" << numberList(table->values) << "\");\n";
     out << indent << "  }\n";

@@ -673,3 +673,40 @@ TEST(LibraryHeaderWriter, AddsOneVddAtTheSupply) {
   own.voltageMaps.back().voltage = 1.8;
   EXPECT_THROW(liberty::writeLibraryHeader(own, "vorcc_case"), Error);
 }
+
+TEST(LibraryHeaderWriter, WritesOneTemplatePerTableSize) {
+  std::cout << "naming and writing sized templates\n";
+  EXPECT_EQ(liberty::sizedTemplate("vorcc_delay", 9, 7), "vorcc_delay_9x7");
+  EXPECT_EQ(liberty::sizedTemplate("vorcc_receiver_cap", 13), "vorcc_receiver_cap_13");
+  EXPECT_THROW(liberty::sizedTemplate("vorcc_delay", 0, 7), Error);
+
+  // Collect each name once, in order, from more than one cell text
+  const std::vector<std::string> names = liberty::sizedTemplates(
+      {"cell_rise (\"vorcc_delay_9x7\") {\nrise_power (\"vorcc_power_7x9\") {\n",
+       "cell_fall (\"vorcc_delay_9x7\") {\nreceiver_capacitance1_rise (\"vorcc_receiver_cap_9\") {\n"
+       "vector (\"vorcc_output_current\") {\ncell_rise (\"vorcc_delay_7x9\") {\n"});
+  EXPECT_EQ(names, (std::vector<std::string>{"vorcc_delay_7x9", "vorcc_delay_9x7", "vorcc_power_7x9",
+                                             "vorcc_receiver_cap_9"}));
+
+  // Each template has the variables of its kind and its own index sizes
+  const liberty::Group library =
+      liberty::parse(liberty::writeLibraryHeader(handMadeHeader(false), "vorcc_case", names) + "}\n", "written.lib");
+  const liberty::Group& delay = library.requireChild("lu_table_template", "vorcc_delay_7x9");
+  EXPECT_EQ(delay.requireSimple("variable_1"), "input_net_transition");
+  EXPECT_EQ(delay.requireSimple("variable_2"), "total_output_net_capacitance");
+  EXPECT_EQ(delay.requireComplex("index_1").values.at(0), "1, 2, 3, 4, 5, 6, 7");
+  EXPECT_EQ(delay.requireComplex("index_2").values.at(0), "1, 2, 3, 4, 5, 6, 7, 8, 9");
+  const liberty::Group& power = library.requireChild("power_lut_template", "vorcc_power_7x9");
+  EXPECT_EQ(power.requireSimple("variable_1"), "input_transition_time");
+  const liberty::Group& receiver = library.requireChild("lu_table_template", "vorcc_receiver_cap_9");
+  EXPECT_EQ(receiver.findSimple("variable_2"), nullptr);
+  EXPECT_EQ(receiver.findComplex("index_2"), nullptr);
+  EXPECT_EQ(receiver.requireComplex("index_1").values.at(0), "1, 2, 3, 4, 5, 6, 7, 8, 9");
+
+  // Names of no kind, without sizes or with the wrong dimensions fail
+  for (const char* wrong : {"vorcc_skew_3x3", "vorcc_delay", "vorcc_delay_9", "vorcc_receiver_cap_9x7",
+                            "vorcc_delay_0x7", "vorcc_delay_9x"}) {
+    std::cout << "  " << wrong << "\n";
+    EXPECT_THROW(liberty::writeSizedTemplates({wrong}), Error) << wrong;
+  }
+}

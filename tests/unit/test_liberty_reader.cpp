@@ -458,7 +458,8 @@ TEST(LibertyReader, ReadsWrittenHeader) {
   const std::filesystem::path kit = liberty::kitLiberty("sky130hd", "tt");
   std::cout << "writing the header read from " << kit << " and a cell of its own\n";
   const liberty::HeaderInfo header = liberty::readKitHeader(kit, {"sky130_fd_sc_hd__clkbuf_8"});
-  const std::string text = liberty::writeLibraryHeader(header, "vorcc_reader_case") + writtenCell + "}\n";
+  const std::string text =
+      liberty::writeLibraryHeader(header, "vorcc_reader_case", liberty::sizedTemplates({writtenCell})) + writtenCell + "}\n";
   const liberty::LibraryModel library = liberty::readLibraryText(text, "written.lib");
 
   std::cout << "  units: " << library.timeUnitNs << " ns, " << library.capacitanceUnitPf << " pF, "

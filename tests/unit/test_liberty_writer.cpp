@@ -270,11 +270,16 @@ liberty::HeaderInfo caseHeader() {
   return header;
 }
 
+// A library of one cell text, with the sized templates that it names
+std::string withHeader(const std::string& cellText) {
+  return liberty::writeLibraryHeader(caseHeader(), "sequential_case", liberty::sizedTemplates({cellText})) + cellText +
+         "}\n";
+}
+
 std::string caseLibrary() {
   return "/* Made-up test data from no characterisation run, written by tests/unit/test_liberty_writer.cpp "
          "(VORCC_REWRITE_CASES=1 rewrites it) */\n" +
-         liberty::writeLibraryHeader(caseHeader(), "sequential_case") + liberty::writeCell(caseCell(), caseHeader()) +
-         "}\n";
+         withHeader(liberty::writeCell(caseCell(), caseHeader()));
 }
 
 // Header with the voltage maps the writer asks for
@@ -382,8 +387,7 @@ liberty::CellData maxTransitionCell(double setupData, double holdData, double se
 TEST(LibertyWriter, SequentialCellReadsBackEqual) {
   std::cout << "writing the case flip-flop and reading it back through seven digits\n";
   const liberty::CellData cell = caseCell();
-  const std::string text = liberty::writeLibraryHeader(caseHeader(), "sequential_case") +
-                           liberty::writeCell(cell, caseHeader()) + "}\n";
+  const std::string text = withHeader(liberty::writeCell(cell, caseHeader()));
   const liberty::CellModel model = liberty::readLibraryText(text, "sequential_case.lib").cell(caseCellName);
 
   // Rounding to seven digits must bite on these values, or the comparison below proves nothing
@@ -476,7 +480,7 @@ TEST(LibertyWriter, SequentialCellReadsBackEqual) {
       EXPECT_EQ(group.findSimple("related_pin"), nullptr) << pin.name;
       for (auto [type, want] : {std::pair{"rise_power", &pin.power[k].risePower},
                                 std::pair{"fall_power", &pin.power[k].fallPower}}) {
-        const liberty::Group& power = group.requireChild(type, "vorcc_power_input");
+        const liberty::Group& power = group.requireChild(type, "vorcc_power_input_3");
         const std::vector<std::vector<double>> index = liberty::parseNumberRows(power.requireComplex("index_1"));
         const std::vector<std::vector<double>> values = liberty::parseNumberRows(power.requireComplex("values"));
         ASSERT_EQ(index.size(), 1u);
@@ -615,16 +619,16 @@ TEST(LibertyWriter, WritesPulseAndSetupTables) {
   const std::string pulseGroup = timingGroup(text, "CLK", "min_pulse_width");
   std::cout << pulseGroup << "\n";
   EXPECT_NE(pulseGroup.find("related_pin : \"CLK\";"), std::string::npos);
-  EXPECT_NE(pulseGroup.find("rise_constraint (\"vorcc_pulse\") {\n          index_1 (\"0.01, 0.2, 0.9\");\n"
+  EXPECT_NE(pulseGroup.find("rise_constraint (\"vorcc_pulse_3\") {\n          index_1 (\"0.01, 0.2, 0.9\");\n"
                             "          values (\"0.1512346, 0.2198765, 0.4876543\");\n        }"),
             std::string::npos);
-  EXPECT_NE(pulseGroup.find("fall_constraint (\"vorcc_pulse\")"), std::string::npos);
+  EXPECT_NE(pulseGroup.find("fall_constraint (\"vorcc_pulse_3\")"), std::string::npos);
   EXPECT_EQ(pulseGroup.find("index_2"), std::string::npos);
   EXPECT_NE(groupText(text, "pin (\"CLK\")").find("      clock : true;\n"), std::string::npos);
 
   const std::string setupGroup = timingGroup(text, "D", "setup_rising");
   std::cout << setupGroup << "\n";
-  EXPECT_NE(setupGroup.find("rise_constraint (\"vorcc_constraint\") {\n          index_1 (\"0.01, 0.2, 0.9\");\n"
+  EXPECT_NE(setupGroup.find("rise_constraint (\"vorcc_constraint_3x3\") {\n          index_1 (\"0.01, 0.2, 0.9\");\n"
                             "          index_2 (\"0.02, 0.3, 1.1\");\n"),
             std::string::npos);
   EXPECT_NE(setupGroup.find("\"0.02319877, 0.07456789, 0.2098765\""), std::string::npos);
@@ -636,10 +640,10 @@ TEST(LibertyWriter, WritesPulseAndSetupTables) {
   EXPECT_EQ(recovery.find("fall_constraint"), std::string::npos);
   const std::string resetPulse = timingGroup(text, "RESET_B", "min_pulse_width");
   EXPECT_EQ(resetPulse.find("rise_constraint"), std::string::npos);
-  EXPECT_NE(resetPulse.find("fall_constraint (\"vorcc_pulse\")"), std::string::npos);
+  EXPECT_NE(resetPulse.find("fall_constraint (\"vorcc_pulse_3\")"), std::string::npos);
 
   std::cout << "looking the setup table up off the grid in the last interval of both axes\n";
-  const std::string library = liberty::writeLibraryHeader(caseHeader(), "sequential_case") + text + "}\n";
+  const std::string library = withHeader(text);
   const liberty::Table2 setup =
       *liberty::readLibraryText(library, "sequential_case.lib").cell(caseCellName).arc("D", "CLK", "setup_rising")
            .riseConstraint;
@@ -766,11 +770,11 @@ TEST(LibertyReader, RefusesGarbledCheckGroups) {
            "values (\"0.1512346, 0.2198765\");", "2 values for 3 index points");
   rejected("garbled pulse value", "values (\"0.1512346, 0.2198765, 0.4876543\");",
            "values (\"0.1512346, 0.21x98765, 0.4876543\");", "not a number: '0.21x98765'");
-  rejected("setup over the input slew template", "rise_constraint (\"vorcc_constraint\")",
+  rejected("setup over the input slew template", "rise_constraint (\"vorcc_constraint_3x3\")",
            "rise_constraint (\"vorcc_delay\")", "does not take");
-  rejected("setup over a one-variable template", "rise_constraint (\"vorcc_constraint\")",
+  rejected("setup over a one-variable template", "rise_constraint (\"vorcc_constraint_3x3\")",
            "rise_constraint (\"vorcc_pulse\")", "needs 2");
-  rejected("pulse over a two-variable template", "rise_constraint (\"vorcc_pulse\")",
+  rejected("pulse over a two-variable template", "rise_constraint (\"vorcc_pulse_3\")",
            "rise_constraint (\"vorcc_constraint\")", "needs 1");
   rejected("constraint in a delay group", "timing_type : rising_edge;", "timing_type : combinational;\n"
            "        rise_constraint (\"vorcc_pulse\") {\n          values (\"1, 2\");\n        }",

@@ -7,6 +7,7 @@
 #include <iostream>
 
 #include "common/error.h"
+#include "liberty/header.h"
 #include "spice/hash.h"
 
 namespace fs = std::filesystem;
@@ -93,7 +94,7 @@ std::string smallLibrary(const std::string& name, const std::string& cells) {
          "    variable_2 : total_output_net_capacitance;\n  }\n"
          "  output_current_template (vorcc_output_current) {\n    variable_1 : input_net_transition;\n"
          "    variable_2 : total_output_net_capacitance;\n    variable_3 : time;\n  }\n" +
-         cells + "}\n";
+         liberty::writeSizedTemplates(liberty::sizedTemplates({cells})) + cells + "}\n";
 }
 
 }

@@ -41,8 +41,9 @@ Library readCommitted() {
   std::cout << "three-state: reading lib/cells/tt/" << cellName << ".lib\n";
   Library library;
   library.header = liberty::readKitHeader(kit, {cellName});
-  std::string text = liberty::writeLibraryHeader(library.header, "three_state_case") +
-                     spice::readText(source / "lib/cells/tt" / (cellName + ".lib")) + "}\n";
+  std::string cellText = spice::readText(source / "lib/cells/tt" / (cellName + ".lib"));
+  std::string text = liberty::writeLibraryHeader(library.header, "three_state_case", liberty::sizedTemplates({cellText})) +
+                     cellText + "}\n";
   library.model = liberty::readLibraryText(text, cellName + ".lib");
   return library;
 }

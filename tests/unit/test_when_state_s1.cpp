@@ -39,8 +39,8 @@ TEST(WhenStateS1, C1WithSideInputsLowMatchesItsGroup) {
   // Read the committed cell file behind a header written from the kit's
   std::cout << "s1: reading lib/cells/tt/" << cellName << ".lib\n";
   auto header = liberty::readKitHeader(kit, {cellName});
-  std::string text = liberty::writeLibraryHeader(header, "s1_case") +
-                     spice::readText(source / "lib/cells/tt" / (cellName + ".lib")) + "}\n";
+  std::string cellText = spice::readText(source / "lib/cells/tt" / (cellName + ".lib"));
+  std::string text = liberty::writeLibraryHeader(header, "s1_case", liberty::sizedTemplates({cellText})) + cellText + "}\n";
   auto library = liberty::readLibraryText(text, cellName + ".lib");
   const auto& model = library.cell(cellName);
 

@@ -68,6 +68,36 @@ library ("sequential_case") {
     variable_2 : total_output_net_capacitance;
     variable_3 : time;
   }
+  lu_table_template (vorcc_constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
+  lu_table_template (vorcc_delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
+  power_lut_template (vorcc_power_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
+  power_lut_template (vorcc_power_input_3) {
+    variable_1 : input_transition_time;
+    index_1 ("1, 2, 3");
+  }
+  lu_table_template (vorcc_pulse_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("1, 2, 3");
+  }
+  lu_table_template (vorcc_receiver_cap_3) {
+    variable_1 : input_net_transition;
+    index_1 ("1, 2, 3");
+  }
   cell ("case_sdfrtp") {
     area : 31.5;
     cell_leakage_power : 0.01507819;
@@ -120,21 +150,21 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint ("vorcc_pulse") {
+        rise_constraint ("vorcc_pulse_3") {
           index_1 ("0.01, 0.2, 0.9");
           values ("0.1512346, 0.2198765, 0.4876543");
         }
-        fall_constraint ("vorcc_pulse") {
+        fall_constraint ("vorcc_pulse_3") {
           index_1 ("0.01, 0.2, 0.9");
           values ("0.2234568, 0.2987654, 0.5912346");
         }
       }
       internal_power () {
-        rise_power ("vorcc_power_input") {
+        rise_power ("vorcc_power_input_3") {
           index_1 ("0.01, 0.2, 0.9");
           values ("0.01845679, 0.01869673, 0.01958265");
         }
-        fall_power ("vorcc_power_input") {
+        fall_power ("vorcc_power_input_3") {
           index_1 ("0.01, 0.2, 0.9");
           values ("0.02965432, 0.02938743, 0.03092946");
         }
@@ -149,19 +179,19 @@ library ("sequential_case") {
       fall_capacitance : 0.001512346;
       max_transition : 1.1;
       receiver_capacitance () {
-        receiver_capacitance1_rise ("vorcc_receiver_cap") {
+        receiver_capacitance1_rise ("vorcc_receiver_cap_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.001466059, 0.001496923, 0.001558652");
         }
-        receiver_capacitance1_fall ("vorcc_receiver_cap") {
+        receiver_capacitance1_fall ("vorcc_receiver_cap_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.001435194, 0.001481491, 0.001527788");
         }
-        receiver_capacitance2_rise ("vorcc_receiver_cap") {
+        receiver_capacitance2_rise ("vorcc_receiver_cap_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.001604949, 0.001651245, 0.001728406");
         }
-        receiver_capacitance2_fall ("vorcc_receiver_cap") {
+        receiver_capacitance2_fall ("vorcc_receiver_cap_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.001574084, 0.001620381, 0.00168211");
         }
@@ -169,7 +199,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -178,7 +208,7 @@ library ("sequential_case") {
             "0.02319877, 0.07456789, 0.2098765" \
           );
         }
-        fall_constraint ("vorcc_constraint") {
+        fall_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -191,7 +221,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -200,7 +230,7 @@ library ("sequential_case") {
             "0.07654322, 0.02123457, -0.09876543" \
           );
         }
-        fall_constraint ("vorcc_constraint") {
+        fall_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -211,11 +241,11 @@ library ("sequential_case") {
         }
       }
       internal_power () {
-        rise_power ("vorcc_power_input") {
+        rise_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.002345679, 0.002376173, 0.002488765");
         }
-        fall_power ("vorcc_power_input") {
+        fall_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.003123457, 0.003095346, 0.003257765");
         }
@@ -232,7 +262,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.015, 0.25, 1");
           values ( \
@@ -245,7 +275,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.015, 0.25, 1");
           values ( \
@@ -258,17 +288,17 @@ library ("sequential_case") {
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint ("vorcc_pulse") {
+        fall_constraint ("vorcc_pulse_3") {
           index_1 ("0.015, 0.25, 1");
           values ("0.3012346, 0.3698765, 0.6123457");
         }
       }
       internal_power () {
-        rise_power ("vorcc_power_input") {
+        rise_power ("vorcc_power_input_3") {
           index_1 ("0.015, 0.25, 1");
           values ("0.001234568, 0.001250617, 0.001309876");
         }
-        fall_power ("vorcc_power_input") {
+        fall_power ("vorcc_power_input_3") {
           index_1 ("0.015, 0.25, 1");
           values ("0.001987654, 0.001969765, 0.002073123");
         }
@@ -285,7 +315,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -294,7 +324,7 @@ library ("sequential_case") {
             "0.02882268, 0.08378764, 0.2285679" \
           );
         }
-        fall_constraint ("vorcc_constraint") {
+        fall_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -307,7 +337,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -316,7 +346,7 @@ library ("sequential_case") {
             "0.07683952, 0.0198716, -0.1037284" \
           );
         }
-        fall_constraint ("vorcc_constraint") {
+        fall_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -331,7 +361,7 @@ library ("sequential_case") {
         timing_type : setup_rising;
         when : "SCE";
         sdf_cond : "SCE == 1'b1";
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -340,7 +370,7 @@ library ("sequential_case") {
             "0.0263587, 0.08029629, 0.2223704" \
           );
         }
-        fall_constraint ("vorcc_constraint") {
+        fall_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -351,11 +381,11 @@ library ("sequential_case") {
         }
       }
       internal_power () {
-        rise_power ("vorcc_power_input") {
+        rise_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.002456789, 0.002488727, 0.002606653");
         }
-        fall_power ("vorcc_power_input") {
+        fall_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.003234568, 0.003205457, 0.003373654");
         }
@@ -372,7 +402,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -381,7 +411,7 @@ library ("sequential_case") {
             "0.03907051, 0.1012271, 0.2649506" \
           );
         }
-        fall_constraint ("vorcc_constraint") {
+        fall_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -394,7 +424,7 @@ library ("sequential_case") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint ("vorcc_constraint") {
+        rise_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -403,7 +433,7 @@ library ("sequential_case") {
             "0.08096297, 0.01957037, -0.1136296" \
           );
         }
-        fall_constraint ("vorcc_constraint") {
+        fall_constraint ("vorcc_constraint_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.02, 0.3, 1.1");
           values ( \
@@ -415,22 +445,22 @@ library ("sequential_case") {
       }
       internal_power () {
         when : "SCD";
-        rise_power ("vorcc_power_input") {
+        rise_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.004123457, 0.004177062, 0.004374988");
         }
-        fall_power ("vorcc_power_input") {
+        fall_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.005234568, 0.005187457, 0.005459654");
         }
       }
       internal_power () {
         when : "!SCD";
-        rise_power ("vorcc_power_input") {
+        rise_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.004345679, 0.004402173, 0.004610765");
         }
-        fall_power ("vorcc_power_input") {
+        fall_power ("vorcc_power_input_3") {
           index_1 ("0.02, 0.3, 1.1");
           values ("0.005456789, 0.005407678, 0.005691431");
         }
@@ -447,7 +477,7 @@ library ("sequential_case") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise ("vorcc_delay") {
+        cell_rise ("vorcc_delay_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -456,7 +486,7 @@ library ("sequential_case") {
             "0.4123457, 0.4698765, 0.7954322" \
           );
         }
-        rise_transition ("vorcc_delay") {
+        rise_transition ("vorcc_delay_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -465,7 +495,7 @@ library ("sequential_case") {
             "0.03987654, 0.09876543, 0.6198765" \
           );
         }
-        cell_fall ("vorcc_delay") {
+        cell_fall ("vorcc_delay_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -474,7 +504,7 @@ library ("sequential_case") {
             "0.4456789, 0.4967891, 0.7098765" \
           );
         }
-        fall_transition ("vorcc_delay") {
+        fall_transition ("vorcc_delay_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -618,7 +648,7 @@ library ("sequential_case") {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall ("vorcc_delay") {
+        cell_fall ("vorcc_delay_3x3") {
           index_1 ("0.015, 0.25, 1");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -627,7 +657,7 @@ library ("sequential_case") {
             "0.3698765, 0.4187654, 0.6323457" \
           );
         }
-        fall_transition ("vorcc_delay") {
+        fall_transition ("vorcc_delay_3x3") {
           index_1 ("0.015, 0.25, 1");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -704,7 +734,7 @@ library ("sequential_case") {
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power ("vorcc_power") {
+        rise_power ("vorcc_power_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -713,7 +743,7 @@ library ("sequential_case") {
             "0.02635309, 0.02986247, 0.04972136" \
           );
         }
-        fall_power ("vorcc_power") {
+        fall_power ("vorcc_power_3x3") {
           index_1 ("0.01, 0.2, 0.9");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
@@ -725,7 +755,7 @@ library ("sequential_case") {
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power ("vorcc_power") {
+        fall_power ("vorcc_power_3x3") {
           index_1 ("0.015, 0.25, 1");
           index_2 ("0.0005, 0.012, 0.09");
           values ( \
