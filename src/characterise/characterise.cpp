@@ -417,6 +417,7 @@ Point flopArcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase,
   double settle = 5 * cell.windowKohm * 1e3 * (load + 5e-15);
   point.params["tstep"] = std::clamp((slew / 0.6 + settle) / 300, 1e-12, 20e-12);
   point.params["tstop"] = t0 + slew / 0.6 + 0.3e-9 + settle;
+  point.params["preset_settled"] = 1;
   point.id = arc.pin + "-" + arc.output + (arcCase.inputRising ? "-r-" : "-f-") + whenString(arcCase.side) + "-" +
              pointName(slewNs, loadPf);
   point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(Vvpwr)", "i(Vvpb)",
@@ -486,8 +487,13 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     bool rising = arcCase.outputRising;
     double inputLevel = (arcCase.inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
 
-    // A released output is timed to its move through the pull resistor
+    // A flip-flop's preset must have settled its output before the edge
     double outputFrom = valueAt(time, output, t0);
+    if (point.params.count("preset_settled") && !atRail({outputFrom}, vdd, settleShare))
+      throw Error("point " + point.id + ": the preset left " + arc.output + " at " + std::to_string(outputFrom) +
+                  " V when the edge starts");
+
+    // A released output is timed to its move through the pull resistor
     double target = outputFrom + (rising ? disableMove : -disableMove) * vdd;
     if (released) {
       double reached = outputFrom;
@@ -759,8 +765,11 @@ static CellRun prepareCell(const std::string& name, const Settings& settings) {
   run.spec.areaUm2 = lefArea(settings.lef, name);
   checkCell(run.spec);
   run.circuit = renderCircuit(run.spec, settings.decks, vdd, "");
-  // Lower gmin so that its currents do not swamp the leakage
-  run.circuitLeakage = renderCircuit(run.spec, settings.decks, vdd, ".option gmin=1e-15");
+  // Lower gmin so that its currents do not swamp the leakage. A flip-flop
+  // reaches its state by a transient, which gear integration keeps free of
+  // the trapezoidal rule's ringing on the supply currents at large steps.
+  run.circuitLeakage = renderCircuit(run.spec, settings.decks, vdd,
+                                     run.spec.ff ? ".option gmin=1e-15 method=gear" : ".option gmin=1e-15");
   for (const auto& output : run.spec.outputs) {
     if (!output.threeState) continue;
     run.circuitEnable = renderCircuit(run.spec, settings.decks, vdd, "", Deck::enable);
@@ -971,21 +980,29 @@ static Batch flopFunctionBatch(const CellRun& run, const Settings& settings) {
   return batch;
 }
 
+// Change this with the flip-flop leakage measurement, so that the cache keeps none from before
+const char* const flopLeakageKey = "flop leakage 3: supply power at the end of a 200 us hold";
+
 // Leakage of every input state with either stored value that it allows
 static Batch flopLeakageBatch(CellRun& run, const Settings& settings) {
   const CellSpec& cell = run.spec;
   FlopPins pins = flopPins(cell);
   const std::string& output = cell.outputs.front().name;
-  double stop = measuredStart(cell, idleLoad) + 2e-9;
+  // Hold each state for 200 us, because a node between two off devices
+  // settles through subthreshold currents over microseconds, and its charging
+  // current is 1000 times the leakage after a few nanoseconds
+  double stop = measuredStart(cell, idleLoad) + 200e-6;
   Batch batch;
   batch.name = cell.name + "/static";
   batch.circuit = run.circuitLeakage;
   batch.netlist = run.netlist;
+  batch.measureKey = flopLeakageKey;
   run.vectors.clear();
   for (const auto& state : allVectors(cell.inputs))
     for (bool q : {false, true}) {
       if (q && state.at(pins.clear) != pins.clearInactive) continue;
       Point point = flopPoint(cell, presetSequence(cell, q, state), stop, settings);
+      point.params["tstep"] = stop / 300;
       auto levels = state;
       levels[output] = storedFor(cell, true) == q;
       point.params["q_final"] = levels[output] ? 1 : 0;

@@ -392,9 +392,18 @@ std::vector<std::vector<ConstraintPoint>> searchConstraints(spice::Runner& runne
     for (size_t p = 0; p < jobs[j].at.size(); ++p)
       for (size_t c = 0; c < jobs[j].spec->cases.size(); ++c) {
         auto [low, high] = constraintRange(*jobs[j].spec, jobs[j].at[p].first, jobs[j].at[p].second);
+        std::optional<double> guess = jobs[j].guess.empty() ? std::nullopt : jobs[j].guess.at(p);
+        std::optional<double> reference;
+        if (guess) {
+          double margin = std::max(0.1 * std::fabs(*guess), 0.02);
+          reference = high;
+          low = std::max(low, *guess - margin);
+          high = std::min(high - 1e-3, *guess + margin);
+          if (!(high > low)) throw Error(constraintName(*jobs[j].spec) + ": a guess outside its search range");
+        }
         searches.push_back({j, p, c, Bisection(low, high, settings.constraintResolutionNs, settings.constraintMoves,
                                                settings.constraintSteps, settings.constraintDegrade,
-                                               jobs[j].spec->timed)});
+                                               jobs[j].spec->timed, reference)});
       }
 
   // Run every open search one trial a round
@@ -477,64 +486,84 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
 
   std::vector<std::map<std::pair<double, double>, double>> values(results.size());
   std::vector<bool> done(results.size(), false);
-  for (int pass = 0; pass <= settings.passes; ++pass) {
-    // Grid points, then interval midpoints, of every open table that no search has given yet
+  auto axes = [](const ConstraintResult& result) {
+    return std::pair{result.grid.related.empty() ? std::vector<double>{0.0} : result.grid.related, result.grid.pin};
+  };
+
+  // Search the points of every open table that no search has given yet, and keep each table's values
+  auto search = [&](const std::function<std::vector<std::pair<double, double>>(size_t)>& pointsOf, bool nearTable) {
     std::vector<ConstraintJob> jobs;
     std::vector<size_t> owner;
-    std::vector<std::vector<std::pair<double, double>>> midpoints(results.size());
     for (size_t t = 0; t < results.size(); ++t) {
-      ConstraintResult& result = results[t];
-      if (done[t] || !result.failure.empty()) continue;
-      std::vector<double> related = result.grid.related.empty() ? std::vector<double>{0.0} : result.grid.related;
-      const auto& pin = result.grid.pin;
-      std::vector<std::pair<double, double>> wanted;
-      for (double r : related)
-        for (double p : pin) wanted.push_back({r, p});
-      if (settings.refine) {
-        for (size_t i = 0; i < related.size(); ++i)
-          for (size_t j = 0; j + 1 < pin.size(); ++j)
-            midpoints[t].push_back({related[i], geometricMidpoint(pin[j], pin[j + 1])});
-        for (size_t i = 0; i + 1 < related.size(); ++i)
-          for (size_t j = 0; j < pin.size(); ++j)
-            midpoints[t].push_back({geometricMidpoint(related[i], related[i + 1]), pin[j]});
-        for (size_t i = 0; i + 1 < related.size(); ++i)
-          for (size_t j = 0; j + 1 < pin.size(); ++j)
-            midpoints[t].push_back(
-                {geometricMidpoint(related[i], related[i + 1]), geometricMidpoint(pin[j], pin[j + 1])});
+      if (done[t] || !results[t].failure.empty()) continue;
+      ConstraintJob job{&results[t].spec, {}, {}};
+      for (const auto& point : pointsOf(t)) {
+        if (values[t].count(point)) continue;
+        job.at.push_back(point);
+        if (nearTable) job.guess.push_back(constraintLookup(results[t], point.first, point.second));
       }
-      ConstraintJob job{&result.spec, {}};
-      for (const auto& point : wanted)
-        if (!values[t].count(point)) job.at.push_back(point);
-      for (const auto& point : midpoints[t])
-        if (!values[t].count(point)) job.at.push_back(point);
+      if (job.at.empty()) continue;
       jobs.push_back(job);
       owner.push_back(t);
     }
-    if (jobs.empty()) break;
-    std::cerr << "characterise: " << cell.name << " timing checks, pass " << pass << ", " << jobs.size()
-              << " tables\n";
+    if (jobs.empty()) return;
     auto found = searchConstraints(runner, cell, netlist, circuit, settings, jobs);
-
-    for (size_t k = 0; k < jobs.size(); ++k) {
-      size_t t = owner[k];
-      ConstraintResult& result = results[t];
+    for (size_t k = 0; k < jobs.size(); ++k)
       for (const auto& point : found[k]) {
         if (!point.value) {
-          result.failure = point.failure;
+          results[owner[k]].failure = point.failure;
           break;
         }
-        values[t][{point.related, point.pin}] = *point.value;
+        values[owner[k]][{point.related, point.pin}] = *point.value;
       }
-      if (!result.failure.empty()) continue;
+  };
 
-      // Fill the table and check each midpoint against it
-      bool pulse = result.grid.related.empty();
-      std::vector<double> related = pulse ? std::vector<double>{0.0} : result.grid.related;
-      const auto& pin = result.grid.pin;
-      result.values.assign(related.size(), std::vector<double>(pin.size()));
+  for (int pass = 0; pass <= settings.passes; ++pass) {
+    size_t open = 0;
+    for (size_t t = 0; t < results.size(); ++t) open += !done[t] && results[t].failure.empty();
+    if (open == 0) break;
+    std::cerr << "characterise: " << cell.name << " timing checks, pass " << pass << ", " << open << " tables\n";
+
+    // Grid points search the whole range, which only the first pass needs
+    search([&](size_t t) {
+      auto [related, pin] = axes(results[t]);
+      std::vector<std::pair<double, double>> points;
+      for (double r : related)
+        for (double p : pin) points.push_back({r, p});
+      return points;
+    }, false);
+    for (size_t t = 0; t < results.size(); ++t) {
+      if (done[t] || !results[t].failure.empty()) continue;
+      auto [related, pin] = axes(results[t]);
+      results[t].values.assign(related.size(), std::vector<double>(pin.size()));
       for (size_t i = 0; i < related.size(); ++i)
-        for (size_t j = 0; j < pin.size(); ++j) result.values[i][j] = values[t].at({related[i], pin[j]});
-      result.passes = pass;
+        for (size_t j = 0; j < pin.size(); ++j) results[t].values[i][j] = values[t].at({related[i], pin[j]});
+      results[t].passes = pass;
+    }
+    if (!settings.refine) break;
+
+    // Midpoints of each interval and between, each searched near the table's own value
+    std::vector<std::vector<std::pair<double, double>>> midpoints(results.size());
+    for (size_t t = 0; t < results.size(); ++t) {
+      auto [related, pin] = axes(results[t]);
+      for (size_t i = 0; i < related.size(); ++i)
+        for (size_t j = 0; j + 1 < pin.size(); ++j)
+          midpoints[t].push_back({related[i], geometricMidpoint(pin[j], pin[j + 1])});
+      for (size_t i = 0; i + 1 < related.size(); ++i)
+        for (size_t j = 0; j < pin.size(); ++j)
+          midpoints[t].push_back({geometricMidpoint(related[i], related[i + 1]), pin[j]});
+      for (size_t i = 0; i + 1 < related.size(); ++i)
+        for (size_t j = 0; j + 1 < pin.size(); ++j)
+          midpoints[t].push_back({geometricMidpoint(related[i], related[i + 1]), geometricMidpoint(pin[j], pin[j + 1])});
+    }
+    search([&](size_t t) { return midpoints[t]; }, true);
+
+    // Check each midpoint against the table, and split the intervals that miss
+    for (size_t t = 0; t < results.size(); ++t) {
+      ConstraintResult& result = results[t];
+      if (done[t] || !result.failure.empty()) continue;
+      auto [related, pin] = axes(result);
+      bool pulse = result.grid.related.empty();
       std::set<size_t> splitRelated, splitPin;
       double worst = 0;
       for (const auto& point : midpoints[t]) {

@@ -136,9 +136,13 @@ struct ConstraintPoint {
   std::optional<double> value;
   std::string failure;
 };
+// A search near a guess (a table's own value) brackets the guess by a tenth
+// of it or 20 ps, whichever is larger, and takes its settled delay from the
+// top of the full range; its ends move out by count like any other
 struct ConstraintJob {
   const ConstraintSpec* spec;
   std::vector<std::pair<double, double>> at;  // related and pin slew (ns); min_pulse_width uses the pin's
+  std::vector<std::optional<double>> guess;   // empty, or one per point
 };
 std::vector<std::vector<ConstraintPoint>> searchConstraints(spice::Runner& runner, const CellSpec& cell,
                                                             const std::filesystem::path& netlist,
