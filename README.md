@@ -112,6 +112,8 @@ An accuracy gate never stands in the list. `.ci/run` fails when a row names the 
 | tests/extract/ | unit tests of the extraction scripts, run by ctest |
 | sta/ | OpenSTA Tcl, and the sweep of ccs_ceff over every grid and unseen point |
 | tests/sta/ | ctests that run OpenSTA's delay calculators on the committed cells |
+| synth/ | the Yosys mapping check: its design, its script and synth/README.md |
+| tests/synth/ | ctests of the Yosys mapping check, on a made-up library and on the merged library |
 | tests/cases/ | test inputs that the project writes itself, the unseen points among them |
 | lib/cells/tt/ | the committed per-cell Liberty, copied from a whole run |
 | signoff/ | vorcc.toml, the locked vorcc.limits.toml and the pending list |
