@@ -445,6 +445,8 @@ def run_yosys(arguments, folder, deadline):
     cause = next((line.strip() for line in lines if ABC_CAUSE.search(line)), None)
     if error and cause:
         error += f" ({cause})"
+    elif error and (status := re.search(r"ABC failed with status ([0-9A-F]+)$", error)):
+        error += f" (yosys-abc ended on signal {int(status.group(1), 16)})"
     if result.returncode != 0 and error is None:
         error = f"yosys exited with status {result.returncode}: " + " / ".join(result.stdout.splitlines()[-3:])
     if result.returncode == 0 and error:
