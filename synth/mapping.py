@@ -20,27 +20,82 @@ from ccs_sweep import evaluate  # noqa: E402
 from opensta import CheckFailed  # noqa: E402
 
 SCRIPT = os.path.join(opensta.ROOT, "synth", "map.ys")
+PENDING_KEY = "synth:yosys_map"
 BUDGET = 50.0
 
-# Slew and load variables of the templates that ABC reads, and the tables it reads
+# Library paths that ABC needs to sort the cells into classes
+FUNCTION_PATHS = ["/library", "/library/cell", "/library/cell/dont_use", "/library/cell/ff", "/library/cell/latch",
+                  "/library/cell/statetable", "/library/cell/pin", "/library/cell/pin/direction",
+                  "/library/cell/pin/function", "/library/cell/pin/three_state"]
+
+# Templates that ABC registers, and the tables it reads with them
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time", "related_pin_transition")
 LOAD_VARIABLE = "total_output_net_capacitance"
 ABC_TABLES = {"timing": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
               "internal_power": ("rise_power", "fall_power", "power")}
 
-PUNCTUATION = set("{}();:,")
-IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\r?\n|"(?:[^"\\\n]|\\.)*"|[{}();:,]|[^\s{}();:,"\\]+', re.S)
+# Library paths that the check reads itself: templates, tables and ff groups
+LIBRARY_PATHS = FUNCTION_PATHS + [
+    f"/library/cell/ff/{name}" for name in ("clocked_on", "next_state", "clear", "preset")] + [
+    f"/library/{group}{item}" for group in TEMPLATE_GROUPS
+    for item in ("", "/variable_1", "/variable_2", "/index_1", "/index_2")] + [
+    f"/library/cell/pin/{holder}{item}" for holder, tables in ABC_TABLES.items() for table in tables
+    for item in ("", f"/{table}", f"/{table}/index_1", f"/{table}/index_2")]
+
+NEEDS = {"buffer": "a buffer, without which ABC's mapper crashes",
+         "inverter": "an inverter, without which ABC's mapper crashes",
+         "two_input_gate": "a two-input NAND, NOR, AND or OR gate (an input may be inverted), without which "
+                           "ABC's mapper finds no match for an AND of two inputs and stops on an assertion"}
+ABC_WORDS = {"buffer": "buffer", "inverter": "invertor"}
+SEQUENTIAL = re.compile(r"\$_(FF|DFF|DFFE|SDFF|SDFFE|SDFFCE|DFFSR|DFFSRE|ALDFF|ALDFFE|DLATCH|DLATCHSR|SR)_")
 
 
-# Liberty groups
+# Tool runs
+
+def run_tool(command, folder, deadline):
+    remaining = deadline - time.monotonic()
+    if remaining <= 0:
+        raise CheckFailed(f"time budget of {BUDGET:.0f} s spent before {command[0]}")
+    if shutil.which(command[0]) is None:
+        raise CheckFailed(f"{command[0]} is not on PATH")
+
+    # ABC hangs where TMPDIR is long, so its scratch files go to /tmp
+    env = dict(os.environ, TMPDIR="/tmp")
+    try:
+        return subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True, timeout=remaining)
+    except subprocess.TimeoutExpired:
+        raise CheckFailed(f"{' '.join(command[:2])} timed out")
+
+
+ABC_CAUSE = re.compile(r"Assertion .* failed|Segmentation fault|cell classes cannot be used|^ABC: Error")
+
+
+def run_yosys(arguments, folder, deadline):
+    """Yosys's first error, with the line in which ABC gives its reason, or None."""
+    result = run_tool(["yosys", "-q"] + arguments, folder, deadline)
+    lines = (result.stdout + result.stderr).splitlines()
+    error = next((line[len("ERROR:"):].strip() for line in lines if line.startswith("ERROR:")), None)
+    cause = next((line.strip() for line in lines if ABC_CAUSE.search(line)), None)
+    if error and cause:
+        error += f" ({cause})"
+    elif error and (status := re.search(r"ABC failed with status ([0-9A-F]+)$", error)):
+        error += f" (yosys-abc ended on signal {int(status.group(1), 16)})"
+    if result.returncode != 0 and error is None:
+        error = f"yosys exited with status {result.returncode}: " + " / ".join(lines[-3:])
+    if result.returncode == 0 and error:
+        raise CheckFailed(f"yosys reported '{error}' and exited with status 0")
+    return error
+
+
+# Liberty as Yosys reads it
 
 @dataclass
 class Group:
     kind: str
     arguments: list
-    simple: dict = field(default_factory=dict)
-    complex: dict = field(default_factory=lambda: collections.defaultdict(list))
+    attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
 
     @property
@@ -51,90 +106,85 @@ class Group:
         return [group for group in self.groups if group.kind == kind]
 
 
-def unquote(token):
-    return token[1:-1] if token.startswith('"') else token
+LINE = re.compile(r"(\w+)(?:\((.*)\))?(?: : (.*?))?( \{| ;)")
+ARGUMENT = re.compile(r'"((?:[^"\\]|\\.)*)"|([^",\s]+)')
 
 
-def tokenize(text, source):
-    tokens, position = [], 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            line = text.count("\n", 0, position) + 1
-            raise CheckFailed(f"{source} line {line}: cannot read '{text[position:position + 20].splitlines()[0]}'")
-        token = match.group()
-        if not (token[0].isspace() or token.startswith("/*") or token.startswith("\\")):
-            tokens.append((token, position))
-        position = match.end()
-    return tokens
+def unquote(text):
+    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
 
 
-def parse_liberty(text, source):
-    """The library group of a Liberty text."""
-    tokens = tokenize(text, source)
-    line = lambda position: text.count("\n", 0, position) + 1  # noqa: E731
-    library, stack, index = None, [], 0
+def check_end(text, path):
+    """Fail on text after the library group, which Yosys and ABC skip without a word."""
+    def blank(match):
+        return re.sub(r"[^\n]", " ", match.group())
 
-    def take():
-        nonlocal index
-        if index >= len(tokens):
-            raise CheckFailed(f"{source} ends inside {stack[-1].kind if stack else 'the library'}")
-        index += 1
-        return tokens[index - 1]
+    # Blank the comments and strings, keeping every line in place
+    body = re.sub(r'/\*.*?\*/|"(?:[^"\\\n]|\\.)*"', blank, text, flags=re.S)
+    depth = 0
+    for brace in re.finditer(r"[{}]", body):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            rest = body[brace.end():]
+            if rest.strip():
+                start = brace.end() + len(rest) - len(rest.lstrip())
+                line = body.count("\n", 0, start) + 1
+                raise CheckFailed(f"{path} line {line}: '{rest.strip()[:20]}' after the end of the library")
+            return
 
-    while index < len(tokens):
-        token, position = take()
-        if token == "}":
+
+def filter_library(path, paths, folder, deadline):
+    """The parts of a library at the given paths, as yosys-filterlib writes them."""
+    if not os.path.isfile(path):
+        raise CheckFailed(f"library {path} is missing")
+    with open(path) as source:
+        check_end(source.read(), path)
+    rules = os.path.join(folder, "filter.rules")
+    with open(rules, "w") as target:
+        target.write("".join(f"+{item}\n" for item in paths))
+    result = run_tool(["yosys-filterlib", rules, os.path.abspath(path)], folder, deadline)
+    if result.returncode != 0:
+        message = " ".join(line.strip() for line in (result.stdout + result.stderr).splitlines()
+                           if "blacklist" not in line)
+        raise CheckFailed(f"yosys-filterlib cannot read {path}: {message or f'status {result.returncode}'}")
+    return result.stdout
+
+
+def parse_filtered(text, source):
+    """The library group of yosys-filterlib's output, which holds one statement a line."""
+    root, stack = None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped == "}":
             if not stack:
-                raise CheckFailed(f"{source} line {line(position)}: unmatched closing brace")
+                raise CheckFailed(f"{source} line {number}: unmatched closing brace")
             stack.pop()
             continue
-        if library and not stack:
-            raise CheckFailed(f"{source} line {line(position)}: '{token}' after the end of the library")
-        if token in PUNCTUATION:
-            raise CheckFailed(f"{source} line {line(position)}: a name expected, '{token}' found")
-
-        # Simple attribute
-        separator, _ = take()
-        if separator == ":":
-            parts = []
-            while (part := take())[0] != ";":
-                if part[0] in ("{", "}"):
-                    raise CheckFailed(f"{source} line {line(part[1])}: attribute {token} does not end in ';'")
-                parts.append(unquote(part[0]))
-            if not stack:
-                raise CheckFailed(f"{source} line {line(position)}: attribute {token} outside the library")
-            stack[-1].simple.setdefault(token, " ".join(parts))
-            continue
-        if separator != "(":
-            raise CheckFailed(f"{source} line {line(position)}: '{token}' is followed by '{separator}'")
-
-        # Complex attribute or group
-        arguments = []
-        while (part := take())[0] != ")":
-            if part[0] in ("{", "}", ";"):
-                raise CheckFailed(f"{source} line {line(part[1])}: {token} ( is not closed")
-            if part[0] != ",":
-                arguments.append(unquote(part[0]))
-        if index < len(tokens) and tokens[index][0] == "{":
-            take()
-            group = Group(token, arguments)
+        match = LINE.fullmatch(stripped)
+        if not match:
+            raise CheckFailed(f"{source} line {number}: cannot read '{stripped[:40]}'")
+        kind, arguments, value, end = match.groups()
+        arguments = [part.group(1) if part.group(1) is not None else part.group(2)
+                     for part in ARGUMENT.finditer(arguments or "")]
+        if root is not None and not stack:
+            raise CheckFailed(f"{source} line {number}: '{kind}' after the end of the library")
+        if end == " {" or not stack:
+            group = Group(kind, arguments)
             if stack:
                 stack[-1].groups.append(group)
-            elif library is None:
-                library = group
-            stack.append(group)
+            else:
+                root = group
+            if end == " {":
+                stack.append(group)
         else:
-            if not stack:
-                raise CheckFailed(f"{source} line {line(position)}: attribute {token} outside the library")
-            stack[-1].complex[token].append(arguments)
-            if index < len(tokens) and tokens[index][0] == ";":
-                take()
+            stack[-1].attributes.setdefault(kind, unquote(value) if value is not None else arguments)
     if stack:
-        raise CheckFailed(f"{source} ends inside {stack[-1].kind} {stack[-1].name}".rstrip())
-    if library is None or library.kind != "library":
+        raise CheckFailed(f"{source} ends inside {stack[-1].kind}")
+    if root is None or root.kind != "library":
         raise CheckFailed(f"{source} holds no library group")
-    return library
+    return root
 
 
 # Library facts
@@ -146,38 +196,34 @@ class Cell:
     outputs: dict
     three_state: bool
     dont_use: bool
-    storage: object
+    ff: object
 
-    @property
-    def combinational(self):
-        return self.storage is None and not self.three_state and not self.dont_use and bool(self.outputs)
+
+def read_cell(group):
+    inputs, outputs, three_state = [], {}, False
+    for pin in group.children("pin"):
+        direction = pin.attributes.get("direction")
+        if direction is None:
+            raise CheckFailed(f"cell {group.name} pin {pin.name} has no direction")
+        for name in pin.arguments:
+            if direction == "input":
+                inputs.append(name)
+            elif direction == "output" and "function" in pin.attributes:
+                outputs[name] = pin.attributes["function"]
+        three_state = three_state or "three_state" in pin.attributes
+    ff = next(iter(group.children("ff")), None)
+    return Cell(group.name, inputs, outputs, three_state, group.attributes.get("dont_use") == "true", ff)
 
 
 def index_sizes(group):
     """Point counts of index_1 and index_2, None where the group has no such index."""
     sizes = []
     for name in ("index_1", "index_2"):
-        found = group.complex.get(name)
-        if found and len(found[0]) != 1:
-            raise CheckFailed(f"{group.kind} {group.name}: {name} ({', '.join(found[0])}) is not one list")
-        sizes.append(len([value for value in found[0][0].split(",") if value.strip()]) if found else None)
+        found = group.attributes.get(name)
+        if found is not None and len(found) != 1:
+            raise CheckFailed(f"{group.kind} {group.name}: {name} ({', '.join(found)}) is not one list")
+        sizes.append(len([value for value in found[0].split(",") if value.strip()]) if found else None)
     return tuple(sizes)
-
-
-def read_cell(group):
-    inputs, outputs, three_state = [], {}, False
-    for pin in group.children("pin"):
-        direction = pin.simple.get("direction")
-        if direction is None:
-            raise CheckFailed(f"cell {group.name} pin {pin.name} has no direction")
-        for name in pin.arguments:
-            if direction == "input":
-                inputs.append(name)
-            elif direction == "output" and "function" in pin.simple:
-                outputs[name] = pin.simple["function"]
-        three_state = three_state or "three_state" in pin.simple
-    storage = next(iter(group.children("ff") + group.children("latch") + group.children("statetable")), None)
-    return Cell(group.name, inputs, outputs, three_state, group.simple.get("dont_use") == "true", storage)
 
 
 @dataclass
@@ -188,15 +234,12 @@ class Library:
     tables: list
 
     @classmethod
-    def read(cls, path):
-        if not os.path.isfile(path):
-            raise CheckFailed(f"library {path} is missing")
-        with open(path) as source:
-            return cls.parse(source.read(), path)
+    def read(cls, path, folder, deadline):
+        return cls.parse(filter_library(path, LIBRARY_PATHS, folder, deadline), path)
 
     @classmethod
     def parse(cls, text, path):
-        root = parse_liberty(text, path)
+        root = parse_filtered(text, path)
         cells = {group.name: read_cell(group) for group in root.children("cell")}
         if not cells:
             raise CheckFailed(f"{path} holds no cell")
@@ -204,83 +247,126 @@ class Library:
         # Templates that ABC registers, as their index sizes
         templates = {}
         for group in root.children("lu_table_template") + root.children("power_lut_template"):
-            first, second = group.simple.get("variable_1"), group.simple.get("variable_2")
-            slew_first = first in SLEW_VARIABLES and second in (None, LOAD_VARIABLE)
-            if slew_first or (second in SLEW_VARIABLES and first == LOAD_VARIABLE):
+            first, second = group.attributes.get("variable_1"), group.attributes.get("variable_2")
+            if (first in SLEW_VARIABLES and second in (None, LOAD_VARIABLE)) or (
+                    second in SLEW_VARIABLES and first == LOAD_VARIABLE):
                 templates[group.name] = index_sizes(group)
 
         # Tables that ABC reads, with their own index sizes
         tables = []
         for group in root.children("cell"):
-            if not cells[group.name].combinational:
-                continue
-            arcs = [arc for pin in group.children("pin") for holder in ABC_TABLES for arc in pin.children(holder)]
-            for arc in arcs:
-                for table in arc.groups:
-                    if table.kind in ABC_TABLES[arc.kind] and table.name not in ("", "scalar"):
-                        tables.append((group.name, table.kind, table.name, index_sizes(table)))
+            for pin in group.children("pin"):
+                for holder, kinds in ABC_TABLES.items():
+                    for arc in pin.children(holder):
+                        for table in arc.groups:
+                            if table.kind in kinds and table.name not in ("", "scalar"):
+                                tables.append((group.name, table.kind, table.name, index_sizes(table)))
         return cls(path, cells, templates, tables)
 
 
-def truth_table(cell, output):
-    rows = []
-    for levels in itertools.product((False, True), repeat=len(cell.inputs)):
-        rows.append(evaluate(cell.outputs[output], dict(zip(cell.inputs, levels))))
-    return tuple(rows)
+# What ABC takes from the library
+
+@dataclass
+class AbcView:
+    kept: list
+    classes: int = None
+    undetected: set = field(default_factory=set)
 
 
-def single_output_tables(library):
-    for cell in library.cells.values():
-        if cell.combinational and len(cell.outputs) == 1:
-            yield cell, truth_table(cell, next(iter(cell.outputs)))
+def abc_view(library, folder, deadline):
+    """The cells ABC keeps for mapping, whether it refuses the library, and the gates it says it cannot find.
+
+    ABC stops on an assertion where a table differs in size from its template, so it reads the library's
+    functions alone here, and the check judges the tables itself."""
+    text = filter_library(library.path, FUNCTION_PATHS, folder, deadline)
+    with open(os.path.join(folder, "functions.lib"), "w") as target:
+        target.write(text)
+    result = run_tool(["yosys-abc", "-c", "read_lib -w functions.lib"], folder, deadline)
+    output = result.stdout + result.stderr
+    count = re.search(r'^Library "[^"]*" from "functions.lib" has (\d+) cells', output, re.MULTILINE)
+    if result.returncode != 0 or not count:
+        raise CheckFailed(f"yosys-abc did not read the functions of {library.path}: "
+                          + " / ".join(output.strip().splitlines()[-3:]))
+    skipped = set(re.findall(r'skipped [^"\n]*cell "([^"]+)"', output))
+    kept = [name for name in library.cells if name not in skipped]
+    if len(kept) != int(count.group(1)) or not skipped <= set(library.cells):
+        raise CheckFailed(f"yosys-abc keeps {count.group(1)} cells of {library.path}, and the check finds "
+                          f"{len(kept)} that it does not skip")
+    view = AbcView(kept)
+    if refused := re.search(r"Library with only (\d+) cell classes cannot be used", output):
+        view.classes = int(refused.group(1))
+    view.undetected = {kind for kind, word in ABC_WORDS.items() if f"cannot detect the {word} gate" in output}
+    return view
 
 
-def abc_misses(library):
-    """What ABC's mapper needs from the library and does not find, in words."""
-    found = {"buffer": False, "inverter": False, "gate": False}
-    for cell, rows in single_output_tables(library):
-        found["buffer"] = found["buffer"] or rows == (False, True)
-        found["inverter"] = found["inverter"] or rows == (True, False)
-        found["gate"] = found["gate"] or (len(rows) == 4 and rows.count(True) in (1, 3))
-    misses = []
-    if not found["buffer"]:
-        misses.append("a buffer, without which ABC's mapper crashes")
-    if not found["inverter"]:
-        misses.append("an inverter, without which ABC's mapper crashes")
-    if not found["gate"]:
-        misses.append("a two-input NAND, NOR, AND or OR gate (an input may be inverted), without which ABC's "
-                      "mapper cannot match an AND of two inputs")
+def truth_table(cell):
+    function = next(iter(cell.outputs.values()))
+    return tuple(evaluate(function, dict(zip(cell.inputs, levels)))
+                 for levels in itertools.product((False, True), repeat=len(cell.inputs)))
 
-    # ABC groups cells of one function into a class and refuses fewer than three classes
-    classes = {(len(cell.inputs), tuple(truth_table(cell, output) for output in cell.outputs))
-               for cell in library.cells.values() if cell.combinational and len(cell.outputs) <= 2}
-    if len(classes) < 3:
-        misses.append(f"cells of three different functions (ABC refuses a library with {len(classes)})")
+
+def abc_misses(library, view):
+    """What ABC's mapper needs from the library and does not find, by kind."""
+    found = set()
+    for name in view.kept:
+        cell = library.cells[name]
+        if len(cell.outputs) != 1 or len(cell.inputs) > 2:
+            continue
+        rows = truth_table(cell)
+        if rows == (False, True):
+            found.add("buffer")
+        elif rows == (True, False):
+            found.add("inverter")
+        elif len(rows) == 4 and rows.count(True) in (1, 3):
+            found.add("two_input_gate")
+    misses = {kind: f"the library lacks {words}" for kind, words in NEEDS.items() if kind not in found}
+    if view.classes is not None:
+        misses["three_functions"] = (f"ABC refuses a library of {view.classes} cell classes, as it needs cells "
+                                     f"of three different functions")
+        return misses
+
+    # Hold the buffer and inverter against ABC's own warnings, which it gives wherever it takes the library
+    named = {kind for kind in ABC_WORDS if kind in misses}
+    if named != view.undetected:
+        raise CheckFailed(f"ABC cannot find {sorted(view.undetected) or 'nothing'} in {library.path}, and the "
+                          f"check finds no {sorted(named) or 'nothing'}")
     return misses
 
 
-def template_problems(library):
-    """Tables whose index sizes differ from their template's, which ABC's Liberty reader stops on."""
-    problems, mismatched = [], collections.defaultdict(list)
+def template_misses(library, kept):
+    """Tables of the cells ABC keeps whose index sizes differ from their template's, by kind."""
+    unknown, mismatched = [], collections.defaultdict(list)
     for cell, kind, template, sizes in library.tables:
+        if cell not in kept:
+            continue
         if template not in library.templates:
-            problems.append(f"{cell} {kind} names template {template}, which ABC does not find")
+            unknown.append(f"{kind} of {cell} names {template}")
             continue
         expected = library.templates[template]
         if any(size is not None and (want is None or size != want) for size, want in zip(sizes, expected)):
             mismatched[template].append((cell, kind, sizes))
-    for template, tables in sorted(mismatched.items()):
-        expected = " by ".join("none" if size is None else str(size) for size in library.templates[template])
-        cell, kind, sizes = tables[0]
-        shown = " by ".join(str(size) for size in sizes if size is not None)
-        problems.append(f"{len(tables)} tables of template {template} differ from its index sizes ({expected}), "
-                        f"for example {kind} of {cell} ({shown}); ABC's Liberty reader asserts that they agree")
-    return problems
+    misses = {}
+    if unknown:
+        misses["table_template_unknown"] = (f"{len(unknown)} tables name a template that ABC does not register, "
+                                            f"which it skips with 'Template cannot be found', for example "
+                                            f"{unknown[0]}")
+    if mismatched:
+        parts = []
+        for template, tables in sorted(mismatched.items()):
+            expected = " by ".join("none" if size is None else str(size) for size in library.templates[template])
+            cell, kind, sizes = tables[0]
+            shown = " by ".join(str(size) for size in sizes if size is not None)
+            parts.append(f"{len(tables)} of template {template} ({expected}), for example {kind} of {cell} "
+                         f"({shown})")
+        misses["table_template_sizes"] = ("tables differ from their template in index size, which ABC's Liberty "
+                                          "reader stops on with an assertion: " + "; ".join(parts))
+    return misses
 
 
 # Scan flip-flops
 
 LEVEL_PIN = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*('?)\s*")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def level_pin(text, what):
@@ -293,20 +379,20 @@ def level_pin(text, what):
 
 def scan_flop(cell):
     """The internal cell type and pins of a scan flip-flop, or None for any other cell."""
-    storage = cell.storage
-    if storage is None or storage.kind != "ff" or cell.three_state or cell.dont_use or len(storage.arguments) != 2:
+    storage = cell.ff
+    if storage is None or cell.three_state or cell.dont_use or len(storage.arguments) != 2:
         return None
     if list(cell.outputs.values()) != [storage.arguments[0]]:
         return None
-    if "clocked_on" not in storage.simple or "next_state" not in storage.simple:
+    if "clocked_on" not in storage.attributes or "next_state" not in storage.attributes:
         raise CheckFailed(f"{cell.name}: ff group without clocked_on or next_state")
-    clock, rising = level_pin(storage.simple["clocked_on"], f"{cell.name} clocked_on")
-    if "clear" in storage.simple and "preset" in storage.simple:
+    clock, rising = level_pin(storage.attributes["clocked_on"], f"{cell.name} clocked_on")
+    if "clear" in storage.attributes and "preset" in storage.attributes:
         return None
     reset, value = None, None
     for name, level in (("clear", "0"), ("preset", "1")):
-        if name in storage.simple:
-            reset, high = level_pin(storage.simple[name], f"{cell.name} {name}")
+        if name in storage.attributes:
+            reset, high = level_pin(storage.attributes[name], f"{cell.name} {name}")
             value = ("P" if high else "N") + level
 
     # The data pins are the other inputs, one of which selects between the other two
@@ -317,7 +403,7 @@ def scan_flop(cell):
     for select in data:
         low, high = [pin for pin in data if pin != select]
         for first, second in ((low, high), (high, low)):
-            if all(evaluate(storage.simple["next_state"], state) == state[second if state[select] else first]
+            if all(evaluate(storage.attributes["next_state"], state) == state[second if state[select] else first]
                    for state in states):
                 kind = f"$_DFF_{'P' if rising else 'N'}{value or ''}_"
                 pins = {"C": clock, "A": first, "B": second, "S": select, "Q": next(iter(cell.outputs))}
@@ -351,107 +437,23 @@ def scan_patterns(library):
     return "\n".join(modules)
 
 
-# Internal cell kinds in words
+# Yosys cell types
 
-POLARITY = {"P": "high", "N": "low"}
-EDGE = {"P": "rising", "N": "falling"}
-LOGIC = {"$_BUF_": "a buffer", "$_NOT_": "an inverter", "$_AND_": "a two-input AND gate",
-         "$_NAND_": "a two-input NAND gate", "$_OR_": "a two-input OR gate", "$_NOR_": "a two-input NOR gate",
-         "$_XOR_": "a two-input XOR gate", "$_XNOR_": "a two-input XNOR gate",
-         "$_ANDNOT_": "a two-input AND gate with one input inverted",
-         "$_ORNOT_": "a two-input OR gate with one input inverted", "$_MUX_": "a two-input multiplexer",
-         "$_NMUX_": "an inverting two-input multiplexer", "$_MUX4_": "a four-input multiplexer",
-         "$_MUX8_": "an eight-input multiplexer", "$_MUX16_": "a sixteen-input multiplexer",
-         "$_AOI3_": "a three-input AND-OR-invert gate", "$_OAI3_": "a three-input OR-AND-invert gate",
-         "$_AOI4_": "a four-input AND-OR-invert gate", "$_OAI4_": "a four-input OR-AND-invert gate",
-         "$_TBUF_": "a three-state buffer"}
+def kind_key(cell_type):
+    """The pending-list kind of a Yosys cell type, e.g. dff_pn0 for $_DFF_PN0_."""
+    return cell_type.strip("$_").lower()
 
 
-def reset_words(polarity, value, timing):
-    return f"{timing} active-{POLARITY[polarity]} {'set' if value == '1' else 'reset'}"
-
-
-def describe(kind):
-    """An internal Yosys cell type in plain words, e.g. $_DFF_PN0_ as a D flip-flop with asynchronous reset."""
-    if kind in LOGIC:
-        return LOGIC[kind]
-    if kind == "$_FF_":
-        return "a flip-flop on the global clock"
-    match = re.fullmatch(r"\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|DFFSR|DFFSRE|ALDFF|ALDFFE|DLATCH|DLATCHSR|SR)_([PN01]+)_",
-                         kind)
-    if not match:
-        return f"a cell of type {kind}, which the check cannot name"
-    family, letters = match.groups()
-    parts, latch = [], family.startswith("DLATCH")
-    shapes = {"DFF": ("C", "CRV"), "DFFE": ("CE", "CRVE"), "SDFF": ("CRV",), "SDFFE": ("CRVE",),
-              "SDFFCE": ("CRVE",), "DFFSR": ("CSR",), "DFFSRE": ("CSRE",), "ALDFF": ("CL",), "ALDFFE": ("CLE",),
-              "DLATCH": ("E", "ERV"), "DLATCHSR": ("ESR",), "SR": ("SR",)}
-    shape = next((shape for shape in shapes[family] if len(shape) == len(letters)), None)
-    if shape is None or any((mark == "V") != (letter in "01") for mark, letter in zip(shape, letters)):
-        return f"a cell of type {kind}, which the check cannot name"
-    flags = dict(zip(shape, letters))
-
-    # Name the storage, then its controls
-    if family == "SR":
-        head = "a set-reset latch"
-    elif latch:
-        head = f"a latch, transparent while its enable is {POLARITY[flags['E']]}"
-    else:
-        head = f"a D flip-flop on the {EDGE[flags['C']]} clock edge"
-    if "V" in flags:
-        timing = "synchronous" if family.startswith("SDFF") else "asynchronous"
-        parts.append(reset_words(flags["R"], flags["V"], timing))
-    if "S" in flags:
-        parts.append(f"active-{POLARITY[flags['S']]} set and active-{POLARITY[flags['R']]} reset")
-    if "L" in flags:
-        parts.append(f"an active-{POLARITY[flags['L']]} asynchronous load")
-    if "E" in flags and not latch:
-        enable = f"an active-{POLARITY[flags['E']]} enable"
-        if family == "SDFFCE":
-            enable += " that also gates the reset"
-        parts.append(enable)
-    return head + (" with " + " and ".join(parts) if parts else "")
-
-
-SEQUENTIAL = re.compile(r"\$_(FF|DFF|DFFE|SDFF|SDFFE|SDFFCE|DFFSR|DFFSRE|ALDFF|ALDFFE|DLATCH|DLATCHSR|SR)_")
-
-
-def is_sequential(kind):
-    return bool(SEQUENTIAL.match(kind))
-
-
-# Yosys runs
-
-ABC_CAUSE = re.compile(r"Assertion .* failed|Segmentation fault|cell classes cannot be used|^ABC: Error")
-
-def run_yosys(arguments, folder, deadline):
-    remaining = deadline - time.monotonic()
-    if remaining <= 0:
-        raise CheckFailed(f"time budget of {BUDGET:.0f} s spent before yosys")
-    if shutil.which("yosys") is None:
-        raise CheckFailed("yosys is not on PATH")
-
-    # ABC hangs where TMPDIR is long, so its scratch files go to /tmp
-    env = dict(os.environ, TMPDIR="/tmp")
-    try:
-        result = subprocess.run(["yosys", "-q"] + arguments, cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=remaining)
-    except subprocess.TimeoutExpired:
-        raise CheckFailed(f"yosys {' '.join(arguments[:2])} timed out")
-    lines = result.stdout.splitlines()
-    error = next((line[len("ERROR:"):].strip() for line in lines if line.startswith("ERROR:")), None)
-
-    # Add the line in which ABC itself gives its reason
-    cause = next((line.strip() for line in lines if ABC_CAUSE.search(line)), None)
-    if error and cause:
-        error += f" ({cause})"
-    elif error and (status := re.search(r"ABC failed with status ([0-9A-F]+)$", error)):
-        error += f" (yosys-abc ended on signal {int(status.group(1), 16)})"
-    if result.returncode != 0 and error is None:
-        error = f"yosys exited with status {result.returncode}: " + " / ".join(result.stdout.splitlines()[-3:])
-    if result.returncode == 0 and error:
-        raise CheckFailed(f"yosys reported '{error}' and exited with status 0")
-    return error
+def describe(cell_types, folder, deadline):
+    """Yosys's own one-line description of each internal cell type."""
+    commands = "; ".join(f"help {cell_type}" for cell_type in cell_types)
+    result = run_tool(["yosys", "-p", commands], folder, deadline)
+    found = dict(re.findall(r"^    (\$\S+) \([^)\n]*\)\n\n((?:.+\n)+)", result.stdout, re.MULTILINE))
+    words = {}
+    for cell_type in cell_types:
+        sentence = " ".join(found.get(cell_type, "a cell type that Yosys does not describe").split()).rstrip(".")
+        words[cell_type] = sentence[0].lower() + sentence[1:]
+    return words
 
 
 def cells_of(netlist_path):
@@ -465,27 +467,20 @@ def cells_of(netlist_path):
     return counts
 
 
-def last_pass(log_path):
-    """The last top-level pass that the log shows starting."""
-    found = None
-    with open(log_path) as log:
-        for line in log:
-            if match := re.match(r"^\d+\. Executing (\S+) pass", line):
-                found = match.group(1)
-    return found
-
+# Mapping
 
 @dataclass
 class Mapping:
-    problems: list
-    cells: collections.Counter
-    sequential_misses: list = field(default_factory=list)
+    misses: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+    cells: collections.Counter = field(default_factory=collections.Counter)
+    flops: collections.Counter = field(default_factory=collections.Counter)
 
 
 def probe_flops(folder, premap, deadline):
-    """Each sequential kind of the design that dfflibmap cannot map alone, in words."""
-    kinds = sorted(kind for kind in premap if is_sequential(kind))
-    misses = []
+    """The sequential cell types of the design that dfflibmap cannot map, each tried alone."""
+    kinds = sorted(kind for kind in premap if SEQUENTIAL.match(kind))
+    failing = []
     for kind in kinds:
         commands = ["read_json premap.json"]
         others = [other for other in kinds if other != kind]
@@ -495,25 +490,20 @@ def probe_flops(folder, premap, deadline):
         error = run_yosys(["-p", "; ".join(commands)], folder, deadline)
         if error:
             print(f"mapping: dfflibmap cannot map {kind}: {error}", flush=True)
-            misses.append(f"{describe(kind)} ({kind}, {premap[kind]} in the design)")
-    return misses
+            failing.append(kind)
+    return failing
 
 
 def map_logic_alone(folder, deadline):
-    """ABC's mapping of the design's logic with its flip-flops turned into ports, as problems."""
+    """The cells of the design's logic mapped by ABC with its flip-flops turned into ports, and ABC's error."""
     commands = ["read_liberty -lib library.lib", "read_verilog design.v", "hierarchy -auto-top", "proc", "flatten",
                 "expose -evert-dff", "synth -auto-top -flatten -noabc", "abc -liberty library.lib", "opt_clean",
                 "write_json logic.json"]
     error = run_yosys(["-p", "; ".join(commands)], folder, deadline)
     if error:
-        return [f"ABC failed on the logic alone: {error}"]
+        return collections.Counter(), f"ABC failed on the logic alone: {error}"
     cells = cells_of(os.path.join(folder, "logic.json"))
-    for kind, count in sorted(cells.items()):
-        if not is_sequential(kind):
-            print(f"mapping: logic alone: {count:4d} {kind}", flush=True)
-    left = {kind: count for kind, count in cells.items() if kind.startswith("$") and not is_sequential(kind)}
-    return [f"the library lacks {describe(kind)} ({kind}, {count} left by ABC in the logic alone)"
-            for kind, count in sorted(left.items())]
+    return collections.Counter({kind: count for kind, count in cells.items() if not SEQUENTIAL.match(kind)}), None
 
 
 def prove(folder, top, deadline):
@@ -525,21 +515,22 @@ def prove(folder, top, deadline):
     return run_yosys(["-p", "; ".join(commands)], folder, deadline)
 
 
-def map_design(design, library_path, folder, deadline=None, library=None):
-    """Map the design onto the library with synth/map.ys in folder and collect every problem."""
+def map_design(design, library_path, folder, deadline=None):
+    """Map the design onto the library with synth/map.ys in folder, and name every kind the library lacks."""
     deadline = deadline or time.monotonic() + BUDGET
-    library = library or Library.read(library_path)
     if not os.path.isfile(design):
         raise CheckFailed(f"design {design} is missing")
     with open(design) as source:
         top = re.search(r"^\s*module\s+(\w+)", source.read(), re.MULTILINE)
     if not top:
         raise CheckFailed(f"no module in {design}")
-    print(f"mapping: {os.path.basename(design)} onto {os.path.basename(library_path)}, "
-          f"{len(library.cells)} cells", flush=True)
+    library = Library.read(library_path, folder, deadline)
+    view = abc_view(library, folder, deadline)
+    print(f"mapping: {os.path.basename(design)} onto {os.path.basename(library_path)}, {len(library.cells)} "
+          f"cells, {len(view.kept)} of them kept by ABC", flush=True)
 
     # Stage the design, the library and the scan patterns
-    for name in ("premap.json", "netlist.json", "logic.json", "map.log"):
+    for name in ("premap.json", "flops.json", "netlist.json", "logic.json", "map.log"):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     shutil.copyfile(design, os.path.join(folder, "design.v"))
@@ -551,72 +542,76 @@ def map_design(design, library_path, folder, deadline=None, library=None):
     scan_cells = re.findall(r"^module (\S+)", patterns, re.MULTILINE)
     print(f"mapping: scan flip-flops of the library: {', '.join(scan_cells) or 'none'}", flush=True)
 
-    # Run the script, which stops at its first error
-    error = run_yosys(["-l", "map.log", "-s", SCRIPT], folder, deadline)
-    stopped = last_pass(os.path.join(folder, "map.log")) if error else None
-    if error:
-        print(f"mapping: yosys stopped in {stopped}: {error}", flush=True)
-    premap_path = os.path.join(folder, "premap.json")
-    if not os.path.isfile(premap_path):
-        return Mapping([f"yosys stopped before the flip-flops were mapped: {error}"], collections.Counter())
+    # Map the flip-flops
+    result = Mapping()
+    error = run_yosys(["-l", "map.log", "-p", f"script {SCRIPT} :logic"], folder, deadline)
+    premap_path, flops_path = os.path.join(folder, "premap.json"), os.path.join(folder, "flops.json")
+    if not os.path.isfile(premap_path) or (error and os.path.isfile(flops_path)):
+        result.errors.append(f"yosys stopped before dfflibmap: {error}")
+        return result
     premap = cells_of(premap_path)
+    failing = probe_flops(folder, premap, deadline) if error else []
+    if error and not failing:
+        result.errors.append(f"dfflibmap failed, although it maps each kind of flip-flop alone: {error}")
+    if os.path.isfile(flops_path):
+        result.flops = collections.Counter({kind: count for kind, count in cells_of(flops_path).items()
+                                            if kind in library.cells})
 
-    # Name the flip-flops and latches that dfflibmap cannot map, then map the logic alone
-    problems, flop_misses = [], []
-    if stopped == "DFFLIBMAP":
-        flop_misses = probe_flops(folder, premap, deadline)
-        problems += [f"the library lacks {miss}" for miss in flop_misses]
-        if not flop_misses:
-            problems.append(f"dfflibmap failed, although it maps each kind of flip-flop alone: {error}")
+    # Name what ABC needs where there is logic to map
+    logic = any(kind.startswith("$") and not SEQUENTIAL.match(kind) for kind in premap)
+    abc_side = {**abc_misses(library, view), **template_misses(library, view.kept)} if logic else {}
+    result.misses.update(abc_side)
+    left = {}
+    if abc_side:
+        print("mapping: ABC is not run, because it would crash or stop on what the library lacks", flush=True)
+    elif failing and logic:
+        result.cells, error = map_logic_alone(folder, deadline)
+        result.errors += [error] if error else []
+        left = {kind: count for kind, count in result.cells.items() if kind.startswith("$")}
+    elif not failing:
+        error = run_yosys(["-l", "map.log", "-s", SCRIPT], folder, deadline)
+        netlist_path = os.path.join(folder, "netlist.json")
+        if not os.path.isfile(netlist_path):
+            result.errors.append(f"yosys stopped before it wrote the netlist: {error}")
+            return result
+        result.cells = cells_of(netlist_path)
+        left = {kind: count for kind, count in result.cells.items() if kind.startswith("$")}
+        result.errors += [f"cell type {kind} ({count} in the netlist) is not a library cell"
+                          for kind, count in sorted(result.cells.items())
+                          if not kind.startswith("$") and kind not in library.cells]
+        if error and not left and not result.errors:
+            result.errors.append(f"yosys failed after ABC: {error}")
 
-    # What ABC needs from the library, where there is logic to map
-    if any(kind.startswith("$") and not is_sequential(kind) for kind in premap):
-        problems += [f"the library lacks {miss}" for miss in abc_misses(library)]
-        problems += template_problems(library)
-        if stopped == "DFFLIBMAP":
-            problems += map_logic_alone(folder, deadline)
-        elif stopped == "ABC":
-            problems.append(f"ABC failed: {error}")
-    if stopped in ("DFFLIBMAP", "ABC"):
-        return Mapping(problems, collections.Counter(), flop_misses)
-
-    # Name every cell left that is not a library cell
-    netlist_path = os.path.join(folder, "netlist.json")
-    if not os.path.isfile(netlist_path):
-        problems.append(f"yosys stopped in {stopped} before it wrote the netlist: {error}")
-        return Mapping(problems, collections.Counter())
-    cells = cells_of(netlist_path)
-    for kind, count in sorted(cells.items()):
-        if kind.startswith("$"):
-            problems.append(f"the library lacks {describe(kind)} ({kind}, {count} left in the netlist)")
-        elif kind not in library.cells:
-            problems.append(f"cell type {kind} ({count} in the netlist) is not a library cell")
-    if error and not problems:
-        problems.append(f"yosys stopped in {stopped}: {error}")
-    if problems:
-        return Mapping(problems, cells)
+    # Name each cell type that no library cell takes, in Yosys's words
+    words = describe(sorted(set(failing) | set(left)), folder, deadline) if failing or left else {}
+    for kind in failing:
+        result.misses[kind_key(kind)] = (f"no cell that dfflibmap can place for the design's {premap[kind]} "
+                                         f"{kind} ({words[kind]})")
+    for kind, count in sorted(left.items()):
+        result.misses[kind_key(kind)] = f"no cell that ABC places for {count} {kind} ({words[kind]})"
+    if result.misses or result.errors or not result.cells:
+        return result
 
     # Prove the netlist against the design
     failure = prove(folder, top.group(1), deadline)
     if failure:
-        problems.append(f"the netlist does not do what the design does: {failure}")
+        result.errors.append(f"the netlist does not do what the design does: {failure}")
     else:
         print("mapping: the netlist does what the design does, proved by induction from the all-zero state",
               flush=True)
-    return Mapping(problems, cells)
+    return result
 
 
-def report(mapping, library, prefix="mapping"):
-    """Print the cells used and every problem, and return whether the mapping passed."""
-    for kind, count in sorted(mapping.cells.items()):
-        print(f"{prefix}: {count:4d} {kind}")
-    if library:
-        unused = sorted(name for name in library.cells if name not in mapping.cells)
-        if mapping.cells and unused:
-            print(f"{prefix}: library cells not used: {', '.join(unused)}")
-    for problem in mapping.problems:
-        print(f"{prefix}: {problem}")
-    return not mapping.problems
+def report(result, prefix="mapping"):
+    """Print the cells placed, every miss and every error."""
+    for kind, count in sorted(result.flops.items()):
+        print(f"{prefix}: after dfflibmap {count:4d} {kind}")
+    for kind, count in sorted(result.cells.items()):
+        print(f"{prefix}: after abc {count:4d} {kind}")
+    for kind, text in sorted(result.misses.items()):
+        print(f"{prefix}: miss {PENDING_KEY}:{kind}: {text}")
+    for error in result.errors:
+        print(f"{prefix}: error: {error}")
 
 
 def main():
@@ -628,9 +623,9 @@ def main():
     folder = arguments.keep or tempfile.mkdtemp(prefix="vorcc-synth-")
     os.makedirs(folder, exist_ok=True)
     try:
-        library = Library.read(arguments.library)
-        mapping = map_design(arguments.design, arguments.library, folder, library=library)
-        passed = report(mapping, library)
+        result = map_design(arguments.design, arguments.library, folder)
+        report(result)
+        passed = not result.misses and not result.errors
     except (CheckFailed, OSError) as error:
         print(f"mapping: {error}")
         passed = False

@@ -17,21 +17,20 @@ LIBRARY = os.path.join(CASES, "synth_case.lib")
 SCAN_FLOP = "case_sdfrtp"
 
 # Kinds that latch_and_set.v needs and the library lacks
-MISSING = ["a D flip-flop on the rising clock edge with asynchronous active-low set ($_DFF_PN1_, 1 in the design)",
-           "a latch, transparent while its enable is high ($_DLATCH_P_, 1 in the design)"]
+MISSING = {"dff_pn1", "dlatch_p"}
 
 
 def scan_shift(result):
     """Every stage of the shift register on the scan flip-flop, its multiplexer folded in."""
     expected = collections.Counter({SCAN_FLOP: 8})
-    if result.problems or result.cells != expected:
-        return [f"cells {dict(result.cells)} where {dict(expected)} was expected"] + result.problems
+    if result.misses or result.errors or result.cells != expected:
+        return [f"cells {dict(result.cells)} where {dict(expected)} was expected"] + result.errors
     return []
 
 
 def scan_adder(result):
     """The design of synth/ on library cells only, with its four stages on the scan flip-flop."""
-    failures = list(result.problems)
+    failures = result.errors + [f"miss {kind}: {text}" for kind, text in sorted(result.misses.items())]
     if result.cells[SCAN_FLOP] != 4:
         failures.append(f"{result.cells[SCAN_FLOP]} {SCAN_FLOP} where 4 were expected")
     return failures
@@ -39,9 +38,9 @@ def scan_adder(result):
 
 def missing_kind(result):
     """A latch and a flip-flop with asynchronous set, each named as a miss, and no other problem."""
-    expected = [f"the library lacks {miss}" for miss in MISSING]
-    if result.problems != expected:
-        return [f"problems {result.problems} where {expected} were expected"]
+    if set(result.misses) != MISSING or result.errors:
+        return [f"misses {sorted(result.misses)} and errors {result.errors} where misses {sorted(MISSING)} "
+                f"alone were expected"]
     print("case_mapping: the check failed as it should and named both kinds")
     return []
 
@@ -58,9 +57,8 @@ def main():
     design, check = CHECKS[case]
     scratch = tempfile.mkdtemp(prefix="vorcc-synth-case-")
     try:
-        library = mapping.Library.read(LIBRARY)
-        result = mapping.map_design(design, LIBRARY, scratch, library=library)
-        mapping.report(result, library, f"case_mapping: {case}")
+        result = mapping.map_design(design, LIBRARY, scratch)
+        mapping.report(result, f"case_mapping: {case}")
         failures = check(result)
     except (CheckFailed, OSError) as error:
         failures = [str(error)]

@@ -96,7 +96,7 @@ The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF
 
 ## Pending list
 
-signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. A key that starts with `tool:` records where signoff cannot judge the design as built, and its reason names the own check that stands in. A row under which nothing fails must be removed.
+signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. Keys that start with `synth:yosys_map:` name a kind of cell that the Yosys mapping check finds missing from the library, and the ctest yosys_map_library fails unless they are exactly the kinds it finds. A key that starts with `tool:` records where signoff cannot judge the design as built, and its reason names the own check that stands in. A row under which nothing fails must be removed.
 
 An accuracy gate never stands in the list. `.ci/run` fails when a row names the reference check, the arcs check or one of the accuracy rows (unseen_points, ccs_grid, playback, stage_error, path_error, path_sigma, global_sharing).
 

@@ -17,41 +17,52 @@ synth/scan_adder.v is a small design that needs every kind of cell the library i
 
 ## Running the check
 
-synth/map.ys maps the design with Yosys. It synthesises without ABC, folds every multiplexer in front of a flip-flop into a scan flip-flop of the library with `extract`, maps the remaining flip-flops with `dfflibmap` and the logic with `abc`, and then fails unless every cell left is a library cell. synth/mapping.py runs it. It writes the `extract` patterns from the ff groups of the library, names each cell kind that the library lacks, and proves by induction, from the all-zero state, that the netlist does what the design does.
+synth/map.ys maps the design with Yosys in two blocks. The `flops` block synthesises without ABC, folds every multiplexer in front of a flip-flop into a scan flip-flop of the library with `extract`, and maps the remaining flip-flops with `dfflibmap`. The `logic` block maps the logic with `abc` and fails unless every cell left is a library cell. synth/mapping.py runs the script, writes the `extract` patterns from the ff groups of the library, names each kind of cell that the library lacks, and proves by induction, from the all-zero state, that the netlist does what the design does.
 
 ```
 make committed-lib
 python3 synth/mapping.py --library build/lib/tt/vorcc_tt_025C_1v80.lib
 ```
 
-`--design` maps another design, and `--keep FOLDER` keeps the netlist (netlist.json) and the Yosys log (map.log) in that folder. The last line is `mapping: passed` or `mapping: FAILED`, and every line before it that names a problem says which kind of cell is missing, in words and as the Yosys cell type, for example "a D flip-flop on the rising clock edge with asynchronous active-low reset ($_DFF_PN0_, 4 in the design)".
+`--design` maps another design, and `--keep FOLDER` keeps the netlists (premap.json, flops.json, netlist.json) and the Yosys log (map.log) in that folder. Each kind that the library lacks is printed as a line that starts with `miss synth:yosys_map:KIND`, and the last line is `mapping: passed` or `mapping: FAILED`.
 
-A scan flip-flop is folded in only where its ff group has one clock pin, at most one of `clear` and `preset`, and a `next_state` that selects between two inputs with a third, as that of sdfrtp_1 does. `dfflibmap` skips every flip-flop cell with an input beyond clock, data and reset, so a flip-flop of the design with no multiplexer in front needs a plain flip-flop cell.
+The library is read by Yosys's own Liberty parser through `yosys-filterlib`, which keeps only the cells, pins, functions, ff groups, templates and the index lines of the tables. Any text after the library group fails the check, although Yosys and ABC skip it.
+
+A scan flip-flop is folded in only where its ff group has one clock pin, at most one of `clear` and `preset`, and a `next_state` that selects between two inputs with a third, as that of sdfrtp_1 does. `dfflibmap` skips every flip-flop cell with an input beyond clock, data and reset, so a flip-flop of the design with no multiplexer in front needs a plain flip-flop cell. Each kind of flip-flop or latch of the design is tried alone with `dfflibmap`, so that every kind it cannot place is named, not only the first.
 
 ## What ABC needs
 
-ABC maps the logic only where the library gives it the cells in this table. The check names each one that is missing, because ABC crashes or stops on it without naming it.
+ABC maps the logic only where the library gives it the cells and tables in this table, and it crashes or stops on an assertion without most of them. The check therefore names each one that is missing before ABC runs, and it does not run the `logic` block until all of them are there.
 
-| need | without it |
-|---|---|
-| a buffer | the mapper crashes |
-| an inverter | the mapper crashes |
-| a two-input NAND, NOR, AND or OR gate, an input of which may be inverted | the mapper finds no match for an AND of two inputs and stops on an assertion |
-| cells of three different functions | ABC refuses the library |
-| every table with as many index points as its template | ABC's Liberty reader stops on an assertion |
+| kind | need | how the check knows |
+|---|---|---|
+| buffer | a buffer | from the functions of the cells that ABC keeps, and ABC's own warning that it cannot detect the buffer gate |
+| inverter | an inverter | as for the buffer, with ABC's warning about the inverter |
+| two_input_gate | a two-input NAND, NOR, AND or OR gate, an input of which may be inverted | from the functions of the cells that ABC keeps |
+| three_functions | cells of three different functions | ABC's message that it cannot use a library of fewer cell classes |
+| table_template_sizes | every table with as many index points as its template | from the templates and tables that yosys-filterlib keeps |
+| table_template_unknown | every table names a template that ABC registers | as for the sizes |
 
-ABC leaves out sequential, three-state and dont_use cells, and its mapper uses no cell with two outputs, so fa_2 is never placed by this flow. It inserts no buffers either, so clkbuf_8 is not placed by it.
+ABC is asked which cells it keeps by reading only the functions of the library with `read_lib -w`, which prints every cell it skips. It skips sequential, three-state and dont_use cells. Its mapper uses no cell with two outputs, so fa_2 is never placed by this flow, and it inserts no buffers, so clkbuf_8 is not placed either. ABC warns that it cannot detect a two-input gate where the only one has an inverted input, but it maps with such a gate, so the check judges the two-input gate from the functions alone.
+
+ABC registers a template only where its variables are an input slew (input_net_transition, input_transition_time or related_pin_transition) and, if there is a second, total_output_net_capacitance. The check judges the cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power and power tables of the cells ABC keeps.
+
+Every other kind is a Yosys cell type that no library cell takes, keyed by the type in lower case without its `$_` (dff_pn0 for `$_DFF_PN0_`) and described in Yosys's own words from `help`.
+
+## Pending list
+
+The ctest yosys_map_library maps synth/scan_adder.v onto the library merged from lib/cells/tt/. It passes exactly when the kinds it finds missing are the `synth:yosys_map:KIND` rows of signoff/pending, and it names every miss that has no row and every row under which nothing fails. A row without a reason, a key without a kind, a wildcard or a row that stands twice fails the test, as does a missing pending list.
 
 ## Tests
 
 | ctest | library | design | passes when |
 |---|---|---|---|
-| yosys_map_checks | small ones written by the test | none | the Liberty reader, the needs of ABC, the scan patterns and the cell kind words give what they should, garbled input fails, and the proof fails on a netlist that differs from its design |
+| yosys_map_checks | small ones written by the test | small ones, or none | the Liberty reading, the needs of ABC, the template sizes, the scan patterns, the words, the pending list comparison and the flow give what they should, and garbled input fails |
 | yosys_map_scan_shift | tests/cases/synth/synth_case.lib | tests/cases/synth/scan_shift.v | all eight stages are the scan flip-flop and no other cell is left |
 | yosys_map_case_design | tests/cases/synth/synth_case.lib | synth/scan_adder.v | only library cells are left, the four stages on the scan flip-flop, and the proof holds |
-| yosys_map_missing_kind | tests/cases/synth/synth_case.lib | tests/cases/synth/latch_and_set.v | the check fails and names exactly the latch and the flip-flop with asynchronous set |
-| yosys_map_library | the library merged from lib/cells/tt/ | synth/scan_adder.v | only library cells are left and the proof holds |
+| yosys_map_missing_kind | tests/cases/synth/synth_case.lib | tests/cases/synth/latch_and_set.v | the check names exactly the latch and the flip-flop with asynchronous set |
+| yosys_map_library | the library merged from lib/cells/tt/ | synth/scan_adder.v | its misses are exactly the synth:yosys_map rows of signoff/pending |
 
-synth_case.lib is made up for these tests. Its scan flip-flop carries the ff group that sdfrtp_1 will carry, and none of its numbers describes a real cell.
+synth_case.lib is made up for these tests. Its scan flip-flop carries the ff group that sdfrtp_1 carries, and none of its numbers describes a real cell.
 
-yosys_map_library merges the library itself from the cells that `make library-cells` prints, as the OpenSTA tests do, because ctest runs before make merges it. It fails until the library holds a flip-flop with asynchronous reset, an inverter and a two-input gate, and until its tables agree with their templates in size.
+yosys_map_library merges the library itself from the cells that `make library-cells` prints, as the OpenSTA tests do, because ctest runs before make merges it.
