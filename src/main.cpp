@@ -484,11 +484,13 @@ int unseenCommand(const std::vector<std::string>& args) {
     auto result = boost::json::parse(spice::readText(makePoints)).as_object();
     auto run = boost::json::parse(spice::readText(fs::path(makePoints).parent_path() / "run.json")).as_object();
     auto points = characterise::chooseUnseenPoints(result);
+    auto checks = characterise::chooseUnseenChecks(result);
     spice::writeText(out, characterise::unseenPointsToml(
                               cell, points, "vorcc unseen --make-points from run " +
                                                 std::string(run.at("commit").as_string()) + ", " +
-                                                std::string(run.at("date").as_string())));
-    std::cerr << "unseen: wrote " << points.size() << " points to " << out << "\n";
+                                                std::string(run.at("date").as_string()), checks));
+    std::cerr << "unseen: wrote " << points.size() << " points and " << checks.size() << " timing checks to " << out
+              << "\n";
     return 0;
   }
   if (pointsFile.empty() || libertyFile.empty() || headerFile.empty())
@@ -551,6 +553,22 @@ int unseenCommand(const std::vector<std::string>& args) {
     if (groups == 0) throw Error("unseen: the library has no arc " + pair.first + " to " + pair.second);
   }
 
+  // Search each timing check near its table value, and judge the table against it
+  auto checks = characterise::readUnseenChecks(pointsFile, cell);
+  std::vector<characterise::DirectCheck> searches;
+  for (const auto& check : checks)
+    searches.push_back({check.pin, check.type, check.rising, check.relatedSlew, check.pinSlew,
+                        characterise::checkTableValue(model, check)});
+  std::optional<double> checkWorst;
+  if (!searches.empty()) {
+    auto found = characterise::simulateChecks(cell, searches, settings);
+    for (size_t k = 0; k < checks.size(); ++k) {
+      if (!found[k].value) throw Error("unseen: " + found[k].failure);
+      errors.push_back(characterise::compareUnseenCheck(checks[k], *searches[k].guess, *found[k].value));
+      checkWorst = std::max(checkWorst.value_or(0.0), errors.back().ofBound);
+    }
+  }
+
   double nldm = characterise::worstOf(errors, "nldm"), ccs = characterise::worstOf(errors, "ccs");
   const characterise::UnseenError* worst = &characterise::worstError(errors);
   std::printf("* worst: %s %s of %s to %s at slew %.4g ns, load %.4g pF: model %.4f ns, ngspice %.4f ns\n",
@@ -581,7 +599,8 @@ int unseenCommand(const std::vector<std::string>& args) {
   std::printf("slowest_state_worst_of_bound = %.6g\n", slowestOnly);
   std::printf("nldm_worst_of_bound = %.6g\n", nldm);
   std::printf("ccs_worst_of_bound = %.6g\n", ccs);
-  std::printf("worst_of_bound = %.6g\n", std::max(nldm, ccs));
+  if (checkWorst) std::printf("check_worst_of_bound = %.6g\n", *checkWorst);
+  std::printf("worst_of_bound = %.6g\n", std::max({nldm, ccs, checkWorst.value_or(0.0)}));
   return 0;
 }
 

@@ -1663,7 +1663,7 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
   }
   DirectArcs direct;
   direct.at = at;
-  for (const auto& arc : findArcs(cell))
+  for (const auto& arc : cell.ff ? flopArcs(cell) : findArcs(cell))
     if (arc.pin == pin && arc.output == output) direct.arcs.push_back(arc);
   if (direct.arcs.empty()) throw Error(cellName + ": no arc from " + pin + " to " + output);
 
@@ -1696,6 +1696,35 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
     direct.results.push_back(batch.results);
   }
   return direct;
+}
+
+std::vector<ConstraintPoint> simulateChecks(const std::string& cellName, const std::vector<DirectCheck>& checks,
+                                            const Settings& settings) {
+  CellSpec cell = readCellSpec(settings.cells / (cellName + ".toml"));
+  if (!cell.ff) throw Error(cellName + ": timing checks of a cell without an ff group");
+  std::filesystem::path netlist = std::filesystem::absolute(
+      settings.netlistFile.empty() ? settings.netlists / (cellName + ".spice") : settings.netlistFile);
+  cell.ports = subcktPorts(spice::readText(netlist), cellName);
+  checkCell(cell);
+
+  // One job a check, each searched near its table value
+  auto specs = flopConstraints(cell);
+  std::vector<ConstraintJob> jobs;
+  for (const auto& check : checks) {
+    auto spec = std::find_if(specs.begin(), specs.end(), [&](const ConstraintSpec& candidate) {
+      return candidate.pin == check.pin && candidate.type == check.type && candidate.rising == check.rising;
+    });
+    if (spec == specs.end())
+      throw Error(cellName + ": no timing check " + check.type + " of " + check.pin + (check.rising ? " rising" : " falling"));
+    jobs.push_back({&*spec, {{check.relatedSlew, check.pinSlew}}, {check.guess}});
+  }
+  spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
+  if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
+  auto found = searchConstraints(runner, cell, netlist, renderCircuit(cell, settings.decks, settings.setup.vdd, ""),
+                                 settings, jobs);
+  std::vector<ConstraintPoint> out;
+  for (const auto& job : found) out.push_back(job.at(0));
+  return out;
 }
 
 static boost::json::array tableJson(const Table& table) {

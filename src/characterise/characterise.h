@@ -236,6 +236,17 @@ DirectArcs simulateArcs(const std::string& cell, const std::string& pin, const s
                         const std::vector<std::pair<double, double>>& at, const Settings& settings,
                         const std::map<std::string, PinCapacitance>& own = {});
 
+// A direct search of a flip-flop's timing check at one pair of slews (ns),
+// near a guess where one is given (its table's value)
+struct DirectCheck {
+  std::string pin, type;
+  bool rising = true;
+  double relatedSlew = 0, pinSlew = 0;
+  std::optional<double> guess;
+};
+std::vector<ConstraintPoint> simulateChecks(const std::string& cell, const std::vector<DirectCheck>& checks,
+                                            const Settings& settings);
+
 // Characterises every cell. A cell that fails any step carries its failure
 // and no tables; the others are complete.
 std::vector<CellResult> characterise(const std::vector<std::string>& cells, const Settings& settings,

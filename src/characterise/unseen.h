@@ -16,15 +16,34 @@ struct UnseenPoint {
   double slew = 0, load = 0;  // ns, pF
 };
 
-// Reads tests/cases/unseen/CELL.toml
+// A flip-flop's timing check table at a pair of slews (ns) that no search of
+// the characterisation ran
+struct UnseenCheck {
+  std::string pin, related, type;
+  bool rising = true;  // rise_constraint, or a high pulse
+  double relatedSlew = 0, pinSlew = 0;
+};
+
+// Reads tests/cases/unseen/CELL.toml: its [[point]] delay points, and its
+// [[check]] timing check points, which a combinational cell's file lacks
 std::vector<UnseenPoint> readUnseenPoints(const std::filesystem::path& file, const std::string& cell);
+std::vector<UnseenCheck> readUnseenChecks(const std::filesystem::path& file, const std::string& cell);
+
+// One point of each timing check table of a whole run's result file, at 30%
+// or 70% of the logarithmic span of its first or last intervals, the
+// interval and share taking turns from table to table so that the points
+// spread over the grid
+std::vector<UnseenCheck> chooseUnseenChecks(const boost::json::object& cellResult);
+
+// The table's value of a check at its point; a table the library lacks fails
+double checkTableValue(const liberty::CellModel& cell, const UnseenCheck& check);
 
 // Off-grid points of every arc of a whole run's result file: 30% and 70% of
 // the logarithmic span of the first, middle and last intervals of each axis,
 // which neither a grid point nor a refinement midpoint ever is
 std::vector<UnseenPoint> chooseUnseenPoints(const boost::json::object& cellResult);
 std::string unseenPointsToml(const std::string& cell, const std::vector<UnseenPoint>& points,
-                             const std::string& generatedBy);
+                             const std::string& generatedBy, const std::vector<UnseenCheck>& checks = {});
 
 struct UnseenError {
   UnseenPoint point;
@@ -36,6 +55,12 @@ struct UnseenError {
   double ofBound = 0;  // |model - direct| / max(5% of direct, 2 ps)
   double slowestOfBound = 0;  // the same against the slowest state alone, which differs for a slew at a tie
 };
+
+// A timing check's table value against its direct search, as a share of 5%
+// or 2 ps. The error's slew holds the related pin's slew and its load the
+// constrained pin's slew (both ns), with the model "check".
+UnseenError compareUnseenCheck(const UnseenCheck& check, double table, double direct, double share = 0.05,
+                               double floorNs = 0.002);
 
 // Slews that pass only because several states' delays tie: within the bound
 // of the tied states' range, but not of the slowest state's own slew
