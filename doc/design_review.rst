@@ -393,6 +393,74 @@ Two cases came from the first runs of ebufn_4 with three-state groups, on
        energy itself with a second simulation, and ebufn_4 is not in the
        library, so signoff's energy check does not run on it either.
 
+Found by characterising sdfrtp_1
+--------------------------------
+
+Four cases came from the first runs of sdfrtp_1 and from putting the written
+library in front of Yosys, on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T6
+     - yosys-abc stopped on the written library with an assertion in its
+       Liberty reader (sclLiberty.c:1255), before mapping anything. Every
+       table named a placeholder template of 2 by 2 points, and ABC requires
+       a table's index sizes to equal its template's. 240 delay and 38 power
+       tables of the merged library differed.
+     - high
+     - Every table names a template of its own sizes (vorcc_delay_9x7,
+       vorcc_constraint_3x3 and so on), which ``vorcc libheader`` writes from
+       the cell files it is given.
+     - LibraryHeaderWriter.WritesOneTemplatePerTableSize, and the ctest
+       yosys_map_library, which names any table that disagrees with its
+       template.
+   * - T7
+     - sdfrtp_1's leakage read from the supply current at the end of a 2 ns
+       hold was -35.6 nW, 88.8 nW and 19.3 nW in three states where signoff's
+       operating point gives 21.0, 18.6 and 20.8 pW. A node between two off
+       devices of a stack settles through subthreshold currents over
+       microseconds, and the trapezoidal rule rings on the supply currents at
+       large steps.
+     - high
+     - Each state is held for 200 us with gear integration. The three states
+       then give 21.1, 18.9 and 21.3 pW (kit-grid run of commit 32b1af3's
+       parent, 2026-12-20).
+     - signoff's arcs check, which simulates three leakage states of every
+       cell.
+   * - T8
+     - The clear delay of sdfrtp_1 at 122.5 ps and 183.1 fF, a grid point,
+       came out 826.7 ps against signoff's 853.8 to 858.4 ps. The preset had
+       stored a 1 through Q's 1 um pull-up into 183 fF, one time constant of
+       about 1.4 ns, and the measured phase started after 3.8 ns, with Q
+       about 7% short of the rail.
+     - medium
+     - The measured phase waits five times the cell's window_kohm (10 kohm
+       for sdfrtp_1) times the load, and every flip-flop arc point fails
+       unless its output sits within 0.5% of a rail when its edge starts.
+     - signoff's arcs check on the clear and clock-to-Q groups at their
+       largest load, and the preset check of every point.
+   * - T9
+     - The six cells of the specification hold no inverter and no two-input
+       NAND, NOR, AND or OR gate, and ABC's mapper crashes or stops on an
+       assertion without them. dfflibmap takes no flip-flop with inputs
+       beyond clock, data and reset, so it never places sdfrtp_1.
+     - medium
+     - The mapping check folds each multiplexer in front of a flip-flop into
+       sdfrtp_1 with ``extract``, names every kind the library lacks before
+       ABC runs, and lists each one in signoff/pending under
+       synth:yosys_map. The inverter and the two-input gate stay listed
+       while the library holds only the six cells.
+     - The ctests yosys_map_library, which passes only when its misses are
+       exactly the listed rows, and yosys_map_case_design, which maps the
+       design through ABC on a made-up library that holds the missing kinds.
+
 Second review
 -------------
 

@@ -1757,6 +1757,7 @@ boost::json::object resultJson(const CellResult& result) {
     item["sense"] = senseName(arc.arc.sense);
     item["timing_type"] = timingTypeName(arc.arc.type);
     item["side_states"] = arc.arc.states.size();
+    item["cases"] = arc.arc.cases.size();
     item["index_1"] = numbers(arc.all.cellRise.index1);
     item["index_2"] = numbers(arc.all.cellRise.index2);
     item["added_slews"] = numbers(arc.addedSlews);

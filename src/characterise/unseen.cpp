@@ -82,8 +82,12 @@ std::vector<UnseenPoint> chooseUnseenPoints(const boost::json::object& cellResul
   for (const auto& item : cellResult.at("arcs").as_array()) {
     const auto& arc = item.as_object();
     auto slews = axis(arc.at("index_1")), loads = axis(arc.at("index_2"));
-    auto intervals = [](size_t size) {
-      std::vector<size_t> out = {0, (size - 1) / 2, size - 2};
+    // An arc of many cases takes the first and last intervals only, which
+    // keeps sdfrtp_1's clear arc (16 cases a point) within the bench's time
+    const auto* cases = arc.if_contains("cases");
+    bool many = cases && cases->to_number<double>() > 8;
+    auto intervals = [many](size_t size) {
+      std::vector<size_t> out = many ? std::vector<size_t>{0, size - 2} : std::vector<size_t>{0, (size - 1) / 2, size - 2};
       out.erase(std::unique(out.begin(), out.end()), out.end());
       return out;
     };

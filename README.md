@@ -6,7 +6,9 @@ Four cells are characterised and in the library: sky130_fd_sc_hd__clkbuf_8, sky1
 
 sky130_fd_sc_hd__ebufn_4 is characterised as well, with three_state_enable and three_state_disable groups, but it is left out of the library because its default tables miss the kit median (14.6% against 10%). Its committed cell file is rebuilt in CI and checked by its own unseen-point bench, and doc/results/ebufn_4.md gives its figures.
 
-sdfrtp_1 is still to come. So are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
+sky130_fd_sc_hd__sdfrtp_1, the scan flip-flop with an asynchronous active-low reset, is characterised too, with clock-to-Q and clear groups, setup, hold, recovery, removal and minimum pulse width tables, and its ff group. doc/results/sdfrtp_1.md gives its figures.
+
+Still to come are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
 
 ## Timing groups
 
@@ -32,6 +34,37 @@ A release from a low output is the disable group's rise table (0 to Z), and a re
 The output's `capacitance`, `rise_capacitance` and `fall_capacitance` are measured with the driver off, as charge over swing with the output driven by a ramp in every state that turns the driver off. Where the driver is off, the truth table check pulls the output to either rail through the disable deck's resistor and fails unless it follows within 10% of VDD.
 
 OpenSTA adds a three-state driver's own pin capacitance to the load of the net it drives, and the kit's ebufn tables hold their Z capacitance in the load index (their first index is 0.5 fF plus 5.204 fF). vorcc's tables of a three-state output therefore take the kit's ideal loads (those of its internal_power tables) plus the output's own capacitance as their load index, and each run is loaded with the index less that capacitance, the rise capacitance for a rising output and the fall capacitance for a falling one. The output_current vectors and the internal energy are those of the whole index, so that OpenSTA's integration and its switching power count the own capacitance once. signoff's arcs check loads each run with the whole index instead, which is why a row of the pending list starts with `tool:`.
+
+## Flip-flops
+
+A flip-flop names its ff group in cells/CELL.toml (`[ff]` with `clocked_on`, `next_state` and `clear`), and its output's function is the state variable (IQ). Before any table is measured, a stored-value check clocks every data state in from either stored value, and holds the clear over a clock edge, and fails the cell unless the output follows the ff group.
+
+Every flip-flop deck starts from DC with the clear asserted, so the stored value is 0 without any guess of the latch nodes. A preset sequence then releases the clear at 0.05 ns, stores a 1 with a clock edge at 0.3 ns where the case needs one, and moves every input to its level for the measured phase at 0.6 ns. decks/sequence.sp gives each input its levels at these steps and two ramps of its own after them. The measured phase starts once the output has settled from the stored edge, which the cell's `window_kohm` sizes, and every measured point checks that the output sits within 0.5% of a rail when its edge starts.
+
+| group | pin to pin | cases | deck |
+|---|---|---|---|
+| rising_edge, non_unate | CLK to Q | every data state, each giving the edge its next_state makes | Q preset to the other value, then CLK rises |
+| clear, positive_unate | RESET_B to Q | every state of CLK, D, SCD and SCE | Q preset to 1, then RESET_B falls |
+
+Each table entry is the slowest case at that point, as for a combinational group, and the groups carry output_current vectors and internal power. A clear group holds cell_fall and fall_transition only. Neither group has `when` groups, as the kit writes none, so signoff judges each against the slowest case. OpenSTA times clear arcs only with `sta_preset_clear_arcs_enabled` set.
+
+The timing checks are found by bisection. A trial passes when the stored value is right (the output ends within 10% of the right rail) and the delay from the related edge to the output's last crossing of its delay threshold is at most 10% above the settled delay, the delay of a trial far from the check. A check whose output must not move (removal) passes when the output never reaches its delay threshold. Each check, its side states and its `when` are given in the table below. The output is loaded with 5 fF.
+
+| check | pin | related pin | edge of the trial | cases | when |
+|---|---|---|---|---|---|
+| setup_rising, hold_rising | D | CLK | D before (setup) or after (hold) CLK rises | SCD low and high | !SCE |
+| setup_rising, hold_rising | SCD | CLK | as for D | D low and high | SCE |
+| setup_rising, hold_rising | SCE | CLK | as for D, with D and SCD unequal | D high and SCD low, and the reverse | (!D&SCD) \| (D&!SCD) |
+| recovery_rising | RESET_B | CLK | RESET_B released before CLK rises, storing a 1 | every data state that stores a 1 | |
+| removal_rising | RESET_B | CLK | RESET_B released after CLK rises, Q staying at 0 | as for recovery | |
+| min_pulse_width | CLK | CLK | a high pulse (rise_constraint) or a low pulse (fall_constraint), storing a 1 | as for recovery | |
+| min_pulse_width | RESET_B | RESET_B | a low pulse (fall_constraint) from a stored 1 | CLK low and high | |
+
+The offset is measured between the 50% points of the two edges, or of a pulse's two edges. A pulse narrower than its own ramps becomes a triangle whose 50% points are the pulse width apart. Each search first runs the top of its range, which gives the settled delay and must pass, then the bottom, which must fail. An end that does not hold moves out by the range's width, doubled each time, at most twice. At most 18 halvings then bring the bracket within 0.25 ps, and the table holds the passing end. Each entry is the largest value of its cases. The kit's 3 by 3 grids (1 by 3 for pulse widths) are refined like the delay tables, at every interval's geometric midpoint, where each search starts near the table's own value. A table whose search or refinement fails is left out of the Liberty and listed by name in the result file.
+
+The pin capacitance, the receiver capacitance and the internal power of each input come from runs of that input alone, in every state where its edge moves no output, and are the means over those states. Leakage is given for every input state with each stored value it allows (48 states). Each state is held for 200 us with gear integration before the supply current is read, because the node between two off devices of a stack settles through subthreshold currents over microseconds.
+
+The flip-flop's special_nfet_01v8 devices have no model in the combined set that decks/header.sp loads, so every deck of a netlist that instantiates them also includes their tt model files from the kit's libs.ref, and the files' hashes join the cache key.
 
 ## Requirements
 
@@ -84,7 +117,7 @@ make calls these subcommands, and you can run them yourself from build/cmake/vor
 | `characterise` | simulates the cells and writes one Liberty file and one result file per cell |
 | `libheader` | writes the library header that make puts in front of the cell files |
 | `publish` | copies the cell files of a whole run to lib/cells/tt/ with a first line that names the run |
-| `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs, and every written vector against its own NLDM entry; signoff runs it as a bench |
+| `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs, each listed timing check against a direct search, and every written vector against its own NLDM entry; signoff runs it as a bench |
 | `ccs-point` | prints the delay and slew of one CCS arc at one slew and load, integrated as OpenSTA 3.1.0 does |
 | `report` | writes the Markdown results in doc/results/ from a run's files (first-cells, cells, when-states, kit-median, histograms) |
 
