@@ -5,11 +5,13 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 
 #include "characterise/unseen.h"
 #include "common/error.h"
 #include "liberty/reader.h"
 #include "report/histogram.h"
+#include "test_support.h"
 
 using namespace vorcc;
 using namespace vorcc::characterise;
@@ -276,4 +278,203 @@ TEST(Unseen, ErrorsFileReadsBackIntoTheHistograms) {
   EXPECT_NEAR(read.entries[0].percent, 200.0 / 91, 1e-6);
   EXPECT_NEAR(read.entries[1].percent, 5, 1e-6);
   EXPECT_THROW(unseenErrorsCsv("case_ebuf", {}), Error);
+}
+
+// Timing checks of a flip-flop
+
+namespace {
+
+const char* const goodChecks = R"(cell = "c"
+
+[[check]]
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_slew = 0.1
+pin_slew = 0.3
+
+[[check]]
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+pin_slew = 0.2
+)";
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  size_t at = text.find(from);
+  if (at == std::string::npos) throw std::runtime_error("no " + from + " in the case");
+  return text.replace(at, from.size(), to);
+}
+
+liberty::CellModel flopCase() {
+  static liberty::LibraryModel library =
+      liberty::readLibrary(fs::path(VORCC_SOURCE_DIR) / "tests/cases/liberty/sequential_case.lib");
+  return library.cell("case_sdfrtp");
+}
+
+}
+
+TEST(Unseen, CheckFileMustBeWhole) {
+  auto checks = readUnseenChecks(writeCase("checks.toml", goodChecks), "c");
+  std::cout << "unseen checks: " << checks.size() << " checks read from a good file\n";
+  ASSERT_EQ(checks.size(), 2u);
+  EXPECT_EQ(checks[0].pin, "D");
+  EXPECT_EQ(checks[0].related, "CLK");
+  EXPECT_EQ(checks[0].type, "setup_rising");
+  EXPECT_TRUE(checks[0].rising);
+  EXPECT_DOUBLE_EQ(checks[0].relatedSlew, 0.1);
+  EXPECT_DOUBLE_EQ(checks[0].pinSlew, 0.3);
+  EXPECT_FALSE(checks[1].rising);
+  EXPECT_DOUBLE_EQ(checks[1].relatedSlew, 0.0);
+
+  // Each broken file must fail
+  auto refused = [](const std::string& what, const std::string& name, const std::string& text) {
+    std::string error = vorcc::testing::errorOf([&] { readUnseenChecks(writeCase(name, text), "c"); });
+    std::cout << "unseen checks: " << what << ": " << (error.empty() ? "accepted" : error) << "\n";
+    EXPECT_FALSE(error.empty()) << what;
+  };
+  refused("no related_pin", "norelated.toml", replaced(goodChecks, "related_pin = \"CLK\"\ntiming_type = \"setup", "timing_type = \"setup"));
+  refused("table rise_constrain", "badtable.toml", replaced(goodChecks, "\"rise_constraint\"", "\"rise_constrain\""));
+  refused("pin_slew 0", "zeroslew.toml", replaced(goodChecks, "pin_slew = 0.3", "pin_slew = 0"));
+  refused("related_slew -0.1", "negative.toml", replaced(goodChecks, "related_slew = 0.1", "related_slew = -0.1"));
+  refused("setup without related_slew", "norelatedslew.toml", replaced(goodChecks, "related_slew = 0.1\n", ""));
+  refused("garbled", "garbledcheck.toml", replaced(goodChecks, "[[check]]", "[[check]"));
+  EXPECT_THROW(readUnseenChecks(writeCase("checks.toml", goodChecks), "other"), Error);
+}
+
+TEST(Unseen, ChosenChecksTakeTurns) {
+  auto result = boost::json::parse(R"({"timing_checks":[
+    {"pin":"D","related_pin":"CLK","timing_type":"setup_rising","table":"rise_constraint","status":"pass",
+     "index_related":[0.01,0.5,1.5],"index_pin":[0.01,0.5,1.5]},
+    {"pin":"D","related_pin":"CLK","timing_type":"hold_rising","table":"fall_constraint","status":"fail",
+     "index_related":[0.01,0.5,1.5],"index_pin":[0.01,0.5,1.5]},
+    {"pin":"D","related_pin":"CLK","timing_type":"hold_rising","table":"rise_constraint","status":"pass",
+     "index_related":[0.01,0.2,0.9],"index_pin":[0.02,0.3,1.1]},
+    {"pin":"CLK","related_pin":"CLK","timing_type":"min_pulse_width","table":"rise_constraint","status":"pass",
+     "index_related":[],"index_pin":[0.01,0.2,0.9]},
+    {"pin":"SCE","related_pin":"CLK","timing_type":"setup_rising","table":"fall_constraint","status":"pass",
+     "index_related":[0.01,0.5,1.5],"index_pin":[0.01,0.5,1.5]},
+    {"pin":"SCD","related_pin":"CLK","timing_type":"setup_rising","table":"rise_constraint","status":"pass",
+     "index_related":[0.01,0.5,1.5],"index_pin":[0.01,0.5,1.5]}]})").as_object();
+  auto checks = chooseUnseenChecks(result);
+  for (const auto& check : checks)
+    std::cout << "unseen checks: " << check.pin << " " << check.type << (check.rising ? " rise" : " fall") << " at "
+              << check.relatedSlew << " and " << check.pinSlew << " ns\n";
+  ASSERT_EQ(checks.size(), 5u);
+
+  // Turns: first intervals at 30% and 70%, then the related pin's last, the pin's last, both, then 70% and 30%
+  struct Expected {
+    std::string pin, type;
+    bool rising;
+    double related, own;
+  };
+  const std::vector<Expected> expected = {
+      {"D", "setup_rising", true, 0.01 * std::pow(50.0, 0.3), 0.01 * std::pow(50.0, 0.7)},
+      {"D", "hold_rising", true, 0.2 * std::pow(4.5, 0.3), 0.02 * std::pow(15.0, 0.7)},
+      {"CLK", "min_pulse_width", true, 0.0, 0.2 * std::pow(4.5, 0.7)},
+      {"SCE", "setup_rising", false, 0.5 * std::pow(3.0, 0.3), 0.5 * std::pow(3.0, 0.7)},
+      {"SCD", "setup_rising", true, 0.01 * std::pow(50.0, 0.7), 0.01 * std::pow(50.0, 0.3)}};
+  for (size_t k = 0; k < expected.size(); ++k) {
+    EXPECT_EQ(checks[k].pin, expected[k].pin) << k;
+    EXPECT_EQ(checks[k].type, expected[k].type) << k;
+    EXPECT_EQ(checks[k].rising, expected[k].rising) << k;
+    EXPECT_NEAR(checks[k].relatedSlew, expected[k].related, 1e-12) << k;
+    EXPECT_NEAR(checks[k].pinSlew, expected[k].own, 1e-12) << k;
+  }
+
+  EXPECT_TRUE(chooseUnseenChecks(boost::json::parse(R"({"arcs":[]})").as_object()).empty());
+  auto written = writeCase("chosenchecks.toml", unseenPointsToml("c", {{"A", "X", 0.1, 0.01}}, "a test", checks));
+  EXPECT_EQ(readUnseenChecks(written, "c").size(), checks.size());
+}
+
+TEST(Unseen, CheckJustPastFivePercentAndTwoPicoseconds) {
+  UnseenCheck check{"D", "CLK", "setup_rising", true, 0.1, 0.3};
+  auto share = [&](double table, double direct) { return compareUnseenCheck(check, table, direct).ofBound; };
+  std::cout << "unseen checks: direct 100 ps, table 104.99 and 105.01 ps: " << share(0.10499, 0.1) << ", "
+            << share(0.10501, 0.1) << "; 95.01 and 94.99 ps: " << share(0.09501, 0.1) << ", " << share(0.09499, 0.1)
+            << "\n";
+  EXPECT_LT(share(0.10499, 0.1), 1.0);
+  EXPECT_GT(share(0.10501, 0.1), 1.0);
+  EXPECT_LT(share(0.09501, 0.1), 1.0);
+  EXPECT_GT(share(0.09499, 0.1), 1.0);
+
+  // Below 40 ps the 2 ps floor governs, also for a negative hold value
+  std::cout << "unseen checks: direct 20 ps, table 21.99 and 22.01 ps: " << share(0.02199, 0.02) << ", "
+            << share(0.02201, 0.02) << "; direct -30 ps, table -31.99 and -32.01 ps: " << share(-0.03199, -0.03)
+            << ", " << share(-0.03201, -0.03) << "\n";
+  EXPECT_LT(share(0.02199, 0.02), 1.0);
+  EXPECT_GT(share(0.02201, 0.02), 1.0);
+  EXPECT_LT(share(-0.03199, -0.03), 1.0);
+  EXPECT_GT(share(-0.03201, -0.03), 1.0);
+
+  // Unequal values in both orders: the direct value sets the bound
+  std::cout << "unseen checks: 100 ps against 120 ps " << share(0.1, 0.12) << ", 120 ps against 100 ps "
+            << share(0.12, 0.1) << "\n";
+  EXPECT_NEAR(share(0.1, 0.12), 0.02 / 0.006, 1e-9);
+  EXPECT_NEAR(share(0.12, 0.1), 0.02 / 0.005, 1e-9);
+
+  auto error = compareUnseenCheck(check, 0.11, 0.1);
+  EXPECT_EQ(error.model, "check");
+  EXPECT_EQ(error.figure, "rise_constraint");
+  EXPECT_EQ(error.arcClass, "setup_rising");
+  EXPECT_EQ(error.point.pin, "CLK");
+  EXPECT_EQ(error.point.output, "D");
+  EXPECT_DOUBLE_EQ(error.point.slew, 0.1);
+  EXPECT_DOUBLE_EQ(error.point.load, 0.3);
+  EXPECT_THROW(compareUnseenCheck(check, std::nan(""), 0.1), Error);
+  EXPECT_THROW(compareUnseenCheck(check, 0.1, std::numeric_limits<double>::infinity()), Error);
+}
+
+TEST(Unseen, CheckTableValueOffTheGrid) {
+  auto cell = flopCase();
+  // D setup rise at 0.55 ns related (half of 0.2..0.9) and 0.7 ns pin (half of 0.3..1.1)
+  double setup = checkTableValue(cell, {"D", "CLK", "setup_rising", true, 0.55, 0.7});
+  double expected = 0.25 * (0.1198765 + 0.2487654 + 0.07456789 + 0.2098765);
+  // CLK low pulse at 0.55 ns, half of 0.2..0.9
+  double pulse = checkTableValue(cell, {"CLK", "CLK", "min_pulse_width", false, 0, 0.55});
+  std::cout << "unseen checks: D setup " << setup << " ns (expected " << expected << "), CLK low pulse " << pulse
+            << " ns\n";
+  EXPECT_NEAR(setup, expected, 1e-9);
+  EXPECT_NEAR(pulse, 0.5 * (0.2987654 + 0.5912346), 1e-9);
+
+  // A high pulse of RESET_B and a recovery of D are not in the library
+  EXPECT_THROW(checkTableValue(cell, {"RESET_B", "RESET_B", "min_pulse_width", true, 0, 0.3}), Error);
+  EXPECT_THROW(checkTableValue(cell, {"D", "CLK", "recovery_rising", true, 0.1, 0.3}), Error);
+}
+
+TEST(Unseen, ClearGroupComparesItsOneEdge) {
+  auto cell = flopCase();
+  const auto& arc = cell.arc("Q", "RESET_B", "clear");
+  ASSERT_FALSE(arc.cellRise.has_value());
+  ASSERT_TRUE(arc.cellFall.has_value());
+  UnseenPoint point{"RESET_B", "Q", 0.1, 0.005};
+  double delay = arc.cellFall->lookup(point.slew, point.load), slew = arc.fallTransition->lookup(point.slew, point.load);
+  // Rise figures that are no number would throw if the group read them
+  double none = std::nan("");
+  DirectPoint direct{point.slew, point.load, none, none, delay, slew, none, none, slew, slew};
+  Thresholds thresholds;
+  auto errors = compareUnseenGroup(arc, {point}, {direct}, 1.8, thresholds);
+  for (const auto& error : errors)
+    std::cout << "unseen clear: " << error.model << " " << error.figure << " " << error.modelNs << " ns against "
+              << error.directNs << " ns, " << error.ofBound << " of the bound\n";
+  ASSERT_EQ(errors.size(), 4u);
+  for (const auto& error : errors) {
+    EXPECT_NE(error.figure.find("fall"), std::string::npos) << error.figure;
+    EXPECT_EQ(error.arcClass, "clear");
+  }
+  EXPECT_DOUBLE_EQ(ofBound(errors, "nldm", "delay fall"), 0.0);
+  EXPECT_DOUBLE_EQ(ofBound(errors, "nldm", "slew fall"), 0.0);
+  EXPECT_NO_THROW(ofBound(errors, "ccs", "delay fall"));
+  EXPECT_NO_THROW(ofBound(errors, "ccs", "slew fall"));
+
+  // A direct fall delay 5.01% away misses
+  direct.fallDelay = delay / 1.0501;
+  EXPECT_GT(ofBound(compareUnseenGroup(arc, {point}, {direct}, 1.8, thresholds), "nldm", "delay fall"), 1.0);
+
+  // A group without a delay table fails
+  liberty::TimingArc bare = arc;
+  bare.cellFall.reset();
+  EXPECT_THROW(compareUnseenGroup(bare, {point}, {direct}, 1.8, thresholds), Error);
 }
