@@ -555,6 +555,7 @@ int unseenCommand(const std::vector<std::string>& args) {
 
   // Search each timing check near its table value, and judge the table against it
   auto checks = characterise::readUnseenChecks(pointsFile, cell);
+  if (model.ff && checks.empty()) throw Error("unseen: " + pointsFile + " lists no timing check of the flip-flop " + cell);
   std::vector<characterise::DirectCheck> searches;
   for (const auto& check : checks)
     searches.push_back({check.pin, check.type, check.rising, check.relatedSlew, check.pinSlew,

@@ -463,6 +463,8 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
 // Change this with arcMeasure's results, so that the cache keeps none from before
 const char* const arcMeasureKey = "arc 3: vectors from the end of the coupling dip, knots at the output levels, points by area";
 const char* const disableMeasureKey = "disable 1: input threshold to a move of disable_move x VDD from the level at t0";
+const char* const flopMeasureKey =
+    "arc 3 on a flip-flop: vector times and reference_time counted from an edge start at startNs";
 const char* const ownMeasureKey =
     "arc 3 on a three-state output: vectors and load energy of the table's load, own capacitance included";
 
@@ -475,6 +477,7 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   double shapeShare = settings.shapeShare, shapeFloor = settings.shapeFloor;
   size_t vectorPoints = settings.vectorPoints;
   double vectorAreaShare = settings.vectorAreaShare;
+  double startS = settings.startNs * 1e-9;
   bool released = arc.type == TimingType::threeStateDisable;
   return [=](const Point& point, const Waveform& wave) {
     const auto& time = wave.time;
@@ -539,8 +542,12 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
                   "point " + point.id);
       checkVectorShape(vector, tableLoad, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
                        "point " + point.id);
+      // Count a flip-flop's vector from an edge that starts at startNs, as a
+      // combinational cell's does, because OpenSTA keeps one reference_time
+      // per slew and a flip-flop's preset before t0 grows with the load
+      double shift = t0 - startS;
       boost::json::array vectorTime, vectorCurrent;
-      for (double t : vector.time) vectorTime.push_back(t);
+      for (double t : vector.time) vectorTime.push_back(t - shift);
       for (double i : vector.current) vectorCurrent.push_back(i);
       result["vector_time"] = vectorTime;
       result["vector_current"] = vectorCurrent;
@@ -569,7 +576,7 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     double swing = output.back() - outputFrom;
     double loadEnergy = swing > 0 && !released ? tableLoad * vdd * swing : 0;
     result["energy"] = supply - leakage - loadEnergy;
-    result["reference_time"] = inputMid;
+    result["reference_time"] = inputMid - (t0 - startS);
     result["c1"] = c1;
     result["c2"] = c2;
     return result;
@@ -635,6 +642,7 @@ const std::string& circuitOf(const std::string& plain, const std::string& enable
 
 const char* measureKeyOf(TimingType type, bool threeStateOutput) {
   if (type == TimingType::threeStateDisable) return disableMeasureKey;
+  if (type == TimingType::risingEdge || type == TimingType::clear) return flopMeasureKey;
   return threeStateOutput ? ownMeasureKey : arcMeasureKey;
 }
 
@@ -1074,6 +1082,8 @@ static Batch flopPinBatch(const CellRun& run, const Settings& settings) {
         double slew = slewNs * 1e-9;
         sequence[pin].ramps = {{start, slew, rising ? vdd : 0}};
         Point point = flopPoint(cell, sequence, start + slew / 0.6 + 0.5e-9, settings);
+        // Take at least 20 steps over the ramp, which the charge to its midpoint needs
+        point.params["tstep"] = std::clamp(slew / 0.6 / 20, 1e-13, point.params.at("tstep"));
         point.params["t0"] = start;
         point.params["slew"] = slew;
         point.id = "pin-" + pin + (rising ? "-r-" : "-f-") + whenString(state) + (q ? "-q1-" : "-q0-") +
@@ -1122,12 +1132,7 @@ static Batch flopPinBatch(const CellRun& run, const Settings& settings) {
 static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, const Settings& settings) {
   double vdd = settings.setup.vdd;
   for (auto& run : runs) {
-    if (run.spec.ff) {
-      run.statics = flopLeakageBatch(run, settings);
-      run.function = flopFunctionBatch(run, settings);
-      run.pins = flopPinBatch(run, settings);
-      continue;
-    }
+    if (run.spec.ff) continue;
     run.statics = staticBatch(run, vdd);
     run.capacitance.push_back(capacitanceBatch(run, settings, TimingType::combinational));
     if (run.circuitDriven.empty()) continue;
@@ -1137,17 +1142,50 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
     run.capacitance.push_back(drivenOutputBatch(run, settings));
   }
 
+  // Judge each flip-flop's stored value first, because its leakage and pin
+  // runs take their states from the ff group and fail in their own words on a
+  // wrong one
+  std::vector<Batch*> functions;
+  for (auto& run : runs)
+    if (run.spec.ff) {
+      run.function = flopFunctionBatch(run, settings);
+      functions.push_back(&run.function);
+    }
+  if (!functions.empty()) {
+    std::cerr << "characterise: stored values of the flip-flops\n";
+    try {
+      runner.run(functions);
+    } catch (const std::exception& error) {
+      failCells(runs, error.what());
+    }
+  }
+  for (auto& run : runs) {
+    if (!run.spec.ff || !run.failure.empty()) continue;
+    run.points += run.function.points.size();
+    for (size_t p = 0; p < run.function.points.size(); ++p) {
+      bool wanted = run.function.points[p].params.at("q_final") > 0.5;
+      if (run.function.results[p].at("high").as_bool() != wanted) {
+        run.failure = run.spec.name + ": stored value: " + run.function.points[p].id + " leaves the output " +
+                      (wanted ? "low" : "high") + " against the ff group";
+        break;
+      }
+    }
+    if (!run.failure.empty()) continue;
+    run.statics = flopLeakageBatch(run, settings);
+    run.pins = flopPinBatch(run, settings);
+  }
+
   // Run statics first, then capacitance
   std::vector<Batch*> all;
-  for (auto& run : runs) all.push_back(&run.statics);
+  for (auto& run : runs)
+    if (!run.statics.points.empty()) all.push_back(&run.statics);
   for (auto& run : runs)
     if (!run.floating.points.empty()) all.push_back(&run.floating);
   for (auto& run : runs)
     for (auto& batch : run.capacitance)
       if (!batch.points.empty()) all.push_back(&batch);
   for (auto& run : runs)
-    for (Batch* batch : {&run.function, &run.pins})
-      if (!batch->points.empty()) all.push_back(batch);
+    if (!run.pins.points.empty()) all.push_back(&run.pins);
   std::cerr << "characterise: truth table, leakage and pin capacitance\n";
   try {
     runner.run(all);
@@ -1159,15 +1197,7 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
   for (auto& run : runs) {
     if (!run.failure.empty()) continue;
     if (run.spec.ff) {
-      run.points += run.statics.points.size() + run.function.points.size() + run.pins.points.size();
-      for (size_t p = 0; p < run.function.points.size(); ++p) {
-        bool wanted = run.function.points[p].params.at("q_final") > 0.5;
-        if (run.function.results[p].at("high").as_bool() != wanted) {
-          run.failure = run.spec.name + ": stored value: " + run.function.points[p].id + " leaves the output " +
-                        (wanted ? "low" : "high") + " against the ff group";
-          break;
-        }
-      }
+      run.points += run.statics.points.size() + run.pins.points.size();
       continue;
     }
     run.points += run.statics.points.size() + run.floating.points.size();
@@ -1672,7 +1702,8 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
   spice::Runner runner(settings.setup, settings.decks, settings.runs, settings.cache, settings.jobs);
   if (!settings.headerText.empty()) runner.useHeader(settings.headerText);
   bool threeState = false;
-  for (const auto& arc : direct.arcs) threeState = threeState || arc.type != TimingType::combinational;
+  for (const auto& arc : direct.arcs)
+    threeState = threeState || arc.type == TimingType::threeStateEnable || arc.type == TimingType::threeStateDisable;
   std::string plain = renderCircuit(cell, settings.decks, vdd, "");
   std::string enable = threeState ? renderCircuit(cell, settings.decks, vdd, "", Deck::enable) : "";
   std::string disable = threeState ? renderCircuit(cell, settings.decks, vdd, "", Deck::disable) : "";

@@ -17,6 +17,9 @@ std::map<std::string, double> sequenceParams(const CellSpec& cell, const Sequenc
                                              const PresetTimes& times) {
   std::map<std::string, double> params{
       {"tp1", times.release}, {"tp2", times.store}, {"tp3", times.settle}, {"tf", times.edge}};
+  for (const auto& [pin, wave] : sequence)
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+      throw Error(cell.name + ": the sequence gives a wave for " + pin + ", which is no input");
   const char* const names[] = {"l0_", "l1_", "l2_", "l3_"};
   for (const auto& pin : cell.inputs) {
     auto found = sequence.find(pin);
@@ -292,7 +295,8 @@ spice::Point constraintPoint(const CellSpec& cell, const ConstraintSpec& spec, s
     finalLevel = outputLevel(cell, output, clockPulse);
     sequence = presetSequence(cell, q, levels);
     double mid = start + own / 2;
-    double share = std::min(1.0, (own + offsetS) / (2 * own));
+    // A width at or below zero leaves a pulse that never reaches the delay threshold
+    double share = std::clamp((own + offsetS) / (2 * own), 0.0, 1.0);
     double peak = rail(from) + share * (rail(!from) - rail(from));
     double firstEnd = mid - own / 2 + share * own;
     double second = std::max(firstEnd + 1e-15, mid + offsetS - own / 2);
@@ -330,11 +334,17 @@ spice::Point constraintPoint(const CellSpec& cell, const ConstraintSpec& spec, s
 }
 
 Trial constraintTrial(const spice::Point& point, const spice::Waveform& wave, double vdd, const Thresholds& thresholds) {
-  const auto& output = wave.column(wave.names.at(0));
+  auto param = [&](const char* name) {
+    auto found = point.params.find(name);
+    if (found == point.params.end()) throw Error("point " + point.id + ": no parameter " + name);
+    return found->second;
+  };
+  if (wave.names.empty()) throw Error("point " + point.id + ": no output waveform");
+  const auto& output = wave.column(wave.names.front());
   if (output.size() < 2 || output.size() != wave.time.size()) throw Error("point " + point.id + ": no output waveform");
-  bool start = point.params.at("q_start") > 0.5, final = point.params.at("q_final") > 0.5;
-  bool timed = point.params.at("timed") > 0.5;
-  double reference = point.params.at("t_reference");
+  bool start = param("q_start") > 0.5, final = param("q_final") > 0.5;
+  bool timed = param("timed") > 0.5;
+  double reference = param("t_reference");
   double level = (final ? thresholds.delayRise : thresholds.delayFall) * vdd;
 
   // The stored value: the output ends within 10% of the right rail
