@@ -51,7 +51,12 @@ std::vector<ReferenceRow> readReference(const std::string& csvText, bool needTim
     if (fields.size() != header.size()) throw Error(where + ": expected " + std::to_string(header.size()) + " fields");
     rows.push_back({fields[cell], fields[arc], fields[table], csvNumber(fields[own], where),
                     csvNumber(fields[kit], where), ""});
-    if (rows.back().kit <= 0) throw Error(where + ": kit value is not positive");
+    // Accept a negative hold or recovery constraint, never a zero divisor
+    const auto& row = rows.back();
+    bool constraint = row.table == "rise_constraint" || row.table == "fall_constraint";
+    if (row.kit == 0 || (!constraint && row.kit < 0))
+      throw Error(where + ": kit value " + fields[kit] + " of " + row.table + " is " +
+                  (constraint ? "zero" : "not positive"));
     if (typed) rows.back().timingType = fields[timingType];
   }
   if (rows.empty()) throw Error("reference: no rows");
@@ -68,7 +73,7 @@ double median(std::vector<double> values) {
 std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& rows) {
   std::map<std::string, std::vector<double>> errors;
   for (const auto& row : rows)
-    if (row.arc.find('@') == std::string::npos)
+    if (row.arc.find('@') == std::string::npos && row.table != "rise_constraint" && row.table != "fall_constraint")
       errors[row.cell].push_back(std::fabs(row.own - row.kit) / row.kit * 100);
   std::map<std::string, double> out;
   for (auto& [cell, values] : errors) out[cell] = median(values);
@@ -158,7 +163,8 @@ std::string firstCellsReport(const FirstCellsInput& input) {
   auto medians = kitMedianByCell(input.reference);
   std::map<std::string, size_t> counts;
   for (const auto& row : input.reference)
-    if (row.arc.find('@') == std::string::npos) counts[row.cell]++;
+    if (row.arc.find('@') == std::string::npos && row.table != "rise_constraint" && row.table != "fall_constraint")
+      counts[row.cell]++;
   for (const auto& [cell, value] : medians) {
     bool written = std::find(input.libraryCells.begin(), input.libraryCells.end(), cell) != input.libraryCells.end();
     if (written != (value <= 10.0))

@@ -23,11 +23,12 @@ struct ReferenceRow {
 };
 
 // Reads signoff's models/reference.CORNER.csv; a missing column or an
-// unparsed number fails, and so does a missing timing_type column when it is needed
+// unparsed number fails, and so does a missing timing_type column when it is
+// needed. A kit value must be positive, or nonzero in a constraint table.
 std::vector<ReferenceRow> readReference(const std::string& csvText, bool needTimingType = false);
 
-// Median of |own - kit| / kit in percent, per cell, over the default groups
-// (signoff names a when group's rows ARC@WHEN)
+// Median of |own - kit| / kit in percent, per cell, over the delay and slew
+// tables of the default groups (signoff names a when group's rows ARC@WHEN)
 std::map<std::string, double> kitMedianByCell(const std::vector<ReferenceRow>& rows);
 double median(std::vector<double> values);
 

@@ -33,6 +33,33 @@ TEST(Report, KitMedianPerCell) {
   EXPECT_NEAR(median({3, 1, 2}), 2, 1e-12);
 }
 
+TEST(Report, ConstraintRowsStayOutOfTheKitMedian) {
+  std::string csv =
+      "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+      "d,CLK-Q,rising_edge,cell_rise,0 0,110,100\n"
+      "d,CLK-Q,rising_edge,cell_fall,0 0,96,100\n"
+      "d,CLK-RESET_B,recovery_rising,rise_constraint,0 0,-80,-50\n"
+      "d,CLK-CLK,min_pulse_width,fall_constraint,0 0,300,100\n";
+  std::cout << "report: a negative recovery constraint is read, and constraints do not count toward the median\n";
+  auto rows = readReference(csv);
+  ASSERT_EQ(rows.size(), 4u);
+  EXPECT_NEAR(rows[2].kit, -50, 1e-12);
+  EXPECT_NEAR(kitMedianByCell(rows).at("d"), 7.0, 1e-9);
+
+  std::cout << "report: a zero constraint and a negative delay in the kit fail\n";
+  std::string header = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+  std::string message;
+  try {
+    readReference(header + "d,CLK-D,hold_rising,rise_constraint,0 0,5,0\n");
+  } catch (const Error& error) {
+    message = error.what();
+  }
+  std::cout << "report: " << message << "\n";
+  EXPECT_NE(message.find("rise_constraint is zero"), std::string::npos);
+  EXPECT_THROW(readReference(header + "d,CLK-Q,rising_edge,cell_rise,0 0,5,-1\n"), Error);
+  EXPECT_THROW(readReference(header + "d,CLK-Q,rising_edge,rise_transition,0 0,5,0\n"), Error);
+}
+
 TEST(Report, GarbledReferenceFails) {
   std::cout << "report: a missing column, a short row and an unparsed number fail\n";
   EXPECT_THROW(readReference(""), Error);
