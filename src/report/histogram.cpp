@@ -18,8 +18,16 @@ namespace fs = std::filesystem;
 namespace vorcc::report {
 
 const std::vector<std::string>& arcClasses() {
-  static const std::vector<std::string> classes{"combinational", "three_state_enable", "three_state_disable"};
+  static const std::vector<std::string> classes{
+      "combinational",   "three_state_enable", "three_state_disable", "rising_edge",    "clear",
+      "setup_rising",    "hold_rising",        "recovery_rising",     "removal_rising", "min_pulse_width"};
   return classes;
+}
+
+bool isTimingCheck(const std::string& arcClass) {
+  static const std::set<std::string> checks{"setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                                            "min_pulse_width"};
+  return checks.count(arcClass) > 0;
 }
 
 size_t arcClassIndex(const std::string& arcClass) {
@@ -75,6 +83,19 @@ std::string Bins::label(size_t bin) const {
 Bins kitBins() { return Bins::uniform(-30, 30, 5); }
 Bins directBins() { return Bins::uniform(-6, 6, 1); }
 
+const std::vector<std::string>& ErrorSource::seriesOf(const std::string& arcClass) const {
+  return isTimingCheck(arcClass) && !checkSeries.empty() ? checkSeries : series;
+}
+
+void ErrorSource::requireKnownColumns() const {
+  for (const auto& entry : entries) {
+    arcClassIndex(entry.arcClass);
+    if (entry.series >= seriesOf(entry.arcClass).size())
+      throw Error("histogram: " + title + " has no column " + std::to_string(entry.series) + " for " +
+                  entry.arcClass + " (" + entry.where + ")");
+  }
+}
+
 SeriesFigures ErrorSource::figures(const std::string& arcClass, size_t column) const {
   SeriesFigures out;
   out.counts.assign(bins.size(), 0);
@@ -104,14 +125,20 @@ bool ErrorSource::hasEntries(const std::string& arcClass) const {
 
 static bool isWhenGroup(const std::string& arc) { return arc.find('@') != std::string::npos; }
 
+static bool isConstraintTable(const std::string& table) {
+  return table == "rise_constraint" || table == "fall_constraint";
+}
+
 ErrorSource kitErrors(const std::vector<ReferenceRow>& rows) {
   ErrorSource source;
   source.key = "kit";
   source.title = "Against the kit tables";
   source.text =
-      "Each error here is (vorcc − kit) / kit, over every delay and slew entry that signoff's reference check "
-      "compares with the kit. The default groups are those that the kit median of each cell is taken over. The "
-      "`when` groups, whose rows signoff writes as ARC@WHEN, are counted in a column of their own.";
+      "Each error here is (vorcc − kit) / |kit|, over every delay, slew and constraint entry that signoff's "
+      "reference check compares with the kit. The divisor is the kit's magnitude because a hold or recovery "
+      "constraint can be negative, and a positive error then still means that vorcc gives the larger value. The "
+      "default groups are those that the kit median of each cell is taken over. The `when` groups, whose rows "
+      "signoff writes as ARC@WHEN, are counted in a column of their own.";
   source.bins = kitBins();
   source.series = {"default groups", "when groups"};
   for (const auto& row : rows) {
@@ -121,7 +148,10 @@ ErrorSource kitErrors(const std::vector<ReferenceRow>& rows) {
     } catch (const Error& error) {
       throw Error("reference row " + where + ": " + error.what());
     }
-    double percent = (row.own - row.kit) / row.kit * 100;
+    if (isTimingCheck(row.timingType) != isConstraintTable(row.table))
+      throw Error("reference row " + where + ": a " + row.table + " table does not belong to a " + row.timingType +
+                  " group");
+    double percent = (row.own - row.kit) / std::fabs(row.kit) * 100;
     if (!std::isfinite(percent)) throw Error("reference row " + where + ": non-finite error");
     source.entries.push_back({row.timingType, isWhenGroup(row.arc) ? 1u : 0u, percent, where});
   }
@@ -138,8 +168,14 @@ ErrorSource readKitErrors(const fs::path& file) {
   }
 }
 
-std::string arcClassOfItem(const std::string& item, const liberty::LibraryModel& library) {
-  // Split CELL/CORNER/FIGURE/ARC/EDGE, where ARC is RELATED-PIN with a sense and a when
+namespace {
+
+struct ItemName {
+  std::string cell, figure, related, pin;
+};
+
+// Split CELL/CORNER/FIGURE/ARC/EDGE, where ARC is RELATED-PIN with a sense and a when
+ItemName splitItem(const std::string& item) {
   std::vector<std::string> parts;
   std::istringstream in(item);
   for (std::string part; std::getline(in, part, '/');) parts.push_back(part);
@@ -149,16 +185,41 @@ std::string arcClassOfItem(const std::string& item, const liberty::LibraryModel&
   auto dash = arc.find('-');
   if (dash == std::string::npos || dash == 0 || dash + 1 == arc.size())
     throw Error("arcs item " + item + " names no pin pair");
-  std::string related = arc.substr(0, dash), output = arc.substr(dash + 1);
+  return {parts[0], parts[2], arc.substr(0, dash), arc.substr(dash + 1)};
+}
+
+std::set<std::string> timingTypes(const ItemName& name, const liberty::LibraryModel& library) {
+  std::set<std::string> types;
+  for (const auto& group : library.cell(name.cell).arcs)
+    if (group.relatedPin == name.related && group.pin == name.pin)
+      types.insert(group.timingType.empty() ? "combinational" : group.timingType);
+  return types;
+}
+
+// Prefix of the timing types that each kind of check item can judge
+const std::map<std::string, std::string>& checkKinds() {
+  static const std::map<std::string, std::string> kinds{{"setup", "setup_"},
+                                                        {"hold", "hold_"},
+                                                        {"recovery", "recovery_"},
+                                                        {"removal", "removal_"},
+                                                        {"pulse", "min_pulse_width"}};
+  return kinds;
+}
+
+}  // namespace
+
+std::string arcClassOfItem(const std::string& item, const liberty::LibraryModel& library) {
+  auto name = splitItem(item);
+  const std::string &related = name.related, &output = name.pin;
 
   // Gather the timing types of the pin pair
-  std::set<std::string> types;
-  for (const auto& group : library.cell(parts[0]).arcs)
-    if (group.relatedPin == related && group.pin == output)
-      types.insert(group.timingType.empty() ? "combinational" : group.timingType);
+  auto types = timingTypes(name, library);
   if (types.empty())
     throw Error("arcs item " + item + ": " + library.name + " has no group from " + related + " to " + output);
   if (types == std::set<std::string>{"three_state_enable", "three_state_disable"}) return "three_state_enable";
+  if (types.size() == 1 && isTimingCheck(*types.begin()))
+    throw Error("arcs item " + item + ": a delay or slew item on the " + *types.begin() + " group from " + related +
+                " to " + output);
   if (types.size() > 1) {
     std::string list;
     for (const auto& type : types) list += (list.empty() ? "" : ", ") + type;
@@ -173,7 +234,55 @@ std::string arcClassOfItem(const std::string& item, const liberty::LibraryModel&
   return *types.begin();
 }
 
-ErrorSource arcErrors(const std::vector<ArcError>& errors, const liberty::LibraryModel& library) {
+bool isCheckItem(const std::string& item) {
+  std::vector<std::string> parts;
+  std::istringstream in(item);
+  for (std::string part; std::getline(in, part, '/');) parts.push_back(part);
+  return parts.size() >= 3 && checkKinds().count(parts[2]) > 0;
+}
+
+std::string checkClassOfItem(const std::string& item, const liberty::LibraryModel& library) {
+  auto name = splitItem(item);
+  auto kind = checkKinds().find(name.figure);
+  if (kind == checkKinds().end()) throw Error("arcs item " + item + " is no timing check");
+
+  // Pick the one timing type of the pin pair that this kind judges
+  std::vector<std::string> fitting;
+  for (const auto& type : timingTypes(name, library))
+    if (type.compare(0, kind->second.size(), kind->second) == 0) fitting.push_back(type);
+  if (fitting.empty())
+    throw Error("arcs item " + item + ": " + library.name + " has no " + name.figure + " group on " + name.pin +
+                " related to " + name.related);
+  if (fitting.size() > 1)
+    throw Error("arcs item " + item + ": the pin pair " + name.related + " to " + name.pin + " has " +
+                std::to_string(fitting.size()) + " " + name.figure + " groups");
+  try {
+    arcClassIndex(fitting.front());
+  } catch (const Error& error) {
+    throw Error("arcs item " + item + ": " + error.what());
+  }
+  return fitting.front();
+}
+
+std::vector<CheckItem> readCheckItems(const boost::json::value& report, const liberty::LibraryModel& library) {
+  const auto& checks = report.at("checks").as_object();
+  if (!checks.contains("arcs")) throw Error("signoff report has no arcs check");
+  std::vector<CheckItem> out;
+  for (const auto& value : checks.at("arcs").at("items").as_array()) {
+    const auto& object = value.as_object();
+    std::string item(object.at("name").as_string());
+    if (!isCheckItem(item)) continue;
+    if (object.contains("table_ps") || object.contains("ngspice_ps"))
+      throw Error("arcs item " + item + " is a timing check with a table or ngspice figure, which the histograms "
+                  "do not read");
+    if (!object.contains("status")) throw Error("arcs item " + item + " has no status");
+    out.push_back({item, checkClassOfItem(item, library), object.at("status").as_string() == "pass"});
+  }
+  return out;
+}
+
+ErrorSource arcErrors(const std::vector<ArcError>& errors, const liberty::LibraryModel& library,
+                      const std::vector<CheckItem>& checks) {
   ErrorSource source;
   source.key = "signoff-arcs";
   source.title = "Against signoff's direct runs";
@@ -181,9 +290,12 @@ ErrorSource arcErrors(const std::vector<ArcError>& errors, const liberty::Librar
       "signoff's arcs check simulates each delay and slew table again at one grid point and one point between grid "
       "points, in every side state that the group allows. A delay is compared with the slowest state, (table − "
       "slowest) / slowest. A slew that lies within the range of the states has no error, and one outside it is "
-      "compared with the nearer end. Each item takes the class of its pin pair in the library. signoff does not "
-      "simulate three_state_disable groups, so the items of a pin pair that has three_state_enable and "
-      "three_state_disable groups are counted as three_state_enable.";
+      "compared with the nearer end. Each item takes the class of its pin pair in the library, so a flip-flop's "
+      "clock to Q is rising_edge and its reset to Q is clear. signoff does not simulate three_state_disable groups, so "
+      "the items of a pin pair that has three_state_enable and three_state_disable groups are counted as "
+      "three_state_enable. A timing check item only says whether the cell works at the table's value and is "
+      "disturbed 30% short of it, with no ngspice figure, so the timing check classes have no entries here. Their "
+      "errors against a direct search are those of the unseen-point benches.";
   source.bins = directBins();
   source.series = {"default groups", "when groups"};
   for (const auto& error : errors) {
@@ -199,6 +311,20 @@ ErrorSource arcErrors(const std::vector<ArcError>& errors, const liberty::Librar
   source.emptyReasons["three_state_disable"] =
       "signoff does not simulate three_state_disable groups, and the items of their pin pairs are counted as "
       "three_state_enable.";
+
+  // Count the check items of each class for its empty histogram
+  std::map<std::string, std::pair<size_t, size_t>> judged;  // items, passed
+  for (const auto& check : checks) {
+    if (!isTimingCheck(check.arcClass))
+      throw Error("arcs item " + check.item + ": " + check.arcClass + " is no timing check");
+    judged[check.arcClass].first++;
+    if (check.passed) judged[check.arcClass].second++;
+  }
+  for (const auto& [arcClass, count] : judged)
+    source.emptyReasons[arcClass] = "signoff judged " + std::to_string(count.first) + " " + arcClass + " item" +
+                                    (count.first == 1 ? "" : "s") + " (" + std::to_string(count.second) +
+                                    " passed). A timing check item gives no ngspice figure, so the errors of these "
+                                    "tables against a direct search are under the unseen-point benches.";
   return source;
 }
 
@@ -256,13 +382,30 @@ UnseenRead readUnseenErrors(const std::string& csvText, const std::string& fileN
       throw Error(where + ": " + error.what());
     }
     const std::string& kind = fields[model];
-    if (kind != "nldm" && kind != "ccs" && kind != "ccs grid") throw Error(where + ": unknown model '" + kind + "'");
+    if (kind != "nldm" && kind != "ccs" && kind != "ccs grid" && kind != "check")
+      throw Error(where + ": unknown model '" + kind + "'");
+    bool check = kind == "check";
+    if (check != isTimingCheck(fields[arcClass]))
+      throw Error(where + ": a " + kind + " row of class " + fields[arcClass]);
+    if (check != isConstraintTable(fields[figure]))
+      throw Error(where + ": a " + kind + " row of figure '" + fields[figure] + "'");
     double slewNs = csvNumber(fields[slew], where), loadPf = csvNumber(fields[load], where);
     double value = csvNumber(fields[modelNs], where), reference = csvNumber(fields[directNs], where);
     double percent = directError(value * 1e3, reference * 1e3);
     if (!std::isfinite(percent)) throw Error(where + ": non-finite error");
     if (kind == "ccs grid") {
       ++out.gridRows;
+      continue;
+    }
+
+    // Name a check by its pin pair and slews; a pulse width has one pin and one slew
+    if (check) {
+      std::string label = fields[cell] + " " + fields[pin] + "-" + fields[output] + ", " + fields[arcClass] + " " +
+                          fields[figure] + " at " +
+                          (fields[arcClass] == "min_pulse_width" ? std::string()
+                                                                 : fields[pin] + " " + edgeText(slewNs) + " ns and ") +
+                          fields[output] + " " + edgeText(loadPf) + " ns";
+      out.entries.push_back({fields[arcClass], 0, percent, label});
       continue;
     }
 
@@ -283,6 +426,7 @@ ErrorSource unseenErrors(const std::vector<fs::path>& files) {
   source.title = "Against the unseen-point benches";
   source.bins = directBins();
   source.series = {"NLDM default groups", "NLDM when groups", "CCS default groups", "CCS when groups"};
+  source.checkSeries = {"check tables"};
   size_t gridRows = 0;
   for (const auto& file : files) {
     auto read = readUnseenErrors(spice::readText(file), file.string());
@@ -293,8 +437,10 @@ ErrorSource unseenErrors(const std::vector<fs::path>& files) {
       "Each unseen-point bench simulates points between grid points, at slews and loads that no fit or refinement "
       "ran, and compares the NLDM lookup and the CCS integration with those direct runs, (model − ngspice) / "
       "ngspice. As in signoff's check, a delay is compared with the slowest state, and a slew with the nearer end of "
-      "the range of the tied states. The bench's ccs grid rows compare each output_current vector with the NLDM "
-      "entry of its own grid point, not with a direct run, so they are left out (" +
+      "the range of the tied states. A timing check table is compared at a pair of slews with a bisection search "
+      "of the same check, (table − search) / search, and its entries form one column of their own. The bench's "
+      "ccs grid rows compare each output_current vector with the NLDM entry of its own grid point, not with a "
+      "direct run, so they are left out (" +
       std::to_string(gridRows) + " rows in the files read).";
   return source;
 }
@@ -306,7 +452,9 @@ void explainEmptyClasses(ErrorSource& source, const liberty::LibraryModel& libra
     for (const auto& cell : library.cells)
       for (const auto& arc : cell.arcs)
         if ((arc.timingType.empty() ? "combinational" : arc.timingType) == arcClass) written = true;
-    if (!written) source.emptyReasons[arcClass] = "No cell of " + libraryName + " has a " + arcClass + " group.";
+    source.emptyReasons[arcClass] = written ? libraryName + " has " + arcClass +
+                                                  " groups, but the files of this section hold no entry of them."
+                                            : "No cell of " + libraryName + " has a " + arcClass + " group.";
   }
 }
 
@@ -324,7 +472,7 @@ HistogramPage collectHistograms(const fs::path& signoffFolder, const fs::path& l
   boost::json::value signoff;
   try {
     signoff = boost::json::parse(spice::readText(reportFile));
-    page.sources.push_back(arcErrors(readArcErrors(signoff), library));
+    page.sources.push_back(arcErrors(readArcErrors(signoff), library, readCheckItems(signoff, library)));
   } catch (const std::exception& error) {
     throw Error(reportFile.string() + ": " + error.what());
   }
@@ -358,6 +506,7 @@ std::string histogramReport(const HistogramPage& page) {
   out << "\n";
 
   for (const auto& source : page.sources) {
+    source.requireKnownColumns();
     const auto& edges = source.bins.edges;
     out << "\n## " << source.title << "\n\n" << source.text << " The bins are " << edgeText(edges[1] - edges[0])
         << "% wide from " << edgeText(edges.front()) << "% to " << edgeText(edges.back()) << "%.\n";
@@ -369,15 +518,15 @@ std::string histogramReport(const HistogramPage& page) {
         out << "No entries." << (reason == source.emptyReasons.end() ? "" : " " + reason->second) << "\n";
         continue;
       }
+      const auto& names = source.seriesOf(arcClass);
       std::vector<SeriesFigures> columns;
-      for (size_t series = 0; series < source.series.size(); ++series)
-        columns.push_back(source.figures(arcClass, series));
+      for (size_t series = 0; series < names.size(); ++series) columns.push_back(source.figures(arcClass, series));
 
       // Print the counts, then the figures of each column
       out << "| error (%) |";
-      for (const auto& name : source.series) out << " " << name << " |";
+      for (const auto& name : names) out << " " << name << " |";
       out << "\n|---|";
-      for (size_t k = 0; k < source.series.size(); ++k) out << "---|";
+      for (size_t k = 0; k < names.size(); ++k) out << "---|";
       out << "\n";
       for (size_t bin = 0; bin < source.bins.size(); ++bin) {
         out << "| " << source.bins.label(bin) << " |";
@@ -401,7 +550,7 @@ std::string histogramReport(const HistogramPage& page) {
       bool first = true;
       for (size_t series = 0; series < columns.size(); ++series) {
         if (!columns[series].entries) continue;
-        out << (first ? "" : " ") << "The worst of the " << source.series[series] << " is "
+        out << (first ? "" : " ") << "The worst of the " << names[series] << " is "
             << percentText(columns[series].worst) << "% on " << columns[series].worstWhere << ".";
         first = false;
       }
@@ -424,6 +573,7 @@ fs::path drawHistograms(const ErrorSource& source, const fs::path& folder) {
   fs::path where = fs::absolute(folder);
   if (where.string().find('\'') != std::string::npos)
     throw Error("histograms: the plot folder " + where.string() + " holds a quote");
+  source.requireKnownColumns();
   fs::create_directories(where);
   const auto& classes = arcClasses();
 
@@ -433,7 +583,7 @@ fs::path drawHistograms(const ErrorSource& source, const fs::path& folder) {
   for (size_t k = 0; k < classes.size(); ++k) {
     data << (k ? "\n\n" : "") << "# " << classes[k] << "\n";
     std::vector<SeriesFigures> columns;
-    for (size_t series = 0; series < source.series.size(); ++series)
+    for (size_t series = 0; series < source.seriesOf(classes[k]).size(); ++series)
       columns.push_back(source.figures(classes[k], series));
     for (size_t bin = 0; bin < source.bins.size(); ++bin) {
       data << bin << " " << quoted(source.bins.label(bin));
@@ -465,9 +615,10 @@ fs::path drawHistograms(const ErrorSource& source, const fs::path& folder) {
     bool empty = !source.hasEntries(classes[k]);
     script << "set title " << quoted(classes[k] + (empty ? " (no entries)" : "")) << "\n"
            << (empty ? "set yrange [0:1]\n" : "set yrange [0:*]\n") << "plot";
-    for (size_t series = 0; series < source.series.size(); ++series)
+    const auto& names = source.seriesOf(classes[k]);
+    for (size_t series = 0; series < names.size(); ++series)
       script << (series ? ", ''" : " '" + source.key + ".dat'") << " index " << k << " using " << series + 3
-             << (series ? "" : ":xtic(2)") << " title " << quoted(source.series[series]);
+             << (series ? "" : ":xtic(2)") << " title " << quoted(names[series]);
     script << "\n";
   }
   script << "unset multiplot\n";

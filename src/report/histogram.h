@@ -11,11 +11,15 @@
 
 namespace vorcc::report {
 
-// Arc classes built so far, in the order of the page
+// Arc classes built so far, in the order of the page: the delay classes, then
+// the timing checks
 const std::vector<std::string>& arcClasses();
 
 // Position in arcClasses; a class that is not there fails with its name
 size_t arcClassIndex(const std::string& arcClass);
+
+// Setup, hold, recovery, removal and pulse width, whose tables are constraints
+bool isTimingCheck(const std::string& arcClass);
 
 // Bin 0 lies below edges[0], bin k holds [edges[k-1], edges[k]) and the last
 // bin holds edges.back() and above, so every finite value lands in exactly one bin
@@ -39,7 +43,7 @@ double directError(double modelPs, double referencePs);
 // One signed error, (model - reference) / reference in percent
 struct ErrorEntry {
   std::string arcClass;
-  size_t series = 0;  // column of the page, such as default or when groups
+  size_t series = 0;  // column of the page, such as default or when groups, counted in seriesOf(arcClass)
   double percent = 0;
   std::string where;  // names the entry on the page
 };
@@ -58,29 +62,53 @@ struct ErrorSource {
   std::string text;   // paragraph under the heading
   Bins bins;
   std::vector<std::string> series;
+  std::vector<std::string> checkSeries;  // columns of the timing check classes, where they differ
   std::vector<ErrorEntry> entries;
   std::map<std::string, std::string> emptyReasons;  // by class
 
+  const std::vector<std::string>& seriesOf(const std::string& arcClass) const;
   SeriesFigures figures(const std::string& arcClass, size_t series) const;
   bool hasEntries(const std::string& arcClass) const;
+
+  // Every entry's class is known and its column exists, or this fails
+  void requireKnownColumns() const;
 };
 
-// Errors of the rows of signoff's models/reference.CORNER.csv against the kit
+// Errors of the rows of signoff's models/reference.CORNER.csv against the kit.
+// A constraint can be negative, so each error is a share of |kit|.
 ErrorSource kitErrors(const std::vector<ReferenceRow>& rows);
 ErrorSource readKitErrors(const std::filesystem::path& file);
 
 // Class of a delay or slew item of signoff's arcs check, from its pin pair in
 // the library. A pin pair with three_state_enable and three_state_disable groups
 // gives three_state_enable, because signoff does not simulate the disable group.
-// Any other pin pair with more than one timing type fails.
+// Any other pin pair with more than one timing type fails, and so does a timing check.
 std::string arcClassOfItem(const std::string& item, const liberty::LibraryModel& library);
-ErrorSource arcErrors(const std::vector<ArcError>& errors, const liberty::LibraryModel& library);
+
+// A timing check item of signoff's arcs check (setup, hold, recovery, removal
+// or pulse), which says whether the cell works at the table's value and gives
+// no ngspice figure
+struct CheckItem {
+  std::string item;
+  std::string arcClass;  // the one timing type of its pin pair that fits its kind
+  bool passed = false;
+};
+bool isCheckItem(const std::string& item);
+std::string checkClassOfItem(const std::string& item, const liberty::LibraryModel& library);
+std::vector<CheckItem> readCheckItems(const boost::json::value& report, const liberty::LibraryModel& library);
+
+// The delay and slew items as errors. The check items give no entry, only the
+// reason that their classes are empty here.
+ErrorSource arcErrors(const std::vector<ArcError>& errors, const liberty::LibraryModel& library,
+                      const std::vector<CheckItem>& checks = {});
 
 // Files named unseen_errors.csv, given or found under the given folders
 std::vector<std::filesystem::path> findUnseenErrors(const std::vector<std::filesystem::path>& filesOrFolders);
 
-// The nldm and ccs rows of unseen_errors.csv files. The ccs grid rows, which
-// compare a vector with its own table entry, are counted and left out.
+// The nldm, ccs and check rows of unseen_errors.csv files. A check row holds a
+// timing check table's value against a direct search, with the related pin's
+// slew in slew_ns and the constrained pin's slew in load_pf. The ccs grid rows,
+// which compare a vector with its own table entry, are counted and left out.
 struct UnseenRead {
   std::vector<ErrorEntry> entries;
   size_t gridRows = 0;
@@ -88,7 +116,8 @@ struct UnseenRead {
 UnseenRead readUnseenErrors(const std::string& csvText, const std::string& fileName);
 ErrorSource unseenErrors(const std::vector<std::filesystem::path>& files);
 
-// Reason of every class without entries that the library explains
+// Reason of every class without entries: the library has no such group, or
+// the files read hold none of its entries
 void explainEmptyClasses(ErrorSource& source, const liberty::LibraryModel& library, const std::string& libraryName);
 
 struct HistogramPage {

@@ -65,6 +65,10 @@ library ("histogram_case") {
     pin ("CLK") {
       direction : input;
       capacitance : 0.0017;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+      }
     }
     pin ("D") {
       direction : input;
@@ -78,6 +82,42 @@ library ("histogram_case") {
         timing_type : hold_rising;
       }
     }
+    pin ("RESET_B") {
+      direction : input;
+      capacitance : 0.0017;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+      }
+    }
+    pin ("EN") {
+      direction : input;
+      capacitance : 0.0017;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+      }
+    }
+    pin ("SE") {
+      direction : input;
+      capacitance : 0.0017;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+      }
+    }
     pin ("Q") {
       direction : output;
       function : "IQ";
@@ -85,6 +125,20 @@ library ("histogram_case") {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+      }
+    }
+    pin ("QN") {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
       }
     }
   }
