@@ -60,13 +60,17 @@ void Bisection::record(const Trial& trial) {
   }
 
   // Top of the range: it must pass, and without a reference it sets the settled delay
-  if (state_ == State::top && reference_ && timed_) {
-    if (trialPasses(trial, settled_, degrade_)) {
+  if (state_ == State::top) {
+    bool judged = reference_ && timed_;
+    if (!judged && trial.right && timed_ && !trial.delay) throw Error("a timed check has a trial without its delay");
+    if (judged ? trialPasses(trial, settled_, degrade_) : trial.right) {
+      if (!judged && timed_) settled_ = *trial.delay;
       state_ = State::bottom;
       return;
     }
     if (topMoves_ == moves_) {
-      std::snprintf(text, sizeof text, "fails at the top of the range (%.4g ns) after %d moves", high_, moves_);
+      std::snprintf(text, sizeof text, "%s at the top of the range (%.4g ns) after %d moves", judged ? "fails" : "wrong",
+                    high_, moves_);
       return fail(text);
     }
     ++topMoves_;
@@ -74,27 +78,10 @@ void Bisection::record(const Trial& trial) {
     high_ += width_;
     width_ *= 2;
     // A top that reaches the reference needs no run of its own
-    if (high_ >= *reference_) {
+    if (judged && high_ >= *reference_) {
       high_ = *reference_;
       state_ = State::bottom;
     }
-    return;
-  }
-  if (state_ == State::top) {
-    if (trial.right && timed_ && !trial.delay) throw Error("a timed check has a trial without its delay");
-    if (trial.right) {
-      if (timed_) settled_ = *trial.delay;
-      state_ = State::bottom;
-      return;
-    }
-    if (topMoves_ == moves_) {
-      std::snprintf(text, sizeof text, "wrong at the top of the range (%.4g ns) after %d moves", high_, moves_);
-      return fail(text);
-    }
-    ++topMoves_;
-    low_ = high_;
-    high_ += width_;
-    width_ *= 2;
     return;
   }
 

@@ -15,7 +15,8 @@
 
 namespace vorcc::characterise {
 
-std::vector<UnseenPoint> readUnseenPoints(const std::filesystem::path& file, const std::string& cell) {
+// The points file of a cell, whose cell line must name it
+static toml::table pointsFile(const std::filesystem::path& file, const std::string& cell) {
   toml::table table;
   try {
     table = toml::parse_file(file.string());
@@ -24,6 +25,11 @@ std::vector<UnseenPoint> readUnseenPoints(const std::filesystem::path& file, con
   }
   auto name = table["cell"].value<std::string>();
   if (!name || *name != cell) throw Error(file.string() + ": not the points of " + cell);
+  return table;
+}
+
+std::vector<UnseenPoint> readUnseenPoints(const std::filesystem::path& file, const std::string& cell) {
+  toml::table table = pointsFile(file, cell);
   auto list = table["point"].as_array();
   if (!list || list->empty()) throw Error(file.string() + ": no points");
   std::vector<UnseenPoint> points;
@@ -42,14 +48,7 @@ std::vector<UnseenPoint> readUnseenPoints(const std::filesystem::path& file, con
 }
 
 std::vector<UnseenCheck> readUnseenChecks(const std::filesystem::path& file, const std::string& cell) {
-  toml::table table;
-  try {
-    table = toml::parse_file(file.string());
-  } catch (const toml::parse_error& error) {
-    throw Error(file.string() + ": " + std::string(error.description()));
-  }
-  auto name = table["cell"].value<std::string>();
-  if (!name || *name != cell) throw Error(file.string() + ": not the points of " + cell);
+  toml::table table = pointsFile(file, cell);
   std::vector<UnseenCheck> checks;
   auto list = table["check"].as_array();
   if (!list) return checks;

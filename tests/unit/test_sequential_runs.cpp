@@ -31,7 +31,7 @@ const fs::path source = VORCC_SOURCE_DIR;
 fs::path extractedNetlist() { return source / "build/extracted" / (cellName + ".spice"); }
 fs::path committedCell() { return source / "lib/cells/tt" / (cellName + ".lib"); }
 
-// Small-signal capacitance at each bias from the lines "dcap BIAS C"; anything else about dcap is refused
+// Capacitance of each run from the lines "dcap RUN C"; anything else about dcap is refused
 std::vector<double> parseCapacitance(const std::string& console, size_t biases) {
   std::vector<double> values(biases, std::nan(""));
   std::istringstream lines(console);
@@ -63,12 +63,6 @@ std::vector<double> parseCapacitance(const std::string& console, size_t biases) 
   for (size_t bias = 0; bias < biases; ++bias)
     if (std::isnan(values[bias])) throw Error("no capacitance at bias " + std::to_string(bias));
   return values;
-}
-
-double trapezoidMean(const std::vector<double>& values) {
-  double sum = 0;
-  for (size_t i = 0; i + 1 < values.size(); ++i) sum += 0.5 * (values[i] + values[i + 1]);
-  return sum / (values.size() - 1);
 }
 
 bool withinShare(double measured, double reference, double share) {
