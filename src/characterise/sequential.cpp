@@ -13,6 +13,9 @@
 
 namespace vorcc::characterise {
 
+// Unused ramps start here, past the longest window (the 200 us leakage hold)
+constexpr double parkedRamps = 1e-3;
+
 std::map<std::string, double> sequenceParams(const CellSpec& cell, const Sequence& sequence, double vdd,
                                              const PresetTimes& times) {
   std::map<std::string, double> params{
@@ -28,11 +31,13 @@ std::map<std::string, double> sequenceParams(const CellSpec& cell, const Sequenc
     if (wave.ramps.size() > 2) throw Error(cell.name + ": more than two ramps on " + pin);
     for (size_t step = 0; step < 4; ++step) params[names[step] + pin] = wave.level[step] ? vdd : 0;
 
-    // Place each ramp after the one before, and park an unused one 1 ps later
+    // Place each ramp after the one before. Park an unused one past every
+    // window, because breakpoints a picosecond apart stopped ngspice with
+    // "timestep too small" at steps under 1 ps.
     double level = wave.level[3] ? vdd : 0, end = times.settle + times.edge;
     for (size_t k = 0; k < 2; ++k) {
       std::string suffix = (k == 0 ? "a_" : "b_") + pin;
-      Ramp ramp = k < wave.ramps.size() ? wave.ramps[k] : Ramp{end + 1e-12, 0, level};
+      Ramp ramp = k < wave.ramps.size() ? wave.ramps[k] : Ramp{std::max(end, parkedRamps) + 1e-9, 0, level};
       if (!(ramp.start > end)) throw Error(cell.name + ": a ramp of " + pin + " starts before the one before ends");
       if (!(ramp.slew >= 0) || ramp.to < 0 || ramp.to > vdd) throw Error(cell.name + ": a bad ramp on " + pin);
       double duration = std::max(std::fabs(ramp.to - level) / vdd * ramp.slew / 0.6, 1e-12);

@@ -179,13 +179,13 @@ TEST(Sequential, SequenceLevelsAndRamps) {
   double slope = std::fabs(scd.at(1.0e-9 + 0.1e-9) - scd.at(1.0e-9)) / 0.1e-9;
   EXPECT_NEAR(slope, vdd / (0.3e-9 / 0.6), 1e-3 * vdd / (0.3e-9 / 0.6));
 
-  // Park an unused ramp 1 ps after the one before, at its level
-  std::cout << "sequence: SCD's second ramp parked at " << params.at("tb_SCD") * 1e9 << " ns, CLK's first at "
-            << params.at("ta_CLK") * 1e9 << " ns\n";
-  EXPECT_NEAR(params.at("tb_SCD"), 1.0e-9 + 0.25e-9 + 1e-12, 1e-18);
+  // Park an unused ramp past every window, 1 ns after 1 ms or after the one before, at its level
+  std::cout << "sequence: SCD's second ramp parked at " << params.at("tb_SCD") * 1e3 << " ms, CLK's first at "
+            << params.at("ta_CLK") * 1e3 << " ms\n";
+  EXPECT_NEAR(params.at("tb_SCD"), 1e-3 + 1e-9, 1e-15);
   EXPECT_DOUBLE_EQ(params.at("lb_SCD"), 0.9);
-  EXPECT_NEAR(params.at("ta_CLK"), 0.62e-9 + 1e-12, 1e-18);
-  EXPECT_NEAR(params.at("tb_CLK"), params.at("ta_CLK") + params.at("ra_CLK") + 1e-12, 1e-18);
+  EXPECT_NEAR(params.at("ta_CLK"), 1e-3 + 1e-9, 1e-15);
+  EXPECT_NEAR(params.at("tb_CLK"), params.at("ta_CLK") + params.at("ra_CLK") + 1e-9, 1e-15);
   EXPECT_DOUBLE_EQ(params.at("la_CLK"), vdd);
   EXPECT_DOUBLE_EQ(params.at("lb_CLK"), vdd);
   for (const auto& pin : cell.inputs) EXPECT_NO_THROW(pwlOf(pin, params)) << pin;
