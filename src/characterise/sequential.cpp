@@ -583,8 +583,11 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
       double worst = 0;
       for (const auto& point : midpoints[t]) {
         double direct = values[t].at(point);
-        double miss = outsideOfBound(constraintLookup(result, point.first, point.second), direct, direct,
-                                     settings.share, settings.floorNs);
+        double table = constraintLookup(result, point.first, point.second);
+        double miss = outsideOfBound(table, direct, direct, settings.share, settings.floorNs);
+        if (miss > 1)
+          std::fprintf(stderr, "characterise:   %s misses at slews %.4g and %.4g ns: table %.4f ns, search %.4f ns\n",
+                       constraintName(result.spec).c_str(), point.first, point.second, table, direct);
         worst = std::max(worst, miss);
         if (miss <= 1) continue;
         for (size_t j = 0; j + 1 < pin.size(); ++j)
@@ -593,6 +596,8 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
           if (point.first == geometricMidpoint(related[i], related[i + 1])) splitRelated.insert(i);
       }
       result.worstMidpointError = worst;
+      std::fprintf(stderr, "characterise: %s %s, %zu by %zu, worst midpoint %.2f of the half bound\n", cell.name.c_str(),
+                   constraintName(result.spec).c_str(), related.size(), pin.size(), worst);
       if (splitRelated.empty() && splitPin.empty()) {
         done[t] = true;
         continue;
