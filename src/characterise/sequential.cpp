@@ -557,16 +557,16 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
     }
     if (!settings.refine) break;
 
-    // Midpoints of each interval and between, each searched near the table's own value
+    // Midpoints of the pin's intervals at every related slew, and of the
+    // cells between, each searched near the table's own value. As in the
+    // delay tables, a miss between related slews splits the related interval
+    // and a miss at a related slew the pin interval.
     std::vector<std::vector<std::pair<double, double>>> midpoints(results.size());
     for (size_t t = 0; t < results.size(); ++t) {
       auto [related, pin] = axes(results[t]);
       for (size_t i = 0; i < related.size(); ++i)
         for (size_t j = 0; j + 1 < pin.size(); ++j)
           midpoints[t].push_back({related[i], geometricMidpoint(pin[j], pin[j + 1])});
-      for (size_t i = 0; i + 1 < related.size(); ++i)
-        for (size_t j = 0; j < pin.size(); ++j)
-          midpoints[t].push_back({geometricMidpoint(related[i], related[i + 1]), pin[j]});
       for (size_t i = 0; i + 1 < related.size(); ++i)
         for (size_t j = 0; j + 1 < pin.size(); ++j)
           midpoints[t].push_back({geometricMidpoint(related[i], related[i + 1]), geometricMidpoint(pin[j], pin[j + 1])});
@@ -590,10 +590,14 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
                        constraintName(result.spec).c_str(), point.first, point.second, table, direct);
         worst = std::max(worst, miss);
         if (miss <= 1) continue;
-        for (size_t j = 0; j + 1 < pin.size(); ++j)
-          if (point.second == geometricMidpoint(pin[j], pin[j + 1])) splitPin.insert(j);
+        bool between = false;
         for (size_t i = 0; i + 1 < related.size() && !pulse; ++i)
-          if (point.first == geometricMidpoint(related[i], related[i + 1])) splitRelated.insert(i);
+          if (point.first == geometricMidpoint(related[i], related[i + 1])) {
+            splitRelated.insert(i);
+            between = true;
+          }
+        for (size_t j = 0; j + 1 < pin.size() && !between; ++j)
+          if (point.second == geometricMidpoint(pin[j], pin[j + 1])) splitPin.insert(j);
       }
       result.worstMidpointError = worst;
       std::fprintf(stderr, "characterise: %s %s, %zu by %zu, worst midpoint %.2f of the half bound\n", cell.name.c_str(),

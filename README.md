@@ -60,7 +60,7 @@ The timing checks are found by bisection. A trial passes when the stored value i
 | min_pulse_width | CLK | CLK | a high pulse (rise_constraint) or a low pulse (fall_constraint), storing a 1 | as for recovery | |
 | min_pulse_width | RESET_B | RESET_B | a low pulse (fall_constraint) from a stored 1 | CLK low and high | |
 
-The offset is measured between the 50% points of the two edges, or of a pulse's two edges. A pulse narrower than its own ramps becomes a triangle whose 50% points are the pulse width apart. Each search first runs the top of its range, which gives the settled delay and must pass, then the bottom, which must fail. An end that does not hold moves out by the range's width, doubled each time, at most twice. At most 18 halvings then bring the bracket within 0.25 ps, and the table holds the passing end. Each entry is the largest value of its cases. The kit's 3 by 3 grids (1 by 3 for pulse widths) are refined like the delay tables, at every interval's geometric midpoint, where each search starts near the table's own value. A table whose search or refinement fails is left out of the Liberty and listed by name in the result file.
+The offset is measured between the 50% points of the two edges, or of a pulse's two edges. A pulse narrower than its own ramps becomes a triangle whose 50% points are the pulse width apart. Each search first runs the top of its range, which gives the settled delay and must pass, then the bottom, which must fail. An end that does not hold moves out by the range's width, doubled each time, at most twice. At most 18 halvings then bring the bracket within 0.25 ps, and the table holds the passing end. Each entry is the largest value of its cases. The kit's 3 by 3 grids (1 by 3 for pulse widths) are refined like the delay tables. Each pass checks the geometric midpoint of every interval of the pin's slew at every related slew, and the midpoint of every cell between, each searched near the table's own value, a tenth of it or 20 ps either side. A miss between related slews splits the related interval, and a miss at a related slew the pin interval. A table whose search or refinement fails is left out of the Liberty and listed by name in the result file.
 
 The pin capacitance, the receiver capacitance and the internal power of each input come from runs of that input alone, in every state where its edge moves no output, and are the means over those states. Leakage is given for every input state with each stored value it allows (48 states). Each state is held for 200 us with gear integration before the supply current is read, because the node between two off devices of a stack settles through subthreshold currents over microseconds.
 
