@@ -501,14 +501,12 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
 
   std::vector<std::map<std::pair<double, double>, double>> values(results.size());
   std::vector<bool> done(results.size(), false);
-  std::vector<ConstraintResult> filled = results;  // each table as last filled, its grid and values agreeing
   auto axes = [](const ConstraintResult& result) {
     return std::pair{result.grid.related.empty() ? std::vector<double>{0.0} : result.grid.related, result.grid.pin};
   };
 
   // Search the points of every open table that no search has given yet, and keep each table's values
-  auto search = [&](const std::function<std::vector<std::pair<double, double>>(size_t)>& pointsOf,
-                    const std::vector<ConstraintResult>* nearTable) {
+  auto search = [&](const std::function<std::vector<std::pair<double, double>>(size_t)>& pointsOf, bool nearTable) {
     std::vector<ConstraintJob> jobs;
     std::vector<size_t> owner;
     for (size_t t = 0; t < results.size(); ++t) {
@@ -517,7 +515,7 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
       for (const auto& point : pointsOf(t)) {
         if (values[t].count(point)) continue;
         job.at.push_back(point);
-        if (nearTable) job.guess.push_back(constraintLookup((*nearTable)[t], point.first, point.second));
+        if (nearTable) job.guess.push_back(constraintLookup(results[t], point.first, point.second));
       }
       if (job.at.empty()) continue;
       jobs.push_back(job);
@@ -541,16 +539,14 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
     if (open == 0) break;
     std::cerr << "characterise: " << cell.name << " timing checks, pass " << pass << ", " << open << " tables\n";
 
-    // Grid points search the whole range in the first pass. A later pass
-    // adds a row of related slews whose points at the pin's grid slews no
-    // midpoint gave, and those start near the last pass's table.
+    // Grid points search the whole range, which only the first pass needs
     search([&](size_t t) {
       auto [related, pin] = axes(results[t]);
       std::vector<std::pair<double, double>> points;
       for (double r : related)
         for (double p : pin) points.push_back({r, p});
       return points;
-    }, pass > 0 ? &filled : nullptr);
+    }, false);
     for (size_t t = 0; t < results.size(); ++t) {
       if (done[t] || !results[t].failure.empty()) continue;
       auto [related, pin] = axes(results[t]);
@@ -558,7 +554,6 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
       for (size_t i = 0; i < related.size(); ++i)
         for (size_t j = 0; j < pin.size(); ++j) results[t].values[i][j] = values[t].at({related[i], pin[j]});
       results[t].passes = pass;
-      filled[t] = results[t];
     }
     if (!settings.refine) break;
 
@@ -576,7 +571,7 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
         for (size_t j = 0; j + 1 < pin.size(); ++j)
           midpoints[t].push_back({geometricMidpoint(related[i], related[i + 1]), geometricMidpoint(pin[j], pin[j + 1])});
     }
-    search([&](size_t t) { return midpoints[t]; }, &results);
+    search([&](size_t t) { return midpoints[t]; }, true);
 
     // Check each midpoint against the table, and split the intervals that miss
     for (size_t t = 0; t < results.size(); ++t) {
