@@ -429,9 +429,9 @@ library in front of Yosys, on 2026-12-20.
        microseconds, and the trapezoidal rule rings on the supply currents at
        large steps.
      - high
-     - Each state is held for 200 us with gear integration. The three states
-       then give 21.1, 18.9 and 21.3 pW (kit-grid run of commit 32b1af3's
-       parent, 2026-12-20).
+     - Each state is held for 200 us with gear integration. On whole run
+       84e3f17 the three states that signoff drew give 12.73, 25.50 and
+       22.14 pW against its 12.49, 25.31 and 21.90 pW.
      - signoff's arcs check, which simulates three leakage states of every
        cell.
    * - T8

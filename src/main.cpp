@@ -572,9 +572,12 @@ int unseenCommand(const std::vector<std::string>& args) {
 
   double nldm = characterise::worstOf(errors, "nldm"), ccs = characterise::worstOf(errors, "ccs");
   const characterise::UnseenError* worst = &characterise::worstError(errors);
-  std::printf("* worst: %s %s of %s to %s at slew %.4g ns, load %.4g pF: model %.4f ns, ngspice %.4f ns\n",
+  // A check's point holds the constrained pin's slew where a delay's holds the load
+  bool check = worst->model == "check";
+  std::printf("* worst: %s %s of %s to %s at slew %.4g ns, %s %.4g %s: model %.4f ns, ngspice %.4f ns\n",
               worst->model.c_str(), worst->figure.c_str(), worst->point.pin.c_str(), worst->point.output.c_str(),
-              worst->point.slew, worst->point.load, worst->modelNs, worst->directNs);
+              worst->point.slew, check ? "pin slew" : "load", worst->point.load, check ? "ns" : "pF", worst->modelNs,
+              worst->directNs);
   if (!reportFile.empty()) {
     std::string run = "`vorcc unseen --cell " + cell + "` on commit " + runCommit() + ", " + utcNow() + ", with " +
                       (modelHeader.empty() ? std::string("the project's model header") : "the model header " + modelHeader) +

@@ -78,10 +78,11 @@ def write_library(folder):
         raise CheckFailed(f"{HEADER} is missing; run make header first")
     if not os.access(opensta.VORCC, os.X_OK):
         raise CheckFailed(f"{opensta.VORCC} is missing (build vorcc first)")
-    result = opensta.run([opensta.VORCC, "libheader", "--header", HEADER, "--name", LIBRARY_NAME])
+    cell_file = os.path.join(opensta.CELL_FOLDER, CELL + ".lib")
+    result = opensta.run([opensta.VORCC, "libheader", "--header", HEADER, "--name", LIBRARY_NAME, cell_file])
     if result.returncode != 0:
         raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
-    with open(os.path.join(opensta.CELL_FOLDER, CELL + ".lib")) as part:
+    with open(cell_file) as part:
         cell_text = part.read()
     library = os.path.join(folder, LIBRARY_NAME + ".lib")
     with open(library, "w") as merged:

@@ -144,7 +144,7 @@ TEST(SequentialStoredValue, WrongNextStateFails) {
 // library value doubled or halved must fall outside it.
 // The receiver capacitance of D at the smallest slew, each edge, against a
 // second ngspice run of its definition (the charge into D up to its 50%
-// point over the voltage change) at a 0.05 ps step, with SCE low and high
+// point over the voltage change) at a 0.1 ps step, with SCE low and high
 // and the output held at 0. The library holds the mean over D's 16 quiet
 // states, which these two bracket. The small-signal capacitance is printed
 // beside it but not judged: its mean over the bias holds the Miller charge
@@ -183,7 +183,7 @@ TEST(SequentialReceiver, DMatchesSecondTransient) {
   for (const auto& port : ports) instance += " " + port;
   std::string includes;
   for (const auto& file : setup.deviceFiles(netlistText)) includes += ".include " + file.string() + "\n";
-  const double vdd = setup.vdd, start = 1e-9, ramp = slew * 1e-9 / 0.6;
+  const double vdd = setup.vdd, start = 0.3e-9, ramp = slew * 1e-9 / 0.6;
   std::string vddText = spice::spiceNumber(vdd);
   std::string deck = "* sdfrtp_1 D charge to its midpoint\n" + setup.headerText(source / "decks") + "\n" + includes +
                      ".include " + extractedNetlist().string() + "\n.param sce=0 from=0 to=" + vddText + "\n"
@@ -198,10 +198,11 @@ TEST(SequentialReceiver, DMatchesSecondTransient) {
       deck += "alterparam sce=" + spice::spiceNumber(sce * vdd) + "\n";
       deck += "alterparam from=" + spice::spiceNumber(rising ? 0 : vdd) + "\n";
       deck += "alterparam to=" + spice::spiceNumber(rising ? vdd : 0) + "\n";
-      deck += "reset\ntran 0.05p " + spice::spiceNumber(start + ramp + 0.1e-9) + "\n";
+      deck += "reset\ntran 0.1p " + spice::spiceNumber(start + ramp + 0.05e-9) + "\n";
       deck += std::string("meas tran tmid when v(d)=") + spice::spiceNumber(0.5 * vdd) + (rising ? " rise=1" : " fall=1") +
               "\nmeas tran qd integ i(vd) from=" + spice::spiceNumber(start) + " to=tmid\n";
-      deck += "let dcap = qd / " + spice::spiceNumber(rising ? 0.5 * vdd : -0.5 * vdd) + "\n";
+      // The source's current flows into its own positive node, so the charge into D is its negative
+      deck += "let dcap = qd / " + spice::spiceNumber(rising ? -0.5 * vdd : 0.5 * vdd) + "\n";
       deck += "echo \"dcap " + std::to_string(index) + " $&dcap\"\ndestroy all\n";
     }
   deck += "quit\n.endc\n.end\n";

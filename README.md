@@ -2,11 +2,11 @@
 
 vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. Each cell is extracted with Magic, and every net's capacitance is checked against Magic's C-only extraction. vorcc then runs ngspice 45 on the extracted netlist, writes CCS Liberty one file per cell and merges the cells into one library. ngspice is the reference for every number in the library, and OpenSTA and Yosys read what vorcc writes.
 
-Four cells are characterised and in the library: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2 and sky130_fd_sc_hd__fa_2. Their Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, `when` groups for every arc with more than one side state, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians, grids, budget and sign-off figures are in doc/results/cells-mux2i-fa.md, and the first two cells' extraction study is in doc/results/first-cells.md.
+Five cells are characterised and in the library: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__fa_2 and sky130_fd_sc_hd__sdfrtp_1. The first four cells' Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, `when` groups for every arc with more than one side state, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians, grids, budget and sign-off figures are in doc/results/cells-mux2i-fa.md, and the first two cells' extraction study is in doc/results/first-cells.md.
 
 sky130_fd_sc_hd__ebufn_4 is characterised as well, with three_state_enable and three_state_disable groups, but it is left out of the library because its default tables miss the kit median (14.6% against 10%). Its committed cell file is rebuilt in CI and checked by its own unseen-point bench, and doc/results/ebufn_4.md gives its figures.
 
-sky130_fd_sc_hd__sdfrtp_1, the scan flip-flop with an asynchronous active-low reset, is characterised too, with clock-to-Q and clear groups, setup, hold, recovery, removal and minimum pulse width tables, and its ff group. doc/results/sdfrtp_1.md gives its figures.
+sky130_fd_sc_hd__sdfrtp_1, the scan flip-flop with an asynchronous active-low reset, has clock-to-Q and clear groups, setup, hold, removal and minimum pulse width tables, and its ff group. Three of its timing check tables are left out and stand in the pending list, its recovery table among them. doc/results/sdfrtp_1.md gives its figures.
 
 Still to come are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
 
@@ -129,7 +129,7 @@ The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF
 
 ## Pending list
 
-signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. Keys that start with `synth:yosys_map:` name a kind of cell that the Yosys mapping check finds missing from the library, and the ctest yosys_map_library fails unless they are exactly the kinds it finds. A key that starts with `tool:` records where signoff cannot judge the design as built, and its reason names the own check that stands in. A row under which nothing fails must be removed.
+signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. Keys that start with `synth:yosys_map:` name a kind of cell that the Yosys mapping check finds missing from the library, and the ctest yosys_map_library fails unless they are exactly the kinds it finds. A key `left_out:CELL:TABLE` names a timing check table that the characterisation left out of the cell's Liberty, with the error that kept it out. A key that starts with `tool:` records where signoff cannot judge the design as built, and its reason names the own check that stands in. A row under which nothing fails must be removed.
 
 An accuracy gate never stands in the list. `.ci/run` fails when a row names the reference check, the arcs check or one of the accuracy rows (unseen_points, ccs_grid, playback, stage_error, path_error, path_sigma, global_sharing).
 
