@@ -709,23 +709,20 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
     // A clear moves its output one way only; every other group gives both edges
     if ((rise.empty() && arcRises(arc)) || (fall.empty() && arcFalls(arc)) || (rise.empty() && fall.empty()))
       throw Error(name + ": the states of a group do not give both output edges");
-    if (!rise.empty()) {
-      size_t r = riseIndex[slowest(rise)];
-      entry.riseDelay = figure(p, r, "delay") * 1e9;
-      entry.riseTransition = figure(p, r, "transition") * 1e9;
-      entry.risePower = figure(p, r, "energy") * 1e12;
-      entry.riseCase = int(r);
+    // Take each output edge's figures from its slowest case
+    auto take = [&](const std::vector<double>& delays, const std::vector<size_t>& index, double& delay,
+                    double& transition, double& power, int& slowestCase, OutputVector& vector) {
+      if (delays.empty()) return;
+      size_t c = index[slowest(delays)];
+      delay = figure(p, c, "delay") * 1e9;
+      transition = figure(p, c, "transition") * 1e9;
+      power = figure(p, c, "energy") * 1e12;
+      slowestCase = int(c);
       // A released output has no vector, and an enable or disable arc has one input edge
-      if (results[first + p * cases + r].contains("vector_time")) entry.riseVector = vectorOf(results[first + p * cases + r]);
-    }
-    if (!fall.empty()) {
-      size_t f = fallIndex[slowest(fall)];
-      entry.fallDelay = figure(p, f, "delay") * 1e9;
-      entry.fallTransition = figure(p, f, "transition") * 1e9;
-      entry.fallPower = figure(p, f, "energy") * 1e12;
-      entry.fallCase = int(f);
-      if (results[first + p * cases + f].contains("vector_time")) entry.fallVector = vectorOf(results[first + p * cases + f]);
-    }
+      if (results[first + p * cases + c].contains("vector_time")) vector = vectorOf(results[first + p * cases + c]);
+    };
+    take(rise, riseIndex, entry.riseDelay, entry.riseTransition, entry.risePower, entry.riseCase, entry.riseVector);
+    take(fall, fallIndex, entry.fallDelay, entry.fallTransition, entry.fallPower, entry.fallCase, entry.fallVector);
     if (!inputRise.empty()) {
       size_t inRise = inputRiseIndex[slowest(inputRise)];
       entry.c1InputRise = figure(p, inRise, "c1") * 1e12;
