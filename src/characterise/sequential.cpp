@@ -539,7 +539,9 @@ std::vector<ConstraintResult> characteriseConstraints(spice::Runner& runner, con
     if (open == 0) break;
     std::cerr << "characterise: " << cell.name << " timing checks, pass " << pass << ", " << open << " tables\n";
 
-    // Grid points search the whole range, which only the first pass needs
+    // Grid points no search has given search the whole range. After the
+    // first pass these are the points that a split of the related axis adds
+    // at the pin's grid slews, which no midpoint covered.
     search([&](size_t t) {
       auto [related, pin] = axes(results[t]);
       std::vector<std::pair<double, double>> points;

@@ -19,28 +19,12 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Settings for a small run on one grid, without refinement, with netlists in folder/netlists
-characterise::Settings smallSettings(const fs::path& cells, const fs::path& folder, characterise::Grid grid) {
-  characterise::Settings settings;
-  settings.setup = spice::ModelSetup::forCorner("tt");
-  settings.decks = fs::path(VORCC_SOURCE_DIR) / "decks";
-  settings.cells = cells;
-  settings.netlists = folder / "netlists";
-  settings.lef = vorcc::testing::kitLef();
-  settings.runs = folder / "runs";
-  settings.cache = folder / "cache";
-  settings.jobs = 2;
-  settings.refine = false;
-  settings.grid = [grid](const std::string&, const std::string&, const std::string&) { return grid; };
-  return settings;
-}
-
 // Characterises one kit cell from its schematic on a 2 by 2 grid
 characterise::CellResult characteriseSmall(const std::string& cell, const fs::path& cells, const fs::path& folder,
                                           characterise::Grid grid) {
   fs::create_directories(folder / "netlists");
   fs::copy_file(vorcc::testing::kitSchematic(), folder / "netlists" / (cell + ".spice"), fs::copy_options::overwrite_existing);
-  auto results = characterise::characterise({cell}, smallSettings(cells, folder, grid));
+  auto results = characterise::characterise({cell}, vorcc::testing::smallSettings(cells, folder, grid));
   if (results.size() != 1) throw std::runtime_error("expected one cell result");
   return results[0];
 }
@@ -166,7 +150,7 @@ TEST(Characterise, OneBrokenCellFailsAlone) {
   spice::writeText(folder / "netlists" / "sky130_fd_sc_hd__clkbuf_8.spice", broken);
   std::cout << "characterise: inv_1 beside a clkbuf_8 with the model nfet_nokit\n";
 
-  auto settings = smallSettings(fs::path(VORCC_SOURCE_DIR) / "tests/cases/cells", folder, {{0.05, 0.2}, {0.002, 0.01}});
+  auto settings = vorcc::testing::smallSettings(fs::path(VORCC_SOURCE_DIR) / "tests/cases/cells", folder, {{0.05, 0.2}, {0.002, 0.01}});
   auto results = characterise::characterise({"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_8"}, settings);
   ASSERT_EQ(results.size(), 2u);
   std::cout << "characterise: inv_1 '" << results[0].failure << "', clkbuf_8 '" << results[1].failure << "'\n";

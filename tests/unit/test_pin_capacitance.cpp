@@ -37,20 +37,8 @@ TEST(PinCapacitance, MatchesResistorChargingRun) {
   fs::create_directories(folder / "netlists");
   fs::copy_file(kitSchematic(), folder / "netlists" / (std::string(kCell) + ".spice"));
 
-  characterise::Settings settings;
-  settings.setup = spice::ModelSetup::forCorner("tt");
-  settings.decks = fs::path(VORCC_SOURCE_DIR) / "decks";
-  settings.cells = fs::path(VORCC_SOURCE_DIR) / "cells";
-  settings.netlists = folder / "netlists";
-  settings.lef = kitLef();
-  settings.runs = folder / "runs";
-  settings.cache = folder / "cache";
-  settings.jobs = 2;
+  auto settings = vorcc::testing::smallSettings(fs::path(VORCC_SOURCE_DIR) / "cells", folder, {{0.05, 0.2}, {0.002, 0.01}});
   settings.passes = 0;
-  settings.refine = false;
-  settings.grid = [](const std::string&, const std::string&, const std::string&) {
-    return characterise::Grid{{0.05, 0.2}, {0.002, 0.01}};
-  };
   std::cout << "pin capacitance: product measurement on " << kCell << "\n";
   auto results = characterise::characterise({kCell}, settings);
   ASSERT_EQ(results.size(), 1u);

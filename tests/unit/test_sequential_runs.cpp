@@ -89,20 +89,9 @@ TEST(SequentialStoredValue, WrongNextStateFails) {
   spice::writeText(folder / "cells" / (cellName + ".toml"), text);
   std::cout << "stored value: " << cellName << " with next_state (D&SCE) | (SCD&!SCE)\n";
 
-  characterise::Settings settings;
-  settings.setup = spice::ModelSetup::forCorner("tt");
-  settings.decks = source / "decks";
-  settings.cells = folder / "cells";
+  auto settings = vorcc::testing::smallSettings(folder / "cells", folder, {{0.05, 0.2}, {0.002, 0.01}});
   settings.netlistFile = extractedNetlist();
-  settings.lef = vorcc::testing::kitLef();
-  settings.runs = folder / "runs";
-  settings.cache = folder / "cache";
-  settings.jobs = 3;
   settings.passes = 0;
-  settings.refine = false;
-  settings.grid = [](const std::string&, const std::string&, const std::string&) {
-    return characterise::Grid{{0.05, 0.2}, {0.002, 0.01}};
-  };
   settings.pinSlews = [](const std::string&, const std::string&) { return std::vector<double>{0.05, 0.2}; };
   settings.constraintGrid = [](const std::string&, const characterise::ConstraintSpec& spec) {
     if (spec.type == "min_pulse_width") return characterise::ConstraintGrid{{}, {0.05, 0.2}};

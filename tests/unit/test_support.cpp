@@ -97,4 +97,20 @@ std::string smallLibrary(const std::string& name, const std::string& cells) {
          liberty::writeSizedTemplates(liberty::sizedTemplates({cells})) + cells + "}\n";
 }
 
+characterise::Settings smallSettings(const std::filesystem::path& cells, const std::filesystem::path& folder,
+                                     characterise::Grid grid) {
+  characterise::Settings settings;
+  settings.setup = spice::ModelSetup::forCorner("tt");
+  settings.decks = std::filesystem::path(VORCC_SOURCE_DIR) / "decks";
+  settings.cells = cells;
+  settings.netlists = folder / "netlists";
+  settings.lef = kitLef();
+  settings.runs = folder / "runs";
+  settings.cache = folder / "cache";
+  settings.jobs = 2;
+  settings.refine = false;
+  settings.grid = [grid](const std::string&, const std::string&, const std::string&) { return grid; };
+  return settings;
+}
+
 }

@@ -4,6 +4,7 @@
 #include <functional>
 #include <string>
 
+#include "characterise/characterise.h"
 #include "liberty/reader.h"
 
 namespace vorcc::testing {
@@ -26,6 +27,10 @@ std::filesystem::path kitLef();
 // A 2 by 2 delay table whose corners all differ, and a two-sample vector at each of its points
 liberty::Table2 smallDelayTable();
 liberty::CcsTable vectorsOn(const liberty::Table2& table);
+
+// Settings for a small run on one grid, without refinement, with netlists in folder/netlists
+characterise::Settings smallSettings(const std::filesystem::path& cells, const std::filesystem::path& folder,
+                                     characterise::Grid grid);
 
 // A library around cell groups, with the units and the templates that the writer names
 std::string smallLibrary(const std::string& name, const std::string& cells);
