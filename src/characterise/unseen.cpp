@@ -299,9 +299,10 @@ std::vector<UnseenError> compareUnseenGroup(const liberty::TimingArc& arc, const
     if (point.pin != arc.relatedPin || point.output != arc.pin)
       throw Error("unseen: a point of " + point.pin + " to " + point.output + " given to the arc " + arc.relatedPin +
                   " to " + arc.pin);
-    // A clear group times the one edge it makes
+    // A clear group times the one edge it makes; every other group both
     bool rises = arc.cellRise.has_value(), falls = arc.cellFall.has_value();
-    if (!rises && !falls) throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks a delay table");
+    if ((!rises && !falls) || (arcClass != "clear" && !(rises && falls)))
+      throw Error("unseen: arc " + point.pin + " to " + point.output + " lacks a delay table");
     if (rises) add(point, "nldm", "delay rise", arc.cellRise->lookup(point.slew, point.load), run.riseDelay);
     if (falls) add(point, "nldm", "delay fall", arc.cellFall->lookup(point.slew, point.load), run.fallDelay);
 

@@ -477,4 +477,10 @@ TEST(Unseen, ClearGroupComparesItsOneEdge) {
   liberty::TimingArc bare = arc;
   bare.cellFall.reset();
   EXPECT_THROW(compareUnseenGroup(bare, {point}, {direct}, 1.8, thresholds), Error);
+
+  // Only a clear may lack an edge: the same one-edge group as a rising_edge group fails
+  liberty::TimingArc clocked = arc;
+  clocked.timingType = "rising_edge";
+  clocked.relatedPin = "RESET_B";
+  EXPECT_THROW(compareUnseenGroup(clocked, {point}, {direct}, 1.8, thresholds), Error);
 }
