@@ -195,7 +195,7 @@ TEST(ThreeStateArcs, WriterAndReaderKeepThreeStateGroups) {
   EXPECT_NE(errorOf([&] { liberty::writeCell(bare, header); }).find("no capacitance with its driver off"),
             std::string::npos);
   liberty::CellData unknown = cell;
-  unknown.outputs[0].arcs[1].timingType = "rising_edge";
+  unknown.outputs[0].arcs[1].timingType = "nokit_edge";
   EXPECT_NE(errorOf([&] { liberty::writeCell(unknown, header); }).find("is not written"), std::string::npos);
 }
 
