@@ -7,6 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist_reader  # noqa: E402
 import resistance_by_layer  # noqa: E402
 
 # Conservation bound per net
@@ -226,12 +227,9 @@ def main(argv=None):
     parser.add_argument("--report", help="write the table here as well")
     args = parser.parse_args(argv)
 
-    # Read the netlist with the same reader that writes it
-    import finish_netlist
-
     try:
         ext = read_ext(args.ext)
-        _, _, elements = finish_netlist.read_netlist(args.netlist, args.cell)
+        _, _, elements = netlist_reader.read_netlist(args.netlist, args.cell)
         if not any(element["kind"] == "C" for element in elements):
             raise CapacitanceError(f"{args.netlist} holds no capacitor")
         for element in elements:
@@ -244,7 +242,7 @@ def main(argv=None):
             pieces = {net: 0.0 for net in ext["grounded"]}
             for node, entries in parsed["nodes"].items():
                 pieces[net_of(node, ext["grounded"])] += sum(entry[0] for entry in entries) / AF_PER_FF
-    except (CapacitanceError, finish_netlist.NetlistError, resistance_by_layer.SplitError) as error:
+    except (CapacitanceError, netlist_reader.NetlistError, resistance_by_layer.SplitError) as error:
         print(f"capacitance: {error}", file=sys.stderr)
         return 1
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import finish_netlist  # noqa: E402
+import netlist_reader  # noqa: E402
 
 SUPPLY = 1.8
 MODEL_FILES = ["parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
@@ -47,7 +47,7 @@ def kit_block(schematic, cell):
 
 def lvs_netlist(netlist, cell):
     """Short every resistor and drop every capacitor of the extracted netlist."""
-    _titles, ports, elements = finish_netlist.read_netlist(netlist, cell)
+    _titles, ports, elements = netlist_reader.read_netlist(netlist, cell)
     parent = {}
 
     def root(node):
@@ -237,7 +237,7 @@ def level(value):
 
 def run_logic(args, workdir):
     pins = lef_pins(args.lef, args.cell)
-    _titles, ports, _elements = finish_netlist.read_netlist(args.netlist, args.cell)
+    _titles, ports, _elements = netlist_reader.read_netlist(args.netlist, args.cell)
     inputs = [name for name in ports if pins.get(name, {}).get("direction") == "INPUT"]
     clocks = [name for name in inputs if pins[name].get("use") == "CLOCK"]
     if len(clocks) > 1:
@@ -288,7 +288,7 @@ def main(argv=None):
     for name, step in (("lvs", run_lvs), ("logic", run_logic)):
         try:
             result[name] = step(args, args.workdir)
-        except (CheckError, finish_netlist.NetlistError, OSError) as error:
+        except (CheckError, netlist_reader.NetlistError, OSError) as error:
             result[name] = {"pass": False, "error": str(error)}
         outcome = result[name]
         detail = outcome.get("error") or outcome.get("problems") or outcome.get("final") \

@@ -40,7 +40,7 @@ extract-study: $(foreach setting,$(EXTRACT_SETTINGS),$(foreach cell,$(EXTRACT_CE
 
 extract-check: $(foreach cell,$(EXTRACT_CELLS),$(BUILD)/extract/$(cell)/check/check.json)
 
-EXTRACT_FINISH    := extract/finish_netlist.py extract/capacitance.py extract/resistance_by_layer.py
+EXTRACT_FINISH    := extract/finish_netlist.py extract/netlist_reader.py extract/capacitance.py extract/resistance_by_layer.py
 
 # Magic's own C-only extraction and its piece capacitances
 extract_c_only = --ext $(BUILD)/extract/$(1)/$(1).ext --resext $(BUILD)/extract/$(1)/$(1).res.ext
@@ -83,7 +83,7 @@ $(EXTRACT_STUDY)/split-$(1).txt: $(BUILD)/extract/$(1)/split.json extract/resist
 	python3 extract/resistance_by_layer.py $(BUILD)/extract/$(1)/sensitivity/manifest.json --largest 12 >$$@
 
 # Check the default netlist with netgen and ngspice
-$(BUILD)/extract/$(1)/check/check.json: $(BUILD)/extracted/$(1).spice extract/check_extracted.py
+$(BUILD)/extract/$(1)/check/check.json: $(BUILD)/extracted/$(1).spice extract/check_extracted.py extract/netlist_reader.py
 	@mkdir -p $$(dir $$@)
 	python3 extract/check_extracted.py --cell $(1) --netlist $$< --schematic $(EXTRACT_SCHEMATIC) --setup $(EXTRACT_NETGEN) \
 	  --lef $(EXTRACT_LEF) --models $(EXTRACT_MODELS) --extra-models $(EXTRACT_SPECIAL) \

@@ -1,0 +1,135 @@
+// Arc measurement
+#include "characterise/run.h"
+
+namespace vorcc::characterise {
+
+// Change this with arcMeasure's results, so that the cache keeps none from before
+const char* const arcMeasureKey = "arc 3: vectors from the end of the coupling dip, knots at the output levels, points by area";
+const char* const disableMeasureKey = "disable 1: input threshold to a move of disable_move x VDD from the level at t0";
+const char* const flopMeasureKey =
+    "arc 3 on a flip-flop: vector times and reference_time counted from an edge start at startNs";
+const char* const ownMeasureKey =
+    "arc 3 on a three-state output: vectors and load energy of the table's load, own capacitance included";
+
+spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
+                          double ownPf) {
+  double vdd = settings.setup.vdd;
+  Thresholds thresholds = settings.thresholds;
+  double settleShare = settings.settleShare;
+  double chargeShare = settings.chargeShare;
+  double shapeShare = settings.shapeShare, shapeFloor = settings.shapeFloor;
+  size_t vectorPoints = settings.vectorPoints;
+  double vectorAreaShare = settings.vectorAreaShare;
+  double startS = settings.startNs * 1e-9;
+  bool released = arc.type == TimingType::threeStateDisable;
+  return [=](const Point& point, const Waveform& wave) {
+    const auto& time = wave.time;
+    const auto& input = wave.column("v(" + arc.pin + ")");
+    const auto& output = wave.column("v(" + arc.output + ")");
+    double t0 = point.params.at("t0");
+    double load = point.params.at("load_" + arc.output);
+    // The vector charges the table's load, own capacitance included, as OpenSTA integrates it
+    double tableLoad = load + ownPf * 1e-12;
+    bool rising = arcCase.outputRising;
+    double inputLevel = (arcCase.inputRising ? thresholds.inputRise : thresholds.inputFall) * vdd;
+
+    // A flip-flop's preset must have settled its output before the edge
+    double outputFrom = valueAt(time, output, t0);
+    if (point.params.count("preset_settled") && !atRail({outputFrom}, vdd, settleShare))
+      throw Error("point " + point.id + ": the preset left " + arc.output + " at " + std::to_string(outputFrom) +
+                  " V when the edge starts");
+
+    // A released output is timed to its move through the pull resistor
+    double target = outputFrom + (rising ? disableMove : -disableMove) * vdd;
+    if (released) {
+      double reached = outputFrom;
+      for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= t0) reached = rising ? std::max(reached, output[i]) : std::min(reached, output[i]);
+      if (rising ? reached < target : reached > target)
+        throw spice::WindowTooShort(arc.output + " released from " + std::to_string(outputFrom) + " V reached only " +
+                                    std::to_string(reached) + " V of " + std::to_string(target) + " V");
+    } else if (!settled(output, rising, vdd, settleShare)) {
+      throw spice::WindowTooShort("output at " + std::to_string(output.back()) + " V at the end of the window");
+    }
+
+    // Run until every other output has settled too, because the supply
+    // energy must hold their switching as well (fa_2's SUM follows COUT)
+    for (size_t column = 6; column < wave.names.size(); ++column) {
+      const auto& other = wave.column(wave.names[column]);
+      if (!atRail(other, vdd, settleShare))
+        throw spice::WindowTooShort(wave.names[column] + " at " + std::to_string(other.back()) +
+                                    " V at the end of the window");
+    }
+    double inputMid = crossing(time, input, inputLevel, arcCase.inputRising, t0);
+    boost::json::object result;
+    if (released) {
+      result["delay"] = crossing(time, output, target, rising, t0) - inputMid;
+      result["transition"] = 0.0;
+    } else {
+      EdgeTiming timing = measureEdge(time, input, output, arcCase.inputRising, rising, vdd, thresholds, t0);
+      result["delay"] = timing.delay;
+      result["transition"] = timing.transition;
+
+      // Output current to the end of the window, by which the output has settled
+      // The vector starts where the output comes back to its first level after
+      // the input's coupling has pushed it the other way, because prima reads a
+      // vector as current against voltage and gave negative delays on that dip.
+      // No charge is lost, since the output is back where it began there.
+      double vectorFrom = vectorStart(time, output, rising, vdd, thresholds, t0);
+      auto knots = levelKnots(time, output, rising, vdd, tableLoad, thresholds, t0);
+      std::vector<double> current = wave.column("i(Vload_" + arc.output + ")");
+      for (double& value : current) value *= tableLoad / load;
+      CurrentVector vector =
+          resampleVector(time, current, vectorFrom, time.back(), vectorPoints, knots, vectorAreaShare);
+      checkCharge(vectorCharge(vector), tableLoad * (output.back() - valueAt(time, output, vectorFrom)), chargeShare,
+                  "point " + point.id);
+      checkVectorShape(vector, tableLoad, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
+                       "point " + point.id);
+      // Count a flip-flop's vector from an edge that starts at startNs, as a
+      // combinational cell's does, because OpenSTA keeps one reference_time
+      // per slew and a flip-flop's preset before t0 grows with the load
+      double shift = t0 - startS;
+      boost::json::array vectorTime, vectorCurrent;
+      for (double t : vector.time) vectorTime.push_back(t - shift);
+      for (double i : vector.current) vectorCurrent.push_back(i);
+      result["vector_time"] = vectorTime;
+      result["vector_current"] = vectorCurrent;
+    }
+
+    // Receiver charge up to the input's delay threshold and from there to the end of the ramp
+    double rampEnd = t0 + point.params.at("slew") / 0.6;
+    const auto& pinCurrent = wave.column("i(" + vin(arc.pin) + ")");
+    std::vector<double> into(pinCurrent.size());
+    for (size_t i = 0; i < into.size(); ++i) into[i] = -pinCurrent[i];
+    double start = valueAt(time, input, t0), end = valueAt(time, input, rampEnd);
+    double c1 = integrate(time, into, t0, inputMid) / (inputLevel - start);
+    double c2 = integrate(time, into, inputMid, rampEnd) / (end - inputLevel);
+
+    // Supply energy less leakage and the charge that the table's load takes
+    // from the supply, a three-state output's own capacitance included,
+    // because OpenSTA counts that in the net's switching power. A released
+    // output's load is charged by the pull resistor instead.
+    const auto& pwr = wave.column("i(Vvpwr)");
+    const auto& pb = wave.column("i(Vvpb)");
+    std::vector<double> drawn(time.size());
+    for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
+    double tEnd = time.back();
+    double supply = integrate(time, drawn, t0, tEnd);
+    double leakage = valueAt(time, drawn, t0) * (inputMid - t0) + drawn.back() * (tEnd - inputMid);
+    double swing = output.back() - outputFrom;
+    double loadEnergy = swing > 0 && !released ? tableLoad * vdd * swing : 0;
+    result["energy"] = supply - leakage - loadEnergy;
+    result["reference_time"] = inputMid - (t0 - startS);
+    result["c1"] = c1;
+    result["c2"] = c2;
+    return result;
+  };
+}
+
+const char* measureKeyOf(TimingType type, bool threeStateOutput) {
+  if (type == TimingType::threeStateDisable) return disableMeasureKey;
+  if (type == TimingType::risingEdge || type == TimingType::clear) return flopMeasureKey;
+  return threeStateOutput ? ownMeasureKey : arcMeasureKey;
+}
+
+}

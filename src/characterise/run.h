@@ -1,0 +1,100 @@
+// Internals of a characterisation run
+#pragma once
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <tuple>
+#include <unordered_map>
+
+#include "characterise/characterise.h"
+#include "common/error.h"
+#include "spice/hash.h"
+#include "spice/template.h"
+
+namespace vorcc::characterise {
+
+using spice::Batch;
+using spice::Point;
+using spice::Waveform;
+
+struct CellRun {
+  CellSpec spec;
+  std::filesystem::path netlist;
+  std::string circuit;
+  std::string circuitLeakage;
+  std::string circuitEnable, circuitDisable, circuitDriven;  // three-state cells only
+  std::vector<Arc> arcs;
+  std::vector<Grid> grids;
+  std::vector<ArcResult> results;
+  std::vector<bool> done;
+  std::string failure;
+  size_t points = 0;
+  std::vector<std::map<std::string, bool>> vectors;  // static input states
+  Batch statics, floating;
+  std::vector<Batch> capacitance;
+  Batch function, pins;  // flip-flops: the stored-value check and the runs of each input alone
+  std::vector<ConstraintResult> constraints;
+};
+
+// Circuits of a cell: the plain one; the three-state output preset to a rail
+// for enable arcs or pulled for disable arcs; or that output driven like an
+// input, for its capacitance with the driver off
+enum class Deck { plain, enable, disable, outputDriven };
+
+// Smallest load on an output that no arc is measuring, in farads
+constexpr double idleLoad = 1e-18;
+
+using PointValues = std::map<std::pair<double, double>, Slowest>;
+
+using Owners = std::vector<std::pair<const Arc*, const ArcCase*>>;
+
+// Circuits and points
+std::string vin(const std::string& pin);
+const OutputPin& threeStateOutput(const CellSpec& cell);
+std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& decks, double vdd,
+                          const std::string& options, Deck deck = Deck::plain);
+Point basePoint(const CellSpec& cell);
+std::string pointName(double slewNs, double loadPf);
+const OutputPin& outputOf(const CellSpec& cell, const std::string& name);
+double ownCapacitance(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase);
+bool storedFor(const CellSpec& cell, bool level);
+
+// Arc points, their batches and measurement
+Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, double slewNs, double loadPf,
+               const Settings& settings);
+void addArcPoints(Batch& batch, Owners& owners, const CellSpec& cell, const Arc& arc,
+                  const std::vector<std::pair<double, double>>& at, const Settings& settings);
+spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, const Settings& settings,
+                             const CellSpec& cell);
+std::string batchSuffix(TimingType type);
+const std::string& circuitOf(const std::string& plain, const std::string& enable, const std::string& disable,
+                             TimingType type);
+spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
+                          double ownPf);
+const char* measureKeyOf(TimingType type, bool threeStateOutput);
+
+// Static, capacitance and flip-flop batches
+Batch staticBatch(CellRun& run, double vdd);
+Batch floatingBatch(const CellRun& run, double vdd);
+Batch capacitanceBatch(const CellRun& run, const Settings& settings, TimingType type);
+Batch drivenOutputBatch(const CellRun& run, const Settings& settings);
+Batch flopFunctionBatch(const CellRun& run, const Settings& settings);
+Batch flopLeakageBatch(CellRun& run, const Settings& settings);
+Batch flopPinBatch(const CellRun& run, const Settings& settings);
+
+// States and groups
+void checkStates(const Arc& arc, const std::vector<size_t>& states);
+std::pair<double, double> tiedSlewsOf(const std::vector<std::pair<double, double>>& states, double entry,
+                                      double share, double floor);
+std::vector<PointValues> fillArcGroups(ArcResult& result, const Grid& grid,
+                                       const std::vector<boost::json::object>& results, size_t first,
+                                       const std::vector<std::pair<double, double>>& at, int pass,
+                                       const Settings& settings, PointValues& all);
+
+// Passes over every cell
+void failCells(std::vector<CellRun>& runs, const std::string& message);
+bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass, const Settings& settings);
+
+}
