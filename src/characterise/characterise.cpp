@@ -273,6 +273,58 @@ static void addOwnCapacitance(CellRun& run, const Settings& settings) {
   }
 }
 
+// Runs C_out of every cell's outputs together
+static void runOutputCapacitance(spice::Runner& runner, std::vector<CellRun>& runs, const Settings& settings) {
+  // Leave each flip-flop's final states stored and read its gates
+  std::vector<Batch*> states;
+  for (auto& run : runs) {
+    if (!run.failure.empty() || !run.spec.ff) continue;
+    try {
+      run.outputStates = outputStateBatch(run, settings);
+      states.push_back(&run.outputStates);
+    } catch (const std::exception& error) {
+      run.failure = run.spec.name + ": C_out: " + error.what();
+    }
+  }
+  if (!states.empty()) {
+    std::cerr << "characterise: stored states for the output capacitance\n";
+    try {
+      runner.run(states);
+    } catch (const std::exception& error) {
+      failCells(runs, error.what());
+    }
+  }
+
+  std::vector<Batch*> all;
+  for (auto& run : runs) {
+    if (!run.failure.empty()) continue;
+    run.points += run.outputStates.points.size();
+    try {
+      run.outputAc = outputCapacitanceBatches(run, settings, run.spec.ff ? &run.outputStates : nullptr);
+    } catch (const std::exception& error) {
+      run.failure = run.spec.name + ": C_out: " + error.what();
+      continue;
+    }
+    for (auto& batch : run.outputAc) all.push_back(&batch);
+  }
+  if (all.empty()) return;
+  std::cerr << "characterise: output capacitance\n";
+  try {
+    runner.run(all);
+  } catch (const std::exception& error) {
+    failCells(runs, error.what());
+  }
+  for (auto& run : runs) {
+    if (!run.failure.empty()) continue;
+    for (const auto& batch : run.outputAc) run.points += batch.points.size();
+    try {
+      readOutputCapacitance(run, settings);
+    } catch (const std::exception& error) {
+      run.failure = run.spec.name + ": " + error.what();
+    }
+  }
+}
+
 // The cell's result: its arcs, pin capacitance as the mean over states, and leakage per state
 static CellResult gather(const CellRun& run, const Settings& settings) {
   CellResult result;
@@ -282,6 +334,13 @@ static CellResult gather(const CellRun& run, const Settings& settings) {
   for (size_t a = 0; a < run.arcs.size() && run.failure.empty(); ++a)
     if (!run.done[a]) result.failure = run.spec.name + ": arc " + run.arcs[a].pin + " unfinished";
   result.arcs = run.results;
+  if (result.failure.empty()) {
+    try {
+      for (auto& arc : result.arcs) addOutputCapacitance(arc, run.spec, run.outputCapacitance);
+    } catch (const std::exception& error) {
+      result.failure = run.spec.name + ": " + error.what();
+    }
+  }
 
   // Leave a failed cell's static results unread, since its runs may have none
   if (!result.failure.empty()) return result;
@@ -329,6 +388,7 @@ std::vector<CellResult> characterise(const std::vector<std::string>& names, cons
   // Static states: truth table, leakage and pin capacitance
   runStaticStates(runner, runs, settings);
   for (auto& run : runs) addOwnCapacitance(run, settings);
+  runOutputCapacitance(runner, runs, settings);
 
   // Arc tables on the kit's grid, refined at interval midpoints
   for (int pass = 0; pass <= settings.passes; ++pass)

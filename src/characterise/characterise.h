@@ -116,6 +116,8 @@ struct GroupTables {
   Table cellRise, cellFall, riseTransition, fallTransition;  // ns
   std::vector<std::vector<int>> riseCase, fallCase;          // slowest case per entry
   std::vector<std::vector<OutputVector>> riseVectors, fallVectors;  // output_current by output edge
+  // C_out of the group's vectors by output edge (pF), not a number for an edge it never makes
+  double outputCapacitanceRise = std::nan(""), outputCapacitanceFall = std::nan("");
 };
 
 struct ArcResult {
@@ -177,6 +179,8 @@ struct Settings {
   size_t vectorPoints = 20;
   double vectorAreaShare = 0.002;   // a vector gains no more points once its shape strays by less than this share
   double startNs = 0.1;           // input edge start
+  double outputAcFrequency = 0.5e9;  // Hz, C_out's small-signal run
+  int outputAcSteps = 10;            // C_out's output voltages, the midpoints of equal steps from 0 to VDD
   // Flip-flop timing checks: their grids, the search's resolution and counts,
   // the clock-to-output push-out that makes a check fail, and the output load
   std::function<ConstraintGrid(const std::string& cell, const ConstraintSpec& spec)> constraintGrid;
@@ -259,6 +263,22 @@ void checkTruthTable(const CellSpec& cell, const std::vector<std::map<std::strin
                      const std::vector<std::map<std::string, double>>& outputVolts, double vdd);
 
 boost::json::object resultJson(const CellResult& result);
+
+// Small-signal capacitance of one AC run at a single frequency: minus the
+// imaginary part of the holding source's current over 2 pi f, in farads. A
+// run without the current's real and imaginary columns fails.
+double acCapacitance(const spice::Waveform& wave, const std::string& source, double frequency);
+
+// C_out as the mean over the output voltages; a value that is not positive and finite fails
+double meanOutputCapacitance(const std::vector<double>& values, const std::string& where);
+
+// The first node of each transistor gate net of a subckt, the pieces of an
+// extracted net (A.t2, A.n1) taken as one net; a netlist without the subckt
+// or without a transistor fails
+std::vector<std::string> gateNodes(const std::string& spiceText, const std::string& cell);
+
+// Fails when a timing group carries output_current of an edge without a positive C_out of it
+void requireOutputCapacitance(const liberty::ArcData& data, const std::string& where);
 
 // The cell's tables in the writer's terms; throws for a cell that failed
 liberty::CellData libertyCell(const CellResult& result);

@@ -12,21 +12,26 @@ const OutputPin& threeStateOutput(const CellSpec& cell) {
 }
 
 std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& decks, double vdd,
-                          const std::string& options, Deck deck) {
+                          const std::string& options, Deck deck, const std::string& measured) {
   std::string drivers, loads, ports;
   auto driver = [](const std::string& pin) {
     return vin(pin) + " " + pin + " 0 pwl(0 {from_" + pin + "} {t0} {from_" + pin + "} {t0+slew/0.6} {to_" + pin +
            "})\n";
   };
   // A flip-flop's inputs follow a preset sequence before their measured ramps
-  if (cell.ff) {
+  if (cell.ff && deck != Deck::outputAc) {
     std::string wave = spice::readText(decks / "sequence.sp");
     for (const auto& pin : cell.inputs) drivers += spice::render(wave, {{"pin", pin}}) + "\n";
   } else {
     for (const auto& pin : cell.inputs) drivers += driver(pin);
   }
-  if (deck != Deck::plain) threeStateOutput(cell);
+  if (deck != Deck::plain && deck != Deck::outputAc) threeStateOutput(cell);
+  if (deck == Deck::outputAc) outputOf(cell, measured);
   for (const auto& output : cell.outputs) {
+    if (deck == Deck::outputAc && output.name == measured) {
+      loads += "Vac_" + output.name + " " + output.name + " 0 dc {vout_" + output.name + "} ac 1\n";
+      continue;
+    }
     if (deck == Deck::outputDriven && output.threeState) {
       drivers += driver(output.name);
       continue;

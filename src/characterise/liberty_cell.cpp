@@ -10,6 +10,14 @@ static liberty::CcsTable currentTable(const std::vector<std::vector<OutputVector
   return table;
 }
 
+void requireOutputCapacitance(const liberty::ArcData& data, const std::string& where) {
+  for (const auto& [vectors, capacitance, edge] :
+       {std::tuple{&data.currentRise, &data.outputCapacitanceRise, "rise"},
+        std::tuple{&data.currentFall, &data.outputCapacitanceFall, "fall"}})
+    if (!vectors->vectors.empty() && !(capacitance->has_value() && std::isfinite(**capacitance) && **capacitance > 0))
+      throw Error(where + " carries output_current_" + edge + " without a positive C_out of that edge");
+}
+
 liberty::CellData libertyCell(const CellResult& result) {
   if (!result.failure.empty()) throw Error(result.spec.name + ": not written, " + result.failure);
   liberty::CellData cell;
@@ -107,10 +115,16 @@ liberty::CellData libertyCell(const CellResult& result) {
           data.fallTransition = tables.fallTransition;
           data.currentRise = currentTable(tables.riseVectors);
           data.currentFall = currentTable(tables.fallVectors);
+          data.outputCapacitanceRise = tables.outputCapacitanceRise;
+          data.outputCapacitanceFall = tables.outputCapacitanceFall;
         }
         // A clear writes only the edge it makes
         if (!data.rise) data.cellRise = data.riseTransition = {}, data.currentRise = {};
         if (!data.fall) data.cellFall = data.fallTransition = {}, data.currentFall = {};
+        if (!data.rise) data.outputCapacitanceRise.reset();
+        if (!data.fall) data.outputCapacitanceFall.reset();
+
+        requireOutputCapacitance(data, result.spec.name + ": a timing group of " + arc.arc.pin + " to " + output.name);
         return data;
       };
       pin.arcs.push_back(group(arc.all));

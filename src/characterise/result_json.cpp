@@ -44,6 +44,8 @@ boost::json::object resultJson(const CellResult& result) {
     item["cell_fall"] = tableJson(arc.all.cellFall);
     item["rise_transition"] = tableJson(arc.all.riseTransition);
     item["fall_transition"] = tableJson(arc.all.fallTransition);
+    if (std::isfinite(arc.all.outputCapacitanceRise)) item["c_out_rise_pf"] = arc.all.outputCapacitanceRise;
+    if (std::isfinite(arc.all.outputCapacitanceFall)) item["c_out_fall_pf"] = arc.all.outputCapacitanceFall;
     boost::json::array riseStates, fallStates;
     for (size_t i = 0; i < arc.all.riseCase.size(); ++i)
       for (size_t j = 0; j < arc.all.riseCase[i].size(); ++j) {
@@ -76,6 +78,8 @@ boost::json::object resultJson(const CellResult& result) {
       group["cell_fall"] = tableJson(tables.cellFall);
       group["rise_transition"] = tableJson(tables.riseTransition);
       group["fall_transition"] = tableJson(tables.fallTransition);
+      if (std::isfinite(tables.outputCapacitanceRise)) group["c_out_rise_pf"] = tables.outputCapacitanceRise;
+      if (std::isfinite(tables.outputCapacitanceFall)) group["c_out_fall_pf"] = tables.outputCapacitanceFall;
       return group;
     };
     for (const auto& tables : arc.stateTables) stateTables.push_back(groupJson(tables));

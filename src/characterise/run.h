@@ -36,12 +36,16 @@ struct CellRun {
   std::vector<Batch> capacitance;
   Batch function, pins;  // flip-flops: the stored-value check and the runs of each input alone
   std::vector<ConstraintResult> constraints;
+  Batch outputStates;                              // flip-flops: gate levels of each stored final state
+  std::vector<Batch> outputAc;                     // C_out runs, one batch per output or flip-flop final state
+  std::map<std::string, double> outputCapacitance;  // C_out of each final state, pF, by outputCapacitanceKey
 };
 
 // Circuits of a cell: the plain one; the three-state output preset to a rail
-// for enable arcs or pulled for disable arcs; or that output driven like an
-// input, for its capacitance with the driver off
-enum class Deck { plain, enable, disable, outputDriven };
+// for enable arcs or pulled for disable arcs; that output driven like an
+// input, for its capacitance with the driver off; or one output held by a
+// source with an AC part and the inputs at DC levels, for C_out
+enum class Deck { plain, enable, disable, outputDriven, outputAc };
 
 // Smallest load on an output that no arc is measuring, in farads
 constexpr double idleLoad = 1e-18;
@@ -54,7 +58,7 @@ using Owners = std::vector<std::pair<const Arc*, const ArcCase*>>;
 std::string vin(const std::string& pin);
 const OutputPin& threeStateOutput(const CellSpec& cell);
 std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& decks, double vdd,
-                          const std::string& options, Deck deck = Deck::plain);
+                          const std::string& options, Deck deck = Deck::plain, const std::string& measured = "");
 Point basePoint(const CellSpec& cell);
 std::string pointName(double slewNs, double loadPf);
 const OutputPin& outputOf(const CellSpec& cell, const std::string& name);
@@ -92,6 +96,14 @@ std::vector<PointValues> fillArcGroups(ArcResult& result, const Grid& grid,
                                        const std::vector<boost::json::object>& results, size_t first,
                                        const std::vector<std::pair<double, double>>& at, int pass,
                                        const Settings& settings, PointValues& all);
+
+// C_out of every timing group that carries output_current
+std::string outputCapacitanceKey(const std::string& output, const std::map<std::string, bool>& levels, bool rising);
+std::map<std::string, bool> finalLevels(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase);
+Batch outputStateBatch(const CellRun& run, const Settings& settings);
+std::vector<Batch> outputCapacitanceBatches(const CellRun& run, const Settings& settings, const Batch* states);
+void readOutputCapacitance(CellRun& run, const Settings& settings);
+void addOutputCapacitance(ArcResult& result, const CellSpec& cell, const std::map<std::string, double>& perState);
 
 // Passes over every cell
 void failCells(std::vector<CellRun>& runs, const std::string& message);

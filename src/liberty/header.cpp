@@ -639,6 +639,14 @@ std::string writeSizedTemplates(const std::vector<std::string>& templates) {
   return out;
 }
 
+const char* const cOutRiseAttribute = "vorcc_c_out_rise";
+const char* const cOutFallAttribute = "vorcc_c_out_fall";
+
+std::string writeDefines() {
+  return std::string("  define (") + cOutRiseAttribute + ", timing, float);\n  define (" + cOutFallAttribute +
+         ", timing, float);\n";
+}
+
 std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libraryName,
                                const std::vector<std::string>& templates) {
   std::string out;
@@ -718,6 +726,9 @@ std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libr
     line("    values (" + rows + ");");
     line("  }");
   }
+
+  // Declare the timing groups' own attributes
+  out += writeDefines();
 
   // Write templates for the cell writer
   line("  lu_table_template (vorcc_delay) {");

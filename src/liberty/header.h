@@ -151,6 +151,12 @@ std::string sizedTemplate(const std::string& kind, size_t index1, size_t index2 
 // Sized templates that the cell texts name, sorted and each once
 std::vector<std::string> sizedTemplates(const std::vector<std::string>& cellTexts);
 
+// Timing group attributes of the library's own, C_out by output edge (pF),
+// and the define statements that declare them
+extern const char* const cOutRiseAttribute;
+extern const char* const cOutFallAttribute;
+std::string writeDefines();
+
 // Template groups of the given sized templates
 std::string writeSizedTemplates(const std::vector<std::string>& templates);
 

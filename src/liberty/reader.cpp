@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "liberty/header.h"
 #include "liberty/parser.h"
 #include "liberty/units.h"
 
@@ -403,6 +404,10 @@ class Reader {
     const Attribute* type = simpleOnce(timing, "timing_type");
     arc.timingType = type ? type->value : "combinational";
     readTimingTables(timing, arc);
+    if (const Attribute* rise = simpleOnce(timing, cOutRiseAttribute))
+      arc.outputCapacitanceRise = simpleNumber(*rise, Quantity::Capacitance);
+    if (const Attribute* fall = simpleOnce(timing, cOutFallAttribute))
+      arc.outputCapacitanceFall = simpleNumber(*fall, Quantity::Capacitance);
 
     // Split a related_pin that names several pins into one arc each
     std::vector<TimingArc> arcs;

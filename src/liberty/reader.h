@@ -41,6 +41,7 @@ struct TimingArc {
   std::optional<Table2> fallTransition;
   std::optional<CcsTable> currentRise;
   std::optional<CcsTable> currentFall;
+  std::optional<double> outputCapacitanceRise, outputCapacitanceFall;  // C_out (pF), the library's own attributes
 
   // Checks on an input pin (pin is the constrained pin), in ns. A setup, hold,
   // recovery or removal table runs over the related pin's slew (index1) and

@@ -323,6 +323,10 @@ std::string writeCell(const CellData& cell, const HeaderInfo& header) {
         out << "        when : \"" << arc.when << "\";\n";
         out << "        sdf_cond : \"" << arc.sdfCond << "\";\n";
       }
+      if (arc.rise && arc.outputCapacitanceRise)
+        out << "        " << cOutRiseAttribute << " : " << number(*arc.outputCapacitanceRise) << ";\n";
+      if (arc.fall && arc.outputCapacitanceFall)
+        out << "        " << cOutFallAttribute << " : " << number(*arc.outputCapacitanceFall) << ";\n";
 
       // A released output floats, so its slew is the scalar zero that Liberty's readers expect
       if (arc.rise) {

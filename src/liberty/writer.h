@@ -67,6 +67,7 @@ struct ArcData {
   CcsTable currentRise, currentFall;
   std::string timingType = "combinational";
   bool rise = true, fall = true;
+  std::optional<double> outputCapacitanceRise{}, outputCapacitanceFall{};  // C_out, pF, by output edge
 };
 
 // Internal power of one related pin, in pJ, with the edges as in ArcData

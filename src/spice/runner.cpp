@@ -36,6 +36,12 @@ Runner::Runner(ModelSetup setup, std::filesystem::path decks, std::filesystem::p
 
 static std::string analysisLine(const Point& point) {
   if (point.analysis == "op") return "op";
+  if (point.analysis == "ac") {
+    auto frequency = point.params.find("frequency");
+    if (frequency == point.params.end() || !(frequency->second > 0))
+      throw Error("point " + point.id + ": ac needs a positive frequency");
+    return "ac lin 1 " + spiceNumber(frequency->second) + " " + spiceNumber(frequency->second);
+  }
   if (point.analysis != "tran") throw Error("point " + point.id + ": unknown analysis " + point.analysis);
   auto step = point.params.find("tstep"), stop = point.params.find("tstop");
   if (step == point.params.end() || stop == point.params.end())
@@ -144,10 +150,14 @@ void Runner::runChunk(std::vector<Task>& chunk, const std::filesystem::path& fol
       std::string problem = findLogError(segments[index]);
       if (!problem.empty()) throw Error("ngspice: " + problem);
       Waveform wave = readWaveform(data);
-      if (wave.names.size() != task.simulated.vectors.size())
-        throw Error("waveform holds " + std::to_string(wave.names.size()) + " vectors, expected " +
-                    std::to_string(task.simulated.vectors.size()));
-      wave.names = task.simulated.vectors;
+      // An AC vector is written as its real and imaginary parts, each under the vector's name
+      std::vector<std::string> names;
+      for (const auto& vector : task.simulated.vectors)
+        names.insert(names.end(), task.simulated.analysis == "ac" ? 2 : 1, vector);
+      if (wave.names.size() != names.size())
+        throw Error("waveform holds " + std::to_string(wave.names.size()) + " columns, expected " +
+                    std::to_string(names.size()));
+      wave.names = names;
       boost::json::object result = task.batch->measure(task.simulated, wave);
       const Point& original = task.batch->points[task.point];
       cache_.store(pointKey(*task.batch, original), result);

@@ -22,7 +22,7 @@ struct WindowTooShort : std::runtime_error {
 struct Point {
   std::string id;
   std::map<std::string, double> params;  // alterparam values
-  std::string analysis = "tran";         // "tran" (uses tstep and tstop) or "op"
+  std::string analysis = "tran";         // "tran" (uses tstep and tstop), "op" or "ac" (one frequency)
   std::vector<std::string> vectors;      // written with wrdata
 };
 

@@ -93,7 +93,7 @@ std::string smallLibrary(const std::string& name, const std::string& cells) {
          "  power_lut_template (vorcc_power) {\n    variable_1 : input_transition_time;\n"
          "    variable_2 : total_output_net_capacitance;\n  }\n"
          "  output_current_template (vorcc_output_current) {\n    variable_1 : input_net_transition;\n"
-         "    variable_2 : total_output_net_capacitance;\n    variable_3 : time;\n  }\n" +
+         "    variable_2 : total_output_net_capacitance;\n    variable_3 : time;\n  }\n" + liberty::writeDefines() +
          liberty::writeSizedTemplates(liberty::sizedTemplates({cells})) + cells + "}\n";
 }
 

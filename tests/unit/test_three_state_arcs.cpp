@@ -233,6 +233,7 @@ TEST(ThreeStateArcs, PowerAndReceiverTakeEachEdgeFromItsOwnArc) {
         arcResult.all.fallVectors.resize(table.index1.size(), std::vector<OutputVector>(table.index2.size()));
         arcResult.all.riseVectors[row][column] = arcResult.all.fallVectors[row][column] = vector;
       }
+    arcResult.all.outputCapacitanceRise = arcResult.all.outputCapacitanceFall = 0.01;
 
     // An enable makes falling TE_B edges only, a disable rising ones
     bool rises = arc.type != TimingType::threeStateEnable, falls = arc.type != TimingType::threeStateDisable;

@@ -33,6 +33,8 @@ library ("sequential_case") {
   voltage_map ("VNB", 0);
   /* OpenSTA's CCS delay calculators (ccs_ceff, prima) look the supply up as VDD and stop without it */
   voltage_map ("VDD", 1.8);
+  define (vorcc_c_out_rise, timing, float);
+  define (vorcc_c_out_fall, timing, float);
   lu_table_template (vorcc_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
