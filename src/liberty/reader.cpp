@@ -446,6 +446,8 @@ class Reader {
     const Attribute* fall = simpleOnce(group, "fall_capacitance");
     pin.riseCapacitance = rise ? simpleNumber(*rise, Quantity::Capacitance) : pin.capacitance;
     pin.fallCapacitance = fall ? simpleNumber(*fall, Quantity::Capacitance) : pin.capacitance;
+    if (const Attribute* limit = simpleOnce(group, "max_capacitance"))
+      pin.maxCapacitance = simpleNumber(*limit, Quantity::Capacitance);
 
     if (const Group* receiver = childOnce(group, "receiver_capacitance")) pin.receiver = readReceiver(*receiver);
     if (const Attribute* clock = simpleOnce(group, "clock")) {

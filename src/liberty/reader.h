@@ -64,6 +64,7 @@ struct PinModel {
   double capacitance = 0;
   double riseCapacitance = 0;
   double fallCapacitance = 0;
+  std::optional<double> maxCapacitance;
   std::optional<ReceiverCapacitance> receiver;
   bool clock = false;
 };

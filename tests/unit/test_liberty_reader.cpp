@@ -201,6 +201,9 @@ TEST(LibertyReader, ReadsCaseLibrary) {
   EXPECT_EQ(cell.pin("X").direction, "output");
   EXPECT_EQ(cell.pin("X").capacitance, 0);
   EXPECT_FALSE(cell.pin("X").receiver.has_value());
+  ASSERT_TRUE(cell.pin("X").maxCapacitance.has_value());
+  EXPECT_EQ(*cell.pin("X").maxCapacitance, 0.1);
+  EXPECT_FALSE(input.maxCapacitance.has_value());
   EXPECT_THROW(cell.pin("B"), Error);
 
   // NLDM tables
@@ -276,6 +279,7 @@ TEST(LibertyReader, ConvertsPicosecondsAndFemtofarads) {
     EXPECT_DOUBLE_EQ(b.pin(name).riseCapacitance, a.pin(name).riseCapacitance);
     EXPECT_DOUBLE_EQ(b.pin(name).fallCapacitance, a.pin(name).fallCapacitance);
   }
+  EXPECT_DOUBLE_EQ(*b.pin("X").maxCapacitance, *a.pin("X").maxCapacitance);
   const auto& receiverA = *a.pin("A").receiver;
   const auto& receiverB = *b.pin("A").receiver;
   expectSameTable(receiverB.c1Rise, receiverA.c1Rise);
@@ -315,6 +319,12 @@ TEST(LibertyReader, RejectsUnitsItCannotConvert) {
   expectRejected(replaceOnce(text, load + "\n", ""), "library (");
   expectRejected(replaceOnce(text, current + "\n", ""), "library (");
 
+  std::cout << "  a garbled or repeated max_capacitance\n";
+  const std::string limit = "      max_capacitance : 0.1;";
+  expectRejected(replaceOnce(text, limit, "      max_capacitance : 0.1x;"), "max_capacitance");
+  const std::string twice = replaceOnce(text, limit, limit + "\n" + limit);
+  expectRejectedAt(twice, lineOf(twice, "max_capacitance") + 1);
+
   std::cout << "  reading 10ps, 1ff and 100uA\n";
   std::string tens = replaceOnce(text, time, "  time_unit : \"10ps\";");
   tens = replaceOnce(tens, load, "  capacitive_load_unit (1, ff);");
@@ -324,6 +334,7 @@ TEST(LibertyReader, RejectsUnitsItCannotConvert) {
   EXPECT_DOUBLE_EQ(scaled.capacitanceUnitPf, 0.001);
   EXPECT_DOUBLE_EQ(scaled.currentUnitMa, 0.1);
   EXPECT_DOUBLE_EQ(scaled.cells[0].arc("X", "A").cellRise->values[0][0], 0.00031);
+  EXPECT_DOUBLE_EQ(*scaled.cells[0].pin("X").maxCapacitance, 0.0001);
 }
 
 TEST(LibertyReader, RejectsMalformedTables) {
