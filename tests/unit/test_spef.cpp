@@ -3,17 +3,27 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <iterator>
 #include <iostream>
+#include <map>
+#include <optional>
+#include <set>
 #include <string>
+#include <toml++/toml.hpp>
 #include <vector>
 
 #include "common/error.h"
+#include "liberty/parser.h"
+#include "liberty/reader.h"
 #include "parasitics/spef.h"
 #include "test_support.h"
 
 using vorcc::Error;
 namespace fs = std::filesystem;
+namespace liberty = vorcc::liberty;
 namespace parasitics = vorcc::parasitics;
 
 namespace {
@@ -124,6 +134,12 @@ double resistanceBetween(const parasitics::Network& net, const std::string& a, c
     if ((resistor.a == first && resistor.b == second) || (resistor.a == second && resistor.b == first))
       return resistor.ohms;
   throw Error("no resistor between " + a + " and " + b);
+}
+
+std::string readFile(const fs::path& file) {
+  std::ifstream stream(file, std::ios::binary);
+  if (!stream) throw Error(file.string() + ": cannot open");
+  return std::string(std::istreambuf_iterator<char>(stream), {});
 }
 
 void expectClose(double got, double want) { EXPECT_NEAR(got, want, std::abs(want) * 1e-12) << "want " << want; }
@@ -516,4 +532,298 @@ TEST(Spef, MissingFileFails) {
   std::string message = vorcc::testing::errorOf([&] { parasitics::readSpef(file); });
   std::cout << "  " << message << "\n";
   EXPECT_NE(message.find(file.string()), std::string::npos) << message;
+}
+
+// Generated stage cases
+
+namespace {
+
+struct Receiver {
+  std::string instance, cell, pin;
+};
+
+struct Segment {
+  int sections = 0;
+  double ohms = 0;
+  double femtofarads = 0;
+  std::optional<Receiver> receiver;
+};
+
+struct StageCase {
+  std::string name, spef, net, driverPort;
+  double loadFemtofarads = 0;
+  std::vector<std::pair<std::string, std::string>> drivers;
+  std::optional<Segment> trunk;
+  std::vector<Segment> branches;
+
+  double wireFemtofarads() const {
+    double sum = loadFemtofarads + (trunk ? trunk->femtofarads : 0);
+    for (const auto& branch : branches) sum += branch.femtofarads;
+    return sum;
+  }
+};
+
+const fs::path manifestFile = stageCases / "cases.toml";
+
+template <typename T>
+T required(const toml::node_view<const toml::node>& node, const std::string& what) {
+  std::optional<T> value = node.value<T>();
+  if (!value) throw Error(manifestFile.string() + ": " + what + " is missing or of the wrong type");
+  return *value;
+}
+
+const toml::table& tableOf(const toml::node& node, const std::string& what) {
+  const toml::table* table = node.as_table();
+  if (!table) throw Error(manifestFile.string() + ": " + what + " is not a table");
+  return *table;
+}
+
+Segment segmentOf(const toml::table& table, const std::string& where) {
+  Segment segment;
+  segment.sections = static_cast<int>(required<int64_t>(table["sections"], where + ".sections"));
+  segment.ohms = required<double>(table["resistance_ohm"], where + ".resistance_ohm");
+  segment.femtofarads = required<double>(table["capacitance_ff"], where + ".capacitance_ff");
+  if (const toml::node* node = table.get("receiver")) {
+    const toml::table& receiver = tableOf(*node, where + ".receiver");
+    segment.receiver = Receiver{required<std::string>(receiver["instance"], where + ".receiver.instance"),
+                                required<std::string>(receiver["cell"], where + ".receiver.cell"),
+                                required<std::string>(receiver["pin"], where + ".receiver.pin")};
+  }
+  return segment;
+}
+
+std::vector<StageCase> readManifest() {
+  toml::table file;
+  try {
+    file = toml::parse_file(manifestFile.string());
+  } catch (const toml::parse_error& error) {
+    throw Error(manifestFile.string() + ": " + std::string(error.description()));
+  }
+  const toml::array* cases = file["case"].as_array();
+  if (!cases || cases->empty()) throw Error(manifestFile.string() + ": no [[case]]");
+  std::vector<StageCase> result;
+  for (const toml::node& node : *cases) {
+    const toml::table& entry = tableOf(node, "a case");
+    StageCase stage;
+    stage.name = required<std::string>(entry["name"], "case name");
+    stage.spef = required<std::string>(entry["spef"], stage.name + ".spef");
+    stage.net = required<std::string>(entry["net"], stage.name + ".net");
+    stage.driverPort = required<std::string>(entry["driver_port"], stage.name + ".driver_port");
+    stage.loadFemtofarads = required<double>(entry["load_ff"], stage.name + ".load_ff");
+    const toml::array* drivers = entry["drivers"].as_array();
+    if (!drivers || drivers->empty()) throw Error(manifestFile.string() + ": " + stage.name + " names no driver");
+    for (const toml::node& item : *drivers) {
+      const toml::table& driver = tableOf(item, stage.name + " driver");
+      stage.drivers.emplace_back(required<std::string>(driver["cell"], stage.name + " driver cell"),
+                                 required<std::string>(driver["pin"], stage.name + " driver pin"));
+    }
+    if (const toml::node* trunk = entry.get("trunk"))
+      stage.trunk = segmentOf(tableOf(*trunk, stage.name + ".trunk"), stage.name + ".trunk");
+    if (const toml::array* branches = entry["branch"].as_array())
+      for (const toml::node& branch : *branches) {
+        stage.branches.push_back(segmentOf(tableOf(branch, stage.name + ".branch"), stage.name + ".branch"));
+        if (!stage.branches.back().receiver)
+          throw Error(manifestFile.string() + ": a branch of " + stage.name + " has no receiver");
+      }
+    result.push_back(stage);
+  }
+  return result;
+}
+
+// Resistance from the driver to every node, walking a tree
+std::vector<double> resistanceFromDriver(const parasitics::Network& net) {
+  std::vector<std::vector<std::pair<size_t, double>>> neighbours(net.nodes.size());
+  for (const auto& resistor : net.resistors) {
+    neighbours[resistor.a].push_back({resistor.b, resistor.ohms});
+    neighbours[resistor.b].push_back({resistor.a, resistor.ohms});
+  }
+  std::vector<double> distance(net.nodes.size(), -1);
+  std::vector<size_t> stack{net.pins[net.driver].node};
+  distance[stack.back()] = 0;
+  while (!stack.empty()) {
+    size_t node = stack.back();
+    stack.pop_back();
+    for (const auto& [next, ohms] : neighbours[node])
+      if (distance[next] < 0) {
+        distance[next] = distance[node] + ohms;
+        stack.push_back(next);
+      }
+  }
+  return distance;
+}
+
+// Every committed cell file behind one small library header
+const liberty::LibraryModel& committedLibrary() {
+  static const liberty::LibraryModel library = [] {
+    std::string cells;
+    for (const auto& entry : fs::directory_iterator(source / "lib/cells/tt"))
+      if (entry.path().extension() == ".lib") {
+        std::cout << "reading lib/cells/tt/" << entry.path().filename().string() << "\n";
+        cells += liberty::readText(entry.path());
+      }
+    return liberty::readLibraryText(vorcc::testing::smallLibrary("stage_cases", cells), "lib/cells/tt");
+  }();
+  return library;
+}
+
+double largerCapacitance(const liberty::PinModel& pin) { return std::max(pin.riseCapacitance, pin.fallCapacitance); }
+
+// Largest receiver_capacitance2 less receiver_capacitance1 at any slew, rise or fall
+double secondLessFirst(const liberty::PinModel& pin) {
+  const liberty::ReceiverCapacitance& receiver = *pin.receiver;
+  double largest = -1;
+  const std::pair<const liberty::Table1*, const liberty::Table1*> edges[] = {{&receiver.c1Rise, &receiver.c2Rise},
+                                                                            {&receiver.c1Fall, &receiver.c2Fall}};
+  for (const auto& [first, second] : edges) {
+    if (first->index1 != second->index1) throw Error("receiver tables of pin " + pin.name + " differ in index");
+    for (size_t at = 0; at < first->values.size(); ++at)
+      largest = std::max(largest, second->values[at] - first->values[at]);
+  }
+  return largest;
+}
+
+}  // namespace
+
+TEST(SpefStageCases, ReadBackEqualsManifest) {
+  const std::vector<StageCase> cases = readManifest();
+  for (const StageCase& stage : cases) {
+    std::cout << "case " << stage.name << "\n";
+    const std::vector<parasitics::Network> nets = parasitics::readSpef(stageCases / stage.spef);
+    ASSERT_EQ(nets.size(), 1u) << stage.name;
+    const parasitics::Network& net = parasitics::findNet(nets, stage.net);
+
+    // Check nodes and tree shape
+    size_t sections = stage.trunk ? stage.trunk->sections : 0;
+    for (const auto& branch : stage.branches) sections += branch.sections;
+    EXPECT_EQ(net.nodes.size(), 1 + sections) << stage.name;
+    EXPECT_EQ(net.resistors.size(), sections) << stage.name;
+    EXPECT_EQ(net.pins[net.driver].name, stage.driverPort);
+    EXPECT_TRUE(net.pins[net.driver].port);
+
+    // Compare the wire and load capacitance
+    std::cout << "  C " << totalCapacitance(net) * 1e15 << " fF, manifest " << stage.wireFemtofarads() << " fF\n";
+    expectClose(totalCapacitance(net), stage.wireFemtofarads() * 1e-15);
+    expectClose(net.totalCapacitance, stage.wireFemtofarads() * 1e-15);
+
+    // The port holds the load and half of each first section
+    double port = stage.loadFemtofarads;
+    if (stage.trunk) port += stage.trunk->femtofarads / stage.trunk->sections / 2;
+    else
+      for (const auto& branch : stage.branches) port += branch.femtofarads / branch.sections / 2;
+    expectClose(capacitanceAt(net, stage.driverPort), port * 1e-15);
+    EXPECT_EQ(net.couplingCapacitance, 0);
+
+    // Check receivers and their resistance from the driver
+    std::vector<double> distance = resistanceFromDriver(net);
+    ASSERT_EQ(net.pins.size(), 1 + stage.branches.size()) << stage.name;
+    for (const auto& branch : stage.branches) {
+      const Receiver& receiver = *branch.receiver;
+      const parasitics::NetPin& pin = pinNamed(net, receiver.instance + ":" + receiver.pin);
+      EXPECT_EQ(pin.cell, receiver.cell);
+      EXPECT_EQ(pin.direction, parasitics::PinDirection::input);
+      double want = branch.ohms + (stage.trunk ? stage.trunk->ohms : 0);
+      std::cout << "  " << pin.name << " " << receiver.cell << ": R " << distance[pin.node] << " ohm, manifest "
+                << want << " ohm\n";
+      expectClose(distance[pin.node], want);
+    }
+  }
+}
+
+TEST(SpefStageCases, LoadsWithinDriverLimits) {
+  const liberty::LibraryModel& library = committedLibrary();
+  const std::vector<StageCase> cases = readManifest();
+  const std::vector<std::pair<std::string, std::string>> everyDriver = {
+      {"sky130_fd_sc_hd__clkbuf_8", "X"}, {"sky130_fd_sc_hd__a221oi_1", "Y"}, {"sky130_fd_sc_hd__mux2i_2", "Y"},
+      {"sky130_fd_sc_hd__fa_2", "COUT"},  {"sky130_fd_sc_hd__fa_2", "SUM"},   {"sky130_fd_sc_hd__sdfrtp_1", "Q"},
+      {"sky130_fd_sc_hd__ebufn_4", "Z"}};
+  std::set<std::pair<std::string, std::string>> named;
+  double heaviestA221oi = 0;
+
+  for (const StageCase& stage : cases) {
+    const parasitics::Network net = parasitics::findNet(parasitics::readSpef(stageCases / stage.spef), stage.net);
+    double load = totalCapacitance(net) * 1e12;
+    for (const auto& branch : stage.branches)
+      load += largerCapacitance(library.cell(branch.receiver->cell).pin(branch.receiver->pin));
+
+    // A three-state output's own capacitance is on its net as well
+    for (const auto& [cell, pinName] : stage.drivers) {
+      const liberty::PinModel& pin = library.cell(cell).pin(pinName);
+      ASSERT_TRUE(pin.maxCapacitance.has_value()) << cell << " " << pinName << " has no max_capacitance";
+      double total = load + largerCapacitance(pin);
+      std::cout << stage.name << " on " << cell << " " << pinName << ": " << total * 1e3 << " fF, max_capacitance "
+                << *pin.maxCapacitance * 1e3 << " fF\n";
+      EXPECT_LE(total, *pin.maxCapacitance) << stage.name << " on " << cell << " " << pinName;
+      named.insert({cell, pinName});
+      if (cell == "sky130_fd_sc_hd__a221oi_1" && stage.name.rfind("ladder_", 0) == 0)
+        heaviestA221oi = std::max(heaviestA221oi, total);
+    }
+  }
+
+  std::cout << "a221oi_1's heaviest ladder: " << heaviestA221oi * 1e3 << " fF\n";
+  EXPECT_GT(heaviestA221oi, 0);
+  EXPECT_LE(heaviestA221oi, 0.045);
+  for (const auto& driver : everyDriver)
+    EXPECT_TRUE(named.count(driver)) << driver.first << " " << driver.second << " is named by no case";
+  EXPECT_EQ(named.size(), everyDriver.size());
+}
+
+TEST(SpefStageCases, ReceiverC2PinsHaveLargestC2LessC1) {
+  const liberty::LibraryModel& library = committedLibrary();
+  std::vector<std::pair<double, std::string>> ranked;
+  for (const auto& cell : library.cells)
+    for (const auto& pin : cell.pins)
+      if (pin.receiver) ranked.push_back({secondLessFirst(pin), cell.name + " " + pin.name});
+  ASSERT_GE(ranked.size(), 4u);
+  std::sort(ranked.rbegin(), ranked.rend());
+  for (size_t at = 0; at < 4; ++at)
+    std::cout << "  " << ranked[at].second << ": C2 - C1 up to " << ranked[at].first * 1e3 << " fF\n";
+
+  const std::vector<StageCase> cases = readManifest();
+  auto found = std::find_if(cases.begin(), cases.end(), [](const StageCase& stage) { return stage.name == "receiver_c2"; });
+  ASSERT_NE(found, cases.end());
+  std::set<std::string> receivers, largest;
+  double pinLoad = 0;
+  for (const auto& branch : found->branches) {
+    receivers.insert(branch.receiver->cell + " " + branch.receiver->pin);
+    pinLoad += largerCapacitance(library.cell(branch.receiver->cell).pin(branch.receiver->pin));
+  }
+  for (size_t at = 0; at < receivers.size(); ++at) largest.insert(ranked[at].second);
+  EXPECT_EQ(receivers, largest);
+  EXPECT_GT(ranked[receivers.size() - 1].first, ranked[receivers.size()].first) << "a tie at the last pin chosen";
+
+  std::cout << "receiver_c2: wire " << found->wireFemtofarads() << " fF beside pins of " << pinLoad * 1e3 << " fF\n";
+  EXPECT_LT(found->wireFemtofarads() * 1e-3, 0.1 * pinLoad);
+}
+
+TEST(SpefStageCases, GeneratorCheckFailsOnHandEdits) {
+  fs::path folder = vorcc::testing::freshRunFolder();
+  for (const auto& entry : fs::directory_iterator(stageCases))
+    if (entry.path().extension() == ".spef" || entry.path().extension() == ".toml")
+      fs::copy_file(entry.path(), folder / entry.path().filename());
+  const std::string command =
+      "python3 " + (stageCases / "make_cases.py").string() + " --check --output " + folder.string() + " > " +
+      (folder / "check.log").string() + " 2>&1";
+  auto check = [&] {
+    int status = std::system(command.c_str());
+    std::cout << "  check exit status " << status << "\n";
+    return status;
+  };
+
+  std::cout << "an untouched copy matches\n";
+  ASSERT_EQ(check(), 0) << "see " << (folder / "check.log").string();
+
+  std::cout << "one changed value differs\n";
+  fs::path ladder = folder / "ladder_100r_20f.spef";
+  std::string text = readFile(ladder);
+  std::ofstream(ladder, std::ios::binary) << replaceOnce(text, "1 drive drive:1 10", "1 drive drive:1 11");
+  EXPECT_NE(check(), 0);
+  std::ofstream(ladder, std::ios::binary) << text;
+  ASSERT_EQ(check(), 0);
+
+  std::cout << "a missing manifest and a stale generated file fail\n";
+  fs::rename(folder / "cases.toml", folder / "cases.kept");
+  EXPECT_NE(check(), 0);
+  fs::rename(folder / "cases.kept", folder / "cases.toml");
+  fs::copy_file(ladder, folder / "ladder_old.spef");
+  EXPECT_NE(check(), 0);
 }
