@@ -7,7 +7,8 @@ real loads and parasitics, the error paths, and the budgets recounted from the
 kit's Liberty. Only faults that could be shown with a case were kept, and the
 design carries the fix for each of them. R12 was found afterwards by
 measurement, while the assumed kit median of 10% was being checked, and R13
-and R14 once the first cells had landed.
+and R14 once the first cells had landed. R22 and R25 came from a reading of the
+stage solver's plan, and are listed with the parts of it built so far.
 
 The table lists every finding with the test or run that covers it. Where the
 part is not built yet, neither is its test, and the row of signoff/pending that
@@ -268,6 +269,47 @@ RC load, the only case in which its CCS delay calculators use the vectors.
        within 0.5 ps. The disable groups of ebufn_4 carry no vectors, which
        the unit test ThreeStateArcs.WriterAndReaderKeepThreeStateGroups
        checks on the written and read-back group.
+   * - R22
+     - a221oi_1 on a 2 kohm, 100 fF ladder: Y's max_capacitance and largest
+       output_current load are 54.94 fF, and with a wire time constant of
+       about 80 ps against a 1.5 to 2 ns edge the pin sees nearly all of the
+       100 fF, below the heaviest trajectory for the whole edge. The driver
+       then runs on its out-of-range rule alone, and the possible rules
+       differ by 10 to 13% in delay, about twice the 5% bound. The far-end
+       slew (about 2.2 ns) also runs past the receiver tables' 1.5 ns axis.
+     - high
+     - Every stage case keeps its total load, the receiver pins included,
+       within each named driver's max_capacitance, and a wire kind that is
+       too heavy for a221oi_1 gets a lighter variant for it (500 ohm and
+       2 kohm with 40 fF of wire, 44.25 fF with the receiver). A stage
+       outside the driver's load or the receiver's slew axis must fail with
+       a message instead of extrapolating.
+     - The stage cases in tests/cases/stage/, written by make_cases.py, and
+       the unit test SpefStageCases.LoadsWithinDriverLimits, which reads
+       every case with the SPEF reader and each driver's max_capacitance
+       with the Liberty reader. The solver's refusal of a stage out of
+       range comes with the driver and the receivers and is not built yet
+       (unbuilt:stage:solver).
+   * - R25
+     - C_out as first written: sdfrtp_1's rising_edge and clear groups carry
+       vectors but would get no C_out, so their stages would fall back to
+       the direct vectors that R16 measured at 4.55 times the bound.
+       ebufn_4's vectors describe the whole load index with Z's own
+       8.88 fF, so i_j (1 + C_out/C_j) counts it twice: 1.95 times the
+       physical current at the 9.38 fF index and 23% high at 37.8 fF.
+     - medium
+     - C_out is measured for every timing group that carries output_current,
+       of each edge it writes, combinational, three_state_enable,
+       rising_edge and clear alike. A three-state group is de-embedded as
+       i_j (C_j − C_Z + C_out) / C_j, with C_Z the output's own capacitance
+       in the index.
+     - ``vorcc characterise`` refuses to write a group that carries
+       output_current of an edge without a positive C_out of it (unit test
+       OutputCapacitance.WrittenReadBackAndRequired), and whole run 573b913
+       wrote C_out on every such group of the six cells, sdfrtp_1's three
+       edges and ebufn_4's enable and combinational groups among them. The
+       de-embedding belongs to the stage driver, which is not built yet
+       (unbuilt:stage:solver).
    * - T1
      - prima gave clkbuf_8 negative delays (−37.6 ps rise and fall on a
        20 fF, 300 ohm load) and a221oi_1 equal rise and fall figures, while

@@ -66,6 +66,20 @@ The pin capacitance, the receiver capacitance and the internal power of each inp
 
 The flip-flop's special_nfet_01v8 devices have no model in the combined set that decks/header.sp loads, so every deck of a netlist that instantiates them also includes their tt model files from the kit's libs.ref, and the files' hashes join the cache key.
 
+## Output capacitance
+
+Every timing group that carries output_current also carries the output's own capacitance C_out of each edge it writes, as the float attributes `vorcc_c_out_rise` and `vorcc_c_out_fall` in pF, which the library header declares with `define`. An output_current vector holds the cell's own capacitance charged at the rate of the lumped load it was measured into, so a stage driver that takes the current from the vectors must take C_out out of them and place it at the driver pin. OpenSTA and Yosys read the attributes without a warning and do not use them.
+
+C_out is ngspice's small-signal capacitance of the output at 0.5 GHz, minus the imaginary part of the current of a source that holds the output, over 2 pi f. The inputs sit at the levels that the edge leaves them at, and the output is held at the midpoints of ten equal steps from 0 to VDD. The mean over the ten is C_out of that final state, and a group's C_out of an edge is the mean over the final states of its cases that make the edge. One more run holds the output at VDD/2, and the cell fails unless the output drives more than 1 uA toward the edge's final level there, so a state that leaves the wrong transistor on cannot pass. A flip-flop's latches have two operating points, so a transient preset first leaves each final state stored, and its AC runs start from the levels of every transistor gate at the end of that preset (`.nodeset`).
+
+| cell | group | C_out rise (fF) | C_out fall (fF) |
+|---|---|---|---|
+| clkbuf_8 | A to X | 11.42 | 14.70 |
+| sdfrtp_1 | CLK to Q (rising_edge) | 1.73 | 2.66 |
+| sdfrtp_1 | RESET_B to Q (clear) | | 2.25 |
+
+These come from whole run 573b913 (2026-12-20 22:07 UTC, `make characterise JOBS=8`), in which every point was found in the cache. The ctest OutputCapacitance.MatchesFullSwingChargeOnClkbuf8 computes the figure a second way on clkbuf_8's schematic netlist. It forces the output from rail to rail with a 1 ns ramp and back, with the input at the edge's final level, and takes half the difference of the two charges over the swing, since the on transistor's current cancels between the two ramps. It gave 6.52 fF rising and 7.72 fF falling against the AC figures of 6.56 and 7.77 fF on that netlist, and it holds the two within 5%, which catches a factor of 2 and a swapped edge, since the two edges differ by a fifth.
+
 ## Requirements
 
 These tools must be installed on the machine before you build. vorcc does not install them.
