@@ -73,6 +73,18 @@ static CellRun prepareCell(const std::string& name, const Settings& settings) {
   return run;
 }
 
+// Runs batches of every cell together; a runner error fails the cells it names
+static void runTogether(spice::Runner& runner, std::vector<CellRun>& runs, const std::vector<Batch*>& batches,
+                        const std::string& what) {
+  if (batches.empty()) return;
+  std::cerr << "characterise: " << what << "\n";
+  try {
+    runner.run(batches);
+  } catch (const std::exception& error) {
+    failCells(runs, error.what());
+  }
+}
+
 // Runs the static and capacitance batches of every cell together and checks each truth table
 static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, const Settings& settings) {
   double vdd = settings.setup.vdd;
@@ -96,14 +108,7 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
       run.function = flopFunctionBatch(run, settings);
       functions.push_back(&run.function);
     }
-  if (!functions.empty()) {
-    std::cerr << "characterise: stored values of the flip-flops\n";
-    try {
-      runner.run(functions);
-    } catch (const std::exception& error) {
-      failCells(runs, error.what());
-    }
-  }
+  runTogether(runner, runs, functions, "stored values of the flip-flops");
   for (auto& run : runs) {
     if (!run.spec.ff || !run.failure.empty()) continue;
     run.points += run.function.points.size();
@@ -131,12 +136,7 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
       if (!batch.points.empty()) all.push_back(&batch);
   for (auto& run : runs)
     if (!run.pins.points.empty()) all.push_back(&run.pins);
-  std::cerr << "characterise: truth table, leakage and pin capacitance\n";
-  try {
-    runner.run(all);
-  } catch (const std::exception& error) {
-    failCells(runs, error.what());
-  }
+  runTogether(runner, runs, all, "truth table, leakage and pin capacitance");
 
   // Compare the static output levels with each function
   for (auto& run : runs) {
@@ -286,14 +286,7 @@ static void runOutputCapacitance(spice::Runner& runner, std::vector<CellRun>& ru
       run.failure = run.spec.name + ": C_out: " + error.what();
     }
   }
-  if (!states.empty()) {
-    std::cerr << "characterise: stored states for the output capacitance\n";
-    try {
-      runner.run(states);
-    } catch (const std::exception& error) {
-      failCells(runs, error.what());
-    }
-  }
+  runTogether(runner, runs, states, "stored states for the output capacitance");
 
   std::vector<Batch*> all;
   for (auto& run : runs) {
@@ -307,13 +300,7 @@ static void runOutputCapacitance(spice::Runner& runner, std::vector<CellRun>& ru
     }
     for (auto& batch : run.outputAc) all.push_back(&batch);
   }
-  if (all.empty()) return;
-  std::cerr << "characterise: output capacitance\n";
-  try {
-    runner.run(all);
-  } catch (const std::exception& error) {
-    failCells(runs, error.what());
-  }
+  runTogether(runner, runs, all, "output capacitance");
   for (auto& run : runs) {
     if (!run.failure.empty()) continue;
     for (const auto& batch : run.outputAc) run.points += batch.points.size();

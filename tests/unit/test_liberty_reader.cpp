@@ -12,9 +12,12 @@
 #include "liberty/header.h"
 #include "liberty/parser.h"
 #include "liberty/reader.h"
+#include "test_support.h"
 
 using vorcc::Error;
 namespace liberty = vorcc::liberty;
+
+using vorcc::testing::lineOf;
 
 namespace {
 
@@ -36,12 +39,6 @@ std::string replaceAfter(std::string text, const std::string& anchor, const std:
   EXPECT_NE(at, std::string::npos) << from;
   if (at != std::string::npos) text.replace(at, from.size(), to);
   return text;
-}
-
-int lineOf(const std::string& text, const std::string& anchor) {
-  size_t at = text.find(anchor);
-  EXPECT_NE(at, std::string::npos) << anchor;
-  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + std::min(at, text.size()), '\n'));
 }
 
 // Expect a read error that names the source and the line

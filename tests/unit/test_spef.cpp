@@ -26,6 +26,8 @@ namespace fs = std::filesystem;
 namespace liberty = vorcc::liberty;
 namespace parasitics = vorcc::parasitics;
 
+using vorcc::testing::lineOf;
+
 namespace {
 
 const fs::path source = VORCC_SOURCE_DIR;
@@ -61,12 +63,6 @@ std::string replaceOnce(std::string text, const std::string& from, const std::st
   EXPECT_NE(at, std::string::npos) << from;
   if (at != std::string::npos) text.replace(at, from.size(), to);
   return text;
-}
-
-int lineOf(const std::string& text, const std::string& anchor) {
-  size_t at = text.find(anchor);
-  EXPECT_NE(at, std::string::npos) << anchor;
-  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + std::min(at, text.size()), '\n'));
 }
 
 std::vector<parasitics::Network> readCase(const std::string& text) { return parasitics::readSpefText(text, caseName); }

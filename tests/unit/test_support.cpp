@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <iostream>
 
@@ -83,6 +84,12 @@ liberty::CcsTable vectorsOn(const liberty::Table2& table) {
       vectors.vectors.push_back(vector);
     }
   return vectors;
+}
+
+int lineOf(const std::string& text, const std::string& anchor) {
+  size_t at = text.find(anchor);
+  EXPECT_NE(at, std::string::npos) << anchor;
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + std::min(at, text.size()), '\n'));
 }
 
 std::string smallLibrary(const std::string& name, const std::string& cells) {

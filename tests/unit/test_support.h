@@ -32,6 +32,9 @@ liberty::CcsTable vectorsOn(const liberty::Table2& table);
 characterise::Settings smallSettings(const std::filesystem::path& cells, const std::filesystem::path& folder,
                                      characterise::Grid grid);
 
+// The line of a text on which anchor first stands, counted from 1
+int lineOf(const std::string& text, const std::string& anchor);
+
 // A library around cell groups, with the units and the templates that the writer names
 std::string smallLibrary(const std::string& name, const std::string& cells);
 
