@@ -231,6 +231,13 @@ TEST(StageSolver, OnePoleRampMatchesClosedForm) {
   expected.delay -= ramp / 2;
   Timing found = timing(result.crossings[0], edge + ramp / 2);
   EXPECT_LT(compare("one pole, 2 ns falling ramp", found, expected), accuracy);
+
+  // Steps grow to the maximum step along the ramp and never past it
+  double longest = 0;
+  for (size_t i = 1; i < result.times.size(); ++i) longest = std::max(longest, result.times[i] - result.times[i - 1]);
+  std::printf("stage: longest step %.4f ps in %d steps\n", longest * 1e12, result.steps);
+  EXPECT_LE(longest, Settings().maximumStep * (1 + 1e-9));
+  EXPECT_GE(longest, Settings().maximumStep * (1 - 1e-9));
 }
 
 TEST(StageSolver, StepCountOneShortFails) {
