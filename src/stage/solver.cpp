@@ -51,7 +51,7 @@ void checkSettings(const Settings& settings) {
     throw Error("stage: the counts of step cuts and switch retries must not be negative");
 }
 
-void checkRun(const Circuit& circuit, const Run& run) {
+void checkRun(const Circuit& circuit, const StageRun& run) {
   if (!std::isfinite(run.initialVoltage)) throw Error("stage: the initial voltage is not a number");
   if (run.watches.empty()) throw Error("stage: a run needs at least one watched node");
 
@@ -107,7 +107,7 @@ double crossingTime(const std::optional<Sample>& a, Sample b, Sample c, double l
 
 class Transient {
  public:
-  Transient(Circuit& circuit, const Run& run, const Settings& settings)
+  Transient(Circuit& circuit, const StageRun& run, const Settings& settings)
       : circuit_(circuit), run_(run), settings_(settings), size_(circuit.nodes()) {}
 
   Result simulate();
@@ -126,7 +126,7 @@ class Transient {
   double earliestSwitch(double start, const Vector& from, double end, const Vector& voltage) const;
 
   Circuit& circuit_;
-  const Run& run_;
+  const StageRun& run_;
   const Settings& settings_;
   Eigen::Index size_;
   bool nonlinear_ = false;
@@ -475,7 +475,7 @@ Result Transient::simulate() {
 
 }  // namespace
 
-Result simulate(Circuit& circuit, const Run& run, const Settings& settings) {
+Result simulate(Circuit& circuit, const StageRun& run, const Settings& settings) {
   return Transient(circuit, run, settings).simulate();
 }
 

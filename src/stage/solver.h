@@ -34,7 +34,7 @@ struct Watch {
   std::vector<double> levels;  // V
 };
 
-struct Run {
+struct StageRun {
   double initialVoltage = 0;  // V, every node at rest at time 0
   std::vector<Watch> watches;
   std::vector<size_t> kept;  // nodes whose waveforms are kept
@@ -55,6 +55,6 @@ struct Result {
 // bad setting, watch or node, when Newton fails more than stepCuts times in
 // one step, when the error estimate fails at the minimum step, and when the
 // run has not finished after maximumSteps accepted steps.
-Result simulate(Circuit& circuit, const Run& run, const Settings& settings = {});
+Result simulate(Circuit& circuit, const StageRun& run, const Settings& settings = {});
 
 }  // namespace vorcc::stage

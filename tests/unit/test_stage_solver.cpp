@@ -243,7 +243,7 @@ TEST(StageSolver, OnePoleRampMatchesClosedForm) {
 TEST(StageSolver, StepCountOneShortFails) {
   Ladder ladder{500, 30e-15, 1500, 50e-15};
   Circuit circuit = twoSections(ladder);
-  stage::Run run{0, {swing(1)}, {}};
+  stage::StageRun run{0, {swing(1)}, {}};
   Result needed = simulate(circuit, run);
   std::cout << "stage: the ladder needs " << needed.steps << " steps\n";
 
@@ -447,7 +447,7 @@ TEST(StageSolver, NewtonIterationCapOneShortFails) {
   double farads = 20e-15, k = farads / (vdd * 50e-12);
   Circuit circuit(network(1, {}, {{0, farads}}));
   circuit.addSource(std::make_shared<SquareLawSource>(0, k, edge));
-  stage::Run run{0, {swing(0)}, {}};
+  stage::StageRun run{0, {swing(0)}, {}};
   Settings settings;
   settings.stepCuts = 0;
   Result needed = simulate(circuit, run, settings);
@@ -465,7 +465,7 @@ TEST(StageSolver, StepCutCountOneShortFails) {
   double farads = 20e-15, k = farads / (vdd * 50e-12);
   Circuit circuit(network(1, {}, {{0, farads}}));
   circuit.addSource(std::make_shared<SquareLawSource>(0, k, edge));
-  stage::Run run{0, {swing(0)}, {}};
+  stage::StageRun run{0, {swing(0)}, {}};
   Settings settings;
   settings.newtonIterations = 2;
   settings.restartStep = 10e-12;
@@ -537,7 +537,7 @@ TEST(StageSolver, SwitchRetryCountOneShortFails) {
   Circuit circuit(network(1, {}, {{0, 5e-15}}));
   circuit.addSource(voltageStep(0, 1000, edge, 0, vdd));
   circuit.addSource(std::make_shared<SwitchedCapacitor>(0, 10e-15, 25e-15, 0.5 * vdd));
-  stage::Run run{0, {swing(0)}, {}};
+  stage::StageRun run{0, {swing(0)}, {}};
   Result needed = simulate(circuit, run);
   std::cout << "stage: the switch takes " << needed.mostRetries << " retries\n";
   ASSERT_GE(needed.mostRetries, 1);
@@ -554,7 +554,7 @@ TEST(StageSolver, SwitchRetryCountOneShortFails) {
 
 TEST(StageSolver, MinimumStepTooLongForTheToleranceFails) {
   Circuit circuit = onePole(1000, 10e-15);
-  stage::Run run{0, {swing(0)}, {}};
+  stage::StageRun run{0, {swing(0)}, {}};
   Settings settings;
   settings.minimumStep = settings.restartStep = 1e-12;
   std::string message = errorOf([&] { simulate(circuit, run, settings); });
