@@ -8,7 +8,7 @@ sky130_fd_sc_hd__ebufn_4 is characterised as well, with three_state_enable and t
 
 sky130_fd_sc_hd__sdfrtp_1, the scan flip-flop with an asynchronous active-low reset, has clock-to-Q and clear groups, setup, hold, removal and minimum pulse width tables, and its ff group. Three of its timing check tables are left out and stand in the pending list, its recovery table among them. doc/results/sdfrtp_1.md gives its figures.
 
-Still to come are a transient solver that times stages and short paths, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
+The stage solver that will time a driver, the RC network of its net and the receiver pins on it has its SPEF reader, its transient core and its stage cases, and the library carries the output capacitance that its driver needs. Still to come are the solver's CCS driver and C1/C2 receivers, the path studies, and the propagation of threshold variability by Weighted Monte Carlo, which will let you read the tails of a path's delay as well as its nominal value. Each part that is not built yet stands as a row in the pending list.
 
 ## Timing groups
 
@@ -79,6 +79,25 @@ C_out is ngspice's small-signal capacitance of the output at 0.5 GHz, minus the 
 | sdfrtp_1 | RESET_B to Q (clear) | | 2.25 |
 
 These come from whole run 573b913 (2026-12-20 22:07 UTC, `make characterise JOBS=8`), in which every point was found in the cache. The ctest OutputCapacitance.MatchesFullSwingChargeOnClkbuf8 computes the figure a second way on clkbuf_8's schematic netlist. It forces the output from rail to rail with a 1 ns ramp and back, with the input at the edge's final level, and takes half the difference of the two charges over the swing, since the on transistor's current cancels between the two ramps. It gave 6.52 fF rising and 7.72 fF falling against the AC figures of 6.56 and 7.77 fF on that netlist, and it holds the two within 5%, which catches a factor of 2 and a swapped edge, since the two edges differ by a fifth.
+
+## Stages
+
+A stage is one driver arc, the RC network of the net that it drives and the receiver pins on that net. The network comes from SPEF and is kept as nodes, resistors and capacitors to ground, so a mesh is read as readily as a tree. The reader takes the part of IEEE 1481 that OpenROAD's OpenRCX writes: the units, `*NAME_MAP`, `*PORTS` and `*D_NET` with `*CONN`, `*CAP` and `*RES`. A coupling capacitor is grounded at the node of the net being read, and the net's total coupling is kept beside it. The reader fails with the file and line, and returns no net, on a garbled or missing unit, a node that is not on its net, a resistor of zero or negative value, a negative capacitor, a net without a driver or with two, a node with no resistor path to the driver, and a missing `*END`.
+
+The transient core solves the network by modified nodal analysis with Eigen's sparse LDLT and the trapezoidal rule. A local truncation error estimate sets each step within 1e-6 V plus 1e-6 of the node voltage, so that the error of an edge stays below 0.1% in delay and slew. Every time point of a source's table is a breakpoint, and a source can ask for a switch during the run, which the next issue uses for the receivers' change from C1 to C2. A source whose current depends on its own node voltage is solved by Newton iterations. The run stops once every watched node has crossed its last level, or fails after a fixed count of steps. So far it is driven by current steps, ramps, piecewise-linear currents and Norton sources only, and its unit tests hold it to 0.1% of the closed forms of a one-pole RC step and a two-section ladder.
+
+tests/cases/stage/make_cases.py writes the stage cases, and each file it writes says so. The ctest stage_cases_generated fails when a committed case differs from what the script writes.
+
+| case | net | drivers |
+|---|---|---|
+| ladder_100r_20f | 10 sections, 100 ohm and 20 fF in all, into a clkbuf_8 input | every driver of the six cells |
+| ladder_500r_50f, ladder_2000r_100f | 10 sections of 500 ohm and 50 fF, or 2 kohm and 100 fF | every driver but a221oi_1's |
+| ladder_500r_40f, ladder_2000r_40f | the same resistance with 40 fF of wire, 44.25 fF with the receiver | a221oi_1 |
+| lone_load | 0.5 fF on the driver pin | every driver |
+| tree_three | a trunk and three branches, to mux2i_2 S, fa_2 CIN and sdfrtp_1 D | every driver |
+| receiver_c2 | a 1.6 fF net to ebufn_4 TE_B, fa_2 A and clkbuf_8 A, the three pins whose C2 exceeds C1 the most | every driver |
+
+A stage whose load lies beyond the driver's tables has no defined answer, so each case's total load, wire and receiver pins together, stays within the max_capacitance of every driver it names (54.94 fF for a221oi_1), which the unit test SpefStageCases.LoadsWithinDriverLimits checks against the committed Liberty.
 
 ## Requirements
 
@@ -154,14 +173,14 @@ An accuracy gate never stands in the list. `.ci/run` fails when a row names the 
 | cells/ | one description per cell: pins, directions, function and three-state condition |
 | decks/ | SPICE deck templates: the model header, the cell testbench and the three-state enable and disable parts |
 | extract/ | the Magic extraction script, its layer setting and the extraction study |
-| src/ | the vorcc sources (liberty, spice, characterise, report, common) |
+| src/ | the vorcc sources (liberty, spice, characterise, parasitics, stage, report, common) |
 | tests/unit/ | GoogleTest unit tests |
 | tests/extract/ | unit tests of the extraction scripts, run by ctest |
 | sta/ | OpenSTA Tcl, and the sweep of ccs_ceff over every grid and unseen point |
 | tests/sta/ | ctests that run OpenSTA's delay calculators on the committed cells |
 | synth/ | the Yosys mapping check: its design, its script and synth/README.md |
 | tests/synth/ | ctests of the Yosys mapping check, on a made-up library and on the merged library |
-| tests/cases/ | test inputs that the project writes itself, the unseen points among them |
+| tests/cases/ | test inputs that the project writes itself, the unseen points and the stage cases among them |
 | lib/cells/tt/ | the committed per-cell Liberty, copied from a whole run |
 | signoff/ | vorcc.toml, the locked vorcc.limits.toml and the pending list |
 | doc/ | the design review table and results |
