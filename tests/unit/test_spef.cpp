@@ -798,7 +798,7 @@ TEST(SpefStageCases, ReceiverC2PinsHaveLargestC2LessC1) {
 TEST(SpefStageCases, GeneratorCheckFailsOnHandEdits) {
   fs::path folder = vorcc::testing::freshRunFolder();
   for (const auto& entry : fs::directory_iterator(stageCases))
-    if (entry.path().extension() == ".spef" || entry.path().extension() == ".toml")
+    if (entry.path().extension() == ".spef" || entry.path().extension() == ".toml" || entry.path().extension() == ".v")
       fs::copy_file(entry.path(), folder / entry.path().filename());
   const std::string command =
       "python3 " + (stageCases / "make_cases.py").string() + " --check --output " + folder.string() + " > " +
@@ -818,6 +818,14 @@ TEST(SpefStageCases, GeneratorCheckFailsOnHandEdits) {
   std::ofstream(ladder, std::ios::binary) << replaceOnce(text, "1 drive drive:1 10", "1 drive drive:1 11");
   EXPECT_NE(check(), 0);
   std::ofstream(ladder, std::ios::binary) << text;
+  ASSERT_EQ(check(), 0);
+
+  std::cout << "a changed netlist differs\n";
+  fs::path netlist = folder / "tree_three.v";
+  std::string design = readFile(netlist);
+  std::ofstream(netlist, std::ios::binary) << replaceOnce(design, ".S(drive)", ".A0(drive)");
+  EXPECT_NE(check(), 0);
+  std::ofstream(netlist, std::ios::binary) << design;
   ASSERT_EQ(check(), 0);
 
   std::cout << "a missing manifest and a stale generated file fail\n";

@@ -27,6 +27,15 @@ EBUFN_4 = ("sky130_fd_sc_hd__ebufn_4", "Z")
 EVERY_DRIVER = [CLKBUF_8, A221OI_1, MUX2I_2, FA_2_COUT, FA_2_SUM, SDFRTP_1, EBUFN_4]
 WITHOUT_A221OI_1 = [CLKBUF_8, MUX2I_2, FA_2_COUT, FA_2_SUM, SDFRTP_1, EBUFN_4]
 
+# Signal pins of each receiver cell as the Liberty lists them, inputs then outputs
+CELL_PINS = {
+    "sky130_fd_sc_hd__clkbuf_8": (["A"], ["X"]),
+    "sky130_fd_sc_hd__mux2i_2": (["A0", "A1", "S"], ["Y"]),
+    "sky130_fd_sc_hd__fa_2": (["A", "B", "CIN"], ["COUT", "SUM"]),
+    "sky130_fd_sc_hd__sdfrtp_1": (["CLK", "D", "RESET_B", "SCD", "SCE"], ["Q"]),
+    "sky130_fd_sc_hd__ebufn_4": (["A", "TE_B"], ["Z"]),
+}
+
 
 @dataclass(frozen=True)
 class Receiver:
@@ -179,6 +188,44 @@ def spef_text(case):
     return "\n".join(lines) + "\n"
 
 
+def verilog_text(case):
+    receivers = [branch.receiver for branch in case.branches]
+    inputs = [PORT]
+    outputs = []
+    instances = []
+    for receiver in receivers:
+        if receiver.cell not in CELL_PINS:
+            raise ValueError(f"{case.name}: no pin list for {receiver.cell}")
+        cell_inputs, cell_outputs = CELL_PINS[receiver.cell]
+        if receiver.pin not in cell_inputs:
+            raise ValueError(f"{case.name}: {receiver.pin} is not an input of {receiver.cell}")
+
+        # Bring every other pin out to a port of its own
+        connections = []
+        for pin in cell_inputs + cell_outputs:
+            if pin == receiver.pin:
+                signal = PORT
+            else:
+                signal = f"{receiver.instance}_{pin}"
+                (inputs if pin in cell_inputs else outputs).append(signal)
+            connections.append(f".{pin}({signal})")
+        instances.append(f"  {receiver.cell} {receiver.instance} ({', '.join(connections)});")
+
+    lines = [f"// {line}" for line in NOTICE]
+    lines += [
+        f"// Receivers of the net {PORT} of the stage case {case.name}",
+        "",
+        f"module {case.name} ({', '.join(inputs + outputs)});",
+    ]
+    lines += [f"  input {name};" for name in inputs]
+    lines += [f"  output {name};" for name in outputs]
+    if instances:
+        lines.append("")
+    lines += instances
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
 def toml_string(text):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
@@ -207,6 +254,8 @@ def manifest_text():
         "# sections is a chain of n equal pi sections, and each branch runs from the",
         "# end of the trunk (or from the port) to its receiver pin. Resistance is",
         "# in ohms and capacitance in fF, and load_ff is a capacitor on the port.",
+        "# Each case also has a Verilog netlist of its receivers, in which every",
+        "# other pin of a receiver is on a port of its own.",
     ]
     for case in CASES:
         lines += [
@@ -215,6 +264,7 @@ def manifest_text():
             f"name = {toml_string(case.name)}",
             f"description = {toml_string(case.description)}",
             f"spef = {toml_string(case.name + '.spef')}",
+            f"verilog = {toml_string(case.name + '.v')}",
             f"net = {toml_string(PORT)}",
             f"driver_port = {toml_string(PORT)}",
             f"load_ff = {float(case.load_ff)!r}",
@@ -232,6 +282,7 @@ def manifest_text():
 
 def outputs():
     files = {case.name + ".spef": spef_text(case) for case in CASES}
+    files.update({case.name + ".v": verilog_text(case) for case in CASES})
     files[MANIFEST] = manifest_text()
     return files
 
