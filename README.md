@@ -158,7 +158,7 @@ An accuracy gate never stands in the list. `.ci/run` fails when a row names the 
 | tests/unit/ | GoogleTest unit tests |
 | tests/extract/ | unit tests of the extraction scripts, run by ctest |
 | sta/ | OpenSTA Tcl, and the sweep of ccs_ceff over every grid and unseen point |
-| tests/sta/ | ctests that run OpenSTA's delay calculators on the committed cells |
+| tests/sta/ | ctests that run OpenSTA's delay calculators on the committed cells, and its SPEF reader on the stage cases |
 | synth/ | the Yosys mapping check: its design, its script and synth/README.md |
 | tests/synth/ | ctests of the Yosys mapping check, on a made-up library and on the merged library |
 | tests/cases/ | test inputs that the project writes itself, the unseen points among them |
