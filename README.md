@@ -86,7 +86,7 @@ A stage is one driver arc, the RC network of the net that it drives and the rece
 
 The transient core solves the network by modified nodal analysis with Eigen's sparse LDLT and the trapezoidal rule. A local truncation error estimate sets each step within 1e-6 V plus 1e-6 of the node voltage, so that the error of an edge stays below 0.1% in delay and slew. Every time point of a source's table is a breakpoint, and a source can ask for a switch during the run, which the next issue uses for the receivers' change from C1 to C2. A source whose current depends on its own node voltage is solved by Newton iterations. The run stops once every watched node has crossed its last level, or fails after a fixed count of steps. So far it is driven by current steps, ramps, piecewise-linear currents and Norton sources only, and its unit tests hold it to 0.1% of the closed forms of a one-pole RC step and a two-section ladder.
 
-tests/cases/stage/make_cases.py writes the stage cases, and each file it writes says so. The ctest stage_cases_generated fails when a committed case differs from what the script writes.
+tests/cases/stage/make_cases.py writes the stage cases, a SPEF file and a Verilog netlist of the receivers for each, and each file it writes says so. The ctest stage_cases_generated fails when a committed case differs from what the script writes, and the ctest opensta_reads_stage_spef reads every case into OpenSTA with the committed Liberty and fails on any warning or error, or when the net's wire capacitance or loads differ from the case.
 
 | case | net | drivers |
 |---|---|---|
