@@ -62,6 +62,20 @@ def committed_cells():
     return cells
 
 
+# Cells of the written library, as the Makefile names them
+def library_cells():
+    try:
+        result = subprocess.run(["make", "-s", "--no-print-directory", "library-cells"], cwd=ROOT,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=20)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise CheckFailed(f"make library-cells did not run: {error}")
+    cells = result.stdout.split()
+    if result.returncode != 0 or not cells:
+        raise CheckFailed(f"make library-cells gave no cells: {result.stdout.strip()}")
+    return cells
+
+
 def merge_library(folder, cells, vorcc=VORCC):
     if not os.access(vorcc, os.X_OK):
         raise CheckFailed(f"{vorcc} is missing (build vorcc first)")

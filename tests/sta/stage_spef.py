@@ -4,7 +4,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -84,19 +83,6 @@ def read_manifest(path):
     return cases
 
 
-def library_cells():
-    try:
-        result = subprocess.run(["make", "-s", "--no-print-directory", "library-cells"], cwd=opensta.ROOT,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=20)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise CheckFailed(f"make library-cells did not run: {error}")
-    cells = result.stdout.split()
-    if result.returncode != 0 or not cells:
-        raise CheckFailed(f"make library-cells gave no cells: {result.stdout.strip()}")
-    return cells
-
-
 def merge_library(folder, name, cells):
     if not os.path.isfile(HEADER):
         raise CheckFailed(f"{HEADER} is missing; run make header first")
@@ -123,7 +109,7 @@ def merge_library(folder, name, cells):
 
 
 def libraries(folder):
-    merged = library_cells()
+    merged = opensta.library_cells()
     committed = opensta.committed_cells()
     missing = sorted(set(merged) - set(committed))
     if missing:

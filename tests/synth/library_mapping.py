@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 
@@ -51,19 +50,6 @@ def compare_pending(misses, rows):
     return differences
 
 
-def library_cells():
-    try:
-        result = subprocess.run(["make", "-s", "--no-print-directory", "library-cells"], cwd=opensta.ROOT,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=20)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise CheckFailed(f"make library-cells did not run: {error}")
-    cells = result.stdout.split()
-    if result.returncode != 0 or not cells:
-        raise CheckFailed(f"make library-cells gave no cells: {result.stdout.strip()}")
-    return cells
-
-
 def main():
     parser = argparse.ArgumentParser(description="Map synth/scan_adder.v onto the merged library and hold its "
                                                  "misses against the pending list")
@@ -73,7 +59,7 @@ def main():
     try:
         rows = read_pending(pending)
         print(f"library_mapping: {len(rows)} rows of {KEY} in {pending}", flush=True)
-        cells = library_cells()
+        cells = opensta.library_cells()
         print(f"library_mapping: merging {' '.join(cells)}", flush=True)
         path = opensta.merge_library(scratch, cells)
         result = mapping.map_design(DESIGN, path, scratch)
