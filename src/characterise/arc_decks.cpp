@@ -46,7 +46,7 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   double slew = slewNs * 1e-9, load = std::max(external, 0.0) * 1e-12, t0 = settings.startNs * 1e-9;
   point.params["slew"] = slew;
   point.params["t0"] = t0;
-  for (const auto& [pin, level] : arcCase.side) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+  holdLevels(point, arcCase.side, vdd);
   point.params["from_" + arc.pin] = arcCase.inputRising ? 0 : vdd;
   point.params["to_" + arc.pin] = arcCase.inputRising ? vdd : 0;
   point.params["load_" + arc.output] = load;

@@ -82,30 +82,33 @@ CellSpec readCellSpec(const std::filesystem::path& file) {
   return cell;
 }
 
-std::vector<std::string> subcktPorts(const std::string& spiceText, const std::string& cell) {
-  std::istringstream lines(spiceText);
-  std::string line;
-  std::vector<std::string> ports;
+std::vector<std::vector<std::string>> subcktLines(const std::string& spiceText, const std::string& cell) {
+  std::istringstream text(spiceText);
+  std::vector<std::vector<std::string>> lines;
   bool inside = false;
-  while (std::getline(lines, line)) {
+  for (std::string line; std::getline(text, line);) {
     std::istringstream words(line);
-    std::string first;
-    words >> first;
-    std::string lower = first;
-    std::transform(lower.begin(), lower.end(), lower.begin(), ::tolower);
+    std::vector<std::string> tokens;
+    for (std::string word; words >> word;) tokens.push_back(word);
+    if (tokens.empty() || tokens[0][0] == '*') continue;
+    std::string head = tokens[0];
+    std::transform(head.begin(), head.end(), head.begin(), ::tolower);
     if (!inside) {
-      std::string name;
-      if (lower == ".subckt" && (words >> name) && name == cell) {
-        inside = true;
-        for (std::string port; words >> port;) ports.push_back(port);
-      }
-    } else if (first == "+") {
-      for (std::string port; words >> port;) ports.push_back(port);
-    } else {
-      break;
+      inside = head == ".subckt" && tokens.size() > 1 && tokens[1] == cell;
+      if (inside) lines.push_back(tokens);
+      continue;
     }
+    if (head == ".ends") break;
+    if (head == "+") lines.back().insert(lines.back().end(), tokens.begin() + 1, tokens.end());
+    else lines.push_back(tokens);
   }
-  if (!inside) throw Error("no .subckt " + cell);
+  return lines;
+}
+
+std::vector<std::string> subcktPorts(const std::string& spiceText, const std::string& cell) {
+  auto lines = subcktLines(spiceText, cell);
+  if (lines.empty()) throw Error("no .subckt " + cell);
+  std::vector<std::string> ports(lines.front().begin() + 2, lines.front().end());
   if (ports.empty()) throw Error(".subckt " + cell + " has no ports");
   return ports;
 }

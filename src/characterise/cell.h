@@ -45,6 +45,11 @@ inline const std::vector<std::string>& supplyPins() {
 
 CellSpec readCellSpec(const std::filesystem::path& toml);
 
+// Words of each line of the .subckt of that name, its .subckt line first,
+// continuation lines joined and comments dropped, up to its .ends; empty
+// when the file holds no such .subckt
+std::vector<std::vector<std::string>> subcktLines(const std::string& spiceText, const std::string& cell);
+
 // Port order of the .subckt of that name in a SPICE file
 std::vector<std::string> subcktPorts(const std::string& spiceText, const std::string& cell);
 

@@ -64,6 +64,10 @@ Point basePoint(const CellSpec& cell) {
   return point;
 }
 
+void holdLevels(Point& point, const std::map<std::string, bool>& levels, double vdd) {
+  for (const auto& [pin, level] : levels) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+}
+
 std::string pointName(double slewNs, double loadPf) {
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, "s%.6g_l%.6g", slewNs, loadPf);

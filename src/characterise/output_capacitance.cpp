@@ -39,28 +39,8 @@ double meanOutputCapacitance(const std::vector<double>& values, const std::strin
 }
 
 std::vector<std::string> gateNodes(const std::string& spiceText, const std::string& cell) {
-  // Join continuation lines and keep the subckt's own
-  std::vector<std::vector<std::string>> lines;
-  std::istringstream text(spiceText);
-  bool inside = false, found = false;
-  for (std::string line; std::getline(text, line);) {
-    std::istringstream words(line);
-    std::vector<std::string> tokens;
-    for (std::string word; words >> word;) tokens.push_back(word);
-    if (tokens.empty() || tokens[0][0] == '*') continue;
-    std::string head = tokens[0];
-    std::transform(head.begin(), head.end(), head.begin(), ::tolower);
-    if (head == ".subckt") {
-      inside = tokens.size() > 1 && tokens[1] == cell;
-      found = found || inside;
-      continue;
-    }
-    if (head == ".ends") inside = false;
-    if (!inside) continue;
-    if (head == "+" && !lines.empty()) lines.back().insert(lines.back().end(), tokens.begin() + 1, tokens.end());
-    else lines.push_back(tokens);
-  }
-  if (!found) throw Error("no subckt " + cell + " in its netlist");
+  auto lines = subcktLines(spiceText, cell);
+  if (lines.empty()) throw Error("no subckt " + cell + " in its netlist");
 
   // The first node of each transistor gate net, an extracted net's pieces (A.t2, A.n1) taken as one
   static const std::regex piece(R"(^(.*)\.[tn][0-9]+$)");
@@ -129,11 +109,7 @@ Batch outputStateBatch(const CellRun& run, const Settings& settings) {
   std::vector<std::string> gates = gateNodes(spice::readText(run.netlist), cell.name);
   double stop = measuredStart(cell, idleLoad) + 0.5e-9;
   for (const auto& state : finalStates(run)) {
-    Point point;
-    point.params = sequenceParams(cell, presetSequence(cell, storedFor(cell, state.rising), state.levels), vdd);
-    point.params["load_" + state.output] = idleLoad;
-    point.params["tstop"] = stop;
-    point.params["tstep"] = std::clamp(stop / 300, 1e-12, 20e-12);
+    Point point = flopPoint(cell, presetSequence(cell, storedFor(cell, state.rising), state.levels), stop, settings);
     point.params["q_final"] = state.rising ? 1 : 0;
     point.id = "state-" + state.key;
     point.vectors = {"v(" + state.output + ")"};
@@ -141,10 +117,7 @@ Batch outputStateBatch(const CellRun& run, const Settings& settings) {
     batch.points.push_back(point);
   }
   batch.measure = [vdd](const Point& point, const Waveform& wave) {
-    double level = wave.column(point.vectors.at(0)).back();
-    bool wanted = point.params.at("q_final") > 0.5;
-    if (wanted ? level < 0.9 * vdd : level > 0.1 * vdd)
-      throw Error("point " + point.id + ": the output ends at " + std::to_string(level) + " V, not the stored level");
+    checkStoredLevel(point, wave.column(point.vectors.at(0)).back(), vdd);
     boost::json::object nodes;
     for (size_t v = 1; v < point.vectors.size(); ++v) nodes[point.vectors[v]] = wave.column(point.vectors[v]).back();
     return boost::json::object{{"nodes", nodes}};
@@ -184,7 +157,7 @@ std::vector<Batch> outputCapacitanceBatches(const CellRun& run, const Settings& 
     }
     Point base = basePoint(cell);
     base.params.erase("load_" + state.output);
-    for (const auto& [pin, level] : state.levels) base.params["from_" + pin] = base.params["to_" + pin] = level ? vdd : 0;
+    holdLevels(base, state.levels, vdd);
     base.vectors = {"i(Vac_" + state.output + ")"};
     // Every point of a loop deck must carry the same parameters
     base.params["frequency"] = settings.outputAcFrequency;
@@ -207,8 +180,8 @@ std::vector<Batch> outputCapacitanceBatches(const CellRun& run, const Settings& 
   std::vector<Batch> out;
   for (auto& [name, batch] : batches) {
     batch.measure = [frequency](const Point& point, const Waveform& wave) {
-      std::string source = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
       if (point.analysis == "op") return boost::json::object{{"current", wave.column(point.vectors.at(0)).at(0)}};
+      std::string source = point.vectors.at(0).substr(2, point.vectors.at(0).size() - 3);
       return boost::json::object{{"capacitance", acCapacitance(wave, source, frequency)}};
     };
     out.push_back(std::move(batch));

@@ -60,6 +60,8 @@ const OutputPin& threeStateOutput(const CellSpec& cell);
 std::string renderCircuit(const CellSpec& cell, const std::filesystem::path& decks, double vdd,
                           const std::string& options, Deck deck = Deck::plain, const std::string& measured = "");
 Point basePoint(const CellSpec& cell);
+// Holds each named input at its level for the whole run
+void holdLevels(Point& point, const std::map<std::string, bool>& levels, double vdd);
 std::string pointName(double slewNs, double loadPf);
 const OutputPin& outputOf(const CellSpec& cell, const std::string& name);
 double ownCapacitance(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase);
@@ -87,6 +89,11 @@ Batch drivenOutputBatch(const CellRun& run, const Settings& settings);
 Batch flopFunctionBatch(const CellRun& run, const Settings& settings);
 Batch flopLeakageBatch(CellRun& run, const Settings& settings);
 Batch flopPinBatch(const CellRun& run, const Settings& settings);
+
+// A flip-flop point of a preset sequence alone, its output lightly loaded
+Point flopPoint(const CellSpec& cell, const Sequence& sequence, double stop, const Settings& settings);
+// Fails a point whose output ends away from the rail of its q_final
+void checkStoredLevel(const Point& point, double level, double vdd);
 
 // States and groups
 void checkStates(const Arc& arc, const std::vector<size_t>& states);

@@ -12,7 +12,7 @@ Batch staticBatch(CellRun& run, double vdd) {
   run.vectors = allVectors(run.spec.inputs);
   for (const auto& vector : run.vectors) {
     Point point = basePoint(run.spec);
-    for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+    holdLevels(point, vector, vdd);
     point.analysis = "op";
     point.id = "static-" + whenString(vector);
     for (const auto& output : run.spec.outputs) point.vectors.push_back("v(" + output.name + ")");
@@ -41,7 +41,7 @@ Batch floatingBatch(const CellRun& run, double vdd) {
     for (const auto& vector : run.vectors) {
       if (!output.threeState->evaluate(vector)) continue;
       Point point = basePoint(run.spec);
-      for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+      holdLevels(point, vector, vdd);
       point.params["pull_to_" + output.name] = rail;
       point.analysis = "op";
       point.id = std::string(rail > 0 ? "pulled-high-" : "pulled-low-") + whenString(vector);
@@ -108,7 +108,7 @@ Batch drivenOutputBatch(const CellRun& run, const Settings& settings) {
       if (!output.threeState->evaluate(vector)) continue;
       Point point = basePoint(run.spec);
       point.params.erase("load_" + output.name);
-      for (const auto& [pin, level] : vector) point.params["from_" + pin] = point.params["to_" + pin] = level ? vdd : 0;
+      holdLevels(point, vector, vdd);
       point.params["from_" + output.name] = rising ? 0 : vdd;
       point.params["to_" + output.name] = rising ? vdd : 0;
       point.params["slew"] = slew;
@@ -132,13 +132,19 @@ Batch drivenOutputBatch(const CellRun& run, const Settings& settings) {
 }
 
 // A flip-flop point of a preset sequence alone, its output lightly loaded
-static Point flopPoint(const CellSpec& cell, const Sequence& sequence, double stop, const Settings& settings) {
+Point flopPoint(const CellSpec& cell, const Sequence& sequence, double stop, const Settings& settings) {
   Point point;
   point.params = sequenceParams(cell, sequence, settings.setup.vdd);
   point.params["load_" + cell.outputs.front().name] = idleLoad;
   point.params["tstop"] = stop;
   point.params["tstep"] = std::clamp(stop / 300, 1e-12, 20e-12);
   return point;
+}
+
+void checkStoredLevel(const Point& point, double level, double vdd) {
+  bool wanted = point.params.at("q_final") > 0.5;
+  if (wanted ? level < 0.9 * vdd : level > 0.1 * vdd)
+    throw Error("point " + point.id + ": the output ends at " + std::to_string(level) + " V, not the stored level");
 }
 
 // The stored value: each data state clocked in from either stored value,
@@ -220,10 +226,7 @@ Batch flopLeakageBatch(CellRun& run, const Settings& settings) {
     }
   double vdd = settings.setup.vdd;
   batch.measure = [vdd](const Point& point, const Waveform& wave) {
-    double level = wave.column(wave.names.at(0)).back();
-    bool wanted = point.params.at("q_final") > 0.5;
-    if (wanted ? level < 0.9 * vdd : level > 0.1 * vdd)
-      throw Error("point " + point.id + ": the output ends at " + std::to_string(level) + " V, not the stored level");
+    checkStoredLevel(point, wave.column(wave.names.at(0)).back(), vdd);
     return boost::json::object{
         {"leakage", -(wave.column("i(Vvpwr)").back() + wave.column("i(Vvpb)").back()) * vdd}};
   };
