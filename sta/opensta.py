@@ -76,30 +76,38 @@ def library_cells():
     return cells
 
 
-def merge_library(folder, cells, vorcc=VORCC):
+# The committed cell files behind a header that vorcc writes, closed as make
+# closes them; header is a kit header that vorcc header wrote, or None to write one
+def merge_library(folder, cells, vorcc=VORCC, name=LIBRARY_NAME, header=None):
     if not os.access(vorcc, os.X_OK):
         raise CheckFailed(f"{vorcc} is missing (build vorcc first)")
+    parts = [os.path.join(CELL_FOLDER, cell + ".lib") for cell in cells]
+    for part in parts:
+        if not os.path.isfile(part):
+            raise CheckFailed(f"{part} is missing")
 
     # Write the kit header and the library header
-    header = os.path.join(folder, "tt.json")
-    command = [vorcc, "header", "--kit", "sky130hd", "--corner", "tt"]
-    for cell in cells:
-        command += ["--cell", cell]
-    result = run(command + ["--out", header])
-    if result.returncode != 0:
-        raise CheckFailed(f"vorcc header failed: {(result.stdout + result.stderr).strip()}")
-    parts = [os.path.join(CELL_FOLDER, cell + ".lib") for cell in cells]
-    result = run([vorcc, "libheader", "--header", header, "--name", LIBRARY_NAME] + parts)
+    if header is None:
+        header = os.path.join(folder, "tt.json")
+        command = [vorcc, "header", "--kit", "sky130hd", "--corner", "tt"]
+        for cell in cells:
+            command += ["--cell", cell]
+        result = run(command + ["--out", header])
+        if result.returncode != 0:
+            raise CheckFailed(f"vorcc header failed: {(result.stdout + result.stderr).strip()}")
+    elif not os.path.isfile(header):
+        raise CheckFailed(f"{header} is missing; run make header first")
+    result = run([vorcc, "libheader", "--header", header, "--name", name] + parts)
     if result.returncode != 0:
         raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
 
     # Append the cell files and close the library as make does
-    library = os.path.join(folder, LIBRARY_NAME + ".lib")
+    library = os.path.join(folder, name + ".lib")
     with open(library, "w") as merged:
         merged.write(result.stdout)
-        for cell in cells:
-            with open(os.path.join(CELL_FOLDER, cell + ".lib")) as part:
-                merged.write(part.read())
+        for part in parts:
+            with open(part) as text:
+                merged.write(text.read())
         merged.write("}\n")
     print(f"merged {len(cells)} cells into {library}", flush=True)
     return library

@@ -83,44 +83,19 @@ def read_manifest(path):
     return cases
 
 
-def merge_library(folder, name, cells):
-    if not os.path.isfile(HEADER):
-        raise CheckFailed(f"{HEADER} is missing; run make header first")
-    if not os.access(opensta.VORCC, os.X_OK):
-        raise CheckFailed(f"{opensta.VORCC} is missing (build vorcc first)")
-    parts = [os.path.join(opensta.CELL_FOLDER, cell + ".lib") for cell in cells]
-    for part in parts:
-        if not os.path.isfile(part):
-            raise CheckFailed(f"{part} is missing")
-    result = opensta.run([opensta.VORCC, "libheader", "--header", HEADER, "--name", name] + parts)
-    if result.returncode != 0:
-        raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
-
-    # Close the library as make committed-lib does
-    library = os.path.join(folder, name + ".lib")
-    with open(library, "w") as merged:
-        merged.write(result.stdout)
-        for part in parts:
-            with open(part) as text:
-                merged.write(text.read())
-        merged.write("}\n")
-    print(f"{PREFIX}: merged {' '.join(cells)} into {name}.lib", flush=True)
-    return library
-
-
 def libraries(folder):
     merged = opensta.library_cells()
     committed = opensta.committed_cells()
     missing = sorted(set(merged) - set(committed))
     if missing:
         raise CheckFailed(f"no committed cell file of {' '.join(missing)}")
-    paths = [merge_library(folder, opensta.LIBRARY_NAME, merged)]
+    paths = [opensta.merge_library(folder, merged, header=HEADER)]
 
     # Read the left-out cells as a second library, as make committed-lib writes
     # it, because receiver_c2 has an ebufn_4 receiver
     left_out = [cell for cell in committed if cell not in merged]
     if left_out:
-        paths.append(merge_library(folder, LEFT_OUT_NAME, left_out))
+        paths.append(opensta.merge_library(folder, left_out, name=LEFT_OUT_NAME, header=HEADER))
     return paths
 
 
