@@ -78,7 +78,7 @@ C_out is ngspice's small-signal capacitance of the output at 0.5 GHz, minus the 
 | sdfrtp_1 | CLK to Q (rising_edge) | 1.73 | 2.66 |
 | sdfrtp_1 | RESET_B to Q (clear) | | 2.25 |
 
-These come from whole run 573b913 (2026-12-20 22:07 UTC, `make characterise JOBS=8`), in which every point was found in the cache. The ctest OutputCapacitance.MatchesFullSwingChargeOnClkbuf8 computes the figure a second way on clkbuf_8's schematic netlist. It forces the output from rail to rail with a 1 ns ramp and back, with the input at the edge's final level, and takes half the difference of the two charges over the swing, since the on transistor's current cancels between the two ramps. It gave 6.52 fF rising and 7.72 fF falling against the AC figures of 6.56 and 7.77 fF on that netlist, and it holds the two within 5%, which catches a factor of 2 and a swapped edge, since the two edges differ by a fifth.
+These come from whole run 573b913 (2026-12-20 22:07 UTC, `make characterise JOBS=8`), in which every point was found in the cache. The ctest OutputCapacitance.MatchesFullSwingChargeOnClkbuf8 computes the figure a second way on clkbuf_8's schematic netlist. It forces the output from rail to rail with a 1 ns ramp and back, with the input at the edge's final level, and takes half the difference of the two charges over the swing, since the on transistor's current cancels between the two ramps. Run on commit 3f4fe63 (2026-12-20), it gave 6.52 fF rising and 7.72 fF falling against the AC figures of 6.56 and 7.77 fF on that netlist, and it holds the two within 5%, which catches a factor of 2 and a swapped edge, since the two edges differ by a fifth.
 
 ## Stages
 
