@@ -50,6 +50,8 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   point.params["from_" + arc.pin] = arcCase.inputRising ? 0 : vdd;
   point.params["to_" + arc.pin] = arcCase.inputRising ? vdd : 0;
   point.params["load_" + arc.output] = load;
+  for (const auto& other : cell.outputs)
+    if (other.name != arc.output) point.params["load_" + other.name] = settings.sideOutputLoadPf * 1e-12;
   // The deck ignores own_ but the cache key must hold it, since the vectors scale with it
   if (outputOf(cell, arc.output).threeState) point.params["own_" + arc.output] = ownCapacitance(cell, arc, arcCase) * 1e-12;
   // An enabled output starts at the other rail; a released one is pulled toward it

@@ -4,12 +4,16 @@
 namespace vorcc::characterise {
 
 // Change this with arcMeasure's results, so that the cache keeps none from before
-const char* const arcMeasureKey = "arc 3: vectors from the end of the coupling dip, knots at the output levels, points by area";
-const char* const disableMeasureKey = "disable 1: input threshold to a move of disable_move x VDD from the level at t0";
+const char* const arcMeasureKey =
+    "arc 4: vectors from the end of the coupling dip to the output's settling, knots at the output levels, points by "
+    "area, energy once the supply draw has settled";
+const char* const disableMeasureKey =
+    "disable 2: input threshold to a move of disable_move x VDD from the level at t0, energy once the supply draw has "
+    "settled";
 const char* const flopMeasureKey =
-    "arc 3 on a flip-flop: vector times and reference_time counted from an edge start at startNs";
+    "arc 4 on a flip-flop: vector times and reference_time counted from an edge start at startNs";
 const char* const ownMeasureKey =
-    "arc 3 on a three-state output: vectors and load energy of the table's load, own capacitance included";
+    "arc 4 on a three-state output: vectors and load energy of the table's load, own capacitance included";
 
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
                           double ownPf) {
@@ -17,6 +21,7 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
   double chargeShare = settings.chargeShare;
+  double energyShare = settings.energySettleShare, energyFloor = settings.energySettleFloor;
   double shapeShare = settings.shapeShare, shapeFloor = settings.shapeFloor;
   size_t vectorPoints = settings.vectorPoints;
   double vectorAreaShare = settings.vectorAreaShare;
@@ -70,18 +75,21 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
       result["delay"] = timing.delay;
       result["transition"] = timing.transition;
 
-      // Output current to the end of the window, by which the output has settled
+      // Output current until the output stays within settleShare of its rail
       // The vector starts where the output comes back to its first level after
       // the input's coupling has pushed it the other way, because prima reads a
       // vector as current against voltage and gave negative delays on that dip.
       // No charge is lost, since the output is back where it began there.
+      // It ends at the output's settling, not at the window's end, which the
+      // supply's settling sets.
       double vectorFrom = vectorStart(time, output, rising, vdd, thresholds, t0);
+      double vectorTo = settleTime(time, output, rising, vdd, settleShare);
       auto knots = levelKnots(time, output, rising, vdd, tableLoad, thresholds, t0);
       std::vector<double> current = wave.column("i(Vload_" + arc.output + ")");
       for (double& value : current) value *= tableLoad / load;
-      CurrentVector vector =
-          resampleVector(time, current, vectorFrom, time.back(), vectorPoints, knots, vectorAreaShare);
-      checkCharge(vectorCharge(vector), tableLoad * (output.back() - valueAt(time, output, vectorFrom)), chargeShare,
+      CurrentVector vector = resampleVector(time, current, vectorFrom, vectorTo, vectorPoints, knots, vectorAreaShare);
+      checkCharge(vectorCharge(vector),
+                  tableLoad * (valueAt(time, output, vectorTo) - valueAt(time, output, vectorFrom)), chargeShare,
                   "point " + point.id);
       checkVectorShape(vector, tableLoad, vdd, rising, thresholds, inputMid, timing, shapeShare, shapeFloor,
                        "point " + point.id);
@@ -113,12 +121,9 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     const auto& pb = wave.column("i(Vvpb)");
     std::vector<double> drawn(time.size());
     for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
-    double tEnd = time.back();
-    double supply = integrate(time, drawn, t0, tEnd);
-    double leakage = valueAt(time, drawn, t0) * (inputMid - t0) + drawn.back() * (tEnd - inputMid);
     double swing = output.back() - outputFrom;
     double loadEnergy = swing > 0 && !released ? tableLoad * vdd * swing : 0;
-    result["energy"] = supply - leakage - loadEnergy;
+    result["energy"] = settledEnergy(time, drawn, t0, inputMid, loadEnergy, energyShare, energyFloor);
     result["reference_time"] = inputMid - (t0 - startS);
     result["c1"] = c1;
     result["c2"] = c2;

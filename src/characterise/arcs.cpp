@@ -82,9 +82,11 @@ std::vector<Arc> findArcs(const CellSpec& cell, std::vector<std::string>* unswit
         if (atLow == atHigh) continue;
         Arc& arc = atHigh ? positive : negative;
         size_t state = arc.states.size();
+        size_t moved = 0;
+        for (const auto& other : cell.outputs) moved += other.function.evaluate(low) != other.function.evaluate(high);
         arc.states.push_back(side);
-        arc.cases.push_back({side, true, atHigh, state});
-        arc.cases.push_back({side, false, atLow, state});
+        arc.cases.push_back({side, true, atHigh, state, moved});
+        arc.cases.push_back({side, false, atLow, state, moved});
       }
       bool enables = output.threeState && output.threeState->variables().count(pin);
       if (positive.states.empty() && negative.states.empty() && !enables && unswitched)

@@ -34,6 +34,7 @@ struct ArcCase {
   bool inputRising;
   bool outputRising;
   size_t state = 0;  // index into the arc's states
+  size_t outputsMoved = 1;  // outputs that the event moves, this one included
 };
 
 // One timing sense of an input to an output. A non-unate pin pair is two
@@ -174,6 +175,13 @@ struct Settings {
   double capacitanceSlewNs = 0.1;
   double settleShare = 0.005;     // output current vectors run until the output is this close to the rail
   double chargeShare = 0.01;      // vector charge against the load's CV
+  // A window closes once the supply draw at its end, over the time since the
+  // input's midpoint, is within this share of the event's energy or the floor (J)
+  double energySettleShare = 0.005;
+  double energySettleFloor = 1e-17;
+  // Every output but the arc's carries this load (pF), the smallest load index
+  // of every output of a cell whose events move several outputs
+  double sideOutputLoadPf = 0.0005;
   double shapeShare = 0.01;       // vector delay and slew, integrated as OpenSTA does, against the transient
   double shapeFloor = 0.5e-12;    // s
   size_t vectorPoints = 20;
@@ -203,6 +211,7 @@ struct Slowest {
   double fallDelay = 0, fallTransition = 0, fallPower = 0;
   std::vector<std::pair<double, double>> riseStates, fallStates;  // delay and slew of each state, ns
   int riseCase = 0, fallCase = 0;
+  std::vector<double> caseEnergy;  // pJ of each case of the states, not a number for the others
   OutputVector riseVector, fallVector;
   // Not a number for an input edge that the arc's states never make
   double c1InputRise = std::nan(""), c2InputRise = std::nan(""), c1InputFall = std::nan(""), c2InputFall = std::nan("");

@@ -71,8 +71,10 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
     std::vector<double> rise, fall, inputRise, inputFall;
     std::vector<size_t> riseIndex, fallIndex, inputRiseIndex, inputFallIndex;
     Slowest& entry = out[at[p]];
+    entry.caseEnergy.assign(cases, std::nan(""));
     for (size_t c = 0; c < cases; ++c) {
       if (!member[arc.cases[c].state]) continue;
+      entry.caseEnergy[c] = figure(p, c, "energy") * 1e12;
       double delay = figure(p, c, "delay");
       (arc.cases[c].outputRising ? entry.riseStates : entry.fallStates)
           .push_back({delay * 1e9, figure(p, c, "transition") * 1e9});
@@ -148,8 +150,25 @@ static void fillGroup(GroupTables& group, const Grid& grid, const PointValues& v
     }
 }
 
+// Shares an event that moves several outputs between their groups. Each
+// holds the event's energy at its own load less (n - 1)/n of its energy with
+// every output at the smallest load, so that the n groups of one event add up
+// to its energy when each output's load adds its own part.
+static double sharedEnergy(const Arc& arc, const Grid& grid, const PointValues& values, size_t slew, int arcCase,
+                           double power, double sideLoadPf) {
+  size_t moved = arc.cases.at(arcCase).outputsMoved;
+  if (moved < 2) return power;
+  if (std::fabs(grid.loads.front() - sideLoadPf) > 1e-12)
+    throw Error("arc " + arc.pin + " to " + arc.output + ": its smallest load index " +
+                std::to_string(grid.loads.front()) + " pF is not the load of the other outputs it moves, " +
+                std::to_string(sideLoadPf) + " pF");
+  double base = values.at({grid.slews[slew], grid.loads.front()}).caseEnergy.at(arcCase);
+  if (!std::isfinite(base)) throw Error("arc " + arc.pin + " to " + arc.output + ": no energy at the smallest load");
+  return power - (moved - 1.0) / moved * base;
+}
+
 // Fills an arc's default tables with the slowest of every state at each grid point
-static void fillArc(ArcResult& result, const Grid& grid, const PointValues& values, int pass) {
+static void fillArc(ArcResult& result, const Grid& grid, const PointValues& values, int pass, double sideLoadPf) {
   result.all.states = statesOfWhen(result.arc, "");
   fillGroup(result.all, grid, values, true);
   result.risePower = result.fallPower = makeTable(grid);
@@ -157,8 +176,12 @@ static void fillArc(ArcResult& result, const Grid& grid, const PointValues& valu
   for (size_t i = 0; i < grid.slews.size(); ++i)
     for (size_t j = 0; j < grid.loads.size(); ++j) {
       const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
-      result.risePower.values[i][j] = s.risePower;
-      result.fallPower.values[i][j] = s.fallPower;
+      result.risePower.values[i][j] =
+          s.riseStates.empty() ? s.risePower
+                               : sharedEnergy(result.arc, grid, values, i, s.riseCase, s.risePower, sideLoadPf);
+      result.fallPower.values[i][j] =
+          s.fallStates.empty() ? s.fallPower
+                               : sharedEnergy(result.arc, grid, values, i, s.fallCase, s.fallPower, sideLoadPf);
       // Receiver capacitance at the smallest load, in the slowest state of each input edge
       if (j == 0) {
         result.receiver.c1Rise.push_back(s.c1InputRise);
@@ -187,7 +210,7 @@ std::vector<PointValues> fillArcGroups(ArcResult& result, const Grid& grid,
                                               const Settings& settings, PointValues& all) {
   const Arc& arc = result.arc;
   all = collect(arc, results, first, at, statesOfWhen(arc, ""));
-  fillArc(result, grid, all, pass);
+  fillArc(result, grid, all, pass, settings.sideOutputLoadPf);
 
   // Each state alone
   std::vector<PointValues> stateValues;

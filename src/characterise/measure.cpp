@@ -8,6 +8,7 @@
 
 #include "common/error.h"
 #include "liberty/output_waveform.h"
+#include "spice/runner.h"
 
 namespace vorcc::characterise {
 
@@ -373,6 +374,22 @@ double settleTime(const std::vector<double>& time, const std::vector<double>& si
   double level = rising ? vdd * (1 - share) : vdd * share;
   double a = signal[i - 1] - level, b = signal[i] - level;
   return time[i - 1] + (time[i] - time[i - 1]) * (a / (a - b));
+}
+
+double settledEnergy(const std::vector<double>& time, const std::vector<double>& drawn, double t0, double middle,
+                     double loadEnergy, double share, double floor) {
+  checkSizes(time, drawn);
+  double end = time.back();
+  if (!(t0 < middle && middle < end)) throw Error("measure: the input's midpoint lies outside the energy window");
+  double last = drawn.back();
+  double energy = integrate(time, drawn, t0, end) - valueAt(time, drawn, t0) * (middle - t0) - last * (end - middle) -
+                  loadEnergy;
+  if (!std::isfinite(energy)) throw Error("measure: energy is not a number");
+  double tail = std::fabs(last) * (end - middle);
+  if (tail > std::max(share * std::fabs(energy), floor))
+    throw spice::WindowTooShort("supply draw " + std::to_string(last * 1e6) + " uW at the end of the window, " +
+                                std::to_string(tail * 1e15) + " fJ over the time since the input's midpoint");
+  return energy;
 }
 
 }

@@ -101,6 +101,15 @@ double vectorCharge(const CurrentVector& vector);
 // Fails when the charge misses the expected one by more than the share
 void checkCharge(double charge, double expected, double share, const std::string& what);
 
+// Internal energy of an event (J): the supply's energy from t0 to the
+// window's end, less the static draw before the input's midpoint (the draw at
+// t0) and after it (the draw at the end), less the load's energy. Throws
+// spice::WindowTooShort while the draw at the end, over the time since the
+// midpoint, exceeds share of that energy and floor joules, because the supply
+// still carries the event's current there.
+double settledEnergy(const std::vector<double>& time, const std::vector<double>& drawn, double t0, double middle,
+                     double loadEnergy, double share, double floor);
+
 // Time after which the signal stays within share*vdd of the rail it heads to
 double settleTime(const std::vector<double>& time, const std::vector<double>& signal, bool rising, double vdd,
                   double share);

@@ -233,6 +233,9 @@ Batch flopLeakageBatch(CellRun& run, const Settings& settings) {
   return batch;
 }
 
+// Change this with flopPinBatch's measurement, so that the cache keeps none from before
+const char* const flopPinKey = "flop pin 2: charge before and after the threshold, energy once the supply draw has settled";
+
 // Each input alone in the states where its edge leaves the output where it
 // is: receiver capacitance and input energy at each slew of the pin, and pin
 // capacitance at the capacitance slew
@@ -295,7 +298,9 @@ Batch flopPinBatch(const CellRun& run, const Settings& settings) {
       }
   }
   Thresholds thresholds = settings.thresholds;
-  batch.measure = [vdd, thresholds](const Point& point, const Waveform& wave) {
+  double energyShare = settings.energySettleShare, energyFloor = settings.energySettleFloor;
+  batch.measureKey = flopPinKey;
+  batch.measure = [vdd, thresholds, energyShare, energyFloor](const Point& point, const Waveform& wave) {
     const auto& time = wave.time;
     const auto& input = wave.column(wave.names.at(0));
     const auto& output = wave.column(wave.names.at(1));
@@ -323,9 +328,8 @@ Batch flopPinBatch(const CellRun& run, const Settings& settings) {
     const auto& pb = wave.column("i(Vvpb)");
     std::vector<double> drawn(time.size());
     for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
-    double supply = integrate(time, drawn, t0, time.back());
-    double leakage = valueAt(time, drawn, t0) * (middle - t0) + drawn.back() * (time.back() - middle);
-    return boost::json::object{{"c1", c1}, {"c2", c2}, {"capacitance", total}, {"energy", supply - leakage}};
+    double energy = settledEnergy(time, drawn, t0, middle, 0, energyShare, energyFloor);
+    return boost::json::object{{"c1", c1}, {"c2", c2}, {"capacitance", total}, {"energy", energy}};
   };
   return batch;
 }

@@ -1,0 +1,189 @@
+// Internal energy: the settled window and events of several outputs
+#include <gtest/gtest.h>
+
+#include <boost/json.hpp>
+
+#include <cmath>
+#include <iostream>
+#include <limits>
+#include <vector>
+
+#include "characterise/characterise.h"
+#include "characterise/function.h"
+#include "characterise/measure.h"
+#include "characterise/run.h"
+#include "common/error.h"
+#include "spice/runner.h"
+
+using namespace vorcc;
+using namespace vorcc::characterise;
+
+namespace {
+
+constexpr double t0 = 0.1e-9, middle = 0.5e-9, end = 10e-9, step = 0.01e-9;
+constexpr double staticDraw = 1e-9;  // W
+
+// Supply draw of a static 1 nW plus a 1 mW triangle from 0.1 ns to 0.9 ns
+// (0.4 pJ), sampled every 10 ps, its last sample raised by 'last' W
+void supply(std::vector<double>& time, std::vector<double>& drawn, double last) {
+  for (int i = 0; i <= int(std::lround(end / step)); ++i) {
+    double t = i * step;
+    double triangle = t < t0 || t > 0.9e-9 ? 0 : 1e-3 * (1 - std::fabs(t - middle) / 0.4e-9);
+    time.push_back(t);
+    drawn.push_back(staticDraw + triangle);
+  }
+  drawn.back() += last;
+}
+
+// Draw at the end whose tail over the time since the midpoint is 'times'
+// the limit of share x energy, for an event of 'energy' J with a settled end.
+// The draw above the static one lowers the energy by itself times the time
+// since the midpoint less half a step.
+double tailAt(double energy, double share, double times) {
+  double since = end - middle, kept = since - 0.5 * step;
+  return times * share * (energy + staticDraw * kept) / (since + times * share * kept);
+}
+
+CellSpec fullAdder() {
+  CellSpec cell;
+  cell.name = "fa";
+  cell.inputs = {"A", "B", "CIN"};
+  cell.outputs.push_back({"COUT", Function("(A&B) | (A&CIN) | (B&CIN)"), std::nullopt});
+  cell.outputs.push_back({"SUM", Function("A^B^CIN"), std::nullopt});
+  return cell;
+}
+
+const Arc& arcOf(const std::vector<Arc>& arcs, const std::string& pin, const std::string& output, Sense sense) {
+  for (const auto& arc : arcs)
+    if (arc.pin == pin && arc.output == output && arc.sense == sense) return arc;
+  throw Error("no arc " + pin + " to " + output);
+}
+
+// One case's result as arcMeasure writes it (s, J)
+boost::json::object caseResult(double delay, double energy) {
+  boost::json::object out;
+  out["delay"] = delay;
+  out["transition"] = 2 * delay;
+  out["energy"] = energy;
+  out["reference_time"] = 1e-10;
+  out["vector_time"] = boost::json::array{1e-10, 2e-10};
+  out["vector_current"] = boost::json::array{0.0, 1e-4};
+  out["c1"] = 1e-15;
+  out["c2"] = 2e-15;
+  return out;
+}
+
+}
+
+TEST(SettledEnergy, TriangleLessStaticDrawAndLoad) {
+  std::vector<double> time, drawn;
+  supply(time, drawn, 0);
+  double energy = settledEnergy(time, drawn, t0, middle, 100e-15, 0.005, 1e-17);
+  std::cout << "energy: 0.4 pJ triangle on 1 nW, less 100 fJ of load: " << energy * 1e15 << " fJ\n";
+  EXPECT_NEAR(energy, 300e-15, 1e-20);
+}
+
+TEST(SettledEnergy, DrawAtTheEndJustInsideAndPastTheShare) {
+  for (double times : {0.99, 1.01}) {
+    std::vector<double> time, drawn;
+    supply(time, drawn, tailAt(0.4e-12 - 100e-15, 0.005, times) - staticDraw);
+    std::cout << "energy: end draw " << drawn.back() * 1e6 << " uW, " << times << " of the share\n";
+    if (times < 1)
+      EXPECT_NO_THROW(settledEnergy(time, drawn, t0, middle, 100e-15, 0.005, 1e-17));
+    else
+      EXPECT_THROW(settledEnergy(time, drawn, t0, middle, 100e-15, 0.005, 1e-17), spice::WindowTooShort);
+  }
+}
+
+TEST(SettledEnergy, DrawAtTheEndJustInsideAndPastTheFloor) {
+  // The load takes the whole triangle, so only the floor can hold
+  for (double times : {0.99, 1.01}) {
+    std::vector<double> time, drawn;
+    supply(time, drawn, 0);
+    drawn.back() = times * 1e-17 / (end - middle);
+    double load = 0.4e-12;
+    std::cout << "energy: near-zero event, end draw " << times << " of the floor\n";
+    if (times < 1)
+      EXPECT_NO_THROW(settledEnergy(time, drawn, t0, middle, load, 0.005, 1e-17));
+    else
+      EXPECT_THROW(settledEnergy(time, drawn, t0, middle, load, 0.005, 1e-17), spice::WindowTooShort);
+  }
+}
+
+TEST(SettledEnergy, GarbledInputsFail) {
+  std::vector<double> time, drawn;
+  supply(time, drawn, 0);
+  std::cout << "energy: midpoint outside the window, unequal lengths and a NaN fail\n";
+  EXPECT_THROW(settledEnergy(time, drawn, t0, end + 1e-9, 0, 0.005, 1e-17), Error);
+  EXPECT_THROW(settledEnergy(time, drawn, middle, t0, 0, 0.005, 1e-17), Error);
+  auto shorter = drawn;
+  shorter.pop_back();
+  EXPECT_THROW(settledEnergy(time, shorter, t0, middle, 0, 0.005, 1e-17), Error);
+  drawn[100] = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_THROW(settledEnergy(time, drawn, t0, middle, 0, 0.005, 1e-17), Error);
+}
+
+TEST(SharedEnergy, FullAdderEventsCountTheirOutputs) {
+  auto arcs = findArcs(fullAdder());
+  std::cout << "energy: outputs moved by each fa edge\n";
+  for (const auto& arcCase : arcOf(arcs, "A", "COUT", Sense::positive).cases) EXPECT_EQ(arcCase.outputsMoved, 2u);
+  for (const auto& arcCase : arcOf(arcs, "A", "SUM", Sense::negative).cases) EXPECT_EQ(arcCase.outputsMoved, 2u);
+  for (const auto& arcCase : arcOf(arcs, "A", "SUM", Sense::positive).cases) EXPECT_EQ(arcCase.outputsMoved, 1u);
+}
+
+TEST(SharedEnergy, EachGroupLessHalfOfItsOwnCaseAtTheSmallestLoad) {
+  auto arcs = findArcs(fullAdder());
+  ArcResult result;
+  result.arc = arcOf(arcs, "A", "COUT", Sense::positive);
+  ASSERT_EQ(result.arc.cases.size(), 4u);
+  Grid grid{{0.1, 0.2}, {0.0005, 0.01}};
+  std::vector<std::pair<double, double>> at;
+  for (double slew : grid.slews)
+    for (double load : grid.loads) at.push_back({slew, load});
+
+  // Each state is the slower at one load of each slew, so that the smallest
+  // load's slowest case is never the case of the other column
+  std::vector<boost::json::object> results;
+  for (size_t p = 0; p < at.size(); ++p)
+    for (const auto& arcCase : result.arc.cases) {
+      bool first = arcCase.state == 0;
+      bool slower = (p % 2 == 0) == first;
+      double energy = (10 + p + (first ? 1 : 3) + (arcCase.inputRising ? 0 : 0.5)) * 1e-15;
+      results.push_back(caseResult(slower ? 2e-10 : 1e-10, energy));
+    }
+  Settings settings;
+  PointValues all;
+  fillArcGroups(result, grid, results, 0, at, 0, settings, all);
+
+  std::cout << "energy: A to COUT rise and fall power on a 2 by 2 grid\n";
+  for (size_t i = 0; i < 2; ++i)
+    for (size_t j = 0; j < 2; ++j) {
+      size_t p = i * 2 + j, base = i * 2;
+      bool firstSlower = p % 2 == 0;
+      double own = firstSlower ? 1 : 3, baseOwn = own;
+      double rise = (10 + p + own) - 0.5 * (10 + base + baseOwn);
+      double fall = (10 + p + own + 0.5) - 0.5 * (10 + base + baseOwn + 0.5);
+      std::cout << "  " << grid.slews[i] << " ns, " << grid.loads[j] << " pF: " << result.risePower.values[i][j] * 1e3
+                << " and " << result.fallPower.values[i][j] * 1e3 << " fJ\n";
+      EXPECT_NEAR(result.risePower.values[i][j], rise * 1e-3, 1e-12);
+      EXPECT_NEAR(result.fallPower.values[i][j], fall * 1e-3, 1e-12);
+    }
+}
+
+TEST(SharedEnergy, RefusesASmallestLoadOtherThanTheOtherOutputs) {
+  auto arcs = findArcs(fullAdder());
+  ArcResult result;
+  result.arc = arcOf(arcs, "A", "COUT", Sense::positive);
+  Grid grid{{0.1, 0.2}, {0.001, 0.01}};
+  std::vector<std::pair<double, double>> at;
+  std::vector<boost::json::object> results;
+  for (double slew : grid.slews)
+    for (double load : grid.loads) {
+      at.push_back({slew, load});
+      for (size_t c = 0; c < result.arc.cases.size(); ++c) results.push_back(caseResult(1e-10 * (c + 1), 1e-14));
+    }
+  Settings settings;
+  PointValues all;
+  std::cout << "energy: a grid starting at 1 fF beside 0.5 fF on SUM fails\n";
+  EXPECT_THROW(fillArcGroups(result, grid, results, 0, at, 0, settings, all), Error);
+}
