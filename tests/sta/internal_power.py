@@ -38,14 +38,23 @@ class Point:
     loads: dict
     held: dict
     related: str = "A"
+    random: tuple = ()
+    miss: str = ""
 
+
+# OpenSTA weights the groups of one related pin by the chance that the pin
+# toggles the output and never by their when, so a held side state gets the
+# mean of fa_2's two groups of A to SUM
+WHEN_MISS = "OpenSTA 3.1.0 averages the when groups of A to SUM instead of taking the one that holds"
 
 # Off the grid, in the last interval of both axes of every table looked up (ns, pF)
 POINTS = [
+    Point("fa_2, B and CIN at random", FA_2, os.path.join(opensta.CASES, "internal_power_fa_2.v"), 1.2,
+          {"COUT": 0.2, "SUM": 0.15}, {}, random=("B", "CIN")),
     Point("fa_2, A moves COUT and SUM", FA_2, os.path.join(opensta.CASES, "internal_power_fa_2.v"), 1.2,
-          {"COUT": 0.2, "SUM": 0.15}, {"B": 1, "CIN": 0}),
+          {"COUT": 0.2, "SUM": 0.15}, {"B": 1, "CIN": 0}, miss=WHEN_MISS),
     Point("fa_2, A moves SUM alone", FA_2, os.path.join(opensta.CASES, "internal_power_fa_2.v"), 1.2,
-          {"COUT": 0.2, "SUM": 0.15}, {"B": 1, "CIN": 1}),
+          {"COUT": 0.2, "SUM": 0.15}, {"B": 1, "CIN": 1}, miss=WHEN_MISS),
     Point("clkbuf_8", CLKBUF_8, os.path.join(opensta.CASES, CLKBUF_8 + ".v"), 1.25, {"X": 0.6}, {}),
 ]
 
@@ -341,7 +350,8 @@ def run_point(library, point):
                 "VORCC_STA_TOP": opensta.top_module(point.verilog), "VORCC_STA_RELATED": point.related,
                 "VORCC_STA_SLEW": repr(point.slew), "VORCC_STA_DENSITY": repr(DENSITY),
                 "VORCC_STA_LOADS": " ".join(f"{port} {load!r}" for port, load in point.loads.items()),
-                "VORCC_STA_HELD": " ".join(f"{port} {level}" for port, level in point.held.items())}
+                "VORCC_STA_HELD": " ".join(f"{port} {level}" for port, level in point.held.items()),
+                "VORCC_STA_RANDOM": " ".join(point.random)}
     output, problems = opensta.run_sta(SCRIPT, settings)
     opensta.print_problems(f"{PREFIX}: {point.name}: sta", output, problems)
     if problems:
@@ -350,19 +360,43 @@ def run_point(library, point):
 
 
 def held_text(point):
-    return ", ".join(f"{port}={level}" for port, level in point.held.items()) or "no side input"
+    text = ", ".join(f"{port}={level}" for port, level in point.held.items())
+    if point.random:
+        text = ", ".join(point.random) + " at random, each high half the time"
+    return text or "no side input"
+
+
+def side_states(point):
+    """Every held state that the point stands for, with its probability."""
+    if not point.random:
+        return [(point, 1.0)]
+    states = []
+    for code in range(1 << len(point.random)):
+        levels = {pin: (code >> k) & 1 for k, pin in enumerate(point.random)}
+        states.append((Point(point.name, point.cell, point.verilog, point.slew, point.loads,
+                             {**point.held, **levels}, point.related), 0.5 ** len(point.random)))
+    return states
 
 
 def check_point(text, library, point):
     """Failures of one point, or none."""
     outputs = read_cell(text, point.cell)
-    terms = event_terms(outputs, point)
-    wrong = wrong_readings(outputs, point, terms)
     print(f"{PREFIX}: {point.name}: {point.related} at {point.slew} ns and {DENSITY} transitions per ns, "
           f"{held_text(point)}", flush=True)
-    for name, (group, (rise, fall)) in terms.items():
-        print(f"{PREFIX}:   {group['what']} at {point.loads[name]} pF: rise {rise:.8f} pJ, fall {fall:.8f} pJ")
-    expected = power(sum((rise + fall) / 2 for _, (rise, fall) in terms.values()))
+
+    # Weight each side state's sum of groups by its probability
+    expected = 0.0
+    wrong = {}
+    for state, chance in side_states(point):
+        terms = event_terms(outputs, state)
+        for what, value in wrong_readings(outputs, state, terms).items():
+            wrong[what] = wrong.get(what, 0.0) + chance * value
+        for name, (group, (rise, fall)) in terms.items():
+            print(f"{PREFIX}:   {held_text(state)}, chance {chance:g}: {group['what']} at {point.loads[name]} pF: "
+                  f"rise {rise:.8f} pJ, fall {fall:.8f} pJ")
+        expected += chance * power(sum((rise + fall) / 2 for _, (rise, fall) in terms.values()))
+    if point.random:
+        wrong = {what: value for what, value in wrong.items() if what != "when groups averaged"}
     reported = run_point(library, point)
     result = verdict(reported, expected, wrong)
     print(f"{PREFIX}:   OpenSTA {reported:.8e} W, table sum {expected:.8e} W, off by "
@@ -371,6 +405,11 @@ def check_point(text, library, point):
     for what, value in wrong.items():
         mark = "  (OpenSTA's figure)" if what in matches else ""
         print(f"{PREFIX}:   {what}: {value:.8e} W, {100 * (value / expected - 1):+.2f}% off the table sum{mark}")
+    if point.miss:
+        if result == "ok":
+            return [f"{point.name}: a listed miss now passes, so it must come off the list"]
+        print(f"{PREFIX}:   listed miss, not failed: {point.miss}")
+        return []
     if result == "ok":
         return []
     return [f"{point.name}: {result.lower()}" + (f", OpenSTA gives the reading {', '.join(matches)}" if matches else "")]

@@ -20,6 +20,11 @@ foreach {port level} $::env(VORCC_STA_HELD) {
   set_power_activity -input_ports [get_ports $port] -density 0 -duty $level
 }
 
+# Leave the random side inputs high half the time, with no transitions
+foreach port $::env(VORCC_STA_RANDOM) {
+  set_power_activity -input_ports [get_ports $port] -density 0 -duty 0.5
+}
+
 # Toggle the related input and report the instance
 set_power_activity -input_ports $related -density $::env(VORCC_STA_DENSITY) -duty 0.5
 report_power -instances [get_cells u1] -digits 8

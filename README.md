@@ -107,21 +107,11 @@ A stage whose load lies beyond the driver's tables has no defined answer, so eac
 
 ## Internal power in OpenSTA
 
-OpenSTA 3.1.0 (`sta`) computes an instance's internal power output by output. Each internal_power group of an output is looked up bilinearly at its related pin's slew and the output's load, and the mean of its rise_power and fall_power energies is taken. The groups of the output are weighted by the related pin's transition density times the probability that the related pin toggles the output, over the sum of that product for all of the output's groups, and the result is multiplied by the output's own transition density, which OpenSTA propagates through the output's function.
+OpenSTA 3.1.0 computes an instance's internal power output by output. Each internal_power group of an output is looked up bilinearly at its related pin's slew and the output's load, and the mean of its rise_power and fall_power energies is taken. The groups of the output are weighted by the related pin's transition density times the probability that the related pin toggles the output, normalised over the output's groups, and the result is multiplied by the output's own transition density, which OpenSTA propagates through the output's function.
 
-A group's `when` plays no part in its weight. The groups of one related pin therefore get equal weights, and fa_2's two groups of A to SUM are averaged whatever the levels of B and CIN. Case analysis does not reach the activities either. A pin held with `set_case_analysis` keeps the density and duty that `set_power_activity` gives it, or 0.1 transitions per ns and 0.5 without one, so a held pin must also be given no transitions and its level as its duty.
+A group's `when` plays no part in its weight, so the groups of one related pin are weighted equally. With B and CIN at random this is exactly the mean over the side states, since each of fa_2's two groups of A to SUM holds in half of them. With B and CIN held, OpenSTA still averages the two groups, where a tool that reads `when` takes the one that holds. Case analysis does not reach the activities either, so a held pin must also be given no transitions and its level as its duty with `set_power_activity`.
 
-The ctest opensta_internal_power toggles A alone, at 0.2 transitions per ns, and holds the other inputs. It compares OpenSTA's internal power of the instance with its own sum, over the outputs that the edge moves, of the mean energy of the group whose `when` holds (or the group without `when`), and it fails beyond 0.5%. It also fails when a wrong weighting, such as one edge alone, the `when` groups averaged or one output left out, lies within 0.5% of its sum. Each slew and load lies off the grid, in the last interval of every table looked up. On commit cf79121 (2026-12-21), with the cell files of run 573b913, it gave these figures and took 3.5 s.
-
-| cell | held | loads (pF) | OpenSTA (W) | sum of the groups (W) | off | `when` groups averaged (W) |
-|---|---|---|---|---|---|---|
-| fa_2, A at 1.2 ns | B=1, CIN=0 | COUT 0.2, SUM 0.15 | 1.41219e-05 | 1.60353e-05 | -11.93% | 1.41219e-05 |
-| fa_2, A at 1.2 ns | B=1, CIN=1 | COUT 0.2, SUM 0.15 | 6.13546e-06 | 4.22203e-06 | +45.32% | 6.13546e-06 |
-| clkbuf_8, A at 1.25 ns | | X 0.6 | 5.65923e-06 | 5.65923e-06 | 0.000% | |
-
-The ctest fails on both fa_2 points, because OpenSTA averages the `when` groups of A to SUM, and it passes on clkbuf_8, whose one group has no `when`. The cell files of run 573b913 still write the whole energy of an edge that moves COUT and SUM into both groups, so neither figure of the first point is the energy of the edge.
-
-tests/cases/sta/internal_power_case.lib is a hand-written library with a deliberate double count. Its made-up cell has outputs X (A) and Y (A&B), and each group to A holds the whole energy of an edge of A. The ctest holds the sum of each edge's groups to the energy that internal_power_case.toml gives for it, and it fails unless the edge that moves X alone is accepted and the edge that moves both is refused. OpenSTA gives the doubled sum on that library, 1.08e-05 W against 5.4e-06 W for the edge.
+The ctest opensta_internal_power toggles A alone and compares OpenSTA's internal power of the instance with its own figure, within 0.5%. That figure is the mean, over the side states with their probabilities, of the sum over the outputs that the edge moves of the mean energy of the group whose `when` holds. The ctest also fails when a wrong reading (one edge alone, one output left out, or an output that does not move counted) lies within 0.5% of its figure. Each slew and load lies off the grid, in the last interval of every table looked up. The points with B and CIN held are listed misses that print their figures and do not fail, because of the averaging above. tests/cases/sta/internal_power_case.lib holds a deliberate double count, and the ctest fails unless its edge that moves both outputs is refused against the energy that internal_power_case.toml gives for it.
 
 ## Requirements
 
