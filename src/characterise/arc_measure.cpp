@@ -6,14 +6,16 @@ namespace vorcc::characterise {
 // Change this with arcMeasure's results, so that the cache keeps none from before
 const char* const arcMeasureKey =
     "arc 4: vectors from the end of the coupling dip to the output's settling, knots at the output levels, points by "
-    "area, energy once the supply draw has settled";
+    "area, energy once the supply draw has settled within 0.5% or 0.05 fJ";
 const char* const disableMeasureKey =
     "disable 2: input threshold to a move of disable_move x VDD from the level at t0, energy once the supply draw has "
-    "settled";
+    "settled within 0.5% or 0.05 fJ";
 const char* const flopMeasureKey =
-    "arc 4 on a flip-flop: vector times and reference_time counted from an edge start at startNs";
+    "arc 4 on a flip-flop: vector times and reference_time counted from an edge start at startNs, energy settled "
+    "within 0.5% or 0.05 fJ";
 const char* const ownMeasureKey =
-    "arc 4 on a three-state output: vectors and load energy of the table's load, own capacitance included";
+    "arc 4 on a three-state output: vectors and load energy of the table's load, own capacitance included, energy "
+    "settled within 0.5% or 0.05 fJ";
 
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
                           double ownPf) {

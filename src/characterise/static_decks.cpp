@@ -234,7 +234,7 @@ Batch flopLeakageBatch(CellRun& run, const Settings& settings) {
 }
 
 // Change this with flopPinBatch's measurement, so that the cache keeps none from before
-const char* const flopPinKey = "flop pin 2: charge before and after the threshold, energy once the supply draw has settled";
+const char* const flopPinKey = "flop pin 2: charge before and after the threshold, energy once the supply draw has settled within 0.5% or 0.05 fJ";
 
 // Each input alone in the states where its edge leaves the output where it
 // is: receiver capacitance and input energy at each slew of the pin, and pin

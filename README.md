@@ -22,7 +22,7 @@ A cell is judged against the kit on its default groups only. doc/results/when-st
 
 ## Internal power
 
-An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. A run ends only once the output has settled within 0.5% of VDD and the supply draw at the run's end, over the time since the input's midpoint, comes to at most 0.5% of the event's energy or 0.01 fJ, so the draw there is the settled state's static draw. A short run is run again with its window doubled.
+An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. A run ends only once the output has settled within 0.5% of VDD and the supply draw at the run's end, over the time since the input's midpoint, comes to at most 0.5% of the event's energy or 0.05 fJ, so the draw there is the settled state's static draw within that bound. The floor lies above the 0.02 fJ that sdfrtp_1 keeps there however long the run, because nodes of its stacks settle through subthreshold currents that draw about 1 nW and fall as 1/t. A short run is run again with its window doubled.
 
 An input edge that moves several outputs (A, B or CIN of fa_2 with the other two unequal moves COUT and SUM) is one event, and a power tool adds the internal power of every output that toggles. Each of those outputs' groups therefore holds the event's energy at its own load less (n - 1)/n of the event's energy with every output at the smallest load index, for n outputs moved. The groups of one event add up to its energy wherever each output's load adds its own part. In every run the outputs other than the timed one carry 0.5 fF, the smallest load index of fa_2's tables.
 
