@@ -34,6 +34,24 @@ static Point flopArcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& a
   return point;
 }
 
+std::pair<std::string, std::string> staticStates(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase) {
+  auto state = arcCase.side;
+  state[arc.pin] = !arcCase.inputRising;
+  auto before = state;
+  state[arc.pin] = arcCase.inputRising;
+  auto after = state;
+  if (cell.ff) {
+    FlopPins pins = flopPins(cell);
+    for (auto* levels : {&before, &after}) {
+      if (!levels->count(pins.clock)) (*levels)[pins.clock] = false;
+      if (!levels->count(pins.clear)) (*levels)[pins.clear] = pins.clearInactive;
+    }
+    before[arc.output] = !arcCase.outputRising;
+    after[arc.output] = arcCase.outputRising;
+  }
+  return {whenString(before), whenString(after)};
+}
+
 Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, double slewNs, double loadPf,
                const Settings& settings) {
   if (cell.ff) return flopArcPoint(cell, arc, arcCase, slewNs, loadPf, settings);
@@ -93,13 +111,17 @@ spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, co
     if (arc->type == TimingType::threeStateDisable && move == 0)
       move = readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp")).move;
   std::vector<double> own;
-  for (const auto& [arc, arcCase] : owners) own.push_back(ownCapacitance(cell, *arc, *arcCase));
-  return [owners = std::move(owners), index = std::move(index), own = std::move(own), &settings, move](
-             const Point& point, const Waveform& wave) {
+  std::vector<std::pair<std::string, std::string>> states;
+  for (const auto& [arc, arcCase] : owners) {
+    own.push_back(ownCapacitance(cell, *arc, *arcCase));
+    states.push_back(staticStates(cell, *arc, *arcCase));
+  }
+  return [owners = std::move(owners), index = std::move(index), own = std::move(own), states = std::move(states),
+          &settings, move](const Point& point, const Waveform& wave) {
     auto found = index.find(point.id);
     if (found == index.end()) throw Error("point " + point.id + " has no arc");
     const auto& [arc, arcCase] = owners[found->second];
-    return arcMeasure(*arc, *arcCase, settings, move, own[found->second])(point, wave);
+    return arcMeasure(*arc, *arcCase, settings, move, own[found->second], states[found->second])(point, wave);
   };
 }
 

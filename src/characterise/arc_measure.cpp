@@ -6,24 +6,23 @@ namespace vorcc::characterise {
 // Change this with arcMeasure's results, so that the cache keeps none from before
 const char* const arcMeasureKey =
     "arc 4: vectors from the end of the coupling dip to the output's settling, knots at the output levels, points by "
-    "area, energy once the supply draw has settled within 0.5% or 0.05 fJ";
+    "area, energy parts for the static draws of the leakage runs";
 const char* const disableMeasureKey =
-    "disable 2: input threshold to a move of disable_move x VDD from the level at t0, energy once the supply draw has "
-    "settled within 0.5% or 0.05 fJ";
+    "disable 2: input threshold to a move of disable_move x VDD from the level at t0, energy parts for the static "
+    "draws of the leakage runs";
 const char* const flopMeasureKey =
-    "arc 4 on a flip-flop: vector times and reference_time counted from an edge start at startNs, energy settled "
-    "within 0.5% or 0.05 fJ";
+    "arc 4 on a flip-flop: vector times and reference_time counted from an edge start at startNs, energy parts for "
+    "the static draws of the leakage runs";
 const char* const ownMeasureKey =
     "arc 4 on a three-state output: vectors and load energy of the table's load, own capacitance included, energy "
-    "settled within 0.5% or 0.05 fJ";
+    "parts for the static draws of the leakage runs";
 
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
-                          double ownPf) {
+                          double ownPf, const std::pair<std::string, std::string>& states) {
   double vdd = settings.setup.vdd;
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
   double chargeShare = settings.chargeShare;
-  double energyShare = settings.energySettleShare, energyFloor = settings.energySettleFloor;
   double shapeShare = settings.shapeShare, shapeFloor = settings.shapeFloor;
   size_t vectorPoints = settings.vectorPoints;
   double vectorAreaShare = settings.vectorAreaShare;
@@ -115,17 +114,18 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     double c1 = integrate(time, into, t0, inputMid) / (inputLevel - start);
     double c2 = integrate(time, into, inputMid, rampEnd) / (end - inputLevel);
 
-    // Supply energy less leakage and the charge that the table's load takes
-    // from the supply, a three-state output's own capacitance included,
-    // because OpenSTA counts that in the net's switching power. A released
-    // output's load is charged by the pull resistor instead.
+    // Supply energy less the charge that the table's load takes from the
+    // supply, a three-state output's own capacitance included, because
+    // OpenSTA counts that in the net's switching power. A released output's
+    // load is charged by the pull resistor instead. The static draws of the
+    // states come off once the leakage runs have given them.
     const auto& pwr = wave.column("i(Vvpwr)");
     const auto& pb = wave.column("i(Vvpb)");
     std::vector<double> drawn(time.size());
     for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
     double swing = output.back() - outputFrom;
     double loadEnergy = swing > 0 && !released ? tableLoad * vdd * swing : 0;
-    result["energy"] = settledEnergy(time, drawn, t0, inputMid, loadEnergy, energyShare, energyFloor);
+    addEnergyParts(result, time, drawn, t0, inputMid, loadEnergy, states.first, states.second);
     result["reference_time"] = inputMid - (t0 - startS);
     result["c1"] = c1;
     result["c2"] = c2;

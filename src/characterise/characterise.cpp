@@ -138,6 +138,19 @@ static void runStaticStates(spice::Runner& runner, std::vector<CellRun>& runs, c
     if (!run.pins.points.empty()) all.push_back(&run.pins);
   runTogether(runner, runs, all, "truth table, leakage and pin capacitance");
 
+  // Keep each state's static draw, which every energy takes out
+  for (auto& run : runs) {
+    if (!run.failure.empty()) continue;
+    try {
+      if (run.statics.results.size() != run.vectors.size()) throw Error("static runs returned too few results");
+      for (size_t v = 0; v < run.vectors.size(); ++v)
+        run.draws[whenString(run.vectors[v])] = run.statics.results[v].at("leakage").as_double();
+      internalEnergies(run.pins.results, run.draws);
+    } catch (const std::exception& error) {
+      run.failure = run.spec.name + ": " + error.what();
+    }
+  }
+
   // Compare the static output levels with each function
   for (auto& run : runs) {
     if (!run.failure.empty()) continue;

@@ -175,12 +175,6 @@ struct Settings {
   double capacitanceSlewNs = 0.1;
   double settleShare = 0.005;     // output current vectors run until the output is this close to the rail
   double chargeShare = 0.01;      // vector charge against the load's CV
-  // A window closes once the supply draw at its end, over the time since the
-  // input's midpoint, is within this share of the event's energy or the floor
-  // (J). The floor is above the 0.02 fJ that sdfrtp_1's nodes add, whose
-  // subthreshold settling draws about 1 nW falling as 1/t for tens of ns.
-  double energySettleShare = 0.005;
-  double energySettleFloor = 5e-17;
   // Every output but the arc's carries this load (pF), the smallest load index
   // of every output of a cell whose events move several outputs
   double sideOutputLoadPf = 0.0005;

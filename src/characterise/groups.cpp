@@ -66,6 +66,11 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
     return value->to_number<double>();
   };
 
+  // Direct runs of the timing alone carry no energy, since they have no leakage runs
+  auto energyOf = [&](size_t p, size_t c) {
+    return results[first + p * cases + c].contains("energy") ? figure(p, c, "energy") * 1e12 : std::nan("");
+  };
+
   std::map<std::pair<double, double>, Slowest> out;
   for (size_t p = 0; p < at.size(); ++p) {
     std::vector<double> rise, fall, inputRise, inputFall;
@@ -74,7 +79,7 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
     entry.caseEnergy.assign(cases, std::nan(""));
     for (size_t c = 0; c < cases; ++c) {
       if (!member[arc.cases[c].state]) continue;
-      entry.caseEnergy[c] = figure(p, c, "energy") * 1e12;
+      entry.caseEnergy[c] = energyOf(p, c);
       double delay = figure(p, c, "delay");
       (arc.cases[c].outputRising ? entry.riseStates : entry.fallStates)
           .push_back({delay * 1e9, figure(p, c, "transition") * 1e9});
@@ -93,7 +98,7 @@ std::map<std::pair<double, double>, Slowest> collect(const Arc& arc, const std::
       size_t c = index[slowest(delays)];
       delay = figure(p, c, "delay") * 1e9;
       transition = figure(p, c, "transition") * 1e9;
-      power = figure(p, c, "energy") * 1e12;
+      power = energyOf(p, c);
       slowestCase = int(c);
       // A released output has no vector, and an enable or disable arc has one input edge
       if (results[first + p * cases + c].contains("vector_time")) vector = vectorOf(results[first + p * cases + c]);

@@ -8,7 +8,6 @@
 
 #include "common/error.h"
 #include "liberty/output_waveform.h"
-#include "spice/runner.h"
 
 namespace vorcc::characterise {
 
@@ -376,20 +375,37 @@ double settleTime(const std::vector<double>& time, const std::vector<double>& si
   return time[i - 1] + (time[i] - time[i - 1]) * (a / (a - b));
 }
 
-double settledEnergy(const std::vector<double>& time, const std::vector<double>& drawn, double t0, double middle,
-                     double loadEnergy, double share, double floor) {
+void addEnergyParts(boost::json::object& result, const std::vector<double>& time, const std::vector<double>& drawn,
+                    double t0, double middle, double loadEnergy, const std::string& stateBefore,
+                    const std::string& stateAfter) {
   checkSizes(time, drawn);
   double end = time.back();
   if (!(t0 < middle && middle < end)) throw Error("measure: the input's midpoint lies outside the energy window");
-  double last = drawn.back();
-  double energy = integrate(time, drawn, t0, end) - valueAt(time, drawn, t0) * (middle - t0) - last * (end - middle) -
-                  loadEnergy;
-  if (!std::isfinite(energy)) throw Error("measure: energy is not a number");
-  double tail = std::fabs(last) * (end - middle);
-  if (tail > std::max(share * std::fabs(energy), floor))
-    throw spice::WindowTooShort("supply draw " + std::to_string(last * 1e6) + " uW at the end of the window, " +
-                                std::to_string(tail * 1e15) + " fJ over the time since the input's midpoint");
-  return energy;
+  double supply = integrate(time, drawn, t0, end) - loadEnergy;
+  if (!std::isfinite(supply)) throw Error("measure: supply energy is not a number");
+  result["supply_energy"] = supply;
+  result["static_before"] = middle - t0;
+  result["static_after"] = end - middle;
+  result["state_before"] = stateBefore;
+  result["state_after"] = stateAfter;
+}
+
+void internalEnergies(std::vector<boost::json::object>& results, const std::map<std::string, double>& draws) {
+  auto drawOf = [&](const boost::json::object& result, const char* key) {
+    const auto* state = result.if_contains(key);
+    if (!state || !state->is_string()) throw Error(std::string("energy: a result without its ") + key);
+    auto found = draws.find(std::string(state->as_string()));
+    if (found == draws.end()) throw Error("energy: no leakage run of the state " + std::string(state->as_string()));
+    return found->second;
+  };
+  for (auto& result : results) {
+    if (!result.contains("supply_energy")) continue;
+    double energy = result.at("supply_energy").to_number<double>() -
+                    drawOf(result, "state_before") * result.at("static_before").to_number<double>() -
+                    drawOf(result, "state_after") * result.at("static_after").to_number<double>();
+    if (!std::isfinite(energy)) throw Error("energy: not a number");
+    result["energy"] = energy;
+  }
 }
 
 }

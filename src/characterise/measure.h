@@ -1,6 +1,9 @@
 // Waveform measurements
 #pragma once
+#include <boost/json.hpp>
+
 #include <cstddef>
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -101,14 +104,19 @@ double vectorCharge(const CurrentVector& vector);
 // Fails when the charge misses the expected one by more than the share
 void checkCharge(double charge, double expected, double share, const std::string& what);
 
-// Internal energy of an event (J): the supply's energy from t0 to the
-// window's end, less the static draw before the input's midpoint (the draw at
-// t0) and after it (the draw at the end), less the load's energy. Throws
-// spice::WindowTooShort while the draw at the end, over the time since the
-// midpoint, exceeds share of that energy and floor joules, because the supply
-// still carries the event's current there.
-double settledEnergy(const std::vector<double>& time, const std::vector<double>& drawn, double t0, double middle,
-                     double loadEnergy, double share, double floor);
+// Writes an event's energy parts into a result: the supply's energy from t0
+// to the window's end less the load's energy ("supply_energy", J), the times
+// before and after the input's midpoint ("static_before", "static_after", s)
+// and the static states on either side ("state_before", "state_after"), whose
+// draws internalEnergies() takes out
+void addEnergyParts(boost::json::object& result, const std::vector<double>& time, const std::vector<double>& drawn,
+                    double t0, double middle, double loadEnergy, const std::string& stateBefore,
+                    const std::string& stateAfter);
+
+// Sets "energy" (J) of every result that holds energy parts, taking out the
+// static draw (W) of each state from the cell's leakage runs. A state
+// without a draw fails.
+void internalEnergies(std::vector<boost::json::object>& results, const std::map<std::string, double>& draws);
 
 // Time after which the signal stays within share*vdd of the rail it heads to
 double settleTime(const std::vector<double>& time, const std::vector<double>& signal, bool rising, double vdd,

@@ -149,6 +149,12 @@ bool arcPass(spice::Runner& runner, std::vector<CellRun>& runs, int pass, const 
     auto& run = runs[c];
     if (!run.failure.empty()) continue;
     for (const auto& batch : batches[c]) run.points += batch.points.size();
+    try {
+      for (auto& batch : batches[c]) internalEnergies(batch.results, run.draws);
+    } catch (const std::exception& error) {
+      run.failure = run.spec.name + ": " + error.what();
+      continue;
+    }
     for (const auto& request : requests[c]) {
       try {
         PointValues all;

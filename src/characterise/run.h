@@ -39,6 +39,7 @@ struct CellRun {
   Batch outputStates;                              // flip-flops: gate levels of each stored final state
   std::vector<Batch> outputAc;                     // C_out runs, one batch per output or flip-flop final state
   std::map<std::string, double> outputCapacitance;  // C_out of each final state, pF, by outputCapacitanceKey
+  std::map<std::string, double> draws;              // static draw of each leakage run's state, W
 };
 
 // Circuits of a cell: the plain one; the three-state output preset to a rail
@@ -78,7 +79,10 @@ std::string batchSuffix(TimingType type);
 const std::string& circuitOf(const std::string& plain, const std::string& enable, const std::string& disable,
                              TimingType type);
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
-                          double ownPf);
+                          double ownPf, const std::pair<std::string, std::string>& states);
+// The static states before and after an arc case's edge, named as the leakage
+// runs name them (a flip-flop's with its output level)
+std::pair<std::string, std::string> staticStates(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase);
 const char* measureKeyOf(TimingType type, bool threeStateOutput);
 
 // Static, capacitance and flip-flop batches

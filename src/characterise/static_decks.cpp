@@ -234,7 +234,7 @@ Batch flopLeakageBatch(CellRun& run, const Settings& settings) {
 }
 
 // Change this with flopPinBatch's measurement, so that the cache keeps none from before
-const char* const flopPinKey = "flop pin 2: charge before and after the threshold, energy once the supply draw has settled within 0.5% or 0.05 fJ";
+const char* const flopPinKey = "flop pin 2: charge before and after the threshold, energy parts for the static draws of the leakage runs";
 
 // Each input alone in the states where its edge leaves the output where it
 // is: receiver capacitance and input energy at each slew of the pin, and pin
@@ -276,6 +276,7 @@ Batch flopPinBatch(const CellRun& run, const Settings& settings) {
       }
   }
 
+  std::map<std::string, std::pair<std::string, std::string>> states;
   for (const auto& [pin, base, q] : quiet) {
     std::vector<double> slews = settings.pinSlews(cell.name, pin);
     slews.push_back(settings.capacitanceSlewNs);
@@ -294,13 +295,16 @@ Batch flopPinBatch(const CellRun& run, const Settings& settings) {
         point.id = "pin-" + pin + (rising ? "-r-" : "-f-") + whenString(state) + (q ? "-q1-" : "-q0-") +
                    pointName(slewNs, 0);
         point.vectors = {"v(" + pin + ")", "v(" + output + ")", "i(" + vin(pin) + ")", "i(Vvpwr)", "i(Vvpb)"};
+        auto before = state, after = state;
+        after[pin] = rising;
+        before[output] = after[output] = storedFor(cell, true) == q;
+        states[point.id] = {whenString(before), whenString(after)};
         batch.points.push_back(point);
       }
   }
   Thresholds thresholds = settings.thresholds;
-  double energyShare = settings.energySettleShare, energyFloor = settings.energySettleFloor;
   batch.measureKey = flopPinKey;
-  batch.measure = [vdd, thresholds, energyShare, energyFloor](const Point& point, const Waveform& wave) {
+  batch.measure = [vdd, thresholds, states = std::move(states)](const Point& point, const Waveform& wave) {
     const auto& time = wave.time;
     const auto& input = wave.column(wave.names.at(0));
     const auto& output = wave.column(wave.names.at(1));
@@ -323,13 +327,15 @@ Batch flopPinBatch(const CellRun& run, const Settings& settings) {
     double c2 = integrate(time, into, middle, rampEnd) / (end - level);
     double total = integrate(time, into, t0, time.back()) / (to - from);
 
-    // Supply energy less leakage, as the arcs take it
+    // Supply energy, whose static draws come off as the arcs' do
     const auto& pwr = wave.column("i(Vvpwr)");
     const auto& pb = wave.column("i(Vvpb)");
     std::vector<double> drawn(time.size());
     for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
-    double energy = settledEnergy(time, drawn, t0, middle, 0, energyShare, energyFloor);
-    return boost::json::object{{"c1", c1}, {"c2", c2}, {"capacitance", total}, {"energy", energy}};
+    boost::json::object result{{"c1", c1}, {"c2", c2}, {"capacitance", total}};
+    const auto& [before, after] = states.at(point.id);
+    addEnergyParts(result, time, drawn, t0, middle, 0, before, after);
+    return result;
   };
   return batch;
 }

@@ -13,7 +13,6 @@
 #include "characterise/measure.h"
 #include "characterise/run.h"
 #include "common/error.h"
-#include "spice/runner.h"
 
 using namespace vorcc;
 using namespace vorcc::characterise;
@@ -21,27 +20,17 @@ using namespace vorcc::characterise;
 namespace {
 
 constexpr double t0 = 0.1e-9, middle = 0.5e-9, end = 10e-9, step = 0.01e-9;
-constexpr double staticDraw = 1e-9;  // W
+constexpr double drawBefore = 1e-6, drawAfter = 3e-6;  // W
 
-// Supply draw of a static 1 nW plus a 1 mW triangle from 0.1 ns to 0.9 ns
-// (0.4 pJ), sampled every 10 ps, its last sample raised by 'last' W
-void supply(std::vector<double>& time, std::vector<double>& drawn, double last) {
+// Supply draw of 1 uW before the input's midpoint and 3 uW from it on, plus a
+// 1 mW triangle from 0.1 ns to 0.9 ns (0.4 pJ), sampled every 10 ps
+void supply(std::vector<double>& time, std::vector<double>& drawn) {
   for (int i = 0; i <= int(std::lround(end / step)); ++i) {
     double t = i * step;
     double triangle = t < t0 || t > 0.9e-9 ? 0 : 1e-3 * (1 - std::fabs(t - middle) / 0.4e-9);
     time.push_back(t);
-    drawn.push_back(staticDraw + triangle);
+    drawn.push_back((i < 50 ? drawBefore : drawAfter) + triangle);
   }
-  drawn.back() += last;
-}
-
-// Draw at the end whose tail over the time since the midpoint is 'times'
-// the limit of share x energy, for an event of 'energy' J with a settled end.
-// The draw above the static one lowers the energy by itself times the time
-// since the midpoint less half a step.
-double tailAt(double energy, double share, double times) {
-  double since = end - middle, kept = since - 0.5 * step;
-  return times * share * (energy + staticDraw * kept) / (since + times * share * kept);
 }
 
 CellSpec fullAdder() {
@@ -75,52 +64,64 @@ boost::json::object caseResult(double delay, double energy) {
 
 }
 
-TEST(SettledEnergy, TriangleLessStaticDrawAndLoad) {
+TEST(EventEnergy, TriangleLessEachStatesDrawAndTheLoad) {
   std::vector<double> time, drawn;
-  supply(time, drawn, 0);
-  double energy = settledEnergy(time, drawn, t0, middle, 100e-15, 0.005, 1e-17);
-  std::cout << "energy: 0.4 pJ triangle on 1 nW, less 100 fJ of load: " << energy * 1e15 << " fJ\n";
-  EXPECT_NEAR(energy, 300e-15, 1e-20);
+  supply(time, drawn);
+  std::vector<boost::json::object> results(2);
+  addEnergyParts(results[0], time, drawn, t0, middle, 100e-15, "A&!B", "A&B");
+  addEnergyParts(results[1], time, drawn, t0, middle, 100e-15, "A&B", "A&!B");
+  internalEnergies(results, {{"A&!B", drawBefore}, {"A&B", drawAfter}});
+
+  // The step from 1 uW to 3 uW falls in the sample interval before the midpoint
+  double expected = 0.4e-12 - 100e-15 + 0.5 * (drawAfter - drawBefore) * step;
+  double swapped = expected + (drawAfter - drawBefore) * ((end - middle) - (middle - t0));
+  double energy = results[0].at("energy").as_double(), other = results[1].at("energy").as_double();
+  std::cout << "energy: 0.4 pJ triangle less 100 fJ of load and 1 uW then 3 uW: " << energy * 1e15
+            << " fJ, with the states swapped " << other * 1e15 << " fJ\n";
+  EXPECT_NEAR(energy, expected, 1e-21);
+  EXPECT_NEAR(other, swapped, 1e-21);
 }
 
-TEST(SettledEnergy, DrawAtTheEndJustInsideAndPastTheShare) {
-  for (double times : {0.99, 1.01}) {
-    std::vector<double> time, drawn;
-    supply(time, drawn, tailAt(0.4e-12 - 100e-15, 0.005, times) - staticDraw);
-    std::cout << "energy: end draw " << drawn.back() * 1e6 << " uW, " << times << " of the share\n";
-    if (times < 1)
-      EXPECT_NO_THROW(settledEnergy(time, drawn, t0, middle, 100e-15, 0.005, 1e-17));
-    else
-      EXPECT_THROW(settledEnergy(time, drawn, t0, middle, 100e-15, 0.005, 1e-17), spice::WindowTooShort);
-  }
+TEST(EventEnergy, ResultsWithoutPartsAreLeftAlone) {
+  std::vector<boost::json::object> results(1);
+  results[0]["delay"] = 1e-10;
+  internalEnergies(results, {});
+  std::cout << "energy: a result of timing alone gets no energy\n";
+  EXPECT_FALSE(results[0].contains("energy"));
 }
 
-TEST(SettledEnergy, DrawAtTheEndJustInsideAndPastTheFloor) {
-  // The load takes the whole triangle, so only the floor can hold
-  for (double times : {0.99, 1.01}) {
-    std::vector<double> time, drawn;
-    supply(time, drawn, 0);
-    drawn.back() = times * 1e-17 / (end - middle);
-    double load = 0.4e-12;
-    std::cout << "energy: near-zero event, end draw " << times << " of the floor\n";
-    if (times < 1)
-      EXPECT_NO_THROW(settledEnergy(time, drawn, t0, middle, load, 0.005, 1e-17));
-    else
-      EXPECT_THROW(settledEnergy(time, drawn, t0, middle, load, 0.005, 1e-17), spice::WindowTooShort);
-  }
-}
-
-TEST(SettledEnergy, GarbledInputsFail) {
+TEST(EventEnergy, GarbledInputsFail) {
   std::vector<double> time, drawn;
-  supply(time, drawn, 0);
-  std::cout << "energy: midpoint outside the window, unequal lengths and a NaN fail\n";
-  EXPECT_THROW(settledEnergy(time, drawn, t0, end + 1e-9, 0, 0.005, 1e-17), Error);
-  EXPECT_THROW(settledEnergy(time, drawn, middle, t0, 0, 0.005, 1e-17), Error);
+  supply(time, drawn);
+  boost::json::object result;
+  std::cout << "energy: midpoint outside the window, unequal lengths, a NaN, an unknown or missing state fail\n";
+  EXPECT_THROW(addEnergyParts(result, time, drawn, t0, end + 1e-9, 0, "A", "B"), Error);
+  EXPECT_THROW(addEnergyParts(result, time, drawn, middle, t0, 0, "A", "B"), Error);
   auto shorter = drawn;
   shorter.pop_back();
-  EXPECT_THROW(settledEnergy(time, shorter, t0, middle, 0, 0.005, 1e-17), Error);
-  drawn[100] = std::numeric_limits<double>::quiet_NaN();
-  EXPECT_THROW(settledEnergy(time, drawn, t0, middle, 0, 0.005, 1e-17), Error);
+  EXPECT_THROW(addEnergyParts(result, time, shorter, t0, middle, 0, "A", "B"), Error);
+  auto broken = drawn;
+  broken[100] = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_THROW(addEnergyParts(result, time, broken, t0, middle, 0, "A", "B"), Error);
+
+  std::vector<boost::json::object> results(1);
+  addEnergyParts(results[0], time, drawn, t0, middle, 0, "A", "B");
+  EXPECT_THROW(internalEnergies(results, {{"A", drawBefore}}), Error);
+  results[0].erase("state_after");
+  EXPECT_THROW(internalEnergies(results, {{"A", drawBefore}, {"B", drawAfter}}), Error);
+}
+
+TEST(EventEnergy, StatesFollowTheInputEdge) {
+  auto arcs = findArcs(fullAdder());
+  const Arc& arc = arcOf(arcs, "A", "COUT", Sense::positive);
+  std::cout << "energy: the static states of A's rising and falling edge with B high and CIN low\n";
+  for (const auto& arcCase : arc.cases) {
+    if (!(arcCase.side.at("B") && !arcCase.side.at("CIN"))) continue;
+    auto [before, after] = staticStates(fullAdder(), arc, arcCase);
+    std::cout << "  A " << (arcCase.inputRising ? "rising" : "falling") << ": " << before << " to " << after << "\n";
+    EXPECT_EQ(before, arcCase.inputRising ? "!A&B&!CIN" : "A&B&!CIN");
+    EXPECT_EQ(after, arcCase.inputRising ? "A&B&!CIN" : "!A&B&!CIN");
+  }
 }
 
 TEST(SharedEnergy, FullAdderEventsCountTheirOutputs) {
