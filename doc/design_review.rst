@@ -572,3 +572,30 @@ stands.
      - tests/unit/test_ccs.cpp: ReceiverCapacitance.MatchesResistorDrivenEdges,
        on clkbuf_8's A at 0.65 ns, where rise and fall differ by over 20% in
        both C1 and C2 and each must lie within 8% of the resistor run.
+
+Found by comparing internal power with ngspice
+----------------------------------------------
+
+Two cases came from simulating the events behind the internal_power tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The draw at a window's end, still charging the load, was taken as
+       leakage: clkbuf_8 rise_power −63.6 fJ against 44.1 fJ.
+     - high
+     - Leakage runs give the static draws.
+     - Power benches, EventEnergy tests.
+   * - P2
+     - fa_2 wrote an edge that moves COUT and SUM into both groups in full,
+       so OpenSTA counted it twice.
+     - high
+     - The groups of one event share its energy.
+     - power_fa_2, SharedEnergy tests, opensta_internal_power.

@@ -15,7 +15,7 @@ static Point flopArcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& a
   if (!state.count(pins.clock)) state[pins.clock] = false;
   if (!state.count(pins.clear)) state[pins.clear] = pins.clearInactive;
   Sequence sequence = presetSequence(cell, storedFor(cell, !arcCase.outputRising), state);
-  double t0 = measuredStart(cell, load);
+  double t0 = measuredStart(cell, load) + settings.presetQuietNs * 1e-9;
   sequence[arc.pin].ramps = {{t0, slew, arcCase.inputRising ? vdd : 0}};
 
   Point point;

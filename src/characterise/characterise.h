@@ -125,6 +125,7 @@ struct ArcResult {
   Arc arc;
   GroupTables all;                                           // default group: slowest of every state
   Table risePower, fallPower;                                // pJ
+  std::vector<std::pair<Table, Table>> statePower;           // rise and fall of each state alone, pJ
   std::vector<GroupTables> stateTables;                      // each state alone, without vectors
   std::vector<GroupTables> groups;                           // when groups of an arc with several states
   ReceiverTables receiver;                                   // of the arc's input pin
@@ -195,6 +196,10 @@ struct Settings {
   int constraintSteps = 18;
   double constraintDegrade = 0.1;
   double constraintLoadPf = 0.005;
+  // A flip-flop's measured edge waits this long past measuredStart, because
+  // the preset's supply draw is still tens of uW there and below 30 nW only
+  // 2.5 ns after the preset's last input step
+  double presetQuietNs = 2.0;
   std::string headerText;         // when set, loads the models instead of decks/header.sp
   std::filesystem::path netlistFile;  // when set, the netlist of every cell instead of netlists/CELL.spice
 };

@@ -172,21 +172,30 @@ static double sharedEnergy(const Arc& arc, const Grid& grid, const PointValues& 
   return power - (moved - 1.0) / moved * base;
 }
 
+// Internal power of the slowest case of each output edge at each grid point
+static std::pair<Table, Table> powerTables(const Arc& arc, const Grid& grid, const PointValues& values,
+                                           double sideLoadPf) {
+  Table rise = makeTable(grid), fall = makeTable(grid);
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j) {
+      const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
+      rise.values[i][j] =
+          s.riseStates.empty() ? s.risePower : sharedEnergy(arc, grid, values, i, s.riseCase, s.risePower, sideLoadPf);
+      fall.values[i][j] =
+          s.fallStates.empty() ? s.fallPower : sharedEnergy(arc, grid, values, i, s.fallCase, s.fallPower, sideLoadPf);
+    }
+  return {rise, fall};
+}
+
 // Fills an arc's default tables with the slowest of every state at each grid point
 static void fillArc(ArcResult& result, const Grid& grid, const PointValues& values, int pass, double sideLoadPf) {
   result.all.states = statesOfWhen(result.arc, "");
   fillGroup(result.all, grid, values, true);
-  result.risePower = result.fallPower = makeTable(grid);
+  std::tie(result.risePower, result.fallPower) = powerTables(result.arc, grid, values, sideLoadPf);
   result.receiver = ReceiverTables{grid.slews, {}, {}, {}, {}};
   for (size_t i = 0; i < grid.slews.size(); ++i)
     for (size_t j = 0; j < grid.loads.size(); ++j) {
       const Slowest& s = values.at({grid.slews[i], grid.loads[j]});
-      result.risePower.values[i][j] =
-          s.riseStates.empty() ? s.risePower
-                               : sharedEnergy(result.arc, grid, values, i, s.riseCase, s.risePower, sideLoadPf);
-      result.fallPower.values[i][j] =
-          s.fallStates.empty() ? s.fallPower
-                               : sharedEnergy(result.arc, grid, values, i, s.fallCase, s.fallPower, sideLoadPf);
       // Receiver capacitance at the smallest load, in the slowest state of each input edge
       if (j == 0) {
         result.receiver.c1Rise.push_back(s.c1InputRise);
@@ -221,8 +230,10 @@ std::vector<PointValues> fillArcGroups(ArcResult& result, const Grid& grid,
   std::vector<PointValues> stateValues;
   std::vector<std::vector<double>> entries;
   result.stateTables.clear();
+  result.statePower.clear();
   for (size_t state = 0; state < arc.states.size(); ++state) {
     stateValues.push_back(collect(arc, results, first, at, {state}));
+    result.statePower.push_back(powerTables(arc, grid, stateValues.back(), settings.sideOutputLoadPf));
     GroupTables tables;
     tables.states = {state};
     fillGroup(tables, grid, stateValues.back(), false);

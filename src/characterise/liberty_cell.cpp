@@ -161,6 +161,21 @@ liberty::CellData libertyCell(const CellResult& result) {
         continue;
       }
 
+      // Internal power of each side state, under its own when, because the
+      // states of one pin pair can differ by a factor of four in energy
+      if (arc.arc.type == TimingType::combinational && arc.arc.states.size() > 1) {
+        if (arc.statePower.size() != arc.arc.states.size())
+          throw Error(result.spec.name + ": " + arc.arc.pin + " to " + output.name + " lacks a state's power");
+        for (size_t state = 0; state < arc.arc.states.size(); ++state) {
+          liberty::PowerData power;
+          power.relatedPin = arc.arc.pin;
+          power.when = whenString(arc.arc.states[state]);
+          std::tie(power.risePower, power.fallPower) = arc.statePower[state];
+          pin.power.push_back(std::move(power));
+        }
+        continue;
+      }
+
       // Internal power of the slowest case; a pin pair of two senses gives each its states
       liberty::PowerData power;
       power.relatedPin = arc.arc.pin;

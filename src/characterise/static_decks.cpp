@@ -244,7 +244,7 @@ Batch flopPinBatch(const CellRun& run, const Settings& settings) {
   double vdd = settings.setup.vdd;
   FlopPins pins = flopPins(cell);
   const std::string& output = cell.outputs.front().name;
-  double start = measuredStart(cell, idleLoad);
+  double start = measuredStart(cell, idleLoad) + settings.presetQuietNs * 1e-9;
   Batch batch;
   batch.name = cell.name + "/pins";
   batch.circuit = run.circuit;

@@ -73,7 +73,7 @@ struct ArcData {
 // Internal power of one related pin, in pJ, with the edges as in ArcData
 struct PowerData {
   std::string relatedPin;
-  std::string when;  // empty unless the pin pair has two senses
+  std::string when;  // empty unless the pin pair has two senses or several side states
   Table2 risePower, fallPower;
   bool rise = true, fall = true;
 };

@@ -188,3 +188,35 @@ TEST(SharedEnergy, RefusesASmallestLoadOtherThanTheOtherOutputs) {
   std::cout << "energy: a grid starting at 1 fF beside 0.5 fF on SUM fails\n";
   EXPECT_THROW(fillArcGroups(result, grid, results, 0, at, 0, settings, all), Error);
 }
+
+TEST(StatePower, EachStateKeepsItsOwnCases) {
+  auto arcs = findArcs(fullAdder());
+  ArcResult result;
+  result.arc = arcOf(arcs, "A", "SUM", Sense::positive);
+  ASSERT_EQ(result.arc.states.size(), 2u);
+  Grid grid{{0.1, 0.2}, {0.0005, 0.01}};
+  std::vector<std::pair<double, double>> at;
+  for (double slew : grid.slews)
+    for (double load : grid.loads) at.push_back({slew, load});
+
+  // State 1 is the slower and draws more, each edge its own energy
+  auto energyOf = [](size_t state, bool rising) { return (state ? 20.0 : 5.0) + (rising ? 0 : 1); };
+  std::vector<boost::json::object> results;
+  for (size_t p = 0; p < at.size(); ++p)
+    for (const auto& arcCase : result.arc.cases)
+      results.push_back(caseResult(arcCase.state ? 2e-10 : 1e-10, energyOf(arcCase.state, arcCase.outputRising) * 1e-15));
+  Settings settings;
+  PointValues all;
+  fillArcGroups(result, grid, results, 0, at, 0, settings, all);
+
+  std::cout << "energy: A to SUM positive, the default group and each state's own power\n";
+  ASSERT_EQ(result.statePower.size(), 2u);
+  for (size_t state = 0; state < 2; ++state) {
+    const auto& [rise, fall] = result.statePower[state];
+    std::cout << "  state " << whenString(result.arc.states[state]) << ": " << rise.values[1][1] * 1e3 << " and "
+              << fall.values[1][1] * 1e3 << " fJ\n";
+    EXPECT_NEAR(rise.values[1][1], energyOf(state, true) * 1e-3, 1e-12);
+    EXPECT_NEAR(fall.values[0][0], energyOf(state, false) * 1e-3, 1e-12);
+  }
+  EXPECT_NEAR(result.risePower.values[0][1], energyOf(1, true) * 1e-3, 1e-12);
+}
