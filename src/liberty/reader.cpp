@@ -25,7 +25,7 @@ struct Scale {
   double factor() const { return apply(1.0); }
 };
 
-enum class Quantity { Time, Capacitance, Current };
+enum class Quantity { Time, Capacitance, Current, Energy };
 
 // Template variables that vorcc reads
 enum class Axis { Slew, Load, Time, RelatedSlew, ConstrainedSlew };
@@ -54,9 +54,11 @@ class Reader {
     time_ = unit(library_, "time_unit", "s", -9);
     capacitance_ = capacitanceUnit();
     current_ = unit(library_, "current_unit", "A", -3);
+    energy_ = energyUnit();
     model.timeUnitNs = time_.factor();
     model.capacitanceUnitPf = capacitance_.factor();
     model.currentUnitMa = current_.factor();
+    model.energyUnitPj = energy_.factor();
 
     for (const Group* cell : library_.children("cell"))
       if (only_.empty() || std::find(only_.begin(), only_.end(), cell->name()) != only_.end())
@@ -117,6 +119,7 @@ class Reader {
       case Quantity::Time: return time_.apply(value);
       case Quantity::Capacitance: return capacitance_.apply(value);
       case Quantity::Current: return current_.apply(value);
+      case Quantity::Energy: return energy_.apply(value);
     }
     return value;
   }
@@ -148,6 +151,15 @@ class Reader {
     return unitText(attribute->values[0] + attribute->values[1], "F", -12, attribute->line, "capacitive_load_unit");
   }
 
+  // Capacitance unit times the voltage unit squared, in pJ; Liberty takes an
+  // absent voltage_unit as 1V
+  Scale energyUnit() const {
+    Scale voltage;
+    if (const Attribute* attribute = simpleOnce(library_, "voltage_unit"))
+      voltage = unitText(attribute->value, "V", 0, attribute->line, "voltage_unit");
+    return {capacitance_.value * voltage.value * voltage.value, capacitance_.exponent + 2 * voltage.exponent};
+  }
+
   // Axes of a template in the order of its variables
   std::vector<Axis> axes(const Group& group, const Group& table, size_t count) const {
     std::vector<Axis> found;
@@ -155,6 +167,8 @@ class Reader {
       const Attribute* variable = simpleOnce(group, "variable_" + std::to_string(k));
       if (!variable) break;
       if (variable->value == "input_net_transition")
+        found.push_back(Axis::Slew);
+      else if (variable->value == "input_transition_time" && (table.type == "rise_power" || table.type == "fall_power"))
         found.push_back(Axis::Slew);
       else if (variable->value == "total_output_net_capacitance")
         found.push_back(Axis::Load);
@@ -421,6 +435,48 @@ class Reader {
     return arcs;
   }
 
+  // An output's group is related to an input and holds 2-D tables; an
+  // input's own group holds 1-D tables over its slew
+  InternalPower readInternalPower(const Group& group, const std::string& pin, bool output) const {
+    InternalPower power;
+    power.pin = pin;
+    power.line = group.line;
+    const Attribute* related = simpleOnce(group, "related_pin");
+    if (related) power.relatedPin = related->value;
+    if (const Attribute* when = simpleOnce(group, "when")) power.when = when->value;
+    if (output && (!related || related->value.empty() || related->value.find(' ') != std::string::npos))
+      fail(group.line, "internal_power of output " + pin + " names no single related_pin");
+    for (const Group& child : group.groups) {
+      if (child.type != "rise_power" && child.type != "fall_power")
+        fail(child.line, "unexpected " + child.type + " group in internal_power of " + pin);
+      bool rise = child.type == "rise_power";
+      if (output ? (rise ? power.rise : power.fall).has_value()
+                 : (rise ? power.inputRise : power.inputFall).has_value())
+        fail(child.line, "second " + child.type + " in internal_power of " + pin);
+      // Hold a scalar as a table that is the same everywhere
+      if (scalar(child)) {
+        const ComplexAttribute* values = complexOnce(child, "values");
+        if (!values) fail(child.line, child.type + " has no values");
+        std::vector<double> row = singleRow(*values);
+        if (row.size() != 1) fail(values->line, "scalar " + child.type + " holds " + std::to_string(row.size()) + " values");
+        double value = convert(row.front(), Quantity::Energy);
+        if (output)
+          (rise ? power.rise : power.fall) = Table2{{0, 1}, {0, 1}, {{value, value}, {value, value}}};
+        else
+          (rise ? power.inputRise : power.inputFall) = Table1{{0, 1}, {value, value}};
+        continue;
+      }
+      if (output)
+        (rise ? power.rise : power.fall) = readTable2(child, Quantity::Energy, Axis::Slew, Axis::Load);
+      else
+        (rise ? power.inputRise : power.inputFall) =
+            readTable1(child, Quantity::Energy, {Axis::Slew}, "input_transition_time");
+    }
+    if (output ? !power.rise && !power.fall : !power.inputRise && !power.inputFall)
+      fail(group.line, "internal_power of " + pin + " holds neither rise_power nor fall_power");
+    return power;
+  }
+
   ReceiverCapacitance readReceiver(const Group& group) const {
     ReceiverCapacitance receiver;
     const std::pair<const char*, Table1*> parts[] = {{"receiver_capacitance1_rise", &receiver.c1Rise},
@@ -467,6 +523,8 @@ class Reader {
       cell.pins.push_back(pin);
       for (const Group* timing : group.children("timing"))
         for (TimingArc& arc : readTiming(*timing, name)) cell.arcs.push_back(std::move(arc));
+      for (const Group* power : group.children("internal_power"))
+        cell.power.push_back(readInternalPower(*power, name, pin.direction == "output" || pin.direction == "inout"));
     }
   }
 
@@ -506,6 +564,7 @@ class Reader {
   Scale time_;
   Scale capacitance_;
   Scale current_;
+  Scale energy_;
 };
 
 std::vector<double> distinct(std::vector<double> values) {

@@ -70,6 +70,17 @@ struct PinModel {
   bool clock = false;
 };
 
+// One internal_power group, in pJ. An output's group names the input it is
+// related to and runs over that input's slew (index1) and the output's load
+// (index2). An input's own group runs over its slew alone and may have no
+// related_pin. Either may carry a when.
+struct InternalPower {
+  std::string pin, relatedPin, when;
+  std::optional<Table2> rise, fall;
+  std::optional<Table1> inputRise, inputFall;
+  int line = 0;
+};
+
 struct CellModel {
   // ff group, clear and preset empty when absent
   struct FlipFlopModel {
@@ -79,6 +90,7 @@ struct CellModel {
   std::string name;
   std::vector<PinModel> pins;
   std::vector<TimingArc> arcs;
+  std::vector<InternalPower> power;
   std::optional<FlipFlopModel> ff;
 
   // Throws when no arc or more than one arc matches
@@ -90,13 +102,15 @@ struct CellModel {
   const PinModel& pin(const std::string& name) const;
 };
 
-// Every value is held in ns, pF and mA. The unit fields give the file's own
-// units in those terms (timeUnitNs = 0.001 for a library in ps).
+// Every value is held in ns, pF, mA and pJ. The unit fields give the file's
+// own units in those terms (timeUnitNs = 0.001 for a library in ps). Liberty
+// gives internal power in capacitive_load_unit times voltage_unit squared.
 struct LibraryModel {
   std::string name;
   double timeUnitNs = 1;
   double capacitanceUnitPf = 1;
   double currentUnitMa = 1;
+  double energyUnitPj = 1;
   std::vector<CellModel> cells;
 
   const CellModel& cell(const std::string& name) const;
