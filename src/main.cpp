@@ -625,7 +625,7 @@ int powerCommand(const std::vector<std::string>& args) {
   std::string cell, pointsFile, listedFile, libertyFile, headerFile, modelHeader, netlist, folder, corner, makePoints,
       reportFile;
   int jobs = 1;
-  double windowFactor = 4, maxStepPs = 20, windowSteps = 1200;
+  double windowFactor = 4, maxStepPs = 20, windowSteps = 1200, floorFj = 0;
   characterise::PowerSettings power;
   po::options_description options("vorcc power");
   options.add_options()("cell", po::value(&cell)->required(), "cell")(
@@ -643,6 +643,7 @@ int powerCommand(const std::vector<std::string>& args) {
       "window after the edge start, in multiples of the characteriser's first one")(
       "max-step", po::value(&maxStepPs)->default_value(20), "largest time step of a run (ps)")(
       "window-steps", po::value(&windowSteps)->default_value(1200), "window over the largest time step")(
+      "floor", po::value(&floorFj)->default_value(0), "floor of the bound (fJ)")(
       "make-points", po::value(&makePoints), "write the points of the library's tables to this file")(
       "report", po::value(&reportFile), "Markdown table of every event, to write");
   po::variables_map values;
@@ -699,7 +700,7 @@ int powerCommand(const std::vector<std::string>& args) {
   auto start = std::chrono::steady_clock::now();
   auto energies = characterise::simulatePowerEvents(cell, points, settings, power, own);
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  auto figures = characterise::judgePower(model, energies);
+  auto figures = characterise::judgePower(model, energies, 0.05, floorFj);
 
   const auto& worst = characterise::worstPower(figures);
   std::string loads;

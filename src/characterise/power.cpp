@@ -154,8 +154,14 @@ std::vector<PowerEvent> powerEvents(const CellSpec& cell, const std::string& pin
   return events;
 }
 
-// Expected levels of each output at the edge's start and at the window's end; none while it floats
-using Levels = std::map<std::string, std::pair<std::optional<bool>, std::optional<bool>>>;
+// Expected levels of each output at the edge's start and at the window's end,
+// none while it floats. An output that the edge releases is held against the
+// disable deck's pull resistor before it, short of the rail.
+struct OutputLevels {
+  std::optional<bool> from, to;
+  bool held = false;
+};
+using Levels = std::map<std::string, OutputLevels>;
 
 static Levels outputLevels(const CellSpec& cell, const PowerEvent& event) {
   Levels levels;
@@ -163,7 +169,7 @@ static Levels outputLevels(const CellSpec& cell, const PowerEvent& event) {
     const OutputPin& output = cell.outputs.front();
     bool from = storedLevel(cell, output, *event.stored);
     bool to = event.moves.empty() ? from : event.moves.front().rising;
-    levels[output.name] = {from, to};
+    levels[output.name] = {from, to, false};
     return levels;
   }
   auto before = event.side, after = event.side;
@@ -175,7 +181,7 @@ static Levels outputLevels(const CellSpec& cell, const PowerEvent& event) {
     if (!driverOff(output, after)) to = output.function.evaluate(after);
     // An enable starts from the other rail, where the deck presets the output
     if (!from && to) from = !*to;
-    levels[output.name] = {from, to};
+    levels[output.name] = {from, to, from && !to};
   }
   return levels;
 }
@@ -556,11 +562,12 @@ std::vector<EventEnergy> simulatePowerEvents(const std::string& cellName, const 
       // Fail an event whose outputs are not where its logic puts them
       for (const auto& [output, levels] : run.levels) {
         const auto& volts = wave.column("v(" + output + ")");
-        for (const auto& [expected, at] :
-             {std::pair{levels.first, run.spec.t0}, std::pair{levels.second, wave.time.back()}}) {
+        for (const auto& [expected, at, margin] :
+             {std::tuple{levels.from, run.spec.t0, levels.held ? 0.5 : 0.1},
+              std::tuple{levels.to, wave.time.back(), 0.1}}) {
           if (!expected) continue;
           double value = valueAt(wave.time, volts, at);
-          if (std::fabs(value - (*expected ? vdd : 0)) > 0.1 * vdd)
+          if (std::fabs(value - (*expected ? vdd : 0)) > margin * vdd)
             throw Error("point " + deck.id + ": " + output + " at " + std::to_string(value) + " V at " +
                         std::to_string(at * 1e9) + " ns, not " + (*expected ? "high" : "low"));
         }

@@ -65,7 +65,7 @@ std::string powerPointsToml(const std::string& cell, const std::vector<PowerPoin
 struct PowerSettings {
   double windowFactor = 4;      // times the characteriser's first window after the edge start
   double settleShare = 0.003;   // of the event's energy
-  double settleFloorJ = 3e-17;  // 0.03 fJ
+  double settleFloorJ = 6e-17;  // 0.06 fJ, above the 0.04 fJ that a221oi_1's subthreshold tails keep at any window
   double windowSteps = 1200;    // the window over the largest time step, as dense as the characteriser's
   double maxStep = 20e-12;      // s, the characteriser's own limit
   double partShare = 0.25;      // last part of the window, and of the quiet stretch before the edge
