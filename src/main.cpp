@@ -625,7 +625,7 @@ int powerCommand(const std::vector<std::string>& args) {
   std::string cell, pointsFile, listedFile, libertyFile, headerFile, modelHeader, netlist, folder, corner, makePoints,
       reportFile;
   int jobs = 1;
-  double windowFactor = 4, maxStepPs = 20, windowSteps = 1200, floorFj = 0;
+  double windowFactor = 3, maxStepPs = 20, guessSteps = 300, floorFj = 0;
   characterise::PowerSettings power;
   po::options_description options("vorcc power");
   options.add_options()("cell", po::value(&cell)->required(), "cell")(
@@ -639,10 +639,11 @@ int powerCommand(const std::vector<std::string>& args) {
       "corner", po::value(&corner)->default_value(environment("SIGNOFF_CORNER").empty() ? "tt"
                                                                                        : environment("SIGNOFF_CORNER")),
       "corner")("jobs,j", po::value(&jobs)->default_value(1), "parallel ngspice runs")(
-      "window-factor", po::value(&windowFactor)->default_value(4),
+      "window-factor", po::value(&windowFactor)->default_value(3),
       "window after the edge start, in multiples of the characteriser's first one")(
       "max-step", po::value(&maxStepPs)->default_value(20), "largest time step of a run (ps)")(
-      "window-steps", po::value(&windowSteps)->default_value(1200), "window over the largest time step")(
+      "guess-steps", po::value(&guessSteps)->default_value(300),
+      "the characteriser's first window over the largest time step")(
       "floor", po::value(&floorFj)->default_value(0), "floor of the bound (fJ)")(
       "make-points", po::value(&makePoints), "write the points of the library's tables to this file")(
       "report", po::value(&reportFile), "Markdown table of every event, to write");
@@ -691,7 +692,7 @@ int powerCommand(const std::vector<std::string>& args) {
   settings.thresholds = characterise::thresholdsOf(info);
   power.windowFactor = windowFactor;
   power.maxStep = maxStepPs * 1e-12;
-  power.windowSteps = windowSteps;
+  power.guessSteps = guessSteps;
 
   // Simulate every event and judge the tables a power tool adds for it
   std::map<std::string, characterise::PinCapacitance> own;

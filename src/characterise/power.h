@@ -54,19 +54,20 @@ std::string eventState(const PowerEvent& event);
 
 // Points of every internal_power table: geometric midpoints of the first,
 // middle and last intervals of each axis. A table whose point runs more than
-// 12 events takes the first and last intervals, and one of more than 24 the
-// last alone. The other outputs of a point take the midpoint of the mirrored
-// interval of their own load axis, so a cell of two outputs gets unequal loads.
+// 12 events takes the first and last intervals, one of more than 24 the last
+// alone, and a flip-flop's table one step fewer. The other outputs of a point
+// take the midpoint of the mirrored interval of their own load axis, so a cell
+// of two outputs gets unequal loads.
 std::vector<PowerPoint> choosePowerPoints(const liberty::CellModel& cell, const CellSpec& spec);
 std::string powerPointsToml(const std::string& cell, const std::vector<PowerPoint>& points,
                             const std::string& generatedBy);
 
 // Window and settling rule of the reference energy
 struct PowerSettings {
-  double windowFactor = 4;      // times the characteriser's first window after the edge start
+  double windowFactor = 3;      // times the characteriser's first window after the edge start
   double settleShare = 0.003;   // of the event's energy
   double settleFloorJ = 6e-17;  // 0.06 fJ, above the 0.04 fJ that a221oi_1's subthreshold tails keep at any window
-  double windowSteps = 1200;    // the window over the largest time step, as dense as the characteriser's
+  double guessSteps = 300;      // the characteriser's first window over the largest time step, as it takes it
   double maxStep = 20e-12;      // s, the characteriser's own limit
   double partShare = 0.25;      // last part of the window, and of the quiet stretch before the edge
 };
