@@ -311,6 +311,12 @@ std::string powerPointsToml(const std::string& cell, const std::vector<PowerPoin
 
 // Reference energy
 
+static std::string number(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.4g", value);
+  return buffer;
+}
+
 // Trapezoids of y over [from, to], both ends interpolated
 static double area(const std::vector<double>& time, const std::vector<double>& y, double from, double to) {
   if (time.size() != y.size() || time.size() < 2) throw Error("reference energy: a column differs from the time");
@@ -379,12 +385,12 @@ ReferenceEnergy referenceEnergy(const spice::Waveform& wave, const ReferenceSpec
   double change = halvesChange(time, draw, afterFrom, out.end);
   out.settleEnergy = std::fabs(change) * (out.end - out.middle);
   if (out.settleEnergy > allowed)
-    throw spice::WindowTooShort("the mean supply draw moves by " + std::to_string(change) +
-                                " W between the halves of the last part, " + std::to_string(out.settleEnergy * 1e15) +
+    throw spice::WindowTooShort("the mean supply draw moves by " + number(change * 1e9) +
+                                " nW between the halves of the last part, " + number(out.settleEnergy * 1e15) +
                                 " fJ over the window");
   double early = halvesChange(time, draw, beforeFrom, spec.t0);
   if (std::fabs(early) * (out.middle - spec.t0) > allowed)
-    throw Error("reference energy: the mean supply draw before the edge still moves by " + std::to_string(early) + " W");
+    throw Error("reference energy: the mean supply draw before the edge still moves by " + number(early * 1e9) + " nW");
   return out;
 }
 
@@ -461,15 +467,18 @@ Point eventPoint(const CellSpec& cell, const std::vector<Arc>& arcs, const Power
     largest = std::max(largest, load);
   }
 
-  // Start a flip-flop's edge one settling time later than the characteriser
-  // does, because the supply still carries the preset's output edge at its t0
+  // Start a flip-flop's edge later than the characteriser does, because the
+  // supply still carries the preset's output edge at its t0. Wait 2.5 ns at
+  // least, which takes sdfrtp_1's draw from 6 uW to below 30 nW after the
+  // preset's last input step.
   double slew = point.slew * 1e-9, t0 = deck.params.at("t0");
   double settle = 5 * cell.windowKohm * 1e3 * (largest + 5e-15);
   if (cell.ff) {
-    t0 += settle;
+    double delay = std::max(settle, 2.5e-9);
+    t0 += delay;
     deck.params["t0"] = t0;
-    deck.params.at("ta_" + event.pin) += settle;
-    deck.params.at("tb_" + event.pin) += settle;
+    deck.params.at("ta_" + event.pin) += delay;
+    deck.params.at("tb_" + event.pin) += delay;
   }
 
   // Run several times the characteriser's first window after the edge start
