@@ -151,20 +151,79 @@ make calls these subcommands, and you can run them yourself from build/cmake/vor
 | `libheader` | writes the library header that make puts in front of the cell files |
 | `publish` | copies the cell files of a whole run to lib/cells/tt/ with a first line that names the run |
 | `unseen` | checks NLDM and CCS at the points in tests/cases/unseen/ against direct ngspice runs, each listed timing check against a direct search, and every written vector against its own NLDM entry; signoff runs it as a bench |
+| `power` | checks every internal_power table at the points in tests/cases/power/ against direct ngspice runs of each input edge, and writes those points from a library with `--make-points`; signoff runs it as a bench |
 | `ccs-point` | prints the delay and slew of one CCS arc at one slew and load, integrated as OpenSTA 3.1.0 does |
 | `report` | writes the Markdown results in doc/results/ from a run's files (first-cells, cells, when-states, kit-median, histograms) |
 
 ## Sign-off
 
-signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs one unseen-point bench for each characterised cell, which judges every timing group, default and `when`, against the states it allows, and holds each figure to its unseen_points and ccs_grid rows. The bench of a cell left out of the library reads the library of the cells left out, and a three_state_disable group, which signoff's arcs check does not simulate, is judged there on its delays. Its report is build/signoff/vorcc/report.json.
+signoff/vorcc.toml configures `signoff`. It includes the locked signoff/vorcc.limits.toml, which names the kit, the tt corner and the six cells of the library. signoff simulates build/extracted/CELL.spice, the same netlist that vorcc characterises, after matching it against the schematic. It also runs one unseen-point bench for each characterised cell, which judges every timing group, default and `when`, against the states it allows, and holds each figure to its unseen_points and ccs_grid rows. The bench of a cell left out of the library reads the library of the cells left out, and a three_state_disable group, which signoff's arcs check does not simulate, is judged there on its delays. One power bench for each cell holds its internal_power tables to the internal_power row of that cell (see Internal power bench). Its report is build/signoff/vorcc/report.json.
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list, so `make test` passes but the library is not signed off. SIGNOFF FAIL fails `make test`.
+
+## Internal power bench
+
+`vorcc power` compares every internal_power table of a cell with direct ngspice runs, and signoff runs it as a bench for each of the six cells. An event is one input edge in one side state, and on the flip-flop in one stored value as well. Each event runs the characteriser's own deck and stimulus, the enable and disable decks included, with a load on every output at once. A three-state output's deck load is its load index less the library's capacitance of the pin, as for a timing table.
+
+The library's figure of an event is what a power tool adds for it. It is the sum, over every output that the event moves, of that output's internal_power group related to the pin whose `when` holds in the state, or of the group without `when` where none holds. Each output adds its rise_power where it rises and its fall_power where it falls, looked up bilinearly at the slew and at that output's own load. A three-state output adds rise_power for the edge that raises it or releases it from low, and fall_power for the other, as the characteriser writes them. An input's own table, which only the flip-flop carries, is judged against the mean energy of the events in which that pin's edge moves no output, over every such state and stored value, as Flip-flops defines the table. The bench fails on a state that no group allows, on a missing table and on a table that no event reaches.
+
+### Reference energy
+
+The energy of an event is the supply energy of VPWR and VPB from the start of the input edge to the end of the window, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that each rising output's load takes. The bench takes these parts with a window rule and integrals of its own.
+
+| part | how the bench takes it |
+|---|---|
+| window | three times the characteriser's first window (slew / 0.6 + 0.3 ns + 5 x window_kohm x (load + 5 fF)) after the edge start, with the same largest time step (that first window over 300, at most 20 ps) |
+| settling | the mean draw of the two halves of the window's last quarter, counted from the input's midpoint, may differ by at most 0.3% of the event's energy or 0.06 fJ, times the time since the midpoint; a window that misses is doubled, at most four times |
+| static draw before | the mean draw over the last quarter of the quiet stretch before the edge, which must have settled by the same rule |
+| static draw after | the mean draw over the window's last quarter |
+| load charge | the integral of the load's current, scaled from the deck's load to the load index, so that a three-state output's own capacitance is included; a released output's load is charged by the pull resistor and is not taken off |
+| integrals | trapezoids over ngspice's own time points |
+
+The rule compares means rather than samples, because the trapezoidal rule's ringing moves the draw by about 10 nW from one step to the next, far above a leakage of tens of pW. Its 0.06 fJ floor lies above the 0.028 to 0.038 fJ that a221oi_1's subthreshold tails kept at every window from 50 to 250 ns (its bench's grown windows on commit dc732d2, rerun by hand), since their draw falls roughly as 1/t and no doubling settles them.
+
+A flip-flop's edge starts later than the characteriser's, by one more settling allowance (5 x window_kohm x (load + 5 fF)) and by 2.5 ns at least, because at the characteriser's start the supply still carries the preset's output edge and input steps. In a deck of sdfrtp_1's bench on commit 45485bb (SCD rising in !CLK&!D&RESET_B&!SCE with a stored 1, its edge moved to 15 ns by hand), the mean draw was 31 uW from 0.4 to 0.6 ns after the preset's last input step, 6 uW from 0.6 to 0.8 ns and 7 nW from 2.4 to 4.4 ns.
+
+### Judging
+
+Each figure is |library - ngspice| / max(5% of |ngspice|, 0.5 fJ), and `worst_of_bound`, the bench's last figure, is the worst of them. The row's limit is 1. The 0.5 fJ floor is the reference's own spread between two window lengths. In runs of every point of the six cells with windows of three and of six times the characteriser's first one (`--window-factor 3` and `6` on commits 45485bb and 722f989, which differ only in the flip-flop's edge start, 2026-12-21), no event's energy moved by more than 0.45 fJ (ebufn_4, TE_B rising with A high at 1.351 ns and 0.203 pF, -107.75 against -107.30 fJ), none below 10 fJ by more than 0.24 fJ (a221oi_1, A1 rising in A2&!B1&!B2&!C1 at 0.229 ns and 0.74 fF, 5.02 against 5.26 fJ), and none above 10 fJ by more than 1.1%.
+
+The bench prints the worst event with its cell, pin, state, edge, slew, loads and both energies, then `events` and the other counts, the worst of the events and of the input tables, and `worst_of_bound`. With `--report FILE` it writes a Markdown table of every figure and every quiet event, and it always keeps power_figures.csv in its work folder.
+
+### Points
+
+| file | holds |
+|---|---|
+| tests/cases/power/CELL.toml | the generated points of a cell, written by `vorcc power --make-points` from the library's tables, with the rule in its header |
+| tests/cases/power/issue_points.toml | grid points at which the published tables were found to miss ngspice, written by hand, each naming its cell |
+| tests/cases/power/clkbuf_8_integ.sp | the deck of ngspice's own integrals that a ctest compares with the reference energy |
+| tests/cases/power/power_case.lib | a made-up two-output cell for the unit tests |
+
+Each table gives the geometric midpoints of the first, middle and last intervals of its slew and load axes. A table whose point runs more than 12 events takes the first and last intervals alone, one of more than 24 the last alone, and a flip-flop's table one step fewer, so that sdfrtp_1's bench stays within its time. The other outputs of a point take the midpoint of the mirrored interval of their own loads, so fa_2's points load its outputs unequally except at the middle interval. Write the points again after you publish new cell files:
+
+```
+build/cmake/vorcc power --cell sky130_fd_sc_hd__fa_2 --liberty build/lib/tt/vorcc_tt_025C_1v80.lib \
+  --make-points tests/cases/power/sky130_fd_sc_hd__fa_2.toml
+```
+
+To run the bench by hand, give it the extracted netlist and a work folder. Without `--model-header` it loads the project's own model header.
+
+```
+build/cmake/vorcc power --cell sky130_fd_sc_hd__clkbuf_8 --points tests/cases/power/sky130_fd_sc_hd__clkbuf_8.toml \
+  --listed tests/cases/power/issue_points.toml --liberty build/lib/tt/vorcc_tt_025C_1v80.lib \
+  --header build/header/tt.json --netlist build/extracted/sky130_fd_sc_hd__clkbuf_8.spice --dir build/power/clkbuf_8 \
+  --jobs 2 --floor 0.5 --report build/power/clkbuf_8.md
+```
+
+The ctest PowerReference.MatchesNgspiceIntegrals runs the reference on clkbuf_8's schematic netlist at 0.122474 ns and 0.0213205 pF and compares it with the energy that tests/cases/power/clkbuf_8_integ.sp computes from ngspice's own `.meas tran ... integ` of the supply and load currents. On commit 722f989 it gave 30.3952 fJ against 30.3958 fJ for a rising input and 37.2403 fJ against 37.2458 fJ for a falling one. It holds the two within 1%, which catches a factor of 2 and a swapped edge, since the two edges differ by a fifth. PowerReference.HandCalculationOnASmallCase checks the parts on a made-up waveform. The bilinear lookup itself is tested by TableModel.OffGridInBothAxesAndLastInterval, and PowerJudge.SumsEveryMovedOutputAtItsOwnLoad checks that the bench sums the right groups, edges and axes.
+
+doc/results/internal-power.md gives the figures of the bench on the published tables.
 
 ## Pending list
 
 signoff/pending holds everything that is not met or not built yet, one row a line: a key, then the reason in plain words. Keys that start with `vorcc:` follow `signoff help` (vorcc:CHECK:ITEM). A cell that is not in the library yet stands as vorcc:liberty:CELL/tt/present. Keys that start with `unbuilt:` are the project's own and name a part that does not exist yet. Keys that start with `synth:yosys_map:` name a kind of cell that the Yosys mapping check finds missing from the library, and the ctest yosys_map_library fails unless they are exactly the kinds it finds. A key `left_out:CELL:TABLE` names a timing check table that the characterisation left out of the cell's Liberty, with the error that kept it out. A key that starts with `tool:` records where signoff cannot judge the design as built, and its reason names the own check that stands in. A row under which nothing fails must be removed.
 
-An accuracy gate never stands in the list. `.ci/run` fails when a row names the reference check, the arcs check or one of the accuracy rows (unseen_points, ccs_grid, playback, stage_error, path_error, path_sigma, global_sharing).
+An accuracy gate never stands in the list. `.ci/run` fails when a row names the reference check, the arcs check or one of the accuracy rows (unseen_points, ccs_grid, internal_power, playback, stage_error, path_error, path_sigma, global_sharing).
 
 ## Repository layout
 
@@ -180,7 +239,7 @@ An accuracy gate never stands in the list. `.ci/run` fails when a row names the 
 | tests/sta/ | ctests that run OpenSTA's delay calculators on the committed cells, and its SPEF reader on the stage cases |
 | synth/ | the Yosys mapping check: its design, its script and synth/README.md |
 | tests/synth/ | ctests of the Yosys mapping check, on a made-up library and on the merged library |
-| tests/cases/ | test inputs that the project writes itself, the unseen points and the stage cases among them |
+| tests/cases/ | test inputs that the project writes itself, the unseen points, the power points and the stage cases among them |
 | lib/cells/tt/ | the committed per-cell Liberty, copied from a whole run |
 | signoff/ | vorcc.toml, the locked vorcc.limits.toml and the pending list |
 | doc/ | the design review table and results |
