@@ -707,14 +707,15 @@ int powerCommand(const std::vector<std::string>& args) {
   std::string loads;
   for (const auto& [output, load] : worst.loads) loads += (loads.empty() ? "" : ", ") + output + " " + std::to_string(load) + " pF";
   std::printf("* worst: %s %s %s in %s at slew %.4g ns, loads %s: %s, library %.3f fJ, ngspice %.3f fJ\n",
-              cell.c_str(), worst.pin.c_str(), worst.inputRising ? "rising" : "falling", worst.state.c_str(),
+              cell.c_str(), worst.pin.c_str(), worst.inputRising ? "rising" : "falling",
+              worst.state.empty() ? "no side state" : worst.state.c_str(),
               worst.slew, loads.empty() ? "idle" : loads.c_str(), worst.tables.c_str(), worst.libraryFj,
               worst.ngspiceFj);
   if (!reportFile.empty()) {
     std::string run = "`vorcc power --cell " + cell + "` on commit " + runCommit() + ", " + utcNow() + ", with " +
                       (modelHeader.empty() ? std::string("the project's model header") : "the model header " + modelHeader) +
                       ", the netlist " + netlist + " and the library " + libertyFile;
-    spice::writeText(reportFile, characterise::powerReport(cell, figures, energies, run));
+    spice::writeText(reportFile, characterise::powerReport(cell, figures, energies, run, floorFj));
   }
   {
     // Keep every figure beside the bench's runs

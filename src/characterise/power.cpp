@@ -772,7 +772,7 @@ static std::string loadsText(const std::map<std::string, double>& loads) {
 }
 
 std::string powerReport(const std::string& cell, const std::vector<PowerFigure>& figures,
-                        const std::vector<EventEnergy>& energies, const std::string& run) {
+                        const std::vector<EventEnergy>& energies, const std::string& run, double floorFj) {
   if (figures.empty()) throw Error("power: nothing to report");
   std::ostringstream out;
   char buffer[600];
@@ -783,10 +783,11 @@ std::string powerReport(const std::string& cell, const std::vector<PowerFigure>&
          "times the charge of each rising output's load. The library figure is the sum of the internal_power tables "
          "that a power tool adds for the event, looked up bilinearly at the slew and each output's load. An input's "
          "own table is judged against the mean of the states in which its edge moves no output. The bound is 5% of "
-         "the ngspice energy, and every figure is given as a share of it.\n\n";
+         "the ngspice energy or " << floorFj << " fJ, whichever is larger, and every figure is given as a share of it.\n\n";
   const PowerFigure& worst = worstPower(figures);
   std::snprintf(buffer, sizeof buffer, "The worst figure is %.3f of the bound, at %s %s in %s, %.4g ns, loads %s.\n\n",
-                worst.ofBound, worst.pin.c_str(), worst.inputRising ? "rising" : "falling", worst.state.c_str(),
+                worst.ofBound, worst.pin.c_str(), worst.inputRising ? "rising" : "falling",
+                worst.state.empty() ? "no side state" : cellText(worst.state).c_str(),
                 worst.slew, loadsText(worst.loads).c_str());
   out << buffer;
   out << "| pin | edge | state | slew (ns) | loads (pF) | tables | library (fJ) | ngspice (fJ) | of bound |\n"

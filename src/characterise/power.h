@@ -149,6 +149,6 @@ void checkPowerCoverage(const liberty::CellModel& cell, const std::vector<PowerF
 const PowerFigure& worstPower(const std::vector<PowerFigure>& figures);
 
 std::string powerReport(const std::string& cell, const std::vector<PowerFigure>& figures,
-                        const std::vector<EventEnergy>& energies, const std::string& run);
+                        const std::vector<EventEnergy>& energies, const std::string& run, double floorFj = 0);
 
 }
