@@ -180,7 +180,7 @@ The energy of an event is the supply energy of VPWR and VPB from the start of th
 | load charge | the integral of the load's current, scaled from the deck's load to the load index, so that a three-state output's own capacitance is included; a released output's load is charged by the pull resistor and is not taken off |
 | integrals | trapezoids over ngspice's own time points |
 
-The rule compares means rather than samples, because the trapezoidal rule's ringing moves the draw by about 10 nW from one step to the next, far above a leakage of tens of pW. Its 0.06 fJ floor lies above the 0.028 to 0.038 fJ that a221oi_1's subthreshold tails kept at every window from 50 to 250 ns (its bench's grown windows on commit dc732d2, rerun by hand), since their draw falls roughly as 1/t and no doubling settles them.
+The rule compares means rather than samples, because the trapezoidal rule's ringing moved the draw of fa_2's runs by about 10 nW from one step to the next (commit c921058), far above a leakage of tens of pW. The step is the characteriser's own. In a study of 16 events of fa_2's A at two points on the tree of commit c921058, with a window four times the first one, the energies at that step lay within 0.9% of those at a step eight times finer, and at a step four times finer within 0.1%. Its 0.06 fJ floor lies above the 0.028 to 0.038 fJ that a221oi_1's subthreshold tails kept at every window from 50 to 250 ns (its bench's grown windows on commit dc732d2, rerun by hand), since their draw falls roughly as 1/t and no doubling settles them.
 
 A flip-flop's edge starts later than the characteriser's, by one more settling allowance (5 x window_kohm x (load + 5 fF)) and by 2.5 ns at least, because at the characteriser's start the supply still carries the preset's output edge and input steps. In a deck of sdfrtp_1's bench on commit 45485bb (SCD rising in !CLK&!D&RESET_B&!SCE with a stored 1, its edge moved to 15 ns by hand), the mean draw was 31 uW from 0.4 to 0.6 ns after the preset's last input step, 6 uW from 0.6 to 0.8 ns and 7 nW from 2.4 to 4.4 ns.
 
