@@ -116,6 +116,12 @@ static std::vector<PowerEvent> flopEvents(const CellSpec& cell, const std::strin
         PowerEvent event{pin, side, rising, stored, {}};
         bool from = storedLevel(cell, output, stored), to = storedLevel(cell, output, next);
         if (from != to) event.moves.push_back({output.name, to, false, false});
+
+        // Keep the quiet states of an input's own table: the clear released
+        // for every other pin, and the clock's stored value the one it clocks in
+        bool quiet = from == to;
+        if (quiet && pin != pins.clear && (clearBefore || clearAfter)) continue;
+        if (quiet && pin == pins.clock && stored != cell.ff->nextState->evaluate(after)) continue;
         events.push_back(event);
       }
     }

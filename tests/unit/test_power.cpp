@@ -306,16 +306,17 @@ TEST(PowerEvents, MovesOfEveryCellKind) {
   EXPECT_TRUE(find(powerEvents(buffer, "A"), {{"TE_B", true}}, true).moves.empty());
 
   // sdfrtp_1: the clock moves Q from a stored value that differs from
-  // next_state, the clear from a stored 1, and every other edge is quiet
+  // next_state, the clear from a stored 1, and the quiet edges are those of
+  // the input tables, with the clear released and the clock storing its next_state
   auto flop = readCellSpec(cells / "sky130_fd_sc_hd__sdfrtp_1.toml");
   std::map<std::string, std::pair<size_t, size_t>> counts;
   for (const auto& pin : flop.inputs)
     for (const auto& event : powerEvents(flop, pin)) (event.moves.empty() ? counts[pin].second : counts[pin].first)++;
   for (const auto& [pin, count] : counts)
     std::cout << "  " << pin << ": " << count.first << " events move Q, " << count.second << " are quiet\n";
-  EXPECT_EQ(counts["CLK"], (std::pair<size_t, size_t>{8, 40}));
+  EXPECT_EQ(counts["CLK"], (std::pair<size_t, size_t>{8, 16}));
   EXPECT_EQ(counts["RESET_B"], (std::pair<size_t, size_t>{16, 32}));
-  for (const char* pin : {"D", "SCD", "SCE"}) EXPECT_EQ(counts[pin], (std::pair<size_t, size_t>{0, 48})) << pin;
+  for (const char* pin : {"D", "SCD", "SCE"}) EXPECT_EQ(counts[pin], (std::pair<size_t, size_t>{0, 32})) << pin;
   auto stored = find(powerEvents(flop, "CLK"),
                      {{"D", true}, {"RESET_B", true}, {"SCD", false}, {"SCE", false}}, true, false);
   ASSERT_EQ(stored.moves.size(), 1u);

@@ -68,7 +68,7 @@ The timing checks are found by bisection. A trial passes when the stored value i
 
 The offset is measured between the 50% points of the two edges, or of a pulse's two edges. A pulse narrower than its own ramps becomes a triangle whose 50% points are the pulse width apart. Each search first runs the top of its range, which gives the settled delay and must pass, then the bottom, which must fail. An end that does not hold moves out by the range's width, doubled each time, at most twice. At most 18 halvings then bring the bracket within 0.25 ps, and the table holds the passing end. Each entry is the largest value of its cases. The kit's 3 by 3 grids (1 by 3 for pulse widths) are refined like the delay tables. Each pass checks the geometric midpoint of every interval of the pin's slew at every related slew, and the midpoint of every cell between, each searched near the table's own value, a tenth of it or 20 ps either side. A miss between related slews splits the related interval, and a miss at a related slew the pin interval. A table whose search or refinement fails is left out of the Liberty and listed by name in the result file.
 
-The pin capacitance, the receiver capacitance and the internal power of each input come from runs of that input alone, in every state where its edge moves no output, and are the means over those states. Leakage is given for every input state with each stored value it allows (48 states). Each state is held for 200 us with gear integration before the supply current is read, because the node between two off devices of a stack settles through subthreshold currents over microseconds.
+The pin capacitance, the receiver capacitance and the internal power of each input come from runs of that input alone, in the states where its edge moves no output, and are the means over those states. RESET_B is held inactive in every such state except RESET_B's own, and the clock's states store the value that its rising edge clocks in. Leakage is given for every input state with each stored value it allows (48 states). Each state is held for 200 us with gear integration before the supply current is read, because the node between two off devices of a stack settles through subthreshold currents over microseconds.
 
 The flip-flop's special_nfet_01v8 devices have no model in the combined set that decks/header.sp loads, so every deck of a netlist that instantiates them also includes their tt model files from the kit's libs.ref, and the files' hashes join the cache key.
 
@@ -179,7 +179,7 @@ The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF
 
 `vorcc power` compares every internal_power table of a cell with direct ngspice runs, and signoff runs it as a bench for each of the six cells. An event is one input edge in one side state, and on the flip-flop in one stored value as well. Each event runs the characteriser's own deck and stimulus, the enable and disable decks included, with a load on every output at once. A three-state output's deck load is its load index less the library's capacitance of the pin, as for a timing table.
 
-The library's figure of an event is what a power tool adds for it. It is the sum, over every output that the event moves, of that output's internal_power group related to the pin whose `when` holds in the state, or of the group without `when` where none holds. Each output adds its rise_power where it rises and its fall_power where it falls, looked up bilinearly at the slew and at that output's own load. A three-state output adds rise_power for the edge that raises it or releases it from low, and fall_power for the other, as the characteriser writes them. An input's own table, which only the flip-flop carries, is judged against the mean energy of the events in which that pin's edge moves no output, over every such state and stored value, as Flip-flops defines the table. The bench fails on a state that no group allows, on a missing table and on a table that no event reaches.
+The library's figure of an event is what a power tool adds for it. It is the sum, over every output that the event moves, of that output's internal_power group related to the pin whose `when` holds in the state, or of the group without `when` where none holds. Each output adds its rise_power where it rises and its fall_power where it falls, looked up bilinearly at the slew and at that output's own load. A three-state output adds rise_power for the edge that raises it or releases it from low, and fall_power for the other, as the characteriser writes them. An input's own table, which only the flip-flop carries, is judged against the mean energy of the quiet events that Flip-flops defines for the table. The bench fails on a state that no group allows, on a missing table and on a table that no event reaches.
 
 ### Reference energy
 
