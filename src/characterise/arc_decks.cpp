@@ -112,16 +112,27 @@ spice::Measure ownersMeasure(Owners owners, const std::vector<Point>& points, co
       move = readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp")).move;
   std::vector<double> own;
   std::vector<std::pair<std::string, std::string>> states;
+  std::vector<std::map<std::string, bool>> finals;
   for (const auto& [arc, arcCase] : owners) {
     own.push_back(ownCapacitance(cell, *arc, *arcCase));
     states.push_back(staticStates(cell, *arc, *arcCase));
+
+    // Final level of every other driven output of a combinational cell
+    std::map<std::string, bool> final;
+    auto after = arcCase->side;
+    after[arc->pin] = arcCase->inputRising;
+    for (const auto& other : cell.outputs)
+      if (!cell.ff && other.name != arc->output && !(other.threeState && other.threeState->evaluate(after)))
+        final[other.name] = other.function.evaluate(after);
+    finals.push_back(final);
   }
   return [owners = std::move(owners), index = std::move(index), own = std::move(own), states = std::move(states),
-          &settings, move](const Point& point, const Waveform& wave) {
+          finals = std::move(finals), &settings, move](const Point& point, const Waveform& wave) {
     auto found = index.find(point.id);
     if (found == index.end()) throw Error("point " + point.id + " has no arc");
     const auto& [arc, arcCase] = owners[found->second];
-    return arcMeasure(*arc, *arcCase, settings, move, own[found->second], states[found->second])(point, wave);
+    return arcMeasure(*arc, *arcCase, settings, move, own[found->second], states[found->second],
+                      finals[found->second])(point, wave);
   };
 }
 

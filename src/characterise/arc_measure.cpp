@@ -18,7 +18,8 @@ const char* const ownMeasureKey =
     "parts for the static draws of the leakage runs";
 
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
-                          double ownPf, const std::pair<std::string, std::string>& states) {
+                          double ownPf, const std::pair<std::string, std::string>& states,
+                          const std::map<std::string, bool>& otherFinal) {
   double vdd = settings.setup.vdd;
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
@@ -58,13 +59,17 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
       throw spice::WindowTooShort("output at " + std::to_string(output.back()) + " V at the end of the window");
     }
 
-    // Run until every other output has settled too, because the supply
-    // energy must hold their switching as well (fa_2's SUM follows COUT)
+    // Run until every other output has settled at its final level too,
+    // because the supply energy must hold their switching as well. fa_2's SUM
+    // follows COUT, and at the smallest loads it had not left its first rail
+    // when COUT settled.
     for (size_t column = 6; column < wave.names.size(); ++column) {
-      const auto& other = wave.column(wave.names[column]);
-      if (!atRail(other, vdd, settleShare))
-        throw spice::WindowTooShort(wave.names[column] + " at " + std::to_string(other.back()) +
-                                    " V at the end of the window");
+      const auto& name = wave.names[column];
+      const auto& other = wave.column(name);
+      auto final = otherFinal.find(name.substr(2, name.size() - 3));
+      bool done = final == otherFinal.end() ? atRail(other, vdd, settleShare)
+                                            : settled(other, final->second, vdd, settleShare);
+      if (!done) throw spice::WindowTooShort(name + " at " + std::to_string(other.back()) + " V at the end of the window");
     }
     double inputMid = crossing(time, input, inputLevel, arcCase.inputRising, t0);
     boost::json::object result;
@@ -133,10 +138,12 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   };
 }
 
-const char* measureKeyOf(TimingType type, bool threeStateOutput) {
-  if (type == TimingType::threeStateDisable) return disableMeasureKey;
-  if (type == TimingType::risingEdge || type == TimingType::clear) return flopMeasureKey;
-  return threeStateOutput ? ownMeasureKey : arcMeasureKey;
+std::string measureKeyOf(TimingType type, bool threeStateOutput, bool severalOutputs) {
+  std::string key = type == TimingType::threeStateDisable                               ? disableMeasureKey
+                    : type == TimingType::risingEdge || type == TimingType::clear ? flopMeasureKey
+                    : threeStateOutput                                                ? ownMeasureKey
+                                                                                      : arcMeasureKey;
+  return severalOutputs ? key + ", other outputs settled at their final levels" : key;
 }
 
 }

@@ -62,7 +62,8 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
     Owners owners;
     addArcPoints(batch, owners, cell, arc, at, settings);
     batch.measure = ownersMeasure(std::move(owners), batch.points, settings, cell);
-    batch.measureKey = measureKeyOf(arc.type, outputOf(cell, arc.output).threeState.has_value());
+    batch.measureKey =
+        measureKeyOf(arc.type, outputOf(cell, arc.output).threeState.has_value(), cell.outputs.size() > 1);
     all.push_back(&batch);
   }
   runner.run(all);

@@ -79,11 +79,12 @@ std::string batchSuffix(TimingType type);
 const std::string& circuitOf(const std::string& plain, const std::string& enable, const std::string& disable,
                              TimingType type);
 spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings& settings, double disableMove,
-                          double ownPf, const std::pair<std::string, std::string>& states);
+                          double ownPf, const std::pair<std::string, std::string>& states,
+                          const std::map<std::string, bool>& otherFinal);
 // The static states before and after an arc case's edge, named as the leakage
 // runs name them (a flip-flop's with its output level)
 std::pair<std::string, std::string> staticStates(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase);
-const char* measureKeyOf(TimingType type, bool threeStateOutput);
+std::string measureKeyOf(TimingType type, bool threeStateOutput, bool severalOutputs);
 
 // Static, capacitance and flip-flop batches
 Batch staticBatch(CellRun& run, double vdd);
