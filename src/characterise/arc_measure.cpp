@@ -9,7 +9,7 @@ const char* const arcMeasureKey =
     "area, energy parts for the static draws of the leakage runs";
 const char* const disableMeasureKey =
     "disable 2: input threshold to a move of disable_move x VDD from the level at t0, energy parts for the static "
-    "draws of the leakage runs";
+    "draws of the leakage runs after the edge and of the deck before it";
 const char* const flopMeasureKey =
     "arc 4 on a flip-flop: vector times and reference_time counted from an edge start at startNs, energy parts for "
     "the static draws of the leakage runs";
@@ -130,7 +130,9 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
     double swing = output.back() - outputFrom;
     double loadEnergy = swing > 0 && !released ? tableLoad * vdd * swing : 0;
-    addEnergyParts(result, time, drawn, t0, inputMid, loadEnergy, states.first, states.second);
+    // A released output is held against the pull resistor before the edge,
+    // which the leakage runs lack, so the deck's own draw at t0 stands for it
+    addEnergyParts(result, time, drawn, t0, inputMid, loadEnergy, states.first, states.second, released);
     result["reference_time"] = inputMid - (t0 - startS);
     result["c1"] = c1;
     result["c2"] = c2;

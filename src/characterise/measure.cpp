@@ -377,7 +377,7 @@ double settleTime(const std::vector<double>& time, const std::vector<double>& si
 
 void addEnergyParts(boost::json::object& result, const std::vector<double>& time, const std::vector<double>& drawn,
                     double t0, double middle, double loadEnergy, const std::string& stateBefore,
-                    const std::string& stateAfter) {
+                    const std::string& stateAfter, bool heldAtStart) {
   checkSizes(time, drawn);
   double end = time.back();
   if (!(t0 < middle && middle < end)) throw Error("measure: the input's midpoint lies outside the energy window");
@@ -388,6 +388,7 @@ void addEnergyParts(boost::json::object& result, const std::vector<double>& time
   result["static_after"] = end - middle;
   result["state_before"] = stateBefore;
   result["state_after"] = stateAfter;
+  if (heldAtStart) result["start_draw"] = valueAt(time, drawn, t0);
 }
 
 void internalEnergies(std::vector<boost::json::object>& results, const std::map<std::string, double>& draws) {
@@ -400,8 +401,9 @@ void internalEnergies(std::vector<boost::json::object>& results, const std::map<
   };
   for (auto& result : results) {
     if (!result.contains("supply_energy")) continue;
-    double energy = result.at("supply_energy").to_number<double>() -
-                    drawOf(result, "state_before") * result.at("static_before").to_number<double>() -
+    double before = result.contains("start_draw") ? result.at("start_draw").to_number<double>()
+                                                  : drawOf(result, "state_before");
+    double energy = result.at("supply_energy").to_number<double>() - before * result.at("static_before").to_number<double>() -
                     drawOf(result, "state_after") * result.at("static_after").to_number<double>();
     if (!std::isfinite(energy)) throw Error("energy: not a number");
     result["energy"] = energy;

@@ -108,10 +108,12 @@ void checkCharge(double charge, double expected, double share, const std::string
 // to the window's end less the load's energy ("supply_energy", J), the times
 // before and after the input's midpoint ("static_before", "static_after", s)
 // and the static states on either side ("state_before", "state_after"), whose
-// draws internalEnergies() takes out
+// draws internalEnergies() takes out. With heldAtStart the draw at t0 stands
+// for the state before ("start_draw", W), for a deck that loads that state
+// as the leakage runs do not.
 void addEnergyParts(boost::json::object& result, const std::vector<double>& time, const std::vector<double>& drawn,
                     double t0, double middle, double loadEnergy, const std::string& stateBefore,
-                    const std::string& stateAfter);
+                    const std::string& stateAfter, bool heldAtStart = false);
 
 // Sets "energy" (J) of every result that holds energy parts, taking out the
 // static draw (W) of each state from the cell's leakage runs. A state

@@ -220,3 +220,15 @@ TEST(StatePower, EachStateKeepsItsOwnCases) {
   }
   EXPECT_NEAR(result.risePower.values[0][1], energyOf(1, true) * 1e-3, 1e-12);
 }
+
+TEST(EventEnergy, HeldStartTakesTheDrawAtT0) {
+  std::vector<double> time, drawn;
+  supply(time, drawn);
+  std::vector<boost::json::object> results(1);
+  addEnergyParts(results[0], time, drawn, t0, middle, 0, "A&!B", "A&B", true);
+  internalEnergies(results, {{"A&!B", 5 * drawBefore}, {"A&B", drawAfter}});
+  double expected = 0.4e-12 + 0.5 * (drawAfter - drawBefore) * step;
+  std::cout << "energy: a held start takes 1 uW at t0, not the leakage run's 5 uW: "
+            << results[0].at("energy").as_double() * 1e15 << " fJ\n";
+  EXPECT_NEAR(results[0].at("energy").as_double(), expected, 1e-21);
+}

@@ -22,7 +22,7 @@ A cell is judged against the kit on its default groups only. doc/results/when-st
 
 ## Internal power
 
-An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A run ends once every output has settled within 0.5% of VDD of its rail. The supply may still be charging the load then, but that current goes into the load, so the rest of the event adds nothing to the internal energy. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns).
+An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A run ends once every output has settled within 0.5% of VDD of its rail. The supply may still be charging the load then, but that current goes into the load, so the rest of the event adds nothing to the internal energy. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns).
 
 An input edge that moves several outputs (A, B or CIN of fa_2 with the other two unequal moves COUT and SUM) is one event, and a power tool adds the internal power of every output that toggles. Each of those outputs' groups therefore holds the event's energy at its own load less (n - 1)/n of the event's energy with every output at the smallest load index, for n outputs moved. The groups of one event add up to its energy wherever each output's load adds its own part. In every run the outputs other than the timed one carry 0.5 fF, the smallest load index of fa_2's tables.
 
