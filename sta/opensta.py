@@ -208,6 +208,36 @@ def group_bodies(text, header):
 CAPACITANCE = r"[0-9]+(?:\.[0-9]*)?"
 CAPACITANCE_RANGE = re.compile(rf"({CAPACITANCE})(?:-({CAPACITANCE}))?")
 
+def attribute(body, name):
+    """Value of a simple attribute at the top of a Liberty group body, or None."""
+    depth = 0
+    found = []
+    for line in body.splitlines():
+        if depth == 0:
+            match = re.match(rf'^\s*{name}\s*:\s*"?([^";]*)"?\s*;\s*$', line)
+            if match:
+                found.append(match.group(1).strip())
+        depth += line.count("{") - line.count("}")
+    if len(found) > 1:
+        raise CheckFailed(f"group holds {len(found)} {name} attributes")
+    return found[0] if found else None
+
+
+def numbers(text, what):
+    return [number(field.strip(), what) for field in text.split(",")]
+
+
+def strings(body, name, what):
+    """The rows of numbers of a complex attribute such as index_1 or values."""
+    found = re.findall(rf"\b{name}\s*\((.*?)\)\s*;", body, re.DOTALL)
+    if len(found) != 1:
+        raise CheckFailed(f"{what}: {len(found)} {name} attributes")
+    rows = re.findall(r'"([^"]*)"', found[0])
+    if not rows:
+        raise CheckFailed(f"{what}: {name} holds no string")
+    return [numbers(row, f"{what} {name}") for row in rows]
+
+
 
 def capacitance_range(text, what):
     """A capacitance of report_net, or its range where rise and fall differ."""

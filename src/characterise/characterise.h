@@ -246,6 +246,10 @@ struct DirectArcs {
 };
 // A three-state output's load index holds its own capacitance, so the
 // library's capacitance of that output must be given in own
+// The cell of a direct run with its ports from its netlist (returned in
+// netlist) and each three-state output's capacitance from the library
+CellSpec directCell(const std::string& cellName, const Settings& settings,
+                    const std::map<std::string, PinCapacitance>& own, std::filesystem::path& netlist);
 DirectArcs simulateArcs(const std::string& cell, const std::string& pin, const std::string& output,
                         const std::vector<std::pair<double, double>>& at, const Settings& settings,
                         const std::map<std::string, PinCapacitance>& own = {});

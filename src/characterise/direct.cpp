@@ -18,13 +18,11 @@ std::vector<DirectPoint> DirectArcs::slowest(size_t arc, const std::vector<size_
   return out;
 }
 
-DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, const std::string& output,
-                        const std::vector<std::pair<double, double>>& at, const Settings& settings,
-                        const std::map<std::string, PinCapacitance>& own) {
-  double vdd = settings.setup.vdd;
+CellSpec directCell(const std::string& cellName, const Settings& settings,
+                    const std::map<std::string, PinCapacitance>& own, std::filesystem::path& netlist) {
   CellSpec cell = readCellSpec(settings.cells / (cellName + ".toml"));
-  std::filesystem::path netlist = std::filesystem::absolute(
-      settings.netlistFile.empty() ? settings.netlists / (cellName + ".spice") : settings.netlistFile);
+  netlist = std::filesystem::absolute(settings.netlistFile.empty() ? settings.netlists / (cellName + ".spice")
+                                                                   : settings.netlistFile);
   cell.ports = subcktPorts(spice::readText(netlist), cellName);
   checkCell(cell);
   for (auto& pinOut : cell.outputs) {
@@ -35,6 +33,15 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
     pinOut.ownRise = found->second.rise;
     pinOut.ownFall = found->second.fall;
   }
+  return cell;
+}
+
+DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, const std::string& output,
+                        const std::vector<std::pair<double, double>>& at, const Settings& settings,
+                        const std::map<std::string, PinCapacitance>& own) {
+  double vdd = settings.setup.vdd;
+  std::filesystem::path netlist;
+  CellSpec cell = directCell(cellName, settings, own, netlist);
   DirectArcs direct;
   direct.at = at;
   for (const auto& arc : cell.ff ? flopArcs(cell) : findArcs(cell))

@@ -513,20 +513,8 @@ std::vector<EventEnergy> simulatePowerEvents(const std::string& cellName, const 
                                              const Settings& settings, const PowerSettings& power,
                                              const std::map<std::string, PinCapacitance>& own) {
   double vdd = settings.setup.vdd;
-  CellSpec cell = readCellSpec(settings.cells / (cellName + ".toml"));
-  std::filesystem::path netlist = std::filesystem::absolute(
-      settings.netlistFile.empty() ? settings.netlists / (cellName + ".spice") : settings.netlistFile);
-  cell.ports = subcktPorts(spice::readText(netlist), cellName);
-  checkCell(cell);
-  for (auto& output : cell.outputs) {
-    if (!output.threeState) continue;
-    auto found = own.find(output.name);
-    if (found == own.end() || !(found->second.rise > 0) || !(found->second.fall > 0))
-      throw Error(cellName + ": the power bench needs the library's capacitance of the three-state output " +
-                  output.name);
-    output.ownRise = found->second.rise;
-    output.ownFall = found->second.fall;
-  }
+  std::filesystem::path netlist;
+  CellSpec cell = directCell(cellName, settings, own, netlist);
   std::vector<Arc> arcs = cell.ff ? std::vector<Arc>{} : findArcs(cell);
 
   // Every event of each point, in the batch of its deck

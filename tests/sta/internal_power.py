@@ -64,43 +64,14 @@ REPORT_HEADINGS = [re.compile(r"^\s*Internal\s+Switching\s+Leakage\s+Total\s*$")
 REPORT_ROW = re.compile(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
-def attribute(body, name):
-    """Value of a simple attribute at the top of a group body, or None."""
-    depth = 0
-    found = []
-    for line in body.splitlines():
-        if depth == 0:
-            match = re.match(rf'^\s*{name}\s*:\s*"?([^";]*)"?\s*;\s*$', line)
-            if match:
-                found.append(match.group(1).strip())
-        depth += line.count("{") - line.count("}")
-    if len(found) > 1:
-        raise CheckFailed(f"group holds {len(found)} {name} attributes")
-    return found[0] if found else None
-
-
-def row_numbers(text, what):
-    return [opensta.number(field.strip(), what) for field in text.split(",")]
-
-
-def index_rows(body, name, what):
-    found = re.findall(rf"\b{name}\s*\((.*?)\)\s*;", body, re.DOTALL)
-    if len(found) != 1:
-        raise CheckFailed(f"{what}: {len(found)} {name} attributes")
-    rows = re.findall(r'"([^"]*)"', found[0])
-    if not rows:
-        raise CheckFailed(f"{what}: {name} holds no string")
-    return [row_numbers(row, f"{what} {name}") for row in rows]
-
-
 def read_table(group, name, what):
     """index_1, index_2 and the rows of one two-axis table group."""
     bodies = opensta.group_bodies(group, rf'\b{name}\s*\(\s*"?\w+"?\s*\)')
     if len(bodies) != 1:
         raise CheckFailed(f"{what}: {len(bodies)} {name} tables")
-    slews = index_rows(bodies[0], "index_1", what)
-    loads = index_rows(bodies[0], "index_2", what)
-    rows = index_rows(bodies[0], "values", what)
+    slews = opensta.strings(bodies[0], "index_1", what)
+    loads = opensta.strings(bodies[0], "index_2", what)
+    rows = opensta.strings(bodies[0], "values", what)
     if len(slews) != 1 or len(loads) != 1:
         raise CheckFailed(f"{what}: an index holds more than one string")
     slews, loads = slews[0], loads[0]
@@ -210,15 +181,15 @@ def read_cell(text, cell):
         pins = opensta.group_bodies(cells[0], rf'\bpin\s*\(\s*"?{name}"?\s*\)')
         if len(pins) != 1:
             raise CheckFailed(f"{cell}: found {len(pins)} groups of pin {name}")
-        if attribute(pins[0], "direction") != "output":
+        if opensta.attribute(pins[0], "direction") != "output":
             continue
-        function = attribute(pins[0], "function")
+        function = opensta.attribute(pins[0], "function")
         if function is None:
             raise CheckFailed(f"{cell} {name} has no function")
         groups = []
         for body in opensta.group_bodies(pins[0], r"\binternal_power\s*\(\s*\)"):
-            related = attribute(body, "related_pin")
-            when = attribute(body, "when")
+            related = opensta.attribute(body, "related_pin")
+            when = opensta.attribute(body, "when")
             what = f"{cell} {name} internal_power to {related}" + (f" when {when}" if when else "")
             groups.append({"related": related, "when": when, "what": what,
                            "rise": read_table(body, "rise_power", what),

@@ -29,44 +29,15 @@ LIBRARY_LINE = re.compile(r"^\s*(\S+)\s+(\S+)\s+library (setup|hold|recovery|rem
 PULSE_LINE = re.compile(r"^\s*(\S+)\s+required pulse width \((low|high)\)\s*$")
 
 
-def attribute(body, name):
-    """Value of a simple attribute at the top of a group body, or None."""
-    depth = 0
-    found = []
-    for line in body.splitlines():
-        if depth == 0:
-            match = re.match(rf'^\s*{name}\s*:\s*"?([^";]*)"?\s*;\s*$', line)
-            if match:
-                found.append(match.group(1))
-        depth += line.count("{") - line.count("}")
-    if len(found) > 1:
-        raise CheckFailed(f"group holds {len(found)} {name} attributes")
-    return found[0] if found else None
-
-
-def numbers(text, what):
-    return [opensta.number(field.strip(), what) for field in text.split(",")]
-
-
-def strings(body, name, what):
-    found = re.findall(rf"\b{name}\s*\((.*?)\)\s*;", body, re.DOTALL)
-    if len(found) != 1:
-        raise CheckFailed(f"{what}: {len(found)} {name} attributes")
-    rows = re.findall(r'"([^"]*)"', found[0])
-    if not rows:
-        raise CheckFailed(f"{what}: {name} holds no string")
-    return [numbers(row, f"{what} {name}") for row in rows]
-
-
 def read_table(group, name, what):
     """index_1, index_2 (empty for a 1-D table) and the rows of one table group."""
     bodies = opensta.group_bodies(group, rf'\b{name}\s*\(\s*"?\w+"?\s*\)')
     if len(bodies) != 1:
         raise CheckFailed(f"{what}: {len(bodies)} {name} tables")
     body = bodies[0]
-    index1 = strings(body, "index_1", what)
-    index2 = strings(body, "index_2", what) if re.search(r"\bindex_2\s*\(", body) else [[]]
-    values = strings(body, "values", what)
+    index1 = opensta.strings(body, "index_1", what)
+    index2 = opensta.strings(body, "index_2", what) if re.search(r"\bindex_2\s*\(", body) else [[]]
+    values = opensta.strings(body, "values", what)
     if len(index1) != 1 or len(index2) != 1:
         raise CheckFailed(f"{what}: an index holds more than one string")
     index1, index2 = index1[0], index2[0]
@@ -84,8 +55,8 @@ def timing_group(text, pin, timing_type, related, when=None):
     if len(pins) != 1:
         raise CheckFailed(f"{len(pins)} groups of pin {pin}")
     groups = [body for body in opensta.group_bodies(pins[0], r"\btiming\s*\(\s*\)")
-              if attribute(body, "timing_type") == timing_type and attribute(body, "related_pin") == related
-              and attribute(body, "when") == when]
+              if opensta.attribute(body, "timing_type") == timing_type and opensta.attribute(body, "related_pin") == related
+              and opensta.attribute(body, "when") == when]
     if len(groups) != 1:
         raise CheckFailed(f"pin {pin} holds {len(groups)} {timing_type} groups to {related} with when {when}")
     return groups[0]
@@ -241,8 +212,8 @@ def expectations(text):
     scan = {"default": timing_group(text, "SCD", "setup_rising", "CLK"),
             "selected": timing_group(text, "SCD", "setup_rising", "CLK", "SCE")}
     for group in (clocked, cleared):
-        if attribute(group, "timing_sense") not in ("non_unate", "positive_unate"):
-            raise CheckFailed(f"unexpected timing_sense {attribute(group, 'timing_sense')}")
+        if opensta.attribute(group, "timing_sense") not in ("non_unate", "positive_unate"):
+            raise CheckFailed(f"unexpected timing_sense {opensta.attribute(group, 'timing_sense')}")
 
     def check(group, name, x, y):
         return interpolate(read_table(group, name, "case"), x, y)

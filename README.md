@@ -14,7 +14,7 @@ The stage solver that will time a driver, the RC network of its net and the rece
 
 Each input gets one timing group per timing sense to each output it can switch. A non-unate pin pair, such as S to Y of mux2i_2 or every input to SUM of fa_2, is written as the kit writes it, one positive_unate and one negative_unate group. Each group's entries are the slowest of the side states of its sense, and its slews come from the same state.
 
-An arc with more than one sensitising side state also gets `when` groups beside its default group, each with `sdf_cond`, its own NLDM tables and CCS vectors on the default's grid. States whose delay and slew tables all lie within 2.5% or 1 ps of each other share one group, whose `when` is their OR. A merged group holds the slowest of its states, which is what signoff judges it against. The midpoint refinement judges every group of an arc, so a state that needs a finer grid refines the grid of its whole arc. Internal power stays one group per related pin, except on a pin pair with two senses, where each sense has its own group and `when`.
+An arc with more than one sensitising side state also gets `when` groups beside its default group, each with `sdf_cond`, its own NLDM tables and CCS vectors on the default's grid. States whose delay and slew tables all lie within 2.5% or 1 ps of each other share one group, whose `when` is their OR. A merged group holds the slowest of its states, which is what signoff judges it against. The midpoint refinement judges every group of an arc, so a state that needs a finer grid refines the grid of its whole arc. Internal power has one group per side state, as the next section describes.
 
 Where two states' delays lie within 2.5% or 1 ps of the slowest, their slews can still differ by more than that, and the slowest state can change across an interval. The refinement and the unseen points then accept a slew anywhere between the tied states' slews, while a delay is always judged against the slowest state.
 
@@ -22,7 +22,9 @@ A cell is judged against the kit on its default groups only. doc/results/when-st
 
 ## Internal power
 
-An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A run ends once every output has settled within 0.5% of VDD of its rail. The supply may still be charging the load then, but that current goes into the load, so the rest of the event adds nothing to the internal energy. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns).
+An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A run ends once every output has settled within 0.5% of VDD of its final rail. The supply may still be charging the load then, but that current goes into the load, so the rest of the event adds nothing to the internal energy. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns). A flip-flop's measured edges start 2 ns after its preset has let the output settle, because the preset's own supply draw is still tens of uW there.
+
+Each side state of a combinational pin pair has its own internal_power group under its own `when`, because the states of one pin pair can differ in energy by a factor of four (mux2i_2's A1 rising with A0 and S high draws 1.09 fJ against 4.96 fJ with A0 low, at 0.348 ns and 0.78 fF, in the power bench on commit 849a814). No group without `when` is written beside them, since OpenSTA would average it in with the others. A flip-flop's arc has one group, that of its slowest case, and a three-state pin has one group for each side state, as the section on three-state outputs describes.
 
 An input edge that moves several outputs (A, B or CIN of fa_2 with the other two unequal moves COUT and SUM) is one event, and a power tool adds the internal power of every output that toggles. Each of those outputs' groups therefore holds the event's energy at its own load less (n - 1)/n of the event's energy with every output at the smallest load index, for n outputs moved. The groups of one event add up to its energy wherever each output's load adds its own part. In every run the outputs other than the timed one carry 0.5 fF, the smallest load index of fa_2's tables.
 
