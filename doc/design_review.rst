@@ -425,15 +425,17 @@ Two cases came from the first runs of ebufn_4 with three-state groups, on
      - medium
      - The energy takes off the charge of the whole index, own capacitance
        included, for a rising output. ebufn_4's A to Z rise_power then lies
-       between -8.7 and -0.4 fJ (run 56589fb), because the driver charges
+       between -6.1 and 0.0 fJ (run 034c8c2), because the driver charges
        less of Z's own capacitance from the supply than the capacitance
        measured with the driver off holds.
      - The ctest opensta_three_state_load checks that OpenSTA's switching
        power holds Z's own capacitance, within 1%, and the unit test
        ThreeStateArcs.PowerAndReceiverTakeEachEdgeFromItsOwnArc checks which
-       arc and edge fills each of TE_B's power groups. No test compares the
-       energy itself with a second simulation, and ebufn_4 is not in the
-       library, so signoff's energy check does not run on it either.
+       arc and edge fills each of TE_B's power groups. The power bench of
+       ebufn_4 simulates every A to Z event again with a window of its own,
+       and on the tables of run 034c8c2 its worst A to Z figure was 0.41 of
+       its bound (A rising at 0.0152 ns and 27.1 fF, -2.81 fJ against
+       -2.61 fJ), while its releases miss (pending list).
 
 Found by characterising sdfrtp_1
 --------------------------------
@@ -594,8 +596,8 @@ Two cases came from simulating the events behind the internal_power tables.
      - Leakage runs give the static draws.
      - Power benches, EventEnergy tests.
    * - P2
-     - fa_2 wrote an edge that moves COUT and SUM into both groups in full,
-       so OpenSTA counted it twice.
+     - fa_2 wrote an edge that moves COUT and SUM into both groups, so
+       OpenSTA counted it twice.
      - high
-     - The groups of one event share its energy.
+     - Its groups share its energy. fa_2 stays out while unequal loads miss.
      - power_fa_2, SharedEnergy tests, opensta_internal_power.

@@ -494,7 +494,7 @@ def main():
         failures += check_case()
 
         # Merge the committed library and compare every point
-        library = opensta.merge_library(scratch, opensta.library_cells(), header=HEADER)
+        library = opensta.merge_library(scratch, opensta.committed_cells(), header=HEADER)
         with open(library) as stream:
             text = stream.read()
         for cell in sorted({point.cell for point in POINTS}):
