@@ -270,7 +270,10 @@ def wrong_readings(outputs, point, terms):
         readings["when groups averaged"] = power(averaged)
 
     # Outputs that the edge leaves alone counted too, or a moved output left out
-    resting = [name for name in outputs if name not in terms and name in point.loads]
+    # A resting output without a group for the state adds nothing, as in a power tool
+    resting = [name for name in outputs if name not in terms and name in point.loads
+               and any(group["related"] == point.related and (not group["when"] or evaluate(group["when"], point.held))
+                       for group in outputs[name]["groups"])]
     if resting:
         total = sum(sum(energy) / 2 for _, energy in terms.values())
         for name in resting:
