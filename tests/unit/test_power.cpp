@@ -163,7 +163,7 @@ TEST(PowerJudge, SumsEveryMovedOutputAtItsOwnLoad) {
   auto figures = judgePower(cell, {caseEvent("A", {{"B", true}}, true, both, 0.5, {{"CO", 0.05}, {"S", 0.004}}, 80)});
   ASSERT_EQ(figures.size(), 1u);
   double expected = (caseTable(0.5, 0.05, 0) + caseTable(0.5, 0.004, 0.3)) * 1e3;
-  std::cout << "power: " << figures[0].tables << " = " << figures[0].libraryFj << " fJ, by hand " << expected << " fJ\n";
+  std::cout << "power: " << figures[0].tables << " = " << figures[0].libraryFj << " fJ, hand calculation " << expected << " fJ\n";
   EXPECT_NEAR(figures[0].libraryFj, expected, 1e-9);
   // A swapped axis or edge, or the other when group, would give another sum
   EXPECT_GT(std::fabs(figures[0].libraryFj - (caseTable(0.05, 0.5, 0) + caseTable(0.004, 0.5, 0.3)) * 1e3), 10);
@@ -348,7 +348,7 @@ TEST(PowerReference, HandCalculationOnASmallCase) {
   // midpoint, where 2 uW is taken off (-0.45 fJ), and VDD times 1.5 x 2 fC of
   // load charge is taken off too (-5.4 fJ).
   double expected = 1e-4 * 0.2e-9 - 1e-6 * (1.5e-9 - 1.05e-9) - 1.8 * 1.5 * 1e-5 * 0.2e-9;
-  std::cout << "power: reference energy " << energy.energy * 1e15 << " fJ, by hand " << expected * 1e15 << " fJ\n";
+  std::cout << "power: reference energy " << energy.energy * 1e15 << " fJ, hand calculation " << expected * 1e15 << " fJ\n";
   EXPECT_NEAR(energy.middle, 1.05e-9, 1e-15);
   EXPECT_NEAR(energy.before, 1e-6, 1e-12);
   EXPECT_NEAR(energy.after, 2e-6, 1e-12);

@@ -196,9 +196,9 @@ The energy of an event is the supply energy of VPWR and VPB from the start of th
 | load charge | the integral of the load's current, scaled from the deck's load to the load index, so that a three-state output's own capacitance is included; a released output's load is charged by the pull resistor and is not taken off |
 | integrals | trapezoids over ngspice's own time points |
 
-The rule compares means rather than samples, because the trapezoidal rule's ringing moved the draw of fa_2's runs by about 10 nW from one step to the next (commit c921058), far above a leakage of tens of pW. The step is the characteriser's own. In a study of 16 events of fa_2's A at two points on the tree of commit c921058, with a window four times the first one, the energies at that step lay within 0.9% of those at a step eight times finer, and at a step four times finer within 0.1%. Its 0.06 fJ floor lies above the 0.028 to 0.038 fJ that a221oi_1's subthreshold tails kept at every window from 50 to 250 ns (its bench's grown windows on commit dc732d2, rerun by hand), since their draw falls roughly as 1/t and no doubling settles them.
+The rule compares means rather than samples, because the trapezoidal rule's ringing moved the draw of fa_2's runs by about 10 nW from one step to the next (commit c921058), far above a leakage of tens of pW. The step is the characteriser's own. In a study of 16 events of fa_2's A at two points on the tree of commit c921058, with a window four times the first one, the energies at that step lay within 0.9% of those at a step eight times finer, and at a step four times finer within 0.1%. Its 0.06 fJ floor lies above the 0.028 to 0.038 fJ that a221oi_1's subthreshold tails kept at every window from 50 to 250 ns (its bench's grown windows on commit dc732d2, rerun alone), since their draw falls roughly as 1/t and no doubling settles them.
 
-A flip-flop's edge starts later than the characteriser's, by one more settling allowance (5 x window_kohm x (load + 5 fF)) and by 2.5 ns at least, because at the characteriser's start the supply still carries the preset's output edge and input steps. In a deck of sdfrtp_1's bench on commit 45485bb (SCD rising in !CLK&!D&RESET_B&!SCE with a stored 1, its edge moved to 15 ns by hand), the mean draw was 31 uW from 0.4 to 0.6 ns after the preset's last input step, 6 uW from 0.6 to 0.8 ns and 7 nW from 2.4 to 4.4 ns.
+A flip-flop's edge starts later than the characteriser's, by one more settling allowance (5 x window_kohm x (load + 5 fF)) and by 2.5 ns at least, because at the characteriser's start the supply still carries the preset's output edge and input steps. In a deck of sdfrtp_1's bench on commit 45485bb (SCD rising in !CLK&!D&RESET_B&!SCE with a stored 1, its edge moved to 15 ns in a copy of the deck), the mean draw was 31 uW from 0.4 to 0.6 ns after the preset's last input step, 6 uW from 0.6 to 0.8 ns and 7 nW from 2.4 to 4.4 ns.
 
 ### Judging
 
@@ -211,7 +211,7 @@ The bench prints the worst event with its cell, pin, state, edge, slew, loads an
 | file | holds |
 |---|---|
 | tests/cases/power/CELL.toml | the generated points of a cell, written by `vorcc power --make-points` from the library's tables, with the rule in its header |
-| tests/cases/power/issue_points.toml | grid points at which the published tables were found to miss ngspice, written by hand, each naming its cell |
+| tests/cases/power/issue_points.toml | grid points at which the published tables were found to miss ngspice, a test input written here, each naming its cell |
 | tests/cases/power/clkbuf_8_integ.sp | the deck of ngspice's own integrals that a ctest compares with the reference energy |
 | tests/cases/power/power_case.lib | a made-up two-output cell for the unit tests |
 
@@ -222,7 +222,7 @@ build/cmake/vorcc power --cell sky130_fd_sc_hd__fa_2 --liberty build/lib/tt/vorc
   --make-points tests/cases/power/sky130_fd_sc_hd__fa_2.toml
 ```
 
-To run the bench by hand, give it the extracted netlist and a work folder. Without `--model-header` it loads the project's own model header.
+To run the bench outside signoff, give it the extracted netlist and a work folder. Without `--model-header` it loads the project's own model header.
 
 ```
 build/cmake/vorcc power --cell sky130_fd_sc_hd__clkbuf_8 --points tests/cases/power/sky130_fd_sc_hd__clkbuf_8.toml \

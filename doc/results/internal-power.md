@@ -1,6 +1,6 @@
 # Internal power of the characterised cells
 
-The figures on this page come from `vorcc power`, run by hand for each cell with its bench's arguments in signoff/vorcc.toml (`--floor 0.5` and both points files, 1 or 2 jobs), the netlists of `make extract` and the project's own model header. The tables judged are those of whole run 034c8c2. The five combinational cells were judged on cell files that `vorcc characterise` wrote from that run's cache before the run had finished, each identical to the published file below its first line, and sdfrtp_1 on the published file, with 7 jobs.
+The figures on this page come from `vorcc power`, run from the command line for each cell with its bench's arguments in signoff/vorcc.toml (`--floor 0.5` and both points files, 1 or 2 jobs), the netlists of `make extract` and the project's own model header. The tables judged are those of whole run 034c8c2. The five combinational cells were judged on cell files that `vorcc characterise` wrote from that run's cache before the run had finished, each identical to the published file below its first line, and sdfrtp_1 on the published file, with 7 jobs.
 
 Each figure is |library - ngspice| / max(5% of |ngspice|, 0.5 fJ) for one input edge in one side state, where the library's figure is the sum of the groups that a power tool adds for the edge.
 
