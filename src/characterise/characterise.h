@@ -126,6 +126,7 @@ struct ArcResult {
   GroupTables all;                                           // default group: slowest of every state
   Table risePower, fallPower;                                // pJ
   std::vector<std::pair<Table, Table>> statePower;           // rise and fall of each state alone, pJ
+  std::vector<std::pair<Table, Table>> casePower;            // rise and fall of each case of a clear, pJ
   std::vector<GroupTables> stateTables;                      // each state alone, without vectors
   std::vector<GroupTables> groups;                           // when groups of an arc with several states
   ReceiverTables receiver;                                   // of the arc's input pin

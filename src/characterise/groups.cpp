@@ -226,6 +226,22 @@ std::vector<PointValues> fillArcGroups(ArcResult& result, const Grid& grid,
   all = collect(arc, results, first, at, statesOfWhen(arc, ""));
   fillArc(result, grid, all, pass, settings.sideOutputLoadPf);
 
+  // Each case of a clear alone, since a flip-flop's clear in one side
+  // state can draw half as much again as in another (sdfrtp_1's RESET_B
+  // falling, 41.8 fJ with CLK high against 27.3 fJ with CLK low), and all its
+  // cases share one state
+  result.casePower.clear();
+  if (arc.type == TimingType::clear && arc.cases.size() > 1)
+    for (size_t c = 0; c < arc.cases.size(); ++c) {
+      Table rise = makeTable(grid), fall = makeTable(grid);
+      for (size_t i = 0; i < grid.slews.size(); ++i)
+        for (size_t j = 0; j < grid.loads.size(); ++j) {
+          double energy = all.at({grid.slews[i], grid.loads[j]}).caseEnergy.at(c);
+          (arc.cases[c].outputRising ? rise : fall).values[i][j] = energy;
+        }
+      result.casePower.push_back({rise, fall});
+    }
+
   // Each state alone
   std::vector<PointValues> stateValues;
   std::vector<std::vector<double>> entries;

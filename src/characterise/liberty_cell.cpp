@@ -176,6 +176,25 @@ liberty::CellData libertyCell(const CellResult& result) {
         continue;
       }
 
+      // Internal power of each side state of a clear, under its own when
+      if (!arc.casePower.empty()) {
+        if (arc.casePower.size() != arc.arc.cases.size())
+          throw Error(result.spec.name + ": " + arc.arc.pin + " to " + output.name + " lacks a case's power");
+        for (size_t c = 0; c < arc.arc.cases.size(); ++c) {
+          liberty::PowerData power;
+          power.relatedPin = arc.arc.pin;
+          power.when = whenString(arc.arc.cases[c].side);
+          if (power.when.empty()) throw Error(result.spec.name + ": a clear of " + arc.arc.pin + " in no side state");
+          std::tie(power.risePower, power.fallPower) = arc.casePower[c];
+          power.rise = arc.arc.cases[c].outputRising;
+          power.fall = !power.rise;
+          if (!power.rise) power.risePower = {};
+          if (!power.fall) power.fallPower = {};
+          pin.power.push_back(std::move(power));
+        }
+        continue;
+      }
+
       // Internal power of the slowest case; a pin pair of two senses gives each its states
       liberty::PowerData power;
       power.relatedPin = arc.arc.pin;

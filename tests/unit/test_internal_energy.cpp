@@ -232,3 +232,39 @@ TEST(EventEnergy, HeldStartTakesTheDrawAtT0) {
             << results[0].at("energy").as_double() * 1e15 << " fJ\n";
   EXPECT_NEAR(results[0].at("energy").as_double(), expected, 1e-21);
 }
+
+TEST(StatePower, EachCaseOfAClearKeepsItsOwnEnergy) {
+  // A clear from a stored 1 in two clock states, the faster one drawing more
+  ArcResult result;
+  result.arc = Arc{"R", "Q", Sense::positive, {{}}, {}, TimingType::clear};
+  result.arc.cases.push_back({{{"CK", false}}, false, false, 0});
+  result.arc.cases.push_back({{{"CK", true}}, false, false, 0});
+  Grid grid{{0.1, 0.2}, {0.0005, 0.01}};
+  std::vector<std::pair<double, double>> at;
+  for (double slew : grid.slews)
+    for (double load : grid.loads) at.push_back({slew, load});
+  auto energyOf = [](size_t c, size_t p) { return (c ? 42.0 : 27.0) + 0.5 * p; };  // fJ
+  std::vector<boost::json::object> results;
+  for (size_t p = 0; p < at.size(); ++p)
+    for (size_t c = 0; c < 2; ++c) results.push_back(caseResult(c ? 1e-10 : 2e-10, energyOf(c, p) * 1e-15));
+  Settings settings;
+  PointValues all;
+  fillArcGroups(result, grid, results, 0, at, 0, settings, all);
+
+  std::cout << "energy: a clear's default table takes the slower case, and each case has its own table\n";
+  ASSERT_EQ(result.casePower.size(), 2u);
+  for (size_t c = 0; c < 2; ++c)
+    for (size_t p = 0; p < at.size(); ++p) {
+      const auto& fall = result.casePower[c].second;
+      EXPECT_NEAR(fall.values[p / 2][p % 2], energyOf(c, p) * 1e-3, 1e-12);
+    }
+  std::cout << "  CK low " << result.casePower[0].second.values[1][1] * 1e3 << " fJ, CK high "
+            << result.casePower[1].second.values[1][1] * 1e3 << " fJ, default " << result.fallPower.values[1][1] * 1e3
+            << " fJ\n";
+  EXPECT_NEAR(result.fallPower.values[1][1], energyOf(0, 3) * 1e-3, 1e-12);
+
+  // A combinational arc has no case tables
+  ArcResult combinational;
+  combinational.arc = arcOf(findArcs(fullAdder()), "A", "SUM", Sense::positive);
+  EXPECT_TRUE(combinational.casePower.empty());
+}
