@@ -578,7 +578,7 @@ stands.
 Found by comparing internal power with ngspice
 ----------------------------------------------
 
-Two cases came from simulating the events behind the internal_power tables.
+Three cases came from simulating the events behind the internal_power tables.
 
 .. list-table::
    :header-rows: 1
@@ -601,3 +601,9 @@ Two cases came from simulating the events behind the internal_power tables.
      - high
      - Its groups share its energy. fa_2 stays out while unequal loads miss.
      - power_fa_2, SharedEnergy tests, opensta_internal_power.
+   * - P3
+     - sdfrtp_1's one clear group took its slowest state's energy: 41.8 fJ
+       with CLK high, 27.3 fJ with CLK low.
+     - medium
+     - One group per side state of a clear.
+     - power_sdfrtp_1, StatePower tests.

@@ -24,7 +24,7 @@ A cell is judged against the kit on its default groups only. doc/results/when-st
 
 An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A run ends once every output has settled within 0.5% of VDD of its final rail. The supply may still be charging the load then, and that current goes into the load, so the rest of the event adds nothing to the internal energy as long as the cell's internal nodes have settled with its outputs. fa_2's have not: at 0.1225 ns with 0.5 fF on each output, A rising with B high and CIN low comes to 22.86 fJ in its groups against 26.54 fJ in the power bench's longer window (tables of whole run 034c8c2), which is one reason why fa_2 is left out. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns). A flip-flop's measured edges start 2 ns after its preset has let the output settle, because the preset's own supply draw is still tens of uW there.
 
-Each side state of a combinational pin pair has its own internal_power group under its own `when`, because the states of one pin pair can differ in energy by a factor of four (mux2i_2's A1 rising with A0 and S high draws 1.09 fJ against 4.96 fJ with A0 low, at 0.348 ns and 0.78 fF, in the power bench on commit 849a814). No group without `when` is written beside them, since OpenSTA would average it in with the others. A flip-flop's arc has one group, that of its slowest case, and a three-state pin has one group for each side state, as the section on three-state outputs describes.
+Each side state of a combinational pin pair has its own internal_power group under its own `when`, because the states of one pin pair can differ in energy by a factor of four (mux2i_2's A1 rising with A0 and S high draws 1.09 fJ against 4.96 fJ with A0 low, at 0.348 ns and 0.78 fF, in the power bench on commit 849a814). No group without `when` is written beside them, since OpenSTA would average it in with the others. A flip-flop's clock arc has one group, that of its slowest case. Its clear has one group for each side state, under its own `when`, because sdfrtp_1's RESET_B falling draws about half as much again with CLK high as with CLK low (41.8 fJ against 27.3 fJ at 1.217 ns and 0.112 pF, power bench on commit bf012b1). A three-state pin has one group for each side state, as the section on three-state outputs describes.
 
 An input edge that moves several outputs (A, B or CIN of fa_2 with the other two unequal moves COUT and SUM) is one event, and a power tool adds the internal power of every output that toggles. Each of those outputs' groups therefore holds the event's energy at its own load less (n - 1)/n of the event's energy with every output at the smallest load index, for n outputs moved. The groups of one event add up to its energy wherever each output's load adds its own part. In every run the outputs other than the timed one carry 0.5 fF, the smallest load index of fa_2's tables.
 
@@ -54,7 +54,7 @@ Every flip-flop deck starts from DC with the clear asserted, so the stored value
 | rising_edge, non_unate | CLK to Q | every data state, each giving the edge its next_state makes | Q preset to the other value, then CLK rises |
 | clear, positive_unate | RESET_B to Q | every state of CLK, D, SCD and SCE | Q preset to 1, then RESET_B falls |
 
-Each table entry is the slowest case at that point, as for a combinational group, and the groups carry output_current vectors and internal power. A clear group holds cell_fall and fall_transition only. Neither group has `when` groups, as the kit writes none, so signoff judges each against the slowest case. OpenSTA times clear arcs only with `sta_preset_clear_arcs_enabled` set.
+Each table entry is the slowest case at that point, as for a combinational group, and the groups carry output_current vectors. A clear group holds cell_fall and fall_transition only. Neither timing group has `when` groups, as the kit writes none, so signoff judges each against the slowest case. Internal power is written as Internal power describes: the clock's from its slowest case, the clear's for each side state. OpenSTA times clear arcs only with `sta_preset_clear_arcs_enabled` set.
 
 The timing checks are found by bisection. A trial passes when the stored value is right (the output ends within 10% of the right rail) and the delay from the related edge to the output's last crossing of its delay threshold is at most 10% above the settled delay, the delay of a trial far from the check. A check whose output must not move (removal) passes when the output never reaches its delay threshold. Each check, its side states and its `when` are given in the table below. The output is loaded with 5 fF.
 

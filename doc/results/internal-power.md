@@ -1,6 +1,6 @@
 # Internal power of the characterised cells
 
-The figures on this page come from `vorcc power`, run from the command line for each cell with its bench's arguments in signoff/vorcc.toml (`--floor 0.5` and both points files, 1 or 2 jobs), the netlists of `make extract` and the project's own model header. The tables judged are those of whole run 034c8c2. The five combinational cells were judged on cell files that `vorcc characterise` wrote from that run's cache before the run had finished, each identical to the published file below its first line, and sdfrtp_1 on the published file, with 7 jobs.
+The figures on this page come from `vorcc power`, run from the command line for each cell with its bench's arguments in signoff/vorcc.toml (`--floor 0.5` and both points files), with 7 jobs, the netlists of `make extract` and the project's own model header, on commit 7493f8c with this page's edits uncommitted, 2026-12-21. The tables judged are those of whole run 7493f8c as `make publish` and `make committed-lib` merged them. Every point of that run came from the cache of whole run 034c8c2, so its tables hold the same numbers, and only sdfrtp_1's clear groups are new.
 
 Each figure is |library - ngspice| / max(5% of |ngspice|, 0.5 fJ) for one input edge in one side state, where the library's figure is the sum of the groups that a power tool adds for the edge.
 
@@ -11,13 +11,13 @@ Each figure is |library - ngspice| / max(5% of |ngspice|, 0.5 fJ) for one input 
 | clkbuf_8 | yes | 26 | 0.160 | A rising, 0.0152 ns, X 39.9 fF | 42.13 | 42.47 |
 | a221oi_1 | yes | 294 | 0.545 | A2 rising in A1&!B1&!B2&!C1, 0.0152 ns, Y 0.74 fF | 5.42 | 5.69 |
 | mux2i_2 | yes | 140 | 0.158 | S rising in A0&!A1, 0.186 ns, Y 69.0 fF | 20.70 | 20.54 |
-| sdfrtp_1 | yes | 192 | 10.67 | RESET_B falling in !CLK&!D&SCD&!SCE with a stored 1, 1.217 ns, Q 112 fF | 41.82 | 27.27 |
+| sdfrtp_1 | yes | 192, and 10 input tables | 0.270 | SCD falling, its input table against the mean of its quiet states, 0.988 ns | 12.28 | 12.45 |
 | fa_2 | no | 376 | 3.054 | CIN falling in !A&!B, 0.186 ns, COUT 172 fF, SUM 0.85 fF | 24.11 | 28.46 |
-| ebufn_4 | no | 86 | 5.252 | TE_B rising in A (a release from high), 0.0152 ns, Z 203 fF | -2.62 | 0.00 |
+| ebufn_4 | no | 86 | 5.252 | TE_B rising in A (a release from high), 0.0152 ns, Z 203 fF | -2.62 | 0.003 |
 
 ## The listed points
 
-These are the points of tests/cases/power/issue_points.toml, at which the tables published before whole run 034c8c2 missed ngspice.
+These are the points of tests/cases/power/issue_points.toml, at which the tables published before whole run 034c8c2 missed ngspice. Each figure below is that of the same bench runs.
 
 | cell | edge | slew (ns) | load (pF) | library (fJ) | ngspice (fJ) |
 |---|---|---|---|---|---|
@@ -33,6 +33,6 @@ These are the points of tests/cases/power/issue_points.toml, at which the tables
 
 fa_2's misses have two causes. An edge that moves SUM alone draws more when COUT carries a large load, although COUT holds its level, and no internal_power group of SUM can depend on COUT's load (CIN falling with A and B low, above). An edge that moves both outputs is written as two shares that add up to its energy where each output's load adds its own part, but at moderate loads on both outputs the sum lies up to 13% above ngspice. Even at a grid corner the characteriser's run, which ends once both outputs have settled, misses energy that fa_2's internal nodes still draw (the listed point at 0.1225 ns). fa_2 is therefore left out of the library, and its timing still passes its unseen bench.
 
-sdfrtp_1 misses only in its clear: RESET_B falling at 1.217 ns with 112 fF on Q gives 41.82 fJ in every state against 27.3 to 27.7 fJ, while its input tables lie within 0.27 of the bound. Its row of the power bench fails, so the library does not pass sign-off until the clear's energy is found.
+sdfrtp_1's clear draws 41.8 to 41.9 fJ with CLK high and 27.3 to 27.7 fJ with CLK low (RESET_B falling at 1.217 ns, 112 fF on Q). Each side state of the clear has its own group, so its 16 clear events lie within 0.02 of the bound, and its worst figure is an input table's.
 
 ebufn_4's misses are its releases (TE_B rising), by up to 5.25 of the bound over its 34 release events, and their cause has not been found. Its 34 enables lie within 0.05 of the bound and its 18 A to Z edges within 0.41.
