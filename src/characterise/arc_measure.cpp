@@ -8,8 +8,9 @@ const char* const arcMeasureKey =
     "arc 4: vectors from the end of the coupling dip to the output's settling, knots at the output levels, points by "
     "area, energy parts for the static draws of the leakage runs";
 const char* const disableMeasureKey =
-    "disable 2: input threshold to a move of disable_move x VDD from the level at t0, energy parts for the static "
-    "draws of the leakage runs after the edge and of the deck before it";
+    "disable 3: input threshold to a move of disable_move x VDD from the level at t0, energy parts for the static "
+    "draws of the leakage runs after the edge and of the deck before it, run until the output settles at the pull's "
+    "rail";
 const char* const flopMeasureKey =
     "arc 4 on a flip-flop: vector times and reference_time counted from an edge start at startNs, energy parts for "
     "the static draws of the leakage runs";
@@ -55,6 +56,12 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
       if (rising ? reached < target : reached > target)
         throw spice::WindowTooShort(arc.output + " released from " + std::to_string(outputFrom) + " V reached only " +
                                     std::to_string(reached) + " V of " + std::to_string(target) + " V");
+      // The supply keeps drawing while the pull moves the output, through the
+      // output's own capacitance to VPB (ebufn_4 from low: -20.1 fJ once the
+      // move was timed, -25.8 fJ at the rail), so the energy waits for the rail
+      if (!settled(output, rising, vdd, settleShare))
+        throw spice::WindowTooShort(arc.output + " released at " + std::to_string(output.back()) +
+                                    " V at the end of the window, short of the pull's rail");
     } else if (!settled(output, rising, vdd, settleShare)) {
       throw spice::WindowTooShort("output at " + std::to_string(output.back()) + " V at the end of the window");
     }
