@@ -62,14 +62,11 @@ characterise: build extract header
 	$(VORCC) characterise --corner $(CORNER) --header $(BUILD)/header/$(CORNER).json \
 	  --jobs $(JOBS) --out $(BUILD)/cells/$(CORNER) --results $(BUILD)/results/$(CORNER) $(CELLS)
 
-# Merge a header written by vorcc and cell files into the library $(3)/$(2).lib
+# Merge the cell groups of cell files, each a library of one cell, behind a
+# header written by vorcc into the library $(3)/$(2).lib
 define merge_library
 	@mkdir -p $(3)
-	$(VORCC) libheader --header $(BUILD)/header/$(CORNER).json --name $(2) $(1) > $(3)/$(2).lib.tmp
-	cat $(1) >> $(3)/$(2).lib.tmp
-	echo "}" >> $(3)/$(2).lib.tmp
-	mv $(3)/$(2).lib.tmp $(3)/$(2).lib
-	@echo "wrote $(3)/$(2).lib"
+	$(VORCC) merge --header $(BUILD)/header/$(CORNER).json --name $(2) --out $(3)/$(2).lib $(1)
 endef
 
 # Merged library from the cells just characterised

@@ -86,7 +86,7 @@ def merge_library(folder, cells, vorcc=VORCC, name=LIBRARY_NAME, header=None):
         if not os.path.isfile(part):
             raise CheckFailed(f"{part} is missing")
 
-    # Write the kit header and the library header
+    # Write the kit header
     if header is None:
         header = os.path.join(folder, "tt.json")
         command = [vorcc, "header", "--kit", "sky130hd", "--corner", "tt"]
@@ -97,18 +97,11 @@ def merge_library(folder, cells, vorcc=VORCC, name=LIBRARY_NAME, header=None):
             raise CheckFailed(f"vorcc header failed: {(result.stdout + result.stderr).strip()}")
     elif not os.path.isfile(header):
         raise CheckFailed(f"{header} is missing; run make header first")
-    result = run([vorcc, "libheader", "--header", header, "--name", name] + parts)
-    if result.returncode != 0:
-        raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
-
-    # Append the cell files and close the library as make does
+    # Merge the cell groups of the cell files as make does
     library = os.path.join(folder, name + ".lib")
-    with open(library, "w") as merged:
-        merged.write(result.stdout)
-        for part in parts:
-            with open(part) as text:
-                merged.write(text.read())
-        merged.write("}\n")
+    result = run([vorcc, "merge", "--header", header, "--name", name, "--out", library] + parts)
+    if result.returncode != 0 or not os.path.isfile(library):
+        raise CheckFailed(f"vorcc merge failed: {(result.stdout + result.stderr).strip()}")
     print(f"merged {len(cells)} cells into {library}", flush=True)
     return library
 

@@ -4,6 +4,7 @@
 
 #include <filesystem>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "liberty/parser.h"
@@ -165,5 +166,18 @@ std::string writeSizedTemplates(const std::vector<std::string>& templates);
 // beside the unsized templates the sized templates that the cells name.
 std::string writeLibraryHeader(const HeaderInfo& header, const std::string& libraryName,
                                const std::vector<std::string>& templates = {});
+
+// Top-level cell groups of a library's text, each from the start of its line,
+// with the comment lines just above it, to the end of its closing brace's
+// line; fails on a text that is not one closed library group with a cell
+std::vector<std::string> cellGroups(const std::string& text, const std::string& where);
+
+// A library of one cell, named after the cell and the operating conditions,
+// with the sized templates that the cell names
+std::string writeCellLibrary(const HeaderInfo& header, const std::string& cellName, const std::string& cellText);
+
+// One library of the cell groups of every file (where and text), in order
+std::string writeMergedLibrary(const HeaderInfo& header, const std::string& libraryName,
+                               const std::vector<std::pair<std::string, std::string>>& files);
 
 }

@@ -79,14 +79,13 @@ def write_library(folder):
     if not os.access(opensta.VORCC, os.X_OK):
         raise CheckFailed(f"{opensta.VORCC} is missing (build vorcc first)")
     cell_file = os.path.join(opensta.CELL_FOLDER, CELL + ".lib")
-    result = opensta.run([opensta.VORCC, "libheader", "--header", HEADER, "--name", LIBRARY_NAME, cell_file])
-    if result.returncode != 0:
-        raise CheckFailed(f"vorcc libheader failed: {(result.stdout + result.stderr).strip()}")
+    library = os.path.join(folder, LIBRARY_NAME + ".lib")
+    result = opensta.run([opensta.VORCC, "merge", "--header", HEADER, "--name", LIBRARY_NAME, "--out", library,
+                          cell_file])
+    if result.returncode != 0 or not os.path.isfile(library):
+        raise CheckFailed(f"vorcc merge failed: {(result.stdout + result.stderr).strip()}")
     with open(cell_file) as part:
         cell_text = part.read()
-    library = os.path.join(folder, LIBRARY_NAME + ".lib")
-    with open(library, "w") as merged:
-        merged.write(result.stdout + cell_text + "}\n")
     print(f"{PREFIX}: wrote {library} from {os.path.relpath(HEADER, opensta.ROOT)} and {CELL}.lib", flush=True)
     return library, cell_text
 

@@ -146,14 +146,9 @@ TEST(SequentialReceiver, DMatchesSecondTransient) {
   ASSERT_TRUE(fs::exists(committedCell())) << committedCell() << " is missing; the cell is not published yet";
   const double share = 0.15;
 
-  // Read the committed cell file behind a header written from the kit's
+  // Read the committed cell file, a library of its own
   std::cout << "receiver: reading " << committedCell().string() << "\n";
-  fs::path kit = liberty::kitLiberty("sky130hd", "tt");
-  auto header = liberty::readKitHeader(kit, {cellName});
-  std::string cellText = spice::readText(committedCell());
-  std::string libraryText =
-      liberty::writeLibraryHeader(header, "receiver_case", liberty::sizedTemplates({cellText})) + cellText + "}\n";
-  auto library = liberty::readLibraryText(libraryText, cellName + ".lib");
+  auto library = liberty::readLibrary(committedCell());
   const auto& pin = library.cell(cellName).pin("D");
   ASSERT_TRUE(pin.receiver.has_value()) << "D has no receiver_capacitance";
   const auto& rise = pin.receiver->c1Rise;

@@ -648,14 +648,15 @@ std::vector<double> resistanceFromDriver(const parasitics::Network& net) {
   return distance;
 }
 
-// Every committed cell file behind one small library header
+// The cell groups of every committed cell file behind one small library header
 const liberty::LibraryModel& committedLibrary() {
   static const liberty::LibraryModel library = [] {
     std::string cells;
     for (const auto& entry : fs::directory_iterator(source / "lib/cells/tt"))
       if (entry.path().extension() == ".lib") {
         std::cout << "reading lib/cells/tt/" << entry.path().filename().string() << "\n";
-        cells += liberty::readText(entry.path());
+        for (const auto& group : liberty::cellGroups(liberty::readText(entry.path()), entry.path().string()))
+          cells += group;
       }
     return liberty::readLibraryText(vorcc::testing::smallLibrary("stage_cases", cells), "lib/cells/tt");
   }();

@@ -35,16 +35,13 @@ struct Library {
   liberty::LibraryModel model;
 };
 
-// Read the committed cell file behind a header written from the kit's
+// Read the committed cell file, a library of its own, and the kit's header
 Library readCommitted() {
   fs::path kit = liberty::kitLiberty("sky130hd", "tt");
   std::cout << "three-state: reading lib/cells/tt/" << cellName << ".lib\n";
   Library library;
   library.header = liberty::readKitHeader(kit, {cellName});
-  std::string cellText = spice::readText(source / "lib/cells/tt" / (cellName + ".lib"));
-  std::string text = liberty::writeLibraryHeader(library.header, "three_state_case", liberty::sizedTemplates({cellText})) +
-                     cellText + "}\n";
-  library.model = liberty::readLibraryText(text, cellName + ".lib");
+  library.model = liberty::readLibrary(source / "lib/cells/tt" / (cellName + ".lib"));
   return library;
 }
 

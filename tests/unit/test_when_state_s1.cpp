@@ -36,12 +36,10 @@ TEST(WhenStateS1, C1WithSideInputsLowMatchesItsGroup) {
   fs::path kit = fs::path(std::getenv("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" /
                  "sky130_fd_sc_hd__tt_025C_1v80.lib";
 
-  // Read the committed cell file behind a header written from the kit's
+  // Read the committed cell file, a library of its own, and the kit's thresholds
   std::cout << "s1: reading lib/cells/tt/" << cellName << ".lib\n";
   auto header = liberty::readKitHeader(kit, {cellName});
-  std::string cellText = spice::readText(source / "lib/cells/tt" / (cellName + ".lib"));
-  std::string text = liberty::writeLibraryHeader(header, "s1_case", liberty::sizedTemplates({cellText})) + cellText + "}\n";
-  auto library = liberty::readLibraryText(text, cellName + ".lib");
+  auto library = liberty::readLibrary(source / "lib/cells/tt" / (cellName + ".lib"));
   const auto& model = library.cell(cellName);
 
   // Simulate every state of C1 at 0.1 ns and 10 fF
