@@ -29,7 +29,7 @@ def yosys_problems(path, cell):
     """Problems of Yosys reading one Liberty file that must define the cell."""
     if shutil.which("yosys") is None:
         raise CheckFailed("yosys is not on PATH")
-    result = opensta.run(["yosys", "-p", f"read_liberty -lib {path}; select -assert-count 1 {cell}"])
+    result = opensta.run(["yosys", "-p", f"read_liberty -lib {path}; select -assert-mod-count 1 ={cell}"])
     output = result.stdout + result.stderr
     problems = [line.strip() for line in output.splitlines() if YOSYS_PROBLEM.search(line)]
     if result.returncode < 0:
