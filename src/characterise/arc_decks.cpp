@@ -80,6 +80,13 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   double settle = 5 * cell.windowKohm * 1e3 * (load + 5e-15);
   point.params["tstep"] = std::clamp((slew / 0.6 + settle) / 300, 1e-12, 20e-12);
   point.params["tstop"] = t0 + slew / 0.6 + 0.3e-9 + settle;
+  // A release runs until the pull resistor has settled the output at its rail,
+  // so its first window holds that settling with a tenth to spare
+  if (arc.type == TimingType::threeStateDisable) {
+    double pull = readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp")).pullOhm;
+    double pulled = 1.1 * std::log(1 / settings.settleShare) * pull * std::max(loadPf, 0.0) * 1e-12;
+    point.params["tstop"] = std::max(point.params["tstop"], t0 + slew / 0.6 + 0.3e-9 + pulled);
+  }
   point.id = arc.pin + "-" + arc.output + (arcCase.inputRising ? "-r-" : "-f-") + whenString(arcCase.side) + "-" +
              pointName(slewNs, loadPf);
   point.vectors = {"v(" + arc.pin + ")", "v(" + arc.output + ")", "i(Vvpwr)", "i(Vvpb)",
