@@ -220,8 +220,8 @@ comparing its netlists with Magic's own C-only extraction.
 Found by putting the library in front of OpenSTA
 -------------------------------------------------
 
-Three more cases came from reading the landed library with OpenSTA 3.1.0 on an
-RC load, the only case in which its CCS delay calculators use the vectors.
+These cases came from reading the landed library and its cell files with
+OpenSTA 3.1.0.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,13 @@ RC load, the only case in which its CCS delay calculators use the vectors.
      - The ctest opensta_ccs_calculators, which fails on a delay or slew that
        is not positive, and the unit test
        OutputVector.StartsWhereTheOutputComesBackFromItsDip.
+   * - R26
+     - Each committed cell file held a bare cell group, on which OpenSTA
+       read_liberty crashed and Yosys imported nothing.
+     - medium
+     - Each cell file is a library of one cell; vorcc merge takes the cell
+       groups.
+     - The ctest cell_files_read_alone, LibraryComposition tests.
 
 Found by characterising the when groups
 ---------------------------------------
@@ -578,7 +585,7 @@ stands.
 Found by comparing internal power with ngspice
 ----------------------------------------------
 
-Three cases came from simulating the events behind the internal_power tables.
+Four cases came from simulating the events behind the internal_power tables.
 
 .. list-table::
    :header-rows: 1
@@ -607,3 +614,10 @@ Three cases came from simulating the events behind the internal_power tables.
      - medium
      - One group per side state of a clear.
      - power_sdfrtp_1, StatePower tests.
+   * - P4
+     - ebufn_4's release was measured until its move was timed, while the pull
+       still moved Z through the driver's own capacitance: −20.1 fJ against
+       −25.8 fJ.
+     - medium
+     - A release runs until Z settles at the pull's rail.
+     - power_ebufn_4.

@@ -1,6 +1,6 @@
 # Internal power of the characterised cells
 
-The figures on this page come from `vorcc power`, run from the command line for each cell with its bench's arguments in signoff/vorcc.toml (`--floor 0.5` and both points files), with 7 jobs, the netlists of `make extract` and the project's own model header, on commit 7493f8c with this page's edits uncommitted, 2026-12-21. The tables judged are those of whole run 7493f8c as `make publish` and `make committed-lib` merged them. Every point of that run came from the cache of whole run 034c8c2, so its tables hold the same numbers, and only sdfrtp_1's clear groups are new.
+The figures on this page come from `vorcc power`, run from the command line for each cell with its bench's arguments in signoff/vorcc.toml (`--floor 0.5` and both points files), with 6 jobs, the netlists of `make extract` and the project's own model header, on commit 4ebde5f with this page's edits uncommitted, 2026-12-21. The tables judged are those of whole run 4ebde5f as `make publish` and `make committed-lib` merged them. That run simulated ebufn_4's 1,100 release points afresh and took every other point from the cache of whole run 034c8c2, so the other tables hold the numbers of that run. sdfrtp_1's clear groups are new.
 
 Each figure is |library - ngspice| / max(5% of |ngspice|, 0.5 fJ) for one input edge in one side state, where the library's figure is the sum of the groups that a power tool adds for the edge.
 
@@ -13,7 +13,7 @@ Each figure is |library - ngspice| / max(5% of |ngspice|, 0.5 fJ) for one input 
 | mux2i_2 | yes | 140 | 0.158 | S rising in A0&!A1, 0.186 ns, Y 69.0 fF | 20.70 | 20.54 |
 | sdfrtp_1 | yes | 192, and 10 input tables | 0.270 | SCD falling, its input table against the mean of its quiet states, 0.988 ns | 12.28 | 12.45 |
 | fa_2 | no | 376 | 3.054 | CIN falling in !A&!B, 0.186 ns, COUT 172 fF, SUM 0.85 fF | 24.11 | 28.46 |
-| ebufn_4 | no | 86 | 5.252 | TE_B rising in A (a release from high), 0.0152 ns, Z 203 fF | -2.62 | 0.003 |
+| ebufn_4 | no | 86 | 0.407 | A rising with TE_B low, 0.0152 ns, Z 27.0 fF | -2.81 | -2.61 |
 
 ## The listed points
 
@@ -35,4 +35,4 @@ fa_2's misses have two causes. An edge that moves SUM alone draws more when COUT
 
 sdfrtp_1's clear draws 41.8 to 41.9 fJ with CLK high and 27.3 to 27.7 fJ with CLK low (RESET_B falling at 1.217 ns, 112 fF on Q). Each side state of the clear has its own group, so its 16 clear events lie within 0.02 of the bound, and its worst figure is an input table's.
 
-ebufn_4's misses are its releases (TE_B rising), by up to 5.25 of the bound over its 34 release events, and their cause has not been found. Its 34 enables lie within 0.05 of the bound and its 18 A to Z edges within 0.41.
+ebufn_4's releases (TE_B rising) run until the pull resistor has settled Z at its rail, and its 34 release events lie within 0.37 of the bound. Its 34 enables lie within 0.05 and its 18 A to Z edges within 0.41. ebufn_4 stays out of the library for its kit median alone.
