@@ -81,11 +81,15 @@ Point arcPoint(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase, dou
   point.params["tstep"] = std::clamp((slew / 0.6 + settle) / 300, 1e-12, 20e-12);
   point.params["tstop"] = t0 + slew / 0.6 + 0.3e-9 + settle;
   // A release runs until the pull resistor has settled the output at its rail,
-  // so its first window holds that settling with a tenth to spare
+  // so its first window holds that settling with a tenth to spare. A pull
+  // that the runner's window doublings could not settle keeps the ordinary
+  // window, so that its run fails after those doublings as any other does.
   if (arc.type == TimingType::threeStateDisable) {
     double pull = readDisableDeck(spice::readText(settings.decks / "three_state_disable.sp")).pullOhm;
     double pulled = 1.1 * std::log(1 / settings.settleShare) * pull * std::max(loadPf, 0.0) * 1e-12;
-    point.params["tstop"] = std::max(point.params["tstop"], t0 + slew / 0.6 + 0.3e-9 + pulled);
+    double ordinary = slew / 0.6 + 0.3e-9 + settle, released = slew / 0.6 + 0.3e-9 + pulled;
+    if (released <= ordinary * (1 << spice::Runner::windowDoublings))
+      point.params["tstop"] = t0 + std::max(ordinary, released);
   }
   point.id = arc.pin + "-" + arc.output + (arcCase.inputRising ? "-r-" : "-f-") + whenString(arcCase.side) + "-" +
              pointName(slewNs, loadPf);
