@@ -1,6 +1,8 @@
 // Three-state arcs, float check and the written groups
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <filesystem>
 #include <iostream>
 #include <map>
 #include <string>
@@ -8,10 +10,12 @@
 
 #include "characterise/characterise.h"
 #include "characterise/function.h"
+#include "characterise/run.h"
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "spice/hash.h"
 #include "test_support.h"
 
 using vorcc::Error;
@@ -277,4 +281,47 @@ TEST(ThreeStateArcs, PowerAndReceiverTakeEachEdgeFromItsOwnArc) {
     if (arcResult.arc.type == TimingType::threeStateDisable)
       arcResult.receiver.c1Rise = std::vector<double>(table.index1.size(), nan);
   EXPECT_NE(errorOf([&] { libertyCell(result); }).find("both input edges"), std::string::npos);
+}
+
+TEST(ThreeStateArcs, ReleaseWindowHoldsThePullSettlingWithinTheDoublings) {
+  CellSpec cell = ebufn();
+  cell.windowKohm = 1;
+  cell.outputs[0].ownRise = cell.outputs[0].ownFall = 0.009;
+  const auto arcs = findArcs(cell);
+  const Arc& release = arcOf(arcs, "TE_B", TimingType::threeStateDisable);
+  const Arc& plain = arcOf(arcs, "A", TimingType::combinational);
+  const double slew = 0.01, load = 0.2, t0 = 0.1e-9;
+  const double ordinary = slew * 1e-9 / 0.6 + 0.3e-9 + 5 * 1e3 * ((load - 0.009) * 1e-12 + 5e-15);
+  const double factor = 1.1 * std::log(1 / 0.005) * load * 1e-12;  // s per ohm of pull
+  const std::string text =
+      spice::readText(std::filesystem::path(VORCC_SOURCE_DIR) / "decks/three_state_disable.sp");
+
+  // Window of the release for a pull resistor written into a copy of the deck
+  auto windowWith = [&](double pullOhm, const Arc& arc) {
+    std::filesystem::path decks = vorcc::testing::freshRunFolder() / "decks";
+    std::filesystem::create_directories(decks);
+    std::string deck = text;
+    size_t at = deck.find(".param pull_ohm = ");
+    deck.replace(at, deck.find('\n', at) - at, ".param pull_ohm = " + std::to_string(pullOhm));
+    spice::writeText(decks / "three_state_disable.sp", deck);
+    Settings settings;
+    settings.decks = decks;
+    const ArcCase& arcCase = arc.type == TimingType::threeStateDisable ? caseWithA(arc, true) : arc.cases.front();
+    return arcPoint(cell, arc, arcCase, slew, load, settings).params.at("tstop") - t0;
+  };
+
+  // 10 kohm settles within the first window
+  double released = slew * 1e-9 / 0.6 + 0.3e-9 + factor * 1e4;
+  double pulled = windowWith(1e4, release), unpulled = windowWith(1e4, plain);
+  std::cout << "release window: ordinary " << ordinary * 1e9 << " ns, with 10 kohm " << pulled * 1e9 << " ns\n";
+  EXPECT_NEAR(pulled, released, 1e-15);
+  EXPECT_NEAR(unpulled, ordinary, 1e-15);
+
+  // A pull just past sixteen times the ordinary window keeps the ordinary one
+  double limit = (16 * ordinary - slew * 1e-9 / 0.6 - 0.3e-9) / factor;
+  double inside = windowWith(limit * 0.99, release), past = windowWith(limit * 1.01, release);
+  std::cout << "release window: " << limit * 0.99 << " ohm gives " << inside * 1e9 << " ns, " << limit * 1.01
+            << " ohm gives " << past * 1e9 << " ns\n";
+  EXPECT_GT(inside, 15 * ordinary);
+  EXPECT_NEAR(past, ordinary, 1e-15);
 }
