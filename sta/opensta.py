@@ -131,6 +131,17 @@ def spef_capacitance(spef):
     return total
 
 
+def tool_problems(tool, result, problem):
+    """The output of a finished run and its problems: lines that match, a crash or a failing status."""
+    output = result.stdout + result.stderr
+    problems = [line.strip() for line in output.splitlines() if problem.search(line)]
+    if result.returncode < 0:
+        problems.append(f"{tool} crashed on signal {-result.returncode}")
+    elif result.returncode != 0:
+        problems.append(f"{tool} exited with status {result.returncode}")
+    return output, problems
+
+
 def run_sta(script, settings):
     """Run one script and return its output and the problems found in it."""
     if shutil.which("sta") is None:
@@ -138,12 +149,7 @@ def run_sta(script, settings):
     env = dict(os.environ)
     env.update(settings)
     result = run(["sta", "-no_init", "-no_splash", "-exit", script], env=env)
-    output = result.stdout + result.stderr
-    problems = [line.strip() for line in output.splitlines() if PROBLEM.match(line)]
-    if result.returncode < 0:
-        problems.append(f"sta crashed on signal {-result.returncode}")
-    elif result.returncode != 0:
-        problems.append(f"sta exited with status {result.returncode}")
+    output, problems = tool_problems("sta", result, PROBLEM)
     if FINISHED not in output.splitlines():
         problems.append("sta stopped before the end of the script")
     return output, problems

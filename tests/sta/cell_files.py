@@ -30,12 +30,7 @@ def yosys_problems(path, cell):
     if shutil.which("yosys") is None:
         raise CheckFailed("yosys is not on PATH")
     result = opensta.run(["yosys", "-p", f"read_liberty -lib {path}; select -assert-mod-count 1 ={cell}"])
-    output = result.stdout + result.stderr
-    problems = [line.strip() for line in output.splitlines() if YOSYS_PROBLEM.search(line)]
-    if result.returncode < 0:
-        problems.append(f"yosys crashed on signal {-result.returncode}")
-    elif result.returncode != 0:
-        problems.append(f"yosys exited with status {result.returncode}")
+    output, problems = opensta.tool_problems("yosys", result, YOSYS_PROBLEM)
     # The frontend counts the cells it took, and a file of one cell must give one
     imported = IMPORTED.findall(output)
     if imported != ["1"]:
