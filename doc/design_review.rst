@@ -467,8 +467,8 @@ library in front of Yosys, on 2026-12-20.
        tables of the merged library differed.
      - high
      - Every table names a template of its own sizes (vorcc_delay_9x7,
-       vorcc_constraint_3x3 and so on), which ``vorcc libheader`` writes from
-       the cell files it is given.
+       vorcc_constraint_3x3 and so on), which the header of each cell file
+       and of the merged library holds for the tables it holds.
      - LibraryHeaderWriter.WritesOneTemplatePerTableSize, and the ctest
        yosys_map_library, which names any table that disagrees with its
        template.
