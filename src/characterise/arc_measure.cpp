@@ -24,6 +24,7 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   double vdd = settings.setup.vdd;
   Thresholds thresholds = settings.thresholds;
   double settleShare = settings.settleShare;
+  double settledDraw = settings.settledDrawW;
   double chargeShare = settings.chargeShare;
   double shapeShare = settings.shapeShare, shapeFloor = settings.shapeFloor;
   size_t vectorPoints = settings.vectorPoints;
@@ -78,6 +79,13 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
                                             : settled(other, final->second, vdd, settleShare);
       if (!done) throw spice::WindowTooShort(name + " at " + std::to_string(other.back()) + " V at the end of the window");
     }
+
+    // On a cell with several outputs, run until the supply draw has settled as well
+    const auto& pwr = wave.column("i(Vvpwr)");
+    const auto& pb = wave.column("i(Vvpb)");
+    if (wave.names.size() > 6 && finalDraw(pwr, pb, vdd) > settledDraw)
+      throw spice::WindowTooShort("supply draw of " + std::to_string(finalDraw(pwr, pb, vdd) * 1e6) +
+                                  " uW at the end of the window");
     double inputMid = crossing(time, input, inputLevel, arcCase.inputRising, t0);
     boost::json::object result;
     if (released) {
@@ -131,8 +139,6 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     // OpenSTA counts that in the net's switching power. A released output's
     // load is charged by the pull resistor instead. The static draws of the
     // states come off once the leakage runs have given them.
-    const auto& pwr = wave.column("i(Vvpwr)");
-    const auto& pb = wave.column("i(Vvpb)");
     std::vector<double> drawn(time.size());
     for (size_t i = 0; i < time.size(); ++i) drawn[i] = -(pwr[i] + pb[i]) * vdd;
     double swing = output.back() - outputFrom;
@@ -147,12 +153,14 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
   };
 }
 
-std::string measureKeyOf(TimingType type, bool threeStateOutput, bool severalOutputs) {
+std::string measureKeyOf(TimingType type, bool threeStateOutput, bool severalOutputs, double settledDrawW) {
   std::string key = type == TimingType::threeStateDisable                               ? disableMeasureKey
                     : type == TimingType::risingEdge || type == TimingType::clear ? flopMeasureKey
                     : threeStateOutput                                                ? ownMeasureKey
                                                                                       : arcMeasureKey;
-  return severalOutputs ? key + ", other outputs settled at their final levels" : key;
+  return severalOutputs ? key + ", other outputs settled at their final levels, supply draw below " +
+                              std::to_string(settledDrawW * 1e6) + " uW"
+                        : key;
 }
 
 }

@@ -180,6 +180,10 @@ struct Settings {
   // Every output but the arc's carries this load (pF), the smallest load index
   // of every output of a cell whose events move several outputs
   double sideOutputLoadPf = 0.0005;
+  // A run of a cell with several outputs also waits for the supply draw to
+  // fall below this (W), because fa_2's internal nodes still draw 18 uW
+  // 0.1 ns after SUM has settled and 3.8 fJ more before they settle
+  double settledDrawW = 1e-6;
   double shapeShare = 0.01;       // vector delay and slew, integrated as OpenSTA does, against the transient
   double shapeFloor = 0.5e-12;    // s
   size_t vectorPoints = 20;

@@ -70,7 +70,8 @@ DirectArcs simulateArcs(const std::string& cellName, const std::string& pin, con
     addArcPoints(batch, owners, cell, arc, at, settings);
     batch.measure = ownersMeasure(std::move(owners), batch.points, settings, cell);
     batch.measureKey =
-        measureKeyOf(arc.type, outputOf(cell, arc.output).threeState.has_value(), cell.outputs.size() > 1);
+        measureKeyOf(arc.type, outputOf(cell, arc.output).threeState.has_value(), cell.outputs.size() > 1,
+                     settings.settledDrawW);
     all.push_back(&batch);
   }
   runner.run(all);

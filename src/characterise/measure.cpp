@@ -95,6 +95,13 @@ bool atRail(const std::vector<double>& signal, double vdd, double share) {
   return std::min(std::fabs(last), std::fabs(vdd - last)) <= share * vdd;
 }
 
+double finalDraw(const std::vector<double>& vpwr, const std::vector<double>& vpb, double vdd) {
+  if (vpwr.empty() || vpwr.size() != vpb.size()) throw Error("measure: supply currents are empty or differ in length");
+  double draw = -(vpwr.back() + vpb.back()) * vdd;
+  if (!std::isfinite(draw)) throw Error("measure: the supply draw ends in a value that is not a number");
+  return draw;
+}
+
 size_t slowest(const std::vector<double>& values) {
   if (values.empty()) throw Error("measure: no states to pick the slowest from");
   size_t best = 0;

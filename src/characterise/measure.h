@@ -53,6 +53,10 @@ bool settled(const std::vector<double>& signal, bool rising, double vdd, double 
 // Whether a signal ends within share x vdd of either rail
 bool atRail(const std::vector<double>& signal, double vdd, double share);
 
+// Supply draw at the end of a run (W) from the VPWR and VPB currents, which
+// ngspice gives as flowing into each source
+double finalDraw(const std::vector<double>& vpwr, const std::vector<double>& vpb, double vdd);
+
 // Slowest of several states: the index with the largest value; ties keep the first
 size_t slowest(const std::vector<double>& values);
 

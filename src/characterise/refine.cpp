@@ -44,7 +44,7 @@ static std::vector<Batch> arcBatches(const CellRun& run, size_t cell, int pass, 
     bool threeState = false;
     for (const auto& [arc, arcCase] : owners) threeState = threeState || outputOf(run.spec, arc->output).threeState;
     batch.measure = ownersMeasure(std::move(owners), batch.points, settings, run.spec);
-    batch.measureKey = measureKeyOf(type, threeState, run.spec.outputs.size() > 1);
+    batch.measureKey = measureKeyOf(type, threeState, run.spec.outputs.size() > 1, settings.settledDrawW);
     batches.push_back(std::move(batch));
   }
   return batches;

@@ -84,7 +84,7 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
 // The static states before and after an arc case's edge, named as the leakage
 // runs name them (a flip-flop's with its output level)
 std::pair<std::string, std::string> staticStates(const CellSpec& cell, const Arc& arc, const ArcCase& arcCase);
-std::string measureKeyOf(TimingType type, bool threeStateOutput, bool severalOutputs);
+std::string measureKeyOf(TimingType type, bool threeStateOutput, bool severalOutputs, double settledDrawW);
 
 // Static, capacitance and flip-flop batches
 Batch staticBatch(CellRun& run, double vdd);

@@ -268,3 +268,17 @@ TEST(StatePower, EachCaseOfAClearKeepsItsOwnEnergy) {
   combinational.arc = arcOf(findArcs(fullAdder()), "A", "SUM", Sense::positive);
   EXPECT_TRUE(combinational.casePower.empty());
 }
+
+TEST(EventEnergy, FinalDrawJustInsideAndPastTheSettledLimit) {
+  const double vdd = 1.8, limit = 1e-6;
+  // ngspice gives the current into each source, so a draw is negative current
+  auto drawOf = [&](double watts) { return finalDraw({0.0, -0.75 * watts / vdd}, {0.0, -0.25 * watts / vdd}, vdd); };
+  std::cout << "final draw: 0.99 uW gives " << drawOf(0.99e-6) * 1e6 << " uW, 1.01 uW gives " << drawOf(1.01e-6) * 1e6
+            << " uW\n";
+  EXPECT_LE(drawOf(0.99e-6), limit);
+  EXPECT_GT(drawOf(1.01e-6), limit);
+  EXPECT_NEAR(drawOf(1.01e-6), 1.01e-6, 1e-15);
+  EXPECT_THROW(finalDraw({}, {}, vdd), Error);
+  EXPECT_THROW(finalDraw({0.0, 1.0}, {0.0}, vdd), Error);
+  EXPECT_THROW(finalDraw({0.0, std::nan("")}, {0.0, 0.0}, vdd), Error);
+}
