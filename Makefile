@@ -14,8 +14,9 @@ VORCC         := $(BUILD)/cmake/vorcc
 # own checks read.
 CELLS          := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2 \
                   sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__sdfrtp_1
-LIBRARY_CELLS  := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__sdfrtp_1
-LEFT_OUT_CELLS := sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__fa_2
+LIBRARY_CELLS  := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_2 \
+                  sky130_fd_sc_hd__sdfrtp_1
+LEFT_OUT_CELLS := sky130_fd_sc_hd__ebufn_4
 SAMPLE_CELLS   := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__ebufn_4
 
 # Cells that the specification names for the library

@@ -606,7 +606,8 @@ Four cases came from simulating the events behind the internal_power tables.
      - fa_2 wrote an edge that moves COUT and SUM into both groups, so
        OpenSTA counted it twice.
      - high
-     - Its groups share its energy. fa_2 stays out while unequal loads miss.
+     - Its groups share its energy, and its runs wait for the supply draw to
+       fall below 1 uW.
      - power_fa_2, SharedEnergy tests, opensta_internal_power.
    * - P3
      - sdfrtp_1's one clear group took its slowest state's energy: 41.8 fJ

@@ -2,9 +2,9 @@
 
 vorcc characterises sky130_fd_sc_hd standard cells from their Magic RC extractions. Each cell is extracted with Magic, and every net's capacitance is checked against Magic's C-only extraction. vorcc then runs ngspice 45 on the extracted netlist, writes CCS Liberty one file per cell and merges the cells into one library. ngspice is the reference for every number in the library, and OpenSTA and Yosys read what vorcc writes.
 
-Four cells are characterised and in the library: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2 and sky130_fd_sc_hd__sdfrtp_1. The combinational cells' Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, `when` groups for every arc with more than one side state, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians, grids, budget and sign-off figures are in doc/results/cells-mux2i-fa.md, and the first two cells' extraction study is in doc/results/first-cells.md.
+Five cells are characterised and in the library: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__fa_2 and sky130_fd_sc_hd__sdfrtp_1. The combinational cells' Liberty holds NLDM delay and slew tables, CCS output_current vectors and receiver capacitance, `when` groups for every arc with more than one side state, pin capacitance, leakage and internal power, pg_pin groups and function strings. Their kit medians, grids, budget and sign-off figures are in doc/results/cells-mux2i-fa.md, and the first two cells' extraction study is in doc/results/first-cells.md.
 
-sky130_fd_sc_hd__ebufn_4 is characterised as well, with three_state_enable and three_state_disable groups, but it is left out of the library because its default tables miss the kit median (14.6% against 10%). Its committed cell file is rebuilt in CI and checked by its own unseen-point bench, and doc/results/ebufn_4.md gives its figures. sky130_fd_sc_hd__fa_2 is characterised and left out too, because its internal power misses ngspice at unequal loads of its two outputs, although its timing passes. The pending list gives each left-out cell's worst figure.
+sky130_fd_sc_hd__ebufn_4 is characterised as well, with three_state_enable and three_state_disable groups, but it is left out of the library because its default tables miss the kit median (14.6% against 10%). Its committed cell file is rebuilt in CI and checked by its own unseen-point bench, and doc/results/ebufn_4.md gives its figures. The pending list gives its figures.
 
 sky130_fd_sc_hd__sdfrtp_1, the scan flip-flop with an asynchronous active-low reset, has clock-to-Q and clear groups, setup, hold, removal and minimum pulse width tables, and its ff group. Three of its timing check tables are left out and stand in the pending list, its recovery table among them. doc/results/sdfrtp_1.md gives its figures.
 
@@ -22,7 +22,7 @@ A cell is judged against the kit on its default groups only. doc/results/when-st
 
 ## Internal power
 
-An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A release runs until the pull resistor has brought the output within 0.5% of VDD of its rail, because the supply keeps drawing while the output moves through the driver's own capacitance to VPB. ebufn_4's release from low comes to -25.8 fJ at the rail against -20.1 fJ once its move was timed (0.0152 ns, 0.203 pF, power bench on commit bf012b1). A run ends once every output has settled within 0.5% of VDD of its final rail. The supply may still be charging the load then, and that current goes into the load, so the rest of the event adds nothing to the internal energy as long as the cell's internal nodes have settled with its outputs. fa_2's have not: at 0.1225 ns with 0.5 fF on each output, A rising with B high and CIN low comes to 22.86 fJ in its groups against 26.54 fJ in the power bench's longer window (tables of whole run 034c8c2), which is one reason why fa_2 is left out. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns). A flip-flop's measured edges start 2 ns after its preset has let the output settle, because the preset's own supply draw is still tens of uW there.
+An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A release runs until the pull resistor has brought the output within 0.5% of VDD of its rail, because the supply keeps drawing while the output moves through the driver's own capacitance to VPB. ebufn_4's release from low comes to -25.8 fJ at the rail against -20.1 fJ once its move was timed (0.0152 ns, 0.203 pF, power bench on commit bf012b1). A run ends once every output has settled within 0.5% of VDD of its final rail. The supply may still be charging the load then, and that current goes into the load, so the rest of the event adds nothing to the internal energy as long as the cell's internal nodes have settled with its outputs. fa_2's have not, so a run of a cell with several outputs also waits until the supply draw has fallen below 1 uW. fa_2 still draws 18 uW 0.1 ns after SUM has settled, and at 0.1225 ns with 0.5 fF on each output, A rising with B high and CIN low came to 22.86 fJ in its groups without the rule (whole run 034c8c2) and comes to 27.44 fJ with it (whole run 7e1529f), against 26.54 fJ in the power bench. The runs of the single-output cells end at their output's settling, and their power benches, which run three times as long, lie within the bound. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns). A flip-flop's measured edges start 2 ns after its preset has let the output settle, because the preset's own supply draw is still tens of uW there.
 
 Each side state of a combinational pin pair has its own internal_power group under its own `when`, because the states of one pin pair can differ in energy by a factor of four (mux2i_2's A1 rising with A0 and S high draws 1.09 fJ against 4.96 fJ with A0 low, at 0.348 ns and 0.78 fF, in the power bench on commit 849a814). No group without `when` is written beside them, since OpenSTA would average it in with the others. A flip-flop's clock arc has one group, that of its slowest case. Its clear has one group for each side state, under its own `when`, because sdfrtp_1's RESET_B falling draws about half as much again with CLK high as with CLK low (41.8 fJ against 27.3 fJ at 1.217 ns and 0.112 pF, power bench on commit bf012b1). A three-state pin has one group for each side state, as the section on three-state outputs describes.
 
@@ -179,7 +179,7 @@ The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF
 
 ## Internal power bench
 
-`vorcc power` compares every internal_power table of a cell with direct ngspice runs, and signoff runs it as a bench for each of the six cells. The spec row of each cell in the library must hold, and so must that of ebufn_4, which is left out for its kit median alone. fa_2's worst figure stands in the pending list. An event is one input edge in one side state, and on the flip-flop in one stored value as well. Each event runs the characteriser's own deck and stimulus, the enable and disable decks included, with a load on every output at once. A three-state output's deck load is its load index less the library's capacitance of the pin, as for a timing table.
+`vorcc power` compares every internal_power table of a cell with direct ngspice runs, and signoff runs it as a bench for each of the six cells. The spec row of every cell must hold, that of ebufn_4 as well, which is left out of the library for its kit median alone. An event is one input edge in one side state, and on the flip-flop in one stored value as well. Each event runs the characteriser's own deck and stimulus, the enable and disable decks included, with a load on every output at once. A three-state output's deck load is its load index less the library's capacitance of the pin, as for a timing table.
 
 The library's figure of an event is what a power tool adds for it. It is the sum, over every output that the event moves, of that output's internal_power group related to the pin whose `when` holds in the state, or of the group without `when` where none holds. Each output adds its rise_power where it rises and its fall_power where it falls, looked up bilinearly at the slew and at that output's own load. A three-state output adds rise_power for the edge that raises it or releases it from low, and fall_power for the other, as the characteriser writes them. An input's own table, which only the flip-flop carries, is judged against the mean energy of the quiet events that Flip-flops defines for the table. The bench fails on a state that no group allows, on a missing table and on a table that no event reaches.
 
