@@ -83,9 +83,9 @@ spice::Measure arcMeasure(const Arc& arc, const ArcCase& arcCase, const Settings
     // On a cell with several outputs, run until the supply draw has settled as well
     const auto& pwr = wave.column("i(Vvpwr)");
     const auto& pb = wave.column("i(Vvpb)");
-    if (wave.names.size() > 6 && finalDraw(pwr, pb, vdd) > settledDraw)
-      throw spice::WindowTooShort("supply draw of " + std::to_string(finalDraw(pwr, pb, vdd) * 1e6) +
-                                  " uW at the end of the window");
+    double lastDraw = finalDraw(pwr, pb, vdd);
+    if (wave.names.size() > 6 && lastDraw > settledDraw)
+      throw spice::WindowTooShort("supply draw of " + std::to_string(lastDraw * 1e6) + " uW at the end of the window");
     double inputMid = crossing(time, input, inputLevel, arcCase.inputRising, t0);
     boost::json::object result;
     if (released) {

@@ -161,18 +161,26 @@ liberty::CellData libertyCell(const CellResult& result) {
         continue;
       }
 
+      // One internal_power group of the pin pair, holding only the edges the arc makes
+      auto powerGroup = [&](const std::string& when, const std::pair<Table, Table>& tables) {
+        liberty::PowerData power;
+        power.relatedPin = arc.arc.pin;
+        power.when = when;
+        std::tie(power.risePower, power.fallPower) = tables;
+        power.rise = arcRises(arc.arc);
+        power.fall = arcFalls(arc.arc);
+        if (!power.rise) power.risePower = {};
+        if (!power.fall) power.fallPower = {};
+        pin.power.push_back(std::move(power));
+      };
+
       // Internal power of each side state, under its own when, because the
       // states of one pin pair can differ by a factor of four in energy
       if (arc.arc.type == TimingType::combinational && arc.arc.states.size() > 1) {
         if (arc.statePower.size() != arc.arc.states.size())
           throw Error(result.spec.name + ": " + arc.arc.pin + " to " + output.name + " lacks a state's power");
-        for (size_t state = 0; state < arc.arc.states.size(); ++state) {
-          liberty::PowerData power;
-          power.relatedPin = arc.arc.pin;
-          power.when = whenString(arc.arc.states[state]);
-          std::tie(power.risePower, power.fallPower) = arc.statePower[state];
-          pin.power.push_back(std::move(power));
-        }
+        for (size_t state = 0; state < arc.arc.states.size(); ++state)
+          powerGroup(whenString(arc.arc.states[state]), arc.statePower[state]);
         continue;
       }
 
@@ -181,34 +189,18 @@ liberty::CellData libertyCell(const CellResult& result) {
         if (arc.casePower.size() != arc.arc.cases.size())
           throw Error(result.spec.name + ": " + arc.arc.pin + " to " + output.name + " lacks a case's power");
         for (size_t c = 0; c < arc.arc.cases.size(); ++c) {
-          liberty::PowerData power;
-          power.relatedPin = arc.arc.pin;
-          power.when = whenString(arc.arc.cases[c].side);
-          if (power.when.empty()) throw Error(result.spec.name + ": a clear of " + arc.arc.pin + " in no side state");
-          std::tie(power.risePower, power.fallPower) = arc.casePower[c];
-          power.rise = arc.arc.cases[c].outputRising;
-          power.fall = !power.rise;
-          if (!power.rise) power.risePower = {};
-          if (!power.fall) power.fallPower = {};
-          pin.power.push_back(std::move(power));
+          std::string when = whenString(arc.arc.cases[c].side);
+          if (when.empty()) throw Error(result.spec.name + ": a clear of " + arc.arc.pin + " in no side state");
+          powerGroup(when, arc.casePower[c]);
         }
         continue;
       }
 
       // Internal power of the slowest case; a pin pair of two senses gives each its states
-      liberty::PowerData power;
-      power.relatedPin = arc.arc.pin;
       size_t senses = 0;
       for (const auto& other : result.arcs)
         if (other.arc.pin == arc.arc.pin && other.arc.output == output.name) ++senses;
-      if (senses > 1) power.when = groupWhen(arc.arc, arc.all.states);
-      power.risePower = arc.risePower;
-      power.fallPower = arc.fallPower;
-      power.rise = arcRises(arc.arc);
-      power.fall = arcFalls(arc.arc);
-      if (!power.rise) power.risePower = {};
-      if (!power.fall) power.fallPower = {};
-      pin.power.push_back(std::move(power));
+      powerGroup(senses > 1 ? groupWhen(arc.arc, arc.all.states) : "", {arc.risePower, arc.fallPower});
     }
     cell.outputs.push_back(std::move(pin));
   }

@@ -74,17 +74,8 @@ def self_check():
 
 
 def write_library(folder):
-    if not os.path.isfile(HEADER):
-        raise CheckFailed(f"{HEADER} is missing; run make header first")
-    if not os.access(opensta.VORCC, os.X_OK):
-        raise CheckFailed(f"{opensta.VORCC} is missing (build vorcc first)")
-    cell_file = os.path.join(opensta.CELL_FOLDER, CELL + ".lib")
-    library = os.path.join(folder, LIBRARY_NAME + ".lib")
-    result = opensta.run([opensta.VORCC, "merge", "--header", HEADER, "--name", LIBRARY_NAME, "--out", library,
-                          cell_file])
-    if result.returncode != 0 or not os.path.isfile(library):
-        raise CheckFailed(f"vorcc merge failed: {(result.stdout + result.stderr).strip()}")
-    with open(cell_file) as part:
+    library = opensta.merge_library(folder, [CELL], name=LIBRARY_NAME, header=HEADER)
+    with open(os.path.join(opensta.CELL_FOLDER, CELL + ".lib")) as part:
         cell_text = part.read()
     print(f"{PREFIX}: wrote {library} from {os.path.relpath(HEADER, opensta.ROOT)} and {CELL}.lib", flush=True)
     return library, cell_text
