@@ -598,7 +598,8 @@ Four cases came from simulating the events behind the internal_power tables.
      - Covered by
    * - P1
      - The draw at a window's end, still charging the load, was taken as
-       leakage: clkbuf_8 rise_power −63.6 fJ against 44.1 fJ.
+       leakage: clkbuf_8 rise_power −63.6 fJ against 44.1 fJ (tables of
+       whole run 573b913).
      - high
      - Leakage runs give the static draws.
      - Power benches, EventEnergy tests.
@@ -611,14 +612,14 @@ Four cases came from simulating the events behind the internal_power tables.
      - power_fa_2, SharedEnergy tests, opensta_internal_power.
    * - P3
      - sdfrtp_1's one clear group took its slowest state's energy: 41.8 fJ
-       with CLK high, 27.3 fJ with CLK low.
+       with CLK high, 27.3 fJ with CLK low (power bench, commit bf012b1).
      - medium
      - One group per side state of a clear.
      - power_sdfrtp_1, StatePower tests.
    * - P4
      - ebufn_4's release was measured until its move was timed, while the pull
        still moved Z through the driver's own capacitance: −20.1 fJ against
-       −25.8 fJ.
+       −25.8 fJ (power bench, commit 7493f8c).
      - medium
      - A release runs until Z settles at the pull's rail.
      - power_ebufn_4.

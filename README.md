@@ -22,7 +22,7 @@ A cell is judged against the kit on its default groups only. doc/results/when-st
 
 ## Internal power
 
-An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A release runs until the pull resistor has brought the output within 0.5% of VDD of its rail, because the supply keeps drawing while the output moves through the driver's own capacitance to VPB. ebufn_4's release from low comes to -25.8 fJ at the rail against -20.1 fJ once its move was timed (0.0152 ns, 0.203 pF, power bench on commit bf012b1). A run ends once every output has settled within 0.5% of VDD of its final rail. The supply may still be charging the load then, and that current goes into the load, so the rest of the event adds nothing to the internal energy as long as the cell's internal nodes have settled with its outputs. fa_2's have not, so a run of a cell with several outputs also waits until the supply draw has fallen below 1 uW. fa_2 still draws 18 uW 0.1 ns after SUM has settled, and at 0.1225 ns with 0.5 fF on each output, A rising with B high and CIN low came to 22.86 fJ in its groups without the rule (whole run 034c8c2) and comes to 27.44 fJ with it (whole run 7e1529f), against 26.54 fJ in the power bench. The runs of the single-output cells end at their output's settling, and their power benches, which run three times as long, lie within the bound. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns). A flip-flop's measured edges start 2 ns after its preset has let the output settle, because the preset's own supply draw is still tens of uW there.
+An entry of an internal_power table is the internal energy of one input edge at that slew and load, in the case whose delay fills the timing table. It is the energy drawn from VPWR and VPB from the start of the input's ramp to the end of the run, less the static draw of the state before the input's midpoint and of the state after it, less VDD times the charge that a rising output's load takes from the supply. The static draws are those of the cell's own leakage runs of the two states (a flip-flop's with its stored value). A released output's deck holds the output against the pull resistor until the edge, which the leakage runs lack, so there the deck's own draw at the ramp's start stands for the state before. A release runs until the pull resistor has brought the output within 0.5% of VDD of its rail, because the supply keeps drawing while the output moves through the driver's own capacitance to VPB. ebufn_4's release from low comes to -25.8 fJ at the rail against -20.1 fJ once its move was timed (0.0152 ns, 0.203 pF, power bench on commit 7493f8c, on the tables of whole run 7493f8c). A run ends once every output has settled within 0.5% of VDD of its final rail. The supply may still be charging the load then, and that current goes into the load, so the rest of the event adds nothing to the internal energy as long as the cell's internal nodes have settled with its outputs. fa_2's have not, so a run of a cell with several outputs also waits until the supply draw has fallen below 1 uW. fa_2 still draws 18 uW 0.1 ns after SUM has settled (a 20 ns ngspice run of the power bench's deck on commit da8e261), and at 0.1225 ns with 0.5 fF on each output, A rising with B high and CIN low came to 22.86 fJ in its groups without the rule (whole run 034c8c2) and comes to 27.44 fJ with it (whole run 7e1529f), against 26.54 fJ in the power bench. The runs of the single-output cells end at their output's settling, and their power benches, which run three times as long, lie within the bound. A flip-flop's internal nodes keep drawing about 1 nW, falling as 1/t, as they settle through subthreshold currents, which adds about 0.04 fJ for each doubling of the run (an SCE edge of sdfrtp_1, rerun alone to 100 ns). A flip-flop's measured edges start 2 ns after its preset has let the output settle, because the preset's own supply draw is still tens of uW there.
 
 Each side state of a combinational pin pair has its own internal_power group under its own `when`, because the states of one pin pair can differ in energy by a factor of four (mux2i_2's A1 rising with A0 and S high draws 1.09 fJ against 4.96 fJ with A0 low, at 0.348 ns and 0.78 fF, in the power bench on commit 849a814). No group without `when` is written beside them, since OpenSTA would average it in with the others. A flip-flop's clock arc has one group, that of its slowest case. Its clear has one group for each side state, under its own `when`, because sdfrtp_1's RESET_B falling draws about half as much again with CLK high as with CLK low (41.8 fJ against 27.3 fJ at 1.217 ns and 0.112 pF, power bench on commit bf012b1). A three-state pin has one group for each side state, as the section on three-state outputs describes.
 
